@@ -1,0 +1,8 @@
+// jostle: NBTI-aware characterisation of sky130 cells
+
+pub mod char;
+pub mod kit;
+pub mod liberty;
+pub mod model;
+pub mod nbti;
+pub mod spice;
