@@ -1,7 +1,9 @@
 // jostle command line
 
-use anyhow::Result;
+use anyhow::{bail, Context, Result};
 use clap::{Parser, Subcommand};
+use jostle::{char, kit, liberty, spice};
+use std::path::{Path, PathBuf};
 
 #[derive(Parser)]
 #[command(name = "jostle", version, about = "NBTI-aware characteriser and delay calculator for sky130 cells")]
@@ -22,6 +24,92 @@ enum Command {
         #[arg(long)]
         years: Option<String>,
     },
+    /// Write the aged netlist of every library cell at a corner, with no simulation
+    Netlist {
+        #[arg(long)]
+        corner: String,
+        /// cells to write (default: every library cell)
+        cells: Vec<String>,
+        #[arg(long, default_value = "build/netlists")]
+        out: PathBuf,
+    },
+    /// Characterise one cell: NLDM tables at every shift, and input capacitance
+    Char {
+        /// cell name, or a cell netlist such as cells/domino_or8.spice
+        cell: String,
+        #[arg(long, default_value = "tt")]
+        corner: String,
+        /// table axes; only slew,load is supported
+        #[arg(long, default_value = "slew,load")]
+        grid: String,
+        /// threshold shifts in volts, comma separated, starting at 0
+        #[arg(long, default_value = "0,0.02,0.05,0.08")]
+        dvth: String,
+        #[arg(long, default_value = "out/char")]
+        char: PathBuf,
+        /// parallel ngspice runs (default: every core)
+        #[arg(long)]
+        jobs: Option<usize>,
+    },
+    /// Write a Liberty library at one characterised shift, characterising what is missing
+    Lib {
+        #[arg(long, default_value = "tt")]
+        corner: String,
+        #[arg(long)]
+        dvth: String,
+        #[arg(short, long)]
+        output: PathBuf,
+        /// cells, comma separated (default: every kit cell of the library)
+        #[arg(long)]
+        cells: Option<String>,
+        #[arg(long, default_value = "out/char")]
+        char: PathBuf,
+        #[arg(long)]
+        jobs: Option<usize>,
+    },
+}
+
+/// Shifts every library is characterised at, so that all share one index.
+const LIBRARY_SHIFTS: &str = "0,0.02,0.05,0.08";
+
+fn shifts(text: &str) -> Result<Vec<f64>> {
+    text.split(',').map(|part| jostle::nbti::number("--dvth", part)).collect()
+}
+
+fn cell_name(given: &str) -> Result<String> {
+    let path = Path::new(given);
+    if given.ends_with(".spice") || given.ends_with(".sp") {
+        if !path.is_file() {
+            bail!("cell netlist {given} not found");
+        }
+        return Ok(path.file_stem().unwrap().to_string_lossy().into_owned());
+    }
+    Ok(given.to_string())
+}
+
+fn pool(jobs: Option<usize>) -> Result<rayon::ThreadPool> {
+    let mut builder = rayon::ThreadPoolBuilder::new();
+    if let Some(jobs) = jobs {
+        if jobs == 0 {
+            bail!("--jobs must be at least 1");
+        }
+        builder = builder.num_threads(jobs);
+    }
+    Ok(builder.build()?)
+}
+
+fn characterise(cell: &str, corner: &str, shift_list: &[f64], char_dir: &Path) -> Result<char::CellResult> {
+    let corner = kit::corner(corner)?;
+    let options = char::Options { shifts: shift_list.to_vec(), char_dir: char_dir.to_path_buf(), largest_load: None };
+    let started = std::time::Instant::now();
+    let result = char::characterise(cell, &corner, &options)?;
+    eprintln!("{cell} at {}: {:.1} s", corner.name, started.elapsed().as_secs_f64());
+    for arc in &result.arcs {
+        for miss in &arc.misses {
+            eprintln!("{cell} {} to {}: midpoint miss after {} rounds: {miss}", arc.related, arc.pin, arc.rounds);
+        }
+    }
+    Ok(result)
 }
 
 fn main() {
@@ -42,6 +130,66 @@ fn run(cli: Cli) -> Result<()> {
             };
             let shift = jostle::nbti::dvth(alpha, seconds)?;
             println!("{:.4} mV", shift * 1e3);
+            Ok(())
+        }
+        Command::Netlist { corner, cells, out } => {
+            let corner = kit::corner(&corner)?;
+            let cells: Vec<String> = if cells.is_empty() { kit::KIT_CELLS.iter().map(|c| c.to_string()).collect() } else { cells };
+            for path in spice::age::write_netlists(&corner, &cells, &out)? {
+                println!("{}", path.display());
+            }
+            Ok(())
+        }
+        Command::Char { cell, corner, grid, dvth, char: char_dir, jobs } => {
+            if grid.replace(' ', "") != "slew,load" {
+                bail!("--grid {grid:?}: only slew,load is supported");
+            }
+            let cell = cell_name(&cell)?;
+            let shift_list = shifts(&dvth)?;
+            pool(jobs)?.install(|| characterise(&cell, &corner, &shift_list, &char_dir))?;
+            println!("{}", char::result_path(&char_dir, &corner, &cell).display());
+            Ok(())
+        }
+        Command::Lib { corner, dvth, output, cells, char: char_dir, jobs } => {
+            let dvth = jostle::nbti::number("--dvth", &dvth)?;
+            let fresh = kit::corner(&corner)?;
+            if fresh.dvth != 0.0 {
+                bail!("give the fresh corner with --corner and the shift with --dvth");
+            }
+            let cells: Vec<String> = match cells {
+                Some(list) => list.split(',').map(|c| c.trim().to_string()).collect(),
+                None => kit::KIT_CELLS.iter().map(|c| c.to_string()).collect(),
+            };
+            let shift_list = shifts(LIBRARY_SHIFTS)?;
+            if !shift_list.iter().any(|s| (s - dvth).abs() < 1e-9) {
+                bail!("--dvth {dvth} is not a characterised shift ({LIBRARY_SHIFTS} V)");
+            }
+            let pool = pool(jobs)?;
+            let mut views = Vec::new();
+            for cell in &cells {
+                let path = char::result_path(&char_dir, &fresh.name, cell);
+                let result = match char::load_result(&path) {
+                    Ok(result) if result.shifts == shift_list => result,
+                    _ => pool.install(|| characterise(cell, &fresh.name, &shift_list, &char_dir))?,
+                };
+                views.push(result.view(dvth)?);
+            }
+            let header = liberty::header::read_header(&kit::liberty(&fresh.header))?;
+            let millivolts = (dvth * 1e3).round() as i64;
+            let name = format!("jostle_{}_dv{millivolts}mV", fresh.name);
+            let command = format!("jostle lib --corner {} --dvth {} -o {}", fresh.name, dvth, output.display());
+            let comment = format!("Command: {command}\nEvery pMOS threshold is shifted by {millivolts} mV.");
+            let text = liberty::writer::write_library(&header, &name, &comment, &views)?;
+            if let Some(folder) = output.parent() {
+                std::fs::create_dir_all(folder)?;
+            }
+            std::fs::write(&output, text).with_context(|| format!("cannot write {}", output.display()))?;
+            let verilog = output.parent().unwrap_or(Path::new(".")).join("verilog");
+            std::fs::create_dir_all(&verilog)?;
+            for view in &views {
+                std::fs::write(verilog.join(format!("{}.v", view.name)), liberty::verilog::verilog_model(view)?)?;
+            }
+            println!("{}", output.display());
             Ok(())
         }
     }

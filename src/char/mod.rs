@@ -1,1 +1,563 @@
 // Characterisation
+
+pub mod function;
+pub mod grid;
+pub mod measure;
+
+use crate::kit::{self, Corner};
+use crate::liberty::{header, kit as kitlib};
+use crate::model::{ArcView, CellView, Direction, PgPin, PinView, Sense, Table};
+use crate::spice::{age, deck};
+use anyhow::{bail, Context, Result};
+use function::SideState;
+use measure::{Bench, Edges, Job, Point};
+use serde::{Deserialize, Serialize};
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+/// Points of one deck; small enough to spread a cell over the workers.
+const CHUNK: usize = 24;
+
+/// Rounds of midpoint insertion before the remaining misses are reported.
+pub const MAX_ROUNDS: usize = 4;
+
+/// Slew and load at which input capacitance is measured.
+const PINCAP_SLEW: f64 = 0.05e-9;
+
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct StateResult {
+    pub when: String,
+    pub levels: BTreeMap<String, bool>,
+    pub positive: bool,
+}
+
+/// Delay and slew tables of one side state at one shift.
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct Tables {
+    pub cell_rise: Vec<Vec<f64>>,
+    pub cell_fall: Vec<Vec<f64>>,
+    pub rise_transition: Vec<Vec<f64>>,
+    pub fall_transition: Vec<Vec<f64>>,
+}
+
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct ArcResult {
+    pub related: String,
+    pub pin: String,
+    pub sense: Sense,
+    pub states: Vec<StateResult>,
+    pub slews: Vec<f64>,
+    pub loads: Vec<f64>,
+    /// tables[state][shift]
+    pub tables: Vec<Vec<Tables>>,
+    /// midpoint checks that still missed after the last round
+    pub misses: Vec<String>,
+    pub rounds: usize,
+}
+
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct CellResult {
+    pub cell: String,
+    pub corner: String,
+    pub shifts: Vec<f64>,
+    pub area: f64,
+    pub pg_pins: Vec<PgPin>,
+    pub inputs: Vec<String>,
+    pub outputs: Vec<(String, String)>,
+    /// input pin to (rise, fall) capacitance at each shift
+    pub capacitance: BTreeMap<String, Vec<(f64, f64)>>,
+    pub arcs: Vec<ArcResult>,
+}
+
+pub struct Options {
+    pub shifts: Vec<f64>,
+    pub char_dir: PathBuf,
+    pub largest_load: Option<f64>,
+}
+
+pub fn result_path(char_dir: &Path, corner: &str, cell: &str) -> PathBuf {
+    char_dir.join(corner).join(format!("{cell}.json"))
+}
+
+pub fn load_result(path: &Path) -> Result<CellResult> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))?;
+    serde_json::from_str(&text).with_context(|| format!("{} is not a characterisation result", path.display()))
+}
+
+/// The kit's max_capacitance of the cell's outputs, so that the load index spans
+/// the kit's own range. Only this limit is read, never a table.
+pub fn largest_load(liberty: &Path, cell: &str) -> Result<f64> {
+    let text = std::fs::read_to_string(liberty).with_context(|| format!("cannot read {}", liberty.display()))?;
+    let document = header::parse_liberty(&text, &liberty.display().to_string())?;
+    let library = document.library()?;
+    let (_, group) = library
+        .groups("cell")
+        .find(|(statement, _)| statement.title() == Some(cell))
+        .with_context(|| format!("{cell} not found in {}", liberty.display()))?;
+    let unit = library.complex("capacitive_load_unit").context("no capacitive_load_unit in the kit Liberty")?;
+    let scale = match unit {
+        [count, name] => header::capacitance_scale(count.text, name.text),
+        _ => None,
+    }
+    .context("unreadable capacitive_load_unit in the kit Liberty")?;
+    let mut largest = f64::INFINITY;
+    for (_, pin) in group.groups("pin") {
+        if pin.simple("direction").map(|d| d.text) == Some("output") {
+            let value = pin.simple("max_capacitance").and_then(|v| v.number()).with_context(|| format!("{cell} output has no max_capacitance"))?;
+            largest = largest.min(value * scale);
+        }
+    }
+    if !largest.is_finite() {
+        bail!("{cell} has no output pin");
+    }
+    Ok(largest)
+}
+
+/// The shared parts of every deck of one cell at one corner.
+pub fn bench(cell: &str, corner: &Corner, run_root: &Path) -> Result<Bench> {
+    let header = header::read_header(&kit::liberty(&corner.header))?;
+    let subckt = age::source(cell)?;
+    let models = deck::model_section(&kit::combined_models(), &corner.process)?;
+    let library = kit::combined_models();
+    let size = std::fs::metadata(&library).map(|m| m.len()).unwrap_or(0);
+    Ok(Bench {
+        cell: cell.to_string(),
+        corner: corner.clone(),
+        header,
+        models,
+        model_key: format!("{}:{size}", library.display()),
+        netlist: age::aged_text(&subckt, 0.0),
+        ports: subckt.ports.clone(),
+        shift_parameters: age::shift_parameters(&subckt),
+        run_root: run_root.to_path_buf(),
+        step_scale: 1.0,
+    })
+}
+
+struct ArcWork {
+    related: String,
+    pin: String,
+    states: Vec<SideState>,
+    slews: Vec<f64>,
+    loads: Vec<f64>,
+    done: BTreeMap<(usize, u64, u64, u64), Edges>,
+    finished: bool,
+    misses: Vec<String>,
+    rounds: usize,
+}
+
+fn key(state: usize, point: &Point) -> (usize, u64, u64, u64) {
+    (state, point.shift.to_bits(), point.slew.to_bits(), point.load.to_bits())
+}
+
+impl ArcWork {
+    fn wanted(&self, shifts: &[f64]) -> Vec<(usize, Point)> {
+        let centre_slews = grid::midpoints(&self.slews);
+        let centre_loads = grid::midpoints(&self.loads);
+        let mut out = Vec::new();
+        for state in 0..self.states.len() {
+            for &shift in shifts {
+                for (slews, loads) in [(&self.slews, &self.loads), (&centre_slews, &centre_loads)] {
+                    for &slew in slews.iter() {
+                        for &load in loads.iter() {
+                            let point = Point { slew, load, shift };
+                            if !self.done.contains_key(&key(state, &point)) {
+                                out.push((state, point));
+                            }
+                        }
+                    }
+                }
+            }
+        }
+        out
+    }
+
+    fn table(&self, state: usize, shift: f64, pick: fn(&Edges) -> f64) -> Result<Vec<Vec<f64>>> {
+        self.slews
+            .iter()
+            .map(|&slew| {
+                self.loads
+                    .iter()
+                    .map(|&load| {
+                        self.done
+                            .get(&key(state, &Point { slew, load, shift }))
+                            .map(pick)
+                            .with_context(|| format!("no run at slew {slew:e}, load {load:e}"))
+                    })
+                    .collect()
+            })
+            .collect()
+    }
+
+    /// Flag the intervals whose centre misses half the bound, or whose aged minus
+    /// fresh delay misses by more than 0.5 ps. Each miss flags the axis whose
+    /// curvature, judged from the grid around it, explains it.
+    fn check(&self, shifts: &[f64]) -> Result<(Vec<usize>, Vec<usize>, Vec<String>)> {
+        let picks: [(&str, fn(&Edges) -> f64, bool); 4] = [
+            ("cell_rise", |e| e.rise_delay, true),
+            ("cell_fall", |e| e.fall_delay, true),
+            ("rise_transition", |e| e.rise_slew, false),
+            ("fall_transition", |e| e.fall_slew, false),
+        ];
+        let centre_slews = grid::midpoints(&self.slews);
+        let centre_loads = grid::midpoints(&self.loads);
+        let (mut flag_slew, mut flag_load, mut notes) = (Vec::new(), Vec::new(), Vec::new());
+        for state in 0..self.states.len() {
+            for (name, pick, is_delay) in picks {
+                let tables: Vec<Vec<Vec<f64>>> = shifts.iter().map(|&shift| self.table(state, shift, pick)).collect::<Result<_>>()?;
+                for (i, &slew) in centre_slews.iter().enumerate() {
+                    for (j, &load) in centre_loads.iter().enumerate() {
+                        let fresh_run = pick(&self.done[&key(state, &Point { slew, load, shift: shifts[0] })]);
+                        let fresh_table = grid::bilinear(&self.slews, &self.loads, &tables[0], slew, load)?;
+                        for (k, &shift) in shifts.iter().enumerate() {
+                            let run = pick(&self.done[&key(state, &Point { slew, load, shift })]);
+                            let table = grid::bilinear(&self.slews, &self.loads, &tables[k], slew, load)?;
+                            let mut text = format!(
+                                "{name} {} at {:.4} ns, {:.4} pF, {:.0} mV: table {:.2} ps, run {:.2} ps",
+                                self.states[state].when(),
+                                slew * 1e9,
+                                load * 1e12,
+                                shift * 1e3,
+                                table * 1e12,
+                                run * 1e12
+                            );
+                            let own = (table - run).abs() > 0.5 * grid::bound(run);
+                            let off = (table - fresh_table) - (run - fresh_run);
+                            let difference = k > 0 && is_delay && off.abs() > grid::DIFFERENCE_S;
+                            if !own && !difference {
+                                continue;
+                            }
+                            if difference {
+                                text += &format!(", aged minus fresh off by {:.2} ps", off * 1e12);
+                            }
+                            // judge the axis on the table that missed: own values, or the difference
+                            let judged: Vec<Vec<f64>> = if own {
+                                tables[k].clone()
+                            } else {
+                                tables[k].iter().zip(&tables[0]).map(|(a, f)| a.iter().zip(f).map(|(x, y)| x - y).collect()).collect()
+                            };
+                            let (along_slew, along_load) = grid::curvature(&self.slews, &self.loads, &judged, i, j);
+                            if along_slew >= 0.25 * along_load {
+                                flag_slew.push(i);
+                            }
+                            if along_load >= 0.25 * along_slew {
+                                flag_load.push(j);
+                            }
+                            notes.push(text);
+                        }
+                    }
+                }
+            }
+        }
+        flag_slew.sort();
+        flag_slew.dedup();
+        flag_load.sort();
+        flag_load.dedup();
+        Ok((flag_slew, flag_load, notes))
+    }
+}
+
+/// Characterise one cell at one corner over every shift, and save the result.
+pub fn characterise(cell: &str, corner: &Corner, options: &Options) -> Result<CellResult> {
+    if corner.dvth != 0.0 {
+        bail!("characterise at the fresh corner ({}), the shifts are given with --dvth", corner.process);
+    }
+    let mut shifts = options.shifts.clone();
+    shifts.sort_by(f64::total_cmp);
+    shifts.dedup();
+    if shifts.first() != Some(&0.0) {
+        bail!("the shifts must include 0, the fresh tables");
+    }
+    if shifts.iter().any(|s| !(0.0..=0.3).contains(s)) {
+        bail!("shifts must lie between 0 and 0.3 V");
+    }
+    let run_root = options.char_dir.parent().unwrap_or(Path::new(".")).join("run");
+    let bench = bench(cell, corner, &run_root)?;
+    let facts = kitlib::kit_cell(&kit::liberty(&corner.header), cell)?;
+    let inputs = facts.inputs.clone();
+    if facts.outputs.is_empty() {
+        bail!("{cell} has no output with a function");
+    }
+    if !facts.three_state.is_empty() {
+        bail!("{cell} has a three-state output, which char does not measure yet");
+    }
+    let largest = match options.largest_load {
+        Some(load) => load,
+        None => largest_load(&kit::liberty(&corner.header), cell)?,
+    };
+    let loads = grid::load_index(largest)?;
+
+    // arcs and side states from the function
+    let mut work = Vec::new();
+    for (pin, text) in &facts.outputs {
+        let function = function::parse(text).with_context(|| format!("function of {cell} {pin}"))?;
+        for input in &inputs {
+            let states = function::side_states(&function, &inputs, input)?;
+            if states.is_empty() {
+                continue;
+            }
+            work.push(ArcWork {
+                related: input.clone(),
+                pin: pin.clone(),
+                states,
+                slews: grid::SLEW_INDEX.to_vec(),
+                loads: loads.clone(),
+                done: BTreeMap::new(),
+                finished: false,
+                misses: Vec::new(),
+                rounds: 0,
+            });
+        }
+    }
+
+    // grid and midpoints, then insertion until the midpoints hold
+    for round in 0..=MAX_ROUNDS {
+        let mut jobs: Vec<Job> = Vec::new();
+        let mut owners: Vec<(usize, usize, Vec<Point>)> = Vec::new();
+        for (a, arc) in work.iter().enumerate() {
+            if arc.finished {
+                continue;
+            }
+            let wanted = arc.wanted(&shifts);
+            for state in 0..arc.states.len() {
+                let points: Vec<Point> = wanted.iter().filter(|(s, _)| *s == state).map(|(_, p)| *p).collect();
+                for chunk in points.chunks(CHUNK) {
+                    let positive = arc.states[state].positive;
+                    jobs.push(bench.arc_deck(&arc.related, &arc.pin, &arc.states[state].levels, positive, chunk)?);
+                    owners.push((a, state, chunk.to_vec()));
+                }
+            }
+        }
+        if jobs.is_empty() {
+            break;
+        }
+        eprintln!("{cell} round {round}: {} decks, {} points", jobs.len(), jobs.iter().map(|job| job.points).sum::<usize>());
+        let outputs = measure::run_all(&jobs, &bench.model_key, &run_root, &format!("{cell} round {round}"))?;
+        for ((a, state, points), stdout) in owners.iter().zip(outputs) {
+            let positive = work[*a].states[*state].positive;
+            let edges = bench
+                .arc_results(&stdout, positive, points.len())
+                .with_context(|| format!("{cell} {} to {}", work[*a].related, work[*a].pin))?;
+            for (point, edge) in points.iter().zip(edges) {
+                work[*a].done.insert(key(*state, point), edge);
+            }
+        }
+        for arc in work.iter_mut().filter(|arc| !arc.finished) {
+            arc.rounds = round;
+            let (flag_slew, flag_load, notes) = arc.check(&shifts)?;
+            if notes.is_empty() {
+                arc.finished = true;
+            } else if round == MAX_ROUNDS {
+                arc.misses = notes;
+                arc.finished = true;
+            } else {
+                if std::env::var_os("JOSTLE_NOTES").is_some() {
+                    for note in &notes {
+                        eprintln!("  {note}");
+                    }
+                }
+                eprintln!(
+                    "{cell} {} to {}: {} midpoint misses, inserting {} slews and {} loads",
+                    arc.related,
+                    arc.pin,
+                    notes.len(),
+                    flag_slew.len(),
+                    flag_load.len()
+                );
+                arc.slews = grid::insert(&arc.slews, &flag_slew);
+                arc.loads = grid::insert(&arc.loads, &flag_load);
+            }
+        }
+    }
+
+    // input capacitance, with the first side state that switches the output
+    let mut cap_jobs = Vec::new();
+    let mut cap_pins = Vec::new();
+    for input in &inputs {
+        let arc = work.iter().find(|arc| &arc.related == input).with_context(|| format!("{cell} input {input} has no arc"))?;
+        cap_jobs.push(bench.pincap_deck(input, &arc.pin, &arc.states[0].levels, PINCAP_SLEW, loads[0], &shifts)?);
+        cap_pins.push(input.clone());
+    }
+    let outputs = measure::run_all(&cap_jobs, &bench.model_key, &run_root, &format!("{cell} capacitance"))?;
+    let mut capacitance = BTreeMap::new();
+    for (pin, stdout) in cap_pins.iter().zip(outputs) {
+        capacitance.insert(pin.clone(), bench.pincap_results(&stdout, shifts.len())?);
+    }
+
+    let mut arcs = Vec::new();
+    for arc in &work {
+        let positives: Vec<bool> = arc.states.iter().map(|s| s.positive).collect();
+        let sense = if positives.iter().all(|p| *p) {
+            Sense::PositiveUnate
+        } else if positives.iter().all(|p| !*p) {
+            Sense::NegativeUnate
+        } else {
+            Sense::NonUnate
+        };
+        let mut tables = Vec::new();
+        for state in 0..arc.states.len() {
+            let mut per_shift = Vec::new();
+            for &shift in &shifts {
+                per_shift.push(Tables {
+                    cell_rise: arc.table(state, shift, |e| e.rise_delay)?,
+                    cell_fall: arc.table(state, shift, |e| e.fall_delay)?,
+                    rise_transition: arc.table(state, shift, |e| e.rise_slew)?,
+                    fall_transition: arc.table(state, shift, |e| e.fall_slew)?,
+                });
+            }
+            tables.push(per_shift);
+        }
+        arcs.push(ArcResult {
+            related: arc.related.clone(),
+            pin: arc.pin.clone(),
+            sense,
+            states: arc
+                .states
+                .iter()
+                .map(|s| StateResult { when: s.when(), levels: s.levels.clone(), positive: s.positive })
+                .collect(),
+            slews: arc.slews.clone(),
+            loads: arc.loads.clone(),
+            tables,
+            misses: arc.misses.clone(),
+            rounds: arc.rounds,
+        });
+    }
+
+    let result = CellResult {
+        cell: cell.to_string(),
+        corner: corner.name.clone(),
+        shifts,
+        area: facts.area,
+        pg_pins: facts.pg_pins.clone(),
+        inputs,
+        outputs: facts.outputs.clone(),
+        capacitance,
+        arcs,
+    };
+    let path = result_path(&options.char_dir, &corner.name, cell);
+    std::fs::create_dir_all(path.parent().unwrap())?;
+    std::fs::write(&path, serde_json::to_string_pretty(&result)?)?;
+    Ok(result)
+}
+
+/// Per point, the side state with the slowest delay of one output edge, and its slew.
+pub fn slowest(delays: &[Vec<Vec<f64>>], slews: &[Vec<Vec<f64>>]) -> Result<(Vec<Vec<f64>>, Vec<Vec<f64>>)> {
+    let first = delays.first().context("an arc needs at least one side state")?;
+    if delays.len() != slews.len() {
+        bail!("delay and slew tables differ in count");
+    }
+    let mut delay = first.clone();
+    let mut slew = slews[0].clone();
+    for (table, slew_table) in delays.iter().zip(slews).skip(1) {
+        for (i, row) in table.iter().enumerate() {
+            for (j, &value) in row.iter().enumerate() {
+                if value > delay[i][j] {
+                    delay[i][j] = value;
+                    slew[i][j] = slew_table[i][j];
+                }
+            }
+        }
+    }
+    Ok((delay, slew))
+}
+
+impl CellResult {
+    fn shift_at(&self, dvth: f64) -> Result<usize> {
+        self.shifts
+            .iter()
+            .position(|s| (s - dvth).abs() < 1e-9)
+            .with_context(|| format!("{} was characterised at {:?} V, not at {dvth} V", self.cell, self.shifts))
+    }
+
+    /// The Liberty view of the cell at one characterised shift.
+    pub fn view(&self, dvth: f64) -> Result<CellView> {
+        let k = self.shift_at(dvth)?;
+        let mut pins = Vec::new();
+        for input in &self.inputs {
+            let (rise, fall) = self.capacitance.get(input).and_then(|c| c.get(k)).copied().with_context(|| format!("{} pin {input} has no capacitance", self.cell))?;
+            let largest_slew = self.arcs.iter().filter(|a| &a.related == input).filter_map(|a| a.slews.last().copied()).fold(0.0, f64::max);
+            pins.push(PinView {
+                name: input.clone(),
+                direction: Direction::Input,
+                function: None,
+                rise_capacitance: Some(rise),
+                fall_capacitance: Some(fall),
+                max_capacitance: None,
+                max_transition: Some(largest_slew),
+            });
+        }
+        for (pin, function) in &self.outputs {
+            let largest = self.arcs.iter().filter(|a| &a.pin == pin).filter_map(|a| a.loads.last().copied()).fold(f64::INFINITY, f64::min);
+            pins.push(PinView {
+                name: pin.clone(),
+                direction: Direction::Output,
+                function: Some(function.clone()),
+                rise_capacitance: None,
+                fall_capacitance: None,
+                max_capacitance: largest.is_finite().then_some(largest),
+                max_transition: None,
+            });
+        }
+        let mut arcs = Vec::new();
+        for arc in &self.arcs {
+            let table = |values: Vec<Vec<f64>>| Table { slew: arc.slews.clone(), load: arc.loads.clone(), values };
+            if arc.sense == Sense::NonUnate {
+                for (state, tables) in arc.states.iter().zip(&arc.tables) {
+                    let t = &tables[k];
+                    arcs.push(ArcView {
+                        related_pin: arc.related.clone(),
+                        pin: arc.pin.clone(),
+                        sense: if state.positive { Sense::PositiveUnate } else { Sense::NegativeUnate },
+                        when: Some(state.when.clone()),
+                        cell_rise: table(t.cell_rise.clone()),
+                        cell_fall: table(t.cell_fall.clone()),
+                        rise_transition: table(t.rise_transition.clone()),
+                        fall_transition: table(t.fall_transition.clone()),
+                    });
+                }
+            } else {
+                let at: Vec<&Tables> = arc.tables.iter().map(|per_shift| &per_shift[k]).collect();
+                let (rise, rise_slew) = slowest(
+                    &at.iter().map(|t| t.cell_rise.clone()).collect::<Vec<_>>(),
+                    &at.iter().map(|t| t.rise_transition.clone()).collect::<Vec<_>>(),
+                )?;
+                let (fall, fall_slew) = slowest(
+                    &at.iter().map(|t| t.cell_fall.clone()).collect::<Vec<_>>(),
+                    &at.iter().map(|t| t.fall_transition.clone()).collect::<Vec<_>>(),
+                )?;
+                arcs.push(ArcView {
+                    related_pin: arc.related.clone(),
+                    pin: arc.pin.clone(),
+                    sense: arc.sense,
+                    when: None,
+                    cell_rise: table(rise),
+                    cell_fall: table(fall),
+                    rise_transition: table(rise_slew),
+                    fall_transition: table(fall_slew),
+                });
+            }
+        }
+        Ok(CellView { name: self.cell.clone(), area: self.area, pg_pins: self.pg_pins.clone(), pins, arcs, dont_use: false })
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn slowest_state_is_kept_in_either_order() {
+        let a = vec![vec![10.0, 20.0]];
+        let b = vec![vec![15.0, 5.0]];
+        let slew_a = vec![vec![1.0, 2.0]];
+        let slew_b = vec![vec![3.0, 4.0]];
+        let (delay, slew) = slowest(&[a.clone(), b.clone()], &[slew_a.clone(), slew_b.clone()]).unwrap();
+        assert_eq!(delay, vec![vec![15.0, 20.0]]);
+        assert_eq!(slew, vec![vec![3.0, 2.0]]);
+        let (delay, slew) = slowest(&[b, a], &[slew_b, slew_a]).unwrap();
+        assert_eq!(delay, vec![vec![15.0, 20.0]]);
+        assert_eq!(slew, vec![vec![3.0, 2.0]]);
+        assert!(slowest(&[], &[]).is_err());
+    }
+}

@@ -1,1 +1,450 @@
-// Liberty verilog
+// Verilog cell models
+
+use crate::model::{ArcView, CellView, Direction, Table};
+use anyhow::{anyhow, bail, Result};
+use std::collections::BTreeMap;
+use std::fmt::Write;
+
+/// A Liberty Boolean expression.
+#[derive(Clone, Debug, PartialEq)]
+pub enum Function {
+    Pin(String),
+    Constant(bool),
+    Not(Box<Function>),
+    And(Vec<Function>),
+    Or(Vec<Function>),
+    Xor(Vec<Function>),
+}
+
+#[derive(Clone, Debug, PartialEq)]
+enum Token {
+    Name(String),
+    Constant(bool),
+    Open,
+    Close,
+    Not,
+    Prime,
+    And,
+    Or,
+    Xor,
+}
+
+fn tokens(text: &str) -> Result<Vec<Token>> {
+    let mut found = Vec::new();
+    let mut chars = text.char_indices().peekable();
+    while let Some((at, c)) = chars.next() {
+        let token = match c {
+            ' ' | '\t' => continue,
+            '(' => Token::Open,
+            ')' => Token::Close,
+            '!' => Token::Not,
+            '\'' => Token::Prime,
+            '&' | '*' => Token::And,
+            '|' | '+' => Token::Or,
+            '^' => Token::Xor,
+            c if c.is_ascii_alphanumeric() || c == '_' => {
+                let mut end = at + c.len_utf8();
+                while let Some(&(next, c)) = chars.peek() {
+                    if !(c.is_ascii_alphanumeric() || c == '_' || c == '[' || c == ']') {
+                        break;
+                    }
+                    end = next + c.len_utf8();
+                    chars.next();
+                }
+                match &text[at..end] {
+                    "0" => Token::Constant(false),
+                    "1" => Token::Constant(true),
+                    word if word.starts_with(|c: char| c.is_ascii_digit()) => bail!("{word:?} is not a pin name in function {text:?}"),
+                    word => Token::Name(word.to_string()),
+                }
+            }
+            other => bail!("character {other:?} is not allowed in function {text:?}"),
+        };
+        found.push(token);
+    }
+    Ok(found)
+}
+
+struct Reader<'t> {
+    tokens: &'t [Token],
+    at: usize,
+    text: &'t str,
+}
+
+impl Reader<'_> {
+    fn peek(&self) -> Option<&Token> {
+        self.tokens.get(self.at)
+    }
+
+    fn chain(&mut self, operator: Token, next: fn(&mut Self) -> Result<Function>, make: fn(Vec<Function>) -> Function) -> Result<Function> {
+        let mut operands = vec![next(self)?];
+        loop {
+            let juxtaposed = operator == Token::And && matches!(self.peek(), Some(Token::Name(_) | Token::Constant(_) | Token::Open | Token::Not));
+            if self.peek() == Some(&operator) {
+                self.at += 1;
+            } else if !juxtaposed {
+                break;
+            }
+            operands.push(next(self)?);
+        }
+        Ok(if operands.len() == 1 { operands.remove(0) } else { make(operands) })
+    }
+
+    fn or(&mut self) -> Result<Function> {
+        self.chain(Token::Or, Self::and, Function::Or)
+    }
+
+    fn and(&mut self) -> Result<Function> {
+        self.chain(Token::And, Self::xor, Function::And)
+    }
+
+    fn xor(&mut self) -> Result<Function> {
+        self.chain(Token::Xor, Self::unary, Function::Xor)
+    }
+
+    fn unary(&mut self) -> Result<Function> {
+        let token = self.peek().cloned();
+        self.at += 1;
+        let mut found = match token {
+            Some(Token::Not) => return Ok(Function::Not(Box::new(self.unary()?))),
+            Some(Token::Name(name)) => Function::Pin(name),
+            Some(Token::Constant(value)) => Function::Constant(value),
+            Some(Token::Open) => {
+                let inner = self.or()?;
+                if self.peek() != Some(&Token::Close) {
+                    bail!("missing ')' in function {:?}", self.text);
+                }
+                self.at += 1;
+                inner
+            }
+            _ => bail!("function {:?} lacks an operand at token {}", self.text, self.at),
+        };
+        while self.peek() == Some(&Token::Prime) {
+            self.at += 1;
+            found = Function::Not(Box::new(found));
+        }
+        Ok(found)
+    }
+}
+
+/// Parse a Liberty function; precedence from high to low is `!` and `'`, `^`, AND, OR.
+pub fn parse_function(text: &str) -> Result<Function> {
+    let tokens = tokens(text)?;
+    if tokens.is_empty() {
+        bail!("empty function");
+    }
+    let mut reader = Reader { tokens: &tokens, at: 0, text };
+    let found = reader.or()?;
+    if reader.at != tokens.len() {
+        bail!("function {text:?} has an unexpected {:?}", tokens[reader.at]);
+    }
+    Ok(found)
+}
+
+impl Function {
+    pub fn eval(&self, levels: &BTreeMap<String, bool>) -> Result<bool> {
+        Ok(match self {
+            Function::Pin(name) => *levels.get(name).ok_or_else(|| anyhow!("pin {name} has no level"))?,
+            Function::Constant(value) => *value,
+            Function::Not(inner) => !inner.eval(levels)?,
+            Function::And(operands) => operands.iter().try_fold(true, |all, operand| Ok::<_, anyhow::Error>(operand.eval(levels)? && all))?,
+            Function::Or(operands) => operands.iter().try_fold(false, |any, operand| Ok::<_, anyhow::Error>(operand.eval(levels)? || any))?,
+            Function::Xor(operands) => operands.iter().try_fold(false, |odd, operand| Ok::<_, anyhow::Error>(operand.eval(levels)? ^ odd))?,
+        })
+    }
+
+    /// Pin names in order of first use.
+    pub fn pins(&self) -> Vec<String> {
+        let mut names = Vec::new();
+        self.collect(&mut names);
+        names
+    }
+
+    fn collect(&self, names: &mut Vec<String>) {
+        match self {
+            Function::Pin(name) if !names.contains(name) => names.push(name.clone()),
+            Function::Pin(_) | Function::Constant(_) => {}
+            Function::Not(inner) => inner.collect(names),
+            Function::And(operands) | Function::Or(operands) | Function::Xor(operands) => operands.iter().for_each(|operand| operand.collect(names)),
+        }
+    }
+
+    /// Verilog expression with bitwise operators.
+    pub fn verilog(&self) -> String {
+        self.show(&Notation { not: "~", and: " & ", or: " | ", xor: " ^ ", low: "1'b0", high: "1'b1", escape: true })
+    }
+
+    /// Compact Liberty form such as `A&!B`, also used as `sdf_cond`.
+    pub fn liberty(&self) -> String {
+        self.show(&Notation { not: "!", and: "&", or: "|", xor: "^", low: "0", high: "1", escape: false })
+    }
+
+    fn show(&self, notation: &Notation) -> String {
+        let operand = |inner: &Function| match inner {
+            Function::And(_) | Function::Or(_) | Function::Xor(_) => format!("({})", inner.show(notation)),
+            _ => inner.show(notation),
+        };
+        let join = |operands: &[Function], separator: &str| operands.iter().map(operand).collect::<Vec<_>>().join(separator);
+        match self {
+            Function::Pin(name) if notation.escape => identifier(name),
+            Function::Pin(name) => name.clone(),
+            Function::Constant(false) => notation.low.to_string(),
+            Function::Constant(true) => notation.high.to_string(),
+            Function::Not(inner) => format!("{}{}", notation.not, operand(inner)),
+            Function::And(operands) => join(operands, notation.and),
+            Function::Or(operands) => join(operands, notation.or),
+            Function::Xor(operands) => join(operands, notation.xor),
+        }
+    }
+}
+
+struct Notation {
+    not: &'static str,
+    and: &'static str,
+    or: &'static str,
+    xor: &'static str,
+    low: &'static str,
+    high: &'static str,
+    escape: bool,
+}
+
+/// A Verilog identifier for a pin, escaped when it is not a plain one.
+pub fn identifier(name: &str) -> String {
+    let plain = name.starts_with(|c: char| c.is_ascii_alphabetic() || c == '_') && name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_' || c == '$');
+    if plain { name.to_string() } else { format!("\\{name} ") }
+}
+
+/// Table entry at the middle of both indexes, in seconds; `None` for an absent table.
+fn middle(table: &Table) -> Option<f64> {
+    let row = table.values.get(table.values.len() / 2)?;
+    row.get(row.len() / 2).copied()
+}
+
+/// (input, output) and its rise and fall delay in seconds
+type PathDelay = ((String, String), Option<f64>, Option<f64>);
+
+/// Path delays per (input, output) pair: the middle entry of the cell_rise and cell_fall tables,
+/// the largest over the pair's arcs.
+fn path_delays(arcs: &[ArcView]) -> Vec<PathDelay> {
+    let mut paths: Vec<PathDelay> = Vec::new();
+    for arc in arcs {
+        let key = (arc.related_pin.clone(), arc.pin.clone());
+        let index = match paths.iter().position(|(found, ..)| *found == key) {
+            Some(index) => index,
+            None => {
+                paths.push((key, None, None));
+                paths.len() - 1
+            }
+        };
+        let larger = |old: Option<f64>, new: Option<f64>| match (old, new) {
+            (Some(a), Some(b)) => Some(a.max(b)),
+            (a, b) => a.or(b),
+        };
+        paths[index].1 = larger(paths[index].1, middle(&arc.cell_rise));
+        paths[index].2 = larger(paths[index].2, middle(&arc.cell_fall));
+    }
+    paths
+}
+
+/// A functional Verilog module of a cell, with a specify block whose delays come from its tables.
+pub fn verilog_model(cell: &CellView) -> Result<String> {
+    if cell.pins.is_empty() {
+        bail!("{} has no signal pins", cell.name);
+    }
+    let inputs: Vec<&str> = cell.pins.iter().filter(|pin| pin.direction == Direction::Input).map(|pin| pin.name.as_str()).collect();
+    let mut text = String::new();
+
+    // Declare ports
+    writeln!(text, "// {} model, generated by jostle from its Liberty function", cell.name)?;
+    writeln!(text, "`timescale 1ns/1ps")?;
+    let ports: Vec<String> = cell.pins.iter().map(|pin| identifier(&pin.name)).collect();
+    writeln!(text, "module {} ({});", identifier(&cell.name), ports.join(", "))?;
+    for pin in &cell.pins {
+        let direction = match pin.direction {
+            Direction::Input => "input",
+            Direction::Output => "output",
+        };
+        writeln!(text, "    {direction} {};", identifier(&pin.name))?;
+    }
+    text.push('\n');
+
+    // Assign outputs
+    for pin in cell.pins.iter().filter(|pin| pin.direction == Direction::Output) {
+        let source = pin.function.as_deref().ok_or_else(|| anyhow!("output {} of {} has no function", pin.name, cell.name))?;
+        let function = parse_function(source).map_err(|error| anyhow!("{} pin {}: {error}", cell.name, pin.name))?;
+        if let Some(stranger) = function.pins().into_iter().find(|name| !inputs.contains(&name.as_str())) {
+            bail!("function {source:?} of {} pin {} names {stranger}, which is not an input", cell.name, pin.name);
+        }
+        writeln!(text, "    assign {} = {};", identifier(&pin.name), function.verilog())?;
+    }
+
+    // Add path delays
+    let paths = path_delays(&cell.arcs);
+    if !paths.is_empty() {
+        writeln!(text, "\n    specify")?;
+        for ((input, output), rise, fall) in paths {
+            let nanoseconds = |seconds: f64| format!("{:.4}", seconds * 1e9);
+            let delays = match (rise, fall) {
+                (Some(rise), Some(fall)) => format!("({}, {})", nanoseconds(rise), nanoseconds(fall)),
+                (Some(only), None) | (None, Some(only)) => nanoseconds(only),
+                (None, None) => bail!("arc {input} to {output} of {} has no delay table", cell.name),
+            };
+            writeln!(text, "        ({} => {}) = {delays};", identifier(&input), identifier(&output))?;
+        }
+        writeln!(text, "    endspecify")?;
+    }
+    writeln!(text, "endmodule")?;
+    Ok(text)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::model::{PgPin, PinView, Sense};
+    use std::path::PathBuf;
+    use std::process::Command;
+
+    fn pin(name: &str, direction: Direction, function: Option<&str>) -> PinView {
+        PinView {
+            name: name.into(),
+            direction,
+            function: function.map(String::from),
+            rise_capacitance: None,
+            fall_capacitance: None,
+            max_capacitance: None,
+            max_transition: None,
+        }
+    }
+
+    fn table(scale: f64) -> Table {
+        Table { slew: vec![1e-11, 1e-10, 1e-9], load: vec![1e-15, 1e-14, 1e-13], values: (0..3).map(|i| (0..3).map(|j| scale * (1 + i + 3 * j) as f64).collect()).collect() }
+    }
+
+    fn arc(related: &str, output: &str) -> ArcView {
+        ArcView {
+            related_pin: related.into(),
+            pin: output.into(),
+            sense: Sense::NegativeUnate,
+            when: None,
+            cell_rise: table(1e-11),
+            cell_fall: table(2e-11),
+            rise_transition: table(1e-11),
+            fall_transition: table(1e-11),
+        }
+    }
+
+    fn cell(name: &str, inputs: &[&str], output: &str, function: &str) -> CellView {
+        let mut pins: Vec<PinView> = inputs.iter().map(|name| pin(name, Direction::Input, None)).collect();
+        pins.push(pin(output, Direction::Output, Some(function)));
+        CellView {
+            name: name.into(),
+            area: 1.0,
+            pg_pins: vec![PgPin { name: "VPWR".into(), pg_type: "primary_power".into() }],
+            pins,
+            arcs: inputs.iter().map(|input| arc(input, output)).collect(),
+            dont_use: false,
+        }
+    }
+
+    fn folder(test: &str) -> PathBuf {
+        let folder = std::env::temp_dir().join(format!("jostle-liberty-{}-{test}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        folder
+    }
+
+    /// Run every input vector of a model in Icarus and compare its output with the parsed function
+    /// and with the truth table written out here.
+    fn check_truth_table(cell: &CellView, truth: fn(&[bool]) -> bool) {
+        let model = verilog_model(cell).unwrap();
+        eprintln!("{model}");
+        let inputs: Vec<&str> = cell.pins.iter().filter(|pin| pin.direction == Direction::Input).map(|pin| pin.name.as_str()).collect();
+        let output = cell.pins.iter().find(|pin| pin.direction == Direction::Output).unwrap();
+        let function = parse_function(output.function.as_deref().unwrap()).unwrap();
+        let connections: Vec<String> = inputs.iter().enumerate().map(|(bit, name)| format!(".{name}(vector[{bit}])")).collect();
+        let bench = format!(
+            "`timescale 1ns/1ps\nmodule bench;\n    reg [{width}:0] vector;\n    wire out;\n    {name} dut({ports}, .{output}(out));\n    integer code;\n    initial begin\n        for (code = 0; code < {count}; code = code + 1) begin\n            vector = code;\n            #1 $display(\"ROW %b %b\", vector, out);\n        end\n    end\nendmodule\n",
+            width = inputs.len() - 1,
+            name = cell.name,
+            ports = connections.join(", "),
+            output = output.name,
+            count = 1 << inputs.len(),
+        );
+        let folder = folder(&cell.name);
+        std::fs::write(folder.join("model.v"), &model).unwrap();
+        std::fs::write(folder.join("bench.v"), bench).unwrap();
+        let compiled = Command::new("iverilog").args(["-g2012", "-o", "bench.vvp", "bench.v", "model.v"]).current_dir(&folder).output().expect("iverilog must be on PATH");
+        assert!(compiled.status.success(), "iverilog failed: {}", String::from_utf8_lossy(&compiled.stderr));
+        let run = Command::new("vvp").args(["-n", "bench.vvp"]).current_dir(&folder).output().expect("vvp must be on PATH");
+        let stdout = String::from_utf8_lossy(&run.stdout);
+        let rows: Vec<&str> = stdout.lines().filter(|line| line.starts_with("ROW ")).collect();
+        assert_eq!(rows.len(), 1 << inputs.len(), "vvp printed: {stdout}");
+        for row in rows {
+            let words: Vec<&str> = row.split_whitespace().collect();
+            let levels: BTreeMap<String, bool> = inputs.iter().enumerate().map(|(bit, name)| (name.to_string(), words[1].as_bytes()[inputs.len() - 1 - bit] == b'1')).collect();
+            let vector: Vec<bool> = inputs.iter().map(|name| levels[*name]).collect();
+            assert_eq!(function.eval(&levels).unwrap(), truth(&vector), "parsed function of {} at {levels:?}", cell.name);
+            let expected = if truth(&vector) { "1" } else { "0" };
+            eprintln!("{}: inputs {} out {} expected {expected}", cell.name, words[1], words[2]);
+            assert_eq!(words[2], expected, "{} at {:?}", cell.name, levels);
+        }
+        std::fs::remove_dir_all(folder).ok();
+    }
+
+    #[test]
+    fn nand3_and_buf_models_follow_their_functions() {
+        check_truth_table(&cell("sky130_fd_sc_hd__nand3_1", &["A", "B", "C"], "Y", "(!A) | (!B) | (!C)"), |v| !(v[0] && v[1] && v[2]));
+        check_truth_table(&cell("sky130_fd_sc_hd__buf_1", &["A"], "X", "(A)"), |v| v[0]);
+        check_truth_table(&cell("jostle_test_mux", &["A0", "A1", "S"], "Y", "A0 S' + A1*S"), |v| if v[2] { v[1] } else { v[0] });
+        check_truth_table(&cell("jostle_test_or", &["CLK", "IN0", "IN1", "IN2"], "OUT", "CLK & (IN0 | IN1 | IN2)"), |v| v[0] && (v[1] || v[2] || v[3]));
+        check_truth_table(&cell("jostle_test_xnor", &["A", "B", "C"], "Y", "!(A ^ B) & C"), |v| (v[0] == v[1]) && v[2]);
+    }
+
+    #[test]
+    fn functions_parse_with_every_operator() {
+        let levels = |a: bool, b: bool, c: bool| -> BTreeMap<String, bool> { [("A", a), ("B", b), ("C", c)].iter().map(|(k, v)| (k.to_string(), *v)).collect() };
+        assert_eq!(parse_function("A B' + C").unwrap(), parse_function("(A & !B) | C").unwrap());
+        assert_eq!(parse_function("A ^ B & C").unwrap(), parse_function("(A ^ B) & C").unwrap());
+        assert_eq!(parse_function("A*B").unwrap(), parse_function("A&B").unwrap());
+        assert_eq!(parse_function("!(A|B)").unwrap().verilog(), "~(A | B)");
+        assert_eq!(parse_function("(!A) | (!B) | (!C)").unwrap().verilog(), "~A | ~B | ~C");
+        assert_eq!(parse_function("A&!B").unwrap().liberty(), "A&!B");
+        assert_eq!(parse_function("A (B + 1)").unwrap().verilog(), "A & (B | 1'b1)");
+        let xnor = parse_function("!(A ^ B)").unwrap();
+        assert!(xnor.eval(&levels(true, true, false)).unwrap() && !xnor.eval(&levels(true, false, false)).unwrap());
+        assert_eq!(parse_function("A^B^C").unwrap().eval(&levels(true, true, true)).unwrap(), true);
+        assert!(parse_function("Z").unwrap().eval(&levels(true, true, true)).is_err());
+    }
+
+    #[test]
+    fn garbled_functions_fail() {
+        for text in ["", "A &", "(A | B", "A | B)", "A $ B", "A | | B", "2A", "!", "()"] {
+            assert!(parse_function(text).is_err(), "{text:?} parsed");
+        }
+        let mut bad = cell("jostle_test_bad", &["A"], "Y", "(A");
+        assert!(verilog_model(&bad).is_err());
+        bad.pins[1].function = Some("A & B".into());
+        assert!(verilog_model(&bad).unwrap_err().to_string().contains("B"));
+        bad.pins[1].function = None;
+        assert!(verilog_model(&bad).is_err());
+    }
+
+    #[test]
+    fn specify_takes_the_middle_entry_of_the_slower_arc() {
+        let mut nand = cell("jostle_test_nand", &["A", "B"], "Y", "!(A&B)");
+        let mut slower = arc("A", "Y");
+        slower.when = Some("B".into());
+        slower.cell_rise = table(3e-11);
+        nand.arcs.push(slower.clone());
+        let model = verilog_model(&nand).unwrap();
+        // The middle entry is 5 units, so 0.15 ns for the slower rise and 0.10 ns for the fall
+        assert!(model.contains("(A => Y) = (0.1500, 0.1000);"), "{model}");
+        assert!(model.contains("(B => Y) = (0.0500, 0.1000);"), "{model}");
+
+        // Swap the order of the arcs and expect the same largest entry
+        nand.arcs.swap(0, 2);
+        assert!(verilog_model(&nand).unwrap().contains("(A => Y) = (0.1500, 0.1000);"));
+        slower.cell_rise = table(0.5e-11);
+        nand.arcs[0] = slower;
+        assert!(verilog_model(&nand).unwrap().contains("(A => Y) = (0.0500, 0.1000);"));
+    }
+}
