@@ -120,10 +120,10 @@ impl Bench {
             let (a2, b2) = slew_pair(out_second);
             lines.push(format!(
                 "alterparam slew={:e}\nalterparam cload={:e}\nalterparam shift={}\nalterparam tfirst={first:e}\nalterparam tsecond={second:e}\nreset\ntran {:e} {stop:e}\n\
-                 meas tran jm{k}_d1 trig v({related}) val={} rise=1 targ v({pin}) val={} {out_first}=1\n\
-                 meas tran jm{k}_s1 trig v({pin}) val={a1} {out_first}=1 targ v({pin}) val={b1} {out_first}=1\n\
-                 meas tran jm{k}_d2 trig v({related}) val={} fall=1 targ v({pin}) val={} {out_second}=1 td={second:e}\n\
-                 meas tran jm{k}_s2 trig v({pin}) val={a2} {out_second}=1 td={second:e} targ v({pin}) val={b2} {out_second}=1 td={second:e}\n\
+                 meas tran jm{k}_d1 trig v({related}) val={:.4} rise=1 targ v({pin}) val={:.4} {out_first}=1\n\
+                 meas tran jm{k}_s1 trig v({pin}) val={a1:.4} {out_first}=1 targ v({pin}) val={b1:.4} {out_first}=1\n\
+                 meas tran jm{k}_d2 trig v({related}) val={:.4} fall=1 targ v({pin}) val={:.4} {out_second}=1 td={second:e}\n\
+                 meas tran jm{k}_s2 trig v({pin}) val={a2:.4} {out_second}=1 td={second:e} targ v({pin}) val={b2:.4} {out_second}=1 td={second:e}\n\
                  meas tran jm{k}_v1 find v({pin}) at={second:e}\n\
                  meas tran jm{k}_v2 find v({pin}) at={:e}",
                 point.slew,
@@ -261,4 +261,71 @@ pub fn run_all(jobs: &[Job], model_key: &str, run_root: &Path, label: &str) -> R
         .collect();
     bar.finish_and_clear();
     outputs.into_iter().collect()
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::liberty::header;
+
+    fn bench() -> Bench {
+        let corner = crate::kit::corner("tt").unwrap();
+        Bench {
+            cell: "sky130_fd_sc_hd__inv_1".into(),
+            header: header::read_header(&crate::kit::liberty(&corner.header)).unwrap(),
+            corner,
+            models: String::new(),
+            model_key: String::new(),
+            netlist: String::new(),
+            ports: vec!["A".into(), "VGND".into(), "VNB".into(), "VPB".into(), "VPWR".into(), "Y".into()],
+            shift_parameters: vec!["dvth_x0".into()],
+            run_root: PathBuf::from("unused"),
+            step_scale: 1.0,
+        }
+    }
+
+    fn output(v1: f64, v2: f64) -> String {
+        format!(
+            "Circuit: test\njm0_d1              =  2.0e-11 targ=  1e-10 trig=  8e-11\njm0_s1 = 1.5e-11\njm0_d2 = 3.0e-11\njm0_s2 = 2.5e-11\njm0_v1 = {v1}\njm0_v2 = {v2}\n"
+        )
+    }
+
+    #[test]
+    fn negative_arc_takes_the_fall_first() {
+        let edges = bench().arc_results(&output(0.0, 1.8), false, 1).unwrap();
+        assert_eq!(edges[0], Edges { fall_delay: 2.0e-11, fall_slew: 1.5e-11, rise_delay: 3.0e-11, rise_slew: 2.5e-11 });
+        let edges = bench().arc_results(&output(1.8, 0.0), true, 1).unwrap();
+        assert_eq!(edges[0], Edges { rise_delay: 2.0e-11, rise_slew: 1.5e-11, fall_delay: 3.0e-11, fall_slew: 2.5e-11 });
+    }
+
+    #[test]
+    fn settling_limit_is_one_percent_of_the_supply() {
+        assert!(bench().arc_results(&output(0.0179, 1.8), false, 1).is_ok());
+        assert!(bench().arc_results(&output(0.0181, 1.8), false, 1).is_err());
+        assert!(bench().arc_results(&output(0.0, 1.7819), false, 1).is_err());
+    }
+
+    #[test]
+    fn missing_or_garbled_measurements_fail() {
+        let text = output(0.0, 1.8);
+        let missing = text.replace("jm0_s2 = 2.5e-11\n", "");
+        assert!(bench().arc_results(&missing, false, 1).is_err());
+        let garbled = text.replace("jm0_s2 = 2.5e-11", "jm0_s2 = failed");
+        assert!(bench().arc_results(&garbled, false, 1).is_err());
+        assert!(bench().arc_results(&text, false, 2).is_err());
+        assert!(bench().pincap_results("jc0_qr = -3.6e-15\n", 1).is_err());
+        let caps = bench().pincap_results("jc0_qr = -3.6e-15\njc0_qf = 3.2e-15\n", 1).unwrap();
+        assert!((caps[0].0 - 2.0e-15).abs() < 1e-20 && (caps[0].1 - 3.2e-15 / 1.8).abs() < 1e-20);
+    }
+
+    #[test]
+    fn deck_carries_thresholds_and_shift_parameters() {
+        let sides = BTreeMap::new();
+        let job = bench().arc_deck("A", "Y", &sides, false, &[Point { slew: 1e-11, load: 5e-16, shift: 0.05 }]).unwrap();
+        assert!(job.text.starts_with("* jostle delay and slew deck"));
+        assert!(job.text.contains("xdut A vgnd vgnd vpwr vpwr Y sky130_fd_sc_hd__inv_1 dvth_x0={shift}"));
+        assert!(job.text.contains("alterparam shift=0.05"));
+        assert!(job.text.contains("trig v(A) val=0.9000 rise=1 targ v(Y) val=0.9000 fall=1"));
+        assert!(job.text.contains("trig v(Y) val=1.4400 fall=1 targ v(Y) val=0.3600 fall=1"));
+    }
 }

@@ -290,7 +290,7 @@ pub fn characterise(cell: &str, corner: &Corner, options: &Options) -> Result<Ce
     // arcs and side states from the function
     let mut work = Vec::new();
     for (pin, text) in &facts.outputs {
-        let function = function::parse(text).with_context(|| format!("function of {cell} {pin}"))?;
+        let function = crate::liberty::verilog::parse_function(text).with_context(|| format!("function of {cell} {pin}"))?;
         for input in &inputs {
             let states = function::side_states(&function, &inputs, input)?;
             if states.is_empty() {
@@ -545,6 +545,71 @@ impl CellResult {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    /// An arc whose runs follow `value(slew, load, shift)` for every edge, or only
+    /// the slews when `slews_only`, on a 3 x 2 grid.
+    fn arc(value: &dyn Fn(f64, f64, f64) -> f64, slews_only: bool) -> ArcWork {
+        let mut work = ArcWork {
+            related: "A".into(),
+            pin: "Y".into(),
+            states: vec![SideState { levels: BTreeMap::new(), positive: false }],
+            slews: vec![0.0, 1e-10, 2e-10],
+            loads: vec![0.0, 1e-14],
+            done: BTreeMap::new(),
+            finished: false,
+            misses: Vec::new(),
+            rounds: 0,
+        };
+        for (state, point) in work.wanted(&[0.0, 0.08]) {
+            let v = value(point.slew, point.load, point.shift);
+            let plain = value(point.slew, point.load, 0.0);
+            let delay = if slews_only { plain } else { v };
+            work.done.insert(key(state, &point), Edges { rise_delay: delay, fall_delay: delay, rise_slew: v, fall_slew: v });
+        }
+        work
+    }
+
+    #[test]
+    fn midpoint_limit_is_half_the_bound_on_the_bent_axis() {
+        // error of K s^2 at the midpoint of an interval of width h is K h^2 / 4
+        let base = |s: f64, l: f64| 1e-9 + 2.0 * s + 3e3 * l + 1e13 * s * l;
+        let h: f64 = 1e-10;
+        let middle = base(0.5e-10, 0.5e-14);
+        for (scale, flagged) in [(0.99, false), (1.01, true)] {
+            // choose K so that the error is just below or above half the bound
+            let mut k = 0.5 * grid::bound(middle) * 4.0 / (h * h);
+            for _ in 0..20 {
+                let run = middle + k * 0.25e-20;
+                k = scale * 0.5 * grid::bound(run) * 4.0 / (h * h);
+            }
+            let work = arc(&|s, l, _| base(s, l) + k * s * s, false);
+            let (slews, loads, notes) = work.check(&[0.0, 0.08]).unwrap();
+            assert_eq!(!notes.is_empty(), flagged, "scale {scale}: {notes:?}");
+            if flagged {
+                assert!(!slews.is_empty() && loads.is_empty(), "only the slew axis is bent: {slews:?} {loads:?}");
+            }
+        }
+        // bilinear data never flags
+        let work = arc(&|s, l, x| base(s, l) * (1.0 + x), false);
+        assert!(work.check(&[0.0, 0.08]).unwrap().2.is_empty());
+    }
+
+    #[test]
+    fn aged_minus_fresh_limit_is_half_a_picosecond_on_delays() {
+        let h: f64 = 1e-10;
+        let base = |s: f64, l: f64| 1e-9 + 2.0 * s + 3e3 * l;
+        for (off, flagged) in [(0.49e-12, false), (0.51e-12, true)] {
+            let d = off * 4.0 / (h * h);
+            let work = arc(&|s, l, x| base(s, l) + if x > 0.0 { d * s * s } else { 0.0 }, false);
+            let (_, _, notes) = work.check(&[0.0, 0.08]).unwrap();
+            assert_eq!(!notes.is_empty(), flagged, "{off}: {notes:?}");
+        }
+        // the same difference on slews alone is not a delay miss
+        let d = 0.6e-12 * 4.0 / (h * h);
+        let work = arc(&|s, l, x| base(s, l) + if x > 0.0 { d * s * s } else { 0.0 }, true);
+        let (_, _, notes) = work.check(&[0.0, 0.08]).unwrap();
+        assert!(notes.is_empty(), "{notes:?}");
+    }
 
     #[test]
     fn slowest_state_is_kept_in_either_order() {
