@@ -106,7 +106,7 @@ fn characterise(cell: &str, corner: &str, shift_list: &[f64], char_dir: &Path) -
     eprintln!("{cell} at {}: {:.1} s", corner.name, started.elapsed().as_secs_f64());
     for arc in &result.arcs {
         for miss in &arc.misses {
-            eprintln!("{cell} {} to {}: midpoint miss after {} rounds: {miss}", arc.related, arc.pin, arc.rounds);
+            eprintln!("{cell} {} to {}: midpoint miss after {} rounds: {}", arc.related, arc.pin, arc.rounds, miss.text);
         }
     }
     Ok(result)
@@ -172,7 +172,19 @@ fn run(cli: Cli) -> Result<()> {
                     Ok(result) if result.shifts == shift_list => result,
                     _ => pool.install(|| characterise(cell, &fresh.name, &shift_list, &char_dir))?,
                 };
-                views.push(result.view(dvth)?);
+                // a cell whose midpoints break the bound is left out and named
+                let failures = result.failures();
+                if failures.is_empty() {
+                    views.push(result.view(dvth)?);
+                } else {
+                    eprintln!("{cell} is left out of the library: {} midpoint runs break the bound", failures.len());
+                    for failure in &failures {
+                        eprintln!("  {failure}");
+                    }
+                }
+            }
+            if views.is_empty() {
+                bail!("no cell is fit to write");
             }
             let header = liberty::header::read_header(&kit::liberty(&fresh.header))?;
             let millivolts = (dvth * 1e3).round() as i64;

@@ -6,8 +6,10 @@ use anyhow::{bail, Result};
 pub const BOUND_PCT: f64 = 5.0;
 pub const BOUND_S: f64 = 2e-12;
 
-/// Aged minus fresh difference must interpolate within this at a midpoint.
+/// Aged minus fresh delay must interpolate within this at a midpoint to need
+/// no more points, and within the gate to be written at all.
 pub const DIFFERENCE_S: f64 = 0.5e-12;
+pub const DIFFERENCE_GATE_S: f64 = 1e-12;
 
 pub fn bound(value: f64) -> f64 {
     (BOUND_PCT / 100.0 * value.abs()).max(BOUND_S)

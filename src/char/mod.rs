@@ -40,6 +40,26 @@ pub struct Tables {
     pub fall_transition: Vec<Vec<f64>>,
 }
 
+/// A midpoint that still missed the insertion limit after the last round.
+#[derive(Clone, Debug, Serialize, Deserialize, PartialEq)]
+pub struct Miss {
+    pub text: String,
+    /// table less run (s)
+    pub error: f64,
+    /// the arc bound at the run's value (s)
+    pub bound: f64,
+    /// aged minus fresh, table less run (s), where that missed
+    pub difference: Option<f64>,
+}
+
+impl Miss {
+    /// Whether the miss breaks the specification's own bound, not only the
+    /// tighter insertion limit.
+    pub fn breaks_bound(&self) -> bool {
+        self.error.abs() > self.bound || self.difference.is_some_and(|off| off.abs() > grid::DIFFERENCE_GATE_S)
+    }
+}
+
 #[derive(Clone, Debug, Serialize, Deserialize)]
 pub struct ArcResult {
     pub related: String,
@@ -51,7 +71,7 @@ pub struct ArcResult {
     /// tables[state][shift]
     pub tables: Vec<Vec<Tables>>,
     /// midpoint checks that still missed after the last round
-    pub misses: Vec<String>,
+    pub misses: Vec<Miss>,
     pub rounds: usize,
 }
 
@@ -142,7 +162,7 @@ struct ArcWork {
     loads: Vec<f64>,
     done: BTreeMap<(usize, u64, u64, u64), Edges>,
     finished: bool,
-    misses: Vec<String>,
+    misses: Vec<Miss>,
     rounds: usize,
 }
 
@@ -192,7 +212,7 @@ impl ArcWork {
     /// Flag the intervals whose centre misses half the bound, or whose aged minus
     /// fresh delay misses by more than 0.5 ps. Each miss flags the axis whose
     /// curvature, judged from the grid around it, explains it.
-    fn check(&self, shifts: &[f64]) -> Result<(Vec<usize>, Vec<usize>, Vec<String>)> {
+    fn check(&self, shifts: &[f64]) -> Result<(Vec<usize>, Vec<usize>, Vec<Miss>)> {
         let picks: [(&str, fn(&Edges) -> f64, bool); 4] = [
             ("cell_rise", |e| e.rise_delay, true),
             ("cell_fall", |e| e.fall_delay, true),
@@ -230,6 +250,7 @@ impl ArcWork {
                             if difference {
                                 text += &format!(", aged minus fresh off by {:.2} ps", off * 1e12);
                             }
+                            let miss = Miss { text, error: table - run, bound: grid::bound(run), difference: difference.then_some(off) };
                             // judge the axis on the table that missed: own values, or the difference
                             let judged: Vec<Vec<f64>> = if own {
                                 tables[k].clone()
@@ -243,7 +264,7 @@ impl ArcWork {
                             if along_load >= 0.25 * along_slew {
                                 flag_load.push(j);
                             }
-                            notes.push(text);
+                            notes.push(miss);
                         }
                     }
                 }
@@ -353,7 +374,7 @@ pub fn characterise(cell: &str, corner: &Corner, options: &Options) -> Result<Ce
             } else {
                 if std::env::var_os("JOSTLE_NOTES").is_some() {
                     for note in &notes {
-                        eprintln!("  {note}");
+                        eprintln!("  {}", note.text);
                     }
                 }
                 eprintln!(
@@ -463,6 +484,17 @@ pub fn slowest(delays: &[Vec<Vec<f64>>], slews: &[Vec<Vec<f64>>]) -> Result<(Vec
 }
 
 impl CellResult {
+    /// Midpoint misses that break the specification's bound, by arc.
+    pub fn failures(&self) -> Vec<String> {
+        let mut out = Vec::new();
+        for arc in &self.arcs {
+            for miss in arc.misses.iter().filter(|miss| miss.breaks_bound()) {
+                out.push(format!("{} {} to {}: {}", self.cell, arc.related, arc.pin, miss.text));
+            }
+        }
+        out
+    }
+
     fn shift_at(&self, dvth: f64) -> Result<usize> {
         self.shifts
             .iter()
@@ -592,6 +624,16 @@ mod tests {
         // bilinear data never flags
         let work = arc(&|s, l, x| base(s, l) * (1.0 + x), false);
         assert!(work.check(&[0.0, 0.08]).unwrap().2.is_empty());
+    }
+
+    #[test]
+    fn a_miss_breaks_the_bound_just_past_it() {
+        let miss = |error: f64, difference: Option<f64>| Miss { text: String::new(), error, bound: 2e-12, difference };
+        assert!(!miss(1.99e-12, None).breaks_bound());
+        assert!(miss(2.01e-12, None).breaks_bound());
+        assert!(miss(-2.01e-12, None).breaks_bound());
+        assert!(!miss(0.0, Some(0.99e-12)).breaks_bound());
+        assert!(miss(0.0, Some(-1.01e-12)).breaks_bound());
     }
 
     #[test]

@@ -1,0 +1,58 @@
+# jostle build, checks and libraries
+
+SHELL := bash
+.SHELLFLAGS := -euo pipefail -c
+.NOTPARALLEL:
+
+TARGET_DIR := $(or $(CARGO_TARGET_DIR),target)
+JOSTLE := $(TARGET_DIR)/release/jostle
+STAGE := scripts/stage.sh
+
+CORNERS := tt tt_dv20 tt_dv50 tt_dv80
+SHIFTS := 0:0 0.02:20 0.05:50 0.08:80
+CELLS := sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__nand2_1,sky130_fd_sc_hd__buf_1,sky130_fd_sc_hd__nand3_1,sky130_fd_sc_hd__clkinv_8
+SAMPLE_CELLS := sky130_fd_sc_hd__nand3_1
+
+LIBRARIES := $(foreach pair,$(SHIFTS),lib/jostle_tt_dv$(lastword $(subst :, ,$(pair)))mV.lib)
+SAMPLES := build/sample/jostle_tt_dv0mV.lib build/sample/jostle_tt_dv50mV.lib
+MAPPED := $(sort $(LIBRARIES) $(wildcard lib/*.lib)) $(SAMPLES)
+
+.PHONY: check build test netlists sample selftest map signoff libs
+
+check: build test netlists sample selftest map signoff
+
+build:
+	@$(STAGE) build cargo build --release --locked
+
+test:
+	@$(STAGE) test cargo test --release --locked
+
+# Write the aged netlists that signoff simulates
+netlists:
+	@$(STAGE) netlist bash -ec 'for corner in $(CORNERS); do $(JOSTLE) netlist --corner $$corner; done'
+
+# Rebuild the committed sample from fresh runs
+sample:
+	@rm -rf build/sample
+	@$(STAGE) sample bash -ec 'for pair in 0:0 0.05:50; do \
+		$(JOSTLE) lib --corner tt --dvth $${pair%:*} -o build/sample/jostle_tt_dv$${pair#*:}mV.lib --cells $(SAMPLE_CELLS) --char build/char; \
+	done'
+
+selftest:
+	@$(STAGE) selftest scripts/test_checks.sh
+
+map:
+	@$(STAGE) map scripts/map_libraries.sh tests/fixtures/c17.v c17 build/map $(MAPPED)
+
+# Run signoff whole, print the pending list, then fail on either
+signoff:
+	@status=0; \
+	$(STAGE) signoff scripts/run_signoff.sh || status=1; \
+	$(STAGE) pending scripts/pending_gate.sh signoff/pending || status=1; \
+	exit $$status
+
+# Rewrite the committed libraries (not part of make check)
+libs: build
+	@$(STAGE) libs bash -ec 'for pair in $(SHIFTS); do \
+		$(JOSTLE) lib --corner tt --dvth $${pair%:*} -o lib/jostle_tt_dv$${pair#*:}mV.lib --cells $(CELLS); \
+	done'

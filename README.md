@@ -1,0 +1,79 @@
+# jostle
+
+jostle characterises sky130 standard cells for NBTI ageing and writes Liberty libraries of the aged cells. Each pMOS of a cell netlist gets its own DC source in series with its gate, which raises its |Vth| by the shift dVth = b * (alpha * t)^n of the domino paper (section 2, Eq. 1). jostle fills SPICE deck templates for the rewritten cell, runs ngspice 45 in batch mode over a slew and load grid at every shift, reads the `.measure` results and writes NLDM tables. Every table value comes from a completed ngspice run of this project, and the Liberty header (thresholds, units, operating conditions) is taken unchanged from the kit's header of the same corner.
+
+A library is named after its corner and shift, so `jostle_tt_dv50mV` holds the tt corner with every pMOS shifted by 50 mV. Yosys and OpenSTA read the libraries, and `signoff` simulates them again against the same aged netlists.
+
+## Quick start
+
+On a fresh machine with the tools below, build jostle and write an aged library:
+
+    cargo build --release --locked
+    target/release/jostle lib --corner tt --dvth 0.05 -o out/aged_tt_50mV.lib
+
+The first `lib` command characterises the cells into `out/char`, always at the shifts 0, 20, 50 and 80 mV so that the libraries share one table index, and later commands reuse those results. Verilog models of the cells are written to `out/verilog/`.
+
+To run every test and the sign-off, as CI does:
+
+    make check
+
+## Commands
+
+| command | result |
+|---|---|
+| `jostle dvth --alpha 0.5 --t 1e8` | threshold shift for a stress probability and a time in seconds (`--years Y` also works) |
+| `jostle netlist --corner tt_dv50` | aged netlists in `build/netlists/CORNER/CELL.sp`, with no simulation |
+| `jostle char sky130_fd_sc_hd__nand3_1 --grid slew,load --dvth 0,0.02,0.05,0.08` | characterisation results in `out/char/CORNER/CELL.json` |
+| `jostle lib --corner tt --dvth 0.05 -o FILE` | Liberty library at one shift, plus `verilog/CELL.v` beside it |
+
+`--jobs N` sets the number of parallel ngspice runs of `char` and `lib` (default: every core), and `--char DIR` moves the characterisation results. The corners are tt and tt_dv20, tt_dv50 and tt_dv80, which are tt with every pMOS shifted by 20, 50 or 80 mV.
+
+The cells built so far are sky130_fd_sc_hd__nand3_1 and __clkinv_8 of the specification, with __inv_1, __nand2_1 and __buf_1 added so that ABC can map a design onto a library. The domino cells, the remaining kit cells, calc, audit and the fitted polynomial are not built yet. Each stands in `signoff/pending` with the reason.
+
+## Tools
+
+| tool | use |
+|---|---|
+| Rust and cargo | build and unit tests |
+| ngspice 45 | every simulation |
+| sky130A PDK in `$PDK_ROOT` | device models (`libs.tech/combined`), cell netlists and Liberty headers |
+| Yosys with ABC | mapping check of every written library |
+| OpenSTA (`sta`) | reading the libraries, run by signoff |
+| Icarus Verilog | simulation of the Verilog models, run by signoff |
+| `signoff` | sign-off of the libraries, the rebuilt sample and the planted faults |
+| GNU make, patch | `make check` and the planted faults |
+
+The project needs `signoff` installed on the machine. Its configuration is `signoff/jostle.toml`, which includes the locked `signoff/jostle.limits.toml`.
+
+The crates are those that the specification names (clap, nom, nalgebra, rayon) plus serde, serde_json, anyhow, indicatif and sha2.
+
+## Testing
+
+`make check` runs the stages below in order and prints the elapsed time of each. `.ci/run` checks that the tools are present and then runs `make check`, which must end within 60 minutes on 2 cores.
+
+| stage | what it does |
+|---|---|
+| build | `cargo build --release --locked` |
+| test | `cargo test --release --locked`, including the Id-Vg test of the gate shift in ngspice |
+| netlist | `jostle netlist` at every corner, which writes the netlists that signoff simulates |
+| sample | characterises nand3_1 afresh into `build/char` and writes `build/sample/jostle_tt_dv0mV.lib` and `jostle_tt_dv50mV.lib` |
+| selftest | tests of the mapping check and the pending gate |
+| map | maps ISCAS-85 c17 (`tests/fixtures/c17.v`) with Yosys onto every library in `lib/` and `build/sample/` |
+| signoff | `signoff run signoff/jostle.toml`, whole |
+| pending | prints `signoff/pending` and refuses any accuracy check on it |
+
+The mapping check fails when a mapped netlist holds a cell that is not in the library, or a domino cell that its source did not place. A missing or unreadable library always fails.
+
+Only a last line of `SIGNOFF PASS` means the libraries are signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, and CI accepts it. CI fails when signoff fails, or when an accuracy check stands on the pending list: a delay or slew item of the signoff arcs check, a reference item, or a project row whose key starts with `accuracy:`.
+
+## Pending list
+
+`signoff/pending` holds one row a line, a key and a plain reason. Keys of the form `jostle:CHECK:ITEM` are signoff items that fail today. A cell that is not built is listed as `jostle:liberty:CELL/*/present`. Other keys are the project's own: `plan:` rows name parts of the specification not built yet, and `map:LIBRARY` rows name a library that Yosys cannot map onto, with the cause. A `map:` row under which the mapping passes fails `make check`, so the list cannot go stale.
+
+## Libraries
+
+The libraries in `lib/` are generated files. `make libs` writes them again at the four shifts with all five cells, together with their Verilog models in `lib/verilog/`. `lib/sample/` holds the committed sample (nand3_1 at 0 and 50 mV), which `make check` builds again and signoff compares with the committed copy.
+
+## References
+
+The domino paper is "An optimization method for NBTI-aware design of domino logic circuits in nano-scale CMOS" (M. Houshmand Kaffashian, R. Lotfi, K. Mafinezhad, H. Mahmoodi). The aging gate delay slides are "Aging Gate Delay Model at Logic Circuit under NBTI Effect" (Guo Haixia, East China Normal University, 2016).
