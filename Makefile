@@ -17,9 +17,9 @@ LIBRARIES := $(foreach pair,$(SHIFTS),lib/jostle_tt_dv$(lastword $(subst :, ,$(p
 SAMPLES := build/sample/jostle_tt_dv0mV.lib build/sample/jostle_tt_dv50mV.lib
 MAPPED := $(sort $(LIBRARIES) $(wildcard lib/*.lib)) $(SAMPLES)
 
-.PHONY: check build test netlists sample selftest map signoff libs
+.PHONY: check build test netlists unseen sample selftest map signoff libs
 
-check: build test netlists sample selftest map signoff
+check: build test netlists unseen sample selftest map signoff
 
 build:
 	@$(STAGE) build cargo build --release --locked
@@ -30,6 +30,10 @@ test:
 # Write the aged netlists that signoff simulates
 netlists:
 	@$(STAGE) netlist bash -ec 'for corner in $(CORNERS); do $(JOSTLE) netlist --corner $$corner; done'
+
+# Compare the committed libraries at unseen points with direct aged runs
+unseen:
+	@$(STAGE) unseen $(JOSTLE) unseen --corner tt --libs lib -o build/unseen/report.md
 
 # Rebuild the committed sample from fresh runs
 sample:

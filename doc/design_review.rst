@@ -46,12 +46,12 @@ Before any design work the plan went through a design review that worked concret
      - CI takes 79 minutes on 2 cores at 10 s per model load and 1 minute per signoff cell and corner.
      - high
      - Measured instead. Expanding the kit's ``.lib`` section in place loads the models in 0.8 s, signoff takes about 10 s of CPU per cell and corner, the shift is a deck parameter, and unseen points reuse the committed tables. The estimate is about 42 minutes.
-     - The elapsed time that each stage of ``make check`` prints, and the 60-minute limit that ``.ci/run`` enforces.
+     - The elapsed time that each stage of ``make check`` prints, the 60-minute limit that ``.ci/run`` enforces, and the characterisation benchmark in ``doc/characterisation.rst``.
    * - 8
      - Aged minus fresh delay cannot hold 1 ps. For nand3_1 A to Y rise at 1.5 ns and 57 to 147 fF, each table keeps 13 ps of interpolation error, 6% of it survives the difference, and linear interpolation in dVth adds up to 1.2 ps.
      - medium
      - Every shift of one arc shares one index, a point is inserted where aged minus fresh at a midpoint is off by more than 0.5 ps, and interpolation in dVth is quadratic through three shifts.
-     - The shared index and midpoint insertion of ``jostle char`` (tests in ``src/char``).
+     - The shared index and midpoint insertion of ``jostle char`` (tests in ``src/char``), and the unseen stage of ``make check``, which compares aged minus fresh delay of every arc of ``lib/`` with direct runs at 1 ps (``doc/results/unseen_tt.md``).
    * - 9
      - g(V), the highest OUT voltage less V, is also zero at V = VDD. A bisection over [0, VDD] that starts with g(0) slightly positive converges to 1.8 V and passes any keeper.
      - medium

@@ -97,3 +97,17 @@ pub const KIT_CELLS: [&str; 5] = [
     "sky130_fd_sc_hd__nand2_1",
     "sky130_fd_sc_hd__buf_1",
 ];
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn unknown_corner_and_kit_fail() {
+        assert!(corner("nokit").is_err());
+        assert!(check_kit("nokit").is_err());
+        assert!(check_kit(KIT).is_ok());
+        assert_eq!(corner("tt_dv50").unwrap().dvth, 0.05);
+        assert_eq!(corner("tt").unwrap().header, "sky130_fd_sc_hd__tt_025C_1v80");
+    }
+}

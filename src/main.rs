@@ -67,6 +67,23 @@ enum Command {
         #[arg(long)]
         jobs: Option<usize>,
     },
+    /// Compare the written libraries at unseen slew, load and shift points with direct aged runs
+    Unseen {
+        #[arg(long, default_value = "tt")]
+        corner: String,
+        /// folder of the libraries jostle_CORNER_dvNNmV.lib at every shift
+        #[arg(long, default_value = "lib")]
+        libs: PathBuf,
+        /// points per arc, each giving both output edges
+        #[arg(long, default_value_t = 8)]
+        count: usize,
+        #[arg(long, default_value_t = 1)]
+        seed: u64,
+        #[arg(short, long, default_value = "build/unseen/report.md")]
+        output: PathBuf,
+        #[arg(long)]
+        jobs: Option<usize>,
+    },
 }
 
 /// Shifts every library is characterised at, so that all share one index.
@@ -148,6 +165,28 @@ fn run(cli: Cli) -> Result<()> {
             let shift_list = shifts(&dvth)?;
             pool(jobs)?.install(|| characterise(&cell, &corner, &shift_list, &char_dir))?;
             println!("{}", char::result_path(&char_dir, &corner, &cell).display());
+            Ok(())
+        }
+        Command::Unseen { corner, libs, count, seed, output, jobs } => {
+            let fresh = kit::corner(&corner)?;
+            let mut libraries = Vec::new();
+            for shift in shifts(LIBRARY_SHIFTS)? {
+                let path = libs.join(format!("jostle_{}_dv{}mV.lib", fresh.name, (shift * 1e3).round() as i64));
+                libraries.push((shift, char::unseen::read_library(&path)?));
+            }
+            let run_root = output.parent().unwrap_or(Path::new(".")).join("run");
+            let compared = pool(jobs)?.install(|| char::unseen::check(&libraries, &fresh, count, seed, &run_root))?;
+            let command = format!("jostle unseen --corner {} --libs {} --count {count} --seed {seed}", fresh.name, libs.display());
+            let text = char::unseen::report(&compared, &command);
+            if let Some(folder) = output.parent() {
+                std::fs::create_dir_all(folder)?;
+            }
+            std::fs::write(&output, &text)?;
+            print!("{text}");
+            let missed = compared.iter().filter(|c| !c.misses().is_empty()).count();
+            if missed > 0 {
+                bail!("{missed} of {} unseen points miss their bound", compared.len());
+            }
             Ok(())
         }
         Command::Lib { corner, dvth, output, cells, char: char_dir, jobs } => {

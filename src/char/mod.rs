@@ -3,6 +3,7 @@
 pub mod function;
 pub mod grid;
 pub mod measure;
+pub mod unseen;
 
 use crate::kit::{self, Corner};
 use crate::liberty::{header, kit as kitlib};
@@ -135,6 +136,7 @@ pub fn largest_load(liberty: &Path, cell: &str) -> Result<f64> {
 
 /// The shared parts of every deck of one cell at one corner.
 pub fn bench(cell: &str, corner: &Corner, run_root: &Path) -> Result<Bench> {
+    kit::check_kit(kit::KIT)?;
     let header = header::read_header(&kit::liberty(&corner.header))?;
     let subckt = age::source(cell)?;
     let models = deck::model_section(&kit::combined_models(), &corner.process)?;

@@ -25,6 +25,7 @@ To run every test and the sign-off, as CI does:
 | `jostle netlist --corner tt_dv50` | aged netlists in `build/netlists/CORNER/CELL.sp`, with no simulation |
 | `jostle char sky130_fd_sc_hd__nand3_1 --grid slew,load --dvth 0,0.02,0.05,0.08` | characterisation results in `out/char/CORNER/CELL.json` |
 | `jostle lib --corner tt --dvth 0.05 -o FILE` | Liberty library at one shift, plus `verilog/CELL.v` beside it |
+| `jostle unseen --corner tt --libs lib` | the libraries of every shift compared with direct aged runs at unseen points, report in `build/unseen/report.md`; exits 1 on a miss |
 
 `--jobs N` sets the number of parallel ngspice runs of `char` and `lib` (default: every core), and `--char DIR` moves the characterisation results. The corners are tt and tt_dv20, tt_dv50 and tt_dv80, which are tt with every pMOS shifted by 20, 50 or 80 mV.
 
@@ -56,6 +57,7 @@ The crates are those that the specification names (clap, nom, nalgebra, rayon) p
 | build | `cargo build --release --locked` |
 | test | `cargo test --release --locked`, including the Id-Vg test of the gate shift in ngspice |
 | netlist | `jostle netlist` at every corner, which writes the netlists that signoff simulates |
+| unseen | `jostle unseen`: eight fixed-seed points per arc, clear of every grid line and shift, against direct aged runs; 5% or 2 ps on delay and slew, 1 ps on aged minus fresh delay |
 | sample | characterises nand3_1 afresh into `build/char` and writes `build/sample/jostle_tt_dv0mV.lib` and `jostle_tt_dv50mV.lib` |
 | selftest | tests of the mapping check and the pending gate |
 | map | maps ISCAS-85 c17 (`tests/fixtures/c17.v`) with Yosys onto every library in `lib/` and `build/sample/` |
@@ -64,7 +66,7 @@ The crates are those that the specification names (clap, nom, nalgebra, rayon) p
 
 The mapping check fails when a mapped netlist holds a cell that is not in the library, or a domino cell that its source did not place. A missing or unreadable library always fails.
 
-Only a last line of `SIGNOFF PASS` means the libraries are signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, and CI accepts it. CI fails when signoff fails, or when an accuracy check stands on the pending list: a delay or slew item of the signoff arcs check, a reference item, or a project row whose key starts with `accuracy:`.
+Only a last line of `SIGNOFF PASS` means the libraries are signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, and CI accepts it. CI fails when signoff fails, when an unseen point misses, or when an accuracy check stands on the pending list: a delay or slew item of the signoff arcs check, a reference item, or a project row whose key starts with `accuracy:`.
 
 ## Pending list
 
