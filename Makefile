@@ -17,9 +17,9 @@ LIBRARIES := $(foreach pair,$(SHIFTS),lib/jostle_tt_dv$(lastword $(subst :, ,$(p
 SAMPLES := build/sample/jostle_tt_dv0mV.lib build/sample/jostle_tt_dv50mV.lib
 MAPPED := $(sort $(LIBRARIES) $(wildcard lib/*.lib)) $(SAMPLES)
 
-.PHONY: check build test netlists unseen sample selftest map signoff libs
+.PHONY: check build test netlists unseen sample selftest map signoff histogram libs
 
-check: build test netlists unseen sample selftest map signoff
+check: build test netlists unseen sample selftest map signoff histogram
 
 build:
 	@$(STAGE) build cargo build --release --locked
@@ -54,6 +54,10 @@ signoff:
 	$(STAGE) signoff scripts/run_signoff.sh || status=1; \
 	$(STAGE) pending scripts/pending_gate.sh signoff/pending || status=1; \
 	exit $$status
+
+# Draw the kit comparison of the signoff run just made
+histogram:
+	@$(STAGE) histogram $(JOSTLE) histogram --reference build/signoff/jostle/models/reference.tt.csv -o build/histograms/kit_error_tt.svg
 
 # Rewrite the committed libraries (not part of make check)
 libs: build

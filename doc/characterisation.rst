@@ -89,6 +89,29 @@ The libraries in ``lib/`` were written by ``make libs`` from one run of ``jostle
      - 42
      - 1.79 ps
 
-signoff simulates the libraries again at all four corners. In the run of ``signoff run signoff/jostle.toml --only lock,logic,liberty,arcs,reference`` on the commit that added the libraries, all 312 delay, slew and capacitance items of the arcs check passed, and the median error of the fresh tables against the kit's tables (plain netlists) was 9.20%, against a limit of 25%.
+signoff simulates the libraries again at all four corners. In the whole run of ``signoff run signoff/jostle.toml`` by ``make check`` on a clean clone of commit 6812140, which added the libraries, all 312 delay, slew and capacitance items of the arcs check passed, and the median error of the fresh tables against the kit's tables (plain netlists) was 9.20%, against a limit of 25%. ``doc/results/kit_error_tt.svg`` is the histogram of those errors, drawn by ``jostle histogram`` from that run's ``models/reference.tt.csv``.
 
-``jostle unseen`` compares the libraries with direct aged runs at eight fixed-seed points per arc, each at least 2% from every grid line and characterised shift, with bilinear interpolation in slew and load and quadratic interpolation in the shift. Its report is ``doc/results/unseen_tt.md``. Every point holds 5% or 2 ps on delay and slew, and the worst aged minus fresh delay error is 0.20 ps against a bound of 1 ps.
+``jostle unseen`` compares the libraries with direct aged runs at eight fixed-seed points per arc, each at least 2% from every grid line and characterised shift, with bilinear interpolation in slew and load and quadratic interpolation in the shift. Its report is ``doc/results/unseen_tt.md``, with the histograms ``unseen_tt_delay.svg`` and ``unseen_tt_slew.svg`` beside it. Every point holds 5% or 2 ps on delay and slew, and the worst aged minus fresh delay error is 0.20 ps against a bound of 1 ps.
+
+Benchmark
+---------
+
+``cargo run --release --example bench_char 2`` characterises nand3_1 at tt from nothing, at the four shifts and with two workers, and times one model load on its own. The figures below are from one run of it at commit 6327d75, on an 8-core machine with two workers and other work running beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - model load (best of three decks with no analysis)
+     - 0.28 s
+   * - decks and transients
+     - 1090 decks, 25924 transients (grid and midpoint points over five rounds)
+   * - wall time of ``char``
+     - 908 s
+   * - sum of transient times divided by the workers
+     - 738 s (0.057 s a transient)
+   * - sum of model loads divided by the workers
+     - 155 s
+
+The wall time is the transient time plus the model loads to within 2%, so the workers are kept busy and the remaining cost is in the transients. The sample stage of ``make check`` does the same work, so on a 2-core machine it takes about 15 minutes.

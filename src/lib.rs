@@ -1,6 +1,7 @@
 // jostle: NBTI-aware characterisation of sky130 cells
 
 pub mod char;
+pub mod histogram;
 pub mod kit;
 pub mod liberty;
 pub mod model;

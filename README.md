@@ -25,7 +25,8 @@ To run every test and the sign-off, as CI does:
 | `jostle netlist --corner tt_dv50` | aged netlists in `build/netlists/CORNER/CELL.sp`, with no simulation |
 | `jostle char sky130_fd_sc_hd__nand3_1 --grid slew,load --dvth 0,0.02,0.05,0.08` | characterisation results in `out/char/CORNER/CELL.json` |
 | `jostle lib --corner tt --dvth 0.05 -o FILE` | Liberty library at one shift, plus `verilog/CELL.v` beside it |
-| `jostle unseen --corner tt --libs lib` | the libraries of every shift compared with direct aged runs at unseen points, report in `build/unseen/report.md`; exits 1 on a miss |
+| `jostle unseen --corner tt --libs lib` | the libraries of every shift compared with direct aged runs at unseen points, report and error histograms in `build/unseen/`; exits 1 on a miss |
+| `jostle histogram --reference CSV -o FILE.svg` | error histogram of the fresh tables against the kit's, from a signoff run |
 
 `--jobs N` sets the number of parallel ngspice runs of `char` and `lib` (default: every core), and `--char DIR` moves the characterisation results. The corners are tt and tt_dv20, tt_dv50 and tt_dv80, which are tt with every pMOS shifted by 20, 50 or 80 mV.
 
@@ -63,6 +64,7 @@ The crates are those that the specification names (clap, nom, nalgebra, rayon) p
 | map | maps ISCAS-85 c17 (`tests/fixtures/c17.v`) with Yosys onto every library in `lib/` and `build/sample/` |
 | signoff | `signoff run signoff/jostle.toml`, whole |
 | pending | prints `signoff/pending` and refuses any accuracy check on it |
+| histogram | draws the error histogram of the fresh tables against the kit's, from signoff's `models/reference.tt.csv`, into `build/histograms/` |
 
 The mapping check fails when a mapped netlist holds a cell that is not in the library, or a domino cell that its source did not place. A missing or unreadable library always fails.
 
