@@ -183,7 +183,7 @@ fn run(cli: Cli) -> Result<()> {
             let mut libraries = Vec::new();
             for shift in shifts(LIBRARY_SHIFTS)? {
                 let path = libs.join(format!("jostle_{}_dv{}mV.lib", fresh.name, (shift * 1e3).round() as i64));
-                libraries.push((shift, char::unseen::read_library(&path)?));
+                libraries.push((shift, liberty::tables::read_library(&path)?));
             }
             let compared = pool(jobs)?.install(|| char::unseen::check(&libraries, &fresh, count, seed, &run_root))?;
             let command = format!("jostle unseen --corner {} --libs {} --count {count} --seed {seed}", fresh.name, libs.display());

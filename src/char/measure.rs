@@ -101,7 +101,7 @@ impl Bench {
     pub fn arc_deck(&self, related: &str, pin: &str, sides: &BTreeMap<String, bool>, positive: bool, points: &[Point]) -> Result<Job> {
         let h = &self.header;
         let vdd = self.corner.vdd;
-        let ramp_per_slew = h.slew_derate / (h.slew_upper_rise - h.slew_lower_rise);
+        let ramp_per_slew = ramp_per_slew(h)?;
         let mut lines = Vec::new();
         for (k, point) in points.iter().enumerate() {
             let first = 0.1e-9;
@@ -175,7 +175,7 @@ impl Bench {
     /// swing, at every shift.
     pub fn pincap_deck(&self, related: &str, pin: &str, sides: &BTreeMap<String, bool>, slew: f64, load: f64, shifts: &[f64]) -> Result<Job> {
         let h = &self.header;
-        let ramp = slew * h.slew_derate / (h.slew_upper_rise - h.slew_lower_rise);
+        let ramp = slew * ramp_per_slew(h)?;
         let settle = 0.3e-9 + 1.5 * ramp + 80e3 * load;
         let second = 0.1e-9 + settle;
         let stop = second + settle;
@@ -215,6 +215,18 @@ impl Bench {
             })
             .collect()
     }
+}
+
+/// Rail-to-rail ramp time per second of table slew. The decks drive both input
+/// edges with one ramp, so a header whose rise and fall slew thresholds differ
+/// is refused rather than measured on the wrong edge.
+pub fn ramp_per_slew(header: &Header) -> Result<f64> {
+    let rise = header.slew_upper_rise - header.slew_lower_rise;
+    let fall = header.slew_upper_fall - header.slew_lower_fall;
+    if (rise - fall).abs() > 1e-9 {
+        bail!("rise and fall slew thresholds span {:.1}% and {:.1}% of the swing; jostle drives both edges with one ramp", rise * 100.0, fall * 100.0);
+    }
+    Ok(header.slew_derate / rise)
 }
 
 /// Key of a deck's cached output: the deck text and the model file's path and size.
@@ -316,6 +328,17 @@ mod tests {
         assert!(bench().pincap_results("jc0_qr = -3.6e-15\n", 1).is_err());
         let caps = bench().pincap_results("jc0_qr = -3.6e-15\njc0_qf = 3.2e-15\n", 1).unwrap();
         assert!((caps[0].0 - 2.0e-15).abs() < 1e-20 && (caps[0].1 - 3.2e-15 / 1.8).abs() < 1e-20);
+    }
+
+    #[test]
+    fn one_ramp_serves_both_edges_only_when_thresholds_match() {
+        let mut header = bench().header;
+        assert!((ramp_per_slew(&header).unwrap() - 1.0 / 0.6).abs() < 1e-12);
+        header.slew_upper_fall = 0.8001;
+        assert!(ramp_per_slew(&header).is_err());
+        header.slew_upper_fall = 0.8;
+        header.slew_lower_rise = 0.1999;
+        assert!(ramp_per_slew(&header).is_err());
     }
 
     #[test]

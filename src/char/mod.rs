@@ -115,12 +115,7 @@ pub fn largest_load(liberty: &Path, cell: &str) -> Result<f64> {
         .groups("cell")
         .find(|(statement, _)| statement.title() == Some(cell))
         .with_context(|| format!("{cell} not found in {}", liberty.display()))?;
-    let unit = library.complex("capacitive_load_unit").context("no capacitive_load_unit in the kit Liberty")?;
-    let scale = match unit {
-        [count, name] => header::capacitance_scale(count.text, name.text),
-        _ => None,
-    }
-    .context("unreadable capacitive_load_unit in the kit Liberty")?;
+    let scale = header::header_of(&document)?.capacitance_unit;
     let mut largest = f64::INFINITY;
     for (_, pin) in group.groups("pin") {
         if pin.simple("direction").map(|d| d.text) == Some("output") {

@@ -447,7 +447,8 @@ pub fn capacitance_scale(count: &str, unit: &str) -> Option<f64> {
     (count > 0.0 && count.is_finite()).then_some(count * scale)
 }
 
-fn header_of(document: &Document) -> Result<Header> {
+/// The header of a parsed library, with its units converted.
+pub fn header_of(document: &Document) -> Result<Header> {
     let library = document.library()?;
     let kit_name = library.args.first().map(|arg| arg.text.to_string()).ok_or_else(|| anyhow!("{}: the library has no name", document.place(&document.root)))?;
 

@@ -2,5 +2,6 @@
 
 pub mod header;
 pub mod kit;
+pub mod tables;
 pub mod verilog;
 pub mod writer;

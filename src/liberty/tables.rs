@@ -1,0 +1,121 @@
+// Timing tables of written libraries
+
+use super::header::{self, Group};
+use crate::model::Table;
+use anyhow::{anyhow, bail, Context, Result};
+use std::collections::BTreeMap;
+use std::path::Path;
+
+/// One timing group of a written library.
+#[derive(Clone, Debug)]
+pub struct ArcTables {
+    pub cell: String,
+    pub related: String,
+    pub pin: String,
+    pub when: Option<String>,
+    pub cell_rise: Table,
+    pub cell_fall: Table,
+    pub rise_transition: Table,
+    pub fall_transition: Table,
+}
+
+/// A written library: its cells' input pins, output functions and timing groups.
+pub struct Library {
+    pub inputs: BTreeMap<String, Vec<String>>,
+    pub functions: BTreeMap<(String, String), String>,
+    pub arcs: Vec<ArcTables>,
+}
+
+fn table(group: &Group, kind: &str, time: f64, capacitance: f64, place: &str) -> Result<Table> {
+    let (_, found) = group.groups(kind).next().ok_or_else(|| anyhow!("{place}: no {kind} table"))?;
+    let axis = |name: &str| -> Result<Vec<f64>> {
+        found
+            .complex(name)
+            .and_then(|args| args.first())
+            .and_then(|value| value.numbers())
+            .ok_or_else(|| anyhow!("{place}: {kind} has no readable {name}"))
+    };
+    let slew: Vec<f64> = axis("index_1")?.iter().map(|x| x * time).collect();
+    let load: Vec<f64> = axis("index_2")?.iter().map(|x| x * capacitance).collect();
+    let rows = found.complex("values").ok_or_else(|| anyhow!("{place}: {kind} has no values"))?;
+    let values: Vec<Vec<f64>> = rows
+        .iter()
+        .map(|row| row.numbers().map(|line| line.iter().map(|x| x * time).collect()).ok_or_else(|| anyhow!("{place}: {kind} has an unreadable row")))
+        .collect::<Result<_>>()?;
+    if values.len() != slew.len() || values.iter().any(|row| row.len() != load.len()) {
+        bail!("{place}: {kind} values do not match its index");
+    }
+    Ok(Table { slew, load, values })
+}
+
+/// Read the timing tables of a library written by `jostle lib`.
+pub fn read_library(path: &Path) -> Result<Library> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))?;
+    let file = path.display().to_string();
+    let document = header::parse_liberty(&text, &file)?;
+    let library = document.library()?;
+    let units = header::header_of(&document)?;
+    let (time, capacitance) = (units.time_unit, units.capacitance_unit);
+    let mut out = Library { inputs: BTreeMap::new(), functions: BTreeMap::new(), arcs: Vec::new() };
+    for (statement, cell) in library.groups("cell") {
+        let name = statement.title().ok_or_else(|| anyhow!("{}: cell without a name", document.place(statement)))?.to_string();
+        let mut inputs = Vec::new();
+        for (pin_statement, pin) in cell.groups("pin") {
+            let pin_name = pin_statement.title().unwrap_or_default().to_string();
+            match pin.simple("direction").map(|d| d.text) {
+                Some("input") => inputs.push(pin_name.clone()),
+                Some("output") => {
+                    let function = pin.simple("function").ok_or_else(|| anyhow!("{}: output without a function", document.place(pin_statement)))?;
+                    out.functions.insert((name.clone(), pin_name.clone()), function.text.to_string());
+                }
+                _ => bail!("{}: pin {pin_name} has no known direction", document.place(pin_statement)),
+            }
+            for (timing_statement, timing) in pin.groups("timing") {
+                let place = document.place(timing_statement);
+                let related = timing.simple("related_pin").ok_or_else(|| anyhow!("{place}: timing without related_pin"))?.text.to_string();
+                out.arcs.push(ArcTables {
+                    cell: name.clone(),
+                    related,
+                    pin: pin_name.clone(),
+                    when: timing.simple("when").map(|w| w.text.to_string()),
+                    cell_rise: table(timing, "cell_rise", time, capacitance, &place)?,
+                    cell_fall: table(timing, "cell_fall", time, capacitance, &place)?,
+                    rise_transition: table(timing, "rise_transition", time, capacitance, &place)?,
+                    fall_transition: table(timing, "fall_transition", time, capacitance, &place)?,
+                });
+            }
+        }
+        out.inputs.insert(name, inputs);
+    }
+    if out.arcs.is_empty() {
+        bail!("{file}: no timing tables");
+    }
+    Ok(out)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn committed_library_reads_in_seconds_and_farads() {
+        let library = read_library(Path::new("lib/jostle_tt_dv0mV.lib")).unwrap();
+        let arc = library.arcs.iter().find(|arc| arc.cell == "sky130_fd_sc_hd__nand3_1" && arc.related == "A").unwrap();
+        assert!((arc.cell_rise.slew[0] - 0.01e-9).abs() < 1e-20);
+        assert!((arc.cell_rise.load[0] - 0.5e-15).abs() < 1e-24);
+        assert!(arc.cell_rise.values[0][0] > 1e-12 && arc.cell_rise.values[0][0] < 1e-10);
+        assert_eq!(library.inputs["sky130_fd_sc_hd__nand3_1"], vec!["A", "B", "C"]);
+    }
+
+    #[test]
+    fn missing_or_garbled_libraries_fail() {
+        assert!(read_library(Path::new("tests/cases/nokit.lib")).is_err());
+        assert!(read_library(Path::new("tests/cases/liberty_garbled.lib")).is_err());
+        // a header with no units is refused
+        let folder = std::env::temp_dir().join(format!("jostle-tables-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let bare = folder.join("bare.lib");
+        std::fs::write(&bare, "library (bare) {\n  cell (x) {\n    pin (Y) { direction : output; function : \"A\"; }\n  }\n}\n").unwrap();
+        assert!(read_library(&bare).is_err());
+    }
+}
