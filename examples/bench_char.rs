@@ -6,7 +6,10 @@ use jostle::spice::{deck, run};
 use std::time::Instant;
 
 fn main() -> anyhow::Result<()> {
-    let workers: usize = std::env::args().nth(1).map(|w| w.parse()).transpose()?.unwrap_or(2);
+    let mut arguments = std::env::args().skip(1);
+    let workers: usize = arguments.next().map(|w| w.parse()).transpose()?.unwrap_or(2);
+    let cells: Vec<String> = arguments.collect();
+    let cells = if cells.is_empty() { vec!["sky130_fd_sc_hd__nand3_1".to_string()] } else { cells };
     let root = std::env::temp_dir().join(format!("jostle-bench-{}", std::process::id()));
     let corner = kit::corner("tt")?;
 
@@ -21,30 +24,49 @@ fn main() -> anyhow::Result<()> {
     }
     let load = loads.iter().copied().fold(f64::INFINITY, f64::min);
     println!("model load (best of 3): {load:.2} s");
-
-    // characterise nand3_1 from nothing
-    let options = Options { shifts: vec![0.0, 0.02, 0.05, 0.08], char_dir: root.join("char"), largest_load: None };
-    let pool = rayon::ThreadPoolBuilder::new().num_threads(workers).build()?;
-    let started = Instant::now();
-    let result = pool.install(|| char::characterise("sky130_fd_sc_hd__nand3_1", &corner, &options))?;
-    let wall = started.elapsed().as_secs_f64();
-
-    let times = std::fs::read_to_string(root.join("run/times.tsv"))?;
-    let (mut decks, mut deck_seconds, mut points) = (0usize, 0.0, 0usize);
-    for line in times.lines() {
-        let (seconds, count) = line.split_once('\t').ok_or_else(|| anyhow::anyhow!("bad times line {line:?}"))?;
-        decks += 1;
-        deck_seconds += seconds.parse::<f64>()?;
-        points += count.parse::<usize>()?;
-    }
-    let transient = deck_seconds - decks as f64 * load;
     println!("workers: {workers}");
-    println!("decks: {decks}, transients: {points}");
-    println!("char wall time: {wall:.1} s");
-    println!("sum of transient times / workers: {:.1} s ({:.3} s a transient)", transient / workers as f64, transient / points as f64);
-    println!("sum of model loads / workers: {:.1} s", decks as f64 * load / workers as f64);
-    let grid: Vec<String> = result.arcs.iter().map(|a| format!("{}:{}x{}", a.related, a.slews.len(), a.loads.len())).collect();
-    println!("final grids: {}", grid.join(" "));
+
+    // characterise each cell from nothing, in its own run folder
+    let pool = rayon::ThreadPoolBuilder::new().num_threads(workers).build()?;
+    for cell in &cells {
+        let folder = root.join(cell);
+        let options = Options { shifts: vec![0.0, 0.02, 0.05, 0.08], char_dir: folder.join("char"), largest_load: None };
+        let started = Instant::now();
+        let result = pool.install(|| char::characterise(cell, &corner, &options))?;
+        let wall = started.elapsed().as_secs_f64();
+
+        // read the deck times of this cell alone
+        let times = std::fs::read_to_string(folder.join("run/times.tsv"))?;
+        let (mut decks, mut deck_seconds, mut points) = (0usize, 0.0, 0usize);
+        for line in times.lines() {
+            let (seconds, count) = line.split_once('\t').ok_or_else(|| anyhow::anyhow!("bad times line {line:?}"))?;
+            decks += 1;
+            deck_seconds += seconds.parse::<f64>()?;
+            points += count.parse::<usize>()?;
+        }
+        let transient = deck_seconds - decks as f64 * load;
+        println!("{cell}");
+        println!("  decks: {decks}, transients: {points} (capacitance decks included)");
+        println!("  char wall time: {wall:.1} s");
+        println!("  sum of transient times / workers: {:.1} s ({:.3} s a transient)", transient / workers as f64, transient / points as f64);
+        println!("  sum of model loads / workers: {:.1} s", decks as f64 * load / workers as f64);
+        for arc in &result.arcs {
+            let (slews, loads) = &arc.converged;
+            let values = |s: usize, l: usize| 4 * s * l * if arc.sense == jostle::model::Sense::NonUnate { arc.states.len() } else { 1 };
+            println!(
+                "  {} to {}: index {}x{} after insertion, {}x{} written; {} values a library, {} before pruning; {} transients",
+                arc.related,
+                arc.pin,
+                slews.len(),
+                loads.len(),
+                arc.slews.len(),
+                arc.loads.len(),
+                values(arc.slews.len(), arc.loads.len()),
+                values(slews.len(), loads.len()),
+                arc.transients
+            );
+        }
+    }
     std::fs::remove_dir_all(&root).ok();
     Ok(())
 }

@@ -74,8 +74,8 @@ enum Command {
         /// folder of the libraries jostle_CORNER_dvNNmV.lib at every shift
         #[arg(long, default_value = "lib")]
         libs: PathBuf,
-        /// points per arc, each giving both output edges
-        #[arg(long, default_value_t = 8)]
+        /// points per arc and edge, half of them in the cells where aged minus fresh delay bends most
+        #[arg(long, default_value_t = 24)]
         count: usize,
         #[arg(long, default_value_t = 1)]
         seed: u64,

@@ -1,6 +1,6 @@
 // Measurement checks against second simulations
 
-use jostle::char::{self, measure::Point};
+use jostle::char::{self, measure::{Drive, Edges, Point, Request}};
 use jostle::kit;
 use jostle::spice::{deck, run};
 use std::collections::BTreeMap;
@@ -16,38 +16,78 @@ fn nand3_sides() -> BTreeMap<String, bool> {
     BTreeMap::from([("B".to_string(), true), ("C".to_string(), true)])
 }
 
-#[test]
-fn halving_the_step_moves_delay_and_slew_under_a_tenth_of_a_picosecond() {
-    let root = run_root("step");
+/// Measure the drive of one arc as char does.
+fn drive(bench: &char::measure::Bench, related: &str, pin: &str, sides: &BTreeMap<String, bool>, positive: bool, loads: (f64, f64)) -> Drive {
+    let probe = char::measure::drive_points((0.01e-9, 1.5e-9), loads, 0.08);
+    let request = Request { related, pin, levels: sides, positive, drive: Drive::PROBE, points: probe.clone(), label: "drive".into() };
+    let edges = bench.run_requests(&[request], "drive").unwrap().remove(0);
+    let runs: Vec<(f64, Edges)> = probe.iter().map(|point| point.load).zip(edges).collect();
+    Drive::from_runs(&runs).unwrap()
+}
+
+/// Run `points` at the step rule and at half of it, and require every delay
+/// and slew to move by less than 0.1 ps.
+fn halve(cell: &str, sides: BTreeMap<String, bool>, positive: bool, largest_load: f64, points: &[Point]) {
+    let root = run_root(&format!("step-{cell}"));
     let corner = kit::corner("tt").unwrap();
-    let mut bench = char::bench("sky130_fd_sc_hd__nand3_1", &corner, &root).unwrap();
-    let points = [
-        Point { slew: 0.01e-9, load: 0.5e-15, shift: 0.05 },
-        Point { slew: 1.5e-9, load: 0.1465e-12, shift: 0.0 },
-    ];
+    let mut bench = char::bench(cell, &corner, &root).unwrap();
+    let drive = drive(&bench, "A", "Y", &sides, positive, (0.5e-15, largest_load));
+    println!("{cell} drive: {drive:?}");
     let mut found = Vec::new();
     for scale in [1.0, 0.5] {
         bench.step_scale = scale;
-        let job = bench.arc_deck("A", "Y", &nand3_sides(), false, &points).unwrap();
-        let stdout = run::ngspice(&job.text, &root.join(format!("arc{scale}"))).unwrap();
-        found.push(bench.arc_results(&stdout, false, points.len()).unwrap());
+        let request = Request { related: "A", pin: "Y", levels: &sides, positive, drive, points: points.to_vec(), label: cell.into() };
+        found.push(bench.run_requests(&[request], "step").unwrap().remove(0));
     }
+    let mut worst: f64 = 0.0;
     for (k, (full, half)) in found[0].iter().zip(&found[1]).enumerate() {
+        let point = points[k];
         for (name, a, b) in [
             ("rise delay", full.rise_delay, half.rise_delay),
             ("fall delay", full.fall_delay, half.fall_delay),
             ("rise slew", full.rise_slew, half.rise_slew),
             ("fall slew", full.fall_slew, half.fall_slew),
         ] {
-            println!("point {k} {name}: {:.4} ps at the step, {:.4} ps at half of it", a * 1e12, b * 1e12);
-            assert!((a - b).abs() < 0.1e-12, "point {k} {name} moved by {:.3} ps", (a - b).abs() * 1e12);
+            println!(
+                "{cell} at {:.4} ns, {:.1} fF, step {:.3} ps: {name} {:.4} ps, at half the step {:.4} ps",
+                point.slew * 1e9,
+                point.load * 1e15,
+                char::measure::Bench::step(point.load, &drive) * 1e12,
+                a * 1e12,
+                b * 1e12
+            );
+            worst = worst.max((a - b).abs());
         }
     }
+    assert!(worst < 0.1e-12, "{cell}: halving the step moved a result by {:.3} ps", worst * 1e12);
+}
 
+#[test]
+fn halving_the_step_moves_clkinv_8_under_a_tenth_of_a_picosecond() {
+    // fastest corner of the strongest cell, and one slow point
+    let mut points: Vec<Point> = [2e-15, 4.4e-15, 6e-15, 9.7e-15, 13e-15, 20e-15].iter().map(|&load| Point { slew: 0.01e-9, load, shift: 0.0 }).collect();
+    points.push(Point { slew: 0.0133e-9, load: 6e-15, shift: 0.08 });
+    points.push(Point { slew: 0.01e-9, load: 0.345e-12, shift: 0.0 });
+    points.push(Point { slew: 1.5e-9, load: 1.13e-12, shift: 0.08 });
+    halve("sky130_fd_sc_hd__clkinv_8", BTreeMap::new(), false, 1.13e-12, &points);
+}
+
+#[test]
+fn halving_the_step_moves_nand3_1_under_a_tenth_of_a_picosecond() {
+    let points = [Point { slew: 0.01e-9, load: 0.5e-15, shift: 0.05 }, Point { slew: 1.5e-9, load: 0.1465e-12, shift: 0.0 }];
+    halve("sky130_fd_sc_hd__nand3_1", nand3_sides(), false, 0.1465e-12, &points);
+}
+
+#[test]
+fn halving_the_step_moves_pin_capacitance_under_half_a_percent() {
+    let root = run_root("step-pincap");
+    let corner = kit::corner("tt").unwrap();
+    let mut bench = char::bench("sky130_fd_sc_hd__nand3_1", &corner, &root).unwrap();
+    let drive = drive(&bench, "A", "Y", &nand3_sides(), false, (0.5e-15, 0.1465e-12));
     let mut caps = Vec::new();
     for scale in [1.0, 0.5] {
         bench.step_scale = scale;
-        let job = bench.pincap_deck("A", "Y", &nand3_sides(), 0.05e-9, 0.5e-15, &[0.0]).unwrap();
+        let job = bench.pincap_deck("A", "Y", &nand3_sides(), &drive, 0.05e-9, 0.5e-15, &[0.0]).unwrap();
         let stdout = run::ngspice(&job.text, &root.join(format!("cap{scale}"))).unwrap();
         caps.push(bench.pincap_results(&stdout, 1).unwrap()[0]);
     }
@@ -61,7 +101,8 @@ fn pin_capacitance_agrees_with_small_signal_average() {
     let root = run_root("pincap");
     let corner = kit::corner("tt").unwrap();
     let bench = char::bench("sky130_fd_sc_hd__nand3_1", &corner, &root).unwrap();
-    let job = bench.pincap_deck("A", "Y", &nand3_sides(), 0.05e-9, 0.5e-15, &[0.0]).unwrap();
+    let drive = drive(&bench, "A", "Y", &nand3_sides(), false, (0.5e-15, 0.1465e-12));
+    let job = bench.pincap_deck("A", "Y", &nand3_sides(), &drive, 0.05e-9, 0.5e-15, &[0.0]).unwrap();
     let stdout = run::ngspice(&job.text, &root.join("charge")).unwrap();
     let (rise, fall) = bench.pincap_results(&stdout, 1).unwrap()[0];
 
@@ -88,4 +129,30 @@ fn pin_capacitance_agrees_with_small_signal_average() {
     for value in [rise, fall] {
         assert!((value / mean - 1.0).abs() < 0.15, "{:.3} fF against {:.3} fF", value * 1e15, mean * 1e15);
     }
+}
+
+#[test]
+fn an_unsettled_point_runs_again_with_a_longer_window() {
+    let root = run_root("stretch");
+    let corner = kit::corner("tt").unwrap();
+    let bench = char::bench("sky130_fd_sc_hd__nand3_1", &corner, &root).unwrap();
+    let sides = nand3_sides();
+    let measured = drive(&bench, "A", "Y", &sides, false, (0.5e-15, 0.1465e-12));
+    let points = [Point { slew: 0.01e-9, load: 0.1465e-12, shift: 0.05 }];
+    let run = |drive: Drive| {
+        let request = Request { related: "A", pin: "Y", levels: &sides, positive: false, drive, points: points.to_vec(), label: "nand3_1 A to Y".into() };
+        bench.run_requests(&[request], "stretch").map(|mut found| found.remove(0)[0])
+    };
+
+    // a window short by a third settles once doubled, to the same figures
+    let short = Drive { settle: (measured.settle.0 / 3.0, measured.settle.1 / 3.0), ..measured };
+    let (full, again) = (run(measured).unwrap(), run(short).unwrap());
+    println!("nand3_1 at 146.5 fF: fall delay {:.3} ps with the measured window, {:.3} ps after a rerun", full.fall_delay * 1e12, again.fall_delay * 1e12);
+    assert!((full.fall_delay - again.fall_delay).abs() < 0.1e-12 && (full.rise_slew - again.rise_slew).abs() < 0.1e-12);
+
+    // a window that four times over is still short is an error, never a value
+    let none = Drive { settle: (0.0, 0.0), ..measured };
+    let error = run(none).unwrap_err().to_string();
+    println!("never settled: {error}");
+    assert!(error.contains("did not settle"), "{error}");
 }

@@ -13,6 +13,108 @@ use std::path::{Path, PathBuf};
 pub const ARC_TEMPLATE: &str = include_str!("../../templates/arc.sp");
 pub const PINCAP_TEMPLATE: &str = include_str!("../../templates/pincap.sp");
 
+/// Points of one deck; small enough to spread a cell over the workers.
+pub const CHUNK: usize = 24;
+
+/// The output counts as settled within this share of VDD of its rail.
+pub const SETTLED: f64 = 0.01;
+
+/// Time points per fastest output edge, and the limits of the largest step (s).
+pub const STEP_DIVISOR: f64 = 10.0;
+pub const MIN_STEP: f64 = 0.05e-12;
+pub const MAX_STEP: f64 = 10e-12;
+
+/// Each edge gets the input ramp plus this many times the settling time.
+pub const WINDOW_MARGIN: f64 = 1.5;
+
+/// Reruns of an unsettled point, each with its window doubled.
+pub const MAX_STRETCHES: usize = 2;
+
+/// Output edge and settling time of one side state against load, measured
+/// once per cell and corner at the fastest input slew.
+#[derive(Clone, Copy, Debug, PartialEq, serde::Serialize, serde::Deserialize)]
+pub struct Drive {
+    /// fastest output slew: at no load (s) and per farad (s/F)
+    pub edge: (f64, f64),
+    /// slowest delay plus three output slews: at no load (s) and per farad (s/F)
+    pub settle: (f64, f64),
+}
+
+impl Drive {
+    /// The drive assumed for the runs that measure it: a 500 ohm driver for the
+    /// step and a 20 kohm driver for the window.
+    pub const PROBE: Drive = Drive { edge: (1e-12, 700.0), settle: (0.1e-9, 20e3) };
+
+    /// Fit the drive through runs at two loads; every run gives both edges.
+    pub fn from_runs(runs: &[(f64, Edges)]) -> Result<Drive> {
+        let mut loads: Vec<f64> = runs.iter().map(|(load, _)| *load).collect();
+        loads.sort_by(f64::total_cmp);
+        loads.dedup();
+        let [small, large] = loads[..] else {
+            bail!("the drive needs runs at exactly two loads, got {}", loads.len());
+        };
+        if runs.iter().any(|(_, e)| ![e.rise_delay, e.fall_delay, e.rise_slew, e.fall_slew].iter().all(|v| v.is_finite())) {
+            bail!("a drive run holds a figure that is not finite");
+        }
+        let at = |load: f64, figure: fn(&Edges) -> f64, keep: fn(f64, f64) -> f64| {
+            runs.iter().filter(|(l, _)| *l == load).map(|(_, e)| figure(e)).reduce(keep).unwrap_or(f64::NAN)
+        };
+        let fastest = |e: &Edges| e.rise_slew.min(e.fall_slew);
+        let slowest = |e: &Edges| (e.rise_delay + 3.0 * e.rise_slew).max(e.fall_delay + 3.0 * e.fall_slew);
+        let line = |low: f64, high: f64| {
+            let slope = ((high - low) / (large - small)).max(0.0);
+            (low - slope * small, slope)
+        };
+        let edge = line(at(small, fastest, f64::min), at(large, fastest, f64::min));
+        let settle = line(at(small, slowest, f64::max), at(large, slowest, f64::max));
+        if ![edge.0, edge.1, settle.0, settle.1].iter().all(|v| v.is_finite()) {
+            bail!("the drive runs give no finite edge or settling time");
+        }
+        Ok(Drive { edge, settle: (settle.0.max(0.0), settle.1) })
+    }
+
+    /// Fastest output edge expected at a load, never below a picosecond.
+    pub fn fastest_edge(&self, load: f64) -> f64 {
+        (self.edge.0 + self.edge.1 * load).max(1e-12)
+    }
+
+    pub fn settling(&self, load: f64) -> f64 {
+        self.settle.0 + self.settle.1 * load
+    }
+
+    /// Time given to each input edge.
+    pub fn window(&self, ramp: f64, load: f64) -> f64 {
+        ramp + WINDOW_MARGIN * self.settling(load) + 20e-12
+    }
+}
+
+/// Points of the drive runs, fresh and at the largest shift: the fastest slew
+/// at the smallest load, and the slowest slew at the largest load. The slow
+/// input at the large load keeps the step coarse where the output edge is slow
+/// anyway, and errs towards a longer window.
+pub fn drive_points(slews: (f64, f64), loads: (f64, f64), shift: f64) -> Vec<Point> {
+    [(slews.0, loads.0), (slews.1, loads.1)].iter().flat_map(|&(slew, load)| [0.0, shift].map(|shift| Point { slew, load, shift })).collect()
+}
+
+/// One point's measurement, or why it must run again.
+#[derive(Clone, Debug, PartialEq)]
+pub enum Outcome {
+    Settled(Edges),
+    Unsettled(String),
+}
+
+/// Points of one side state of one arc, with the drive that sets their step and window.
+pub struct Request<'a> {
+    pub related: &'a str,
+    pub pin: &'a str,
+    pub levels: &'a BTreeMap<String, bool>,
+    pub positive: bool,
+    pub drive: Drive,
+    pub points: Vec<Point>,
+    /// names the cell, arc and state in messages
+    pub label: String,
+}
+
 /// What every deck of one cell shares.
 pub struct Bench {
     pub cell: String,
@@ -84,29 +186,28 @@ impl Bench {
         ])
     }
 
-    /// Time from the first input edge until the output has settled, generous for
-    /// the weakest kit driver at the largest load.
-    pub fn settle(slew: f64, load: f64, ramp_per_slew: f64) -> f64 {
-        0.3e-9 + 1.5 * slew * ramp_per_slew + 80e3 * load
-    }
-
-    /// Largest transient step: the measurement interpolates between time points,
-    /// so the step follows the fastest edge expected at the point.
-    pub fn step(slew: f64, load: f64) -> f64 {
-        ((slew + 20e3 * load) / 10.0).clamp(1e-12, 10e-12)
+    /// Largest transient step at a point: a tenth of the fastest output edge,
+    /// because `meas` interpolates linearly between time points. The input
+    /// ramp needs no share of it, since the corners of its quarters are
+    /// breakpoints, after each of which ngspice steps a tenth of the segment.
+    pub fn step(load: f64, drive: &Drive) -> f64 {
+        (drive.fastest_edge(load) / STEP_DIVISOR).clamp(MIN_STEP, MAX_STEP)
     }
 
     /// A delay and slew deck over `points` for the arc `related` to `pin`, the
-    /// output rising on the input's rise when `positive`.
-    pub fn arc_deck(&self, related: &str, pin: &str, sides: &BTreeMap<String, bool>, positive: bool, points: &[Point]) -> Result<Job> {
+    /// output rising on the input's rise when `positive`. Each edge gets the
+    /// window that `drive` predicts, times `stretch`.
+    #[allow(clippy::too_many_arguments)]
+    pub fn arc_deck(&self, related: &str, pin: &str, sides: &BTreeMap<String, bool>, positive: bool, drive: &Drive, stretch: f64, points: &[Point]) -> Result<Job> {
         let h = &self.header;
         let vdd = self.corner.vdd;
         let ramp_per_slew = ramp_per_slew(h)?;
         let mut lines = Vec::new();
         for (k, point) in points.iter().enumerate() {
+            let window = stretch * drive.window(point.slew * ramp_per_slew, point.load);
             let first = 0.1e-9;
-            let second = first + Self::settle(point.slew, point.load, ramp_per_slew);
-            let stop = second + Self::settle(point.slew, point.load, ramp_per_slew);
+            let second = first + window;
+            let stop = second + window;
             let (out_first, out_second) = if positive { ("rise", "fall") } else { ("fall", "rise") };
             let threshold = |edge: &str| if edge == "rise" { h.output_threshold_rise } else { h.output_threshold_fall } * vdd;
             let slew_pair = |edge: &str| {
@@ -129,7 +230,7 @@ impl Bench {
                 point.slew,
                 point.load,
                 point.shift,
-                Self::step(point.slew, point.load) * self.step_scale,
+                Self::step(point.load, drive) * self.step_scale,
                 h.input_threshold_rise * vdd,
                 threshold(out_first),
                 h.input_threshold_fall * vdd,
@@ -143,8 +244,10 @@ impl Bench {
         Ok(Job { text: deck::fill(ARC_TEMPLATE, &values)?, points: points.len() })
     }
 
-    /// Read the edges of an arc deck's points; a missing or unsettled point is an error.
-    pub fn arc_results(&self, stdout: &str, positive: bool, count: usize) -> Result<Vec<Edges>> {
+    /// Read the edges of an arc deck's points. A point whose output had not
+    /// reached its rail before the next edge is returned as unsettled; a
+    /// missing, garbled or unphysical measurement is an error.
+    pub fn arc_results(&self, stdout: &str, positive: bool, count: usize) -> Result<Vec<Outcome>> {
         let found = run::measures(stdout, "jm")?;
         let vdd = self.corner.vdd;
         let mut out = Vec::with_capacity(count);
@@ -152,12 +255,15 @@ impl Bench {
             let get = |name: &str| {
                 found.get(&format!("jm{k}_{name}")).copied().with_context(|| format!("measurement jm{k}_{name} missing from the ngspice output"))
             };
-            let (d1, s1, d2, s2, v1, v2) = (get("d1")?, get("s1")?, get("d2")?, get("s2")?, get("v1")?, get("v2")?);
-            // the output must have reached its rail before each next edge
+            let (v1, v2) = (get("v1")?, get("v2")?);
+
+            // check the rails before each next edge; an edge that never finished may lack its crossings
             let (rail1, rail2) = if positive { (vdd, 0.0) } else { (0.0, vdd) };
-            if (v1 - rail1).abs() > 0.01 * vdd || (v2 - rail2).abs() > 0.01 * vdd {
-                bail!("point {k}: output not settled ({v1:.3} V and {v2:.3} V against rails {rail1} V and {rail2} V)");
+            if (v1 - rail1).abs() > SETTLED * vdd || (v2 - rail2).abs() > SETTLED * vdd {
+                out.push(Outcome::Unsettled(format!("output not settled ({v1:.3} V and {v2:.3} V against rails {rail1} V and {rail2} V)")));
+                continue;
             }
+            let (d1, s1, d2, s2) = (get("d1")?, get("s1")?, get("d2")?, get("s2")?);
             if d1 <= 0.0 && d1.abs() > 1e-9 || s1 <= 0.0 || s2 <= 0.0 {
                 bail!("point {k}: unphysical delay or slew ({d1:e}, {s1:e}, {s2:e})");
             }
@@ -166,26 +272,28 @@ impl Bench {
             } else {
                 Edges { fall_delay: d1, fall_slew: s1, rise_delay: d2, rise_slew: s2 }
             };
-            out.push(edges);
+            out.push(Outcome::Settled(edges));
         }
         Ok(out)
     }
 
     /// A pin capacitance deck: charge delivered by the input source over each
     /// swing, at every shift.
-    pub fn pincap_deck(&self, related: &str, pin: &str, sides: &BTreeMap<String, bool>, slew: f64, load: f64, shifts: &[f64]) -> Result<Job> {
+    #[allow(clippy::too_many_arguments)]
+    pub fn pincap_deck(&self, related: &str, pin: &str, sides: &BTreeMap<String, bool>, drive: &Drive, slew: f64, load: f64, shifts: &[f64]) -> Result<Job> {
         let h = &self.header;
         let ramp = slew * ramp_per_slew(h)?;
-        let settle = 0.3e-9 + 1.5 * ramp + 80e3 * load;
-        let second = 0.1e-9 + settle;
-        let stop = second + settle;
+        let window = drive.window(ramp, load);
+        let second = 0.1e-9 + window;
+        let stop = second + window;
         let mut lines = Vec::new();
         for (k, shift) in shifts.iter().enumerate() {
             lines.push(format!(
                 "alterparam shift={shift}\nreset\ntran {:e} {stop:e}\n\
                  meas tran jc{k}_qr integ i(vin) from=0 to={second:e}\n\
-                 meas tran jc{k}_qf integ i(vin) from={second:e} to={stop:e}",
-                Self::step(slew, load) * self.step_scale
+                 meas tran jc{k}_qf integ i(vin) from={second:e} to={:e}",
+                Self::step(load, drive) * self.step_scale,
+                stop - 1e-12
             ));
         }
         let mut values = self.common(related, pin, sides);
@@ -213,6 +321,69 @@ impl Bench {
                 }
                 Ok((rise, fall))
             })
+            .collect()
+    }
+
+    /// Run every request in decks of at most CHUNK points and return the edges
+    /// of each point in order. A point whose output has not settled runs again
+    /// with its window doubled, at most MAX_STRETCHES times, and is then an error.
+    pub fn run_requests(&self, requests: &[Request], label: &str) -> Result<Vec<Vec<Edges>>> {
+        let mut found: Vec<Vec<Option<Edges>>> = requests.iter().map(|request| vec![None; request.points.len()]).collect();
+        let mut pending: Vec<(usize, Vec<usize>)> = requests.iter().enumerate().map(|(r, request)| (r, (0..request.points.len()).collect())).collect();
+        let mut stretch = 1.0;
+        for attempt in 0..=MAX_STRETCHES {
+            let mut jobs = Vec::new();
+            let mut owners = Vec::new();
+            for (r, indices) in &pending {
+                let request = &requests[*r];
+                for chunk in indices.chunks(CHUNK) {
+                    let points: Vec<Point> = chunk.iter().map(|&i| request.points[i]).collect();
+                    jobs.push(self.arc_deck(request.related, request.pin, request.levels, request.positive, &request.drive, stretch, &points)?);
+                    owners.push((*r, chunk.to_vec()));
+                }
+            }
+            if jobs.is_empty() {
+                break;
+            }
+            let outputs = run_all(&jobs, &self.model_key, &self.run_root, label)?;
+
+            // collect settled points, and those that need a longer window
+            let mut again: BTreeMap<usize, Vec<usize>> = BTreeMap::new();
+            let mut unsettled = Vec::new();
+            for ((r, chunk), stdout) in owners.iter().zip(outputs) {
+                let request = &requests[*r];
+                let outcomes = self.arc_results(&stdout, request.positive, chunk.len()).with_context(|| request.label.clone())?;
+                for (&i, outcome) in chunk.iter().zip(outcomes) {
+                    match outcome {
+                        Outcome::Settled(edges) => found[*r][i] = Some(edges),
+                        Outcome::Unsettled(text) => {
+                            let point = request.points[i];
+                            unsettled.push(format!(
+                                "{} at {:.4} ns, {:.5} pF, {:.1} mV: {text}",
+                                request.label,
+                                point.slew * 1e9,
+                                point.load * 1e12,
+                                point.shift * 1e3
+                            ));
+                            again.entry(*r).or_default().push(i);
+                        }
+                    }
+                }
+            }
+            if again.is_empty() {
+                break;
+            }
+            if attempt == MAX_STRETCHES {
+                bail!("{} points did not settle with the window doubled {MAX_STRETCHES} times, first {}", unsettled.len(), unsettled[0]);
+            }
+            eprintln!("{label}: {} points did not settle, running them again with {}x the window", unsettled.len(), stretch * 2.0);
+            pending = again.into_iter().collect();
+            stretch *= 2.0;
+        }
+        found
+            .into_iter()
+            .zip(requests)
+            .map(|(points, request)| points.into_iter().map(|edges| edges.with_context(|| format!("{}: a point has no result", request.label))).collect())
             .collect()
     }
 }
@@ -302,19 +473,34 @@ mod tests {
         )
     }
 
+    fn settled(outcome: &Outcome) -> Edges {
+        match outcome {
+            Outcome::Settled(edges) => *edges,
+            Outcome::Unsettled(text) => panic!("unsettled: {text}"),
+        }
+    }
+
     #[test]
     fn negative_arc_takes_the_fall_first() {
         let edges = bench().arc_results(&output(0.0, 1.8), false, 1).unwrap();
-        assert_eq!(edges[0], Edges { fall_delay: 2.0e-11, fall_slew: 1.5e-11, rise_delay: 3.0e-11, rise_slew: 2.5e-11 });
+        assert_eq!(settled(&edges[0]), Edges { fall_delay: 2.0e-11, fall_slew: 1.5e-11, rise_delay: 3.0e-11, rise_slew: 2.5e-11 });
         let edges = bench().arc_results(&output(1.8, 0.0), true, 1).unwrap();
-        assert_eq!(edges[0], Edges { rise_delay: 2.0e-11, rise_slew: 1.5e-11, fall_delay: 3.0e-11, fall_slew: 2.5e-11 });
+        assert_eq!(settled(&edges[0]), Edges { rise_delay: 2.0e-11, rise_slew: 1.5e-11, fall_delay: 3.0e-11, fall_slew: 2.5e-11 });
     }
 
     #[test]
     fn settling_limit_is_one_percent_of_the_supply() {
-        assert!(bench().arc_results(&output(0.0179, 1.8), false, 1).is_ok());
-        assert!(bench().arc_results(&output(0.0181, 1.8), false, 1).is_err());
-        assert!(bench().arc_results(&output(0.0, 1.7819), false, 1).is_err());
+        let unsettled = |v1: f64, v2: f64| matches!(bench().arc_results(&output(v1, v2), false, 1).unwrap()[0], Outcome::Unsettled(_));
+        assert!(!unsettled(0.0179, 1.8));
+        assert!(unsettled(0.0181, 1.8));
+        assert!(unsettled(0.0, 1.7819));
+        assert!(!unsettled(0.0, 1.7821));
+
+        // an edge that never finished may lack its crossings, and is still only unsettled
+        let cut = output(0.9, 1.8).replace("jm0_d1              =  2.0e-11 targ=  1e-10 trig=  8e-11\n", "");
+        assert!(matches!(bench().arc_results(&cut, false, 1).unwrap()[0], Outcome::Unsettled(_)));
+        let cut = output(0.0, 1.8).replace("jm0_d1              =  2.0e-11 targ=  1e-10 trig=  8e-11\n", "");
+        assert!(bench().arc_results(&cut, false, 1).is_err());
     }
 
     #[test]
@@ -328,6 +514,44 @@ mod tests {
         assert!(bench().pincap_results("jc0_qr = -3.6e-15\n", 1).is_err());
         let caps = bench().pincap_results("jc0_qr = -3.6e-15\njc0_qf = 3.2e-15\n", 1).unwrap();
         assert!((caps[0].0 - 2.0e-15).abs() < 1e-20 && (caps[0].1 - 3.2e-15 / 1.8).abs() < 1e-20);
+    }
+
+    fn edges(rise_delay: f64, fall_delay: f64, rise_slew: f64, fall_slew: f64) -> Edges {
+        Edges { rise_delay, fall_delay, rise_slew, fall_slew }
+    }
+
+    #[test]
+    fn drive_takes_the_fastest_edge_and_the_slowest_settling() {
+        // two loads, two shifts each; figures differ so that a wrong pick shows
+        let small = [(1e-15, edges(10e-12, 12e-12, 6e-12, 8e-12)), (1e-15, edges(11e-12, 11e-12, 7e-12, 5e-12))];
+        let large = [(101e-15, edges(100e-12, 90e-12, 206e-12, 150e-12)), (101e-15, edges(95e-12, 120e-12, 200e-12, 160e-12))];
+        for runs in [[small[0], small[1], large[0], large[1]], [large[1], large[0], small[1], small[0]]] {
+            let drive = Drive::from_runs(&runs).unwrap();
+            // fastest edge 5 ps at 1 fF and 150 ps at 101 fF
+            assert!((drive.fastest_edge(1e-15) - 5e-12).abs() < 1e-18, "{drive:?}");
+            assert!((drive.fastest_edge(101e-15) - 150e-12).abs() < 1e-18, "{drive:?}");
+            // slowest delay plus three slews: 36 ps at 1 fF, 100 + 618 = 718 ps at 101 fF
+            assert!((drive.settling(1e-15) - 36e-12).abs() < 1e-18, "{drive:?}");
+            assert!((drive.settling(101e-15) - 718e-12).abs() < 1e-18, "{drive:?}");
+        }
+        assert!(Drive::from_runs(&small).is_err());
+        assert!(Drive::from_runs(&[]).is_err());
+        let mut broken = [small[0], large[0]];
+        broken[1].1.rise_slew = f64::NAN;
+        assert!(Drive::from_runs(&broken).is_err());
+    }
+
+    #[test]
+    fn step_follows_the_faster_edge_within_its_limits() {
+        let drive = Drive { edge: (5e-12, 1000.0), settle: (0.0, 0.0) };
+        assert!((Bench::step(10e-15, &drive) - 1.5e-12).abs() < 1e-20);
+        assert!((Bench::step(94e-15, &drive) - 9.9e-12).abs() < 1e-20);
+        assert_eq!(Bench::step(96e-15, &drive), MAX_STEP);
+        let fast = Drive { edge: (0.0, 0.0), settle: (0.0, 0.0) };
+        assert_eq!(Bench::step(0.0, &fast), 1e-12 / STEP_DIVISOR);
+        assert!(MIN_STEP < 1e-12 / STEP_DIVISOR);
+        let window = Drive { edge: (0.0, 0.0), settle: (50e-12, 1000.0) }.window(100e-12, 100e-15);
+        assert!((window - (100e-12 + WINDOW_MARGIN * 150e-12 + 20e-12)).abs() < 1e-20);
     }
 
     #[test]
@@ -344,7 +568,7 @@ mod tests {
     #[test]
     fn deck_carries_thresholds_and_shift_parameters() {
         let sides = BTreeMap::new();
-        let job = bench().arc_deck("A", "Y", &sides, false, &[Point { slew: 1e-11, load: 5e-16, shift: 0.05 }]).unwrap();
+        let job = bench().arc_deck("A", "Y", &sides, false, &Drive::PROBE, 1.0, &[Point { slew: 1e-11, load: 5e-16, shift: 0.05 }]).unwrap();
         assert!(job.text.starts_with("* jostle delay and slew deck"));
         assert!(job.text.contains("xdut A vgnd vgnd vpwr vpwr Y sky130_fd_sc_hd__inv_1 dvth_x0={shift}"));
         assert!(job.text.contains("alterparam shift=0.05"));

@@ -11,13 +11,10 @@ use crate::model::{ArcView, CellView, Direction, PgPin, PinView, Sense, Table};
 use crate::spice::{age, deck};
 use anyhow::{bail, Context, Result};
 use function::SideState;
-use measure::{Bench, Edges, Job, Point};
+use measure::{Bench, Drive, Edges, Point, Request};
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
-
-/// Points of one deck; small enough to spread a cell over the workers.
-const CHUNK: usize = 24;
 
 /// Rounds of midpoint insertion before the remaining misses are reported.
 pub const MAX_ROUNDS: usize = 4;
@@ -74,6 +71,15 @@ pub struct ArcResult {
     /// midpoint checks that still missed after the last round
     pub misses: Vec<Miss>,
     pub rounds: usize,
+    /// drive of each side state, which sets the step and window of its runs
+    #[serde(default)]
+    pub drives: Vec<Drive>,
+    /// index once insertion converged, before pruning
+    #[serde(default)]
+    pub converged: (Vec<f64>, Vec<f64>),
+    /// transients run for the arc, drive runs included
+    #[serde(default)]
+    pub transients: usize,
 }
 
 #[derive(Clone, Debug, Serialize, Deserialize)]
@@ -155,12 +161,14 @@ struct ArcWork {
     related: String,
     pin: String,
     states: Vec<SideState>,
+    drives: Vec<Drive>,
     slews: Vec<f64>,
     loads: Vec<f64>,
     done: BTreeMap<(usize, u64, u64, u64), Edges>,
     finished: bool,
     misses: Vec<Miss>,
     rounds: usize,
+    transients: usize,
 }
 
 fn key(state: usize, point: &Point) -> (usize, u64, u64, u64) {
@@ -275,6 +283,133 @@ impl ArcWork {
     }
 }
 
+/// Every simulated point of an arc, each with its edges at every shift in order.
+struct Sample {
+    state: usize,
+    slew: f64,
+    load: f64,
+    edges: Vec<Edges>,
+}
+
+fn figures(edges: &Edges) -> [f64; 4] {
+    [edges.rise_delay, edges.fall_delay, edges.rise_slew, edges.fall_slew]
+}
+
+impl ArcWork {
+    fn samples(&self, shifts: &[f64]) -> Vec<Sample> {
+        let mut out: Vec<Sample> = Vec::new();
+        for (&(state, shift, slew, load), _) in self.done.iter().filter(|((_, shift, _, _), _)| f64::from_bits(*shift) == shifts[0]) {
+            let (slew, load) = (f64::from_bits(slew), f64::from_bits(load));
+            let edges: Option<Vec<Edges>> = shifts.iter().map(|&shift| self.done.get(&key(state, &Point { slew, load, shift })).copied()).collect();
+            if let Some(edges) = edges {
+                out.push(Sample { state, slew, load, edges });
+            }
+            let _ = shift;
+        }
+        out
+    }
+
+    /// Worst ratio of error to insertion limit over the samples inside the band
+    /// (low, high) of one axis, predicted from the grid lines `kept_slews` and
+    /// `kept_loads` (positions in the full index). Aged minus fresh delay is held
+    /// to 0.5 ps, and delay and slew to half the bound.
+    fn worst(&self, grid: &[Vec<Vec<Vec<Edges>>>], samples: &[&Sample], kept_slews: &[usize], kept_loads: &[usize]) -> f64 {
+        let locate = |index: &[f64], kept: &[usize], x: f64| -> (usize, usize, f64) {
+            let last = kept.len() - 2;
+            let k = (0..=last).find(|&k| x <= index[kept[k + 1]]).unwrap_or(last);
+            let (a, b) = (kept[k], kept[k + 1]);
+            (a, b, (x - index[a]) / (index[b] - index[a]))
+        };
+        let mut worst: f64 = 0.0;
+        for sample in samples {
+            let (i0, i1, u) = locate(&self.slews, kept_slews, sample.slew);
+            let (j0, j1, v) = locate(&self.loads, kept_loads, sample.load);
+            let table = &grid[sample.state];
+            let predict = |k: usize| -> [f64; 4] {
+                let corner = |i: usize, j: usize| figures(&table[k][i][j]);
+                let (a, b, c, d) = (corner(i0, j0), corner(i1, j0), corner(i0, j1), corner(i1, j1));
+                std::array::from_fn(|f| (1.0 - u) * (1.0 - v) * a[f] + u * (1.0 - v) * b[f] + (1.0 - u) * v * c[f] + u * v * d[f])
+            };
+            let fresh_table = predict(0);
+            let fresh_run = figures(&sample.edges[0]);
+            for (k, edges) in sample.edges.iter().enumerate() {
+                let table = if k == 0 { fresh_table } else { predict(k) };
+                let run = figures(edges);
+                for f in 0..4 {
+                    worst = worst.max((table[f] - run[f]).abs() / (0.5 * grid::bound(run[f])));
+                    if k > 0 && f < 2 {
+                        let off = (table[f] - fresh_table[f]) - (run[f] - fresh_run[f]);
+                        worst = worst.max(off.abs() / grid::DIFFERENCE_S);
+                    }
+                }
+            }
+        }
+        worst
+    }
+
+    /// The index left once every line that the rest predicts has been dropped.
+    /// A line may go when every simulated point inside the interval that its drop
+    /// merges (grid values on it and on lines dropped before, and centre runs)
+    /// holds the insertion limits at every shift. The best predicted line goes
+    /// first, and the first and last line of each axis always stay.
+    fn prune(&self, shifts: &[f64]) -> Result<(Vec<f64>, Vec<f64>)> {
+        // grid[state][shift][slew][load]
+        let mut grid_runs = Vec::new();
+        for state in 0..self.states.len() {
+            let mut per_shift = Vec::new();
+            for &shift in shifts {
+                let rows: Vec<Vec<Edges>> = self
+                    .slews
+                    .iter()
+                    .map(|&slew| {
+                        self.loads
+                            .iter()
+                            .map(|&load| self.done.get(&key(state, &Point { slew, load, shift })).copied().with_context(|| format!("no run at slew {slew:e}, load {load:e}")))
+                            .collect::<Result<Vec<_>>>()
+                    })
+                    .collect::<Result<_>>()?;
+                per_shift.push(rows);
+            }
+            grid_runs.push(per_shift);
+        }
+        let samples = self.samples(shifts);
+        let mut kept_slews: Vec<usize> = (0..self.slews.len()).collect();
+        let mut kept_loads: Vec<usize> = (0..self.loads.len()).collect();
+        loop {
+            let mut best: Option<(f64, bool, usize)> = None;
+            for along_slew in [true, false] {
+                let kept = if along_slew { &kept_slews } else { &kept_loads };
+                let index = if along_slew { &self.slews } else { &self.loads };
+                for position in 1..kept.len().saturating_sub(1) {
+                    let (low, high) = (index[kept[position - 1]], index[kept[position + 1]]);
+                    let mut trial = kept.clone();
+                    trial.remove(position);
+                    let band: Vec<&Sample> =
+                        samples.iter().filter(|sample| if along_slew { sample.slew > low && sample.slew < high } else { sample.load > low && sample.load < high }).collect();
+                    let worst = if along_slew {
+                        self.worst(&grid_runs, &band, &trial, &kept_loads)
+                    } else {
+                        self.worst(&grid_runs, &band, &kept_slews, &trial)
+                    };
+                    if worst <= 1.0 && best.is_none_or(|(top, _, _)| worst < top) {
+                        best = Some((worst, along_slew, position));
+                    }
+                }
+            }
+            match best {
+                Some((_, true, position)) => {
+                    kept_slews.remove(position);
+                }
+                Some((_, false, position)) => {
+                    kept_loads.remove(position);
+                }
+                None => break,
+            }
+        }
+        Ok((kept_slews.iter().map(|&i| self.slews[i]).collect(), kept_loads.iter().map(|&j| self.loads[j]).collect()))
+    }
+}
+
 /// Characterise one cell at one corner over every shift, and save the result.
 pub fn characterise(cell: &str, corner: &Corner, options: &Options) -> Result<CellResult> {
     if corner.dvth != 0.0 {
@@ -318,46 +453,82 @@ pub fn characterise(cell: &str, corner: &Corner, options: &Options) -> Result<Ce
                 related: input.clone(),
                 pin: pin.clone(),
                 states,
+                drives: Vec::new(),
                 slews: grid::SLEW_INDEX.to_vec(),
                 loads: loads.clone(),
                 done: BTreeMap::new(),
                 finished: false,
                 misses: Vec::new(),
                 rounds: 0,
+                transients: 0,
             });
+        }
+    }
+
+    // drive of every side state, for the step and window of its runs
+    let largest_shift = shifts[shifts.len() - 1];
+    let probe = measure::drive_points((grid::SLEW_INDEX[0], grid::SLEW_INDEX[grid::SLEW_INDEX.len() - 1]), (loads[0], loads[loads.len() - 1]), largest_shift);
+    let mut requests = Vec::new();
+    for arc in &work {
+        for state in &arc.states {
+            requests.push(Request {
+                related: &arc.related,
+                pin: &arc.pin,
+                levels: &state.levels,
+                positive: state.positive,
+                drive: Drive::PROBE,
+                points: probe.clone(),
+                label: format!("{cell} {} to {} {}", arc.related, arc.pin, state.when()),
+            });
+        }
+    }
+    let mut measured = bench.run_requests(&requests, &format!("{cell} drive"))?.into_iter();
+    drop(requests);
+    for arc in work.iter_mut() {
+        for _ in 0..arc.states.len() {
+            let edges = measured.next().context("a drive run is missing")?;
+            let runs: Vec<(f64, Edges)> = probe.iter().map(|point| point.load).zip(edges).collect();
+            arc.drives.push(Drive::from_runs(&runs).with_context(|| format!("{cell} {} to {}", arc.related, arc.pin))?);
+            arc.transients += probe.len();
         }
     }
 
     // grid and midpoints, then insertion until the midpoints hold
     for round in 0..=MAX_ROUNDS {
-        let mut jobs: Vec<Job> = Vec::new();
-        let mut owners: Vec<(usize, usize, Vec<Point>)> = Vec::new();
+        let mut requests = Vec::new();
+        let mut owners = Vec::new();
         for (a, arc) in work.iter().enumerate() {
             if arc.finished {
                 continue;
             }
             let wanted = arc.wanted(&shifts);
-            for state in 0..arc.states.len() {
+            for (state, side) in arc.states.iter().enumerate() {
                 let points: Vec<Point> = wanted.iter().filter(|(s, _)| *s == state).map(|(_, p)| *p).collect();
-                for chunk in points.chunks(CHUNK) {
-                    let positive = arc.states[state].positive;
-                    jobs.push(bench.arc_deck(&arc.related, &arc.pin, &arc.states[state].levels, positive, chunk)?);
-                    owners.push((a, state, chunk.to_vec()));
+                if points.is_empty() {
+                    continue;
                 }
+                requests.push(Request {
+                    related: &arc.related,
+                    pin: &arc.pin,
+                    levels: &side.levels,
+                    positive: side.positive,
+                    drive: arc.drives[state],
+                    points,
+                    label: format!("{cell} {} to {} {}", arc.related, arc.pin, side.when()),
+                });
+                owners.push((a, state));
             }
         }
-        if jobs.is_empty() {
+        if requests.is_empty() {
             break;
         }
-        eprintln!("{cell} round {round}: {} decks, {} points", jobs.len(), jobs.iter().map(|job| job.points).sum::<usize>());
-        let outputs = measure::run_all(&jobs, &bench.model_key, &run_root, &format!("{cell} round {round}"))?;
-        for ((a, state, points), stdout) in owners.iter().zip(outputs) {
-            let positive = work[*a].states[*state].positive;
-            let edges = bench
-                .arc_results(&stdout, positive, points.len())
-                .with_context(|| format!("{cell} {} to {}", work[*a].related, work[*a].pin))?;
+        eprintln!("{cell} round {round}: {} points", requests.iter().map(|r| r.points.len()).sum::<usize>());
+        let outputs = bench.run_requests(&requests, &format!("{cell} round {round}"))?;
+        let points: Vec<Vec<Point>> = requests.into_iter().map(|request| request.points).collect();
+        for ((a, state), (points, edges)) in owners.into_iter().zip(points.into_iter().zip(outputs)) {
+            work[a].transients += points.len();
             for (point, edge) in points.iter().zip(edges) {
-                work[*a].done.insert(key(*state, point), edge);
+                work[a].done.insert(key(state, point), edge);
             }
         }
         for arc in work.iter_mut().filter(|arc| !arc.finished) {
@@ -388,12 +559,30 @@ pub fn characterise(cell: &str, corner: &Corner, options: &Options) -> Result<Ce
         }
     }
 
+    // prune index lines that the rest of the index predicts
+    let mut converged = Vec::new();
+    for arc in work.iter_mut() {
+        converged.push((arc.slews.clone(), arc.loads.clone()));
+        let (slews, loads) = arc.prune(&shifts)?;
+        eprintln!(
+            "{cell} {} to {}: index {}x{} pruned to {}x{}",
+            arc.related,
+            arc.pin,
+            arc.slews.len(),
+            arc.loads.len(),
+            slews.len(),
+            loads.len()
+        );
+        arc.slews = slews;
+        arc.loads = loads;
+    }
+
     // input capacitance, with the first side state that switches the output
     let mut cap_jobs = Vec::new();
     let mut cap_pins = Vec::new();
     for input in &inputs {
         let arc = work.iter().find(|arc| &arc.related == input).with_context(|| format!("{cell} input {input} has no arc"))?;
-        cap_jobs.push(bench.pincap_deck(input, &arc.pin, &arc.states[0].levels, PINCAP_SLEW, loads[0], &shifts)?);
+        cap_jobs.push(bench.pincap_deck(input, &arc.pin, &arc.states[0].levels, &arc.drives[0], PINCAP_SLEW, loads[0], &shifts)?);
         cap_pins.push(input.clone());
     }
     let outputs = measure::run_all(&cap_jobs, &bench.model_key, &run_root, &format!("{cell} capacitance"))?;
@@ -403,7 +592,7 @@ pub fn characterise(cell: &str, corner: &Corner, options: &Options) -> Result<Ce
     }
 
     let mut arcs = Vec::new();
-    for arc in &work {
+    for (index, arc) in work.iter().enumerate() {
         let positives: Vec<bool> = arc.states.iter().map(|s| s.positive).collect();
         let sense = if positives.iter().all(|p| *p) {
             Sense::PositiveUnate
@@ -439,6 +628,9 @@ pub fn characterise(cell: &str, corner: &Corner, options: &Options) -> Result<Ce
             tables,
             misses: arc.misses.clone(),
             rounds: arc.rounds,
+            drives: arc.drives.clone(),
+            converged: converged[index].clone(),
+            transients: arc.transients,
         });
     }
 
@@ -578,16 +770,22 @@ mod tests {
     /// An arc whose runs follow `value(slew, load, shift)` for every edge, or only
     /// the slews when `slews_only`, on a 3 x 2 grid.
     fn arc(value: &dyn Fn(f64, f64, f64) -> f64, slews_only: bool) -> ArcWork {
+        arc_on(vec![0.0, 1e-10, 2e-10], vec![0.0, 1e-14], value, slews_only)
+    }
+
+    fn arc_on(slews: Vec<f64>, loads: Vec<f64>, value: &dyn Fn(f64, f64, f64) -> f64, slews_only: bool) -> ArcWork {
         let mut work = ArcWork {
             related: "A".into(),
             pin: "Y".into(),
             states: vec![SideState { levels: BTreeMap::new(), positive: false }],
-            slews: vec![0.0, 1e-10, 2e-10],
-            loads: vec![0.0, 1e-14],
+            drives: vec![Drive::PROBE],
+            slews,
+            loads,
             done: BTreeMap::new(),
             finished: false,
             misses: Vec::new(),
             rounds: 0,
+            transients: 0,
         };
         for (state, point) in work.wanted(&[0.0, 0.08]) {
             let v = value(point.slew, point.load, point.shift);
@@ -648,6 +846,56 @@ mod tests {
         let work = arc(&|s, l, x| base(s, l) + if x > 0.0 { d * s * s } else { 0.0 }, true);
         let (_, _, notes) = work.check(&[0.0, 0.08]).unwrap();
         assert!(notes.is_empty(), "{notes:?}");
+    }
+
+    #[test]
+    fn pruning_drops_every_line_of_a_bilinear_table() {
+        let slews = vec![0.0, 1e-10, 2e-10, 4e-10, 8e-10];
+        let loads = vec![0.0, 1e-14, 3e-14, 9e-14];
+        let work = arc_on(slews.clone(), loads.clone(), &|s, l, x| (20e-12 + 0.5 * s + 2e3 * l + 1e12 * s * l) * (1.0 + 2.0 * x), false);
+        let (kept_slews, kept_loads) = work.prune(&[0.0, 0.08]).unwrap();
+        assert_eq!(kept_slews, vec![0.0, 8e-10]);
+        assert_eq!(kept_loads, vec![0.0, 9e-14]);
+    }
+
+    #[test]
+    fn a_centre_run_at_three_quarters_decides_a_drop() {
+        // A tent of height h around 2.5 on slews 1, 2, 3 leaves every grid value
+        // on one line, so dropping line 2 is judged by the centre run at 2.5
+        // alone, at three quarters of the merged interval 1 to 3.
+        let slews = vec![1e-10, 2e-10, 3e-10];
+        let loads = vec![0.0, 1e-14];
+        let line = |s: f64, l: f64| 100e-12 + 0.2 * s + 1e3 * l;
+        let tent = |s: f64, height: f64| height * (1.0 - (s - 2.5e-10).abs() / 0.5e-10).max(0.0);
+        // half the bound of a value near 150 ps is about 3.8 ps
+        for (height, dropped) in [(3.0e-12, true), (4.5e-12, false)] {
+            let work = arc_on(slews.clone(), loads.clone(), &|s, l, _| line(s, l) + tent(s, height), true);
+            let (kept, _) = work.prune(&[0.0, 0.08]).unwrap();
+            assert_eq!(kept.len() == 2, dropped, "tent {height:e}: {kept:?}");
+        }
+    }
+
+    #[test]
+    fn pruning_holds_aged_minus_fresh_just_past_half_a_picosecond() {
+        // Aged minus fresh delay is a tent at the middle line 2 of slews 1, 2, 3,
+        // and both fresh and aged tables are otherwise linear. Dropping line 2
+        // errs there by the tent height in the difference alone.
+        let slews = vec![1e-10, 2e-10, 3e-10];
+        let loads = vec![0.0, 1e-14];
+        for (height, dropped) in [(0.49e-12, true), (0.51e-12, false)] {
+            let tent = move |s: f64| height * (1.0 - (s - 2e-10).abs() / 1e-10).max(0.0);
+            let work = arc_on(slews.clone(), loads.clone(), &|s, l, x| 100e-12 + 0.2 * s + 1e3 * l + if x > 0.0 { tent(s) } else { 0.0 }, true);
+            // the delays carry the difference, the slews none
+            let mut work = work;
+            for (key, edges) in work.done.iter_mut() {
+                let (shift, slew) = (f64::from_bits(key.1), f64::from_bits(key.2));
+                let difference = if shift > 0.0 { tent(slew) } else { 0.0 };
+                edges.rise_delay += difference;
+                edges.fall_delay += difference;
+            }
+            let (kept, _) = work.prune(&[0.0, 0.08]).unwrap();
+            assert_eq!(kept.len() == 2, dropped, "difference {height:e}: {kept:?}");
+        }
     }
 
     #[test]

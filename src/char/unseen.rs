@@ -6,12 +6,15 @@ use crate::liberty::tables::{ArcTables, Library};
 use crate::liberty::verilog::parse_function;
 use crate::model::Table;
 use anyhow::{anyhow, bail, Context, Result};
-use measure::{Edges, Point};
+use measure::{Drive, Edges, Point, Request};
 use std::collections::BTreeMap;
 use std::path::Path;
 
 /// Bound on aged minus fresh delay at an unseen point.
 pub const DIFFERENCE_GATE_S: f64 = grid::DIFFERENCE_GATE_S;
+
+/// Cells of the index whose bend draws the band points.
+pub const BAND_CELLS: usize = 3;
 
 /// Unseen points are kept this far, relatively, from every grid line.
 pub const CLEARANCE: f64 = 0.02;
@@ -70,6 +73,46 @@ pub fn points(draw: &mut Draw, slews: &[f64], loads: &[f64], shifts: &[f64], cou
     bail!("no {count} points clear of the grid lines in 1000 draws each")
 }
 
+/// Cells of the index, as (slew interval, load interval), ordered by how much the
+/// table bends in them, the most first: the larger of the two midpoint errors
+/// of linear interpolation along each axis.
+pub fn bend_cells(slews: &[f64], loads: &[f64], values: &[Vec<f64>]) -> Vec<(usize, usize)> {
+    let mut cells = Vec::new();
+    for i in 0..slews.len().saturating_sub(1) {
+        for j in 0..loads.len().saturating_sub(1) {
+            let (along_slew, along_load) = grid::curvature(slews, loads, values, i, j);
+            cells.push((along_slew.max(along_load), i, j));
+        }
+    }
+    cells.sort_by(|a, b| b.0.total_cmp(&a.0).then((a.1, a.2).cmp(&(b.1, b.2))));
+    cells.into_iter().map(|(_, i, j)| (i, j)).collect()
+}
+
+/// Draw `count` points in the given cells in turn, uniform in log slew, log load
+/// and shift within each, clear of every grid line.
+pub fn points_in(draw: &mut Draw, slews: &[f64], loads: &[f64], shifts: &[f64], cells: &[(usize, usize)], count: usize) -> Result<Vec<Point>> {
+    if cells.is_empty() {
+        bail!("no cell to draw band points in");
+    }
+    let (d0, d1) = (shifts[0], shifts[shifts.len() - 1]);
+    let mut out = Vec::new();
+    for n in 0..count {
+        let (i, j) = cells[n % cells.len()];
+        let (s0, s1) = (slews[i].max(1e-15).ln(), slews[i + 1].ln());
+        let (l0, l1) = (loads[j].max(1e-18).ln(), loads[j + 1].ln());
+        let point = (0..1000).find_map(|_| {
+            let point = Point {
+                slew: (s0 + (s1 - s0) * draw.next()).exp(),
+                load: (l0 + (l1 - l0) * draw.next()).exp(),
+                shift: d0 + (d1 - d0) * draw.next(),
+            };
+            (clear(point.slew, slews) && clear(point.load, loads) && clear(point.shift, shifts)).then_some(point)
+        });
+        out.push(point.with_context(|| format!("no point clear of the grid lines in cell ({i}, {j}) in 1000 draws"))?);
+    }
+    Ok(out)
+}
+
 /// Table value at a point: bilinear at each shift, quadratic in the shift.
 pub fn predict(tables: &[&Table], shifts: &[f64], point: &Point) -> Result<f64> {
     let at: Vec<f64> = tables.iter().map(|t| grid::bilinear(&t.slew, &t.load, &t.values, point.slew, point.load)).collect::<Result<_>>()?;
@@ -121,19 +164,29 @@ pub fn worst(compared: &[Compared], figure: fn(&Compared) -> f64) -> Option<(usi
     })
 }
 
-/// Compare `count` unseen points of every arc of the libraries at `shifts` with
-/// direct aged runs. Returns every compared point; a failed run is an error.
+/// Compare unseen points of every arc of the libraries at `shifts` with direct
+/// aged runs: `count` per arc and edge, half uniform over the characterised
+/// range and half in the cells where that edge's aged minus fresh delay table
+/// bends most. Returns every compared point; a failed run is an error.
 pub fn check(libraries: &[(f64, Library)], corner: &Corner, count: usize, seed: u64, run_root: &Path) -> Result<Vec<Compared>> {
     let shifts: Vec<f64> = libraries.iter().map(|(shift, _)| *shift).collect();
     if shifts.len() < 3 || shifts[0] != 0.0 {
         bail!("the check needs the fresh library and at least two aged ones");
     }
+    if count < 2 {
+        bail!("the check needs at least two points per arc and edge");
+    }
     let (_, fresh) = &libraries[0];
-    let mut compared = Vec::new();
-    let mut benches: BTreeMap<String, measure::Bench> = BTreeMap::new();
-    let mut jobs = Vec::new();
-    let mut owners = Vec::new();
-    for (index, arc) in fresh.arcs.iter().enumerate() {
+
+    // points and side states of every arc
+    struct Planned<'a> {
+        name: String,
+        same: Vec<&'a ArcTables>,
+        drawn: Vec<Point>,
+        states: Vec<function::SideState>,
+    }
+    let mut planned = Vec::new();
+    for arc in &fresh.arcs {
         let name = format!("{}/{}-{}{}", arc.cell, arc.related, arc.pin, arc.when.as_ref().map(|w| format!("/{w}")).unwrap_or_default());
         let same: Vec<&ArcTables> = libraries
             .iter()
@@ -148,8 +201,17 @@ pub fn check(libraries: &[(f64, Library)], corner: &Corner, count: usize, seed: 
         if same.iter().any(|other| other.cell_rise.slew != arc.cell_rise.slew || other.cell_rise.load != arc.cell_rise.load) {
             bail!("{name}: the libraries do not share one index");
         }
+        let (slews, loads) = (&arc.cell_rise.slew, &arc.cell_rise.load);
         let mut draw = Draw::new(seed, &name);
-        let drawn = points(&mut draw, &arc.cell_rise.slew, &arc.cell_rise.load, &shifts, count)?;
+        let uniform = count / 2;
+        let mut drawn = points(&mut draw, slews, loads, &shifts, uniform)?;
+        let last = same.len() - 1;
+        for (aged, plain) in [(&same[last].cell_rise, &same[0].cell_rise), (&same[last].cell_fall, &same[0].cell_fall)] {
+            let difference: Vec<Vec<f64>> = aged.values.iter().zip(&plain.values).map(|(aged, fresh)| aged.iter().zip(fresh).map(|(a, f)| a - f).collect()).collect();
+            let cells = bend_cells(slews, loads, &difference);
+            let band = &cells[..cells.len().min(BAND_CELLS)];
+            drawn.extend(points_in(&mut draw, slews, loads, &shifts, band, count - uniform).with_context(|| name.clone())?);
+        }
 
         // side states from the function, or the one that `when` names
         let function = fresh.functions.get(&(arc.cell.clone(), arc.pin.clone())).ok_or_else(|| anyhow!("{name}: no function"))?;
@@ -161,43 +223,86 @@ pub fn check(libraries: &[(f64, Library)], corner: &Corner, count: usize, seed: 
         if states.is_empty() {
             bail!("{name}: no side state makes the arc");
         }
-        if !benches.contains_key(&arc.cell) {
-            benches.insert(arc.cell.clone(), bench(&arc.cell, corner, run_root)?);
-        }
-        let bench = &benches[&arc.cell];
-        let runs: Vec<Point> = drawn.iter().flat_map(|p| [*p, Point { shift: 0.0, ..*p }]).collect();
-        for (state_index, state) in states.iter().enumerate() {
-            jobs.push(bench.arc_deck(&arc.related, &arc.pin, &state.levels, state.positive, &runs)?);
-            owners.push((index, name.clone(), state_index, state.positive, drawn.clone(), same.clone()));
-        }
+        planned.push(Planned { name, same, drawn, states });
     }
-    let outputs = measure::run_all(&jobs, &benches.values().next().map(|b| b.model_key.clone()).unwrap_or_default(), run_root, "unseen points")?;
 
-    // slowest side state of each arc and point
-    let mut slowest: BTreeMap<usize, Vec<(Edges, Edges)>> = BTreeMap::new();
-    let mut meta = BTreeMap::new();
-    for ((index, name, _, positive, drawn, same), stdout) in owners.into_iter().zip(outputs) {
-        let bench = &benches[&fresh.arcs[index].cell];
-        let edges = bench.arc_results(&stdout, positive, drawn.len() * 2).with_context(|| name.clone())?;
-        let pairs: Vec<(Edges, Edges)> = edges.chunks(2).map(|pair| (pair[0], pair[1])).collect();
-        let entry = slowest.entry(index).or_insert_with(|| pairs.clone());
-        for (kept, new) in entry.iter_mut().zip(&pairs) {
-            if new.0.rise_delay > kept.0.rise_delay {
-                kept.0.rise_delay = new.0.rise_delay;
-                kept.0.rise_slew = new.0.rise_slew;
-                kept.1.rise_delay = new.1.rise_delay;
-            }
-            if new.0.fall_delay > kept.0.fall_delay {
-                kept.0.fall_delay = new.0.fall_delay;
-                kept.0.fall_slew = new.0.fall_slew;
-                kept.1.fall_delay = new.1.fall_delay;
+    // run each cell's drives, then its points, aged and fresh in pairs
+    let mut runs: Vec<Vec<Vec<Edges>>> = Vec::new();
+    let cells: Vec<String> = fresh.arcs.iter().map(|arc| arc.cell.clone()).collect::<std::collections::BTreeSet<_>>().into_iter().collect();
+    let mut by_arc: BTreeMap<usize, Vec<Vec<Edges>>> = BTreeMap::new();
+    for cell in &cells {
+        let bench = bench(cell, corner, run_root)?;
+        let members: Vec<usize> = (0..planned.len()).filter(|&k| &fresh.arcs[k].cell == cell).collect();
+        let mut requests = Vec::new();
+        let mut owners = Vec::new();
+        for &k in &members {
+            let arc = &fresh.arcs[k];
+            let (slews, loads) = (&arc.cell_rise.slew, &arc.cell_rise.load);
+            let probe = measure::drive_points((slews[0], slews[slews.len() - 1]), (loads[0], loads[loads.len() - 1]), shifts[shifts.len() - 1]);
+            for state in &planned[k].states {
+                requests.push(Request {
+                    related: &arc.related,
+                    pin: &arc.pin,
+                    levels: &state.levels,
+                    positive: state.positive,
+                    drive: Drive::PROBE,
+                    points: probe.clone(),
+                    label: format!("{} {}", planned[k].name, state.when()),
+                });
+                owners.push(k);
             }
         }
-        meta.insert(index, (name, drawn, same));
+        let probes: Vec<Vec<Point>> = requests.iter().map(|request| request.points.clone()).collect();
+        let measured = bench.run_requests(&requests, &format!("{cell} drive"))?;
+        let mut drives = Vec::new();
+        for ((points, edges), k) in probes.iter().zip(measured).zip(&owners) {
+            let loads: Vec<(f64, Edges)> = points.iter().map(|point| point.load).zip(edges).collect();
+            drives.push(Drive::from_runs(&loads).with_context(|| planned[*k].name.clone())?);
+        }
+        let mut requests = Vec::new();
+        let mut index = 0;
+        for &k in &members {
+            let arc = &fresh.arcs[k];
+            let pairs: Vec<Point> = planned[k].drawn.iter().flat_map(|p| [*p, Point { shift: 0.0, ..*p }]).collect();
+            for state in &planned[k].states {
+                requests.push(Request {
+                    related: &arc.related,
+                    pin: &arc.pin,
+                    levels: &state.levels,
+                    positive: state.positive,
+                    drive: drives[index],
+                    points: pairs.clone(),
+                    label: format!("{} {}", planned[k].name, state.when()),
+                });
+                index += 1;
+            }
+        }
+        let measured = bench.run_requests(&requests, &format!("{cell} unseen points"))?;
+        for (edges, k) in measured.into_iter().zip(&owners) {
+            by_arc.entry(*k).or_default().push(edges);
+        }
     }
-    for (index, pairs) in slowest {
-        let (name, drawn, same) = &meta[&index];
-        for (point, (aged, fresh_run)) in drawn.iter().zip(pairs) {
+    runs.extend((0..planned.len()).map(|k| by_arc.remove(&k).unwrap_or_default()));
+
+    // slowest side state of each point and edge
+    let mut compared = Vec::new();
+    for (plan, state_runs) in planned.iter().zip(runs) {
+        let mut slowest: Vec<(Edges, Edges)> = state_runs.first().context("an arc has no runs")?.chunks(2).map(|pair| (pair[0], pair[1])).collect();
+        for edges in state_runs.iter().skip(1) {
+            for (kept, new) in slowest.iter_mut().zip(edges.chunks(2)) {
+                if new[0].rise_delay > kept.0.rise_delay {
+                    kept.0.rise_delay = new[0].rise_delay;
+                    kept.0.rise_slew = new[0].rise_slew;
+                    kept.1.rise_delay = new[1].rise_delay;
+                }
+                if new[0].fall_delay > kept.0.fall_delay {
+                    kept.0.fall_delay = new[0].fall_delay;
+                    kept.0.fall_slew = new[0].fall_slew;
+                    kept.1.fall_delay = new[1].fall_delay;
+                }
+            }
+        }
+        for (point, (aged, fresh_run)) in plan.drawn.iter().zip(slowest) {
             for rise in [true, false] {
                 let pick = |arc: &ArcTables, delay: bool| -> Table {
                     match (rise, delay) {
@@ -207,8 +312,8 @@ pub fn check(libraries: &[(f64, Library)], corner: &Corner, count: usize, seed: 
                         (false, false) => arc.fall_transition.clone(),
                     }
                 };
-                let delays: Vec<Table> = same.iter().map(|arc| pick(arc, true)).collect();
-                let slews: Vec<Table> = same.iter().map(|arc| pick(arc, false)).collect();
+                let delays: Vec<Table> = plan.same.iter().map(|arc| pick(arc, true)).collect();
+                let slews: Vec<Table> = plan.same.iter().map(|arc| pick(arc, false)).collect();
                 let table_delay = predict(&delays.iter().collect::<Vec<_>>(), &shifts, point)?;
                 let table_slew = predict(&slews.iter().collect::<Vec<_>>(), &shifts, point)?;
                 let table_fresh = grid::bilinear(&delays[0].slew, &delays[0].load, &delays[0].values, point.slew, point.load)?;
@@ -218,7 +323,7 @@ pub fn check(libraries: &[(f64, Library)], corner: &Corner, count: usize, seed: 
                     (aged.fall_delay, aged.fall_slew, fresh_run.fall_delay)
                 };
                 compared.push(Compared {
-                    name: format!("{name}/{}", if rise { "rise" } else { "fall" }),
+                    name: format!("{}/{}", plan.name, if rise { "rise" } else { "fall" }),
                     point: *point,
                     table_delay,
                     run_delay,
@@ -327,6 +432,50 @@ mod tests {
         // the clearance is 2%, relative to the line, or to the span at a line of 0
         assert!(clear(1.0205e-10, &slews) && !clear(1.0195e-10, &slews));
         assert!(clear(0.0017, &shifts) && !clear(0.0015, &shifts));
+    }
+
+    /// A flat table with a bump of `first` on slew line 1 and of `second` on
+    /// load line 3, so that the cells beside each bend.
+    fn two_bends(first: f64, second: f64) -> (Vec<f64>, Vec<f64>, Vec<Vec<f64>>) {
+        let slews = vec![1.0, 2.0, 3.0, 4.0, 5.0];
+        let loads = vec![1.0, 2.0, 3.0, 4.0, 5.0];
+        let mut values = vec![vec![0.0; 5]; 5];
+        for j in 0..5 {
+            values[1][j] += first;
+        }
+        for row in values.iter_mut() {
+            row[3] += second;
+        }
+        (slews, loads, values)
+    }
+
+    #[test]
+    fn band_follows_the_larger_bend_in_either_order() {
+        let (slews, loads, values) = two_bends(2.0, 1.0);
+        let cells = bend_cells(&slews, &loads, &values);
+        assert!(cells[0].0 == 0 || cells[0].0 == 1, "slew bend first: {cells:?}");
+        let (slews, loads, values) = two_bends(1.0, 2.0);
+        let cells = bend_cells(&slews, &loads, &values);
+        assert!(cells[0].1 == 2 || cells[0].1 == 3, "load bend first: {cells:?}");
+        assert!(cells.len() == 16);
+        assert!(bend_cells(&slews[..1], &loads, &values[..1]).is_empty());
+    }
+
+    #[test]
+    fn band_points_lie_in_their_cells_clear_of_the_grid() {
+        let slews = [1e-11, 1e-10, 1e-9];
+        let loads = [1e-15, 1e-14, 1e-13];
+        let shifts = [0.0, 0.02, 0.05, 0.08];
+        let cells = [(1, 0), (0, 1)];
+        let drawn = points_in(&mut Draw::new(1, "band"), &slews, &loads, &shifts, &cells, 6).unwrap();
+        for (n, p) in drawn.iter().enumerate() {
+            let (i, j) = cells[n % 2];
+            assert!(p.slew > slews[i] && p.slew < slews[i + 1] && p.load > loads[j] && p.load < loads[j + 1], "{n}: {p:?}");
+            assert!(clear(p.slew, &slews) && clear(p.load, &loads) && clear(p.shift, &shifts));
+        }
+        assert!(points_in(&mut Draw::new(1, "band"), &slews, &loads, &shifts, &[], 2).is_err());
+        // an interval narrower than the clearance has no point
+        assert!(points_in(&mut Draw::new(1, "band"), &[1e-10, 1.03e-10], &loads, &shifts, &[(0, 0)], 1).is_err());
     }
 
     #[test]

@@ -28,12 +28,24 @@ pub fn ngspice(deck: &str, folder: &Path) -> Result<String> {
         bail!("ngspice failed ({}) in {}: {}", output.status, folder.display(), last_lines(&stderr, &stdout));
     }
     for line in stdout.lines().chain(stderr.lines()) {
-        let lower = line.to_ascii_lowercase();
-        if lower.contains("error") && !lower.contains("reltol") || lower.contains("timestep too small") {
+        if fatal(line) {
             bail!("ngspice reported {:?} in {}", line.trim(), folder.display());
         }
     }
     Ok(stdout)
+}
+
+/// Whether an output line means that the run failed. Two are not, because the
+/// reader of the results decides: a failed measure leaves its name unset, and
+/// ngspice 45 can give up on the last step before tstop with a step of about
+/// 1e-23 s. Every measurement of a deck names a time before its tstop, so an
+/// abort anywhere earlier leaves one unset, which the reader refuses.
+pub fn fatal(line: &str) -> bool {
+    let lower = line.to_ascii_lowercase();
+    if lower.trim_start().starts_with("error: measure") || lower.contains("timestep too small") {
+        return false;
+    }
+    lower.contains("error") && !lower.contains("reltol")
 }
 
 fn last_lines(stderr: &str, stdout: &str) -> String {
@@ -60,4 +72,27 @@ pub fn measures(stdout: &str, prefix: &str) -> Result<BTreeMap<String, f64>> {
         found.insert(name.trim().to_string(), value);
     }
     Ok(found)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn only_a_failed_measure_is_not_fatal() {
+        assert!(!fatal("Error: measure  jm0_d1  trig(TARG) : out of interval"));
+        assert!(fatal("Error: no such vector v(y)"));
+        assert!(!fatal("doAnalyses: TRAN:  Timestep too small; time = 1.42e-08, timestep = 1.25e-23"));
+        assert!(fatal("Error on line 12 : m1 a b c d nofet"));
+        assert!(!fatal("Warning: reltol adjusted"));
+        assert!(!fatal("jm0_d1 = 1.2e-11"));
+    }
+
+    #[test]
+    fn garbled_measure_lines_fail() {
+        assert_eq!(measures("jm0_d1 = 1.5e-11 targ= 2e-10\n", "jm").unwrap()["jm0_d1"], 1.5e-11);
+        assert!(measures("jm0_d1 = failed\n", "jm").is_err());
+        assert!(measures("jm0_d1 1.5e-11\n", "jm").is_err());
+        assert!(measures("jm0_d1 = nan\n", "jm").is_err());
+    }
 }
