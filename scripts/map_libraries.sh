@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Map one design onto every written library
+# Map one design onto every written library and simulate it with the library's Verilog models
 set -uo pipefail
 
 if [ $# -lt 4 ]; then
@@ -29,12 +29,15 @@ for liberty in "$@"; do
     fi
 
     place=${liberty%.lib}
-    if scripts/map_check.sh "$liberty" "$design" "$top" "$outdir/${place#/}/$top.v"; then
+    netlist=$outdir/${place#/}/$top.v
+    if scripts/map_check.sh "$liberty" "$design" "$top" "$netlist"; then
         if [ -n "$row" ]; then
             echo "map FAIL: nothing fails under the pending row $key, so remove the row"
             failed=$((failed + 1))
-        else
+        elif scripts/sim_check.sh "$netlist" "$design" "$top" "$(dirname "$liberty")/verilog"; then
             mapped=$((mapped + 1))
+        else
+            failed=$((failed + 1))
         fi
     elif [ -n "$row" ]; then
         echo "map listed miss: $row"
@@ -44,5 +47,5 @@ for liberty in "$@"; do
     fi
 done
 
-echo "map: $top mapped onto $mapped libraries, $listed listed misses, $failed failures"
+echo "map: $top mapped onto and simulated with $mapped libraries, $listed listed misses, $failed failures"
 [ $failed -eq 0 ]

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Tests of the mapping check and the pending gate
+# Tests of the mapping check, the simulation check and the pending gate
 set -uo pipefail
 
 work=$(mktemp -d)
@@ -67,8 +67,52 @@ expect_text "Assertion failed" "a library without cells fails" \
 expect fail "a wrong top module fails" \
     $map $cases/map_gates.lib tests/fixtures/c17.v c18 "$work/c17.v"
 
+echo "simulation check"
+sim=scripts/sim_check.sh
+models=$cases/verilog
+$map $cases/map_gates.lib tests/fixtures/c17.v c17 "$work/sim/c17.v" >/dev/null
+model_copy() {
+    rm -rf "$work/$1"
+    cp -r $models "$work/$1"
+}
+expect pass "mapped c17 agrees with its RTL on every ordered pair of vectors" \
+    $sim "$work/sim/c17.v" tests/fixtures/c17.v c17 $models
+expect pass "a step just longer than the slowest settling passes" \
+    $sim "$work/sim/c17.v" tests/fixtures/c17.v c17 $models 0.146
+expect_text "differ" "a step just shorter than the slowest settling fails" \
+    $sim "$work/sim/c17.v" tests/fixtures/c17.v c17 $models 0.144
+model_copy slow
+sed -i 's/= (0.0500, 0.0400);/= (1.2000, 1.1000);/' "$work/slow/gate_nand2.v"
+expect_text "differ" "a specify delay larger than the vector step fails" \
+    $sim "$work/sim/c17.v" tests/fixtures/c17.v c17 "$work/slow" 1
+model_copy wrong
+sed -i 's/assign Y = ~(A & B);/assign Y = ~(A | B);/' "$work/wrong/gate_nand2.v"
+expect_text "MISMATCH" "a model with a wrong function fails" \
+    $sim "$work/sim/c17.v" tests/fixtures/c17.v c17 "$work/wrong"
+model_copy absent
+rm "$work/absent/gate_nand2.v"
+expect_text "no Verilog model" "a missing model fails" \
+    $sim "$work/sim/c17.v" tests/fixtures/c17.v c17 "$work/absent"
+expect_text "is missing" "a missing model folder fails" \
+    $sim "$work/sim/c17.v" tests/fixtures/c17.v c17 "$work/nowhere"
+model_copy garbled
+sed -i 's/endmodule//' "$work/garbled/gate_nand2.v"
+expect_text "cannot compile" "a model that does not compile fails" \
+    $sim "$work/sim/c17.v" tests/fixtures/c17.v c17 "$work/garbled"
+model_copy silent
+sed -i 's/^endmodule/    initial #50 $finish;\nendmodule/' "$work/silent/gate_nand2.v"
+expect_text "no single verdict" "a bench that prints no verdict fails" \
+    $sim "$work/sim/c17.v" tests/fixtures/c17.v c17 "$work/silent"
+expect_text "is missing" "a missing mapped netlist fails" \
+    $sim "$work/sim/absent.v" tests/fixtures/c17.v c17 $models
+expect_text "exactly once" "an RTL without the top module fails" \
+    $sim "$work/sim/c17.v" $cases/map_flop.v c17 $models
+expect_text "not a positive number" "a garbled step fails" \
+    $sim "$work/sim/c17.v" tests/fixtures/c17.v c17 $models 1ns
+
 echo "listed mapping misses"
 cp $cases/map_gates.lib "$work/good.lib"
+cp -r $models "$work/verilog"
 cp "$work/none.lib" "$work/bad.lib"
 printf '# no rows\n' >"$work/empty.pending"
 printf 'map:%s  it holds no cell at all\n' "$work/bad.lib" >"$work/bad.pending"
@@ -86,6 +130,15 @@ expect fail "a missing library fails even when listed" \
     env PENDING="$work/gone.pending" scripts/map_libraries.sh tests/fixtures/c17.v c17 "$work/map" "$work/gone.lib"
 expect fail "a missing pending list fails" \
     env PENDING="$work/absent.pending" scripts/map_libraries.sh tests/fixtures/c17.v c17 "$work/map" "$work/good.lib"
+mkdir -p "$work/bare"
+cp $cases/map_gates.lib "$work/bare/good.lib"
+expect_text "sim FAIL" "a library without its Verilog models fails" \
+    env PENDING="$work/empty.pending" scripts/map_libraries.sh tests/fixtures/c17.v c17 "$work/map" "$work/bare/good.lib"
+mkdir -p "$work/slowlib"
+cp $cases/map_gates.lib "$work/slowlib/good.lib"
+cp -r "$work/slow" "$work/slowlib/verilog"
+expect_text "differ" "a library whose models are too slow for the step fails" \
+    env PENDING="$work/empty.pending" scripts/map_libraries.sh tests/fixtures/c17.v c17 "$work/map" "$work/slowlib/good.lib"
 
 echo "pending gate"
 gate() {

@@ -232,6 +232,7 @@ fn run(cli: Cli) -> Result<()> {
             }
             let pool = pool(jobs)?;
             let mut views = Vec::new();
+            let mut models = Vec::new();
             for cell in &cells {
                 let path = char::result_path(&char_dir, &fresh.name, cell);
                 let result = match char::load_result(&path) {
@@ -242,6 +243,7 @@ fn run(cli: Cli) -> Result<()> {
                 let failures = result.failures();
                 if failures.is_empty() {
                     views.push(result.view(dvth)?);
+                    models.push((result.cell.clone(), result.verilog_model()?));
                 } else {
                     eprintln!("{cell} is left out of the library: {} midpoint runs break the bound", failures.len());
                     for failure in &failures {
@@ -264,8 +266,8 @@ fn run(cli: Cli) -> Result<()> {
             std::fs::write(&output, text).with_context(|| format!("cannot write {}", output.display()))?;
             let verilog = output.parent().unwrap_or(Path::new(".")).join("verilog");
             std::fs::create_dir_all(&verilog)?;
-            for view in &views {
-                std::fs::write(verilog.join(format!("{}.v", view.name)), liberty::verilog::verilog_model(view)?)?;
+            for (cell, model) in &models {
+                std::fs::write(verilog.join(format!("{cell}.v")), model)?;
             }
             println!("{}", output.display());
             Ok(())

@@ -60,7 +60,8 @@ pub struct PinView {
     pub fall_capacitance: Option<f64>,
     /// largest load of the output's tables (F)
     pub max_capacitance: Option<f64>,
-    /// largest input slew of the tables (s)
+    /// of an input, the largest input slew of its tables; of an output, the
+    /// kit cell's own limit on the output slew (s)
     pub max_transition: Option<f64>,
 }
 
@@ -77,6 +78,9 @@ pub struct CellView {
     pub name: String,
     /// um^2
     pub area: f64,
+    /// Liberty `cell_footprint`, the kit cell's own
+    #[serde(default)]
+    pub footprint: Option<String>,
     pub pg_pins: Vec<PgPin>,
     pub pins: Vec<PinView>,
     pub arcs: Vec<ArcView>,

@@ -499,9 +499,15 @@ impl CellResult {
             .with_context(|| format!("{} was characterised at {:?} V, not at {dvth} V", self.cell, self.shifts))
     }
 
+    /// The cell's Verilog model, from the fresh view, so that the libraries of every shift share it.
+    pub fn verilog_model(&self) -> Result<String> {
+        crate::liberty::verilog::verilog_model(&self.view(0.0)?)
+    }
+
     /// The Liberty view of the cell at one characterised shift.
     pub fn view(&self, dvth: f64) -> Result<CellView> {
         let k = self.shift_at(dvth)?;
+        let limits = kitlib::kit_limits(&kit::liberty(&kit::corner(&self.corner)?.header), &self.cell)?;
         let mut pins = Vec::new();
         for input in &self.inputs {
             let (rise, fall) = self.capacitance.get(input).and_then(|c| c.get(k)).copied().with_context(|| format!("{} pin {input} has no capacitance", self.cell))?;
@@ -518,6 +524,7 @@ impl CellResult {
         }
         for (pin, function) in &self.outputs {
             let largest = self.arcs.iter().filter(|a| &a.pin == pin).filter_map(|a| a.loads.last().copied()).fold(f64::INFINITY, f64::min);
+            let slew_limit = limits.max_transition.iter().find(|(name, _)| name == pin).map(|(_, limit)| *limit).with_context(|| format!("{} output {pin} has no max_transition in the kit", self.cell))?;
             pins.push(PinView {
                 name: pin.clone(),
                 direction: Direction::Output,
@@ -525,7 +532,7 @@ impl CellResult {
                 rise_capacitance: None,
                 fall_capacitance: None,
                 max_capacitance: largest.is_finite().then_some(largest),
-                max_transition: None,
+                max_transition: Some(slew_limit),
             });
         }
         let mut arcs = Vec::new();
@@ -567,7 +574,7 @@ impl CellResult {
                 });
             }
         }
-        Ok(CellView { name: self.cell.clone(), area: self.area, pg_pins: self.pg_pins.clone(), pins, arcs, dont_use: false })
+        Ok(CellView { name: self.cell.clone(), area: self.area, footprint: Some(limits.footprint), pg_pins: self.pg_pins.clone(), pins, arcs, dont_use: false })
     }
 }
 

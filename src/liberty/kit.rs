@@ -1,6 +1,6 @@
 // Kit cell facts
 
-use super::header::{parse_liberty, Body, Document, Group};
+use super::header::{parse_liberty, time_scale, Body, Document, Group};
 use crate::model::PgPin;
 use anyhow::{anyhow, bail, Context, Result};
 use std::collections::{BTreeMap, HashMap};
@@ -20,12 +20,22 @@ pub struct KitCell {
     pub three_state: Vec<(String, String)>,
 }
 
+/// Limits that the kit cell states for itself, never a table.
+#[derive(Clone, Debug, PartialEq)]
+pub struct KitLimits {
+    pub footprint: String,
+    /// (output pin, max_transition in s)
+    pub max_transition: Vec<(String, f64)>,
+}
+
 #[derive(Clone, Debug)]
 struct PinFacts {
     name: String,
     direction: Option<String>,
     function: Option<String>,
     three_state: Option<String>,
+    /// in the library's time unit
+    max_transition: Option<f64>,
 }
 
 /// What the kit Liberty says of one cell; faults are kept and raised only when the cell is asked for.
@@ -33,6 +43,9 @@ struct PinFacts {
 struct CellFacts {
     place: String,
     area: Option<f64>,
+    footprint: Option<String>,
+    /// the library's time unit in s
+    time_unit: Option<f64>,
     pg_pins: Vec<(String, Option<String>)>,
     pins: Vec<PinFacts>,
     unsupported: Vec<String>,
@@ -55,9 +68,17 @@ fn cached<T>(cache: &'static Cache<T>, path: &Path, read: impl FnOnce(&str, &str
     Ok(made)
 }
 
-fn cell_facts(document: &Document, group: &Group, place: String) -> CellFacts {
+fn cell_facts(document: &Document, group: &Group, place: String, time_unit: Option<f64>) -> CellFacts {
     let text = |group: &Group, name: &str| group.simple(name).map(|value| value.text.to_string());
-    let mut facts = CellFacts { place, area: group.simple("area").and_then(|value| value.number()), pg_pins: Vec::new(), pins: Vec::new(), unsupported: Vec::new() };
+    let mut facts = CellFacts {
+        place,
+        area: group.simple("area").and_then(|value| value.number()),
+        footprint: text(group, "cell_footprint"),
+        time_unit,
+        pg_pins: Vec::new(),
+        pins: Vec::new(),
+        unsupported: Vec::new(),
+    };
     for statement in &group.statements {
         match (statement.name, &statement.body) {
             ("pg_pin", Body::Group(pin)) => facts.pg_pins.push((statement.title().unwrap_or_default().to_string(), text(pin, "pg_type"))),
@@ -66,6 +87,7 @@ fn cell_facts(document: &Document, group: &Group, place: String) -> CellFacts {
                 direction: text(pin, "direction"),
                 function: text(pin, "function"),
                 three_state: text(pin, "three_state"),
+                max_transition: pin.simple("max_transition").and_then(|value| value.number()),
             }),
             ("bus" | "bundle", _) => facts.unsupported.push(format!("{} at {}", statement.name, document.place(statement))),
             _ => {}
@@ -77,6 +99,7 @@ fn cell_facts(document: &Document, group: &Group, place: String) -> CellFacts {
 fn read_cells(text: &str, file: &str) -> Result<BTreeMap<String, CellFacts>> {
     let document = parse_liberty(text, file)?;
     let mut cells = BTreeMap::new();
+    let time_unit = document.library()?.simple("time_unit").and_then(|value| time_scale(value.text));
 
     // Count lines from one cell to the next, since counting each from the top is quadratic
     let (mut offset, mut line) = (0, 1);
@@ -85,7 +108,7 @@ fn read_cells(text: &str, file: &str) -> Result<BTreeMap<String, CellFacts>> {
         line += text.as_bytes()[offset..start].iter().filter(|&&byte| byte == b'\n').count();
         offset = start;
         let name = statement.title().ok_or_else(|| anyhow!("{file}:{line}: cell group without a name"))?;
-        cells.insert(name.to_string(), cell_facts(&document, group, format!("{file}:{line}")));
+        cells.insert(name.to_string(), cell_facts(&document, group, format!("{file}:{line}"), time_unit));
     }
     Ok(cells)
 }
@@ -139,6 +162,33 @@ fn build(facts: &CellFacts, cell: &str) -> Result<KitCell> {
 pub fn liberty_area(liberty: &Path, cell: &str) -> Result<f64> {
     let facts = facts(liberty, cell)?;
     facts.area.ok_or_else(|| anyhow!("{}: {cell} has no numeric area", facts.place))
+}
+
+/// The kit cell's `cell_footprint` and the `max_transition` of each of its outputs.
+pub fn kit_limits(liberty: &Path, cell: &str) -> Result<KitLimits> {
+    limits(&facts(liberty, cell)?, cell)
+}
+
+fn limits(facts: &CellFacts, cell: &str) -> Result<KitLimits> {
+    let footprint = facts.footprint.clone().ok_or_else(|| anyhow!("{}: {cell} has no cell_footprint", facts.place))?;
+    if footprint.is_empty() || footprint.contains(['"', '\\']) {
+        bail!("{}: cell_footprint {footprint:?} of {cell} cannot be written", facts.place);
+    }
+
+    // Convert each output's limit to seconds
+    let mut max_transition = Vec::new();
+    for pin in facts.pins.iter().filter(|pin| pin.direction.as_deref() == Some("output")) {
+        let value = pin.max_transition.ok_or_else(|| anyhow!("{}: output {} of {cell} has no numeric max_transition", facts.place, pin.name))?;
+        let unit = facts.time_unit.ok_or_else(|| anyhow!("{}: the library of {cell} has no time_unit that jostle can convert", facts.place))?;
+        if !(value.is_finite() && value > 0.0) {
+            bail!("{}: max_transition {value} of {cell} pin {} is not a positive number", facts.place, pin.name);
+        }
+        max_transition.push((pin.name.clone(), value * unit));
+    }
+    if max_transition.is_empty() {
+        bail!("{}: {cell} has no output pin", facts.place);
+    }
+    Ok(KitLimits { footprint, max_transition })
 }
 
 fn read_sizes(text: &str, file: &str) -> Result<BTreeMap<String, Result<f64, String>>> {
@@ -290,5 +340,53 @@ mod tests {
         let text = "library (x) {\n  cell (b) {\n  }\n  cell (c) {\n    pin (A) { direction : input; }\n  }\n}\n";
         assert_eq!(read_cells(text, "case").unwrap()["c"].place, "case:4");
         assert!(build(&read_cells(text, "case").unwrap()["c"], "c").unwrap_err().to_string().contains("no output"));
+    }
+
+    #[test]
+    fn kit_limits_read_in_seconds() {
+        let cases = [
+            ("nand3_1", "sky130_fd_sc_hd__nand3", "Y", 1.4958090e-9),
+            ("clkinv_8", "sky130_fd_sc_hd__clkinv", "Y", 1.4998770e-9),
+            ("inv_1", "sky130_fd_sc_hd__inv", "Y", 1.4983500e-9),
+            ("nand2_1", "sky130_fd_sc_hd__nand2", "Y", 1.4963760e-9),
+            ("buf_1", "sky130_fd_sc_hd__buf", "X", 1.5061030e-9),
+        ];
+        for (short, footprint, output, limit) in cases {
+            let name = format!("sky130_fd_sc_hd__{short}");
+            let found = kit_limits(&tt(), &name).unwrap();
+            eprintln!("{name}: footprint {}, max_transition {:?}", found.footprint, found.max_transition);
+            assert_eq!(found.footprint, footprint);
+            assert_eq!(found.max_transition.len(), 1);
+            assert_eq!(found.max_transition[0].0, output);
+            assert!((found.max_transition[0].1 - limit).abs() < 1e-18, "{name}: {:e}", found.max_transition[0].1);
+        }
+        assert!(kit_limits(&tt(), "sky130_fd_sc_hd__nokit_1").is_err());
+    }
+
+    #[test]
+    fn missing_limits_fail() {
+        let good = "    cell_footprint : \"foot\";\n    pin (A) { direction : input; max_transition : 1.5; }\n    pin (Y) { direction : output; function : \"!A\"; max_transition : 1.25; }\n";
+        let cases = [
+            ("time_unit : \"1ns\";", good.to_string(), "good"),
+            ("time_unit : \"10ps\";", good.to_string(), "good"),
+            ("time_unit : \"1ns\";", good.replace("    cell_footprint : \"foot\";\n", ""), "no cell_footprint"),
+            ("time_unit : \"1ns\";", good.replace(" max_transition : 1.25;", ""), "no numeric max_transition"),
+            ("time_unit : \"1ns\";", good.replace("max_transition : 1.25", "max_transition : fast"), "no numeric max_transition"),
+            ("time_unit : \"1ns\";", good.replace("max_transition : 1.25", "max_transition : 0"), "not a positive"),
+            ("", good.to_string(), "no time_unit"),
+            ("time_unit : \"1 fortnight\";", good.to_string(), "no time_unit"),
+        ];
+        for (unit, body, expected) in cases {
+            let text = format!("library (x) {{\n  {unit}\n  cell (c) {{\n{body}  }}\n}}\n");
+            let cells = read_cells(&text, "case").unwrap();
+            match limits(&cells["c"], "c") {
+                Ok(found) => {
+                    assert_eq!(expected, "good", "{text}");
+                    let scale = if unit.contains("10ps") { 1e-11 } else { 1e-9 };
+                    assert_eq!(found, KitLimits { footprint: "foot".into(), max_transition: vec![("Y".into(), 1.25 * scale)] });
+                }
+                Err(error) => assert!(error.to_string().contains(expected), "{text}: {error}"),
+            }
+        }
     }
 }

@@ -96,6 +96,14 @@ fn check_arc(cell: &CellView, arc: &ArcView) -> Result<()> {
     Ok(())
 }
 
+/// Whether the header asks tools to swap cells only within a footprint.
+fn matches_footprint(header: &Header) -> bool {
+    header.text.lines().any(|line| {
+        let words: Vec<&str> = line.split([' ', '\t', ':', ';', '"']).filter(|word| !word.is_empty()).collect();
+        words == ["in_place_swap_mode", "match_footprint"]
+    })
+}
+
 fn check_cell(header: &Header, cell: &CellView) -> Result<()> {
     let name = &cell.name;
     if name.is_empty() || name.contains(['"', '\\']) {
@@ -103,6 +111,12 @@ fn check_cell(header: &Header, cell: &CellView) -> Result<()> {
     }
     if !(cell.area.is_finite() && cell.area > 0.0) {
         bail!("{name}: area {} is not a positive number", cell.area);
+    }
+    match &cell.footprint {
+        Some(footprint) if footprint.is_empty() || footprint.contains(['"', '\\']) => bail!("{name}: cell_footprint {footprint:?} cannot be written"),
+        Some(_) => {}
+        None if matches_footprint(header) => bail!("{name} has no cell_footprint, which the header's in_place_swap_mode : match_footprint needs"),
+        None => {}
     }
     for pg_pin in &cell.pg_pins {
         if !header.voltage_map.iter().any(|(supply, _)| *supply == pg_pin.name) {
@@ -136,6 +150,9 @@ fn check_cell(header: &Header, cell: &CellView) -> Result<()> {
             Direction::Input if pin.function.is_some() => bail!("{name}: input {} has a function", pin.name),
             Direction::Input => {}
             Direction::Output => {
+                if pin.max_transition.is_none() {
+                    bail!("{name}: output {} has no max_transition", pin.name);
+                }
                 let text = pin.function.as_deref().ok_or_else(|| anyhow!("{name}: output {} has no function", pin.name))?;
                 let function = parse_function(text).map_err(|error| anyhow!("{name} pin {}: {error}", pin.name))?;
                 if let Some(stranger) = function.pins().into_iter().find(|other| !cell.pins.iter().any(|pin| pin.name == *other && pin.direction == Direction::Input)) {
@@ -195,11 +212,11 @@ fn write_pin(text: &mut String, header: &Header, templates: &Templates, cell: &C
         writeln!(text, "            rise_capacitance : {};", cap(rise))?;
         writeln!(text, "            fall_capacitance : {};", cap(fall))?;
     }
-    if let (Direction::Input, Some(slew)) = (pin.direction, pin.max_transition) {
-        writeln!(text, "            max_transition : {};", number(slew / header.time_unit))?;
-    }
     if let (Direction::Output, Some(load)) = (pin.direction, pin.max_capacitance) {
         writeln!(text, "            max_capacitance : {};", cap(load))?;
+    }
+    if let Some(slew) = pin.max_transition {
+        writeln!(text, "            max_transition : {};", number(slew / header.time_unit))?;
     }
 
     // Write timing arcs
@@ -227,6 +244,9 @@ fn write_pin(text: &mut String, header: &Header, templates: &Templates, cell: &C
 fn write_cell(text: &mut String, header: &Header, templates: &Templates, cell: &CellView) -> Result<()> {
     writeln!(text, "\n    cell (\"{}\") {{", cell.name)?;
     writeln!(text, "        area : {};", number(cell.area))?;
+    if let Some(footprint) = &cell.footprint {
+        writeln!(text, "        cell_footprint : \"{footprint}\";")?;
+    }
     if cell.dont_use {
         writeln!(text, "        dont_use : true;")?;
     }
@@ -340,7 +360,7 @@ mod tests {
     }
 
     fn output(name: &str, function: &str) -> PinView {
-        PinView { name: name.into(), direction: Direction::Output, function: Some(function.into()), rise_capacitance: None, fall_capacitance: None, max_capacitance: Some(0.1465e-12), max_transition: None }
+        PinView { name: name.into(), direction: Direction::Output, function: Some(function.into()), rise_capacitance: None, fall_capacitance: None, max_capacitance: Some(0.1465e-12), max_transition: Some(1.496376e-9) }
     }
 
     /// A 3 x 2 table whose entries all differ; the first entry is 85.9 ps.
@@ -369,6 +389,7 @@ mod tests {
         let nand = CellView {
             name: "jostle_test_nand2".into(),
             area: 3.7536,
+            footprint: Some("sky130_fd_sc_hd__nand2".into()),
             pg_pins: pg_pins(),
             pins: vec![input("A", 2.3e-15, 2.1e-15), input("B", 2.4e-15, 2.2e-15), output("Y", "(!A) | (!B)")],
             arcs: vec![arc("A", "Y", None, &SLEW), arc("B", "Y", Some("A"), &SLEW)],
@@ -377,6 +398,7 @@ mod tests {
         let mut or = CellView {
             name: "jostle_test_or2".into(),
             area: 5.0048,
+            footprint: Some("jostle_test_or".into()),
             pg_pins: pg_pins(),
             pins: vec![input("CLK", 1.9e-15, 1.8e-15), input("IN0", 1.7e-15, 1.6e-15), output("OUT", "CLK & (IN0)")],
             arcs: vec![arc("CLK", "OUT", Some("IN0"), &[10e-12, 200e-12, 1.5e-9]), arc("IN0", "OUT", Some("CLK"), &SLEW)],
@@ -434,6 +456,7 @@ mod tests {
         // Check units of the cell values
         let (_, nand) = library.groups("cell").next().unwrap();
         assert_eq!(nand.simple("area").unwrap().text, "3.7536");
+        assert_eq!(nand.simple("cell_footprint").unwrap().text, "sky130_fd_sc_hd__nand2");
         assert!(nand.simple("dont_use").is_none());
         let (_, a) = nand.groups("pin").next().unwrap();
         assert_eq!(a.simple("capacitance").unwrap().number(), Some(0.0022));
@@ -441,6 +464,7 @@ mod tests {
         assert_eq!(a.simple("max_transition").unwrap().text, "1.5");
         let (_, y) = nand.groups("pin").nth(2).unwrap();
         assert_eq!(y.simple("max_capacitance").unwrap().text, "0.1465");
+        assert_eq!(y.simple("max_transition").unwrap().text, "1.496376");
         let timings: Vec<_> = y.groups("timing").collect();
         assert_eq!(timings.len(), 2);
         let (_, rise) = timings[0].1.groups("cell_rise").next().unwrap();
@@ -460,10 +484,29 @@ mod tests {
         // Check dont_use and the rise-only arc
         let (_, or) = library.groups("cell").nth(1).unwrap();
         assert_eq!(or.simple("dont_use").unwrap().text, "true");
+        assert_eq!(or.simple("cell_footprint").unwrap().text, "jostle_test_or");
         let (_, out) = or.groups("pin").nth(2).unwrap();
         let (_, rise_only) = out.groups("timing").nth(1).unwrap();
         assert!(rise_only.groups("cell_fall").next().is_none() && rise_only.groups("cell_rise").next().is_some());
         assert!(matches!(library.statements.last().unwrap().body, Body::Group(_)));
+    }
+
+    #[test]
+    fn footprint_is_needed_only_under_match_footprint() {
+        let header = tt_header();
+        assert!(matches_footprint(&header));
+        let mut bare = cells();
+        bare.iter_mut().for_each(|cell| cell.footprint = None);
+        assert!(write_library(&header, "jostle_test", "test", &bare).unwrap_err().to_string().contains("match_footprint"));
+
+        // Drop the swap mode and expect cells with no footprint
+        let mut free = header.clone();
+        free.text = header.text.lines().filter(|line| !line.contains("in_place_swap_mode")).map(|line| format!("{line}\n")).collect();
+        assert!(!matches_footprint(&free));
+        let text = write_library(&free, "jostle_test", "test", &bare).unwrap();
+        assert!(!text.contains("cell_footprint"));
+        free.text.push_str("    in_place_swap_mode : \"no_swapping\";\n");
+        assert!(!matches_footprint(&free));
     }
 
     fn print_and_fail_on(tool: &str, output: std::process::Output, bad: &[&str]) {
@@ -502,7 +545,7 @@ mod tests {
     fn bad_cells_fail() {
         let header = tt_header();
         type Edit = fn(&mut Vec<CellView>);
-        let cases: [(&str, Edit); 18] = [
+        let cases: [(&str, Edit); 21] = [
             ("rows", |cells| cells[0].arcs[0].cell_rise.values.pop().map(|_| ()).unwrap()),
             ("values for", |cells| cells[0].arcs[0].fall_transition.values[1].push(1e-12)),
             ("is NaN", |cells| cells[0].arcs[0].cell_fall.values[2][1] = f64::NAN),
@@ -527,6 +570,9 @@ mod tests {
             ("primary_power", |cells| cells[0].pg_pins.retain(|pin| pin.pg_type != "primary_power")),
             ("voltage_map", |cells| cells[0].pg_pins[0].name = "NOKIT".into()),
             ("area", |cells| cells[1].area = 0.0),
+            ("no max_transition", |cells| cells[1].pins[2].max_transition = None),
+            ("no cell_footprint", |cells| cells[0].footprint = None),
+            ("cannot be written", |cells| cells[1].footprint = Some("a\"b".into())),
         ];
         for (expected, edit) in cases {
             let mut edited = cells();

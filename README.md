@@ -41,7 +41,7 @@ The cells built so far are sky130_fd_sc_hd__nand3_1 and __clkinv_8 of the specif
 | sky130A PDK in `$PDK_ROOT` | device models (`libs.tech/combined`), cell netlists and Liberty headers |
 | Yosys with ABC | mapping check of every written library |
 | OpenSTA (`sta`) | reading the libraries, run by signoff |
-| Icarus Verilog | simulation of the Verilog models, run by signoff |
+| Icarus Verilog (`iverilog`, `vvp`) | simulation of the Verilog models, run by signoff and by the map stage |
 | `signoff` | sign-off of the libraries, the rebuilt sample and the planted faults |
 | GNU make, patch | `make check` and the planted faults |
 
@@ -60,13 +60,15 @@ The crates are those that the specification names (clap, nom, nalgebra, rayon) p
 | netlist | `jostle netlist` at every corner, which writes the netlists that signoff simulates |
 | unseen | `jostle unseen`: eight fixed-seed points per arc, clear of every grid line and shift, against direct aged runs; 5% or 2 ps on delay and slew, 1 ps on aged minus fresh delay |
 | sample | characterises nand3_1 afresh into `build/char` and writes `build/sample/jostle_tt_dv0mV.lib` and `jostle_tt_dv50mV.lib` |
-| selftest | tests of the mapping check and the pending gate |
-| map | maps ISCAS-85 c17 (`tests/fixtures/c17.v`) with Yosys onto every library in `lib/` and `build/sample/` |
+| selftest | tests of the mapping check, the simulation check and the pending gate |
+| map | maps ISCAS-85 c17 (`tests/fixtures/c17.v`) with Yosys onto every library in `lib/` and `build/sample/`, then simulates each mapped netlist against the RTL |
 | signoff | `signoff run signoff/jostle.toml`, whole |
 | pending | prints `signoff/pending` and refuses any accuracy check on it |
 | histogram | draws the error histogram of the fresh tables against the kit's, from signoff's `models/reference.tt.csv`, into `build/histograms/` |
 
 The mapping check fails when a mapped netlist holds a cell that is not in the library, or a domino cell that its source did not place. A missing or unreadable library always fails.
+
+Each mapped netlist is then simulated in Icarus Verilog with `-gspecify`, using the Verilog models in the `verilog/` folder beside the library, against the RTL (`scripts/sim_check.sh`). The testbench applies every ordered pair of input vectors, holds each vector for 1 ns and compares every output at the end of the step, about five times the 0.18 ns in which mapped c17 settles with fresh delays. `SIM_STEP` sets another step in ns. A mismatch fails the stage and prints the vectors, and so do a missing model, a compile error and a testbench that prints no verdict.
 
 Only a last line of `SIGNOFF PASS` means the libraries are signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, and CI accepts it. CI fails when signoff fails, when an unseen point misses, or when an accuracy check stands on the pending list: a delay or slew item of the signoff arcs check, a reference item, or a project row whose key starts with `accuracy:`.
 
@@ -76,7 +78,7 @@ Only a last line of `SIGNOFF PASS` means the libraries are signed off. `SIGNOFF 
 
 ## Libraries
 
-The libraries in `lib/` are generated files. `make libs` writes them again at the four shifts with all five cells, together with their Verilog models in `lib/verilog/`. `lib/sample/` holds the committed sample (nand3_1 at 0 and 50 mV), which `make check` builds again and signoff compares with the committed copy.
+The libraries in `lib/` are generated files. `make libs` writes them again at the four shifts with all five cells, together with their Verilog models in `lib/verilog/`. One model of a cell serves every shift. Its path delays are the fresh table entries at the index point nearest 20 ps input slew and 5 fF load, the largest over the arc's side states. Each cell keeps the kit cell's `cell_footprint`, and each output keeps the kit's `max_transition`. `lib/sample/` holds the committed sample (nand3_1 at 0 and 50 mV), which `make check` builds again and signoff compares with the committed copy.
 
 ## References
 
