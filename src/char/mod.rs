@@ -19,6 +19,9 @@ use std::path::{Path, PathBuf};
 /// Rounds of midpoint insertion before the remaining misses are reported.
 pub const MAX_ROUNDS: usize = 4;
 
+/// Turns of pruning, one axis at a time.
+const PRUNE_TURNS: usize = 4;
+
 /// Slew and load at which input capacitance is measured.
 const PINCAP_SLEW: f64 = 0.05e-9;
 
@@ -347,11 +350,56 @@ impl ArcWork {
         worst
     }
 
-    /// The index left once every line that the rest predicts has been dropped.
-    /// A line may go when every simulated point inside the interval that its drop
-    /// merges (grid values on it and on lines dropped before, and centre runs)
-    /// holds the insertion limits at every shift. The best predicted line goes
-    /// first, and the first and last line of each axis always stay.
+    /// The fewest lines of one axis, first and last kept, such that every sample
+    /// between two neighbouring kept lines holds the insertion limits, with the
+    /// other axis at `other`. Neighbours in the full index always pass, so that
+    /// a miss that insertion left stays where it was.
+    fn fewest(&self, grid: &[Vec<Vec<Vec<Edges>>>], samples: &[Sample], along_slew: bool, other: &[usize]) -> Vec<usize> {
+        let index = if along_slew { &self.slews } else { &self.loads };
+        let count = index.len();
+        let mut lines = vec![usize::MAX; count];
+        let mut before = vec![0; count];
+        lines[0] = 1;
+        for last in 1..count {
+            for first in (0..last).rev() {
+                if lines[first] == usize::MAX || lines[first] + 1 >= lines[last] {
+                    continue;
+                }
+                let holds = last == first + 1 || {
+                    let (low, high) = (index[first], index[last]);
+                    let band: Vec<&Sample> = samples
+                        .iter()
+                        .filter(|sample| {
+                            let x = if along_slew { sample.slew } else { sample.load };
+                            x > low && x < high
+                        })
+                        .collect();
+                    let pair = [first, last];
+                    let worst = if along_slew { self.worst(grid, &band, &pair, other) } else { self.worst(grid, &band, other, &pair) };
+                    worst <= 1.0
+                };
+                if holds {
+                    lines[last] = lines[first] + 1;
+                    before[last] = first;
+                }
+            }
+        }
+        let mut kept = vec![count - 1];
+        while let Some(&at) = kept.last() {
+            if at == 0 {
+                break;
+            }
+            kept.push(before[at]);
+        }
+        kept.reverse();
+        kept
+    }
+
+    /// The index left once the lines that the rest predicts have been dropped.
+    /// Lines may go when every simulated point inside the interval that the drop
+    /// merges (grid values on the dropped lines, and centre runs) holds the
+    /// insertion limits at every shift. Each axis in turn keeps its fewest lines
+    /// for the other as it stands, and the smallest table of both orders wins.
     fn prune(&self, shifts: &[f64]) -> Result<(Vec<f64>, Vec<f64>)> {
         // grid[state][shift][slew][load]
         let mut grid_runs = Vec::new();
@@ -373,39 +421,27 @@ impl ArcWork {
             grid_runs.push(per_shift);
         }
         let samples = self.samples(shifts);
-        let mut kept_slews: Vec<usize> = (0..self.slews.len()).collect();
-        let mut kept_loads: Vec<usize> = (0..self.loads.len()).collect();
-        loop {
-            let mut best: Option<(f64, bool, usize)> = None;
-            for along_slew in [true, false] {
-                let kept = if along_slew { &kept_slews } else { &kept_loads };
-                let index = if along_slew { &self.slews } else { &self.loads };
-                for position in 1..kept.len().saturating_sub(1) {
-                    let (low, high) = (index[kept[position - 1]], index[kept[position + 1]]);
-                    let mut trial = kept.clone();
-                    trial.remove(position);
-                    let band: Vec<&Sample> =
-                        samples.iter().filter(|sample| if along_slew { sample.slew > low && sample.slew < high } else { sample.load > low && sample.load < high }).collect();
-                    let worst = if along_slew {
-                        self.worst(&grid_runs, &band, &trial, &kept_loads)
-                    } else {
-                        self.worst(&grid_runs, &band, &kept_slews, &trial)
-                    };
-                    if worst <= 1.0 && best.is_none_or(|(top, _, _)| worst < top) {
-                        best = Some((worst, along_slew, position));
-                    }
+
+        // fewest lines on one axis for the other as it stands, in turn, from either axis first
+        let all_slews: Vec<usize> = (0..self.slews.len()).collect();
+        let all_loads: Vec<usize> = (0..self.loads.len()).collect();
+        let mut best = (all_slews.clone(), all_loads.clone());
+        for slews_first in [true, false] {
+            let (mut kept_slews, mut kept_loads) = (all_slews.clone(), all_loads.clone());
+            let mut along_slew = slews_first;
+            for _ in 0..PRUNE_TURNS {
+                if along_slew {
+                    kept_slews = self.fewest(&grid_runs, &samples, true, &kept_loads);
+                } else {
+                    kept_loads = self.fewest(&grid_runs, &samples, false, &kept_slews);
                 }
-            }
-            match best {
-                Some((_, true, position)) => {
-                    kept_slews.remove(position);
+                if kept_slews.len() * kept_loads.len() < best.0.len() * best.1.len() {
+                    best = (kept_slews.clone(), kept_loads.clone());
                 }
-                Some((_, false, position)) => {
-                    kept_loads.remove(position);
-                }
-                None => break,
+                along_slew = !along_slew;
             }
         }
+        let (kept_slews, kept_loads) = best;
         Ok((kept_slews.iter().map(|&i| self.slews[i]).collect(), kept_loads.iter().map(|&j| self.loads[j]).collect()))
     }
 }
