@@ -25,8 +25,9 @@ fn main() -> anyhow::Result<()> {
     // characterise nand3_1 from nothing
     let options = Options { shifts: vec![0.0, 0.02, 0.05, 0.08], char_dir: root.join("char"), largest_load: None };
     let pool = rayon::ThreadPoolBuilder::new().num_threads(workers).build()?;
+    let cell = char::cell::named("sky130_fd_sc_hd__nand3_1", &corner)?;
     let started = Instant::now();
-    let result = pool.install(|| char::characterise("sky130_fd_sc_hd__nand3_1", &corner, &options))?;
+    let result = pool.install(|| char::characterise(&cell, &corner, &options))?;
     let wall = started.elapsed().as_secs_f64();
 
     let times = std::fs::read_to_string(root.join("run/times.tsv"))?;

@@ -16,12 +16,12 @@ struct Cli {
 enum Command {
     /// Print the pMOS threshold shift for a stress probability and time
     Dvth {
-        #[arg(long)]
+        #[arg(long, allow_negative_numbers = true)]
         alpha: String,
         /// stress time in seconds
-        #[arg(long, conflicts_with = "years")]
+        #[arg(long, conflicts_with = "years", allow_negative_numbers = true)]
         t: Option<String>,
-        #[arg(long)]
+        #[arg(long, allow_negative_numbers = true)]
         years: Option<String>,
     },
     /// Write the aged netlist of every library cell at a corner, with no simulation
@@ -35,7 +35,7 @@ enum Command {
     },
     /// Characterise one cell: NLDM tables at every shift, and input capacitance
     Char {
-        /// cell name, or a cell netlist such as cells/domino_or8.spice
+        /// cell name (a kit cell, or one in cells/NAME.spice), or a netlist file ending in .spice or .sp
         cell: String,
         #[arg(long, default_value = "tt")]
         corner: String,
@@ -104,15 +104,12 @@ fn shifts(text: &str) -> Result<Vec<f64>> {
     text.split(',').map(|part| jostle::nbti::number("--dvth", part)).collect()
 }
 
-fn cell_name(given: &str) -> Result<String> {
-    let path = Path::new(given);
+/// A kit cell or `cells/NAME.spice` by name, or the subcircuit of a netlist file.
+fn cell_source(given: &str, corner: &kit::Corner) -> Result<char::cell::Cell> {
     if given.ends_with(".spice") || given.ends_with(".sp") {
-        if !path.is_file() {
-            bail!("cell netlist {given} not found");
-        }
-        return Ok(path.file_stem().unwrap().to_string_lossy().into_owned());
+        return char::cell::from_file(Path::new(given), corner);
     }
-    Ok(given.to_string())
+    char::cell::named(given, corner)
 }
 
 fn pool(jobs: Option<usize>) -> Result<rayon::ThreadPool> {
@@ -126,11 +123,13 @@ fn pool(jobs: Option<usize>) -> Result<rayon::ThreadPool> {
     Ok(builder.build()?)
 }
 
-fn characterise(cell: &str, corner: &str, shift_list: &[f64], char_dir: &Path) -> Result<char::CellResult> {
+fn characterise(given: &str, corner: &str, shift_list: &[f64], char_dir: &Path) -> Result<char::CellResult> {
     let corner = kit::corner(corner)?;
+    let source = cell_source(given, &corner)?;
+    let cell = source.name();
     let options = char::Options { shifts: shift_list.to_vec(), char_dir: char_dir.to_path_buf(), largest_load: None };
     let started = std::time::Instant::now();
-    let result = char::characterise(cell, &corner, &options)?;
+    let result = char::characterise(&source, &corner, &options)?;
     eprintln!("{cell} at {}: {:.1} s", corner.name, started.elapsed().as_secs_f64());
     for arc in &result.arcs {
         for miss in &arc.misses {
@@ -172,10 +171,9 @@ fn run(cli: Cli) -> Result<()> {
             if grid.replace(' ', "") != "slew,load" {
                 bail!("--grid {grid:?}: only slew,load is supported");
             }
-            let cell = cell_name(&cell)?;
             let shift_list = shifts(&dvth)?;
-            pool(jobs)?.install(|| characterise(&cell, &corner, &shift_list, &char_dir))?;
-            println!("{}", char::result_path(&char_dir, &corner, &cell).display());
+            let result = pool(jobs)?.install(|| characterise(&cell, &corner, &shift_list, &char_dir))?;
+            println!("{}", char::result_path(&char_dir, &result.corner, &result.cell).display());
             Ok(())
         }
         Command::Unseen { corner, libs, count, seed, output, run: run_root, jobs } => {

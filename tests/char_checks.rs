@@ -20,7 +20,7 @@ fn nand3_sides() -> BTreeMap<String, bool> {
 fn halving_the_step_moves_delay_and_slew_under_a_tenth_of_a_picosecond() {
     let root = run_root("step");
     let corner = kit::corner("tt").unwrap();
-    let mut bench = char::bench("sky130_fd_sc_hd__nand3_1", &corner, &root).unwrap();
+    let mut bench = char::bench(&char::cell::named("sky130_fd_sc_hd__nand3_1", &corner).unwrap().subckt, &corner, &root).unwrap();
     let points = [
         Point { slew: 0.01e-9, load: 0.5e-15, shift: 0.05 },
         Point { slew: 1.5e-9, load: 0.1465e-12, shift: 0.0 },
@@ -60,7 +60,7 @@ fn halving_the_step_moves_delay_and_slew_under_a_tenth_of_a_picosecond() {
 fn pin_capacitance_agrees_with_small_signal_average() {
     let root = run_root("pincap");
     let corner = kit::corner("tt").unwrap();
-    let bench = char::bench("sky130_fd_sc_hd__nand3_1", &corner, &root).unwrap();
+    let bench = char::bench(&char::cell::named("sky130_fd_sc_hd__nand3_1", &corner).unwrap().subckt, &corner, &root).unwrap();
     let job = bench.pincap_deck("A", "Y", &nand3_sides(), 0.05e-9, 0.5e-15, &[0.0]).unwrap();
     let stdout = run::ngspice(&job.text, &root.join("charge")).unwrap();
     let (rise, fall) = bench.pincap_results(&stdout, 1).unwrap()[0];

@@ -1,13 +1,15 @@
 // Characterisation
 
+pub mod cell;
 pub mod function;
 pub mod grid;
 pub mod measure;
 pub mod unseen;
 
 use crate::kit::{self, Corner};
-use crate::liberty::{header, kit as kitlib};
+use crate::liberty::header;
 use crate::model::{ArcView, CellView, Direction, PgPin, PinView, Sense, Table};
+use crate::spice::netlist::Subckt;
 use crate::spice::{age, deck};
 use anyhow::{bail, Context, Result};
 use function::SideState;
@@ -129,23 +131,22 @@ pub fn largest_load(liberty: &Path, cell: &str) -> Result<f64> {
     Ok(largest)
 }
 
-/// The shared parts of every deck of one cell at one corner.
-pub fn bench(cell: &str, corner: &Corner, run_root: &Path) -> Result<Bench> {
+/// The shared parts of every deck of one subcircuit at one corner.
+pub fn bench(subckt: &Subckt, corner: &Corner, run_root: &Path) -> Result<Bench> {
     kit::check_kit(kit::KIT)?;
     let header = header::read_header(&kit::liberty(&corner.header))?;
-    let subckt = age::source(cell)?;
     let models = deck::model_section(&kit::combined_models(), &corner.process)?;
     let library = kit::combined_models();
     let size = std::fs::metadata(&library).map(|m| m.len()).unwrap_or(0);
     Ok(Bench {
-        cell: cell.to_string(),
+        cell: subckt.name.clone(),
         corner: corner.clone(),
         header,
         models,
         model_key: format!("{}:{size}", library.display()),
-        netlist: age::aged_text(&subckt, 0.0),
+        netlist: age::aged_text(subckt, 0.0),
         ports: subckt.ports.clone(),
-        shift_parameters: age::shift_parameters(&subckt),
+        shift_parameters: age::shift_parameters(subckt),
         run_root: run_root.to_path_buf(),
         step_scale: 1.0,
     })
@@ -276,7 +277,8 @@ impl ArcWork {
 }
 
 /// Characterise one cell at one corner over every shift, and save the result.
-pub fn characterise(cell: &str, corner: &Corner, options: &Options) -> Result<CellResult> {
+pub fn characterise(source: &cell::Cell, corner: &Corner, options: &Options) -> Result<CellResult> {
+    let cell = source.name();
     if corner.dvth != 0.0 {
         bail!("characterise at the fresh corner ({}), the shifts are given with --dvth", corner.process);
     }
@@ -290,8 +292,8 @@ pub fn characterise(cell: &str, corner: &Corner, options: &Options) -> Result<Ce
         bail!("shifts must lie between 0 and 0.3 V");
     }
     let run_root = options.char_dir.parent().unwrap_or(Path::new(".")).join("run");
-    let bench = bench(cell, corner, &run_root)?;
-    let facts = kitlib::kit_cell(&kit::liberty(&corner.header), cell)?;
+    let bench = bench(&source.subckt, corner, &run_root)?;
+    let facts = &source.facts;
     let inputs = facts.inputs.clone();
     if facts.outputs.is_empty() {
         bail!("{cell} has no output with a function");
@@ -299,10 +301,7 @@ pub fn characterise(cell: &str, corner: &Corner, options: &Options) -> Result<Ce
     if !facts.three_state.is_empty() {
         bail!("{cell} has a three-state output, which char does not measure yet");
     }
-    let largest = match options.largest_load {
-        Some(load) => load,
-        None => largest_load(&kit::liberty(&corner.header), cell)?,
-    };
+    let largest = options.largest_load.unwrap_or(source.largest_load);
     let loads = grid::load_index(largest)?;
 
     // arcs and side states from the function

@@ -1,6 +1,6 @@
 // Unseen-point check of written libraries
 
-use crate::char::{bench, function, grid, measure};
+use crate::char::{bench, cell, function, grid, measure};
 use crate::kit::Corner;
 use crate::liberty::tables::{ArcTables, Library};
 use crate::liberty::verilog::parse_function;
@@ -162,7 +162,7 @@ pub fn check(libraries: &[(f64, Library)], corner: &Corner, count: usize, seed: 
             bail!("{name}: no side state makes the arc");
         }
         if !benches.contains_key(&arc.cell) {
-            benches.insert(arc.cell.clone(), bench(&arc.cell, corner, run_root)?);
+            benches.insert(arc.cell.clone(), bench(&cell::named(&arc.cell, corner)?.subckt, corner, run_root)?);
         }
         let bench = &benches[&arc.cell];
         let runs: Vec<Point> = drawn.iter().flat_map(|p| [*p, Point { shift: 0.0, ..*p }]).collect();

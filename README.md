@@ -24,6 +24,7 @@ To run every test and the sign-off, as CI does:
 | `jostle dvth --alpha 0.5 --t 1e8` | threshold shift for a stress probability and a time in seconds (`--years Y` also works) |
 | `jostle netlist --corner tt_dv50` | aged netlists in `build/netlists/CORNER/CELL.sp`, with no simulation |
 | `jostle char sky130_fd_sc_hd__nand3_1 --grid slew,load --dvth 0,0.02,0.05,0.08` | characterisation results in `out/char/CORNER/CELL.json` |
+| `jostle char FILE.spice` | the same for the subcircuit of a netlist file (see Cell netlists) |
 | `jostle lib --corner tt --dvth 0.05 -o FILE` | Liberty library at one shift, plus `verilog/CELL.v` beside it |
 | `jostle unseen --corner tt --libs lib` | the libraries of every shift compared with direct aged runs at unseen points, report and error histograms in `build/unseen/`; exits 1 on a miss |
 | `jostle histogram --reference CSV -o FILE.svg` | error histogram of the fresh tables against the kit's, from a signoff run |
@@ -31,6 +32,24 @@ To run every test and the sign-off, as CI does:
 `--jobs N` sets the number of parallel ngspice runs of `char` and `lib` (default: every core), and `--char DIR` moves the characterisation results. The corners are tt and tt_dv20, tt_dv50 and tt_dv80, which are tt with every pMOS shifted by 20, 50 or 80 mV.
 
 The cells built so far are sky130_fd_sc_hd__nand3_1 and __clkinv_8 of the specification, with __inv_1, __nand2_1 and __buf_1 added so that ABC can map a design onto a library. The domino cells, the remaining kit cells, calc, audit and the fitted polynomial are not built yet. Each stands in `signoff/pending` with the reason.
+
+## Cell netlists
+
+When you give `jostle char` a file ending in `.spice` or `.sp`, it characterises the subcircuit in that file. If the file holds several subcircuits, the one named like the file without its extension is taken. The subcircuit must be flat, built from kit transistors only, and the Liberty cell gets its name. The decks hold the netlist text, so an edited netlist is never answered from the run cache.
+
+A subcircuit named like a kit cell takes its pins, functions, pg_pins and area from the kit Liberty and LEF, as a cell given by name does. Any other subcircuit needs fact lines, which are comment lines that begin with `* jostle` and can stand anywhere in the file.
+
+| fact line | meaning |
+|---|---|
+| `* jostle pin A input` | A is an input |
+| `* jostle pin Y output function "!(A&B)"` | Y is an output with this Liberty function |
+| `* jostle pin Z output function "A" three_state "!EN"` | a three-state output, which `char` refuses for now |
+| `* jostle area 5.0048` | cell area in um^2 |
+| `* jostle max_capacitance 0.146494` | largest output load in pF, the top of the load index |
+
+Every port other than VPWR, VGND, VPB and VNB needs exactly one pin line, and a function can name input pins only. VPWR and VGND must be ports. These four ports become the pg_pins, of type primary_power, primary_ground, nwell and pwell. A fact line that is unknown, garbled or repeated, a missing fact, or a pin that is not a port stops jostle with the file and line. Other comment lines are ignored, and fact lines in a file of a kit cell are refused. `tests/cases/nand3_renamed.spice` is an example.
+
+A cell name that is not a kit cell, given to `char` or to `lib --cells`, is read from `cells/NAME.spice`.
 
 ## Tools
 
@@ -43,7 +62,7 @@ The cells built so far are sky130_fd_sc_hd__nand3_1 and __clkinv_8 of the specif
 | OpenSTA (`sta`) | reading the libraries, run by signoff |
 | Icarus Verilog | simulation of the Verilog models, run by signoff |
 | `signoff` | sign-off of the libraries, the rebuilt sample and the planted faults |
-| GNU make, patch | `make check` and the planted faults |
+| GNU make, patch, awk, git | `make check`, and signoff for the planted faults and the list of tracked files |
 
 The project needs `signoff` installed on the machine. Its configuration is `signoff/jostle.toml`, which includes the locked `signoff/jostle.limits.toml`.
 
@@ -51,7 +70,7 @@ The crates are those that the specification names (clap, nom, nalgebra, rayon) p
 
 ## Testing
 
-`make check` runs the stages below in order and prints the elapsed time of each. `.ci/run` checks that the tools are present and then runs `make check`, which must end within 60 minutes on 2 cores.
+`make check` runs the stages below in order and prints the elapsed time of each. `.ci/run` installs make, patch, gawk, git, coreutils, grep, sed and ca-certificates with apt-get where they are missing, checks that every tool is present and then runs `make check`, which must end within 60 minutes on 2 cores. ngspice, OpenSTA, Yosys, Icarus Verilog and `signoff` are not Debian packages on the CI machine, so `.ci/run` only checks for them.
 
 | stage | what it does |
 |---|---|
