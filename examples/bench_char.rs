@@ -32,7 +32,8 @@ fn main() -> anyhow::Result<()> {
         let folder = root.join(cell);
         let options = Options { shifts: vec![0.0, 0.02, 0.05, 0.08], char_dir: folder.join("char"), largest_load: None };
         let started = Instant::now();
-        let result = pool.install(|| char::characterise(cell, &corner, &options))?;
+        let source = char::cell::named(cell, &corner)?;
+        let result = pool.install(|| char::characterise(&source, &corner, &options))?;
         let wall = started.elapsed().as_secs_f64();
 
         // read the deck times of this cell alone

@@ -36,6 +36,9 @@ fn nand2() -> CellResult {
             .collect(),
         misses: Vec::new(),
         rounds: 0,
+        drives: Vec::new(),
+        converged: (Vec::new(), Vec::new()),
+        transients: 0,
     };
     CellResult {
         cell: "sky130_fd_sc_hd__nand2_1".into(),

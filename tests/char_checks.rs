@@ -30,7 +30,7 @@ fn drive(bench: &char::measure::Bench, related: &str, pin: &str, sides: &BTreeMa
 fn halve(cell: &str, sides: BTreeMap<String, bool>, positive: bool, largest_load: f64, points: &[Point]) {
     let root = run_root(&format!("step-{cell}"));
     let corner = kit::corner("tt").unwrap();
-    let mut bench = char::bench(cell, &corner, &root).unwrap();
+    let mut bench = char::bench(&char::cell::named(cell, &corner).unwrap().subckt, &corner, &root).unwrap();
     let drive = drive(&bench, "A", "Y", &sides, positive, (0.5e-15, largest_load));
     println!("{cell} drive: {drive:?}");
     let mut found = Vec::new();
@@ -82,7 +82,7 @@ fn halving_the_step_moves_nand3_1_under_a_tenth_of_a_picosecond() {
 fn halving_the_step_moves_pin_capacitance_under_half_a_percent() {
     let root = run_root("step-pincap");
     let corner = kit::corner("tt").unwrap();
-    let mut bench = char::bench("sky130_fd_sc_hd__nand3_1", &corner, &root).unwrap();
+    let mut bench = char::bench(&char::cell::named("sky130_fd_sc_hd__nand3_1", &corner).unwrap().subckt, &corner, &root).unwrap();
     let drive = drive(&bench, "A", "Y", &nand3_sides(), false, (0.5e-15, 0.1465e-12));
     let mut caps = Vec::new();
     for scale in [1.0, 0.5] {
@@ -100,7 +100,7 @@ fn halving_the_step_moves_pin_capacitance_under_half_a_percent() {
 fn pin_capacitance_agrees_with_small_signal_average() {
     let root = run_root("pincap");
     let corner = kit::corner("tt").unwrap();
-    let bench = char::bench("sky130_fd_sc_hd__nand3_1", &corner, &root).unwrap();
+    let bench = char::bench(&char::cell::named("sky130_fd_sc_hd__nand3_1", &corner).unwrap().subckt, &corner, &root).unwrap();
     let drive = drive(&bench, "A", "Y", &nand3_sides(), false, (0.5e-15, 0.1465e-12));
     let job = bench.pincap_deck("A", "Y", &nand3_sides(), &drive, 0.05e-9, 0.5e-15, &[0.0]).unwrap();
     let stdout = run::ngspice(&job.text, &root.join("charge")).unwrap();
@@ -135,7 +135,7 @@ fn pin_capacitance_agrees_with_small_signal_average() {
 fn an_unsettled_point_runs_again_with_a_longer_window() {
     let root = run_root("stretch");
     let corner = kit::corner("tt").unwrap();
-    let bench = char::bench("sky130_fd_sc_hd__nand3_1", &corner, &root).unwrap();
+    let bench = char::bench(&char::cell::named("sky130_fd_sc_hd__nand3_1", &corner).unwrap().subckt, &corner, &root).unwrap();
     let sides = nand3_sides();
     let measured = drive(&bench, "A", "Y", &sides, false, (0.5e-15, 0.1465e-12));
     let points = [Point { slew: 0.01e-9, load: 0.1465e-12, shift: 0.05 }];

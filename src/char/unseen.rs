@@ -1,6 +1,6 @@
 // Unseen-point check of written libraries
 
-use crate::char::{bench, function, grid, measure};
+use crate::char::{bench, cell, function, grid, measure};
 use crate::kit::Corner;
 use crate::liberty::tables::{ArcTables, Library};
 use crate::liberty::verilog::parse_function;
@@ -231,7 +231,7 @@ pub fn check(libraries: &[(f64, Library)], corner: &Corner, count: usize, seed: 
     let cells: Vec<String> = fresh.arcs.iter().map(|arc| arc.cell.clone()).collect::<std::collections::BTreeSet<_>>().into_iter().collect();
     let mut by_arc: BTreeMap<usize, Vec<Vec<Edges>>> = BTreeMap::new();
     for cell in &cells {
-        let bench = bench(cell, corner, run_root)?;
+        let bench = bench(&cell::named(cell, corner)?.subckt, corner, run_root)?;
         let members: Vec<usize> = (0..planned.len()).filter(|&k| &fresh.arcs[k].cell == cell).collect();
         let mut requests = Vec::new();
         let mut owners = Vec::new();
