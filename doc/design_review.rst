@@ -87,3 +87,63 @@ Before any design work the plan went through a design review that worked concret
      - medium
      - Evaluate only t = 0, the decade points below the lifetime and the lifetime itself.
      - Not built yet: audit, with a test that a one-year audit reports no later point.
+
+Review of the characteriser at a247367
+--------------------------------------
+
+A later review measured the built characteriser with decks and scripts written apart from the project, and found the cases below. Rows R1 to R8 are findings of that review, and R9 was found while mending them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The step rule gave 5.7 to 10 ps steps against 6 to 10 ps output edges of clkinv_8 at 0.0133 ns input slew and 6 to 19 fF. Output slews came out up to 14% too large, and the small-slew transition tables zig-zagged from row to row, which drove midpoint insertions.
+     - high
+     - The largest step is a tenth of the fastest output edge at the point, from a drive measured once per arc and side state. The input ramp is cut into quarters whose corners are breakpoints, so ngspice also steps finely while the input moves.
+     - ``tests/char_checks.rs``: halving the step moves no delay or slew of clkinv_8 by 0.1 ps at 0.01 ns and 2 to 20 fF, at 0.0133 ns and 6 fF, at 0.01 ns and 345 fF, and at 1.5 ns and 1.13 pF, and none of nand3_1 at its fast and slow corner.
+   * - R2
+     - Midpoint insertion left tables about 2.7 times larger than the insertion limits need (inv_1 34 x 36, clkinv_8 48 x 50).
+     - medium
+     - After insertion converges, each axis in turn keeps its fewest lines for the other as it stands, such that every simulated point inside a merged interval (dropped grid values and centre runs) holds the insertion limits at every shift. No limit changes.
+     - Unit tests in ``src/char/mod.rs`` (a bilinear table prunes to its corners, a centre run at three quarters of a merged interval decides a drop, aged minus fresh just past 0.5 ps keeps a line), and ``examples/table_size.rs`` on the libraries.
+   * - R3
+     - Every transient ran 0.3 ns + 1.5 ramps + 80 kohm times the load after each edge. For clkinv_8 at 1.13 pF that is 90 ns an edge, about 25 times what it needs, and clkinv_8 took 35 of 51 minutes of a library run.
+     - high
+     - The window is the ramp plus 1.5 times the settling time (delay plus three output slews) from the measured drive. A point whose output has not settled is run again with its window doubled, at most twice, and is then an error for the cell.
+     - ``tests/char_checks.rs``: a window a third too short settles once doubled to the same figures, and a window that is short four times over is an error. Unit tests of the drive fit in ``src/char/measure.rs``, and ``examples/bench_char.rs``.
+   * - R4
+     - Eight uniform unseen points per arc rarely land in the band where aged minus fresh delay bends.
+     - medium
+     - 24 points per arc and edge, half uniform and half in the three cells of the index where that edge's aged minus fresh delay table bends most.
+     - Unit tests in ``src/char/unseen.rs`` (the larger of two unequal bends leads in either order, band points lie in their cells clear of the grid), and the unseen stage of ``make check``.
+   * - R5
+     - Output pins had no ``max_transition`` and cells no ``cell_footprint``, although the header keeps ``in_place_swap_mode : match_footprint``.
+     - medium
+     - Both are taken from the kit cell of the corner (limits and names, never a table), and the writer refuses a cell without a footprint under ``match_footprint``.
+     - Unit tests in ``src/liberty/kit.rs`` and ``src/liberty/writer.rs``, and ``tests/cell_view.rs``.
+   * - R6
+     - The Verilog specify delays were centre entries (0.5 ns, 20 fF) of the 80 mV library, 7 to 10 times a stage delay, so a gate-level simulation of a mapped design disagreed with its RTL.
+     - medium
+     - The delays are the fresh entries at the index point nearest 20 ps and 5 fF, one model for every shift.
+     - Unit tests in ``src/liberty/verilog.rs``, and the map stage, which simulates mapped c17 with ``-gspecify`` against its RTL on every ordered pair of vectors (``scripts/sim_check.sh``, with its own cases in ``scripts/test_checks.sh``).
+   * - R7
+     - ``jostle char some/path/cell.spice`` characterised the kit cell named by the file's stem and never read the file. ``jostle dvth --alpha -0.1`` failed in the argument parser instead of the range check.
+     - medium
+     - ``char`` reads the subcircuit from the file, with the cell facts from the kit or from fact lines in the file. ``dvth`` takes negative numbers.
+     - ``tests/cell_files.rs`` (a renamed copy of nand3_1 gives the same delay, a copy with one nMOS twice as wide does not, broken files fail with their path) and ``tests/cli.rs``.
+   * - R8
+     - ``.ci/run`` checked for make, patch and awk but installed nothing.
+     - low
+     - ``.ci/run`` installs the Debian packages it uses with apt-get where they are missing, and only checks the tools that are not Debian packages.
+     - ``.ci/run`` itself on every landing.
+   * - R9
+     - ngspice 45 can abort a transient on its last step before tstop with a step of about 1e-23 s ("timestep too small"), after every measured time, and batch mode then exits 1. It happened on the nand3_1 drive run at 1.5 ns and 146.5 fF once the ramp had quarter breakpoints.
+     - medium
+     - The decks end their control block with ``quit 0``, and the run is no longer judged by that message. Every measurement names a time before its tstop, so an earlier abort leaves a measurement unset, which is an error.
+     - Unit tests in ``src/spice/run.rs`` and ``src/char/measure.rs`` (a missing measurement of a settled point is an error), and the nand3_1 tests of ``tests/char_checks.rs``, whose drive run hits this abort.

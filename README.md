@@ -77,7 +77,7 @@ The crates are those that the specification names (clap, nom, nalgebra, rayon) p
 | build | `cargo build --release --locked` |
 | test | `cargo test --release --locked`, including the Id-Vg test of the gate shift in ngspice |
 | netlist | `jostle netlist` at every corner, which writes the netlists that signoff simulates |
-| unseen | `jostle unseen`: eight fixed-seed points per arc, clear of every grid line and shift, against direct aged runs; 5% or 2 ps on delay and slew, 1 ps on aged minus fresh delay |
+| unseen | `jostle unseen`: 24 fixed-seed points per arc and edge, half of them where aged minus fresh delay bends most, clear of every grid line and shift, against direct aged runs; 5% or 2 ps on delay and slew, 1 ps on aged minus fresh delay |
 | sample | characterises nand3_1 afresh into `build/char` and writes `build/sample/jostle_tt_dv0mV.lib` and `jostle_tt_dv50mV.lib` |
 | selftest | tests of the mapping check, the simulation check and the pending gate |
 | map | maps ISCAS-85 c17 (`tests/fixtures/c17.v`) with Yosys onto every library in `lib/` and `build/sample/`, then simulates each mapped netlist against the RTL |
