@@ -33,7 +33,11 @@ Two deck templates are used, ``templates/arc.sp`` for delay and slew and ``templ
    * - pin capacitance
      - charge delivered by the input source over each swing, divided by VDD, at 50 ps slew and 0.5 fF load
 
-The largest transient step is a tenth of the input slew plus 20 kohm times the load, between 1 ps and 10 ps, because ``meas`` interpolates between time points. ``tests/char_checks.rs`` shows at one fast and one slow point that halving it moves delay and slew by less than 0.1 ps, and compares the capacitance with a second simulation: the small-signal capacitance averaged over 19 bias points gives 2.075 fF for nand3_1 pin A where the charge gives 2.049 fF (rise) and 2.057 fF (fall).
+Each arc and side state has a drive, measured once per cell and corner from four runs: the fastest input slew at the smallest load and the slowest input slew at the largest load, fresh and at the largest shift. The drive gives two straight lines in load: the fastest output slew, and the slowest delay plus three output slews, which is the time the output needs to come within 1% of its rail. The largest transient step at a point is a tenth of the fastest output edge there, between 0.05 ps and 10 ps, because ``meas`` interpolates linearly between time points. The input ramp is written with its quarter points as breakpoints, and ngspice takes its first step after each breakpoint at a tenth of the segment, so the step is also fine while the input moves. Each edge gets the ramp plus 1.5 times the settling time plus 20 ps. A point whose output has not settled is run again with its window doubled, at most twice, and is then an error for the cell.
+
+``tests/char_checks.rs`` halves the step at clkinv_8's fastest corner (0.01 ns and 2 to 20 fF, and 0.0133 ns at 6 fF), at 0.01 ns and 345 fF, at one slow point (1.5 ns, 1.13 pF) and at nand3_1's fastest and slowest corner. No delay or slew moves by 0.1 ps or more. In the run of ``cargo test --release --test char_checks`` at commit 61f3444 the largest move was 0.048 ps, a clkinv_8 fall slew at 0.01 ns and 20 fF. The same file compares the pin capacitance with a second simulation: in that run the small-signal capacitance averaged over 19 bias points gives 2.075 fF for nand3_1 pin A where the charge gives 2.056 fF (rise) and 2.055 fF (fall).
+
+ngspice 45 can abort a transient on its last step before tstop with a step of about 1e-23 s, after every measured time, and batch mode then exits with 1. The decks therefore end with ``quit 0`` and the message is not taken as a failure. Every measurement names a time before its tstop, so an abort anywhere earlier leaves a measurement unset, and a missing measurement of a settled point is an error.
 
 Table index
 -----------
@@ -45,73 +49,108 @@ Every arc starts from the kit's 7 x 7 index: slew 0.01 ns to 1.5 ns, and seven l
 
 Where a centre misses, a point is inserted in the slew interval, the load interval or both, whichever the curvature of the grid around it points to, and the new grid is run again. All shifts of one arc share one index. After four rounds, any remaining miss is recorded in the cell's result, and a cell with a miss beyond the bound itself (5% or 2 ps, or 1 ps on aged minus fresh) is left out of the library with its error printed.
 
+Once insertion has converged, the index is pruned. Each axis in turn keeps the fewest lines for the other axis as it stands, such that every simulated point inside an interval that a drop merges (the grid values on the dropped lines and every centre run) is still predicted within the insertion limits at every shift. Both orders of the axes are tried and the smaller table is kept. The limits do not change, and the dropped runs stay in the characterisation as checks between grid points. Pruning makes the tables smaller, not the characterisation cheaper.
+
 Results at tt
 -------------
 
-The libraries in ``lib/`` were written by ``make libs`` from one run of ``jostle char`` per cell at the shifts 0, 20, 50 and 80 mV. The final index of each arc and the midpoints that still missed the insertion limit after four rounds are below. None of those misses breaks the bound itself. The largest is 1.79 ps, on a clkinv_8 output slew.
+The libraries in ``lib/`` were written by ``make libs`` at commit 61f3444 from one ``jostle char`` result per cell at the shifts 0, 20, 50 and 80 mV. The transients of those results ran at commit 7a95301, whose decks are the same, and the later commands read them back from the run cache. The table below gives, for each arc, the index once insertion converged, the index written, the values of its four tables in one library, and the transients spent on it. Two midpoints of nand2_1 B to Y (0.57 ps on aged minus fresh) and one of clkinv_8 (0.50 ps) still missed the insertion limit after four rounds, and none breaks the bound itself.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
      - Arc
-     - Index (slew x load)
-     - Midpoints over the insertion limit
-     - Largest of them
+     - Index after insertion
+     - Index written
+     - Values
+     - Transients
    * - sky130_fd_sc_hd__inv_1
      - A to Y
-     - 34 x 36
-     - 0
-     -
+     - 32 x 35
+     - 27 x 24
+     - 2592
+     - 10576
    * - sky130_fd_sc_hd__nand2_1
      - A to Y
      - 30 x 36
-     - 0
-     -
+     - 20 x 30
+     - 2400
+     - 10116
    * - sky130_fd_sc_hd__nand2_1
      - B to Y
-     - 26 x 29
-     - 5
-     - 0.75 ps
+     - 25 x 28
+     - 20 x 26
+     - 2080
+     - 6532
    * - sky130_fd_sc_hd__buf_1
      - A to X
-     - 18 x 19
-     - 12
-     - 1.42 ps
+     - 9 x 7
+     - 8 x 6
+     - 192
+     - 496
    * - sky130_fd_sc_hd__nand3_1
-     - A, B and C to Y
-     - 28 x 32, 30 x 33, 28 x 31
-     - 0
-     -
+     - A to Y
+     - 28 x 31
+     - 27 x 22
+     - 2376
+     - 8104
+   * - sky130_fd_sc_hd__nand3_1
+     - B to Y
+     - 28 x 31
+     - 20 x 22
+     - 1760
+     - 8276
+   * - sky130_fd_sc_hd__nand3_1
+     - C to Y
+     - 29 x 32
+     - 24 x 21
+     - 2016
+     - 8784
    * - sky130_fd_sc_hd__clkinv_8
      - A to Y
-     - 48 x 50
-     - 42
-     - 1.79 ps
+     - 34 x 30
+     - 24 x 27
+     - 2592
+     - 9704
 
-signoff simulates the libraries again at all four corners. In the whole run of ``signoff run signoff/jostle.toml`` by ``make check`` on a clean clone of commit 6812140, which added the libraries, all 312 delay, slew and capacitance items of the arcs check passed, and the median error of the fresh tables against the kit's tables (plain netlists) was 9.20%, against a limit of 25%. ``doc/results/kit_error_tt.svg`` is the histogram of those errors, drawn by ``jostle histogram`` from that run's ``models/reference.tt.csv``.
+The libraries at commit a247367 held the index that insertion left (inv_1 34 x 36, nand2_1 30 x 36 and 26 x 29, buf_1 18 x 19, nand3_1 28 x 32, 30 x 33 and 28 x 31, clkinv_8 48 x 50). ``cargo run --release --example table_size`` counts the values of two libraries. Between the fresh library of commit a247367 and that of commit 61f3444 the count falls from 34216 to 16008 values, 47% of the former. By cell the share is 53% for inv_1, 61% for nand2_1, 14% for buf_1, 56% for nand3_1 and 27% for clkinv_8. The aged minus fresh limit of 0.5 ps sets the index of every cell but buf_1. With the step that follows the output edge, buf_1 converged after one round of insertion, where its transition tables had zig-zagged before.
 
-``jostle unseen`` compares the libraries with direct aged runs at eight fixed-seed points per arc, each at least 2% from every grid line and characterised shift, with bilinear interpolation in slew and load and quadratic interpolation in the shift. Its report is ``doc/results/unseen_tt.md``, with the histograms ``unseen_tt_delay.svg`` and ``unseen_tt_slew.svg`` beside it. Every point holds 5% or 2 ps on delay and slew, and the worst aged minus fresh delay error is 0.20 ps against a bound of 1 ps.
+``jostle unseen`` compares the libraries with direct aged runs at 24 fixed-seed points per arc and edge, each at least 2% from every grid line and characterised shift. Half of them are uniform in log slew, log load and shift over the characterised range, and half lie in the three cells of the index where that edge's aged minus fresh delay table bends most. Each point gives both edges, so every arc and edge is compared at 36 points. Interpolation is bilinear in slew and load and quadratic in the shift. Its report is ``doc/results/unseen_tt.md``, from ``jostle unseen --corner tt --libs lib --count 24 --seed 1`` at commit 61f3444, with the histograms ``unseen_tt_delay.svg`` and ``unseen_tt_slew.svg`` beside it. Every point holds 5% or 2 ps on delay and slew. The worst delay error is 2.54% (0.99 ps, inv_1 fall), the worst slew error 2.00% in relative terms, and the worst aged minus fresh delay error is 0.58 ps (nand2_1 A to Y rise) against a bound of 1 ps.
+
+signoff simulates the libraries again at all four corners, and its kit comparison is drawn by ``jostle histogram`` from the run's ``models/reference.tt.csv``. ``doc/results/kit_error_tt.svg`` is that histogram from the whole signoff run of ``make check`` on a clean clone of commit 6812140, where the median error of the fresh tables against the kit's tables (plain netlists) was 9.20% against a limit of 25%.
 
 Benchmark
 ---------
 
-``cargo run --release --example bench_char 2`` characterises nand3_1 at tt from nothing, at the four shifts and with two workers, and times one model load on its own. The figures below are from one run of it at commit 6327d75, on an 8-core machine with two workers and other work running beside it.
+``cargo run --release --example bench_char WORKERS CELL ...`` characterises cells at tt from nothing, at the four shifts, and prints for each the decks, transients, wall time and the index, values and transients of every arc. The figures below come from the run of ``jostle char`` for each cell with 6 workers at commit 7a95301 that made the libraries, on an 8-core machine with other work running beside it. Times include the model load of each deck.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - Value
-   * - model load (best of three decks with no analysis)
-     - 0.28 s
-   * - decks and transients
-     - 1090 decks, 25924 transients (grid and midpoint points over five rounds)
-   * - wall time of ``char``
-     - 908 s
-   * - sum of transient times divided by the workers
-     - 738 s (0.057 s a transient)
-   * - sum of model loads divided by the workers
-     - 155 s
+   * - Cell
+     - Wall time
+     - Transients
+     - Deck time per transient
+   * - sky130_fd_sc_hd__inv_1
+     - 196 s
+     - 10580
+     - 0.106 s
+   * - sky130_fd_sc_hd__nand2_1
+     - 342 s
+     - 16656
+     - 0.119 s
+   * - sky130_fd_sc_hd__buf_1
+     - 12 s
+     - 500
+     - 0.107 s
+   * - sky130_fd_sc_hd__nand3_1
+     - 424 s
+     - 25176
+     - 0.099 s
+   * - sky130_fd_sc_hd__clkinv_8
+     - 520 s
+     - 9708
+     - 0.298 s
 
-The wall time is the transient time plus the model loads to within 2%, so the workers are kept busy and the remaining cost is in the transients. The sample stage of ``make check`` does the same work, so on a 2-core machine it takes about 15 minutes.
+Before, every edge ran for 0.3 ns + 1.5 ramps + 80 kohm times the load with the largest step at 10 ps. The review's run of the README's quick start at commit a247367, on 6 cores, spent 2097 s of its 3056 s on clkinv_8 at 0.57 s a transient. clkinv_8 now takes 520 s with 6 workers, a quarter of that, at 0.30 s a transient. nand3_1 took 25924 transients before and 25176 now. Its transients cost more than the 0.057 s measured at commit 6327d75, because small loads now get steps near 1 ps and every ramp has its breakpoints, so the sample stage of ``make check`` costs about 2550 s of CPU.
