@@ -13,7 +13,7 @@ The Id-Vg test (``tests/idvg.rs``) proves the rewrite on one ``sky130_fd_pr__pfe
 Decks
 -----
 
-Two deck templates are used, ``templates/arc.sp`` for delay and slew and ``templates/pincap.sp`` for input capacitance. Each deck loads the kit's ``tt`` section of ``libs.tech/combined/sky130.lib.spice`` line by line instead of through ``.lib``, includes the aged subcircuit, and steps through its points in one ``.control`` block with ``alterparam`` and ``reset``. A deck holds at most 24 points, and the decks of a cell run in parallel, one ngspice process of one thread per worker. A deck whose text was run before is read back from ``out/run/cache``.
+Two deck templates are used, ``templates/arc.sp`` for delay and slew and ``templates/pincap.sp`` for input capacitance. Each deck loads the kit's ``tt`` section of ``libs.tech/combined/sky130.lib.spice`` line by line instead of through ``.lib``, includes the aged subcircuit, and steps through its points in one ``.control`` block with ``alterparam`` and ``reset``. A deck holds at most 24 points, and the decks of a cell run in parallel, one ngspice process of one thread per worker. A deck whose text was run before is read back from the run cache, ``run/cache`` beside the ``--char`` folder (``out/run/cache`` by default).
 
 .. list-table::
    :header-rows: 1
@@ -38,6 +38,15 @@ Each arc and side state has a drive, measured once per cell and corner from four
 ``tests/char_checks.rs`` halves the step at clkinv_8's fastest corner (0.01 ns and 2 to 20 fF, and 0.0133 ns at 6 fF), at 0.01 ns and 345 fF, at one slow point (1.5 ns, 1.13 pF) and at nand3_1's fastest and slowest corner. No delay or slew moves by 0.1 ps or more. In the run of ``cargo test --release --test char_checks`` at commit 61f3444 the largest move was 0.048 ps, a clkinv_8 fall slew at 0.01 ns and 20 fF. The same file compares the pin capacitance with a second simulation: in that run the small-signal capacitance averaged over 19 bias points gives 2.075 fF for nand3_1 pin A where the charge gives 2.056 fF (rise) and 2.055 fF (fall).
 
 ngspice 45 can abort a transient on its last step before tstop with a step of about 1e-23 s, after every measured time, and batch mode then exits with 1. The decks therefore end with ``quit 0`` and the message is not taken as a failure. Every measurement names a time before its tstop, so an abort anywhere earlier leaves a measurement unset, and a missing measurement of a settled point is an error.
+
+Runs and the cache
+------------------
+
+An output enters the cache only after its measurements have been read, and each entry is written to a temporary file and then renamed, so runs that share a run folder can also share its cache. A point that has not settled is a valid result and is cached, because its rerun is a different deck. Every batch of decks in a process works in worker folders of its own, ``run/PID-N/workerK`` for process PID, batch N and worker K, which are removed when the batch ends.
+
+A deck fails on an error line from ngspice, a non-zero exit or a measurement that cannot be read. The first failure stops the run. No further deck starts, the decks still running are ended, and the failing deck is kept with its ``.spiceinit`` and ngspice log in ``run/failures/KEY``, where KEY is its cache key. The error names that folder and the cell, arc and points of the deck, and you can run ``ngspice -b deck.sp`` there to repeat it.
+
+A deck that has run for 10 minutes is reported on standard error with its deck file and label, and again every 10 minutes. It is not ended, because no limit of the project is set in seconds. On SIGINT, SIGTERM or SIGHUP, jostle ends its ngspice processes and exits with 130 and a message.
 
 Table index
 -----------

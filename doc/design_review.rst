@@ -147,3 +147,38 @@ A later review measured the built characteriser with decks and scripts written a
      - medium
      - The decks end their control block with ``quit 0``, and the run is no longer judged by that message. Every measurement names a time before its tstop, so an earlier abort leaves a measurement unset, which is an error.
      - Unit tests in ``src/spice/run.rs`` and ``src/char/measure.rs`` (a missing measurement of a settled point is an error), and the nand3_1 tests of ``tests/char_checks.rs``, whose drive run hits this abort.
+
+Reliability probes at 61f3444
+-----------------------------
+
+Probes put a stand-in ``ngspice`` first on PATH that fails, garbles its output or hangs on one call, and found the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P2
+     - One ngspice output with a measurement replaced by ``failed`` was cached before it was read. Every later run failed with the same error and no simulation, also with a healthy ngspice, and the error named neither the deck nor the cache entry.
+     - high
+     - An output enters the cache only after its reader accepts it (``Bench::arc_results`` or ``pincap_results``), written to a temporary file and renamed. An unsettled point is a valid entry. A cached entry that no longer reads is run again. A failing deck is kept with its log in ``failures/KEY`` beside the cache, and the error names that folder and the cell, arc and points of the deck.
+     - ``tests/ngspice_faults.rs``: ``a_failed_measurement_is_never_cached`` (a rerun with the real ngspice simulates the deck again and gives the report of a clean run) and ``an_ngspice_that_exits_1_stops_the_run_and_names_the_deck``. Unit tests ``an_output_is_cached_only_once_it_reads`` and ``an_unsettled_point_is_cached`` in ``src/char/measure.rs``.
+   * - P4
+     - With an ngspice that hangs, jostle waited without a message. SIGINT ended jostle but left the ngspice child running with parent 1.
+     - high
+     - Every ngspice child is registered while it runs. On SIGINT, SIGTERM or SIGHUP the handler kills each one, starts no more, and exits with 130 and a message. A deck that has run for 10 minutes is reported with its deck file and label, again every 10 minutes, and is not killed.
+     - ``tests/ngspice_faults.rs``: ``a_signal_ends_jostle_and_its_ngspice`` (SIGINT and SIGTERM, with no process left in the run folder). Unit test ``a_long_run_is_reported_each_period_and_ended_on_request`` in ``src/spice/run.rs``, at a period of 200 ms.
+   * - P6
+     - The run folder is the parent of ``--char`` plus ``run``, so two runs whose ``--char`` folders share a parent shared worker folders, and one could overwrite the other's deck before ngspice read it.
+     - high
+     - Worker folders belong to one run of one process (``run/PID-N/workerK``) and are removed when it ends. The cache stays shared, since entries are written whole and only after they read.
+     - ``tests/ngspice_faults.rs``: ``two_runs_sharing_a_run_root_give_their_own_results`` (two concurrent ``jostle unseen`` runs at different seeds in one run folder give the reports of separate runs, and leave no worker folder).
+   * - P7
+     - When ngspice failed, the error named the worker folder, which by then held another deck, and came out only after the whole round had finished.
+     - medium
+     - The first failure stops the run. No further deck starts, decks still running are killed, and the error names the kept deck in ``failures/KEY`` with the cell, arc and points.
+     - ``tests/ngspice_faults.rs``: ``a_failure_ends_the_running_decks_at_once`` (one deck hangs and one fails on two workers, and the third never starts) and ``an_ngspice_that_exits_1_stops_the_run_and_names_the_deck``. Unit test ``the_first_failure_starts_no_further_deck`` in ``src/char/measure.rs``, with the failing deck first and second.

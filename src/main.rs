@@ -140,7 +140,17 @@ fn characterise(given: &str, corner: &str, shift_list: &[f64], char_dir: &Path) 
 }
 
 fn main() {
+    if let Err(error) = spice::run::end_children_on_signal() {
+        eprintln!("jostle: {error:#}");
+        std::process::exit(1);
+    }
     if let Err(error) = run(Cli::parse()) {
+        // the signal handler prints its own message and exits, so let it finish
+        if spice::run::stopping() {
+            loop {
+                std::thread::park();
+            }
+        }
         eprintln!("jostle: {error:#}");
         std::process::exit(1);
     }

@@ -9,6 +9,8 @@ use rayon::prelude::*;
 use sha2::{Digest, Sha256};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
+use std::sync::atomic::{AtomicBool, AtomicUsize, Ordering};
+use std::sync::Mutex;
 
 pub const ARC_TEMPLATE: &str = include_str!("../../templates/arc.sp");
 pub const PINCAP_TEMPLATE: &str = include_str!("../../templates/pincap.sp");
@@ -140,6 +142,22 @@ pub struct Point {
     pub shift: f64,
 }
 
+impl std::fmt::Display for Point {
+    fn fmt(&self, f: &mut std::fmt::Formatter<'_>) -> std::fmt::Result {
+        write!(f, "{:.4} ns, {:.5} pF, {:.1} mV", self.slew * 1e9, self.load * 1e12, self.shift * 1e3)
+    }
+}
+
+/// The points of a deck for messages: the first three, and how many more.
+pub fn describe(points: &[Point]) -> String {
+    let shown: Vec<String> = points.iter().take(3).map(|point| point.to_string()).collect();
+    let mut text = shown.join("; ");
+    if points.len() > 3 {
+        text += &format!(" and {} more points", points.len() - 3);
+    }
+    text
+}
+
 /// Output edges of one point: the input rises first, then falls.
 #[derive(Clone, Copy, Debug, Default, PartialEq, serde::Serialize, serde::Deserialize)]
 pub struct Edges {
@@ -149,10 +167,12 @@ pub struct Edges {
     pub fall_slew: f64,
 }
 
-/// A deck to run: its text and how many points it holds.
+/// A deck to run: its text, how many points it holds, and what it measures.
 pub struct Job {
     pub text: String,
     pub points: usize,
+    /// cell, arc and points, for messages
+    pub label: String,
 }
 
 impl Bench {
@@ -241,7 +261,7 @@ impl Bench {
         let mut values = self.common(related, pin, sides);
         values.insert("ramp_per_slew", format!("{ramp_per_slew}"));
         values.insert("points", lines.join("\n"));
-        Ok(Job { text: deck::fill(ARC_TEMPLATE, &values)?, points: points.len() })
+        Ok(Job { text: deck::fill(ARC_TEMPLATE, &values)?, points: points.len(), label: format!("{} {related} to {pin} at {}", self.cell, describe(points)) })
     }
 
     /// Read the edges of an arc deck's points. A point whose output had not
@@ -301,7 +321,9 @@ impl Bench {
         values.insert("cload", format!("{load:e}"));
         values.insert("tsecond", format!("{second:e}"));
         values.insert("points", lines.join("\n"));
-        Ok(Job { text: deck::fill(PINCAP_TEMPLATE, &values)?, points: shifts.len() })
+        let millivolts: Vec<String> = shifts.iter().map(|shift| format!("{:.1}", shift * 1e3)).collect();
+        let label = format!("{} {related} capacitance at {:.4} ns, {:.5} pF, {} mV", self.cell, slew * 1e9, load * 1e12, millivolts.join(", "));
+        Ok(Job { text: deck::fill(PINCAP_TEMPLATE, &values)?, points: shifts.len(), label })
     }
 
     /// (rise, fall) capacitance for each shift, in farads.
@@ -338,33 +360,32 @@ impl Bench {
                 let request = &requests[*r];
                 for chunk in indices.chunks(CHUNK) {
                     let points: Vec<Point> = chunk.iter().map(|&i| request.points[i]).collect();
-                    jobs.push(self.arc_deck(request.related, request.pin, request.levels, request.positive, &request.drive, stretch, &points)?);
+                    let mut job = self.arc_deck(request.related, request.pin, request.levels, request.positive, &request.drive, stretch, &points)?;
+                    job.label = format!("{} at {}", request.label, describe(&points));
+                    jobs.push(job);
                     owners.push((*r, chunk.to_vec()));
                 }
             }
             if jobs.is_empty() {
                 break;
             }
-            let outputs = run_all(&jobs, &self.model_key, &self.run_root, label)?;
+            let read = |index: usize, stdout: &str| {
+                let (r, chunk) = &owners[index];
+                self.arc_results(stdout, requests[*r].positive, chunk.len())
+            };
+            let outputs = run_all(&jobs, &self.model_key, &self.run_root, label, read)?;
 
             // collect settled points, and those that need a longer window
             let mut again: BTreeMap<usize, Vec<usize>> = BTreeMap::new();
             let mut unsettled = Vec::new();
-            for ((r, chunk), stdout) in owners.iter().zip(outputs) {
+            for ((r, chunk), outcomes) in owners.iter().zip(outputs) {
                 let request = &requests[*r];
-                let outcomes = self.arc_results(&stdout, request.positive, chunk.len()).with_context(|| request.label.clone())?;
                 for (&i, outcome) in chunk.iter().zip(outcomes) {
                     match outcome {
                         Outcome::Settled(edges) => found[*r][i] = Some(edges),
                         Outcome::Unsettled(text) => {
                             let point = request.points[i];
-                            unsettled.push(format!(
-                                "{} at {:.4} ns, {:.5} pF, {:.1} mV: {text}",
-                                request.label,
-                                point.slew * 1e9,
-                                point.load * 1e12,
-                                point.shift * 1e3
-                            ));
+                            unsettled.push(format!("{} at {point}: {text}", request.label));
                             again.entry(*r).or_default().push(i);
                         }
                     }
@@ -408,42 +429,124 @@ pub fn cache_key(text: &str, model_key: &str) -> String {
     hash.finalize().iter().map(|byte| format!("{byte:02x}")).collect()
 }
 
-/// Run the decks on the current rayon pool, each worker in its own run folder,
-/// and return their outputs in order. A deck whose text was run before is read
-/// from the cache.
-pub fn run_all(jobs: &[Job], model_key: &str, run_root: &Path, label: &str) -> Result<Vec<String>> {
+/// Numbers the run folders that one process makes under a run root.
+static RUNS: AtomicUsize = AtomicUsize::new(0);
+
+/// Run the decks on the current rayon pool and return what `read` makes of
+/// each output (given the deck's index), in order. A deck whose text was run
+/// before is read from the cache, and an output enters the cache only once
+/// `read` accepts it. The first deck that fails stops the run, and its text
+/// and log are kept under its key in the `failures` folder of the run root.
+pub fn run_all<T: Send>(jobs: &[Job], model_key: &str, run_root: &Path, label: &str, read: impl Fn(usize, &str) -> Result<T> + Sync) -> Result<Vec<T>> {
     let cache = run_root.join("cache");
-    std::fs::create_dir_all(&cache)?;
+    std::fs::create_dir_all(&cache).with_context(|| format!("cannot make {}", cache.display()))?;
+    let own = format!("{}-{}", std::process::id(), RUNS.fetch_add(1, Ordering::SeqCst));
     let total: usize = jobs.iter().map(|job| job.points).sum();
     let bar = ProgressBar::new(total as u64);
     bar.set_style(ProgressStyle::with_template("{msg} [{bar:30}] {pos}/{len} points, {elapsed}").unwrap_or(ProgressStyle::default_bar()));
     bar.set_message(format!("{label}: {} decks", jobs.len()));
-    let outputs: Vec<Result<String>> = jobs
+    let say = |text: &str| bar.suspend(|| eprintln!("jostle: {text}"));
+    let stop = AtomicBool::new(false);
+    let failure: Mutex<Option<anyhow::Error>> = Mutex::new(None);
+    let outputs: Vec<Option<T>> = jobs
         .par_iter()
-        .map(|job| {
-            let key = cache_key(&job.text, model_key);
-            let cached = cache.join(format!("{key}.out"));
-            if let Ok(text) = std::fs::read_to_string(&cached) {
-                bar.inc(job.points as u64);
-                return Ok(text);
+        .enumerate()
+        .map(|(index, job)| {
+            if stop.load(Ordering::SeqCst) {
+                return None;
             }
-            let worker = rayon::current_thread_index().unwrap_or(0);
-            let folder = run_root.join(format!("worker{worker}"));
-            let started = std::time::Instant::now();
-            let stdout = run::ngspice(&job.text, &folder)?;
-            let seconds = started.elapsed().as_secs_f64();
-            std::fs::write(&cached, &stdout)?;
-            // record deck times for the benchmark
-            use std::io::Write;
-            if let Ok(mut log) = std::fs::OpenOptions::new().create(true).append(true).open(run_root.join("times.tsv")) {
-                let _ = writeln!(log, "{seconds:.3}\t{}", job.points);
+            let deck = Deck { job, key: cache_key(&job.text, model_key), run_root, own: &own };
+            let watch = run::Watch { label: &job.label, stop: &stop, notice: run::NOTICE, say: &say };
+            match deck.run(&watch, |stdout| read(index, stdout)) {
+                Ok(value) => {
+                    bar.inc(job.points as u64);
+                    Some(value)
+                }
+                Err(error) => {
+                    stop.store(true, Ordering::SeqCst);
+                    if !run::ended(&error) {
+                        failure.lock().unwrap_or_else(|poisoned| poisoned.into_inner()).get_or_insert(error);
+                    }
+                    None
+                }
             }
-            bar.inc(job.points as u64);
-            Ok(stdout)
         })
         .collect();
     bar.finish_and_clear();
-    outputs.into_iter().collect()
+
+    // a failed deck is kept in failures, so the worker folders can go in every case
+    let _ = std::fs::remove_dir_all(run_root.join(&own));
+    if let Some(error) = failure.into_inner().unwrap_or_else(|poisoned| poisoned.into_inner()) {
+        return Err(error);
+    }
+    outputs.into_iter().map(|output| output.ok_or_else(|| anyhow::Error::new(run::Ended))).collect()
+}
+
+/// One deck of `run_all` and where its files go.
+struct Deck<'a> {
+    job: &'a Job,
+    key: String,
+    run_root: &'a Path,
+    /// this process's run folder under the run root
+    own: &'a str,
+}
+
+impl Deck<'_> {
+    /// The deck's result from the cache, or from a run that `read` accepts,
+    /// which is then cached. A failed run is kept and named in the error.
+    fn run<T>(&self, watch: &run::Watch, read: impl Fn(&str) -> Result<T>) -> Result<T> {
+        let cached = self.run_root.join("cache").join(format!("{}.out", self.key));
+        if let Ok(text) = std::fs::read_to_string(&cached) {
+            match read(&text) {
+                Ok(value) => return Ok(value),
+                Err(error) => (watch.say)(&format!("{}: cached output {} is unreadable ({error:#}), running the deck again", self.job.label, cached.display())),
+            }
+        }
+
+        // run in a worker folder of this process alone
+        let worker = rayon::current_thread_index().unwrap_or(0);
+        let folder = self.run_root.join(self.own).join(format!("worker{worker}"));
+        let started = std::time::Instant::now();
+        let result = run::batch(std::process::Command::new("ngspice"), &self.job.text, &folder, watch).and_then(|stdout| Ok((read(&stdout)?, stdout)));
+        let (value, stdout) = match result {
+            Ok(found) => found,
+            Err(error) if run::ended(&error) => return Err(error),
+            Err(error) => {
+                let kept = match self.keep_failure(&folder) {
+                    Ok(path) => format!("deck and ngspice log kept in {}", path.display()),
+                    Err(reason) => format!("the deck could not be kept ({reason:#})"),
+                };
+                return Err(error.context(format!("{}: {kept}", self.job.label)));
+            }
+        };
+        let seconds = started.elapsed().as_secs_f64();
+
+        // write the cache entry whole, so that a reader never sees half of it
+        let partial = cached.with_file_name(format!(".{}.{}-{worker}.part", self.key, self.own));
+        std::fs::write(&partial, &stdout).with_context(|| format!("cannot write {}", partial.display()))?;
+        std::fs::rename(&partial, &cached).with_context(|| format!("cannot write {}", cached.display()))?;
+
+        // record deck times for the benchmark
+        use std::io::Write;
+        if let Ok(mut log) = std::fs::OpenOptions::new().create(true).append(true).open(self.run_root.join("times.tsv")) {
+            let _ = log.write_all(format!("{seconds:.3}\t{}\n", self.job.points).as_bytes());
+        }
+        Ok(value)
+    }
+
+    /// Copy the deck, its `.spiceinit` and its log to `failures/KEY`, so that
+    /// the run can be repeated by hand there.
+    fn keep_failure(&self, folder: &Path) -> Result<PathBuf> {
+        let kept = self.run_root.join("failures").join(&self.key);
+        std::fs::create_dir_all(&kept)?;
+        std::fs::write(kept.join("deck.sp"), &self.job.text)?;
+        std::fs::write(kept.join(".spiceinit"), run::SPICEINIT)?;
+        match std::fs::read(folder.join("deck.log")) {
+            Ok(log) => std::fs::write(kept.join("deck.log"), log)?,
+            Err(_) => std::fs::write(kept.join("deck.log"), "ngspice left no log\n")?,
+        }
+        Ok(kept)
+    }
 }
 
 #[cfg(test)]
@@ -574,5 +677,96 @@ mod tests {
         assert!(job.text.contains("alterparam shift=0.05"));
         assert!(job.text.contains("trig v(A) val=0.9000 rise=1 targ v(Y) val=0.9000 fall=1"));
         assert!(job.text.contains("trig v(Y) val=1.4400 fall=1 targ v(Y) val=0.3600 fall=1"));
+    }
+
+    fn echo(label: &str, lines: &[&str]) -> Job {
+        let echoes: Vec<String> = lines.iter().map(|line| format!("echo {line}")).collect();
+        Job { text: format!("* jostle cache test {label}\n.control\n{}\nquit 0\n.endc\n.end\n", echoes.join("\n")), points: 1, label: label.into() }
+    }
+
+    fn root(name: &str) -> PathBuf {
+        let root = std::env::temp_dir().join(format!("jostle-cache-{name}-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&root);
+        root
+    }
+
+    fn first(_: usize, stdout: &str) -> Result<f64> {
+        run::measures(stdout, "jx")?.get("jx0").copied().context("jx0 is missing")
+    }
+
+    /// Run the jobs one after another, in order.
+    fn run_in_order<T: Send>(jobs: &[Job], root: &Path, read: impl Fn(usize, &str) -> Result<T> + Sync + Send) -> Result<Vec<T>> {
+        rayon::ThreadPoolBuilder::new().num_threads(1).build().unwrap().install(|| run_all(jobs, "models", root, "test", read))
+    }
+
+    fn entry(root: &Path, job: &Job) -> PathBuf {
+        root.join("cache").join(format!("{}.out", cache_key(&job.text, "models")))
+    }
+
+    fn entries(root: &Path) -> usize {
+        std::fs::read_dir(root.join("cache")).map(|folder| folder.count()).unwrap_or(0)
+    }
+
+    #[test]
+    fn an_output_is_cached_only_once_it_reads() {
+        let root = root("reads");
+        let good = echo("good", &["jx0 = 1.5"]);
+        assert_eq!(run_in_order(std::slice::from_ref(&good), &root, first).unwrap(), [1.5]);
+        let cached = entry(&root, &good);
+        assert!(cached.exists());
+
+        // the cache answers while its entry reads, and a garbled entry runs again
+        std::fs::write(&cached, "jx0 = 2.5\n").unwrap();
+        assert_eq!(run_in_order(std::slice::from_ref(&good), &root, first).unwrap(), [2.5]);
+        std::fs::write(&cached, "jx0 = failed\n").unwrap();
+        assert_eq!(run_in_order(std::slice::from_ref(&good), &root, first).unwrap(), [1.5]);
+        assert!(std::fs::read_to_string(&cached).unwrap().contains("jx0 = 1.5"));
+
+        // an output that does not read stays out of the cache and is kept with its log
+        let garbled = echo("inv_1 A to Y at 0.0100 ns", &["jx0 = failed"]);
+        let error = format!("{:#}", run_in_order(std::slice::from_ref(&garbled), &root, first).unwrap_err());
+        println!("{error}");
+        let kept = root.join("failures").join(cache_key(&garbled.text, "models"));
+        assert!(error.starts_with(&format!("inv_1 A to Y at 0.0100 ns: deck and ngspice log kept in {}: ", kept.display())), "{error}");
+        assert!(!entry(&root, &garbled).exists());
+        assert_eq!(std::fs::read_to_string(kept.join("deck.sp")).unwrap(), garbled.text);
+        assert!(std::fs::read_to_string(kept.join("deck.log")).unwrap().contains("jx0 = failed"));
+
+        // a missing measurement is refused as well
+        let missing = echo("missing", &["jy0 = 1.5"]);
+        assert!(run_in_order(std::slice::from_ref(&missing), &root, first).is_err());
+        assert!(!entry(&root, &missing).exists());
+
+        // nothing of the worker folders is left
+        let mut left: Vec<String> = std::fs::read_dir(&root).unwrap().map(|entry| entry.unwrap().file_name().to_string_lossy().into_owned()).collect();
+        left.sort();
+        assert_eq!(left, ["cache", "failures", "times.tsv"]);
+    }
+
+    #[test]
+    fn an_unsettled_point_is_cached() {
+        let root = root("unsettled");
+        let job = echo("unsettled", &["jm0_d1 = 2e-11", "jm0_s1 = 1.5e-11", "jm0_d2 = 3e-11", "jm0_s2 = 2.5e-11", "jm0_v1 = 0.9", "jm0_v2 = 1.8"]);
+        let bench = bench();
+        let found = run_in_order(std::slice::from_ref(&job), &root, |_, stdout| bench.arc_results(stdout, false, 1)).unwrap();
+        assert!(matches!(found[0][0], Outcome::Unsettled(_)), "{found:?}");
+        assert!(entry(&root, &job).exists());
+    }
+
+    #[test]
+    fn the_first_failure_starts_no_further_deck() {
+        let broken = echo("broken", &["Error: planted"]);
+        let (one, two) = (echo("one", &["jx0 = 1"]), echo("two", &["jx0 = 2"]));
+
+        // failing first, then second of three
+        for (name, jobs, cached) in [("first", [&broken, &one, &two], 0), ("second", [&one, &broken, &two], 1)] {
+            let root = root(name);
+            let jobs: Vec<Job> = jobs.iter().map(|job| Job { text: job.text.clone(), points: 1, label: job.label.clone() }).collect();
+            let error = format!("{:#}", run_in_order(&jobs, &root, first).unwrap_err());
+            println!("{name}: {error}");
+            assert!(error.starts_with("broken: deck and ngspice log kept in") && error.ends_with("ngspice reported \"Error: planted\""), "{error}");
+            assert_eq!(entries(&root), cached, "{name}");
+            assert!(!entry(&root, &two).exists(), "{name}");
+        }
     }
 }

@@ -620,11 +620,8 @@ pub fn characterise(source: &cell::Cell, corner: &Corner, options: &Options) -> 
         cap_jobs.push(bench.pincap_deck(input, &arc.pin, &arc.states[0].levels, &arc.drives[0], PINCAP_SLEW, loads[0], &shifts)?);
         cap_pins.push(input.clone());
     }
-    let outputs = measure::run_all(&cap_jobs, &bench.model_key, &run_root, &format!("{cell} capacitance"))?;
-    let mut capacitance = BTreeMap::new();
-    for (pin, stdout) in cap_pins.iter().zip(outputs) {
-        capacitance.insert(pin.clone(), bench.pincap_results(&stdout, shifts.len())?);
-    }
+    let outputs = measure::run_all(&cap_jobs, &bench.model_key, &run_root, &format!("{cell} capacitance"), |_, stdout| bench.pincap_results(stdout, shifts.len()))?;
+    let capacitance: BTreeMap<String, Vec<(f64, f64)>> = cap_pins.into_iter().zip(outputs).collect();
 
     let mut arcs = Vec::new();
     for (index, arc) in work.iter().enumerate() {

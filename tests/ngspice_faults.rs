@@ -1,0 +1,267 @@
+// Runs of jostle with a stand-in ngspice
+
+use std::path::{Path, PathBuf};
+use std::process::{Child, Command, Stdio};
+use std::time::{Duration, Instant};
+
+const CELL: &str = "sky130_fd_sc_hd__inv_1";
+
+/// Longest time a jostle run of these tests may take.
+const LIMIT: Duration = Duration::from_secs(50);
+
+fn stand_in_folder() -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/fake_ngspice")
+}
+
+/// The real ngspice on PATH.
+fn real_ngspice() -> PathBuf {
+    let path = std::env::var_os("PATH").expect("PATH is not set");
+    std::env::split_paths(&path)
+        .map(|folder| folder.join("ngspice"))
+        .find(|program| program.is_file() && !program.starts_with(stand_in_folder()))
+        .expect("ngspice is not on PATH")
+}
+
+/// A fresh folder for one test.
+fn folder(name: &str) -> PathBuf {
+    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join(format!("ngspice-faults-{name}"));
+    if folder.exists() {
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+    std::fs::create_dir_all(&folder).unwrap();
+    folder
+}
+
+/// The committed libraries cut down to inv_1, in `folder/libs`.
+fn small_libraries(folder: &Path) -> PathBuf {
+    let libs = folder.join("libs");
+    std::fs::create_dir_all(&libs).unwrap();
+    for millivolts in [0, 20, 50, 80] {
+        let name = format!("jostle_tt_dv{millivolts}mV.lib");
+        let text = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("lib").join(&name)).unwrap();
+        let cells = text.find("\n    cell (").expect("no cell in the library");
+        let start = text.find(&format!("\n    cell (\"{CELL}\")")).expect("no inv_1 in the library");
+        let end = text[start + 1..].find("\n    cell (").map(|at| start + 1 + at).expect("inv_1 is the last cell");
+        std::fs::write(libs.join(name), format!("{}{}\n}}\n", &text[..cells], &text[start..end])).unwrap();
+    }
+    libs
+}
+
+/// What a stand-in run does on each call, and where it counts its calls.
+struct Fake<'a> {
+    behaviour: &'a str,
+    calls: &'a Path,
+}
+
+/// `jostle unseen` on the small libraries, with output to files in `folder`.
+/// The stand-in goes first on the PATH of the child alone, so that it never
+/// reaches the other tests.
+fn unseen(folder: &Path, name: &str, run: &Path, count: usize, seed: u64, jobs: usize, fake: Option<&Fake>) -> Child {
+    let libs = folder.join("libs");
+    let mut command = Command::new(env!("CARGO_BIN_EXE_jostle"));
+    command
+        .args(["unseen", "--corner", "tt", "--libs"])
+        .arg(&libs)
+        .args(["--count", &count.to_string(), "--seed", &seed.to_string(), "--jobs", &jobs.to_string(), "--run"])
+        .arg(run)
+        .arg("-o")
+        .arg(folder.join(format!("{name}.md")))
+        .stdin(Stdio::null())
+        .stdout(std::fs::File::create(folder.join(format!("{name}.stdout"))).unwrap())
+        .stderr(std::fs::File::create(folder.join(format!("{name}.stderr"))).unwrap());
+    if let Some(fake) = fake {
+        let path = std::env::var_os("PATH").unwrap();
+        let mut folders = vec![stand_in_folder()];
+        folders.extend(std::env::split_paths(&path));
+        command
+            .env("PATH", std::env::join_paths(folders).unwrap())
+            .env("FAKE_NGSPICE", fake.behaviour)
+            .env("FAKE_NGSPICE_CALLS", fake.calls)
+            .env("REAL_NGSPICE", real_ngspice());
+    }
+    println!("{name}: jostle unseen, seed {seed}, count {count}, {}", fake.map(|fake| fake.behaviour).unwrap_or("real ngspice"));
+    command.spawn().unwrap()
+}
+
+/// Wait for a run at most LIMIT, and return its exit code and standard error.
+fn finish(mut child: Child, folder: &Path, name: &str) -> (Option<i32>, String) {
+    let started = Instant::now();
+    let status = loop {
+        if let Some(status) = child.try_wait().unwrap() {
+            break status;
+        }
+        if started.elapsed() > LIMIT {
+            let _ = child.kill();
+            let _ = child.wait();
+            let left = end_leftovers(folder);
+            panic!("{name}: jostle ran longer than {} s, processes {left:?} were left running", LIMIT.as_secs());
+        }
+        std::thread::sleep(Duration::from_millis(50));
+    };
+    let stderr = std::fs::read_to_string(folder.join(format!("{name}.stderr"))).unwrap();
+    println!("{name}: exit {:?} after {:.1} s", status.code(), started.elapsed().as_secs_f64());
+    for line in stderr.lines().filter(|line| line.starts_with("jostle:")) {
+        println!("  {line}");
+    }
+    (status.code(), stderr)
+}
+
+fn report(folder: &Path, name: &str) -> String {
+    std::fs::read_to_string(folder.join(format!("{name}.md"))).unwrap_or_else(|_| panic!("{name} wrote no report"))
+}
+
+fn calls(fake: &Fake) -> usize {
+    std::fs::read_dir(fake.calls).map(|folder| folder.count()).unwrap_or(0)
+}
+
+fn cache_entries(run: &Path) -> usize {
+    std::fs::read_dir(run.join("cache")).map(|folder| folder.count()).unwrap_or(0)
+}
+
+/// Processes whose working folder lies in `folder`.
+fn running_in(folder: &Path) -> Vec<String> {
+    let mut found = Vec::new();
+    for entry in std::fs::read_dir("/proc").unwrap().flatten() {
+        if let Ok(cwd) = std::fs::read_link(entry.path().join("cwd")) {
+            if cwd.starts_with(folder) {
+                found.push(entry.file_name().to_string_lossy().into_owned());
+            }
+        }
+    }
+    found
+}
+
+/// End the processes still running in `folder`, and return their ids.
+fn end_leftovers(folder: &Path) -> Vec<String> {
+    let left = running_in(folder);
+    for pid in &left {
+        let _ = Command::new("kill").args(["-KILL", pid]).status();
+    }
+    left
+}
+
+/// The failures folder that an error names, which must hold the deck and its log.
+fn kept_deck(stderr: &str, run: &Path) -> PathBuf {
+    let prefix = format!("deck and ngspice log kept in {}/", run.join("failures").display());
+    let at = stderr.find(&prefix).unwrap_or_else(|| panic!("the error names no kept deck: {stderr}"));
+    let key: String = stderr[at + prefix.len()..].chars().take_while(|c| c.is_ascii_hexdigit()).collect();
+    assert_eq!(key.len(), 64, "{stderr}");
+    let kept = run.join("failures").join(key);
+    for file in ["deck.sp", "deck.log", ".spiceinit"] {
+        assert!(kept.join(file).is_file(), "{} has no {file}", kept.display());
+    }
+    kept
+}
+
+#[test]
+fn an_ngspice_that_exits_1_stops_the_run_and_names_the_deck() {
+    let folder = folder("exit1");
+    small_libraries(&folder);
+    let run = folder.join("run");
+    let fake = Fake { behaviour: "exit1", calls: &folder.join("calls") };
+    let (code, stderr) = finish(unseen(&folder, "exit1", &run, 2, 1, 1, Some(&fake)), &folder, "exit1");
+    assert_eq!(code, Some(1));
+    assert!(stderr.contains(&format!("jostle: {CELL}/A-Y 1 at 0.0100 ns, ")), "the error must name the cell, arc and points: {stderr}");
+    assert!(stderr.contains("ngspice failed (exit status: 1): fake ngspice: call 1, exit1"), "{stderr}");
+    let kept = kept_deck(&stderr, &run);
+    assert!(std::fs::read_to_string(kept.join("deck.log")).unwrap().contains("giving up on purpose"));
+    assert!(std::fs::read_to_string(kept.join("deck.sp")).unwrap().starts_with(&format!("* jostle delay and slew deck: {CELL} A to Y")));
+    assert_eq!(calls(&fake), 1, "no deck may start after the failure");
+    assert_eq!(cache_entries(&run), 0);
+}
+
+#[test]
+fn a_failed_measurement_is_never_cached() {
+    let folder = folder("failed");
+    small_libraries(&folder);
+
+    // the drive deck passes and the deck of the points prints a failed measurement
+    let run = folder.join("run");
+    let fake = Fake { behaviour: "pass,failed", calls: &folder.join("calls") };
+    let (code, stderr) = finish(unseen(&folder, "failed", &run, 2, 1, 1, Some(&fake)), &folder, "failed");
+    assert_eq!(code, Some(1));
+    assert!(stderr.contains("measurement \"jm0_d1\" has no number"), "{stderr}");
+    let kept = kept_deck(&stderr, &run);
+    assert!(std::fs::read_to_string(kept.join("deck.log")).unwrap().contains("= failed"));
+    assert_eq!(calls(&fake), 2);
+    assert_eq!(cache_entries(&run), 1, "only the drive deck may be cached");
+
+    // with the real ngspice the points run again and give the figures of a clean run
+    let (code, stderr) = finish(unseen(&folder, "again", &run, 2, 1, 1, None), &folder, "again");
+    assert_eq!(code, Some(0), "{stderr}");
+    assert_eq!(cache_entries(&run), 2, "the deck of the points must run again");
+    let (code, stderr) = finish(unseen(&folder, "clean", &folder.join("clean"), 2, 1, 1, None), &folder, "clean");
+    assert_eq!(code, Some(0), "{stderr}");
+    assert_eq!(report(&folder, "again"), report(&folder, "clean"));
+}
+
+#[test]
+fn a_failure_ends_the_running_decks_at_once() {
+    let folder = folder("prompt");
+    small_libraries(&folder);
+
+    // 72 unseen points make three decks on two workers: one hangs, one fails
+    let run = folder.join("run");
+    let fake = Fake { behaviour: "pass,hang,exit1", calls: &folder.join("calls") };
+    let (code, stderr) = finish(unseen(&folder, "prompt", &run, 24, 1, 2, Some(&fake)), &folder, "prompt");
+    let left = end_leftovers(&folder);
+    assert_eq!(code, Some(1));
+    assert!(stderr.contains("giving up on purpose"), "{stderr}");
+    kept_deck(&stderr, &run);
+    assert_eq!(calls(&fake), 3, "the third deck may not start after the failure");
+    assert!(left.is_empty(), "processes {left:?} were left running");
+}
+
+#[test]
+fn a_signal_ends_jostle_and_its_ngspice() {
+    for signal in ["INT", "TERM"] {
+        let folder = folder(&format!("signal-{signal}"));
+        small_libraries(&folder);
+        let run = folder.join("run");
+        let fake = Fake { behaviour: "hang", calls: &folder.join("calls") };
+        let child = unseen(&folder, "hang", &run, 2, 1, 1, Some(&fake));
+
+        // wait for the stand-in to reach its sleep
+        let started = Instant::now();
+        let sleeping = || running_in(&run).iter().any(|pid| std::fs::read(format!("/proc/{pid}/cmdline")).is_ok_and(|line| line.starts_with(b"sleep\0")));
+        while !sleeping() {
+            assert!(started.elapsed() < LIMIT, "the stand-in never started");
+            std::thread::sleep(Duration::from_millis(50));
+        }
+        println!("SIG{signal} to jostle {} with the stand-in running", child.id());
+        assert!(Command::new("kill").args(["-s", signal, &child.id().to_string()]).status().unwrap().success());
+        let (code, stderr) = finish(child, &folder, "hang");
+        let left = end_leftovers(&folder);
+        assert!(code.is_some_and(|code| code != 0), "{code:?}");
+        assert!(stderr.contains("jostle: stopped by a signal, 1 ngspice runs ended"), "{stderr}");
+        assert!(left.is_empty(), "processes {left:?} were left running");
+        assert_eq!(calls(&fake), 1);
+    }
+}
+
+#[test]
+fn two_runs_sharing_a_run_root_give_their_own_results() {
+    let folder = folder("shared");
+    small_libraries(&folder);
+
+    // each seed alone in its own run root
+    for seed in [1, 2] {
+        let name = format!("alone{seed}");
+        let (code, stderr) = finish(unseen(&folder, &name, &folder.join(&name), 2, seed, 1, None), &folder, &name);
+        assert_eq!(code, Some(0), "{stderr}");
+    }
+
+    // both seeds at once in one run root, where their decks differ
+    let run = folder.join("run");
+    let first = unseen(&folder, "together1", &run, 2, 1, 1, None);
+    let second = unseen(&folder, "together2", &run, 2, 2, 1, None);
+    for (child, seed) in [(first, 1), (second, 2)] {
+        let name = format!("together{seed}");
+        let (code, stderr) = finish(child, &folder, &name);
+        assert_eq!(code, Some(0), "{stderr}");
+        assert_eq!(report(&folder, &name), report(&folder, &format!("alone{seed}")), "seed {seed}");
+    }
+    let mut left: Vec<String> = std::fs::read_dir(&run).unwrap().map(|entry| entry.unwrap().file_name().to_string_lossy().into_owned()).collect();
+    left.sort();
+    assert_eq!(left, ["cache", "times.tsv"], "worker folders must go at the end of each run");
+}

@@ -63,14 +63,15 @@ A cell name that is not a kit cell, given to `char` or to `lib --cells`, is read
 | Icarus Verilog (`iverilog`, `vvp`) | simulation of the Verilog models, run by signoff and by the map stage |
 | `signoff` | sign-off of the libraries, the rebuilt sample and the planted faults |
 | GNU make, patch, awk, git | `make check`, and signoff for the planted faults and the list of tracked files |
+| `kill` (procps) | the signal test of `jostle` with a stand-in ngspice |
 
 The project needs `signoff` installed on the machine. Its configuration is `signoff/jostle.toml`, which includes the locked `signoff/jostle.limits.toml`.
 
-The crates are those that the specification names (clap, nom, nalgebra, rayon) plus serde, serde_json, anyhow, indicatif and sha2.
+The crates are those that the specification names (clap, nom, nalgebra, rayon) plus serde, serde_json, anyhow, indicatif, sha2 and ctrlc.
 
 ## Testing
 
-`make check` runs the stages below in order and prints the elapsed time of each. `.ci/run` installs make, patch, gawk, git, coreutils, grep, sed and ca-certificates with apt-get where they are missing, checks that every tool is present and then runs `make check`, which must end within 60 minutes on 2 cores. ngspice, OpenSTA, Yosys, Icarus Verilog and `signoff` are not Debian packages on the CI machine, so `.ci/run` only checks for them.
+`make check` runs the stages below in order and prints the elapsed time of each. `.ci/run` installs make, patch, gawk, git, coreutils, grep, sed, procps and ca-certificates with apt-get where they are missing, checks that every tool is present and then runs `make check`, which must end within 60 minutes on 2 cores. ngspice, OpenSTA, Yosys, Icarus Verilog and `signoff` are not Debian packages on the CI machine, so `.ci/run` only checks for them.
 
 | stage | what it does |
 |---|---|
