@@ -47,7 +47,7 @@ Every arc starts from the kit's 7 x 7 index: slew 0.01 ns to 1.5 ns, and seven l
 * the table, interpolated bilinearly, must hold half the bound (2.5% or 1 ps) for delay and slew;
 * the aged minus fresh delay must hold within 0.5 ps.
 
-Where a centre misses, a point is inserted in the slew interval, the load interval or both, whichever the curvature of the grid around it points to, and the new grid is run again. All shifts of one arc share one index. After four rounds, any remaining miss is recorded in the cell's result, and a cell with a miss beyond the bound itself (5% or 2 ps, or 1 ps on aged minus fresh) is left out of the library with its error printed.
+Where a centre misses, a point is inserted in the slew interval, the load interval or both, whichever the curvature of the grid around it points to, and the new grid is run again. All shifts of one arc share one index. After four rounds, any remaining miss is recorded in the cell's result. A cell with a miss beyond the bound itself (5% or 2 ps, or 1 ps on aged minus fresh) at any shift is left out of every library of the corner, because the shifts of a corner are one model. The whole cell is left out, since a cell without one of its arcs would time that path as free, and ``jostle lib`` prints the arc and its worst miss.
 
 Once insertion has converged, the index is pruned. Each axis in turn keeps the fewest lines for the other axis as it stands, such that every simulated point inside an interval that a drop merges (the grid values on the dropped lines and every centre run) is still predicted within the insertion limits at every shift. Both orders of the axes are tried and the smaller table is kept. The limits do not change, and the dropped runs stay in the characterisation as checks between grid points. Pruning makes the tables smaller, not the characterisation cheaper.
 

@@ -147,3 +147,43 @@ A later review measured the built characteriser with decks and scripts written a
      - medium
      - The decks end their control block with ``quit 0``, and the run is no longer judged by that message. Every measurement names a time before its tstop, so an earlier abort leaves a measurement unset, which is an error.
      - Unit tests in ``src/spice/run.rs`` and ``src/char/measure.rs`` (a missing measurement of a settled point is an error), and the nand3_1 tests of ``tests/char_checks.rs``, whose drive run hits this abort.
+
+Reliability probes at 61f3444
+-----------------------------
+
+Probes fed the commands of commit 61f3444 with bad inputs of every kind (command lines, netlists, libraries, result files, reference CSVs, signoff files and pending lists). No probe found a made-up value written into a library, but the cases below were found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - ``jostle unseen`` exits 0 when the fresh library lacks cells. With ``jostle_tt_dv0mV.lib`` cut after inv_1 and closed, it checks inv_1 alone and prints that every point holds, so the CI gate can pass on partial coverage.
+     - high
+     - Before any run, ``unseen`` reads the signoff configuration, the pending list and the four libraries, and fails, naming each library and what it lacks, unless every library holds every cell and arc of the others and every cell that signoff judges (``[library] cells`` and ``[[cell]] name``, less the ``jostle:liberty:CELL/CORNER/present`` rows of ``signoff/pending``). A strict reader takes the TOML subset of the signoff files, and the report, histograms and run folder are checked for writing before the first run.
+     - ``tests/corner_libraries.rs`` (``a_library_cut_after_one_cell_fails_before_any_run``), the unit tests ``libraries_of_a_corner_hold_the_same_cells_and_arcs`` and ``a_judged_cell_must_be_held_unless_excused`` in ``src/char/unseen.rs``, the reader tests in ``src/judged.rs``, and the ``unseen_`` cases of ``tests/cases/bad/cases.tsv``.
+   * - P3
+     - ``jostle netlist`` accepts a garbled device line (it took ``(((`` as the model) and a cell with no pMOS, and writes a netlist whose header claims a 50 mV shift with nothing aged.
+     - high
+     - The netlist reader refuses, with file and line, an X line whose model is no name, or is a ``sky130_fd_pr__`` name that the kit does not define, a kit device parameter that is not a number, and an M line. Channels come from a list of the kit's devices, which a test compares with the kit's model files and cell netlists. An aged netlist, for ``netlist`` or a simulation, in which no pMOS is shifted is an error, instances of other subcircuits are refused, and ``netlist`` reads every cell before it makes a folder.
+     - ``device_lines_must_name_kit_devices`` in ``src/spice/netlist.rs``, ``a_cell_without_pmos_is_no_aged_netlist_and_writes_nothing`` in ``src/spice/age.rs``, ``every_listed_device_is_defined_by_the_kit`` and ``every_device_of_the_kit_cells_is_listed`` in ``src/kit.rs``, and the ``netlist_`` and ``char_`` netlist cases of ``tests/cases/bad/cases.tsv``.
+   * - P5
+     - ``jostle lib --char D`` after ``jostle char ... --dvth 0,0.05 --char D`` characterises again at the four shifts without a word and overwrites the result in D. An unreadable result file also leads to a new characterisation.
+     - medium
+     - ``lib`` reuses a result whose shifts include the four library shifts and otherwise stops with the ``jostle char`` command to run. An unreadable result, a result of another cell or corner, and one whose tables do not match its index and shifts are errors naming the file, and only a missing result is characterised. The shifts of a corner are one model, so a cell with an arc that breaks the bound at any shift is left out of every library of the corner and listed once, with its arc and worst miss.
+     - ``a_miss_at_the_largest_shift_leaves_the_cell_out_of_every_library``, ``the_worst_of_several_misses_is_named_in_either_order`` and ``a_whole_result_checks_and_a_broken_one_fails`` in ``src/char/mod.rs``, ``tests/corner_libraries.rs`` (``a_cell_that_misses_at_80_mv_is_left_out_of_every_library``, which also reuses a result at five shifts), and the ``lib_`` result cases of ``tests/cases/bad/cases.tsv``.
+   * - P8
+     - The ``Command:`` line of a library leaves out ``--cells`` and ``--char``, so it does not write that library again.
+     - low
+     - The line repeats ``--cells`` when it was given and ``--char`` when it is not the default. ``--jobs`` does not change the library and is left out.
+     - ``tests/corner_libraries.rs`` (``a_cell_that_misses_at_80_mv_is_left_out_of_every_library`` and ``a_library_of_the_default_cells_and_folder_has_a_short_command``).
+   * - P9
+     - A negative ``--dvth`` is refused as "must include 0". The write errors of ``histogram`` and ``unseen`` name no path, and ``unseen`` fails on its output only after all its runs. ``PDK_ROOT`` falls back to a default that the README does not give. A failed ``netlist`` leaves empty folders.
+     - low
+     - ``--dvth`` of ``lib`` and ``char`` takes negative numbers, so the range check answers ("shifts must lie between 0 and 0.3 V", or "not a characterised shift"). The outputs of ``lib``, ``unseen``, ``histogram`` and ``char`` are checked by making the folder and a temporary file there, which are then removed, before any simulation, and every read and write error names its path. ``PDK_ROOT`` is required. ``netlist`` makes its folder only once every cell has been read.
+     - ``tests/bad_inputs.rs``, which runs the 67 cases of ``tests/cases/bad/cases.tsv`` with no ngspice on the path and checks each message, that nothing was written and that the corpus ends within a minute, the tests in ``src/output.rs``, and ``shifts_lie_between_0_and_0_3_volts_with_0_among_them`` in ``src/char/mod.rs``.

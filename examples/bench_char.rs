@@ -14,7 +14,7 @@ fn main() -> anyhow::Result<()> {
     let corner = kit::corner("tt")?;
 
     // time one model load: a deck with the models and nothing to simulate
-    let models = deck::model_section(&kit::combined_models(), "tt")?;
+    let models = deck::model_section(&kit::combined_models()?, "tt")?;
     let mut loads = Vec::new();
     for k in 0..3 {
         let text = format!("model load\n{models}\nvsupply a 0 1\nr1 a 0 1k\n.op\n.end\n");

@@ -2,8 +2,10 @@
 
 pub mod char;
 pub mod histogram;
+pub mod judged;
 pub mod kit;
 pub mod liberty;
 pub mod model;
 pub mod nbti;
+pub mod output;
 pub mod spice;

@@ -2,7 +2,7 @@
 
 use anyhow::{bail, Context, Result};
 use clap::{Parser, Subcommand};
-use jostle::{char, kit, liberty, spice};
+use jostle::{char, judged, kit, liberty, output, spice};
 use std::path::{Path, PathBuf};
 
 #[derive(Parser)]
@@ -28,7 +28,7 @@ enum Command {
     Netlist {
         #[arg(long)]
         corner: String,
-        /// cells to write (default: every library cell)
+        /// cells to write, by name or as netlist files ending in .spice or .sp (default: every library cell)
         cells: Vec<String>,
         #[arg(long, default_value = "build/netlists")]
         out: PathBuf,
@@ -43,9 +43,9 @@ enum Command {
         #[arg(long, default_value = "slew,load")]
         grid: String,
         /// threshold shifts in volts, comma separated, starting at 0
-        #[arg(long, default_value = "0,0.02,0.05,0.08")]
+        #[arg(long, default_value = LIBRARY_SHIFTS, allow_hyphen_values = true)]
         dvth: String,
-        #[arg(long, default_value = "out/char")]
+        #[arg(long, default_value = CHAR_FOLDER)]
         char: PathBuf,
         /// parallel ngspice runs (default: every core)
         #[arg(long)]
@@ -55,14 +55,14 @@ enum Command {
     Lib {
         #[arg(long, default_value = "tt")]
         corner: String,
-        #[arg(long)]
+        #[arg(long, allow_hyphen_values = true)]
         dvth: String,
         #[arg(short, long)]
         output: PathBuf,
         /// cells, comma separated (default: every kit cell of the library)
         #[arg(long)]
         cells: Option<String>,
-        #[arg(long, default_value = "out/char")]
+        #[arg(long, default_value = CHAR_FOLDER)]
         char: PathBuf,
         #[arg(long)]
         jobs: Option<usize>,
@@ -86,6 +86,12 @@ enum Command {
         run: PathBuf,
         #[arg(long)]
         jobs: Option<usize>,
+        /// signoff configuration, whose cells the libraries must hold
+        #[arg(long, default_value = SIGNOFF_CONFIG)]
+        signoff: PathBuf,
+        /// pending list, whose present rows excuse a cell
+        #[arg(long, default_value = PENDING_LIST)]
+        pending: PathBuf,
     },
     /// Draw the error histogram of the fresh tables against the kit's, from signoff's reference CSV
     Histogram {
@@ -100,8 +106,26 @@ enum Command {
 /// Shifts every library is characterised at, so that all share one index.
 const LIBRARY_SHIFTS: &str = "0,0.02,0.05,0.08";
 
+const CHAR_FOLDER: &str = "out/char";
+const SIGNOFF_CONFIG: &str = "signoff/jostle.toml";
+const PENDING_LIST: &str = "signoff/pending";
+
 fn shifts(text: &str) -> Result<Vec<f64>> {
     text.split(',').map(|part| jostle::nbti::number("--dvth", part)).collect()
+}
+
+fn cell_list(text: &str) -> Result<Vec<String>> {
+    let mut cells: Vec<String> = Vec::new();
+    for cell in text.split(',').map(str::trim) {
+        if cell.is_empty() {
+            bail!("--cells {text:?} holds an empty name");
+        }
+        if cells.iter().any(|other| other == cell) {
+            bail!("--cells names {cell} twice");
+        }
+        cells.push(cell.to_string());
+    }
+    Ok(cells)
 }
 
 /// A kit cell or `cells/NAME.spice` by name, or the subcircuit of a netlist file.
@@ -123,13 +147,17 @@ fn pool(jobs: Option<usize>) -> Result<rayon::ThreadPool> {
     Ok(builder.build()?)
 }
 
-fn characterise(given: &str, corner: &str, shift_list: &[f64], char_dir: &Path) -> Result<char::CellResult> {
-    let corner = kit::corner(corner)?;
-    let source = cell_source(given, &corner)?;
+/// Check that a characterisation can save its result and its runs.
+fn check_char_folders(char_dir: &Path, corner: &str) -> Result<()> {
+    output::check_folder(&char_dir.join(corner))?;
+    output::check_folder(&char_dir.parent().unwrap_or(Path::new(".")).join("run"))
+}
+
+fn characterise(source: &char::cell::Cell, corner: &kit::Corner, shift_list: &[f64], char_dir: &Path) -> Result<char::CellResult> {
     let cell = source.name();
     let options = char::Options { shifts: shift_list.to_vec(), char_dir: char_dir.to_path_buf(), largest_load: None };
     let started = std::time::Instant::now();
-    let result = char::characterise(&source, &corner, &options)?;
+    let result = char::characterise(source, corner, &options)?;
     eprintln!("{cell} at {}: {:.1} s", corner.name, started.elapsed().as_secs_f64());
     for arc in &result.arcs {
         for miss in &arc.misses {
@@ -137,6 +165,14 @@ fn characterise(given: &str, corner: &str, shift_list: &[f64], char_dir: &Path) 
         }
     }
     Ok(result)
+}
+
+fn fresh_corner(name: &str) -> Result<kit::Corner> {
+    let corner = kit::corner(name)?;
+    if corner.dvth != 0.0 {
+        bail!("give the fresh corner with --corner and the shift with --dvth");
+    }
+    Ok(corner)
 }
 
 fn main() {
@@ -171,30 +207,68 @@ fn run(cli: Cli) -> Result<()> {
             if grid.replace(' ', "") != "slew,load" {
                 bail!("--grid {grid:?}: only slew,load is supported");
             }
-            let shift_list = shifts(&dvth)?;
-            let result = pool(jobs)?.install(|| characterise(&cell, &corner, &shift_list, &char_dir))?;
+            let shift_list = char::shift_set(&shifts(&dvth)?)?;
+            let pool = pool(jobs)?;
+            let corner = fresh_corner(&corner)?;
+            let source = cell_source(&cell, &corner)?;
+            check_char_folders(&char_dir, &corner.name)?;
+            let result = pool.install(|| characterise(&source, &corner, &shift_list, &char_dir))?;
             println!("{}", char::result_path(&char_dir, &result.corner, &result.cell).display());
             Ok(())
         }
-        Command::Unseen { corner, libs, count, seed, output, run: run_root, jobs } => {
-            let fresh = kit::corner(&corner)?;
+        Command::Unseen { corner, libs, count, seed, output, run: run_root, jobs, signoff, pending } => {
+            let fresh = fresh_corner(&corner)?;
+            if count < 2 {
+                bail!("the check needs at least two points per arc and edge");
+            }
+            let pool = pool(jobs)?;
+
+            // read what signoff judges and what the pending list excuses
+            let judged = judged::read_config(&signoff)?;
+            let excused = judged::read_pending(&pending, &judged.name)?;
+
+            // read the library of every shift, and the cells each must hold
             let mut libraries = Vec::new();
+            let mut paths = Vec::new();
+            let mut required = Vec::new();
             for shift in shifts(LIBRARY_SHIFTS)? {
-                let path = libs.join(format!("jostle_{}_dv{}mV.lib", fresh.name, (shift * 1e3).round() as i64));
+                let millivolts = (shift * 1e3).round() as i64;
+                let path = libs.join(format!("jostle_{}_dv{millivolts}mV.lib", fresh.name));
                 libraries.push((shift, liberty::tables::read_library(&path)?));
+                let corner_name = if millivolts == 0 { fresh.name.clone() } else { format!("{}_dv{millivolts}", fresh.name) };
+                required.push(judged::required(&judged.cells, &excused, &corner_name));
+                paths.push(path);
             }
-            let compared = pool(jobs)?.install(|| char::unseen::check(&libraries, &fresh, count, seed, &run_root))?;
-            let command = format!("jostle unseen --corner {} --libs {} --count {count} --seed {seed}", fresh.name, libs.display());
+            let held: Vec<(&Path, &liberty::tables::Library)> = paths.iter().map(PathBuf::as_path).zip(libraries.iter().map(|(_, library)| library)).collect();
+            let included: Vec<String> = judged.files.iter().skip(1).map(|file| file.display().to_string()).collect();
+            let config = if included.is_empty() { signoff.display().to_string() } else { format!("{} (with {})", signoff.display(), included.join(", ")) };
+            let judged_by = format!("{config} judges and {} does not excuse", pending.display());
+            char::unseen::coverage(&held, &required, &judged_by)?;
+
+            // check every output before the first run
+            let stem = output.file_stem().unwrap_or_default().to_string_lossy().into_owned();
+            let charts: Vec<(&str, PathBuf)> = ["delay", "slew"].into_iter().map(|figure| (figure, output.with_file_name(format!("{stem}_{figure}.svg")))).collect();
+            output::check_file(&output)?;
+            for (_, path) in &charts {
+                output::check_file(path)?;
+            }
+            output::check_folder(&run_root)?;
+
+            let compared = pool.install(|| char::unseen::check(&libraries, &fresh, count, seed, &run_root))?;
+            let mut command = format!("jostle unseen --corner {} --libs {} --count {count} --seed {seed}", fresh.name, libs.display());
+            if signoff != Path::new(SIGNOFF_CONFIG) {
+                command += &format!(" --signoff {}", signoff.display());
+            }
+            if pending != Path::new(PENDING_LIST) {
+                command += &format!(" --pending {}", pending.display());
+            }
             let text = char::unseen::report(&compared, &command);
-            if let Some(folder) = output.parent() {
-                std::fs::create_dir_all(folder)?;
-            }
-            std::fs::write(&output, &text)?;
-            for (figure, pick) in [("delay", (|c: &char::unseen::Compared| c.delay_error() / c.run_delay) as fn(&char::unseen::Compared) -> f64), ("slew", |c| c.slew_error() / c.run_slew)] {
+            output::write(&output, &text)?;
+            for (figure, path) in &charts {
+                let pick: fn(&char::unseen::Compared) -> f64 = if *figure == "delay" { |c| c.delay_error() / c.run_delay } else { |c| c.slew_error() / c.run_slew };
                 let errors: Vec<f64> = compared.iter().map(|c| 100.0 * pick(c)).collect();
-                let path = output.with_file_name(format!("{}_{figure}.svg", output.file_stem().unwrap_or_default().to_string_lossy()));
                 let note = format!("Generated by {command}");
-                std::fs::write(&path, jostle::histogram::svg(&format!("Unseen points, {figure} of the tables against direct aged runs"), &note, &errors, 0.5)?)?;
+                output::write(path, &jostle::histogram::svg(&format!("Unseen points, {figure} of the tables against direct aged runs"), &note, &errors, 0.5)?)?;
             }
             print!("{text}");
             let missed = compared.iter().filter(|c| !c.misses().is_empty()).count();
@@ -205,67 +279,110 @@ fn run(cli: Cli) -> Result<()> {
         }
         Command::Histogram { reference, output } => {
             let errors = jostle::histogram::reference_errors(&reference)?;
+            output::check_file(&output)?;
             let note = format!("Generated by jostle histogram --reference {} -o {}", reference.display(), output.display());
             let text = jostle::histogram::svg("Fresh tables against the kit's tables (plain netlists)", &note, &errors, 5.0)?;
-            if let Some(folder) = output.parent() {
-                std::fs::create_dir_all(folder)?;
-            }
-            std::fs::write(&output, text)?;
+            output::write(&output, &text)?;
             println!("{}: {} entries", output.display(), errors.len());
             Ok(())
         }
-        Command::Lib { corner, dvth, output, cells, char: char_dir, jobs } => {
+        Command::Lib { corner, dvth, output, cells: cell_argument, char: char_dir, jobs } => {
             let dvth = jostle::nbti::number("--dvth", &dvth)?;
-            let fresh = kit::corner(&corner)?;
-            if fresh.dvth != 0.0 {
-                bail!("give the fresh corner with --corner and the shift with --dvth");
-            }
-            let cells: Vec<String> = match cells {
-                Some(list) => list.split(',').map(|c| c.trim().to_string()).collect(),
-                None => kit::KIT_CELLS.iter().map(|c| c.to_string()).collect(),
-            };
-            let shift_list = shifts(LIBRARY_SHIFTS)?;
-            if !shift_list.iter().any(|s| (s - dvth).abs() < 1e-9) {
+            let fresh = fresh_corner(&corner)?;
+            let library_shifts = shifts(LIBRARY_SHIFTS)?;
+            if !library_shifts.iter().any(|s| (s - dvth).abs() < 1e-9) {
                 bail!("--dvth {dvth} is not a characterised shift ({LIBRARY_SHIFTS} V)");
             }
             let pool = pool(jobs)?;
-            let mut views = Vec::new();
-            let mut models = Vec::new();
+            let cells: Vec<String> = match &cell_argument {
+                Some(list) => cell_list(list)?,
+                None => kit::KIT_CELLS.iter().map(|c| c.to_string()).collect(),
+            };
+
+            // read the saved results; a missing one is characterised below
+            let mut saved: Vec<Option<char::CellResult>> = Vec::new();
             for cell in &cells {
                 let path = char::result_path(&char_dir, &fresh.name, cell);
-                let result = match char::load_result(&path) {
-                    Ok(result) if result.shifts == shift_list => result,
-                    _ => pool.install(|| characterise(cell, &fresh.name, &shift_list, &char_dir))?,
-                };
-                // a cell whose midpoints break the bound is left out and named
-                let failures = result.failures();
-                if failures.is_empty() {
-                    views.push(result.view(dvth)?);
-                    models.push((result.cell.clone(), result.verilog_model()?));
-                } else {
-                    eprintln!("{cell} is left out of the library: {} midpoint runs break the bound", failures.len());
-                    for failure in &failures {
-                        eprintln!("  {failure}");
+                match std::fs::symlink_metadata(&path) {
+                    Err(error) if error.kind() == std::io::ErrorKind::NotFound => {
+                        saved.push(None);
+                        continue;
                     }
+                    Err(error) => bail!("cannot read {}: {error}", path.display()),
+                    Ok(_) => {}
+                }
+                let result = char::load_result(&path)?;
+                if result.cell != *cell || result.corner != fresh.name {
+                    bail!("{} holds {} at corner {}, not {cell} at {}", path.display(), result.cell, result.corner, fresh.name);
+                }
+                if !result.holds_shifts(&library_shifts) {
+                    let mut again = format!("jostle char {cell} --dvth {LIBRARY_SHIFTS}");
+                    if fresh.name != "tt" {
+                        again += &format!(" --corner {}", fresh.name);
+                    }
+                    if char_dir != Path::new(CHAR_FOLDER) {
+                        again += &format!(" --char {}", char_dir.display());
+                    }
+                    let held: Vec<String> = result.shifts.iter().map(|s| format!("{s}")).collect();
+                    bail!("{} holds {cell} at the shifts {} V, not at every shift of the libraries ({LIBRARY_SHIFTS} V); run `{again}` to characterise it again", path.display(), held.join(","));
+                }
+                result.check().with_context(|| format!("{} is not a whole characterisation result", path.display()))?;
+                saved.push(Some(result));
+            }
+
+            // read the netlists to characterise and check every output, before any run
+            let mut sources = Vec::new();
+            for (cell, result) in cells.iter().zip(&saved) {
+                if result.is_none() {
+                    sources.push(cell_source(cell, &fresh)?);
                 }
             }
-            if views.is_empty() {
+            output::check_file(&output)?;
+            let verilog = output.parent().unwrap_or(Path::new(".")).join("verilog");
+            output::check_folder(&verilog)?;
+            if !sources.is_empty() {
+                check_char_folders(&char_dir, &fresh.name)?;
+            }
+            let header = liberty::header::read_header(&kit::liberty(&fresh.header)?)?;
+
+            // characterise what is missing
+            let mut made = Vec::new();
+            for source in &sources {
+                made.push(pool.install(|| characterise(source, &fresh, &library_shifts, &char_dir))?);
+            }
+            let mut made = made.into_iter();
+            let results: Vec<char::CellResult> = saved.into_iter().map(|result| result.or_else(|| made.next())).collect::<Option<_>>().context("a characterised result went missing")?;
+
+            // keep the cells that every library of the corner may hold
+            let (fit, left_out) = char::corner_cells(&results);
+            for line in &left_out {
+                eprintln!("{line}");
+            }
+            if fit.is_empty() {
                 bail!("no cell is fit to write");
             }
-            let header = liberty::header::read_header(&kit::liberty(&fresh.header))?;
+            let mut views = Vec::new();
+            let mut models = Vec::new();
+            for result in fit {
+                views.push(result.view(dvth)?);
+                models.push((result.cell.clone(), result.verilog_model()?));
+            }
+
+            // write the library and the Verilog models
             let millivolts = (dvth * 1e3).round() as i64;
             let name = format!("jostle_{}_dv{millivolts}mV", fresh.name);
-            let command = format!("jostle lib --corner {} --dvth {} -o {}", fresh.name, dvth, output.display());
+            let mut command = format!("jostle lib --corner {} --dvth {} -o {}", fresh.name, dvth, output.display());
+            if cell_argument.is_some() {
+                command += &format!(" --cells {}", cells.join(","));
+            }
+            if char_dir != Path::new(CHAR_FOLDER) {
+                command += &format!(" --char {}", char_dir.display());
+            }
             let comment = format!("Command: {command}\nEvery pMOS threshold is shifted by {millivolts} mV.");
             let text = liberty::writer::write_library(&header, &name, &comment, &views)?;
-            if let Some(folder) = output.parent() {
-                std::fs::create_dir_all(folder)?;
-            }
-            std::fs::write(&output, text).with_context(|| format!("cannot write {}", output.display()))?;
-            let verilog = output.parent().unwrap_or(Path::new(".")).join("verilog");
-            std::fs::create_dir_all(&verilog)?;
+            output::write(&output, &text)?;
             for (cell, model) in &models {
-                std::fs::write(verilog.join(format!("{cell}.v")), model)?;
+                output::write(&verilog.join(format!("{cell}.v")), model)?;
             }
             println!("{}", output.display());
             Ok(())

@@ -107,8 +107,8 @@ fn pin_capacitance_agrees_with_small_signal_average() {
     let (rise, fall) = bench.pincap_results(&stdout, 1).unwrap()[0];
 
     // small-signal capacitance at 19 bias points across the swing, averaged
-    let models = deck::model_section(&kit::combined_models(), "tt").unwrap();
-    let netlist = std::fs::read_to_string(kit::cell_netlists()).unwrap();
+    let models = deck::model_section(&kit::combined_models().unwrap(), "tt").unwrap();
+    let netlist = std::fs::read_to_string(kit::cell_netlists().unwrap()).unwrap();
     let start = netlist.find(".subckt sky130_fd_sc_hd__nand3_1 ").unwrap();
     let end = start + netlist[start..].find(".ends").unwrap() + 5;
     let mut lines = String::new();

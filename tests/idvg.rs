@@ -56,7 +56,7 @@ fn idvg_deck(pair: &netlist::Subckt, vdd: f64, temp: f64) -> Result<String> {
     let mut plain = pair.clone();
     plain.name = format!("{}_plain", pair.name);
     let overrides: Vec<String> = age::shift_parameters(pair).iter().map(|name| format!("{name}={{shift}}")).collect();
-    let models = deck::model_section(&kit::combined_models(), "tt")?;
+    let models = deck::model_section(&kit::combined_models()?, "tt")?;
 
     let mut text = format!("* Id-Vg of the gate-shift source\n{models}.temp {temp}\n.param shift=0\n");
     text += &plain.text();
@@ -155,7 +155,7 @@ fn kit_cell_takes_defaults_and_instance_overrides() -> Result<()> {
     let first = &parameters[0];
 
     // set the first pMOS from .param shift, leave the others at the default
-    let models = deck::model_section(&kit::combined_models(), "tt")?;
+    let models = deck::model_section(&kit::combined_models()?, "tt")?;
     let mut text = format!("* nand3_1 shift parameters\n{models}.temp {}\n.param shift=0.03\n", corner.temp);
     text += &age::aged_text(&nand3, SHIFT);
     text += &format!("xcell a a a 0 0 vdd vdd y sky130_fd_sc_hd__nand3_1 {first}={{shift}}\n");

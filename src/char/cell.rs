@@ -40,8 +40,9 @@ fn is_kit_name(name: &str) -> bool {
 /// A cell by name: a kit cell from the kit netlist, any other from `cells/NAME.spice`.
 pub fn named(name: &str, corner: &Corner) -> Result<Cell> {
     if is_kit_name(name) {
-        let path = kit::cell_netlists();
+        let path = kit::cell_netlists()?;
         let subckt = netlist::find(&path, name)?;
+        netlist::check_flat(&subckt, &path.display().to_string())?;
         return kit_cell(subckt, corner, &path.display().to_string());
     }
     let path = Path::new(CELL_FOLDER).join(format!("{name}.spice"));
@@ -61,8 +62,8 @@ pub fn from_file(path: &Path, corner: &Corner) -> Result<Cell> {
 /// As `from_file`, on text already read from `path`.
 pub fn from_text(text: &str, path: &Path, corner: &Corner) -> Result<Cell> {
     let file = path.display().to_string();
-    let subckt = pick(netlist::parse(text, &file)?, path)?;
-    check_flat(&subckt, &file)?;
+    let subckt = netlist::pick(netlist::parse(text, &file)?, path)?;
+    netlist::check_flat(&subckt, &file)?;
     let facts = fact_lines(text, &file)?;
 
     // take kit facts from the kit, whatever the file says
@@ -77,7 +78,7 @@ pub fn from_text(text: &str, path: &Path, corner: &Corner) -> Result<Cell> {
 }
 
 fn kit_cell(subckt: Subckt, corner: &Corner, file: &str) -> Result<Cell> {
-    let liberty = kit::liberty(&corner.header);
+    let liberty = kit::liberty(&corner.header)?;
     let facts = kitlib::kit_cell(&liberty, &subckt.name)?;
     let pins: Vec<&String> = facts.inputs.iter().chain(facts.outputs.iter().map(|(pin, _)| pin)).collect();
     if let Some(pin) = pins.iter().find(|pin| !subckt.ports.contains(pin)) {
@@ -92,37 +93,6 @@ fn kit_cell(subckt: Subckt, corner: &Corner, file: &str) -> Result<Cell> {
 
 fn power_type(port: &str) -> Option<&'static str> {
     POWER_PORTS.iter().find(|(power, _)| power.eq_ignore_ascii_case(port)).map(|(_, pg_type)| *pg_type)
-}
-
-fn pick(mut subckts: Vec<Subckt>, path: &Path) -> Result<Subckt> {
-    let file = path.display();
-    match subckts.len() {
-        0 => bail!("{file}: the file holds no .subckt"),
-        1 => return Ok(subckts.remove(0)),
-        _ => {}
-    }
-    let stem = path.file_stem().map(|s| s.to_string_lossy().into_owned()).unwrap_or_default();
-    let named: Vec<usize> = (0..subckts.len()).filter(|&k| subckts[k].name.eq_ignore_ascii_case(&stem)).collect();
-    match named.as_slice() {
-        [k] => Ok(subckts.swap_remove(*k)),
-        [] => {
-            let names: Vec<&str> = subckts.iter().map(|s| s.name.as_str()).collect();
-            bail!("{file}: the file holds {} subcircuits ({}) and none is named {stem}", names.len(), names.join(", "))
-        }
-        _ => bail!("{file}: subcircuit {stem} is defined {} times", named.len()),
-    }
-}
-
-/// Refuse instances of other subcircuits, which the deck would not hold and the
-/// ageing would not reach.
-fn check_flat(subckt: &Subckt, file: &str) -> Result<()> {
-    for device in &subckt.devices {
-        let instance = device.name.starts_with(['x', 'X']);
-        if instance && netlist::channel(&device.model).is_none() {
-            bail!("{file}:{}: {} instantiates {}, but only kit transistors can be characterised, so flatten the netlist", device.line, device.name, device.model);
-        }
-    }
-    Ok(())
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -443,7 +413,7 @@ mod tests {
 
     #[test]
     fn kit_cells_take_the_kit_facts() {
-        let kit_text = std::fs::read_to_string(kit::cell_netlists()).unwrap();
+        let kit_text = std::fs::read_to_string(kit::cell_netlists().unwrap()).unwrap();
         let start = kit_text.find(".subckt sky130_fd_sc_hd__inv_1 ").unwrap();
         let end = start + kit_text[start..].find(".ends").unwrap() + 5;
         let body = format!("{}\n", &kit_text[start..end]);

@@ -413,7 +413,7 @@ pub fn cache_key(text: &str, model_key: &str) -> String {
 /// from the cache.
 pub fn run_all(jobs: &[Job], model_key: &str, run_root: &Path, label: &str) -> Result<Vec<String>> {
     let cache = run_root.join("cache");
-    std::fs::create_dir_all(&cache)?;
+    std::fs::create_dir_all(&cache).with_context(|| format!("cannot make run cache {}", cache.display()))?;
     let total: usize = jobs.iter().map(|job| job.points).sum();
     let bar = ProgressBar::new(total as u64);
     bar.set_style(ProgressStyle::with_template("{msg} [{bar:30}] {pos}/{len} points, {elapsed}").unwrap_or(ProgressStyle::default_bar()));
@@ -432,7 +432,7 @@ pub fn run_all(jobs: &[Job], model_key: &str, run_root: &Path, label: &str) -> R
             let started = std::time::Instant::now();
             let stdout = run::ngspice(&job.text, &folder)?;
             let seconds = started.elapsed().as_secs_f64();
-            std::fs::write(&cached, &stdout)?;
+            std::fs::write(&cached, &stdout).with_context(|| format!("cannot write {}", cached.display()))?;
             // record deck times for the benchmark
             use std::io::Write;
             if let Ok(mut log) = std::fs::OpenOptions::new().create(true).append(true).open(run_root.join("times.tsv")) {
@@ -455,7 +455,7 @@ mod tests {
         let corner = crate::kit::corner("tt").unwrap();
         Bench {
             cell: "sky130_fd_sc_hd__inv_1".into(),
-            header: header::read_header(&crate::kit::liberty(&corner.header)).unwrap(),
+            header: header::read_header(&crate::kit::liberty(&corner.header).unwrap()).unwrap(),
             corner,
             models: String::new(),
             model_key: String::new(),

@@ -143,9 +143,10 @@ pub fn largest_load(liberty: &Path, cell: &str) -> Result<f64> {
 /// The shared parts of every deck of one subcircuit at one corner.
 pub fn bench(subckt: &Subckt, corner: &Corner, run_root: &Path) -> Result<Bench> {
     kit::check_kit(kit::KIT)?;
-    let header = header::read_header(&kit::liberty(&corner.header))?;
-    let models = deck::model_section(&kit::combined_models(), &corner.process)?;
-    let library = kit::combined_models();
+    let header = header::read_header(&kit::liberty(&corner.header)?)?;
+    let library = kit::combined_models()?;
+    let models = deck::model_section(&library, &corner.process)?;
+    let netlist = age::aged_cell_text(subckt, 0.0)?;
     let size = std::fs::metadata(&library).map(|m| m.len()).unwrap_or(0);
     Ok(Bench {
         cell: subckt.name.clone(),
@@ -153,7 +154,7 @@ pub fn bench(subckt: &Subckt, corner: &Corner, run_root: &Path) -> Result<Bench>
         header,
         models,
         model_key: format!("{}:{size}", library.display()),
-        netlist: age::aged_text(subckt, 0.0),
+        netlist,
         ports: subckt.ports.clone(),
         shift_parameters: age::shift_parameters(subckt),
         run_root: run_root.to_path_buf(),
@@ -447,21 +448,27 @@ impl ArcWork {
     }
 }
 
+/// The shifts to characterise, in order: each between 0 and 0.3 V, with 0 among them.
+pub fn shift_set(given: &[f64]) -> Result<Vec<f64>> {
+    let mut shifts = given.to_vec();
+    if shifts.iter().any(|s| !(0.0..=0.3).contains(s)) {
+        bail!("shifts must lie between 0 and 0.3 V, got {given:?}");
+    }
+    shifts.sort_by(f64::total_cmp);
+    shifts.dedup();
+    if shifts.first() != Some(&0.0) {
+        bail!("the shifts must include 0, the fresh tables");
+    }
+    Ok(shifts)
+}
+
 /// Characterise one cell at one corner over every shift, and save the result.
 pub fn characterise(source: &cell::Cell, corner: &Corner, options: &Options) -> Result<CellResult> {
     let cell = source.name();
     if corner.dvth != 0.0 {
         bail!("characterise at the fresh corner ({}), the shifts are given with --dvth", corner.process);
     }
-    let mut shifts = options.shifts.clone();
-    shifts.sort_by(f64::total_cmp);
-    shifts.dedup();
-    if shifts.first() != Some(&0.0) {
-        bail!("the shifts must include 0, the fresh tables");
-    }
-    if shifts.iter().any(|s| !(0.0..=0.3).contains(s)) {
-        bail!("shifts must lie between 0 and 0.3 V");
-    }
+    let shifts = shift_set(&options.shifts)?;
     let run_root = options.char_dir.parent().unwrap_or(Path::new(".")).join("run");
     let bench = bench(&source.subckt, corner, &run_root)?;
     let facts = &source.facts;
@@ -681,8 +688,7 @@ pub fn characterise(source: &cell::Cell, corner: &Corner, options: &Options) -> 
         arcs,
     };
     let path = result_path(&options.char_dir, &corner.name, cell);
-    std::fs::create_dir_all(path.parent().unwrap())?;
-    std::fs::write(&path, serde_json::to_string_pretty(&result)?)?;
+    crate::output::write(&path, &serde_json::to_string_pretty(&result)?)?;
     Ok(result)
 }
 
@@ -707,7 +713,103 @@ pub fn slowest(delays: &[Vec<Vec<f64>>], slews: &[Vec<Vec<f64>>]) -> Result<(Vec
     Ok((delay, slew))
 }
 
+/// How far a miss lies past the bound, as a share of it (above 1 breaks it).
+fn excess(miss: &Miss) -> f64 {
+    let own = miss.error.abs() / miss.bound;
+    miss.difference.map_or(own, |off| own.max(off.abs() / grid::DIFFERENCE_GATE_S))
+}
+
+/// The cells that every library of a corner may hold, and one line for each
+/// arc of a cell left out. The shifts of a corner are one model, so a cell
+/// with an arc that breaks the bound at any shift is left out of every
+/// library of the corner. The whole cell goes, because a cell without one of
+/// its arcs would time that path as free.
+pub fn corner_cells(results: &[CellResult]) -> (Vec<&CellResult>, Vec<String>) {
+    let mut fit = Vec::new();
+    let mut left_out = Vec::new();
+    for result in results {
+        let mut lines = Vec::new();
+        for arc in &result.arcs {
+            let breaking: Vec<&Miss> = arc.misses.iter().filter(|miss| miss.breaks_bound()).collect();
+            let Some(worst) = breaking.iter().copied().reduce(|a, b| if excess(b) > excess(a) { b } else { a }) else { continue };
+            lines.push(format!(
+                "{} is left out of every library of corner {}: arc {} to {} breaks the bound at {} midpoint run{}, the worst {}",
+                result.cell,
+                result.corner,
+                arc.related,
+                arc.pin,
+                breaking.len(),
+                if breaking.len() == 1 { "" } else { "s" },
+                worst.text
+            ));
+        }
+        if lines.is_empty() {
+            fit.push(result);
+        }
+        left_out.extend(lines);
+    }
+    (fit, left_out)
+}
+
+fn ascending(values: &[f64]) -> bool {
+    !values.is_empty() && values.iter().all(|v| v.is_finite()) && values.windows(2).all(|pair| pair[0] < pair[1])
+}
+
 impl CellResult {
+    /// Check that a result read from a file is whole, so that no view of it can
+    /// index past a table: ascending shifts from 0, an index and a table of the
+    /// right size for every side state and shift, and a capacitance at every shift.
+    pub fn check(&self) -> Result<()> {
+        let cell = &self.cell;
+        if cell.is_empty() {
+            bail!("the result names no cell");
+        }
+        if !ascending(&self.shifts) || self.shifts[0] != 0.0 {
+            bail!("{cell}: the shifts {:?} do not ascend from 0", self.shifts);
+        }
+        let count = self.shifts.len();
+        for input in &self.inputs {
+            match self.capacitance.get(input) {
+                Some(values) if values.len() == count && values.iter().all(|(rise, fall)| rise.is_finite() && fall.is_finite()) => {}
+                Some(values) => bail!("{cell}: pin {input} has {} capacitances for {count} shifts", values.len()),
+                None => bail!("{cell}: pin {input} has no capacitance"),
+            }
+        }
+        if self.arcs.is_empty() {
+            bail!("{cell}: the result holds no arc");
+        }
+        for arc in &self.arcs {
+            let name = format!("{cell} arc {} to {}", arc.related, arc.pin);
+            if !self.inputs.contains(&arc.related) || !self.outputs.iter().any(|(pin, _)| pin == &arc.pin) {
+                bail!("{name}: the pins are not an input and an output of the cell");
+            }
+            if !ascending(&arc.slews) || !ascending(&arc.loads) {
+                bail!("{name}: the slew or load index is empty, not finite or not ascending");
+            }
+            if arc.states.is_empty() || arc.tables.len() != arc.states.len() {
+                bail!("{name}: {} tables for {} side states", arc.tables.len(), arc.states.len());
+            }
+            for per_shift in &arc.tables {
+                if per_shift.len() != count {
+                    bail!("{name}: tables at {} shifts, not {count}", per_shift.len());
+                }
+                for tables in per_shift {
+                    for values in [&tables.cell_rise, &tables.cell_fall, &tables.rise_transition, &tables.fall_transition] {
+                        if values.len() != arc.slews.len() || values.iter().any(|row| row.len() != arc.loads.len() || row.iter().any(|v| !v.is_finite())) {
+                            bail!("{name}: a table does not match the {} x {} index", arc.slews.len(), arc.loads.len());
+                        }
+                    }
+                }
+            }
+        }
+        Ok(())
+    }
+
+    /// Whether the result was characterised at every shift of `wanted`.
+    pub fn holds_shifts(&self, wanted: &[f64]) -> bool {
+        wanted.iter().all(|w| self.shifts.iter().any(|s| (s - w).abs() < 1e-9))
+    }
+
     /// Midpoint misses that break the specification's bound, by arc.
     pub fn failures(&self) -> Vec<String> {
         let mut out = Vec::new();
@@ -734,7 +836,7 @@ impl CellResult {
     /// The Liberty view of the cell at one characterised shift.
     pub fn view(&self, dvth: f64) -> Result<CellView> {
         let k = self.shift_at(dvth)?;
-        let limits = crate::liberty::kit::kit_limits(&kit::liberty(&kit::corner(&self.corner)?.header), &self.cell)?;
+        let limits = crate::liberty::kit::kit_limits(&kit::liberty(&kit::corner(&self.corner)?.header)?, &self.cell)?;
         let mut pins = Vec::new();
         for input in &self.inputs {
             let (rise, fall) = self.capacitance.get(input).and_then(|c| c.get(k)).copied().with_context(|| format!("{} pin {input} has no capacitance", self.cell))?;
@@ -953,5 +1055,113 @@ mod tests {
         assert_eq!(delay, vec![vec![15.0, 20.0]]);
         assert_eq!(slew, vec![vec![3.0, 2.0]]);
         assert!(slowest(&[], &[]).is_err());
+    }
+
+    /// A result of one arc on a 2 x 2 index at the four library shifts, with
+    /// the given misses.
+    fn result(cell: &str, misses: Vec<Miss>) -> CellResult {
+        let shifts = vec![0.0, 0.02, 0.05, 0.08];
+        let table = vec![vec![10e-12, 20e-12], vec![30e-12, 40e-12]];
+        let tables = Tables { cell_rise: table.clone(), cell_fall: table.clone(), rise_transition: table.clone(), fall_transition: table };
+        CellResult {
+            cell: cell.into(),
+            corner: "tt".into(),
+            shifts: shifts.clone(),
+            area: 1.0,
+            pg_pins: Vec::new(),
+            inputs: vec!["A".into()],
+            outputs: vec![("Y".into(), "(!A)".into())],
+            capacitance: [("A".to_string(), vec![(1e-15, 1e-15); 4])].into_iter().collect(),
+            arcs: vec![ArcResult {
+                related: "A".into(),
+                pin: "Y".into(),
+                sense: Sense::NegativeUnate,
+                states: vec![StateResult { when: String::new(), levels: BTreeMap::new(), positive: false }],
+                slews: vec![1e-11, 1e-10],
+                loads: vec![1e-15, 1e-14],
+                tables: vec![vec![tables; 4]],
+                misses,
+                rounds: MAX_ROUNDS,
+                drives: Vec::new(),
+                converged: (Vec::new(), Vec::new()),
+                transients: 0,
+            }],
+        }
+    }
+
+    fn miss(shift_mv: u32, error: f64) -> Miss {
+        Miss { text: format!("cell_rise at 0.1000 ns, 0.0100 pF, {shift_mv} mV"), error, bound: 2e-12, difference: None }
+    }
+
+    #[test]
+    fn a_miss_at_the_largest_shift_leaves_the_cell_out_of_every_library() {
+        let kept = result("kept", vec![miss(80, 1.99e-12)]);
+        let dropped = result("dropped", vec![miss(80, 2.01e-12)]);
+        for results in [vec![kept.clone(), dropped.clone()], vec![dropped.clone(), kept.clone()]] {
+            let (fit, left_out) = corner_cells(&results);
+            println!("{left_out:?}");
+            assert_eq!(fit.iter().map(|r| r.cell.as_str()).collect::<Vec<_>>(), ["kept"]);
+            assert_eq!(left_out.len(), 1);
+            assert!(left_out[0].starts_with("dropped is left out of every library of corner tt: arc A to Y breaks the bound at 1 midpoint run, the worst cell_rise"), "{}", left_out[0]);
+            assert!(left_out[0].contains("80 mV"));
+        }
+        assert!(corner_cells(&[]).0.is_empty());
+    }
+
+    #[test]
+    fn the_worst_of_several_misses_is_named_in_either_order() {
+        let small = miss(20, 2.5e-12);
+        let large = Miss { text: "aged minus fresh at 50 mV".into(), error: 0.0, bound: 2e-12, difference: Some(-1.5e-12) };
+        for misses in [vec![small.clone(), large.clone()], vec![large.clone(), small.clone()]] {
+            let (_, left_out) = corner_cells(&[result("cell", misses)]);
+            assert_eq!(left_out.len(), 1, "{left_out:?}");
+            assert!(left_out[0].contains("at 2 midpoint runs, the worst aged minus fresh at 50 mV"), "{}", left_out[0]);
+        }
+    }
+
+    #[test]
+    fn a_whole_result_checks_and_a_broken_one_fails() {
+        let whole = result("cell", Vec::new());
+        whole.check().unwrap();
+        assert!(whole.holds_shifts(&[0.0, 0.02, 0.05, 0.08]) && whole.holds_shifts(&[0.0, 0.05]));
+        assert!(!whole.holds_shifts(&[0.0, 0.03]));
+
+        let mut cases: Vec<(CellResult, &str)> = Vec::new();
+        let mut broken = whole.clone();
+        broken.arcs[0].tables[0].pop();
+        cases.push((broken, "tables at 3 shifts, not 4"));
+        let mut broken = whole.clone();
+        broken.arcs[0].tables[0][1].cell_fall[1].pop();
+        cases.push((broken, "does not match the 2 x 2 index"));
+        let mut broken = whole.clone();
+        broken.shifts = vec![0.02, 0.0, 0.05, 0.08];
+        cases.push((broken, "do not ascend from 0"));
+        let mut broken = whole.clone();
+        broken.capacitance.insert("A".into(), vec![(1e-15, 1e-15); 3]);
+        cases.push((broken, "pin A has 3 capacitances for 4 shifts"));
+        let mut broken = whole.clone();
+        broken.arcs[0].loads = vec![1e-14, 1e-15];
+        cases.push((broken, "not ascending"));
+        let mut broken = whole.clone();
+        broken.arcs[0].related = "B".into();
+        cases.push((broken, "not an input and an output"));
+        let mut broken = whole.clone();
+        broken.arcs.clear();
+        cases.push((broken, "holds no arc"));
+        for (broken, words) in cases {
+            let message = format!("{:#}", broken.check().unwrap_err());
+            println!("{message}");
+            assert!(message.contains(words), "{message}");
+        }
+    }
+
+    #[test]
+    fn shifts_lie_between_0_and_0_3_volts_with_0_among_them() {
+        assert_eq!(shift_set(&[0.05, 0.0, 0.05]).unwrap(), [0.0, 0.05]);
+        assert_eq!(shift_set(&[0.0, 0.3]).unwrap(), [0.0, 0.3]);
+        for (given, words) in [(vec![0.0, 0.3001], "between 0 and 0.3 V"), (vec![-0.0001, 0.0], "between 0 and 0.3 V"), (vec![0.02, 0.05], "must include 0"), (vec![f64::NAN, 0.0], "between 0 and 0.3 V")] {
+            let message = shift_set(&given).unwrap_err().to_string();
+            assert!(message.contains(words), "{given:?}: {message}");
+        }
     }
 }

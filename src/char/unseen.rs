@@ -164,6 +164,57 @@ pub fn worst(compared: &[Compared], figure: fn(&Compared) -> f64) -> Option<(usi
     })
 }
 
+fn arc_name(arc: &ArcTables) -> String {
+    format!("{}/{}-{}{}", arc.cell, arc.related, arc.pin, arc.when.as_ref().map(|w| format!("/{w}")).unwrap_or_default())
+}
+
+fn listed(names: &[String]) -> String {
+    match names {
+        [] => String::new(),
+        [one] => one.clone(),
+        [rest @ .., last] => format!("{} and {last}", rest.join(", ")),
+    }
+}
+
+/// Check, before any run, that the libraries of a corner hold the same cells
+/// and arcs, each holding every arc of every other, and that each holds the
+/// cells it must (`required`, one list per library). Every shift of a corner
+/// is one model, so a library that lacks what another holds is an error, and
+/// so is a judged cell that is absent from all of them. `judged_by` names
+/// where the required cells come from.
+pub fn coverage(libraries: &[(&Path, &Library)], required: &[Vec<String>], judged_by: &str) -> Result<()> {
+    if libraries.len() != required.len() {
+        bail!("{} libraries but {} lists of required cells", libraries.len(), required.len());
+    }
+    let cells_of = |library: &Library| -> std::collections::BTreeSet<String> { library.inputs.keys().cloned().chain(library.arcs.iter().map(|arc| arc.cell.clone())).collect() };
+    let arcs_of = |library: &Library| -> std::collections::BTreeSet<String> { library.arcs.iter().map(arc_name).collect() };
+    let every_cell: std::collections::BTreeSet<String> = libraries.iter().flat_map(|(_, library)| cells_of(library)).collect();
+    let every_arc: std::collections::BTreeSet<String> = libraries.iter().flat_map(|(_, library)| arcs_of(library)).collect();
+
+    let mut problems = Vec::new();
+    for ((path, library), required) in libraries.iter().zip(required) {
+        let (cells, arcs) = (cells_of(library), arcs_of(library));
+
+        // find what another library of the corner holds
+        let absent: Vec<String> = every_cell.difference(&cells).cloned().collect();
+        let lost: Vec<String> = every_arc.difference(&arcs).filter(|arc| !absent.iter().any(|cell| arc.starts_with(&format!("{cell}/")))).map(|arc| format!("arc {arc}")).collect();
+        let missing: Vec<String> = absent.iter().cloned().chain(lost).collect();
+        if !missing.is_empty() {
+            problems.push(format!("{} lacks {}, which another library of the corner holds", path.display(), listed(&missing)));
+        }
+
+        // find the judged cells that no library holds
+        let unjudged: Vec<String> = required.iter().filter(|cell| !cells.contains(*cell) && !every_cell.contains(*cell)).cloned().collect();
+        if !unjudged.is_empty() {
+            problems.push(format!("{} lacks {}, which {judged_by}", path.display(), listed(&unjudged)));
+        }
+    }
+    if !problems.is_empty() {
+        bail!("the libraries do not cover the corner:\n  {}", problems.join("\n  "));
+    }
+    Ok(())
+}
+
 /// Compare unseen points of every arc of the libraries at `shifts` with direct
 /// aged runs: `count` per arc and edge, half uniform over the characterised
 /// range and half in the cells where that edge's aged minus fresh delay table
@@ -187,7 +238,7 @@ pub fn check(libraries: &[(f64, Library)], corner: &Corner, count: usize, seed: 
     }
     let mut planned = Vec::new();
     for arc in &fresh.arcs {
-        let name = format!("{}/{}-{}{}", arc.cell, arc.related, arc.pin, arc.when.as_ref().map(|w| format!("/{w}")).unwrap_or_default());
+        let name = arc_name(arc);
         let same: Vec<&ArcTables> = libraries
             .iter()
             .map(|(shift, library)| {
@@ -226,12 +277,14 @@ pub fn check(libraries: &[(f64, Library)], corner: &Corner, count: usize, seed: 
         planned.push(Planned { name, same, drawn, states });
     }
 
+    // set up every cell's bench before the first run
+    let cells: Vec<String> = fresh.arcs.iter().map(|arc| arc.cell.clone()).collect::<std::collections::BTreeSet<_>>().into_iter().collect();
+    let benches: Vec<_> = cells.iter().map(|cell| bench(&cell::named(cell, corner)?.subckt, corner, run_root)).collect::<Result<_>>()?;
+
     // run each cell's drives, then its points, aged and fresh in pairs
     let mut runs: Vec<Vec<Vec<Edges>>> = Vec::new();
-    let cells: Vec<String> = fresh.arcs.iter().map(|arc| arc.cell.clone()).collect::<std::collections::BTreeSet<_>>().into_iter().collect();
     let mut by_arc: BTreeMap<usize, Vec<Vec<Edges>>> = BTreeMap::new();
-    for cell in &cells {
-        let bench = bench(&cell::named(cell, corner)?.subckt, corner, run_root)?;
+    for (cell, bench) in cells.iter().zip(&benches) {
         let members: Vec<usize> = (0..planned.len()).filter(|&k| &fresh.arcs[k].cell == cell).collect();
         let mut requests = Vec::new();
         let mut owners = Vec::new();
@@ -498,4 +551,85 @@ mod tests {
         assert!((found - expected).abs() < 1e-12, "{found} {expected}");
     }
 
+
+    const JUDGED: &str = "signoff judges and the pending list does not excuse";
+
+    /// A library of the given cells, each with arcs A-Y and, for names that end in 2, B-Y.
+    fn library(cells: &[&str]) -> Library {
+        let empty = Table { slew: vec![1e-11], load: vec![1e-15], values: vec![vec![1e-11]] };
+        let mut out = Library { inputs: BTreeMap::new(), functions: BTreeMap::new(), arcs: Vec::new() };
+        for cell in cells {
+            let inputs: Vec<String> = if cell.ends_with('2') { vec!["A".into(), "B".into()] } else { vec!["A".into()] };
+            for input in &inputs {
+                out.arcs.push(ArcTables {
+                    cell: cell.to_string(),
+                    related: input.clone(),
+                    pin: "Y".into(),
+                    when: None,
+                    cell_rise: empty.clone(),
+                    cell_fall: empty.clone(),
+                    rise_transition: empty.clone(),
+                    fall_transition: empty.clone(),
+                });
+            }
+            out.inputs.insert(cell.to_string(), inputs);
+        }
+        out
+    }
+
+    fn names(list: &[&str]) -> Vec<String> {
+        list.iter().map(|name| name.to_string()).collect()
+    }
+
+    fn coverage_error(libraries: &[(&Path, &Library)], required: &[Vec<String>]) -> String {
+        let message = format!("{:#}", coverage(libraries, required, JUDGED).unwrap_err());
+        println!("{message}");
+        message
+    }
+
+    #[test]
+    fn libraries_of_a_corner_hold_the_same_cells_and_arcs() {
+        let (fresh_path, aged_path) = (Path::new("libs/fresh.lib"), Path::new("libs/aged.lib"));
+        let full = library(&["inv", "nand2"]);
+        let none = vec![Vec::new(), Vec::new()];
+        coverage(&[(fresh_path, &full), (aged_path, &full)], &none, JUDGED).unwrap();
+
+        // a library cut after its first cell lacks the whole second cell
+        let cut = library(&["inv"]);
+        let message = coverage_error(&[(fresh_path, &cut), (aged_path, &full)], &none);
+        assert!(message.contains("libs/fresh.lib lacks nand2, which another library of the corner holds"), "{message}");
+        assert!(!message.contains("aged.lib lacks"), "{message}");
+
+        // one arc missing, from the fresh library or from the aged one
+        let mut short = library(&["inv", "nand2"]);
+        short.arcs.retain(|arc| !(arc.cell == "nand2" && arc.related == "B"));
+        let message = coverage_error(&[(fresh_path, &short), (aged_path, &full)], &none);
+        assert!(message.contains("libs/fresh.lib lacks arc nand2/B-Y"), "{message}");
+        let message = coverage_error(&[(fresh_path, &full), (aged_path, &short)], &none);
+        assert!(message.contains("libs/aged.lib lacks arc nand2/B-Y"), "{message}");
+        assert!(!message.contains("fresh.lib lacks"), "{message}");
+
+        // an arc of its own in one library differs by its when
+        let mut extra = library(&["inv", "nand2"]);
+        extra.arcs[0].when = Some("B".into());
+        let message = coverage_error(&[(fresh_path, &full), (aged_path, &extra)], &none);
+        assert!(message.contains("libs/fresh.lib lacks arc inv/A-Y/B") && message.contains("libs/aged.lib lacks arc inv/A-Y,"), "{message}");
+    }
+
+    #[test]
+    fn a_judged_cell_must_be_held_unless_excused() {
+        let (fresh_path, aged_path) = (Path::new("libs/fresh.lib"), Path::new("libs/aged.lib"));
+        let full = library(&["inv", "nand2"]);
+        let judged = vec![names(&["inv", "nand2", "o21ai"]), names(&["inv", "nand2", "o21ai"])];
+        let message = coverage_error(&[(fresh_path, &full), (aged_path, &full)], &judged);
+        assert!(message.contains("libs/fresh.lib lacks o21ai, which signoff judges and the pending list does not excuse"), "{message}");
+        assert!(message.contains("libs/aged.lib lacks o21ai, which signoff judges and the pending list does not excuse"), "{message}");
+
+        // excused at the fresh corner only
+        let judged = vec![names(&["inv", "nand2"]), names(&["inv", "nand2", "o21ai"])];
+        let message = coverage_error(&[(fresh_path, &full), (aged_path, &full)], &judged);
+        assert!(!message.contains("fresh.lib") && message.contains("libs/aged.lib lacks o21ai"), "{message}");
+        coverage(&[(fresh_path, &full), (aged_path, &full)], &[names(&["inv", "nand2"]), names(&["nand2"])], JUDGED).unwrap();
+        assert!(coverage(&[(fresh_path, &full)], &judged, JUDGED).is_err());
+    }
 }

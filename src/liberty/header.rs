@@ -577,7 +577,7 @@ mod tests {
     const HEADERS: [&str; 3] = ["sky130_fd_sc_hd__tt_025C_1v80", "sky130_fd_sc_hd__ss_100C_1v60", "sky130_fd_sc_hd__ff_n40C_1v95"];
 
     fn kit_text(name: &str) -> String {
-        let path = kit::liberty(name);
+        let path = kit::liberty(name).unwrap();
         std::fs::read_to_string(&path).unwrap_or_else(|error| panic!("cannot read {}: {error}", path.display()))
     }
 
@@ -609,7 +609,7 @@ mod tests {
     fn kit_headers_read() {
         for (name, volts, celsius) in [(HEADERS[0], 1.8, 25.0), (HEADERS[1], 1.6, 100.0), (HEADERS[2], 1.95, -40.0)] {
             let started = std::time::Instant::now();
-            let header = read_header(&kit::liberty(name)).unwrap();
+            let header = read_header(&kit::liberty(name).unwrap()).unwrap();
             eprintln!("read {name} in {:.2} s", started.elapsed().as_secs_f64());
             assert_eq!(header.kit_name, name);
             assert_eq!(header.time_unit, 1e-9);

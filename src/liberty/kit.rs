@@ -122,7 +122,7 @@ fn facts(liberty: &Path, cell: &str) -> Result<CellFacts> {
 pub fn kit_cell(liberty: &Path, cell: &str) -> Result<KitCell> {
     let facts = facts(liberty, cell)?;
     let mut found = build(&facts, cell)?;
-    found.area = lef_area(&crate::kit::lef(), cell)?;
+    found.area = lef_area(&crate::kit::lef()?, cell)?;
     Ok(found)
 }
 
@@ -245,7 +245,7 @@ mod tests {
     use crate::kit;
 
     fn tt() -> PathBuf {
-        kit::liberty("sky130_fd_sc_hd__tt_025C_1v80")
+        kit::liberty("sky130_fd_sc_hd__tt_025C_1v80").unwrap()
     }
 
     fn names(list: &[&str]) -> Vec<String> {
@@ -280,19 +280,19 @@ mod tests {
     fn lef_area_agrees_with_kit_liberty() {
         for short in ["nand3_1", "clkinv_8", "inv_1", "nand2_1", "buf_1", "ebufn_2"] {
             let name = format!("sky130_fd_sc_hd__{short}");
-            let lef = lef_area(&kit::lef(), &name).unwrap();
+            let lef = lef_area(&kit::lef().unwrap(), &name).unwrap();
             let liberty = liberty_area(&tt(), &name).unwrap();
             eprintln!("{name}: LEF {lef:.6} um2, kit Liberty {liberty:.6} um2");
             assert!((lef - liberty).abs() <= 1e-6 * liberty, "{name}: LEF {lef} and Liberty {liberty} disagree");
         }
-        assert!((lef_area(&kit::lef(), "sky130_fd_sc_hd__nand3_1").unwrap() - 1.84 * 2.72).abs() < 1e-9);
+        assert!((lef_area(&kit::lef().unwrap(), "sky130_fd_sc_hd__nand3_1").unwrap() - 1.84 * 2.72).abs() < 1e-9);
     }
 
     #[test]
     fn absent_cell_fails() {
         let error = kit_cell(&tt(), "sky130_fd_sc_hd__nokit_1").unwrap_err().to_string();
         assert!(error.contains("nokit_1"), "{error}");
-        assert!(lef_area(&kit::lef(), "sky130_fd_sc_hd__nokit_1").is_err());
+        assert!(lef_area(&kit::lef().unwrap(), "sky130_fd_sc_hd__nokit_1").is_err());
         assert!(kit_cell(Path::new("/nonexistent/nokit.lib"), "sky130_fd_sc_hd__inv_1").is_err());
         assert!(lef_area(Path::new("/nonexistent/nokit.lef"), "sky130_fd_sc_hd__inv_1").is_err());
     }

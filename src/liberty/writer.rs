@@ -345,7 +345,7 @@ mod tests {
     use std::process::Command;
 
     fn tt_header() -> Header {
-        read_header(&kit::liberty("sky130_fd_sc_hd__tt_025C_1v80")).unwrap()
+        read_header(&kit::liberty("sky130_fd_sc_hd__tt_025C_1v80").unwrap()).unwrap()
     }
 
     fn pg_pins() -> Vec<PgPin> {
@@ -532,7 +532,7 @@ mod tests {
     fn opensta_and_yosys_read_it_at_every_kit_header() {
         let folder = folder("tools");
         for header in ["sky130_fd_sc_hd__tt_025C_1v80", "sky130_fd_sc_hd__ss_100C_1v60", "sky130_fd_sc_hd__ff_n40C_1v95"] {
-            let text = write_library(&read_header(&kit::liberty(header)).unwrap(), "jostle_test_lib", "generated for a test", &cells()).unwrap();
+            let text = write_library(&read_header(&kit::liberty(header).unwrap()).unwrap(), "jostle_test_lib", "generated for a test", &cells()).unwrap();
             let path = folder.join(format!("{header}.lib"));
             std::fs::write(&path, text).unwrap();
             eprintln!("reading {}", path.display());

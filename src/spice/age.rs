@@ -96,25 +96,46 @@ pub fn aged_text(sub: &Subckt, dvth: f64) -> String {
     aged(sub, dvth).text()
 }
 
-/// A cell's subcircuit: kit cells from the kit library, others from
-/// `cells/<cell>.spice` in the current directory.
+/// As `aged_text`, for a cell that is written or simulated as aged, so a
+/// subcircuit in which no pMOS is shifted is an error.
+pub fn aged_cell_text(sub: &Subckt, dvth: f64) -> Result<String> {
+    if !plan(sub).iter().any(|shift| is_pmos(&sub.devices[shift.device].model)) {
+        bail!("{} has no pMOS, so its aged netlist would shift nothing", sub.name);
+    }
+    Ok(aged_text(sub, dvth))
+}
+
+/// A cell's subcircuit: kit cells from the kit library, a netlist file (ending
+/// in .spice or .sp) as given, and other names from `cells/<cell>.spice` in the
+/// current directory.
 pub fn source(cell: &str) -> Result<Subckt> {
     source_in(cell, Path::new("cells"))
 }
 
 fn source_in(cell: &str, folder: &Path) -> Result<Subckt> {
-    if cell.starts_with(&format!("{}__", kit::LIBRARY)) {
-        return netlist::find(&kit::cell_netlists(), cell);
-    }
-    let path = folder.join(format!("{cell}.spice"));
-    if !path.is_file() {
-        bail!("cell {cell} has no netlist: {} does not exist", path.display());
-    }
-    netlist::find(&path, cell)
+    let (path, sub) = if cell.ends_with(".spice") || cell.ends_with(".sp") {
+        let path = PathBuf::from(cell);
+        let sub = netlist::pick(netlist::read(&path)?, &path)?;
+        (path, sub)
+    } else if cell.starts_with(&format!("{}__", kit::LIBRARY)) {
+        let path = kit::cell_netlists()?;
+        let sub = netlist::find(&path, cell)?;
+        (path, sub)
+    } else {
+        let path = folder.join(format!("{cell}.spice"));
+        if !path.is_file() {
+            bail!("cell {cell} has no netlist: {} does not exist", path.display());
+        }
+        let sub = netlist::find(&path, cell)?;
+        (path, sub)
+    };
+    netlist::check_flat(&sub, &path.display().to_string())?;
+    Ok(sub)
 }
 
 /// Write `out_root/<corner>/<cell>.sp`, the aged subcircuit of each cell at
-/// the corner's shift, and return the paths written.
+/// the corner's shift, and return the paths written. Every cell is read and
+/// aged before the first file is written.
 pub fn write_netlists(corner: &kit::Corner, cells: &[String], out_root: &Path) -> Result<Vec<PathBuf>> {
     if cells.is_empty() {
         bail!("no cells given for corner {}", corner.name);
@@ -123,25 +144,44 @@ pub fn write_netlists(corner: &kit::Corner, cells: &[String], out_root: &Path) -
         bail!("corner {} has no usable shift ({})", corner.name, corner.dvth);
     }
     let folder = out_root.join(&corner.name);
-    std::fs::create_dir_all(&folder).with_context(|| format!("cannot make {}", folder.display()))?;
-
     let millivolts = format!("{:.3}", corner.dvth * 1e3);
     let millivolts = millivolts.trim_end_matches('0').trim_end_matches('.');
-    let mut written = Vec::new();
+
+    // read and age every cell
+    let mut texts: Vec<(PathBuf, String)> = Vec::new();
     for cell in cells {
         let sub = source(cell)?;
+        let body = age_for_file(&sub, corner.dvth, cell)?;
         let header = format!(
-            "* {cell} at corner {corner}, pMOS threshold shift {millivolts} mV\n\
+            "* {name} at corner {corner}, pMOS threshold shift {millivolts} mV\n\
              * Written by jostle netlist --corner {corner}. Each pMOS gate is driven through\n\
              * a source of dvth_<device> volts, which an instance can override.\n",
+            name = sub.name,
             corner = corner.name
         );
-        let path = folder.join(format!("{cell}.sp"));
-        std::fs::write(&path, header + &aged_text(&sub, corner.dvth))
-            .with_context(|| format!("cannot write {}", path.display()))?;
+        let path = folder.join(format!("{}.sp", sub.name));
+        if texts.iter().any(|(other, _)| other == &path) {
+            bail!("cell {} is given twice", sub.name);
+        }
+        texts.push((path, header + &body));
+    }
+
+    // write them
+    std::fs::create_dir_all(&folder).with_context(|| format!("cannot make {}", folder.display()))?;
+    let mut written = Vec::new();
+    for (path, text) in texts {
+        std::fs::write(&path, text).with_context(|| format!("cannot write {}", path.display()))?;
         written.push(path);
     }
     Ok(written)
+}
+
+fn age_for_file(sub: &Subckt, dvth: f64, given: &str) -> Result<String> {
+    let text = aged_cell_text(sub, dvth);
+    if given.ends_with(".spice") || given.ends_with(".sp") {
+        return text.with_context(|| given.to_string());
+    }
+    text
 }
 
 /// Gate voltage at which |drain current| crosses `level` in a DC sweep,
@@ -193,7 +233,7 @@ mod tests {
     use super::*;
 
     fn nand3() -> Subckt {
-        netlist::find(&kit::cell_netlists(), "sky130_fd_sc_hd__nand3_1").unwrap()
+        netlist::find(&kit::cell_netlists().unwrap(), "sky130_fd_sc_hd__nand3_1").unwrap()
     }
 
     #[test]
@@ -313,6 +353,31 @@ mod tests {
         let message = format!("{:#}", write_netlists(&corner, &missing, &root).unwrap_err());
         assert!(message.contains("nokit_or8"), "{message}");
         assert!(write_netlists(&corner, &[], &root).is_err());
+        std::fs::remove_dir_all(&root).unwrap();
+    }
+
+    #[test]
+    fn a_cell_without_pmos_is_no_aged_netlist_and_writes_nothing() {
+        let root = std::env::temp_dir().join(format!("jostle-age-nopmos-{}", std::process::id()));
+        let folder = root.join("cells");
+        std::fs::create_dir_all(&folder).unwrap();
+        let path = folder.join("pulldown.spice");
+        std::fs::write(&path, ".subckt pulldown A Y VGND VNB\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n").unwrap();
+        let plain = netlist::read(&path).unwrap().remove(0);
+        let message = format!("{:#}", aged_cell_text(&plain, 0.05).unwrap_err());
+        assert!(message.contains("pulldown has no pMOS"), "{message}");
+
+        // a good cell listed first is not written either
+        let out = root.join("netlists");
+        let corner = kit::corner("tt_dv50").unwrap();
+        let cells = vec!["sky130_fd_sc_hd__inv_1".to_string(), path.display().to_string()];
+        let message = format!("{:#}", write_netlists(&corner, &cells, &out).unwrap_err());
+        println!("{message}");
+        assert!(message.starts_with(&format!("{}: pulldown has no pMOS", path.display())), "{message}");
+        assert!(!out.exists(), "a failed netlist run must leave no folder");
+        let twice = vec!["sky130_fd_sc_hd__inv_1".to_string(), "sky130_fd_sc_hd__inv_1".to_string()];
+        assert!(format!("{:#}", write_netlists(&corner, &twice, &out).unwrap_err()).contains("given twice"));
+        assert!(!out.exists());
         std::fs::remove_dir_all(&root).unwrap();
     }
 

@@ -8,6 +8,7 @@ use nom::combinator::{cut, recognize};
 use nom::multi::separated_list0;
 use nom::sequence::{delimited, preceded};
 use nom::{IResult, Parser};
+use crate::kit;
 use std::collections::HashSet;
 use std::path::Path;
 
@@ -41,10 +42,11 @@ pub enum Channel {
 }
 
 /// Channel of a kit transistor (sky130_fd_pr__pfet_01v8_hvt,
-/// sky130_fd_pr__special_nfet_01v8, ...); None for any other model.
+/// sky130_fd_pr__special_nfet_01v8, ...); None for any other model, and for a
+/// name that looks like a transistor but that the kit does not define.
 pub fn channel(model: &str) -> Option<Channel> {
-    let lower = model.to_ascii_lowercase();
-    let rest = lower.strip_prefix("sky130_fd_pr__")?;
+    let name = kit::device(model)?;
+    let rest = name.strip_prefix("sky130_fd_pr__")?;
     let kind = rest.strip_prefix("special_").or_else(|| rest.strip_prefix("esd_")).unwrap_or(rest);
     if kind.starts_with("pfet_") {
         Some(Channel::P)
@@ -102,6 +104,7 @@ pub fn parse(text: &str, file: &str) -> Result<Vec<Subckt>> {
         // add elements, checking those outside too
         let device = device(&statement.items, statement.line).map_err(at)?;
         if let Some((subckt, _)) = &mut open {
+            kit_device(&device).map_err(at)?;
             if subckt.devices.iter().any(|other| other.name.eq_ignore_ascii_case(&device.name)) {
                 return Err(at(format!("element {} appears twice in subcircuit {}", device.name, subckt.name)));
             }
@@ -129,6 +132,26 @@ pub fn find(path: &Path, name: &str) -> Result<Subckt> {
         bail!("cell {name} is defined twice in {}", path.display());
     }
     Ok(subckt)
+}
+
+/// The one subcircuit of a file, or the one named like the file.
+pub fn pick(mut subckts: Vec<Subckt>, path: &Path) -> Result<Subckt> {
+    let file = path.display();
+    match subckts.len() {
+        0 => bail!("{file}: the file holds no .subckt"),
+        1 => return Ok(subckts.remove(0)),
+        _ => {}
+    }
+    let stem = path.file_stem().map(|s| s.to_string_lossy().into_owned()).unwrap_or_default();
+    let named: Vec<usize> = (0..subckts.len()).filter(|&k| subckts[k].name.eq_ignore_ascii_case(&stem)).collect();
+    match named.as_slice() {
+        [k] => Ok(subckts.swap_remove(*k)),
+        [] => {
+            let names: Vec<&str> = subckts.iter().map(|s| s.name.as_str()).collect();
+            bail!("{file}: the file holds {} subcircuits ({}) and none is named {stem}", names.len(), names.join(", "))
+        }
+        _ => bail!("{file}: subcircuit {stem} is defined {} times", named.len()),
+    }
 }
 
 impl Subckt {
@@ -361,6 +384,60 @@ fn device(items: &[Item], line: usize) -> std::result::Result<Device, String> {
     Ok(device)
 }
 
+/// Refuse, inside a subcircuit, a MOSFET element, an instance whose model is
+/// no name, or looks like a kit device but is none, and a kit device
+/// parameter that is not a number or an expression.
+fn kit_device(device: &Device) -> std::result::Result<(), String> {
+    let name = &device.name;
+    let model = &device.model;
+    let is_name = model.starts_with(|c: char| c.is_ascii_alphabetic() || c == '_') && model.chars().all(|c| c.is_ascii_alphanumeric() || matches!(c, '_' | '.' | '-'));
+    match name.chars().next().map(|c| c.to_ascii_lowercase()) {
+        Some('m') => Err(format!("{name} is a MOSFET element, but kit transistors are subcircuits, so write it as an X line")),
+        Some('x') if kit::device(model).is_some() => match device.params.iter().find(|(_, value)| !number_or_expression(value)) {
+            Some((key, value)) => Err(format!("{name}: parameter {key}={value} is not a number")),
+            None => Ok(()),
+        },
+        Some('x') if !is_name => Err(format!("cannot read the model {model:?} of {name}")),
+        Some('x') if model.to_ascii_lowercase().starts_with("sky130_fd_pr__") => Err(format!("{name} instantiates {model}, which is not a device of {}", kit::KIT)),
+        _ => Ok(()),
+    }
+}
+
+/// Refuse instances of other subcircuits, which the deck would not hold and
+/// the ageing would not reach.
+pub fn check_flat(subckt: &Subckt, file: &str) -> Result<()> {
+    for device in &subckt.devices {
+        let instance = device.name.starts_with(['x', 'X']);
+        if instance && kit::device(&device.model).is_none() {
+            bail!("{file}:{}: {} instantiates {}, but only kit devices can be characterised or aged, so flatten the netlist", device.line, device.name, device.model);
+        }
+    }
+    Ok(())
+}
+
+/// A SPICE number with an optional exponent and scale (650000u, 1e+06u, 0.15),
+/// or a braced or quoted expression.
+fn number_or_expression(text: &str) -> bool {
+    if text.starts_with('{') || text.starts_with('\'') {
+        return true;
+    }
+    let body = text.strip_prefix(['+', '-']).unwrap_or(text);
+    let mantissa_end = body.find(|c: char| !(c.is_ascii_digit() || c == '.')).unwrap_or(body.len());
+    let mantissa = &body[..mantissa_end];
+    if mantissa.is_empty() || mantissa == "." || mantissa.matches('.').count() > 1 {
+        return false;
+    }
+    let mut rest = &body[mantissa_end..];
+    if let Some(exponent) = rest.strip_prefix(['e', 'E']) {
+        let digits = exponent.strip_prefix(['+', '-']).unwrap_or(exponent);
+        let end = digits.find(|c: char| !c.is_ascii_digit()).unwrap_or(digits.len());
+        if end > 0 {
+            rest = &digits[end..];
+        }
+    }
+    rest.chars().all(|c| c.is_ascii_alphabetic())
+}
+
 fn node_words(items: &[Item], count: usize) -> Option<Vec<String>> {
     let nodes: Vec<String> = items
         .iter()
@@ -475,6 +552,37 @@ mod tests {
     }
 
     #[test]
+    fn device_lines_must_name_kit_devices() {
+        let cases = [
+            (".subckt c A Y\nX0 Y A VGND VNB (((\n.ends\n", 2, "cannot read the model \"(((\" of X0"),
+            (".subckt c A Y\nX0 Y A VGND VNB ((( w=1 l=0.15\n.ends\n", 2, "cannot read the model"),
+            (".subckt c A Y\n\nX1 Y A VPWR VPB sky130_fd_pr__pfet_nokit w=1 l=0.15\n.ends\n", 3, "X1 instantiates sky130_fd_pr__pfet_nokit, which is not a device of sky130A"),
+            (".subckt c A Y\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=abc l=0.15\n.ends\n", 2, "parameter w=abc is not a number"),
+            (".subckt c A Y\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=1,5 l=0.15\n.ends\n", 2, "parameter w=1,5 is not a number"),
+            (".subckt c A Y\nM0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n", 2, "M0 is a MOSFET element"),
+        ];
+        for (text, line, words) in cases {
+            let message = error(text);
+            println!("{message}");
+            assert!(message.starts_with(&format!("case.spice:{line}: ")), "{text:?} gave {message:?}");
+            assert!(message.contains(words), "{text:?} gave {message:?}");
+        }
+
+        // numbers with exponents and scales, and expressions, read
+        let good = ".subckt c A Y\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=1e+06u l=0.15 mult={m} nf='2'\n.ends\n";
+        assert_eq!(parse(good, "case.spice").unwrap()[0].devices[0].params.len(), 4);
+        for (value, number) in [("650000u", true), ("-1.5e-3", true), ("0.15", true), (".5", true), ("1.2.3", false), ("u", false), ("", false), ("1e+", false)] {
+            assert_eq!(number_or_expression(value), number, "{value:?}");
+        }
+
+        // an instance of another subcircuit reads, but is not flat
+        let nested = parse(".subckt inner A\nR0 A 0 1k\n.ends\n.subckt outer A\nX9 A inner\n.ends\n", "case.spice").unwrap();
+        let message = format!("{:#}", check_flat(&nested[1], "case.spice").unwrap_err());
+        assert!(message.starts_with("case.spice:5: X9 instantiates inner"), "{message}");
+        check_flat(&nested[0], "case.spice").unwrap();
+    }
+
+    #[test]
     fn missing_file_fails() {
         let path = Path::new("tests/cases/no_such_netlist.spice");
         let message = format!("{:#}", read(path).unwrap_err());
@@ -496,7 +604,7 @@ mod tests {
 
     #[test]
     fn kit_library_parses_and_writes_back() {
-        let path = kit::cell_netlists();
+        let path = kit::cell_netlists().unwrap();
         let start = Instant::now();
         let cells = read(&path).unwrap();
         let elapsed = start.elapsed();
@@ -525,7 +633,7 @@ mod tests {
 
     #[test]
     fn find_names_an_absent_cell_and_file() {
-        let path = kit::cell_netlists();
+        let path = kit::cell_netlists().unwrap();
         let nand3 = find(&path, "sky130_fd_sc_hd__nand3_1").unwrap();
         assert_eq!(nand3.devices.len(), 6);
         let message = format!("{:#}", find(&path, "sky130_fd_sc_hd__nokit_1").unwrap_err());

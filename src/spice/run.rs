@@ -12,8 +12,10 @@ pub const SPICEINIT: &str = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_thre
 /// A non-zero exit, or an error line from ngspice, is an error.
 pub fn ngspice(deck: &str, folder: &Path) -> Result<String> {
     std::fs::create_dir_all(folder).with_context(|| format!("cannot make run folder {}", folder.display()))?;
-    std::fs::write(folder.join(".spiceinit"), SPICEINIT)?;
-    std::fs::write(folder.join("deck.sp"), deck)?;
+    for (name, text) in [(".spiceinit", SPICEINIT), ("deck.sp", deck)] {
+        let path = folder.join(name);
+        std::fs::write(&path, text).with_context(|| format!("cannot write {}", path.display()))?;
+    }
     let output = Command::new("ngspice")
         .arg("-b")
         .arg("deck.sp")
@@ -23,7 +25,8 @@ pub fn ngspice(deck: &str, folder: &Path) -> Result<String> {
         .context("cannot start ngspice; is it on PATH?")?;
     let stdout = String::from_utf8_lossy(&output.stdout).into_owned();
     let stderr = String::from_utf8_lossy(&output.stderr).into_owned();
-    std::fs::write(folder.join("deck.log"), format!("{stdout}\n--- stderr\n{stderr}"))?;
+    let log = folder.join("deck.log");
+    std::fs::write(&log, format!("{stdout}\n--- stderr\n{stderr}")).with_context(|| format!("cannot write {}", log.display()))?;
     if !output.status.success() {
         bail!("ngspice failed ({}) in {}: {}", output.status, folder.display(), last_lines(&stderr, &stdout));
     }

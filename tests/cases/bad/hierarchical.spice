@@ -1,0 +1,9 @@
+* A buffer built from two instances of an inverter subcircuit
+.subckt inverter A Y VGND VNB VPB VPWR
+X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+.ends
+.subckt hierarchical A X VGND VNB VPB VPWR
+X0 A mid VGND VNB VPB VPWR inverter
+X1 mid X VGND VNB VPB VPWR inverter
+.ends

@@ -1,0 +1,1 @@
+../../../../lib/jostle_tt_dv0mV.lib

@@ -1,0 +1,1 @@
+../../../../lib/jostle_tt_dv50mV.lib

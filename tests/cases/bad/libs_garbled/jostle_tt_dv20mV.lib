@@ -1,0 +1,1 @@
+../../liberty_garbled.lib

@@ -1,0 +1,1 @@
+../../../../lib/sample/jostle_tt_dv0mV.lib

@@ -1,0 +1,5 @@
+* An inverter whose pMOS is not a device of the kit
+.subckt nokit_model A Y VGND VNB VPB VPWR
+X0 Y A VPWR VPB sky130_fd_pr__pfet_nokit w=1e+06u l=150000u
+X1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+.ends

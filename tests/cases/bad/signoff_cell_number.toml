@@ -1,0 +1,3 @@
+# A cell whose name is a number
+[[cell]]
+name = 130

@@ -6,12 +6,13 @@ A library is named after its corner and shift, so `jostle_tt_dv50mV` holds the t
 
 ## Quick start
 
-On a fresh machine with the tools below, build jostle and write an aged library:
+On a fresh machine with the tools below, set `PDK_ROOT` to the folder that holds sky130A, then build jostle and write an aged library:
 
+    export PDK_ROOT=/path/to/pdks
     cargo build --release --locked
     target/release/jostle lib --corner tt --dvth 0.05 -o out/aged_tt_50mV.lib
 
-The first `lib` command characterises the cells into `out/char`, always at the shifts 0, 20, 50 and 80 mV so that the libraries share one table index, and later commands reuse those results. Verilog models of the cells are written to `out/verilog/`.
+jostle stops when `PDK_ROOT` is not set, and it has no default. The first `lib` command characterises the cells into `out/char`, always at the shifts 0, 20, 50 and 80 mV so that the libraries share one table index, and later commands reuse those results. Verilog models of the cells are written to `out/verilog/`.
 
 To run every test and the sign-off, as CI does:
 
@@ -22,20 +23,28 @@ To run every test and the sign-off, as CI does:
 | command | result |
 |---|---|
 | `jostle dvth --alpha 0.5 --t 1e8` | threshold shift for a stress probability and a time in seconds (`--years Y` also works) |
-| `jostle netlist --corner tt_dv50` | aged netlists in `build/netlists/CORNER/CELL.sp`, with no simulation |
+| `jostle netlist --corner tt_dv50` | aged netlists in `build/netlists/CORNER/CELL.sp`, with no simulation; cells can be named or given as netlist files |
 | `jostle char sky130_fd_sc_hd__nand3_1 --grid slew,load --dvth 0,0.02,0.05,0.08` | characterisation results in `out/char/CORNER/CELL.json` |
 | `jostle char FILE.spice` | the same for the subcircuit of a netlist file (see Cell netlists) |
 | `jostle lib --corner tt --dvth 0.05 -o FILE` | Liberty library at one shift, plus `verilog/CELL.v` beside it |
-| `jostle unseen --corner tt --libs lib` | the libraries of every shift compared with direct aged runs at unseen points, report and error histograms in `build/unseen/`; exits 1 on a miss |
+| `jostle unseen --corner tt --libs lib` | the libraries of every shift compared with direct aged runs at unseen points, report and error histograms in `build/unseen/`; exits 1 on a miss, and before any run on a library that does not cover the corner |
 | `jostle histogram --reference CSV -o FILE.svg` | error histogram of the fresh tables against the kit's, from a signoff run |
 
 `--jobs N` sets the number of parallel ngspice runs of `char` and `lib` (default: every core), and `--char DIR` moves the characterisation results. The corners are tt and tt_dv20, tt_dv50 and tt_dv80, which are tt with every pMOS shifted by 20, 50 or 80 mV.
+
+Every command checks its inputs and its output paths before the first simulation, and an error names the file (and line, where there is one). A command that stops on a bad input leaves no output file and no new folder behind.
+
+### Libraries of a corner
+
+`lib` reuses the saved result of a cell when it was characterised at least at the four library shifts. A result at other shifts stops `lib` with the command that characterises the cell again, for example `jostle char CELL --dvth 0,0.02,0.05,0.08 --char DIR`, and an unreadable or incomplete result stops it with the file named. Only a missing result is characterised. The shifts of a corner are one model, so a cell with an arc that breaks the bound at any shift is left out of every library of the corner, and `lib` prints one line for each such arc. The `Command:` line in the library header repeats `--cells` and `--char` where they were given, so it writes the same library again.
+
+`unseen` first reads the four libraries of the corner and fails, naming what is missing, unless each holds every cell and arc of the others. Each must also hold every cell that signoff judges, from `[library] cells` and `[[cell]] name` in `signoff/jostle.toml` and the files it includes, unless `signoff/pending` lists the cell as `jostle:liberty:CELL/CORNER/present` (CORNER may be `*`). `--signoff` and `--pending` name other files. These files are read strictly, and a line that cannot be read is an error.
 
 The cells built so far are sky130_fd_sc_hd__nand3_1 and __clkinv_8 of the specification, with __inv_1, __nand2_1 and __buf_1 added so that ABC can map a design onto a library. The domino cells, the remaining kit cells, calc, audit and the fitted polynomial are not built yet. Each stands in `signoff/pending` with the reason.
 
 ## Cell netlists
 
-When you give `jostle char` a file ending in `.spice` or `.sp`, it characterises the subcircuit in that file. If the file holds several subcircuits, the one named like the file without its extension is taken. The subcircuit must be flat, built from kit transistors only, and the Liberty cell gets its name. The decks hold the netlist text, so an edited netlist is never answered from the run cache.
+When you give `jostle char` a file ending in `.spice` or `.sp`, it characterises the subcircuit in that file. If the file holds several subcircuits, the one named like the file without its extension is taken. The subcircuit must be flat, built from kit transistors only, with at least one pMOS, and the Liberty cell gets its name. The netlist reader refuses a device line that it cannot read, an X line whose model is not a device of the kit (a `sky130_fd_pr__` nfet or pfet of the tt model section, or the resistor and diode of the kit cells), a parameter of a kit device that is not a number, and an M line. The decks hold the netlist text, so an edited netlist is never answered from the run cache.
 
 A subcircuit named like a kit cell takes its pins, functions, pg_pins and area from the kit Liberty and LEF, as a cell given by name does. Any other subcircuit needs fact lines, which are comment lines that begin with `* jostle` and can stand anywhere in the file.
 
@@ -57,7 +66,7 @@ A cell name that is not a kit cell, given to `char` or to `lib --cells`, is read
 |---|---|
 | Rust and cargo | build and unit tests |
 | ngspice 45 | every simulation |
-| sky130A PDK in `$PDK_ROOT` | device models (`libs.tech/combined`), cell netlists and Liberty headers |
+| sky130A PDK in `$PDK_ROOT` (required) | device models (`libs.tech/combined`), cell netlists and Liberty headers |
 | Yosys with ABC | mapping check of every written library |
 | OpenSTA (`sta`) | reading the libraries, run by signoff |
 | Icarus Verilog (`iverilog`, `vvp`) | simulation of the Verilog models, run by signoff and by the map stage |
@@ -77,7 +86,7 @@ The crates are those that the specification names (clap, nom, nalgebra, rayon) p
 | build | `cargo build --release --locked` |
 | test | `cargo test --release --locked`, including the Id-Vg test of the gate shift in ngspice |
 | netlist | `jostle netlist` at every corner, which writes the netlists that signoff simulates |
-| unseen | `jostle unseen`: 24 fixed-seed points per arc and edge, half of them where aged minus fresh delay bends most, clear of every grid line and shift, against direct aged runs; 5% or 2 ps on delay and slew, 1 ps on aged minus fresh delay |
+| unseen | `jostle unseen`: the four libraries must hold the same cells and arcs and every cell that signoff judges, then 24 fixed-seed points per arc and edge, half of them where aged minus fresh delay bends most, clear of every grid line and shift, against direct aged runs; 5% or 2 ps on delay and slew, 1 ps on aged minus fresh delay |
 | sample | characterises nand3_1 afresh into `build/char` and writes `build/sample/jostle_tt_dv0mV.lib` and `jostle_tt_dv50mV.lib` |
 | selftest | tests of the mapping check, the simulation check and the pending gate |
 | map | maps ISCAS-85 c17 (`tests/fixtures/c17.v`) with Yosys onto every library in `lib/` and `build/sample/`, then simulates each mapped netlist against the RTL |
