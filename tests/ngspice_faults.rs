@@ -44,6 +44,13 @@ fn small_libraries(folder: &Path) -> PathBuf {
         let end = text[start + 1..].find("\n    cell (").map(|at| start + 1 + at).expect("inv_1 is the last cell");
         std::fs::write(libs.join(name), format!("{}{}\n}}\n", &text[..cells], &text[start..end])).unwrap();
     }
+
+    // excuse the judged cells that the small libraries leave out
+    let mut pending = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff/pending")).unwrap();
+    for cell in ["sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__nand3_1", "sky130_fd_sc_hd__clkinv_8"] {
+        pending += &format!("jostle:liberty:{cell}/*/present  left out of the small libraries of this test\n");
+    }
+    std::fs::write(folder.join("pending"), pending).unwrap();
     libs
 }
 
@@ -66,6 +73,8 @@ fn unseen(folder: &Path, name: &str, run: &Path, count: usize, seed: u64, jobs: 
         .arg(run)
         .arg("-o")
         .arg(folder.join(format!("{name}.md")))
+        .arg("--pending")
+        .arg(folder.join("pending"))
         .stdin(Stdio::null())
         .stdout(std::fs::File::create(folder.join(format!("{name}.stdout"))).unwrap())
         .stderr(std::fs::File::create(folder.join(format!("{name}.stderr"))).unwrap());

@@ -558,7 +558,7 @@ mod tests {
         let corner = crate::kit::corner("tt").unwrap();
         Bench {
             cell: "sky130_fd_sc_hd__inv_1".into(),
-            header: header::read_header(&crate::kit::liberty(&corner.header)).unwrap(),
+            header: header::read_header(&crate::kit::liberty(&corner.header).unwrap()).unwrap(),
             corner,
             models: String::new(),
             model_key: String::new(),
