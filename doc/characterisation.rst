@@ -127,7 +127,7 @@ The libraries at commit a247367 held the index that insertion left (inv_1 34 x 3
 
 ``jostle unseen`` compares the libraries with direct aged runs at 24 fixed-seed points per arc and edge, each at least 2% from every grid line and characterised shift. Half of them are uniform in log slew, log load and shift over the characterised range, and half lie in the three cells of the index where that edge's aged minus fresh delay table bends most. Each point gives both edges, so every arc and edge is compared at 36 points. Interpolation is bilinear in slew and load and quadratic in the shift. Its report is ``doc/results/unseen_tt.md``, from ``jostle unseen --corner tt --libs lib --count 24 --seed 1`` at commit 61f3444, with the histograms ``unseen_tt_delay.svg`` and ``unseen_tt_slew.svg`` beside it. Every point holds 5% or 2 ps on delay and slew. The worst delay error is 2.54% (0.99 ps, inv_1 fall), the worst slew error 2.00% in relative terms, and the worst aged minus fresh delay error is 0.58 ps (nand2_1 A to Y rise) against a bound of 1 ps.
 
-signoff simulates the libraries again at all four corners, and its kit comparison is drawn by ``jostle histogram`` from the run's ``models/reference.tt.csv``. ``doc/results/kit_error_tt.svg`` is that histogram from the whole signoff run of ``make check`` on a clean clone of commit 6812140, where the median error of the fresh tables against the kit's tables (plain netlists) was 9.20% against a limit of 25%.
+signoff simulates the libraries again at all four corners. In the whole signoff run of ``make check`` on a clean clone of commit 61f3444, all 288 delay, slew and capacitance items of the arcs check passed, and the median error of the fresh tables against the kit's tables (plain netlists) was 6.61% against a limit of 25%. ``doc/results/kit_error_tt.svg`` is the histogram of those errors, drawn by ``jostle histogram`` from that run's ``models/reference.tt.csv``.
 
 Benchmark
 ---------
