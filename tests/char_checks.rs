@@ -1,6 +1,6 @@
 // Measurement checks against second simulations
 
-use jostle::char::{self, measure::{Drive, Edges, Point, Request}};
+use jostle::char::{self, measure::{Drive, Point, Request}};
 use jostle::kit;
 use jostle::spice::{deck, run};
 use std::collections::BTreeMap;
@@ -18,11 +18,8 @@ fn nand3_sides() -> BTreeMap<String, bool> {
 
 /// Measure the drive of one arc as char does.
 fn drive(bench: &char::measure::Bench, related: &str, pin: &str, sides: &BTreeMap<String, bool>, positive: bool, loads: (f64, f64)) -> Drive {
-    let probe = char::measure::drive_points((0.01e-9, 1.5e-9), loads, 0.08);
-    let request = Request { related, pin, levels: sides, positive, drive: Drive::PROBE, points: probe.clone(), label: "drive".into() };
-    let edges = bench.run_requests(&[request], "drive").unwrap().remove(0);
-    let runs: Vec<(f64, Edges)> = probe.iter().map(|point| point.load).zip(edges).collect();
-    Drive::from_runs(&runs).unwrap()
+    let request = Request::probe(related, pin, sides, positive, &[0.01e-9, 1.5e-9], &[loads.0, loads.1], 0.08, "drive".into());
+    bench.drives(&[request], "drive").unwrap()[0]
 }
 
 /// Run `points` at the step rule and at half of it, and require every delay

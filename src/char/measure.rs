@@ -117,6 +117,15 @@ pub struct Request<'a> {
     pub label: String,
 }
 
+impl<'a> Request<'a> {
+    /// The drive runs of one side state, at the slews and loads that bound its index.
+    #[allow(clippy::too_many_arguments)]
+    pub fn probe(related: &'a str, pin: &'a str, levels: &'a BTreeMap<String, bool>, positive: bool, slews: &[f64], loads: &[f64], shift: f64, label: String) -> Request<'a> {
+        let points = drive_points((slews[0], slews[slews.len() - 1]), (loads[0], loads[loads.len() - 1]), shift);
+        Request { related, pin, levels, positive, drive: Drive::PROBE, points, label }
+    }
+}
+
 /// What every deck of one cell shares.
 pub struct Bench {
     pub cell: String,
@@ -342,6 +351,19 @@ impl Bench {
                     bail!("shift {k}: zero charge on the input");
                 }
                 Ok((rise, fall))
+            })
+            .collect()
+    }
+
+    /// Run the drive requests made by `Request::probe` and fit each drive.
+    pub fn drives(&self, requests: &[Request], label: &str) -> Result<Vec<Drive>> {
+        let measured = self.run_requests(requests, label)?;
+        requests
+            .iter()
+            .zip(measured)
+            .map(|(request, edges)| {
+                let runs: Vec<(f64, Edges)> = request.points.iter().map(|point| point.load).zip(edges).collect();
+                Drive::from_runs(&runs).with_context(|| request.label.clone())
             })
             .collect()
     }

@@ -509,30 +509,19 @@ pub fn characterise(source: &cell::Cell, corner: &Corner, options: &Options) -> 
 
     // drive of every side state, for the step and window of its runs
     let largest_shift = shifts[shifts.len() - 1];
-    let probe = measure::drive_points((grid::SLEW_INDEX[0], grid::SLEW_INDEX[grid::SLEW_INDEX.len() - 1]), (loads[0], loads[loads.len() - 1]), largest_shift);
     let mut requests = Vec::new();
     for arc in &work {
         for state in &arc.states {
-            requests.push(Request {
-                related: &arc.related,
-                pin: &arc.pin,
-                levels: &state.levels,
-                positive: state.positive,
-                drive: Drive::PROBE,
-                points: probe.clone(),
-                label: format!("{cell} {} to {} {}", arc.related, arc.pin, state.when()),
-            });
+            let label = format!("{cell} {} to {} {}", arc.related, arc.pin, state.when());
+            requests.push(Request::probe(&arc.related, &arc.pin, &state.levels, state.positive, &grid::SLEW_INDEX, &loads, largest_shift, label));
         }
     }
-    let mut measured = bench.run_requests(&requests, &format!("{cell} drive"))?.into_iter();
+    let probes = requests.first().map(|request| request.points.len()).unwrap_or(0);
+    let mut drives = bench.drives(&requests, &format!("{cell} drive"))?.into_iter();
     drop(requests);
     for arc in work.iter_mut() {
-        for _ in 0..arc.states.len() {
-            let edges = measured.next().context("a drive run is missing")?;
-            let runs: Vec<(f64, Edges)> = probe.iter().map(|point| point.load).zip(edges).collect();
-            arc.drives.push(Drive::from_runs(&runs).with_context(|| format!("{cell} {} to {}", arc.related, arc.pin))?);
-            arc.transients += probe.len();
-        }
+        arc.drives = drives.by_ref().take(arc.states.len()).collect();
+        arc.transients += probes * arc.states.len();
     }
 
     // grid and midpoints, then insertion until the midpoints hold

@@ -6,7 +6,7 @@ use crate::liberty::tables::{ArcTables, Library};
 use crate::liberty::verilog::parse_function;
 use crate::model::Table;
 use anyhow::{anyhow, bail, Context, Result};
-use measure::{Drive, Edges, Point, Request};
+use measure::{Edges, Point, Request};
 use std::collections::BTreeMap;
 use std::path::Path;
 
@@ -290,28 +290,13 @@ pub fn check(libraries: &[(f64, Library)], corner: &Corner, count: usize, seed: 
         let mut owners = Vec::new();
         for &k in &members {
             let arc = &fresh.arcs[k];
-            let (slews, loads) = (&arc.cell_rise.slew, &arc.cell_rise.load);
-            let probe = measure::drive_points((slews[0], slews[slews.len() - 1]), (loads[0], loads[loads.len() - 1]), shifts[shifts.len() - 1]);
             for state in &planned[k].states {
-                requests.push(Request {
-                    related: &arc.related,
-                    pin: &arc.pin,
-                    levels: &state.levels,
-                    positive: state.positive,
-                    drive: Drive::PROBE,
-                    points: probe.clone(),
-                    label: format!("{} {}", planned[k].name, state.when()),
-                });
+                let label = format!("{} {}", planned[k].name, state.when());
+                requests.push(Request::probe(&arc.related, &arc.pin, &state.levels, state.positive, &arc.cell_rise.slew, &arc.cell_rise.load, shifts[shifts.len() - 1], label));
                 owners.push(k);
             }
         }
-        let probes: Vec<Vec<Point>> = requests.iter().map(|request| request.points.clone()).collect();
-        let measured = bench.run_requests(&requests, &format!("{cell} drive"))?;
-        let mut drives = Vec::new();
-        for ((points, edges), k) in probes.iter().zip(measured).zip(&owners) {
-            let loads: Vec<(f64, Edges)> = points.iter().map(|point| point.load).zip(edges).collect();
-            drives.push(Drive::from_runs(&loads).with_context(|| planned[*k].name.clone())?);
-        }
+        let drives = bench.drives(&requests, &format!("{cell} drive"))?;
         let mut requests = Vec::new();
         let mut index = 0;
         for &k in &members {
