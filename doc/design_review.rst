@@ -207,3 +207,8 @@ Probes of commit 61f3444 fed the commands bad inputs of every kind (command line
      - low
      - ``--dvth`` of ``lib`` and ``char`` takes negative numbers, so the range check answers ("shifts must lie between 0 and 0.3 V", or "not a characterised shift"). The outputs of ``lib``, ``unseen``, ``histogram`` and ``char`` are checked by making the folder and a temporary file there, which are then removed, before any simulation, and every read and write error names its path. ``PDK_ROOT`` is required. ``netlist`` makes its folder only once every cell has been read.
      - ``tests/bad_inputs.rs``, which runs the 67 cases of ``tests/cases/bad/cases.tsv`` with no ngspice on the path and checks each message, that nothing was written and that the corpus ends within a minute, the tests in ``src/output.rs``, and ``shifts_lie_between_0_and_0_3_volts_with_0_among_them`` in ``src/char/mod.rs``.
+   * - P10
+     - A result is saved under the cell name alone. ``jostle char`` on a file whose subcircuit has a kit cell's name but edited devices overwrote that cell's result, and a later ``jostle lib`` reused it without a word. This was found while ``char`` learnt to read netlist files.
+     - medium
+     - Each result keeps a hash of the subcircuit text it was characterised from, and ``lib`` refuses a result whose hash differs from the cell's present netlist, with the ``jostle char`` command to run.
+     - ``tests/corner_libraries.rs`` (``a_result_of_another_netlist_is_refused``), and the results written by the test helpers there, which must carry the kit netlist's hash to be reused.

@@ -325,18 +325,21 @@ fn run(cli: Cli) -> Result<()> {
                 if result.cell != *cell || result.corner != fresh.name {
                     bail!("{} holds {} at corner {}, not {cell} at {}", path.display(), result.cell, result.corner, fresh.name);
                 }
+                let mut again = format!("jostle char {cell} --dvth {LIBRARY_SHIFTS}");
+                if fresh.name != "tt" {
+                    again += &format!(" --corner {}", fresh.name);
+                }
+                if char_dir != Path::new(CHAR_FOLDER) {
+                    again += &format!(" --char {}", char_dir.display());
+                }
                 if !result.holds_shifts(&library_shifts) {
-                    let mut again = format!("jostle char {cell} --dvth {LIBRARY_SHIFTS}");
-                    if fresh.name != "tt" {
-                        again += &format!(" --corner {}", fresh.name);
-                    }
-                    if char_dir != Path::new(CHAR_FOLDER) {
-                        again += &format!(" --char {}", char_dir.display());
-                    }
                     let held: Vec<String> = result.shifts.iter().map(|s| format!("{s}")).collect();
                     bail!("{} holds {cell} at the shifts {} V, not at every shift of the libraries ({LIBRARY_SHIFTS} V); run `{again}` to characterise it again", path.display(), held.join(","));
                 }
                 result.check().with_context(|| format!("{} is not a whole characterisation result", path.display()))?;
+                if result.netlist != char::netlist_key(&cell_source(cell, &fresh)?.subckt) {
+                    bail!("{} was not characterised from the netlist of {cell} as it is now; run `{again}` to characterise it again", path.display());
+                }
                 saved.push(Some(result));
             }
 

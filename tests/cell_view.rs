@@ -50,6 +50,7 @@ fn nand2() -> CellResult {
         outputs: vec![("Y".into(), "(!A) | (!B)".into())],
         capacitance: [("A".to_string(), vec![(2.3e-15, 2.2e-15); 4]), ("B".to_string(), vec![(2.4e-15, 2.2e-15); 4])].into_iter().collect(),
         arcs: vec![arc("A", 2), arc("B", 1)],
+        netlist: String::new(),
     }
 }
 

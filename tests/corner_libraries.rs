@@ -64,6 +64,7 @@ fn result(cell: &str, inputs: &[&str], function: &str, shifts: &[f64], misses: V
         outputs: vec![("Y".into(), function.into())],
         capacitance: inputs.iter().map(|pin| (pin.to_string(), vec![(2.0e-15, 2.1e-15); shifts.len()])).collect(),
         arcs: inputs.iter().enumerate().map(|(k, pin)| arc(pin, shifts, if k == 0 { misses.clone() } else { Vec::new() })).collect(),
+        netlist: jostle::char::netlist_key(&jostle::char::cell::named(cell, &jostle::kit::corner("tt").unwrap()).unwrap().subckt),
     }
 }
 
@@ -196,5 +197,28 @@ fn a_library_cut_after_one_cell_fails_before_any_run() {
         assert!(stderr.contains(&expected), "{stderr}");
     }
     assert!(!root.join("unseen").exists());
+    std::fs::remove_dir_all(&root).unwrap();
+}
+
+#[test]
+fn a_result_of_another_netlist_is_refused() {
+    let root = folder("netlist");
+    let char_dir = root.join("char");
+    std::fs::create_dir_all(char_dir.join("tt")).unwrap();
+
+    // save nand2_1 as if characterised from an edited copy of its netlist
+    let mut edited = result(NAND2, &["A", "B"], "(!A) | (!B)", &[0.0, 0.02, 0.05, 0.08], Vec::new());
+    edited.netlist = jostle::char::netlist_key(&jostle::char::cell::named(INV, &jostle::kit::corner("tt").unwrap()).unwrap().subckt);
+    let saved = char_dir.join("tt").join(format!("{NAND2}.json"));
+    std::fs::write(&saved, serde_json::to_string_pretty(&edited).unwrap()).unwrap();
+
+    let path = root.join("lib/jostle_tt_dv0mV.lib");
+    let (path_text, char_text) = (path.display().to_string(), char_dir.display().to_string());
+    let output = jostle(&["lib", "--corner", "tt", "--dvth", "0", "-o", &path_text, "--cells", NAND2, "--char", &char_text]);
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    println!("{stderr}");
+    assert!(!output.status.success());
+    assert!(stderr.contains("was not characterised from the netlist of") && stderr.contains(&format!("jostle char {NAND2} --dvth 0,0.02,0.05,0.08 --char {char_text}")), "{stderr}");
+    assert!(!path.exists() && !root.join("lib").exists(), "nothing may be written");
     std::fs::remove_dir_all(&root).unwrap();
 }

@@ -99,6 +99,14 @@ pub struct CellResult {
     /// input pin to (rise, fall) capacitance at each shift
     pub capacitance: BTreeMap<String, Vec<(f64, f64)>>,
     pub arcs: Vec<ArcResult>,
+    /// hash of the subcircuit text that was characterised
+    #[serde(default)]
+    pub netlist: String,
+}
+
+/// Hash of a subcircuit's text, which ties a result to the netlist it came from.
+pub fn netlist_key(subckt: &crate::spice::netlist::Subckt) -> String {
+    measure::cache_key(&subckt.text(), "")
 }
 
 pub struct Options {
@@ -672,6 +680,7 @@ pub fn characterise(source: &cell::Cell, corner: &Corner, options: &Options) -> 
         outputs: facts.outputs.clone(),
         capacitance,
         arcs,
+        netlist: netlist_key(&source.subckt),
     };
     let path = result_path(&options.char_dir, &corner.name, cell);
     crate::output::write(&path, &serde_json::to_string_pretty(&result)?)?;
@@ -1072,6 +1081,7 @@ mod tests {
                 converged: (Vec::new(), Vec::new()),
                 transients: 0,
             }],
+            netlist: String::new(),
         }
     }
 

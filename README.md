@@ -36,7 +36,7 @@ Every command checks its inputs and its output paths before the first simulation
 
 ### Libraries of a corner
 
-`lib` reuses the saved result of a cell when it was characterised at least at the four library shifts. A result at other shifts stops `lib` with the command that characterises the cell again, for example `jostle char CELL --dvth 0,0.02,0.05,0.08 --char DIR`, and an unreadable or incomplete result stops it with the file named. Only a missing result is characterised. The shifts of a corner are one model, so a cell with an arc that breaks the bound at any shift is left out of every library of the corner, and `lib` prints one line for each such arc. The `Command:` line in the library header repeats `--cells` and `--char` where they were given, so it writes the same library again.
+`lib` reuses the saved result of a cell when it was characterised at least at the four library shifts. A result at other shifts stops `lib` with the command that characterises the cell again, for example `jostle char CELL --dvth 0,0.02,0.05,0.08 --char DIR`, and an unreadable or incomplete result stops it with the file named. Each result keeps a hash of the subcircuit it was characterised from, and a result of another netlist than the cell's present one also stops `lib` with that command. Only a missing result is characterised. The shifts of a corner are one model, so a cell with an arc that breaks the bound at any shift is left out of every library of the corner, and `lib` prints one line for each such arc. The `Command:` line in the library header repeats `--cells` and `--char` where they were given, so it writes the same library again.
 
 `unseen` first reads the four libraries of the corner and fails, naming what is missing, unless each holds every cell and arc of the others. Each must also hold every cell that signoff judges, from `[library] cells` and `[[cell]] name` in `signoff/jostle.toml` and the files it includes, unless `signoff/pending` lists the cell as `jostle:liberty:CELL/CORNER/present` (CORNER may be `*`). `--signoff` and `--pending` name other files. These files are read strictly, and a line that cannot be read is an error.
 
