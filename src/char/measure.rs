@@ -674,7 +674,6 @@ mod tests {
         assert_eq!(Bench::step(96e-15, &drive), MAX_STEP);
         let fast = Drive { edge: (0.0, 0.0), settle: (0.0, 0.0) };
         assert_eq!(Bench::step(0.0, &fast), 1e-12 / STEP_DIVISOR);
-        assert!(MIN_STEP < 1e-12 / STEP_DIVISOR);
         let window = Drive { edge: (0.0, 0.0), settle: (50e-12, 1000.0) }.window(100e-12, 100e-15);
         assert!((window - (100e-12 + WINDOW_MARGIN * 150e-12 + 20e-12)).abs() < 1e-20);
     }

@@ -805,17 +805,6 @@ impl CellResult {
         wanted.iter().all(|w| self.shifts.iter().any(|s| (s - w).abs() < 1e-9))
     }
 
-    /// Midpoint misses that break the specification's bound, by arc.
-    pub fn failures(&self) -> Vec<String> {
-        let mut out = Vec::new();
-        for arc in &self.arcs {
-            for miss in arc.misses.iter().filter(|miss| miss.breaks_bound()) {
-                out.push(format!("{} {} to {}: {}", self.cell, arc.related, arc.pin, miss.text));
-            }
-        }
-        out
-    }
-
     fn shift_at(&self, dvth: f64) -> Result<usize> {
         self.shifts
             .iter()
