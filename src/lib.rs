@@ -1,6 +1,7 @@
 // jostle: NBTI-aware characterisation of sky130 cells
 
 pub mod char;
+pub mod domino;
 pub mod histogram;
 pub mod judged;
 pub mod kit;

@@ -2,7 +2,7 @@
 
 use anyhow::{bail, Context, Result};
 use clap::{Parser, Subcommand};
-use jostle::{char, judged, kit, liberty, output, spice};
+use jostle::{char, domino, judged, kit, liberty, output, spice};
 use std::path::{Path, PathBuf};
 
 #[derive(Parser)]
@@ -92,6 +92,17 @@ enum Command {
         /// pending list, whose present rows excuse a cell
         #[arg(long, default_value = PENDING_LIST)]
         pending: PathBuf,
+    },
+    /// Size a footed domino OR by the typical rules and write its netlist, with no characterisation
+    Size {
+        /// size by the typical rules of the domino paper (section 2), the only sizing built
+        #[arg(long)]
+        typical: bool,
+        /// number of inputs, 1 to 16
+        #[arg(long)]
+        fanin: usize,
+        #[arg(short, long)]
+        output: PathBuf,
     },
     /// Draw the error histogram of the fresh tables against the kit's, from signoff's reference CSV
     Histogram {
@@ -285,6 +296,26 @@ fn run(cli: Cli) -> Result<()> {
             if missed > 0 {
                 bail!("{missed} of {} unseen points miss their bound", compared.len());
             }
+            Ok(())
+        }
+        Command::Size { typical, fanin, output } => {
+            if !typical {
+                bail!("give --typical, the only sizing that jostle has");
+            }
+            domino::check_fanin(fanin)?;
+            output::check_file(&output)?;
+            let largest_shift = shifts(LIBRARY_SHIFTS)?.into_iter().fold(0.0, f64::max);
+            let corner = fresh_corner("tt")?;
+
+            // run in a folder of this process, kept only when a deck fails
+            let run_root = std::env::temp_dir().join(format!("jostle-size-{}", std::process::id()));
+            let sizing = domino::size(fanin, largest_shift, &run_root)?;
+            let command = format!("jostle size --typical --fanin {fanin} -o {}", output.display());
+            let text = domino::netlist_file(&sizing, &command);
+            char::cell::from_text(&text, &output, &corner).context("the written netlist does not read back")?;
+            output::write(&output, &text)?;
+            let _ = std::fs::remove_dir_all(&run_root);
+            println!("{}", output.display());
             Ok(())
         }
         Command::Histogram { reference, output } => {

@@ -25,7 +25,7 @@ pub const MAX_ROUNDS: usize = 4;
 const PRUNE_TURNS: usize = 4;
 
 /// Slew and load at which input capacitance is measured.
-const PINCAP_SLEW: f64 = 0.05e-9;
+pub const PINCAP_SLEW: f64 = 0.05e-9;
 
 #[derive(Clone, Debug, Serialize, Deserialize)]
 pub struct StateResult {

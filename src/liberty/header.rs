@@ -393,6 +393,8 @@ pub struct Header {
     pub slew_upper_rise: f64,
     pub slew_upper_fall: f64,
     pub slew_derate: f64,
+    /// default_max_transition in seconds, where the header gives one
+    pub default_max_transition: Option<f64>,
     pub voltage_map: Vec<(String, f64)>,
 }
 
@@ -518,6 +520,18 @@ pub fn header_of(document: &Document) -> Result<Header> {
     };
     let (voltage, temperature, process) = (condition("voltage")? * voltage_unit, condition("temperature")?, condition("process")?);
 
+    // Read the transition limit, which is optional
+    let default_max_transition = match seen.get("default_max_transition") {
+        None => None,
+        Some(statement) => {
+            let limit = number("default_max_transition")?;
+            if !(limit.is_finite() && limit > 0.0) {
+                bail!("{}: default_max_transition must be above zero", document.place(statement));
+            }
+            Some(limit * time_unit)
+        }
+    };
+
     // Read thresholds and nominal values
     let header = Header {
         kit_name,
@@ -538,6 +552,7 @@ pub fn header_of(document: &Document) -> Result<Header> {
         slew_upper_rise: share("slew_upper_threshold_pct_rise")?,
         slew_upper_fall: share("slew_upper_threshold_pct_fall")?,
         slew_derate: number("slew_derate_from_library")?,
+        default_max_transition,
         voltage_map: voltage_map(document, library, voltage_unit)?,
         text,
     };
@@ -693,6 +708,21 @@ mod tests {
         for (start, line, share) in inside {
             let header = parse_header(&replace_line(&text, start, line), "case").unwrap();
             assert!(header.input_threshold_rise == share || header.output_threshold_fall == share);
+        }
+    }
+
+    #[test]
+    fn transition_limit_reads_in_seconds_or_fails() {
+        let text = tt_header_text();
+        assert_eq!(parse_header(&text, "case").unwrap().default_max_transition, Some(1.5e-9));
+        let scaled = replace_line(&text, "time_unit", "    time_unit : \"10ps\";");
+        assert!((parse_header(&scaled, "case").unwrap().default_max_transition.unwrap() - 1.5e-11).abs() < 1e-24);
+        let without = replace_line(&text, "default_max_transition", "");
+        assert_eq!(parse_header(&without, "case").unwrap().default_max_transition, None);
+        for line in ["    default_max_transition : 0.0;", "    default_max_transition : -1.5;", "    default_max_transition : slow;"] {
+            let error = parse_header(&replace_line(&text, "default_max_transition", line), "case").unwrap_err().to_string();
+            println!("{line}: {error}");
+            assert!(error.contains("default_max_transition"), "{error}");
         }
     }
 

@@ -1,0 +1,566 @@
+// Domino OR cells
+
+use crate::char::{self, grid, measure};
+use crate::kit::{self, Corner};
+use crate::liberty::header::{self, Header};
+use crate::spice::{deck, netlist, run};
+use anyhow::{bail, Context, Result};
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+pub const NMOS: &str = "sky130_fd_pr__nfet_01v8";
+pub const PMOS: &str = "sky130_fd_pr__pfet_01v8_hvt";
+
+/// Device sizes of the typical rules, in um.
+pub const LENGTH: f64 = 0.15;
+pub const PRECHARGE_WIDTH: f64 = 1.0;
+pub const PULL_WIDTH: f64 = 0.65;
+pub const FOOT_WIDTH: f64 = 0.78;
+pub const KEEPER_WIDTH: f64 = 0.42;
+pub const OUT_N_WIDTH: f64 = 0.65;
+pub const OUT_P_WIDTH: f64 = 2.6;
+
+/// Keeper saturation current over the current of one input path.
+pub const KEEPER_RATIO: f64 = 0.15;
+
+/// Relative tolerance of both bisections.
+pub const TOLERANCE: f64 = 0.005;
+
+/// Keeper lengths searched (um).
+pub const KEEPER_BRACKET: (f64, f64) = (0.15, 1.0);
+
+/// Loads searched for max_capacitance (F).
+pub const LOAD_BRACKET: (f64, f64) = (1e-15, 2e-12);
+
+/// Bisection steps before a search gives up.
+pub const MAX_STEPS: usize = 40;
+
+pub const MIN_FANIN: usize = 1;
+pub const MAX_FANIN: usize = 16;
+
+/// Margin around each device in the area rule (um).
+pub const AREA_MARGIN: f64 = 0.5;
+
+/// Input slew of CLK and IN0 in the output edge bench (s).
+pub const EDGE_SLEW: f64 = 0.05e-9;
+
+/// Largest transient step of the output edge bench (s).
+pub const EDGE_STEP: f64 = 2e-12;
+
+/// Time given to each output edge: a fixed part plus a part per farad of load.
+/// The part per farad is about five times the fall slew per farad of the
+/// sized cells, so the output settles well inside it.
+pub const WINDOW_FIXED: f64 = 1e-9;
+pub const WINDOW_PER_FARAD: f64 = 40e3;
+
+/// The cell whose pin A capacitance is the load of the benches.
+pub const INVERTER: &str = "sky130_fd_sc_hd__inv_16";
+
+pub const CURRENTS_TEMPLATE: &str = include_str!("../templates/domino_currents.sp");
+pub const EDGES_TEMPLATE: &str = include_str!("../templates/domino_edges.sp");
+
+pub fn cell_name(fanin: usize) -> String {
+    format!("domino_or{fanin}")
+}
+
+pub fn inputs(fanin: usize) -> Vec<String> {
+    (0..fanin).map(|k| format!("IN{k}")).collect()
+}
+
+pub fn function(fanin: usize) -> String {
+    format!("CLK&({})", inputs(fanin).join("|"))
+}
+
+pub fn check_fanin(fanin: usize) -> Result<()> {
+    if !(MIN_FANIN..=MAX_FANIN).contains(&fanin) {
+        bail!("--fanin {fanin} is outside {MIN_FANIN} to {MAX_FANIN}");
+    }
+    Ok(())
+}
+
+/// A length in um as the kit's cell netlists write it: micrometres times 1e6,
+/// printed as C's %g does, with the unit u (0.65 um is 650000u, 1 um is 1e+06u).
+pub fn kit_units(micrometres: f64) -> String {
+    let value = micrometres * 1e6;
+    if value.abs() < 1e6 {
+        return format!("{value:.0}u");
+    }
+    let exponent = value.abs().log10().floor() as i32;
+    let mantissa = format!("{:.5}", value / 10f64.powi(exponent));
+    let mantissa = mantissa.trim_end_matches('0').trim_end_matches('.');
+    format!("{mantissa}e+{exponent:02}u")
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Transistor {
+    pub name: String,
+    pub model: &'static str,
+    /// drain, gate, source and bulk
+    pub nodes: [String; 4],
+    pub width: f64,
+    pub length: f64,
+}
+
+impl Transistor {
+    fn new(name: &str, model: &'static str, nodes: [&str; 4], width: f64, length: f64) -> Transistor {
+        Transistor { name: name.into(), model, nodes: nodes.map(String::from), width, length }
+    }
+
+    pub fn line(&self) -> String {
+        format!("{} {} {} w={} l={}", self.name, self.nodes.join(" "), self.model, kit_units(self.width), kit_units(self.length))
+    }
+
+    /// Area of the rule: (W + 2 x 0.5 um) x (L + 2 x 0.5 um), in um^2.
+    pub fn area(&self) -> f64 {
+        (self.width + 2.0 * AREA_MARGIN) * (self.length + 2.0 * AREA_MARGIN)
+    }
+
+    fn on(&self, nodes: [&str; 4]) -> Transistor {
+        Transistor { nodes: nodes.map(String::from), ..self.clone() }
+    }
+}
+
+/// The devices of a footed domino OR, in netlist order.
+pub fn devices(fanin: usize, keeper_length: f64) -> Vec<Transistor> {
+    let mut devices = vec![
+        Transistor::new("Xprecharge", PMOS, ["dynamic", "CLK", "VPWR", "VPB"], PRECHARGE_WIDTH, LENGTH),
+        Transistor::new("Xkeeper", PMOS, ["dynamic", "OUT", "VPWR", "VPB"], KEEPER_WIDTH, keeper_length),
+    ];
+    for input in inputs(fanin) {
+        let name = format!("Xpull{}", &input[2..]);
+        devices.push(Transistor::new(&name, NMOS, ["dynamic", &input, "foot", "VNB"], PULL_WIDTH, LENGTH));
+    }
+    devices.push(Transistor::new("Xfoot", NMOS, ["foot", "CLK", "VGND", "VNB"], FOOT_WIDTH, LENGTH));
+    devices.push(Transistor::new("Xout_n", NMOS, ["OUT", "dynamic", "VGND", "VNB"], OUT_N_WIDTH, LENGTH));
+    devices.push(Transistor::new("Xout_p", PMOS, ["OUT", "dynamic", "VPWR", "VPB"], OUT_P_WIDTH, LENGTH));
+    devices
+}
+
+pub fn ports(fanin: usize) -> Vec<String> {
+    let mut ports = vec!["CLK".to_string()];
+    ports.extend(inputs(fanin));
+    ports.extend(["OUT", "VPWR", "VGND", "VPB", "VNB"].map(String::from));
+    ports
+}
+
+pub fn subckt_text(fanin: usize, keeper_length: f64) -> String {
+    let mut text = format!(".subckt {} {}\n", cell_name(fanin), ports(fanin).join(" "));
+    for device in devices(fanin, keeper_length) {
+        text += &device.line();
+        text.push('\n');
+    }
+    text + ".ends\n"
+}
+
+pub fn area(fanin: usize, keeper_length: f64) -> f64 {
+    devices(fanin, keeper_length).iter().map(Transistor::area).sum()
+}
+
+/// Result of a bisection: the point, the value there and the evaluations spent.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Found {
+    pub x: f64,
+    pub value: f64,
+    pub evaluations: usize,
+}
+
+/// Bisect a monotonic `f` over `bracket` until f(x) is within `tolerance`
+/// (relative) of `target`. The ends are evaluated first, and a target that
+/// they do not enclose is an error, as is a search still outside the
+/// tolerance after `steps` midpoints.
+pub fn bisect(mut f: impl FnMut(f64) -> Result<f64>, bracket: (f64, f64), target: f64, tolerance: f64, steps: usize) -> Result<Found> {
+    let (mut low, mut high) = bracket;
+    if !(low.is_finite() && high.is_finite() && low < high) {
+        bail!("the bracket {low:e} to {high:e} is empty");
+    }
+    if !(target.is_finite() && target != 0.0 && tolerance > 0.0) {
+        bail!("the target {target:e} or the tolerance {tolerance} is unusable");
+    }
+    let mut evaluations = 0;
+    let mut evaluate = |x: f64| -> Result<Found> {
+        evaluations += 1;
+        let value = f(x)?;
+        if !value.is_finite() {
+            bail!("the value at {x:e} is not finite");
+        }
+        Ok(Found { x, value, evaluations })
+    };
+    let within = |found: &Found| (found.value / target - 1.0).abs() <= tolerance;
+
+    // check the ends
+    let (at_low, at_high) = (evaluate(low)?, evaluate(high)?);
+    for found in [at_low, at_high] {
+        if within(&found) {
+            return Ok(found);
+        }
+    }
+    let below_at_low = at_low.value < target;
+    if below_at_low == (at_high.value < target) {
+        bail!("the target {target:e} lies outside the values {:e} at {low:e} and {:e} at {high:e}", at_low.value, at_high.value);
+    }
+
+    // halve the bracket
+    for _ in 0..steps {
+        let middle = evaluate(0.5 * (low + high))?;
+        if within(&middle) {
+            return Ok(middle);
+        }
+        if (middle.value < target) == below_at_low {
+            low = middle.x;
+        } else {
+            high = middle.x;
+        }
+    }
+    bail!("no point within {:.2}% of {target:e} after {steps} halvings, between {low:e} and {high:e}", tolerance * 100.0)
+}
+
+/// An output edge of the domino bench.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Edge {
+    /// OUT rises in evaluation, when IN0 rises with CLK high
+    Rise,
+    /// OUT falls in precharge, when CLK falls
+    Fall,
+}
+
+impl std::fmt::Display for Edge {
+    fn fmt(&self, f: &mut std::fmt::Formatter<'_>) -> std::fmt::Result {
+        match self {
+            Edge::Rise => write!(f, "OUT rise in evaluation"),
+            Edge::Fall => write!(f, "OUT fall in precharge"),
+        }
+    }
+}
+
+/// The edge with the largest slew. Equal slews give the first edge listed.
+pub fn slower(edges: &[(Edge, f64)]) -> Result<(Edge, f64)> {
+    if let Some((edge, slew)) = edges.iter().find(|(_, slew)| !(slew.is_finite() && *slew > 0.0)) {
+        bail!("the {edge} slew {slew:e} s is not a positive number");
+    }
+    edges.iter().copied().reduce(|worst, next| if next.1 > worst.1 { next } else { worst }).context("no output edge to compare")
+}
+
+/// Currents of the input path and of the keeper (A).
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Currents {
+    pub path: f64,
+    pub keeper: f64,
+}
+
+impl Currents {
+    pub fn ratio(&self) -> f64 {
+        self.keeper / self.path
+    }
+}
+
+/// Output slews of one edge bench run (s).
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Slews {
+    pub rise: f64,
+    pub fall: f64,
+}
+
+impl Slews {
+    pub fn slower(&self) -> Result<(Edge, f64)> {
+        slower(&[(Edge::Rise, self.rise), (Edge::Fall, self.fall)])
+    }
+}
+
+/// Everything `jostle size` measures for one fan-in.
+#[derive(Clone, Debug)]
+pub struct Sizing {
+    pub fanin: usize,
+    pub keeper_length: f64,
+    pub currents: Currents,
+    pub keeper_evaluations: usize,
+    /// rise and fall input capacitance of the inverter's pin A (F)
+    pub inverter: (f64, f64),
+    pub max_transition: f64,
+    pub shift: f64,
+    pub max_capacitance: f64,
+    pub load_evaluations: usize,
+    /// slews at max_capacitance, and the edge that set it
+    pub slews: Slews,
+    pub edge: Edge,
+}
+
+/// What every deck of a sizing run shares.
+pub struct Sizer {
+    pub corner: Corner,
+    pub header: Header,
+    pub models: String,
+    pub model_key: String,
+    pub run_root: PathBuf,
+}
+
+impl Sizer {
+    pub fn new(run_root: &Path) -> Result<Sizer> {
+        kit::check_kit(kit::KIT)?;
+        let corner = kit::corner("tt")?;
+        let header = header::read_header(&kit::liberty(&corner.header)?)?;
+        let library = kit::combined_models()?;
+        let models = deck::model_section(&library, &corner.process)?;
+        let size = std::fs::metadata(&library).map(|m| m.len()).unwrap_or(0);
+        Ok(Sizer { corner, header, models, model_key: format!("{}:{size}", library.display()), run_root: run_root.to_path_buf() })
+    }
+
+    fn run<T: Send>(&self, job: measure::Job, read: impl Fn(&str) -> Result<T> + Sync) -> Result<T> {
+        let label = job.label.clone();
+        let mut found = measure::run_all(std::slice::from_ref(&job), &self.model_key, &self.run_root, &label, |_, stdout| read(stdout))?;
+        found.pop().with_context(|| format!("{label}: no result"))
+    }
+
+    /// The current deck of one input path and of the keeper at a length.
+    pub fn currents_deck(&self, keeper_length: f64) -> Result<measure::Job> {
+        let cell = devices(1, keeper_length);
+        let find = |name: &str| cell.iter().find(|device| device.name == name).cloned().with_context(|| format!("no device {name}"));
+        let path = [find("Xpull0")?.on(["dynamic", "gate", "foot", "0"]), find("Xfoot")?.on(["foot", "gate", "0", "0"])];
+        let keeper = find("Xkeeper")?.on(["0", "0", "keeper_source", "keeper_source"]);
+        let values = BTreeMap::from([
+            ("cell", "domino".to_string()),
+            ("models", self.models.clone()),
+            ("temp", format!("{}", self.corner.temp)),
+            ("vdd", format!("{}", self.corner.vdd)),
+            ("path", path.iter().map(Transistor::line).collect::<Vec<_>>().join("\n")),
+            ("keeper", keeper.line()),
+        ]);
+        let text = deck::fill(CURRENTS_TEMPLATE, &values)?;
+        Ok(measure::Job { text, points: 1, label: format!("domino currents at keeper length {keeper_length:.6} um") })
+    }
+
+    pub fn currents(&self, keeper_length: f64) -> Result<Currents> {
+        self.run(self.currents_deck(keeper_length)?, |stdout| {
+            let found = run::measures(stdout, "jc_")?;
+            let get = |name: &str| found.get(name).copied().with_context(|| format!("{name} missing from the ngspice output"));
+            let currents = Currents { path: get("jc_path")?, keeper: get("jc_keeper")? };
+            if !(currents.path > 0.0 && currents.keeper > 0.0) {
+                bail!("a current flows the wrong way or not at all ({:e} A, {:e} A)", currents.path, currents.keeper);
+            }
+            Ok(currents)
+        })
+    }
+
+    /// Bisect the keeper length until the current ratio is KEEPER_RATIO.
+    pub fn keeper_length(&self) -> Result<(Found, Currents)> {
+        let found = bisect(
+            |length| {
+                let currents = self.currents(length)?;
+                eprintln!("keeper L {length:.6} um: keeper {:.3} uA, input path {:.3} uA, ratio {:.5}", currents.keeper * 1e6, currents.path * 1e6, currents.ratio());
+                Ok(currents.ratio())
+            },
+            KEEPER_BRACKET,
+            KEEPER_RATIO,
+            TOLERANCE,
+            MAX_STEPS,
+        )
+        .context("keeper length")?;
+
+        // measure again at the length as written
+        let length = written_length(found.x)?;
+        let currents = self.currents(length)?;
+        Ok((Found { x: length, value: currents.ratio(), evaluations: found.evaluations + 1 }, currents))
+    }
+
+    /// Input capacitance of the inverter's pin A by charge over each swing,
+    /// with the drive, slew and load that `jostle char` uses.
+    pub fn inverter_capacitance(&self) -> Result<(f64, f64)> {
+        let cell = char::cell::named(INVERTER, &self.corner)?;
+        let bench = char::bench(&cell.subckt, &self.corner, &self.run_root)?;
+        let sides = BTreeMap::new();
+        let loads = grid::load_index(cell.largest_load)?;
+        let probe = measure::Request::probe("A", "Y", &sides, false, &grid::SLEW_INDEX, &loads, 0.0, format!("{INVERTER} A to Y"));
+        let drive = bench.drives(&[probe], &format!("{INVERTER} drive"))?[0];
+        let job = bench.pincap_deck("A", "Y", &sides, &drive, char::PINCAP_SLEW, loads[0], &[0.0])?;
+        self.run(job, |stdout| Ok(bench.pincap_results(stdout, 1)?[0]))
+    }
+
+    /// The output edge deck of a cell at a load and a shift of every pMOS.
+    pub fn edges_deck(&self, bench: &measure::Bench, fanin: usize, load: f64, shift: f64) -> Result<measure::Job> {
+        let h = &self.header;
+        let vdd = self.corner.vdd;
+        let ramp = EDGE_SLEW * measure::ramp_per_slew(h)?;
+        let window = WINDOW_FIXED + WINDOW_PER_FARAD * load;
+        let tclock = 0.1e-9;
+        let tinput = tclock + ramp + 0.2e-9;
+        let tprecharge = tinput + window;
+        let end = tprecharge + window;
+        let node = |port: &String| match port.as_str() {
+            "VPWR" | "VPB" => "vpwr".to_string(),
+            "VGND" | "VNB" => "vgnd".to_string(),
+            _ => port.clone(),
+        };
+        let sides: Vec<String> = inputs(fanin).iter().skip(1).map(|input| format!("vside_{input} {input} 0 0")).collect();
+        let shifts: Vec<String> = bench.shift_parameters.iter().map(|name| format!("{name}={shift}")).collect();
+        let values = BTreeMap::from([
+            ("cell", bench.cell.clone()),
+            ("models", self.models.clone()),
+            ("netlist", bench.netlist.clone()),
+            ("temp", format!("{}", self.corner.temp)),
+            ("vdd", format!("{vdd}")),
+            ("ramp", format!("{ramp:e}")),
+            ("tclock", format!("{tclock:e}")),
+            ("tinput", format!("{tinput:e}")),
+            ("tprecharge", format!("{tprecharge:e}")),
+            ("end", format!("{end:e}")),
+            ("stop", format!("{:e}", end + 1e-12)),
+            ("step", format!("{EDGE_STEP:e}")),
+            ("load", format!("{load:e}")),
+            ("sides", sides.join("\n")),
+            ("ports", bench.ports.iter().map(node).collect::<Vec<_>>().join(" ")),
+            ("shifts", shifts.join(" ")),
+            ("rise_low", format!("{:.4}", h.slew_lower_rise * vdd)),
+            ("rise_high", format!("{:.4}", h.slew_upper_rise * vdd)),
+            ("fall_high", format!("{:.4}", h.slew_upper_fall * vdd)),
+            ("fall_low", format!("{:.4}", h.slew_lower_fall * vdd)),
+        ]);
+        let text = deck::fill(EDGES_TEMPLATE, &values)?;
+        Ok(measure::Job { text, points: 1, label: format!("{} output edges at {:.5} pF, {:.1} mV", bench.cell, load * 1e12, shift * 1e3) })
+    }
+
+    /// Read the slews of an edge deck. OUT must stay low until IN0 rises and
+    /// reach each rail before the next edge, or the run is an error.
+    pub fn edges_results(&self, stdout: &str) -> Result<Slews> {
+        let found = run::measures(stdout, "jd_")?;
+        let get = |name: &str| found.get(name).copied().with_context(|| format!("{name} missing from the ngspice output"));
+        let vdd = self.corner.vdd;
+        let limit = measure::SETTLED * vdd;
+        let (held, evaluated, precharged) = (get("jd_held")?, get("jd_evaluated")?, get("jd_precharged")?);
+        if held.abs() > limit {
+            bail!("OUT is at {held:.3} V before IN0 rises, so CLK alone evaluated the cell");
+        }
+        if (evaluated - vdd).abs() > limit || precharged.abs() > limit {
+            bail!("OUT did not settle ({evaluated:.3} V at the end of evaluation, {precharged:.3} V at the end of precharge)");
+        }
+        let slews = Slews { rise: get("jd_rise")?, fall: get("jd_fall")? };
+        if !(slews.rise > 0.0 && slews.fall > 0.0) {
+            bail!("unphysical slews ({:e} s, {:e} s)", slews.rise, slews.fall);
+        }
+        Ok(slews)
+    }
+
+    pub fn slews(&self, bench: &measure::Bench, fanin: usize, load: f64, shift: f64) -> Result<Slews> {
+        self.run(self.edges_deck(bench, fanin, load, shift)?, |stdout| self.edges_results(stdout))
+    }
+
+    /// Bisect the load until the slower output edge reaches the header's
+    /// default_max_transition with every pMOS shifted by `shift`.
+    pub fn max_capacitance(&self, fanin: usize, keeper_length: f64, shift: f64) -> Result<(Found, Slews, Edge)> {
+        let limit = self.header.default_max_transition.with_context(|| format!("the {} header has no default_max_transition", self.corner.header))?;
+        let subckt = netlist::parse(&subckt_text(fanin, keeper_length), "domino")?.remove(0);
+        let bench = char::bench(&subckt, &self.corner, &self.run_root)?;
+        let found = bisect(
+            |load| {
+                let slews = self.slews(&bench, fanin, load, shift)?;
+                let (edge, slew) = slews.slower()?;
+                eprintln!("load {:.5} pF: rise {:.4} ns, fall {:.4} ns, slower {edge}", load * 1e12, slews.rise * 1e9, slews.fall * 1e9);
+                Ok(slew)
+            },
+            LOAD_BRACKET,
+            limit,
+            TOLERANCE,
+            MAX_STEPS,
+        )
+        .context("max_capacitance")?;
+
+        // measure again at the load as written
+        let load = written_capacitance(found.x)? * 1e-12;
+        let slews = self.slews(&bench, fanin, load, shift)?;
+        let (edge, slew) = slews.slower()?;
+        Ok((Found { x: load, value: slew, evaluations: found.evaluations + 1 }, slews, edge))
+    }
+}
+
+/// The keeper length as the netlist holds it (um).
+pub fn written_length(length: f64) -> Result<f64> {
+    let text = kit_units(length);
+    let value: f64 = text.trim_end_matches('u').parse().with_context(|| format!("cannot read back {text}"))?;
+    Ok(value * 1e-6)
+}
+
+/// max_capacitance as the fact line holds it (pF).
+pub fn written_capacitance(load: f64) -> Result<f64> {
+    let text = format!("{:.6}", load * 1e12);
+    text.parse().with_context(|| format!("cannot read back {text}"))
+}
+
+/// Size the domino OR of `fanin` inputs at tt: keeper length, inverter load and max_capacitance.
+pub fn size(fanin: usize, shift: f64, run_root: &Path) -> Result<Sizing> {
+    check_fanin(fanin)?;
+    let sizer = Sizer::new(run_root)?;
+
+    eprintln!("{}: keeper length", cell_name(fanin));
+    let (keeper, currents) = sizer.keeper_length()?;
+    if (keeper.value / KEEPER_RATIO - 1.0).abs() > TOLERANCE {
+        bail!("the keeper length as written, {:.6} um, gives a current ratio of {:.5}", keeper.x, keeper.value);
+    }
+
+    eprintln!("{}: input capacitance of {INVERTER} A", cell_name(fanin));
+    let inverter = sizer.inverter_capacitance()?;
+
+    eprintln!("{}: max_capacitance at {:.0} mV", cell_name(fanin), shift * 1e3);
+    let (load, slews, edge) = sizer.max_capacitance(fanin, keeper.x, shift)?;
+    let max_transition = sizer.header.default_max_transition.context("no default_max_transition")?;
+    if (load.value / max_transition - 1.0).abs() > TOLERANCE {
+        bail!("max_capacitance as written, {:.6} pF, gives a slew of {:.4} ns", load.x * 1e12, load.value * 1e9);
+    }
+
+    Ok(Sizing {
+        fanin,
+        keeper_length: keeper.x,
+        currents,
+        keeper_evaluations: keeper.evaluations,
+        inverter,
+        max_transition,
+        shift,
+        max_capacitance: load.x,
+        load_evaluations: load.evaluations,
+        slews,
+        edge,
+    })
+}
+
+/// The netlist file of a sized cell: its header comment, fact lines and subcircuit.
+pub fn netlist_file(sizing: &Sizing, command: &str) -> String {
+    let fanin = sizing.fanin;
+    let name = cell_name(fanin);
+    let percent = |value: f64| value * 100.0;
+    let mut lines = vec![
+        format!("* {name}: footed domino OR of {fanin} inputs, sized by the typical rules of the domino paper (section 2)"),
+        "* Generated file, do not edit.".to_string(),
+        format!("* Generated by: {command}"),
+        "*".to_string(),
+        format!("* Devices are {NMOS} and {PMOS} at L = {LENGTH} um, except the keeper."),
+        "* Measured at tt, 25 C, 1.8 V in ngspice:".to_string(),
+        format!("*   input path current (one pull-down over the foot, gates and dynamic node at VDD): {:.3} uA", sizing.currents.path * 1e6),
+        format!("*   keeper saturation current at |Vgs| = |Vds| = VDD: {:.3} uA", sizing.currents.keeper * 1e6),
+        format!("*   keeper length {:.6} um by bisection ({} runs), for a current ratio of {:.4}%", sizing.keeper_length, sizing.keeper_evaluations, percent(sizing.currents.ratio())),
+        format!("*     against a target of {:.0}% within {:.1}%", percent(KEEPER_RATIO), percent(TOLERANCE)),
+        format!("*   input capacitance of {INVERTER} pin A, the load of the benches: rise {:.4} fF, fall {:.4} fF", sizing.inverter.0 * 1e15, sizing.inverter.1 * 1e15),
+        format!("*     (charge over each swing at {:.2} ns slew and 0.5 fF load)", char::PINCAP_SLEW * 1e9),
+        format!(
+            "*   max_capacitance {:.6} pF, set by the {}, whose slew reaches default_max_transition {:.4} ns",
+            sizing.max_capacitance * 1e12,
+            sizing.edge,
+            sizing.max_transition * 1e9
+        ),
+        format!(
+            "*     with every pMOS shifted by {:.0} mV ({} runs); there OUT rise {:.4} ns and OUT fall {:.4} ns at {:.2} ns input slew",
+            sizing.shift * 1e3,
+            sizing.load_evaluations,
+            sizing.slews.rise * 1e9,
+            sizing.slews.fall * 1e9,
+            EDGE_SLEW * 1e9
+        ),
+        format!("* Area: sum over the devices of (W + {}) x (L + {}) um^2, an estimate with no layout behind it.", 2.0 * AREA_MARGIN, 2.0 * AREA_MARGIN),
+        "*".to_string(),
+        format!("* {} pin CLK input", char::cell::MARK),
+    ];
+    for input in inputs(fanin) {
+        lines.push(format!("* {} pin {input} input", char::cell::MARK));
+    }
+    lines.push(format!("* {} pin OUT output function \"{}\"", char::cell::MARK, function(fanin)));
+    lines.push(format!("* {} area {:.4}", char::cell::MARK, area(fanin, sizing.keeper_length)));
+    lines.push(format!("* {} max_capacitance {:.6}", char::cell::MARK, sizing.max_capacitance * 1e12));
+    lines.push(String::new());
+    lines.join("\n") + "\n" + &subckt_text(fanin, sizing.keeper_length)
+}
