@@ -329,15 +329,7 @@ impl Sizer {
     }
 
     pub fn currents(&self, keeper_length: f64) -> Result<Currents> {
-        self.run(self.currents_deck(keeper_length)?, |stdout| {
-            let found = run::measures(stdout, "jc_")?;
-            let get = |name: &str| found.get(name).copied().with_context(|| format!("{name} missing from the ngspice output"));
-            let currents = Currents { path: get("jc_path")?, keeper: get("jc_keeper")? };
-            if !(currents.path > 0.0 && currents.keeper > 0.0) {
-                bail!("a current flows the wrong way or not at all ({:e} A, {:e} A)", currents.path, currents.keeper);
-            }
-            Ok(currents)
-        })
+        self.run(self.currents_deck(keeper_length)?, currents_results)
     }
 
     /// Bisect the keeper length until the current ratio is KEEPER_RATIO.
@@ -470,6 +462,17 @@ impl Sizer {
     }
 }
 
+/// Read the currents of a current deck; both must flow into the device.
+pub fn currents_results(stdout: &str) -> Result<Currents> {
+    let found = run::measures(stdout, "jc_")?;
+    let get = |name: &str| found.get(name).copied().with_context(|| format!("{name} missing from the ngspice output"));
+    let currents = Currents { path: get("jc_path")?, keeper: get("jc_keeper")? };
+    if !(currents.path > 0.0 && currents.keeper > 0.0) {
+        bail!("a current flows the wrong way or not at all ({:e} A, {:e} A)", currents.path, currents.keeper);
+    }
+    Ok(currents)
+}
+
 /// The keeper length as the netlist holds it (um).
 pub fn written_length(length: f64) -> Result<f64> {
     let text = kit_units(length);
@@ -563,4 +566,210 @@ pub fn netlist_file(sizing: &Sizing, command: &str) -> String {
     lines.push(format!("* {} max_capacitance {:.6}", char::cell::MARK, sizing.max_capacitance * 1e12));
     lines.push(String::new());
     lines.join("\n") + "\n" + &subckt_text(fanin, sizing.keeper_length)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::spice::age;
+
+    #[test]
+    fn lengths_are_written_as_the_kit_writes_them() {
+        for (micrometres, text) in [(0.65, "650000u"), (0.15, "150000u"), (1.0, "1e+06u"), (2.6, "2.6e+06u"), (0.329297, "329297u"), (1.2345678, "1.23457e+06u"), (12.5, "1.25e+07u")] {
+            assert_eq!(kit_units(micrometres), text, "{micrometres} um");
+        }
+
+        // every width and length of the kit cells reads back to its own text
+        let kit = std::fs::read_to_string(kit::cell_netlists().unwrap()).unwrap();
+        let mut sizes: Vec<&str> = kit.split_whitespace().filter_map(|word| word.strip_prefix("w=").or_else(|| word.strip_prefix("l="))).collect();
+        sizes.sort();
+        sizes.dedup();
+        println!("{} distinct sizes in the kit netlists", sizes.len());
+        assert!(sizes.len() > 20);
+        for text in sizes {
+            let micrometres: f64 = text.strip_suffix('u').unwrap().parse::<f64>().unwrap() * 1e-6;
+            assert_eq!(kit_units(micrometres), text);
+        }
+    }
+
+    #[test]
+    fn netlist_reads_back_flat_with_every_pmos_aged() {
+        for fanin in [1, 3, 16] {
+            let text = subckt_text(fanin, 0.33);
+            let subckt = netlist::parse(&text, "domino").unwrap().remove(0);
+            netlist::check_flat(&subckt, "domino").unwrap();
+            assert_eq!(subckt.name, cell_name(fanin));
+            assert_eq!(subckt.ports, ports(fanin));
+            assert_eq!(subckt.devices.len(), fanin + 5);
+            assert_eq!(age::shift_parameters(&subckt), ["dvth_xprecharge", "dvth_xkeeper", "dvth_xout_p"]);
+        }
+        let text = subckt_text(2, 0.33);
+        println!("{text}");
+        assert!(text.contains("Xkeeper dynamic OUT VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=420000u l=330000u\n"));
+        assert!(text.contains("Xpull1 dynamic IN1 foot VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n"));
+        assert!(text.contains("Xfoot foot CLK VGND VNB sky130_fd_pr__nfet_01v8 w=780000u l=150000u\n"));
+        assert_eq!(function(3), "CLK&(IN0|IN1|IN2)");
+    }
+
+    #[test]
+    fn widths_follow_the_typical_rules() {
+        assert!((FOOT_WIDTH - 1.2 * PULL_WIDTH).abs() < 1e-12);
+        assert!((OUT_P_WIDTH - 4.0 * OUT_N_WIDTH).abs() < 1e-12);
+    }
+
+    #[test]
+    fn area_by_hand() {
+        // one input: precharge, keeper, pull-down, foot, inverter nMOS and pMOS
+        let by_hand = 2.0 * 1.15 + 1.42 * 1.5 + 1.65 * 1.15 + 1.78 * 1.15 + 1.65 * 1.15 + 3.6 * 1.15;
+        assert!((area(1, 0.5) - by_hand).abs() < 1e-9, "{} against {by_hand}", area(1, 0.5));
+        assert!((area(4, 0.5) - area(1, 0.5) - 3.0 * 1.65 * 1.15).abs() < 1e-9);
+    }
+
+    #[test]
+    fn fanin_just_past_each_limit_fails() {
+        assert!(check_fanin(1).is_ok() && check_fanin(16).is_ok());
+        for fanin in [0, 17] {
+            let message = check_fanin(fanin).unwrap_err().to_string();
+            assert_eq!(message, format!("--fanin {fanin} is outside 1 to 16"));
+        }
+    }
+
+    #[test]
+    fn the_slower_edge_wins_in_either_order() {
+        let cases = [
+            ([(Edge::Rise, 1.2e-9), (Edge::Fall, 1.5e-9)], Edge::Fall, 1.5e-9),
+            ([(Edge::Fall, 1.5e-9), (Edge::Rise, 1.2e-9)], Edge::Fall, 1.5e-9),
+            ([(Edge::Rise, 1.5e-9), (Edge::Fall, 1.4e-9)], Edge::Rise, 1.5e-9),
+            ([(Edge::Fall, 1.4e-9), (Edge::Rise, 1.5e-9)], Edge::Rise, 1.5e-9),
+        ];
+        for (edges, edge, slew) in cases {
+            assert_eq!(slower(&edges).unwrap(), (edge, slew), "{edges:?}");
+        }
+        assert_eq!(Slews { rise: 1.5006e-9, fall: 1.4334e-9 }.slower().unwrap().0, Edge::Rise);
+        assert_eq!(Slews { rise: 1.4334e-9, fall: 1.5006e-9 }.slower().unwrap().0, Edge::Fall);
+
+        // no edge, or a slew that is no positive number
+        assert!(slower(&[]).is_err());
+        for broken in [f64::NAN, f64::INFINITY, 0.0, -1e-9] {
+            assert!(slower(&[(Edge::Rise, 1e-9), (Edge::Fall, broken)]).is_err(), "{broken}");
+            assert!(slower(&[(Edge::Fall, broken), (Edge::Rise, 1e-9)]).is_err(), "{broken}");
+        }
+    }
+
+    #[test]
+    fn bisection_finds_a_monotonic_target_either_way() {
+        // rising and falling functions
+        let rising = bisect(|x| Ok(x * x), (0.0, 3.0), 2.0, TOLERANCE, MAX_STEPS).unwrap();
+        println!("x^2 = 2 at {} after {} evaluations", rising.x, rising.evaluations);
+        assert!((rising.value / 2.0 - 1.0).abs() <= TOLERANCE);
+        assert!((rising.x - 2f64.sqrt()).abs() < 0.01);
+        let falling = bisect(|x| Ok(1.0 / x), (0.15, 1.0), 1.0 / 0.33, TOLERANCE, MAX_STEPS).unwrap();
+        println!("1/x = 1/0.33 at {} after {} evaluations", falling.x, falling.evaluations);
+        assert!((falling.x - 0.33).abs() < 0.33 * 0.006);
+
+        // an end within the tolerance is taken as it is
+        assert_eq!(bisect(|x| Ok(x), (1.0, 2.0), 1.004, TOLERANCE, MAX_STEPS).unwrap().x, 1.0);
+    }
+
+    #[test]
+    fn a_target_outside_the_bracket_fails() {
+        for target in [0.5, 3.0] {
+            let message = bisect(|x| Ok(x), (1.0, 2.0), target, TOLERANCE, MAX_STEPS).unwrap_err().to_string();
+            println!("{message}");
+            assert!(message.contains("lies outside"), "{message}");
+        }
+        for target in [0.5, 3.0] {
+            assert!(bisect(|x| Ok(3.0 - x), (1.0, 2.0), target, TOLERANCE, MAX_STEPS).is_err());
+        }
+    }
+
+    #[test]
+    fn tolerance_just_inside_passes_and_just_past_fails() {
+        // a step that never comes closer than `near` to the target
+        let step = |near: f64| move |x: f64| Ok(if x < 0.25 { 2.0 } else if x < 0.5 { near } else { 0.5 });
+        for near in [1.0049, 0.9951] {
+            let found = bisect(step(near), (0.0, 1.0), 1.0, TOLERANCE, MAX_STEPS).unwrap();
+            assert_eq!((found.x, found.value, found.evaluations), (0.25, near, 4));
+        }
+        for near in [1.0051, 0.9949] {
+            let message = bisect(step(near), (0.0, 1.0), 1.0, TOLERANCE, MAX_STEPS).unwrap_err().to_string();
+            println!("{message}");
+            assert!(message.contains("after 40 halvings"), "{message}");
+        }
+    }
+
+    #[test]
+    fn a_failed_or_garbled_evaluation_stops_the_search() {
+        let mut calls = 0;
+        let failed = bisect(
+            |x| {
+                calls += 1;
+                if calls == 3 { bail!("ngspice failed") } else { Ok(x) }
+            },
+            (0.0, 1.0),
+            0.3,
+            TOLERANCE,
+            MAX_STEPS,
+        );
+        assert_eq!(failed.unwrap_err().to_string(), "ngspice failed");
+        assert!(bisect(|x| Ok(if x > 0.7 { f64::NAN } else { x }), (0.0, 1.0), 0.3, TOLERANCE, MAX_STEPS).is_err());
+        assert!(bisect(|x| Ok(x), (1.0, 1.0), 1.0, TOLERANCE, MAX_STEPS).is_err());
+        assert!(bisect(|x| Ok(x), (0.0, 1.0), 0.0, TOLERANCE, MAX_STEPS).is_err());
+    }
+
+    #[test]
+    fn currents_read_or_fail() {
+        let good = "jc_path = 1.948620e-04\njc_keeper = 2.916200e-05\n";
+        let currents = currents_results(good).unwrap();
+        assert!((currents.ratio() - 2.9162e-5 / 1.94862e-4).abs() < 1e-12);
+        assert!(currents_results("jc_path = 1.948620e-04\n").is_err());
+        assert!(currents_results(&good.replace("2.916200e-05", "-2.916200e-05")).is_err());
+        assert!(currents_results(&good.replace("2.916200e-05", "garbled")).is_err());
+    }
+
+    fn sizer() -> Sizer {
+        let corner = kit::corner("tt").unwrap();
+        let header = header::read_header(&kit::liberty(&corner.header).unwrap()).unwrap();
+        Sizer { corner, header, models: String::new(), model_key: String::new(), run_root: PathBuf::from("unused") }
+    }
+
+    fn edges(held: f64, evaluated: f64, precharged: f64) -> String {
+        format!("jd_rise = 1.5e-09 targ= 3e-09 trig= 1.5e-09\njd_fall = 1.4e-09\njd_held = {held}\njd_evaluated = {evaluated}\njd_precharged = {precharged}\n")
+    }
+
+    #[test]
+    fn edges_must_hold_and_settle() {
+        let sizer = sizer();
+        assert_eq!(sizer.edges_results(&edges(0.0, 1.8, 0.0)).unwrap(), Slews { rise: 1.5e-9, fall: 1.4e-9 });
+
+        // one percent of the supply, just inside and just past
+        assert!(sizer.edges_results(&edges(0.0179, 1.7821, 0.0179)).is_ok());
+        let message = sizer.edges_results(&edges(0.0181, 1.8, 0.0)).unwrap_err().to_string();
+        assert!(message.contains("CLK alone evaluated"), "{message}");
+        for (evaluated, precharged) in [(1.7819, 0.0), (1.8, 0.0181)] {
+            let message = sizer.edges_results(&edges(0.0, evaluated, precharged)).unwrap_err().to_string();
+            assert!(message.contains("did not settle"), "{message}");
+        }
+
+        // missing and garbled measurements
+        let text = edges(0.0, 1.8, 0.0);
+        assert!(sizer.edges_results(&text.replace("jd_fall = 1.4e-09\n", "")).is_err());
+        assert!(sizer.edges_results(&text.replace("jd_fall = 1.4e-09", "jd_fall = failed")).is_err());
+        assert!(sizer.edges_results(&text.replace("jd_fall = 1.4e-09", "jd_fall = -1.4e-09")).is_err());
+    }
+
+    #[test]
+    fn edge_deck_starts_precharged_and_shifts_every_pmos() {
+        let sizer = sizer();
+        let subckt = netlist::parse(&subckt_text(3, 0.33), "domino").unwrap().remove(0);
+        let bench = char::bench(&subckt, &sizer.corner, Path::new("unused")).unwrap();
+        let job = sizer.edges_deck(&bench, 3, 0.2e-12, 0.08).unwrap();
+        println!("{}", job.text.lines().filter(|line| !line.starts_with(".include")).collect::<Vec<_>>().join("\n"));
+        assert!(job.text.starts_with("* jostle domino output edges: domino_or3"));
+        assert!(job.text.contains("xdut CLK IN0 IN1 IN2 OUT vpwr vgnd vpwr vgnd domino_or3 dvth_xprecharge=0.08 dvth_xkeeper=0.08 dvth_xout_p=0.08\n"));
+        assert!(job.text.contains("vside_IN1 IN1 0 0\nvside_IN2 IN2 0 0\n"));
+        assert!(job.text.contains(".nodeset v(xdut.dynamic)=1.8 v(OUT)=0\n"));
+        assert!(job.text.contains("trig v(OUT) val=0.3600 rise=1 targ v(OUT) val=1.4400 rise=1"));
+        assert!(job.text.contains("trig v(OUT) val=1.4400 fall=1 targ v(OUT) val=0.3600 fall=1"));
+    }
 }
