@@ -212,3 +212,23 @@ Probes of commit 61f3444 fed the commands bad inputs of every kind (command line
      - medium
      - Each result keeps a hash of the subcircuit text it was characterised from, and ``lib`` refuses a result whose hash differs from the cell's present netlist, with the ``jostle char`` command to run.
      - ``tests/corner_libraries.rs`` (``a_result_of_another_netlist_is_refused``), and the results written by the test helpers there, which must carry the kit netlist's hash to be reused.
+
+Sizing of the domino cells
+--------------------------
+
+The case below was found while ``jostle size`` was written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The plan expects the OUT fall of precharge to be the slower edge, since the output inverter is skewed four to one for a fast rise. With every pMOS shifted by 80 mV, domino_or4 at 0.3368 pF gives an OUT rise of 1.5006 ns and an OUT fall of 1.4334 ns, so the rise sets max_capacitance. Fresh, the same cell gives 1.3460 ns and 1.4336 ns. The sky130 hvt pMOS is weak enough that four times the nMOS width only just outruns the nMOS, and the shift turns the order round.
+     - low
+     - max_capacitance is set by the slower of both edges as measured at the largest shift, and the netlist header names that edge.
+     - ``the_slower_edge_wins_in_either_order`` in ``src/domino.rs``, and ``max_capacitance_agrees_with_a_transient_of_its_own`` in ``tests/domino.rs``, which requires the rise to be slower at 80 mV and the fall to be slower fresh.

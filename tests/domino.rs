@@ -196,24 +196,26 @@ fn max_capacitance_agrees_with_a_transient_of_its_own() {
             let words: Vec<&str> = line.split_whitespace().collect();
             if words.len() > 5 && words[5] == "sky130_fd_pr__pfet_01v8_hvt" {
                 let gate = format!("{}_late", words[0]);
-                aged += &format!("{} {} {gate} {}\nv{}_late {gate} {} 0.08\n", words[0], words[1], words[3..].join(" "), words[0], words[2]);
+                aged += &format!("{} {} {gate} {}\nv{}_late {gate} {} {{late}}\n", words[0], words[1], words[3..].join(" "), words[0], words[2]);
             } else {
                 aged += line;
                 aged.push('\n');
             }
         }
-        assert_eq!(aged.matches(" 0.08\n").count(), 3);
+        assert_eq!(aged.matches(" {late}\n").count(), 3);
 
-        // precharge, evaluate on IN0, precharge again; edges of 0.05 ns between 20% and 80%
+        // precharge, evaluate on IN0, precharge again; edges of 0.05 ns between 20% and 80%, aged and then fresh
         let ramp = 0.05e-9 / 0.6;
         let inputs: Vec<String> = (0..fanin).map(|k| format!("IN{k}")).collect();
         let quiet: String = inputs[1..].iter().map(|input| format!("v{input} {input} 0 0\n")).collect();
         let deck = format!(
-            "output edges of domino_or{fanin} at {load:e} F, every pMOS 80 mV late\n{}\n{aged}.temp 25\n\
+            "output edges of domino_or{fanin} at {load:e} F, every pMOS 80 mV late\n{}\n{aged}.param late=0.08\n.temp 25\n\
              vsupply vdd 0 1.8\nvclock CLK 0 pwl(0 0 0.1n 0 {t1:e} 1.8 20n 1.8 {t2:e} 0)\nvin IN0 0 pwl(0 0 0.5n 0 {t3:e} 1.8)\n{quiet}\
              xcell CLK {} OUT vdd 0 vdd 0 domino_or{fanin}\ncout OUT 0 {load:e}\n\
              .control\ntran 1p 40n\nmeas tran up trig v(OUT) val=0.36 rise=1 targ v(OUT) val=1.44 rise=1\n\
-             meas tran down trig v(OUT) val=1.44 fall=1 targ v(OUT) val=0.36 fall=1\nquit 0\n.endc\n.end\n",
+             meas tran down trig v(OUT) val=1.44 fall=1 targ v(OUT) val=0.36 fall=1\n\
+             alterparam late=0\nreset\ntran 1p 40n\nmeas tran fresh_up trig v(OUT) val=0.36 rise=1 targ v(OUT) val=1.44 rise=1\n\
+             meas tran fresh_down trig v(OUT) val=1.44 fall=1 targ v(OUT) val=0.36 fall=1\nquit 0\n.endc\n.end\n",
             library(),
             inputs.join(" "),
             t1 = 0.1e-9 + ramp,
@@ -225,6 +227,12 @@ fn max_capacitance_agrees_with_a_transient_of_its_own() {
         let set_by_rise = text.contains("set by the OUT rise in evaluation");
         println!("domino_or{fanin} at {:.6} pF: OUT rise {:.4} ns, OUT fall {:.4} ns; the header names the {}", load * 1e12, up * 1e9, down * 1e9, if set_by_rise { "rise" } else { "fall" });
         assert_eq!(up > down, set_by_rise, "the header names the faster edge");
+
+        // the 80 mV shift slows the inverter pMOS enough to turn the slower edge round
+        let (fresh_up, fresh_down) = (found["fresh_up"], found["fresh_down"]);
+        println!("domino_or{fanin} fresh: OUT rise {:.4} ns, OUT fall {:.4} ns", fresh_up * 1e9, fresh_down * 1e9);
+        assert!(fresh_up < up && (fresh_down - down).abs() < 0.01 * down);
+        assert!(fresh_down > fresh_up, "fresh, the precharge fall is no longer the slower edge");
         assert!((up.max(down) / 1.5e-9 - 1.0).abs() < 0.005 + 0.002, "slower edge {:.4} ns", up.max(down) * 1e9);
     }
 }

@@ -714,7 +714,7 @@ mod tests {
     #[test]
     fn transition_limit_reads_in_seconds_or_fails() {
         let text = tt_header_text();
-        assert_eq!(parse_header(&text, "case").unwrap().default_max_transition, Some(1.5e-9));
+        assert!((parse_header(&text, "case").unwrap().default_max_transition.unwrap() - 1.5e-9).abs() < 1e-21);
         let scaled = replace_line(&text, "time_unit", "    time_unit : \"10ps\";");
         assert!((parse_header(&scaled, "case").unwrap().default_max_transition.unwrap() - 1.5e-11).abs() < 1e-24);
         let without = replace_line(&text, "default_max_transition", "");

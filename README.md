@@ -29,6 +29,7 @@ To run every test and the sign-off, as CI does:
 | `jostle lib --corner tt --dvth 0.05 -o FILE` | Liberty library at one shift, plus `verilog/CELL.v` beside it |
 | `jostle unseen --corner tt --libs lib` | the libraries of every shift compared with direct aged runs at unseen points, report and error histograms in `build/unseen/`; exits 1 on a miss, and before any run on a library that does not cover the corner |
 | `jostle histogram --reference CSV -o FILE.svg` | error histogram of the fresh tables against the kit's, from a signoff run |
+| `jostle size --typical --fanin N -o FILE.spice` | netlist of a footed domino OR of N inputs, sized by the typical rules (see Domino cells) |
 
 `--jobs N` sets the number of parallel ngspice runs of `char` and `lib` (default: every core), and `--char DIR` moves the characterisation results. The corners are tt and tt_dv20, tt_dv50 and tt_dv80, which are tt with every pMOS shifted by 20, 50 or 80 mV.
 
@@ -40,7 +41,7 @@ Every command checks its inputs and its output paths before the first simulation
 
 `unseen` first reads the four libraries of the corner and fails, naming what is missing, unless each holds every cell and arc of the others. Each must also hold every cell that signoff judges, from `[library] cells` and `[[cell]] name` in `signoff/jostle.toml` and the files it includes, unless `signoff/pending` lists the cell as `jostle:liberty:CELL/CORNER/present` (CORNER may be `*`). `--signoff` and `--pending` name other files. These files are read strictly, and a line that cannot be read is an error.
 
-The cells built so far are sky130_fd_sc_hd__nand3_1 and __clkinv_8 of the specification, with __inv_1, __nand2_1 and __buf_1 added so that ABC can map a design onto a library. The domino cells, the remaining kit cells, calc, audit and the fitted polynomial are not built yet. Each stands in `signoff/pending` with the reason.
+The cells built so far are sky130_fd_sc_hd__nand3_1 and __clkinv_8 of the specification, with __inv_1, __nand2_1 and __buf_1 added so that ABC can map a design onto a library. The domino cells are sized (see Domino cells) but not characterised yet, and the remaining kit cells, calc, audit and the fitted polynomial are not built yet. Each stands in `signoff/pending` with the reason.
 
 ## Cell netlists
 
@@ -59,6 +60,35 @@ A subcircuit named like a kit cell takes its pins, functions, pg_pins and area f
 Every port other than VPWR, VGND, VPB and VNB needs exactly one pin line, and a function can name input pins only. VPWR and VGND must be ports. These four ports become the pg_pins, of type primary_power, primary_ground, nwell and pwell. A fact line that is unknown, garbled or repeated, a missing fact, or a pin that is not a port stops jostle with the file and line. Other comment lines are ignored, and fact lines in a file of a kit cell are refused. `tests/cases/nand3_renamed.spice` is an example.
 
 A cell name that is not a kit cell, given to `char` or to `lib --cells`, is read from `cells/NAME.spice`.
+
+## Domino cells
+
+`cells/domino_or4.spice` and `cells/domino_or8.spice` are footed domino OR cells. They are generated files, and you change one by running its command again:
+
+    target/release/jostle size --typical --fanin 8 -o cells/domino_or8.spice
+
+The fan-in can be 1 to 16. The subcircuit `domino_orN` has the ports CLK, IN0 to IN(N-1), OUT, VPWR, VGND, VPB and VNB, and OUT is `CLK&(IN0|IN1|...)`. The devices are those of the hd cells, sky130_fd_pr__nfet_01v8 with its bulk on VNB and sky130_fd_pr__pfet_01v8_hvt with its bulk on VPB, sized by the typical rules of the domino paper (section 2):
+
+| device | gate | drain and source | W (um) | L (um) |
+|---|---|---|---|---|
+| `Xprecharge` (pMOS) | CLK | VPWR, dynamic node | 1.0 | 0.15 |
+| `Xpull0` to `XpullN-1` (nMOS) | IN0 to IN(N-1) | dynamic node, foot | 0.65 | 0.15 |
+| `Xfoot` (nMOS) | CLK | foot, VGND | 0.78 | 0.15 |
+| `Xkeeper` (pMOS) | OUT | VPWR, dynamic node | 0.42 | by bisection |
+| `Xout_n` (nMOS) | dynamic node | OUT, VGND | 0.65 | 0.15 |
+| `Xout_p` (pMOS) | dynamic node | OUT, VPWR | 2.6 | 0.15 |
+
+`jostle size` measures three things in ngspice at tt, 25 C and 1.8 V:
+
+* The keeper length is bisected between 0.15 um and 1 um until the keeper's saturation current (|Vgs| = |Vds| = VDD) is 15% of the current of one input path, within 0.5%. The input path is one pull-down nMOS over the foot, with both gates and the dynamic node at VDD.
+* The input capacitance of sky130_fd_sc_hd__inv_16 pin A, which is the load of the cell's own benches, is measured rise and fall by charge over the swing, as `jostle char` measures pin capacitance.
+* max_capacitance is the load at which the slower OUT edge reaches the header's default_max_transition (1.5 ns at tt) within 0.5%, with every pMOS shifted by 80 mV, the largest library shift. The load is bisected between 1 fF and 2 pF. The testbench (`templates/domino_edges.sp`) starts precharged with CLK low, raises CLK and then IN0 with the other inputs low, which gives the OUT rise of evaluation, and lowers CLK again, which gives the OUT fall of precharge. CLK and IN0 have 0.05 ns edges. OUT must stay low until IN0 rises and come within 1% of VDD of each rail before the next edge, or the command stops.
+
+A bisection whose target lies outside its bracket, or that is not within 0.5% after 40 halvings, stops the command, and both figures are measured again at the values as written. In both written cells the OUT rise sets max_capacitance, because the 80 mV shift slows the inverter pMOS. Fresh, the OUT fall is the slower edge at that load.
+
+The header comment of the file names the command, every measured figure and the edge that set max_capacitance. The fact lines (see Cell netlists) give the pins, the function, the area and max_capacitance in pF. The area has no layout behind it. It is the sum over the devices of (W + 1 um) x (L + 1 um), which allows 0.5 um around every gate.
+
+`tests/domino.rs` compares the written figures with decks of its own: an operating point of the input path and the keeper at the written length, the small-signal capacitance of inv_16 pin A averaged over 19 bias points, and a transient of each cell at its max_capacitance with its own 80 mV gate sources.
 
 ## Tools
 
