@@ -48,8 +48,8 @@ pub const EDGE_SLEW: f64 = 0.05e-9;
 pub const EDGE_STEP: f64 = 2e-12;
 
 /// Time given to each output edge: a fixed part plus a part per farad of load.
-/// The part per farad is about five times the fall slew per farad of the
-/// sized cells, so the output settles well inside it.
+/// The part per farad is about nine times the slower output slew per farad
+/// of the sized cells (4.5 ns/pF at 80 mV), so OUT settles well inside it.
 pub const WINDOW_FIXED: f64 = 1e-9;
 pub const WINDOW_PER_FARAD: f64 = 40e3;
 
@@ -668,13 +668,13 @@ mod tests {
         assert!((falling.x - 0.33).abs() < 0.33 * 0.006);
 
         // an end within the tolerance is taken as it is
-        assert_eq!(bisect(|x| Ok(x), (1.0, 2.0), 1.004, TOLERANCE, MAX_STEPS).unwrap().x, 1.0);
+        assert_eq!(bisect(Ok, (1.0, 2.0), 1.004, TOLERANCE, MAX_STEPS).unwrap().x, 1.0);
     }
 
     #[test]
     fn a_target_outside_the_bracket_fails() {
         for target in [0.5, 3.0] {
-            let message = bisect(|x| Ok(x), (1.0, 2.0), target, TOLERANCE, MAX_STEPS).unwrap_err().to_string();
+            let message = bisect(Ok, (1.0, 2.0), target, TOLERANCE, MAX_STEPS).unwrap_err().to_string();
             println!("{message}");
             assert!(message.contains("lies outside"), "{message}");
         }
@@ -713,8 +713,8 @@ mod tests {
         );
         assert_eq!(failed.unwrap_err().to_string(), "ngspice failed");
         assert!(bisect(|x| Ok(if x > 0.7 { f64::NAN } else { x }), (0.0, 1.0), 0.3, TOLERANCE, MAX_STEPS).is_err());
-        assert!(bisect(|x| Ok(x), (1.0, 1.0), 1.0, TOLERANCE, MAX_STEPS).is_err());
-        assert!(bisect(|x| Ok(x), (0.0, 1.0), 0.0, TOLERANCE, MAX_STEPS).is_err());
+        assert!(bisect(Ok, (1.0, 1.0), 1.0, TOLERANCE, MAX_STEPS).is_err());
+        assert!(bisect(Ok, (0.0, 1.0), 0.0, TOLERANCE, MAX_STEPS).is_err());
     }
 
     #[test]

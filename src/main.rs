@@ -309,7 +309,11 @@ fn run(cli: Cli) -> Result<()> {
 
             // run in a folder of this process, kept only when a deck fails
             let run_root = std::env::temp_dir().join(format!("jostle-size-{}", std::process::id()));
-            let sizing = domino::size(fanin, largest_shift, &run_root)?;
+            let sizing = domino::size(fanin, largest_shift, &run_root);
+            if sizing.is_err() && !run_root.join("failures").exists() {
+                let _ = std::fs::remove_dir_all(&run_root);
+            }
+            let sizing = sizing?;
             let command = format!("jostle size --typical --fanin {fanin} -o {}", output.display());
             let text = domino::netlist_file(&sizing, &command);
             char::cell::from_text(&text, &output, &corner).context("the written netlist does not read back")?;

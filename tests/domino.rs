@@ -49,10 +49,10 @@ fn simulate(deck: &str, folder: &Path) -> std::collections::BTreeMap<String, f64
     let stdout = run::ngspice(deck, folder).unwrap();
     let mut found = std::collections::BTreeMap::new();
     for line in stdout.lines() {
-        if let Some((name, value)) = line.split_once('=') {
-            if let Some(number) = value.split_whitespace().next().and_then(|word| word.parse::<f64>().ok()) {
-                found.insert(name.trim().to_string(), number);
-            }
+        if let Some((name, value)) = line.split_once('=')
+            && let Some(number) = value.split_whitespace().next().and_then(|word| word.parse::<f64>().ok())
+        {
+            found.insert(name.trim().to_string(), number);
         }
     }
     found

@@ -82,7 +82,7 @@ The fan-in can be 1 to 16. The subcircuit `domino_orN` has the ports CLK, IN0 to
 
 * The keeper length is bisected between 0.15 um and 1 um until the keeper's saturation current (|Vgs| = |Vds| = VDD) is 15% of the current of one input path, within 0.5%. The input path is one pull-down nMOS over the foot, with both gates and the dynamic node at VDD.
 * The input capacitance of sky130_fd_sc_hd__inv_16 pin A, which is the load of the cell's own benches, is measured rise and fall by charge over the swing, as `jostle char` measures pin capacitance.
-* max_capacitance is the load at which the slower OUT edge reaches the header's default_max_transition (1.5 ns at tt) within 0.5%, with every pMOS shifted by 80 mV, the largest library shift. The load is bisected between 1 fF and 2 pF. The testbench (`templates/domino_edges.sp`) starts precharged with CLK low, raises CLK and then IN0 with the other inputs low, which gives the OUT rise of evaluation, and lowers CLK again, which gives the OUT fall of precharge. CLK and IN0 have 0.05 ns edges. OUT must stay low until IN0 rises and come within 1% of VDD of each rail before the next edge, or the command stops.
+* max_capacitance is the load at which the slower OUT edge reaches the header's default_max_transition (1.5 ns at tt) within 0.5%, with every pMOS shifted by 80 mV, the largest library shift. The load is bisected between 1 fF and 2 pF. The testbench (`templates/domino_edges.sp`) starts precharged with CLK low, raises CLK and then IN0 with the other inputs low, which gives the OUT rise of evaluation, and lowers CLK again, which gives the OUT fall of precharge. CLK and IN0 switch with a slew of 0.05 ns. OUT must stay low until IN0 rises and come within 1% of VDD of each rail before the next edge, or the command stops.
 
 A bisection whose target lies outside its bracket, or that is not within 0.5% after 40 halvings, stops the command, and both figures are measured again at the values as written. In both written cells the OUT rise sets max_capacitance, because the 80 mV shift slows the inverter pMOS. Fresh, the OUT fall is the slower edge at that load.
 
