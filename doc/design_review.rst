@@ -206,7 +206,7 @@ Probes of commit 61f3444 fed the commands bad inputs of every kind (command line
      - A negative ``--dvth`` is refused as "must include 0". The write errors of ``histogram`` and ``unseen`` name no path, and ``unseen`` fails on its output only after all its runs. ``PDK_ROOT`` falls back to a default that the README does not give. A failed ``netlist`` leaves empty folders.
      - low
      - ``--dvth`` of ``lib`` and ``char`` takes negative numbers, so the range check answers ("shifts must lie between 0 and 0.3 V", or "not a characterised shift"). The outputs of ``lib``, ``unseen``, ``histogram`` and ``char`` are checked by making the folder and a temporary file there, which are then removed, before any simulation, and every read and write error names its path. ``PDK_ROOT`` is required. ``netlist`` makes its folder only once every cell has been read.
-     - ``tests/bad_inputs.rs``, which runs the 67 cases of ``tests/cases/bad/cases.tsv`` with no ngspice on the path and checks each message, that nothing was written and that the corpus ends within a minute, the tests in ``src/output.rs``, and ``shifts_lie_between_0_and_0_3_volts_with_0_among_them`` in ``src/char/mod.rs``.
+     - ``tests/bad_inputs.rs``, which runs the cases of ``tests/cases/bad/cases.tsv`` with no ngspice on the path and checks each message, that nothing was written and that the corpus ends within a minute, the tests in ``src/output.rs``, and ``shifts_lie_between_0_and_0_3_volts_with_0_among_them`` in ``src/char/mod.rs``.
    * - P10
      - A result is saved under the cell name alone. ``jostle char`` on a file whose subcircuit has a kit cell's name but edited devices overwrote that cell's result, and a later ``jostle lib`` reused it without a word. This was found while ``char`` learnt to read netlist files.
      - medium
