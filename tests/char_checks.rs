@@ -1,5 +1,7 @@
 // Measurement checks against second simulations
 
+mod common;
+
 use jostle::char::{self, measure::{Drive, Point, Request}};
 use jostle::kit;
 use jostle::spice::{deck, run};
@@ -105,23 +107,8 @@ fn pin_capacitance_agrees_with_small_signal_average() {
 
     // small-signal capacitance at 19 bias points across the swing, averaged
     let models = deck::model_section(&kit::combined_models().unwrap(), "tt").unwrap();
-    let netlist = std::fs::read_to_string(kit::cell_netlists().unwrap()).unwrap();
-    let start = netlist.find(".subckt sky130_fd_sc_hd__nand3_1 ").unwrap();
-    let end = start + netlist[start..].find(".ends").unwrap() + 5;
-    let mut lines = String::new();
-    for k in 0..19 {
-        lines += &format!("alterparam bias={}\nreset\nac lin 1 1e6 1e6\nlet c{k} = -imag(i(vin))/(2*pi*1e6)\nprint c{k}\n", 1.8 * k as f64 / 18.0);
-    }
-    let text = format!(
-        "small-signal input capacitance of nand3_1 A\n{models}\n{}\n.param bias=0\n.temp 25\nvpower vpwr 0 1.8\nvin a 0 dc {{bias}} ac 1\nvb b 0 1.8\nvc c 0 1.8\nx1 a b c 0 0 vpwr vpwr y sky130_fd_sc_hd__nand3_1\ncl y 0 0.5f\n.control\n{lines}.endc\n.end\n",
-        &netlist[start..end]
-    );
-    let stdout = run::ngspice(&text, &root.join("ac")).unwrap();
-    let values = run::measures(&stdout, "c").unwrap();
-    assert_eq!(values.len(), 19, "every bias point must print");
-    let samples: Vec<f64> = (0..19).map(|k| values[&format!("c{k}")]).collect();
-    let mean = (samples[0] + samples[18]) / 2.0 + samples[1..18].iter().sum::<f64>();
-    let mean = mean / 18.0;
+    let instance = "x1 a b c 0 0 vpwr vpwr y sky130_fd_sc_hd__nand3_1";
+    let mean = common::small_signal_capacitance(&models, "sky130_fd_sc_hd__nand3_1", instance, "vb b 0 1.8\nvc c 0 1.8", &root.join("ac"));
     println!("charge over swing: rise {:.3} fF, fall {:.3} fF; small-signal average {:.3} fF", rise * 1e15, fall * 1e15, mean * 1e15);
     for value in [rise, fall] {
         assert!((value / mean - 1.0).abs() < 0.15, "{:.3} fF against {:.3} fF", value * 1e15, mean * 1e15);

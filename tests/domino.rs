@@ -1,5 +1,7 @@
 // Domino cells written by jostle size, against simulations of their own
 
+mod common;
+
 use jostle::char::cell;
 use jostle::kit;
 use jostle::spice::{age, netlist, run};
@@ -127,7 +129,7 @@ fn currents_and_keeper_length_agree_with_an_operating_point_deck() {
     let (_, keeper_length) = sizes(4, "Xkeeper");
     assert_eq!(sizes(8, "Xkeeper").1, keeper_length, "both fan-ins share one keeper");
 
-    // the devices at the brief's sizes, with an ammeter in the path and the keeper's own drain current
+    // the devices at the typical sizes, with an ammeter in the path and the keeper's own drain current
     let deck = format!(
         "operating point of one domino input path and its keeper\n{}\n.temp 25\n\
          vsupply supply 0 1.8\nvammeter supply drain 0\nvgates gates 0 1.8\n\
@@ -161,21 +163,7 @@ fn inverter_capacitance_agrees_with_small_signal_average() {
     assert_eq!(figure(&other, "rise"), figure(&text, "rise"));
 
     // small-signal capacitance at 19 bias points across the swing, averaged
-    let netlist = std::fs::read_to_string(kit::cell_netlists().unwrap()).unwrap();
-    let start = netlist.find(".subckt sky130_fd_sc_hd__inv_16 ").unwrap();
-    let end = start + netlist[start..].find(".ends").unwrap() + 5;
-    let mut lines = String::new();
-    for k in 0..19 {
-        lines += &format!("alterparam bias={}\nreset\nac lin 1 1e6 1e6\nlet c{k} = -imag(i(vin))/(2*pi*1e6)\nprint c{k}\n", 1.8 * k as f64 / 18.0);
-    }
-    let deck = format!(
-        "small-signal input capacitance of inv_16 A\n{}\n{}\n.param bias=0\n.temp 25\nvpower vpwr 0 1.8\nvin a 0 dc {{bias}} ac 1\nx1 a 0 0 vpwr vpwr y sky130_fd_sc_hd__inv_16\ncl y 0 0.5f\n.control\n{lines}.endc\n.end\n",
-        library(),
-        &netlist[start..end]
-    );
-    let found = simulate(&deck, &root);
-    let samples: Vec<f64> = (0..19).map(|k| *found.get(&format!("c{k}")).unwrap_or_else(|| panic!("bias point {k} did not print"))).collect();
-    let mean = ((samples[0] + samples[18]) / 2.0 + samples[1..18].iter().sum::<f64>()) / 18.0;
+    let mean = common::small_signal_capacitance(&library(), "sky130_fd_sc_hd__inv_16", "x1 a 0 0 vpwr vpwr y sky130_fd_sc_hd__inv_16", "", &root);
     println!("inv_16 A: charge over swing rise {:.3} fF, fall {:.3} fF; small-signal average {:.3} fF", rise * 1e15, fall * 1e15, mean * 1e15);
     for value in [rise, fall] {
         assert!((value / mean - 1.0).abs() < 0.15, "{:.3} fF against {:.3} fF", value * 1e15, mean * 1e15);
