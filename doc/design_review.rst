@@ -232,3 +232,8 @@ The case below was found while ``jostle size`` was written.
      - low
      - max_capacitance is set by the slower of both edges as measured at the largest shift, and the netlist header names that edge.
      - ``the_slower_edge_wins_in_either_order`` in ``src/domino.rs``, and ``max_capacitance_agrees_with_a_transient_of_its_own`` in ``tests/domino.rs``, which requires the rise to be slower at 80 mV and the fall to be slower fresh.
+   * - P11
+     - Two runs that share a missing run folder both make it in their write check, and the first to clean up removes it between the other's mkdir and its test file, so the other stops with "cannot write in .../run: No such file or directory". A clean-clone CI run at 34ba1c6 failed this way in ``two_runs_sharing_a_run_root_give_their_own_results``.
+     - medium
+     - The write check makes the folder again when it vanishes between the two steps, at most five times. Cleanup removes only empty folders, so a folder in use is never taken away.
+     - ``checks_that_share_a_missing_folder_all_pass`` in ``src/output.rs`` (four threads, 200 rounds; it fails at once with a single try), and ``two_runs_sharing_a_run_root_give_their_own_results`` in ``tests/ngspice_faults.rs``.

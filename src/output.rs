@@ -6,6 +6,9 @@ use std::sync::atomic::{AtomicUsize, Ordering};
 
 static PROBES: AtomicUsize = AtomicUsize::new(0);
 
+/// Tries of one write check when its folder vanishes under it.
+const ATTEMPTS: usize = 5;
+
 /// Check that a file can be written at `path`: make its folder, open a
 /// temporary file there, then remove the file and every folder made for it,
 /// so that a later failure leaves nothing behind.
@@ -36,10 +39,19 @@ pub fn check_folder(folder: &Path) -> Result<()> {
         missing = step.parent();
     }
 
+    // Another run's check may remove an empty folder that both made, between
+    // this check's mkdir and its open, so a vanished folder is made again.
     let probe = folder.join(format!(".jostle-write-check-{}-{}", std::process::id(), PROBES.fetch_add(1, Ordering::Relaxed)));
-    let outcome = std::fs::create_dir_all(folder)
-        .with_context(|| format!("cannot make folder {}", folder.display()))
-        .and_then(|_| std::fs::OpenOptions::new().write(true).create_new(true).open(&probe).with_context(|| format!("cannot write in {}", folder.display())));
+    let mut outcome = Err(anyhow::anyhow!("no attempt"));
+    for _ in 0..ATTEMPTS {
+        outcome = std::fs::create_dir_all(folder)
+            .with_context(|| format!("cannot make folder {}", folder.display()))
+            .and_then(|_| std::fs::OpenOptions::new().write(true).create_new(true).open(&probe).with_context(|| format!("cannot write in {}", folder.display())));
+        let vanished = outcome.as_ref().err().and_then(|error| error.downcast_ref::<std::io::Error>()).is_some_and(|error| error.kind() == std::io::ErrorKind::NotFound);
+        if !vanished {
+            break;
+        }
+    }
     if outcome.is_ok() {
         std::fs::remove_file(&probe).with_context(|| format!("cannot remove {}", probe.display()))?;
     }
@@ -77,6 +89,23 @@ mod tests {
         assert!(!folder.join("a").exists(), "the check must remove the folders it made");
         check_file(&folder.join("report.md")).unwrap();
         assert_eq!(std::fs::read_dir(&folder).unwrap().count(), 0);
+        std::fs::remove_dir_all(folder).unwrap();
+    }
+
+    #[test]
+    fn checks_that_share_a_missing_folder_all_pass() {
+        // concurrent checks may leave the shared folder, but none may fail
+        let folder = scratch("shared");
+        let shared = folder.join("run");
+        for round in 0..200 {
+            let threads: Vec<_> = (0..4).map(|_| {
+                let shared = shared.clone();
+                std::thread::spawn(move || check_folder(&shared))
+            }).collect();
+            for thread in threads {
+                thread.join().unwrap().unwrap_or_else(|error| panic!("round {round}: {error:#}"));
+            }
+        }
         std::fs::remove_dir_all(folder).unwrap();
     }
 
