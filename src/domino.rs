@@ -152,6 +152,11 @@ pub fn subckt_text(fanin: usize, keeper_length: f64) -> String {
     text + ".ends\n"
 }
 
+/// How the area of a domino cell is estimated, for the netlist and the libraries.
+pub fn area_rule() -> String {
+    format!("sum over the devices of (W + {}) x (L + {}) um^2, an estimate with no layout behind it", 2.0 * AREA_MARGIN, 2.0 * AREA_MARGIN)
+}
+
 pub fn area(fanin: usize, keeper_length: f64) -> f64 {
     devices(fanin, keeper_length).iter().map(Transistor::area).sum()
 }
@@ -554,7 +559,7 @@ pub fn netlist_file(sizing: &Sizing, command: &str) -> String {
             sizing.slews.fall * 1e9,
             EDGE_SLEW * 1e9
         ),
-        format!("* Area: sum over the devices of (W + {}) x (L + {}) um^2, an estimate with no layout behind it.", 2.0 * AREA_MARGIN, 2.0 * AREA_MARGIN),
+        format!("* Area: {}.", area_rule()),
         "*".to_string(),
         format!("* {} pin CLK input", char::cell::MARK),
     ];
@@ -564,6 +569,7 @@ pub fn netlist_file(sizing: &Sizing, command: &str) -> String {
     lines.push(format!("* {} pin OUT output function \"{}\"", char::cell::MARK, function(fanin)));
     lines.push(format!("* {} area {:.4}", char::cell::MARK, area(fanin, sizing.keeper_length)));
     lines.push(format!("* {} max_capacitance {:.6}", char::cell::MARK, sizing.max_capacitance * 1e12));
+    lines.push(format!("* {} precharge \"!CLK\"", char::cell::MARK));
     lines.push(String::new());
     lines.join("\n") + "\n" + &subckt_text(fanin, sizing.keeper_length)
 }

@@ -148,6 +148,12 @@ pub const KIT_CELLS: [&str; 5] = [
     "sky130_fd_sc_hd__buf_1",
 ];
 
+/// The project's own cells, from `cells/NAME.spice`.
+pub const OWN_CELLS: [&str; 2] = ["domino_or4", "domino_or8"];
+
+/// Own cells that the libraries hold.
+pub const OWN_LIBRARY_CELLS: [&str; 1] = ["domino_or4"];
+
 #[cfg(test)]
 mod tests {
     use super::*;

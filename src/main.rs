@@ -28,7 +28,7 @@ enum Command {
     Netlist {
         #[arg(long)]
         corner: String,
-        /// cells to write, by name or as netlist files ending in .spice or .sp (default: every library cell)
+        /// cells to write, by name or as netlist files ending in .spice or .sp (default: every kit and own cell)
         cells: Vec<String>,
         #[arg(long, default_value = "build/netlists")]
         out: PathBuf,
@@ -59,7 +59,7 @@ enum Command {
         dvth: String,
         #[arg(short, long)]
         output: PathBuf,
-        /// cells, comma separated (default: every kit cell of the library)
+        /// cells, comma separated (default: every cell of the library)
         #[arg(long)]
         cells: Option<String>,
         #[arg(long, default_value = CHAR_FOLDER)]
@@ -218,7 +218,7 @@ fn run(cli: Cli) -> Result<()> {
         }
         Command::Netlist { corner, cells, out } => {
             let corner = kit::corner(&corner)?;
-            let cells: Vec<String> = if cells.is_empty() { kit::KIT_CELLS.iter().map(|c| c.to_string()).collect() } else { cells };
+            let cells: Vec<String> = if cells.is_empty() { kit::KIT_CELLS.iter().chain(&kit::OWN_CELLS).map(|c| c.to_string()).collect() } else { cells };
             for path in spice::age::write_netlists(&corner, &cells, &out)? {
                 println!("{}", path.display());
             }
@@ -341,7 +341,7 @@ fn run(cli: Cli) -> Result<()> {
             let pool = pool(jobs)?;
             let cells: Vec<String> = match &cell_argument {
                 Some(list) => cell_list(list)?,
-                None => kit::KIT_CELLS.iter().map(|c| c.to_string()).collect(),
+                None => kit::KIT_CELLS.iter().chain(&kit::OWN_LIBRARY_CELLS).map(|c| c.to_string()).collect(),
             };
 
             // read the saved results; a missing one is characterised below
@@ -426,7 +426,11 @@ fn run(cli: Cli) -> Result<()> {
             if char_dir != Path::new(CHAR_FOLDER) {
                 command += &format!(" --char {}", char_dir.display());
             }
-            let comment = format!("Command: {command}\nEvery pMOS threshold is shifted by {millivolts} mV.");
+            let mut comment = format!("Command: {command}\nEvery pMOS threshold is shifted by {millivolts} mV.");
+            let estimated: Vec<&str> = views.iter().filter(|view| !char::cell::is_kit_name(&view.name)).map(|view| view.name.as_str()).collect();
+            if !estimated.is_empty() {
+                comment += &format!("\nArea of {}: {}.", estimated.join(", "), domino::area_rule());
+            }
             let text = liberty::writer::write_library(&header, &name, &comment, &views)?;
             output::write(&output, &text)?;
             for (cell, model) in &models {

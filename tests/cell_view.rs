@@ -1,6 +1,6 @@
 // Cell views and Verilog models of saved results
 
-use jostle::char::{self, ArcResult, CellResult, StateResult, Tables};
+use jostle::char::{self, ArcKind, ArcResult, CellResult, StateResult, Tables};
 use jostle::liberty::verilog::verilog_model;
 use jostle::model::{CellView, Direction, PgPin, Sense};
 use std::collections::BTreeMap;
@@ -39,6 +39,8 @@ fn nand2() -> CellResult {
         drives: Vec::new(),
         converged: (Vec::new(), Vec::new()),
         transients: 0,
+        kind: ArcKind::Combinational,
+        scan: None,
     };
     CellResult {
         cell: "sky130_fd_sc_hd__nand2_1".into(),
@@ -51,6 +53,7 @@ fn nand2() -> CellResult {
         capacitance: [("A".to_string(), vec![(2.3e-15, 2.2e-15); 4]), ("B".to_string(), vec![(2.4e-15, 2.2e-15); 4])].into_iter().collect(),
         arcs: vec![arc("A", 2), arc("B", 1)],
         netlist: String::new(),
+        precharge: None,
     }
 }
 

@@ -25,6 +25,16 @@ pub struct Cell {
     pub facts: KitCell,
     /// largest load of the index (F)
     pub largest_load: f64,
+    /// clock and dynamic node of a domino cell
+    pub precharge: Option<Precharge>,
+}
+
+/// A domino cell precharges while its clock is low.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Precharge {
+    pub clock: String,
+    /// the node that the precharge pMOS pulls up, inside the subcircuit
+    pub node: String,
 }
 
 impl Cell {
@@ -33,7 +43,7 @@ impl Cell {
     }
 }
 
-fn is_kit_name(name: &str) -> bool {
+pub fn is_kit_name(name: &str) -> bool {
     name.to_ascii_lowercase().starts_with(&format!("{}__", kit::LIBRARY))
 }
 
@@ -73,8 +83,9 @@ pub fn from_text(text: &str, path: &Path, corner: &Corner) -> Result<Cell> {
         }
         return kit_cell(subckt, corner, &file);
     }
-    let (facts, largest) = file_facts(&subckt, &facts, &file)?;
-    Ok(Cell { subckt, facts, largest_load: largest })
+    let (facts, largest, clock) = file_facts(&subckt, &facts, &file)?;
+    let precharge = clock.map(|clock| dynamic_node(&subckt, &clock, &file).map(|node| Precharge { clock, node })).transpose()?;
+    Ok(Cell { subckt, facts, largest_load: largest, precharge })
 }
 
 fn kit_cell(subckt: Subckt, corner: &Corner, file: &str) -> Result<Cell> {
@@ -88,7 +99,7 @@ fn kit_cell(subckt: Subckt, corner: &Corner, file: &str) -> Result<Cell> {
         bail!("{file}: port {port} of {} is no pin of the kit cell", subckt.name);
     }
     let largest_load = largest_load(&liberty, &subckt.name)?;
-    Ok(Cell { subckt, facts, largest_load })
+    Ok(Cell { subckt, facts, largest_load, precharge: None })
 }
 
 fn power_type(port: &str) -> Option<&'static str> {
@@ -101,6 +112,8 @@ enum Fact {
     Output { pin: String, function: String, three_state: Option<String> },
     Area(f64),
     MaxCapacitance(f64),
+    /// the clock pin of a cell that precharges while it is low
+    Precharge(String),
 }
 
 /// Split a fact into words; a double-quoted string is one word, kept with its quotes.
@@ -151,7 +164,7 @@ fn bare(word: &str) -> bool {
 }
 
 fn fact(body: &str) -> std::result::Result<Fact, String> {
-    const FORMS: &str = "`pin NAME input`, `pin NAME output function \"EXPRESSION\"` (with an optional `three_state \"EXPRESSION\"`), `area UM2` and `max_capacitance PF`";
+    const FORMS: &str = "`pin NAME input`, `pin NAME output function \"EXPRESSION\"` (with an optional `three_state \"EXPRESSION\"`), `area UM2`, `max_capacitance PF` and `precharge \"!CLOCK\"`";
     let words = words(body)?;
     let text: Vec<&str> = words.iter().map(String::as_str).collect();
     match text.as_slice() {
@@ -167,7 +180,14 @@ fn fact(body: &str) -> std::result::Result<Fact, String> {
         }
         ["area", value] => Ok(Fact::Area(positive(value, "area")?)),
         ["max_capacitance", value] => Ok(Fact::MaxCapacitance(positive(value, "max_capacitance")?)),
-        ["pin" | "area" | "max_capacitance", ..] => Err(format!("cannot read this {} line; the forms are {FORMS}", text[0])),
+        ["precharge", condition] => {
+            let text = quoted(condition).ok_or("precharge must be a quoted expression")?;
+            match text.trim().strip_prefix('!').map(str::trim) {
+                Some(clock) if !clock.is_empty() && clock.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') => Ok(Fact::Precharge(clock.to_string())),
+                _ => Err(format!("precharge takes the form \"!CLOCK\" (a domino cell precharges while its clock is low), got {condition}")),
+            }
+        }
+        ["pin" | "area" | "max_capacitance" | "precharge", ..] => Err(format!("cannot read this {} line; the forms are {FORMS}", text[0])),
         [] => Err(format!("empty fact line; the forms are {FORMS}")),
         [other, ..] => Err(format!("unknown fact {other:?}; the forms are {FORMS}")),
     }
@@ -189,10 +209,11 @@ fn fact_lines(text: &str, file: &str) -> Result<Vec<(usize, Fact)>> {
     Ok(found)
 }
 
-/// Facts of a cell that is not in the kit, and its largest load in farads.
-fn file_facts(subckt: &Subckt, facts: &[(usize, Fact)], file: &str) -> Result<(KitCell, f64)> {
+/// Facts of a cell that is not in the kit, its largest load in farads and its
+/// precharge clock, if any.
+fn file_facts(subckt: &Subckt, facts: &[(usize, Fact)], file: &str) -> Result<(KitCell, f64, Option<String>)> {
     let name = &subckt.name;
-    let (mut area, mut largest) = (None, None);
+    let (mut area, mut largest, mut clock) = (None, None, None);
     let (mut inputs, mut outputs, mut three_state) = (Vec::new(), Vec::new(), Vec::new());
     let mut pins: Vec<(String, usize)> = Vec::new();
     let mut expressions: Vec<(usize, String, String)> = Vec::new();
@@ -210,6 +231,12 @@ fn file_facts(subckt: &Subckt, facts: &[(usize, Fact)], file: &str) -> Result<(K
             Fact::MaxCapacitance(value) => {
                 if largest.replace(*value).is_some() {
                     return Err(at("a second max_capacitance line".into()));
+                }
+                continue;
+            }
+            Fact::Precharge(pin) => {
+                if clock.replace((*line, pin.clone())).is_some() {
+                    return Err(at("a second precharge line".into()));
                 }
                 continue;
             }
@@ -272,9 +299,37 @@ fn file_facts(subckt: &Subckt, facts: &[(usize, Fact)], file: &str) -> Result<(K
     if outputs.is_empty() {
         bail!("{file}: {name} has no output pin");
     }
+    if let Some((line, pin)) = &clock
+        && !inputs.contains(pin)
+    {
+        bail!("{file}:{line}: the precharge clock {pin} is not an input of {name}");
+    }
     let area = area.ok_or_else(|| anyhow!("{file}: {name} has no `* {MARK} area` line"))?;
     let largest = largest.ok_or_else(|| anyhow!("{file}: {name} has no `* {MARK} max_capacitance` line"))?;
-    Ok((KitCell { name: name.clone(), area, pg_pins, inputs, outputs, three_state }, largest * 1e-12))
+    Ok((KitCell { name: name.clone(), area, pg_pins, inputs, outputs, three_state }, largest * 1e-12, clock.map(|(_, pin)| pin)))
+}
+
+/// The dynamic node of a domino cell: the one node other than a supply that
+/// the pMOS gated by the clock connects to. It is found by connection, so
+/// device names do not matter.
+fn dynamic_node(subckt: &Subckt, clock: &str, file: &str) -> Result<String> {
+    let mut nodes: Vec<String> = Vec::new();
+    for device in &subckt.devices {
+        if !crate::spice::age::is_pmos(&device.model) || device.nodes.len() < 3 || !device.nodes[1].eq_ignore_ascii_case(clock) {
+            continue;
+        }
+        for node in [&device.nodes[0], &device.nodes[2]] {
+            if power_type(node).is_none() && !nodes.iter().any(|known| known.eq_ignore_ascii_case(node)) {
+                nodes.push(node.clone());
+            }
+        }
+    }
+    match nodes.as_slice() {
+        [node] if !subckt.ports.iter().any(|port| port.eq_ignore_ascii_case(node)) => Ok(node.clone()),
+        [node] => bail!("{file}: the precharge pMOS of {} drives port {node}, not an inner dynamic node", subckt.name),
+        [] => bail!("{file}: {} has no pMOS gated by its precharge clock {clock}", subckt.name),
+        _ => bail!("{file}: the pMOS gated by {clock} in {} reach {} nodes ({}), not one dynamic node", subckt.name, nodes.len(), nodes.join(", ")),
+    }
 }
 
 #[cfg(test)]

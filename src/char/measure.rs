@@ -14,6 +14,8 @@ use std::sync::Mutex;
 
 pub const ARC_TEMPLATE: &str = include_str!("../../templates/arc.sp");
 pub const PINCAP_TEMPLATE: &str = include_str!("../../templates/pincap.sp");
+pub const DOMINO_CLOCK_TEMPLATE: &str = include_str!("../../templates/domino_clock.sp");
+pub const DOMINO_INPUT_TEMPLATE: &str = include_str!("../../templates/domino_input.sp");
 
 /// Points of one deck; small enough to spread a cell over the workers.
 pub const CHUNK: usize = 24;
@@ -31,6 +33,14 @@ pub const WINDOW_MARGIN: f64 = 1.5;
 
 /// Reruns of an unsettled point, each with its window doubled.
 pub const MAX_STRETCHES: usize = 2;
+
+/// A domino's dynamic node must end each phase beyond this share of VDD from
+/// the rail it left.
+pub const DYNAMIC_MARGIN: f64 = 0.1;
+
+/// Time that the clock of a domino input bench is held high before the
+/// input rises, after its own ramp (s).
+pub const CLOCK_HOLD: f64 = 0.2e-9;
 
 /// Output edge and settling time of one side state against load, measured
 /// once per cell and corner at the fastest input slew.
@@ -141,6 +151,8 @@ pub struct Bench {
     pub run_root: PathBuf,
     /// multiplies every transient step; 1 except in the step convergence test
     pub step_scale: f64,
+    /// the clock and dynamic node of a domino cell, whose benches precharge first
+    pub domino: Option<super::cell::Precharge>,
 }
 
 /// One simulated grid point of one side state.
@@ -228,6 +240,12 @@ impl Bench {
     /// window that `drive` predicts, times `stretch`.
     #[allow(clippy::too_many_arguments)]
     pub fn arc_deck(&self, related: &str, pin: &str, sides: &BTreeMap<String, bool>, positive: bool, drive: &Drive, stretch: f64, points: &[Point]) -> Result<Job> {
+        if let Some(precharge) = &self.domino {
+            if !positive {
+                bail!("{} {related} to {pin}: a domino arc is positive unate", self.cell);
+            }
+            return self.domino_deck(precharge, related, pin, sides, drive, stretch, points);
+        }
         let h = &self.header;
         let vdd = self.corner.vdd;
         let ramp_per_slew = ramp_per_slew(h)?;
@@ -306,6 +324,107 @@ impl Bench {
         Ok(out)
     }
 
+    /// A domino delay and slew deck. With the clock as `related`, the inputs
+    /// sit at `sides`, the clock rise evaluates and its fall precharges. With
+    /// an input as `related`, the clock rises with every input low, the input
+    /// rises in evaluation, and the clock falls to precharge; the second edge
+    /// then belongs to the clock and only checks the bench.
+    #[allow(clippy::too_many_arguments)]
+    fn domino_deck(&self, precharge: &super::cell::Precharge, related: &str, pin: &str, sides: &BTreeMap<String, bool>, drive: &Drive, stretch: f64, points: &[Point]) -> Result<Job> {
+        let h = &self.header;
+        let vdd = self.corner.vdd;
+        let ramp_per_slew = ramp_per_slew(h)?;
+        let clocked = related == precharge.clock;
+        let mut sides = sides.clone();
+        if !clocked && sides.remove(&precharge.clock) != Some(true) {
+            bail!("{} {related} to {pin}: a domino input arc needs its clock {} high", self.cell, precharge.clock);
+        }
+        let (rise_low, rise_high) = (h.slew_lower_rise * vdd, h.slew_upper_rise * vdd);
+        let (fall_high, fall_low) = (h.slew_upper_fall * vdd, h.slew_lower_fall * vdd);
+        let node = format!("xdut.{}", precharge.node);
+        let mut lines = Vec::new();
+        for (k, point) in points.iter().enumerate() {
+            let ramp = point.slew * ramp_per_slew;
+            let window = stretch * drive.window(ramp, point.load);
+            let clock = 0.1e-9;
+            let first = if clocked { clock } else { clock + ramp + stretch * CLOCK_HOLD };
+            let second = first + window;
+            let stop = second + window;
+            let trigger_fall = if clocked { related } else { precharge.clock.as_str() };
+            lines.push(format!(
+                "alterparam slew={:e}\nalterparam cload={:e}\nalterparam shift={}\n{}alterparam tfirst={first:e}\nalterparam tsecond={second:e}\nreset\ntran {:e} {stop:e}\n\
+                 meas tran jm{k}_d1 trig v({related}) val={:.4} rise=1 targ v({pin}) val={:.4} rise=1 td={first:e}\n\
+                 meas tran jm{k}_s1 trig v({pin}) val={rise_low:.4} rise=1 td={first:e} targ v({pin}) val={rise_high:.4} rise=1 td={first:e}\n\
+                 meas tran jm{k}_d2 trig v({trigger_fall}) val={:.4} fall=1 targ v({pin}) val={:.4} fall=1 td={second:e}\n\
+                 meas tran jm{k}_s2 trig v({pin}) val={fall_high:.4} fall=1 td={second:e} targ v({pin}) val={fall_low:.4} fall=1 td={second:e}\n\
+                 meas tran jm{k}_v0 find v({pin}) at={first:e}\n\
+                 meas tran jm{k}_v1 find v({pin}) at={second:e}\n\
+                 meas tran jm{k}_v2 find v({pin}) at={:e}\n\
+                 meas tran jm{k}_n0 find v({node}) at={first:e}\n\
+                 meas tran jm{k}_n1 find v({node}) at={second:e}\n\
+                 meas tran jm{k}_n2 find v({node}) at={:e}",
+                point.slew,
+                point.load,
+                point.shift,
+                if clocked { String::new() } else { format!("alterparam tclock={clock:e}\n") },
+                Self::step(point.load, drive) * self.step_scale,
+                h.input_threshold_rise * vdd,
+                h.output_threshold_rise * vdd,
+                h.input_threshold_fall * vdd,
+                h.output_threshold_fall * vdd,
+                stop - 1e-12,
+                stop - 1e-12,
+            ));
+        }
+        let mut values = self.common(related, pin, &sides);
+        values.insert("ramp_per_slew", format!("{ramp_per_slew}"));
+        values.insert("node", precharge.node.clone());
+        values.insert("points", lines.join("\n"));
+        let template = if clocked {
+            DOMINO_CLOCK_TEMPLATE
+        } else {
+            values.insert("clock", precharge.clock.clone());
+            DOMINO_INPUT_TEMPLATE
+        };
+        Ok(Job { text: deck::fill(template, &values)?, points: points.len(), label: format!("{} {related} to {pin} at {}", self.cell, describe(points)) })
+    }
+
+    /// Read the edges of a domino deck's points. The output must sit low before
+    /// evaluation, reach VDD before precharge and return to ground, or the point
+    /// runs again with a longer window. The dynamic node must be high before
+    /// evaluation, low after it and high after precharge, each within 10% of
+    /// VDD; a node between is an error for the cell, never a default.
+    pub fn domino_results(&self, stdout: &str, count: usize) -> Result<Vec<Outcome>> {
+        let found = run::measures(stdout, "jm")?;
+        let vdd = self.corner.vdd;
+        let mut out = Vec::with_capacity(count);
+        for k in 0..count {
+            let get = |name: &str| {
+                found.get(&format!("jm{k}_{name}")).copied().with_context(|| format!("measurement jm{k}_{name} missing from the ngspice output"))
+            };
+            let (v0, v1, v2) = (get("v0")?, get("v1")?, get("v2")?);
+            let (n0, n1, n2) = (get("n0")?, get("n1")?, get("n2")?);
+
+            // check the output at each phase end, then the dynamic node
+            if v0.abs() > SETTLED * vdd || (v1 - vdd).abs() > SETTLED * vdd || v2.abs() > SETTLED * vdd {
+                out.push(Outcome::Unsettled(format!("output not settled ({v0:.3} V before evaluation, {v1:.3} V after it, {v2:.3} V after precharge)")));
+                continue;
+            }
+            for (value, high, when) in [(n0, true, "before evaluation"), (n1, false, "after evaluation"), (n2, true, "after precharge")] {
+                let held = if high { value >= (1.0 - DYNAMIC_MARGIN) * vdd } else { value <= DYNAMIC_MARGIN * vdd };
+                if !held {
+                    bail!("point {k}: the dynamic node is at {value:.3} V {when}, not within {:.0}% of {}", DYNAMIC_MARGIN * 100.0, if high { "VDD" } else { "ground" });
+                }
+            }
+            let (d1, s1, d2, s2) = (get("d1")?, get("s1")?, get("d2")?, get("s2")?);
+            if d1 <= 0.0 && d1.abs() > 1e-9 || s1 <= 0.0 || s2 <= 0.0 {
+                bail!("point {k}: unphysical delay or slew ({d1:e}, {s1:e}, {s2:e})");
+            }
+            out.push(Outcome::Settled(Edges { rise_delay: d1, rise_slew: s1, fall_delay: d2, fall_slew: s2 }));
+        }
+        Ok(out)
+    }
+
     /// A pin capacitance deck: charge delivered by the input source over each
     /// swing, at every shift.
     #[allow(clippy::too_many_arguments)]
@@ -326,6 +445,11 @@ impl Bench {
             ));
         }
         let mut values = self.common(related, pin, sides);
+        let nodeset = match &self.domino {
+            Some(precharge) => format!(".nodeset v(xdut.{})={}", precharge.node, self.corner.vdd),
+            None => String::new(),
+        };
+        values.insert("nodeset", nodeset);
         values.insert("ramp", format!("{ramp:e}"));
         values.insert("cload", format!("{load:e}"));
         values.insert("tsecond", format!("{second:e}"));
@@ -393,7 +517,10 @@ impl Bench {
             }
             let read = |index: usize, stdout: &str| {
                 let (r, chunk) = &owners[index];
-                self.arc_results(stdout, requests[*r].positive, chunk.len())
+                match &self.domino {
+                    Some(_) => self.domino_results(stdout, chunk.len()),
+                    None => self.arc_results(stdout, requests[*r].positive, chunk.len()),
+                }
             };
             let outputs = run_all(&jobs, &self.model_key, &self.run_root, label, read)?;
 
@@ -589,6 +716,7 @@ mod tests {
             shift_parameters: vec!["dvth_x0".into()],
             run_root: PathBuf::from("unused"),
             step_scale: 1.0,
+            domino: None,
         }
     }
 

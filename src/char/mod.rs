@@ -63,6 +63,33 @@ impl Miss {
     }
 }
 
+/// How an arc is benched and written.
+#[derive(Clone, Copy, Debug, Default, PartialEq, Eq, Serialize, Deserialize)]
+#[serde(rename_all = "snake_case")]
+pub enum ArcKind {
+    /// static logic: both edges, each side state
+    #[default]
+    Combinational,
+    /// a domino input in evaluation: the output rise alone
+    DominoInput,
+    /// a domino clock: evaluation (rise) and precharge (fall)
+    DominoClock,
+}
+
+/// Delays of every sensitising state of a domino clock arc at one grid point.
+#[derive(Clone, Debug, Serialize, Deserialize, PartialEq)]
+pub struct Scan {
+    pub slew: f64,
+    pub load: f64,
+    /// per state: its when, and (rise, fall) delay at each shift
+    pub states: Vec<(String, Vec<(f64, f64)>)>,
+    /// per shift: the when of the slowest and fastest state of each edge
+    pub slowest_rise: Vec<String>,
+    pub slowest_fall: Vec<String>,
+    pub fastest_rise: Vec<String>,
+    pub fastest_fall: Vec<String>,
+}
+
 #[derive(Clone, Debug, Serialize, Deserialize)]
 pub struct ArcResult {
     pub related: String,
@@ -85,6 +112,18 @@ pub struct ArcResult {
     /// transients run for the arc, drive runs included
     #[serde(default)]
     pub transients: usize,
+    #[serde(default)]
+    pub kind: ArcKind,
+    /// the state scan of a domino clock arc
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub scan: Option<Scan>,
+}
+
+impl ArcResult {
+    /// A domino input arc holds the output rise alone.
+    pub fn rise_only(&self) -> bool {
+        self.kind == ArcKind::DominoInput
+    }
 }
 
 #[derive(Clone, Debug, Serialize, Deserialize)]
@@ -102,6 +141,9 @@ pub struct CellResult {
     /// hash of the subcircuit text that was characterised
     #[serde(default)]
     pub netlist: String,
+    /// the clock of a domino cell, which precharges while it is low
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub precharge: Option<String>,
 }
 
 /// Hash of a subcircuit's text, which ties a result to the netlist it came from.
@@ -167,6 +209,7 @@ pub fn bench(subckt: &Subckt, corner: &Corner, run_root: &Path) -> Result<Bench>
         shift_parameters: age::shift_parameters(subckt),
         run_root: run_root.to_path_buf(),
         step_scale: 1.0,
+        domino: None,
     })
 }
 
@@ -182,6 +225,7 @@ struct ArcWork {
     misses: Vec<Miss>,
     rounds: usize,
     transients: usize,
+    kind: ArcKind,
 }
 
 fn key(state: usize, point: &Point) -> (usize, u64, u64, u64) {
@@ -189,6 +233,23 @@ fn key(state: usize, point: &Point) -> (usize, u64, u64, u64) {
 }
 
 impl ArcWork {
+    fn new(related: &str, pin: &str, states: Vec<SideState>, loads: &[f64], kind: ArcKind) -> ArcWork {
+        ArcWork {
+            related: related.to_string(),
+            pin: pin.to_string(),
+            states,
+            drives: Vec::new(),
+            slews: grid::SLEW_INDEX.to_vec(),
+            loads: loads.to_vec(),
+            done: BTreeMap::new(),
+            finished: false,
+            misses: Vec::new(),
+            rounds: 0,
+            transients: 0,
+            kind,
+        }
+    }
+
     fn wanted(&self, shifts: &[f64]) -> Vec<(usize, Point)> {
         let centre_slews = grid::midpoints(&self.slews);
         let centre_loads = grid::midpoints(&self.loads);
@@ -231,17 +292,18 @@ impl ArcWork {
     /// fresh delay misses by more than 0.5 ps. Each miss flags the axis whose
     /// curvature, judged from the grid around it, explains it.
     fn check(&self, shifts: &[f64]) -> Result<(Vec<usize>, Vec<usize>, Vec<Miss>)> {
-        let picks: [(&str, fn(&Edges) -> f64, bool); 4] = [
+        let every: [(&str, fn(&Edges) -> f64, bool); 4] = [
             ("cell_rise", |e| e.rise_delay, true),
             ("cell_fall", |e| e.fall_delay, true),
             ("rise_transition", |e| e.rise_slew, false),
             ("fall_transition", |e| e.fall_slew, false),
         ];
+        let picks: Vec<(&str, fn(&Edges) -> f64, bool)> = every.into_iter().filter(|(name, ..)| !self.rise_only() || name.contains("rise")).collect();
         let centre_slews = grid::midpoints(&self.slews);
         let centre_loads = grid::midpoints(&self.loads);
         let (mut flag_slew, mut flag_load, mut notes) = (Vec::new(), Vec::new(), Vec::new());
         for state in 0..self.states.len() {
-            for (name, pick, is_delay) in picks {
+            for &(name, pick, is_delay) in &picks {
                 let tables: Vec<Vec<Vec<f64>>> = shifts.iter().map(|&shift| self.table(state, shift, pick)).collect::<Result<_>>()?;
                 for (i, &slew) in centre_slews.iter().enumerate() {
                     for (j, &load) in centre_loads.iter().enumerate() {
@@ -309,6 +371,15 @@ fn figures(edges: &Edges) -> [f64; 4] {
 }
 
 impl ArcWork {
+    fn rise_only(&self) -> bool {
+        self.kind == ArcKind::DominoInput
+    }
+
+    /// Positions in `figures` that the arc's tables hold.
+    fn figures(&self) -> Vec<usize> {
+        if self.rise_only() { vec![0, 2] } else { vec![0, 1, 2, 3] }
+    }
+
     fn samples(&self, shifts: &[f64]) -> Vec<Sample> {
         let mut out: Vec<Sample> = Vec::new();
         for (&(state, shift, slew, load), _) in self.done.iter().filter(|((_, shift, _, _), _)| f64::from_bits(*shift) == shifts[0]) {
@@ -348,7 +419,7 @@ impl ArcWork {
             for (k, edges) in sample.edges.iter().enumerate() {
                 let table = if k == 0 { fresh_table } else { predict(k) };
                 let run = figures(edges);
-                for f in 0..4 {
+                for f in self.figures() {
                     worst = worst.max((table[f] - run[f]).abs() / (0.5 * grid::bound(run[f])));
                     if k > 0 && f < 2 {
                         let off = (table[f] - fresh_table[f]) - (run[f] - fresh_run[f]);
@@ -478,7 +549,8 @@ pub fn characterise(source: &cell::Cell, corner: &Corner, options: &Options) -> 
     }
     let shifts = shift_set(&options.shifts)?;
     let run_root = options.char_dir.parent().unwrap_or(Path::new(".")).join("run");
-    let bench = bench(&source.subckt, corner, &run_root)?;
+    let mut bench = bench(&source.subckt, corner, &run_root)?;
+    bench.domino = source.precharge.clone();
     let facts = &source.facts;
     let inputs = facts.inputs.clone();
     if facts.outputs.is_empty() {
@@ -492,26 +564,21 @@ pub fn characterise(source: &cell::Cell, corner: &Corner, options: &Options) -> 
 
     // arcs and side states from the function
     let mut work = Vec::new();
+    let mut scans = Vec::new();
     for (pin, text) in &facts.outputs {
         let function = crate::liberty::verilog::parse_function(text).with_context(|| format!("function of {cell} {pin}"))?;
+        if let Some(precharge) = &source.precharge {
+            let (arcs, scan) = domino_arcs(&bench, &function, &inputs, &precharge.clock, pin, &loads, &shifts)?;
+            work.extend(arcs);
+            scans.push((pin.clone(), scan));
+            continue;
+        }
         for input in &inputs {
             let states = function::side_states(&function, &inputs, input)?;
             if states.is_empty() {
                 continue;
             }
-            work.push(ArcWork {
-                related: input.clone(),
-                pin: pin.clone(),
-                states,
-                drives: Vec::new(),
-                slews: grid::SLEW_INDEX.to_vec(),
-                loads: loads.clone(),
-                done: BTreeMap::new(),
-                finished: false,
-                misses: Vec::new(),
-                rounds: 0,
-                transients: 0,
-            });
+            work.push(ArcWork::new(input, pin, states, &loads, ArcKind::Combinational));
         }
     }
 
@@ -641,11 +708,12 @@ pub fn characterise(source: &cell::Cell, corner: &Corner, options: &Options) -> 
         for state in 0..arc.states.len() {
             let mut per_shift = Vec::new();
             for &shift in &shifts {
+                let fall = |pick: fn(&Edges) -> f64| if arc.rise_only() { Ok(Vec::new()) } else { arc.table(state, shift, pick) };
                 per_shift.push(Tables {
                     cell_rise: arc.table(state, shift, |e| e.rise_delay)?,
-                    cell_fall: arc.table(state, shift, |e| e.fall_delay)?,
+                    cell_fall: fall(|e| e.fall_delay)?,
                     rise_transition: arc.table(state, shift, |e| e.rise_slew)?,
-                    fall_transition: arc.table(state, shift, |e| e.fall_slew)?,
+                    fall_transition: fall(|e| e.fall_slew)?,
                 });
             }
             tables.push(per_shift);
@@ -667,6 +735,8 @@ pub fn characterise(source: &cell::Cell, corner: &Corner, options: &Options) -> 
             drives: arc.drives.clone(),
             converged: converged[index].clone(),
             transients: arc.transients,
+            kind: arc.kind,
+            scan: (arc.kind == ArcKind::DominoClock).then(|| scans.iter().find(|(pin, _)| *pin == arc.pin).map(|(_, scan)| scan.clone())).flatten(),
         });
     }
 
@@ -681,10 +751,131 @@ pub fn characterise(source: &cell::Cell, corner: &Corner, options: &Options) -> 
         capacitance,
         arcs,
         netlist: netlist_key(&source.subckt),
+        precharge: source.precharge.as_ref().map(|precharge| precharge.clock.clone()),
     };
     let path = result_path(&options.char_dir, &corner.name, cell);
     crate::output::write(&path, &serde_json::to_string_pretty(&result)?)?;
     Ok(result)
+}
+
+/// Positions of the slowest and the fastest value, the first of equals.
+pub fn extremes(values: &[f64]) -> Result<(usize, usize)> {
+    if values.is_empty() {
+        bail!("no state to choose from");
+    }
+    if let Some(bad) = values.iter().position(|value| !value.is_finite()) {
+        bail!("state {bad} has no finite delay");
+    }
+    let (mut slowest, mut fastest) = (0, 0);
+    for (k, &value) in values.iter().enumerate() {
+        if value > values[slowest] {
+            slowest = k;
+        }
+        if value < values[fastest] {
+            fastest = k;
+        }
+    }
+    Ok((slowest, fastest))
+}
+
+/// Whether a domino clock state gets a group of its own: one input alone
+/// high, every input high, or the fastest state of an edge in the scan, so
+/// that a minimum-delay check finds the fastest evaluation. Any other state
+/// only feeds the default group.
+pub fn own_group(state: &StateResult, scan: Option<&Scan>) -> bool {
+    let high = state.levels.values().filter(|high| **high).count();
+    let fastest = scan.is_some_and(|scan| scan.fastest_rise.iter().chain(&scan.fastest_fall).any(|when| *when == state.when));
+    high == 1 || high == state.levels.len() || fastest
+}
+
+/// The arcs of a domino output. Each input arc has the one state in which it
+/// exists, the clock high and every other input low, and holds the output
+/// rise alone. The clock arc holds each input alone high, every input high,
+/// and the slowest and fastest state of each edge at any shift, as found by a
+/// scan of every sensitising state at the middle of the index.
+fn domino_arcs(bench: &Bench, function: &crate::liberty::verilog::Function, inputs: &[String], clock: &str, pin: &str, loads: &[f64], shifts: &[f64]) -> Result<(Vec<ArcWork>, Scan)> {
+    let cell = &bench.cell;
+    let data: Vec<&String> = inputs.iter().filter(|input| *input != clock).collect();
+    if data.is_empty() || data.len() == inputs.len() {
+        bail!("{cell}: a domino cell needs its clock {clock} and at least one other input");
+    }
+    let mut arcs = Vec::new();
+
+    // each input with the clock high and the rest low
+    for input in &data {
+        let mut levels: BTreeMap<String, bool> = data.iter().filter(|other| other != &input).map(|other| ((*other).clone(), false)).collect();
+        levels.insert(clock.to_string(), true);
+        let mut probe = levels.clone();
+        probe.insert((*input).clone(), false);
+        let low = function.eval(&probe)?;
+        probe.insert((*input).clone(), true);
+        if low || !function.eval(&probe)? {
+            bail!("{cell}: {pin} does not rise with {input} while {clock} is high and the other inputs are low");
+        }
+        arcs.push(ArcWork::new(input, pin, vec![SideState { levels, positive: true }], loads, ArcKind::DominoInput));
+    }
+
+    // scan every sensitising clock state at one point per shift
+    let every = function::side_states(function, inputs, clock)?;
+    if every.is_empty() || every.iter().any(|state| !state.positive) {
+        bail!("{cell}: {pin} must follow {clock} in every state that makes it sensitive");
+    }
+    let (slew, load) = (grid::SLEW_INDEX[grid::SLEW_INDEX.len() / 2], loads[loads.len() / 2]);
+    let points: Vec<Point> = shifts.iter().map(|&shift| Point { slew, load, shift }).collect();
+    let requests: Vec<Request> = every
+        .iter()
+        .map(|state| Request {
+            related: clock,
+            pin,
+            levels: &state.levels,
+            positive: true,
+            drive: Drive::PROBE,
+            points: points.clone(),
+            label: format!("{cell} {clock} to {pin} scan {}", state.when()),
+        })
+        .collect();
+    let runs = bench.run_requests(&requests, &format!("{cell} {clock} state scan"))?;
+    let mut scan = Scan {
+        slew,
+        load,
+        states: every.iter().zip(&runs).map(|(state, edges)| (state.when(), edges.iter().map(|e| (e.rise_delay, e.fall_delay)).collect())).collect(),
+        slowest_rise: Vec::new(),
+        slowest_fall: Vec::new(),
+        fastest_rise: Vec::new(),
+        fastest_fall: Vec::new(),
+    };
+    let mut chosen: Vec<usize> = (0..every.len())
+        .filter(|&k| {
+            let high = every[k].levels.values().filter(|high| **high).count();
+            high == 1 || high == every[k].levels.len()
+        })
+        .collect();
+    for k in 0..shifts.len() {
+        let (slow_rise, fast_rise) = extremes(&runs.iter().map(|edges| edges[k].rise_delay).collect::<Vec<_>>())?;
+        let (slow_fall, fast_fall) = extremes(&runs.iter().map(|edges| edges[k].fall_delay).collect::<Vec<_>>())?;
+        scan.slowest_rise.push(every[slow_rise].when());
+        scan.slowest_fall.push(every[slow_fall].when());
+        scan.fastest_rise.push(every[fast_rise].when());
+        scan.fastest_fall.push(every[fast_fall].when());
+        for extreme in [slow_rise, slow_fall, fast_rise, fast_fall] {
+            if !chosen.contains(&extreme) {
+                chosen.push(extreme);
+            }
+        }
+    }
+    eprintln!(
+        "{cell} {clock} to {pin}: slowest evaluation {}, slowest precharge {}, fastest evaluation {}, fastest precharge {} (at {:.0} mV)",
+        scan.slowest_rise.last().map(String::as_str).unwrap_or_default(),
+        scan.slowest_fall.last().map(String::as_str).unwrap_or_default(),
+        scan.fastest_rise.last().map(String::as_str).unwrap_or_default(),
+        scan.fastest_fall.last().map(String::as_str).unwrap_or_default(),
+        shifts[shifts.len() - 1] * 1e3
+    );
+    let states: Vec<SideState> = chosen.iter().map(|&k| every[k].clone()).collect();
+    let mut clock_arc = ArcWork::new(clock, pin, states, loads, ArcKind::DominoClock);
+    clock_arc.transients += every.len() * points.len();
+    arcs.push(clock_arc);
+    Ok((arcs, scan))
 }
 
 /// Per point, the side state with the slowest delay of one output edge, and its slew.
@@ -789,8 +980,17 @@ impl CellResult {
                     bail!("{name}: tables at {} shifts, not {count}", per_shift.len());
                 }
                 for tables in per_shift {
-                    for values in [&tables.cell_rise, &tables.cell_fall, &tables.rise_transition, &tables.fall_transition] {
+                    for values in [&tables.cell_rise, &tables.rise_transition] {
                         if values.len() != arc.slews.len() || values.iter().any(|row| row.len() != arc.loads.len() || row.iter().any(|v| !v.is_finite())) {
+                            bail!("{name}: a table does not match the {} x {} index", arc.slews.len(), arc.loads.len());
+                        }
+                    }
+                    for values in [&tables.cell_fall, &tables.fall_transition] {
+                        if arc.rise_only() {
+                            if !values.is_empty() {
+                                bail!("{name}: a domino input arc holds the output rise alone, but has a fall table");
+                            }
+                        } else if values.len() != arc.slews.len() || values.iter().any(|row| row.len() != arc.loads.len() || row.iter().any(|v| !v.is_finite())) {
                             bail!("{name}: a table does not match the {} x {} index", arc.slews.len(), arc.loads.len());
                         }
                     }
@@ -820,7 +1020,18 @@ impl CellResult {
     /// The Liberty view of the cell at one characterised shift.
     pub fn view(&self, dvth: f64) -> Result<CellView> {
         let k = self.shift_at(dvth)?;
-        let limits = crate::liberty::kit::kit_limits(&kit::liberty(&kit::corner(&self.corner)?.header)?, &self.cell)?;
+        let kit_liberty = kit::liberty(&kit::corner(&self.corner)?.header)?;
+
+        // A cell outside the kit is its own footprint, and its output slew
+        // limit is the header's default, which also set its max_capacitance.
+        let (footprint, output_limits) = if cell::is_kit_name(&self.cell) {
+            let limits = crate::liberty::kit::kit_limits(&kit_liberty, &self.cell)?;
+            (limits.footprint, limits.max_transition)
+        } else {
+            let header = header::read_header(&kit_liberty)?;
+            let limit = header.default_max_transition.with_context(|| format!("{} is not a kit cell and the header gives no default_max_transition", self.cell))?;
+            (self.cell.clone(), self.outputs.iter().map(|(pin, _)| (pin.clone(), limit)).collect())
+        };
         let mut pins = Vec::new();
         for input in &self.inputs {
             let (rise, fall) = self.capacitance.get(input).and_then(|c| c.get(k)).copied().with_context(|| format!("{} pin {input} has no capacitance", self.cell))?;
@@ -837,7 +1048,7 @@ impl CellResult {
         }
         for (pin, function) in &self.outputs {
             let largest = self.arcs.iter().filter(|a| &a.pin == pin).filter_map(|a| a.loads.last().copied()).fold(f64::INFINITY, f64::min);
-            let slew_limit = limits.max_transition.iter().find(|(name, _)| name == pin).map(|(_, limit)| *limit).with_context(|| format!("{} output {pin} has no max_transition in the kit", self.cell))?;
+            let slew_limit = output_limits.iter().find(|(name, _)| name == pin).map(|(_, limit)| *limit).with_context(|| format!("{} output {pin} has no max_transition in the kit", self.cell))?;
             pins.push(PinView {
                 name: pin.clone(),
                 direction: Direction::Output,
@@ -851,43 +1062,54 @@ impl CellResult {
         let mut arcs = Vec::new();
         for arc in &self.arcs {
             let table = |values: Vec<Vec<f64>>| Table { slew: arc.slews.clone(), load: arc.loads.clone(), values };
-            if arc.sense == Sense::NonUnate {
-                for (state, tables) in arc.states.iter().zip(&arc.tables) {
-                    let t = &tables[k];
-                    arcs.push(ArcView {
-                        related_pin: arc.related.clone(),
-                        pin: arc.pin.clone(),
-                        sense: if state.positive { Sense::PositiveUnate } else { Sense::NegativeUnate },
-                        when: Some(state.when.clone()),
-                        cell_rise: table(t.cell_rise.clone()),
-                        cell_fall: table(t.cell_fall.clone()),
-                        rise_transition: table(t.rise_transition.clone()),
-                        fall_transition: table(t.fall_transition.clone()),
-                    });
+            let at: Vec<&Tables> = arc.tables.iter().map(|per_shift| &per_shift[k]).collect();
+            let group = |state: &StateResult, t: &Tables, sense: Sense| ArcView {
+                related_pin: arc.related.clone(),
+                pin: arc.pin.clone(),
+                sense,
+                when: Some(state.when.clone()),
+                cell_rise: table(t.cell_rise.clone()),
+                cell_fall: if arc.rise_only() { Table::default() } else { table(t.cell_fall.clone()) },
+                rise_transition: table(t.rise_transition.clone()),
+                fall_transition: if arc.rise_only() { Table::default() } else { table(t.fall_transition.clone()) },
+            };
+            match arc.kind {
+                ArcKind::DominoInput => {
+                    let (state, t) = arc.states.iter().zip(&at).next().context("a domino input arc has no state")?;
+                    arcs.push(group(state, t, Sense::PositiveUnate));
+                    continue;
                 }
-            } else {
-                let at: Vec<&Tables> = arc.tables.iter().map(|per_shift| &per_shift[k]).collect();
-                let (rise, rise_slew) = slowest(
-                    &at.iter().map(|t| t.cell_rise.clone()).collect::<Vec<_>>(),
-                    &at.iter().map(|t| t.rise_transition.clone()).collect::<Vec<_>>(),
-                )?;
-                let (fall, fall_slew) = slowest(
-                    &at.iter().map(|t| t.cell_fall.clone()).collect::<Vec<_>>(),
-                    &at.iter().map(|t| t.fall_transition.clone()).collect::<Vec<_>>(),
-                )?;
-                arcs.push(ArcView {
-                    related_pin: arc.related.clone(),
-                    pin: arc.pin.clone(),
-                    sense: arc.sense,
-                    when: None,
-                    cell_rise: table(rise),
-                    cell_fall: table(fall),
-                    rise_transition: table(rise_slew),
-                    fall_transition: table(fall_slew),
-                });
+                ArcKind::DominoClock => {
+                    for (state, t) in arc.states.iter().zip(&at) {
+                        if own_group(state, arc.scan.as_ref()) {
+                            arcs.push(group(state, t, Sense::PositiveUnate));
+                        }
+                    }
+                }
+                ArcKind::Combinational if arc.sense == Sense::NonUnate => {
+                    for (state, t) in arc.states.iter().zip(&at) {
+                        arcs.push(group(state, t, if state.positive { Sense::PositiveUnate } else { Sense::NegativeUnate }));
+                    }
+                    continue;
+                }
+                ArcKind::Combinational => {}
             }
+
+            // the default group holds the slowest state, edge by edge
+            let (rise, rise_slew) = slowest(&at.iter().map(|t| t.cell_rise.clone()).collect::<Vec<_>>(), &at.iter().map(|t| t.rise_transition.clone()).collect::<Vec<_>>())?;
+            let (fall, fall_slew) = slowest(&at.iter().map(|t| t.cell_fall.clone()).collect::<Vec<_>>(), &at.iter().map(|t| t.fall_transition.clone()).collect::<Vec<_>>())?;
+            arcs.push(ArcView {
+                related_pin: arc.related.clone(),
+                pin: arc.pin.clone(),
+                sense: arc.sense,
+                when: None,
+                cell_rise: table(rise),
+                cell_fall: table(fall),
+                rise_transition: table(rise_slew),
+                fall_transition: table(fall_slew),
+            });
         }
-        Ok(CellView { name: self.cell.clone(), area: self.area, footprint: Some(limits.footprint), pg_pins: self.pg_pins.clone(), pins, arcs, dont_use: false })
+        Ok(CellView { name: self.cell.clone(), area: self.area, footprint: Some(footprint), pg_pins: self.pg_pins.clone(), pins, arcs, dont_use: self.precharge.is_some() })
     }
 }
 
@@ -914,6 +1136,7 @@ mod tests {
             misses: Vec::new(),
             rounds: 0,
             transients: 0,
+            kind: ArcKind::Combinational,
         };
         for (state, point) in work.wanted(&[0.0, 0.08]) {
             let v = value(point.slew, point.load, point.shift);
@@ -1069,8 +1292,11 @@ mod tests {
                 drives: Vec::new(),
                 converged: (Vec::new(), Vec::new()),
                 transients: 0,
+                kind: ArcKind::Combinational,
+                scan: None,
             }],
             netlist: String::new(),
+            precharge: None,
         }
     }
 
