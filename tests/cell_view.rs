@@ -107,3 +107,116 @@ fn saved_result_without_the_new_fields_still_loads() {
     assert_eq!(back.footprint, None);
     std::fs::remove_dir_all(folder).ok();
 }
+
+/// A domino OR2 result: IN0 and IN1 rise-only arcs, and a clock arc with
+/// IN0 alone, IN1 alone and both high. The both-high state is the slowest
+/// precharge, and IN1 alone the slowest evaluation at some points.
+fn domino_or2() -> CellResult {
+    let levels = |pairs: &[(&str, bool)]| -> BTreeMap<String, bool> { pairs.iter().map(|(pin, high)| (pin.to_string(), *high)).collect() };
+    let state = |pairs: &[(&str, bool)], when: &str| StateResult { when: when.into(), levels: levels(pairs), positive: true };
+    let input = |related: &str, other: &str| ArcResult {
+        related: related.into(),
+        pin: "OUT".into(),
+        sense: Sense::PositiveUnate,
+        states: vec![state(&[("CLK", true), (other, false)], &format!("CLK&!{other}"))],
+        slews: vec![10e-12, 23e-12, 150e-12],
+        loads: vec![0.5e-15, 4.5e-15, 60e-15],
+        tables: vec![SHIFTS.iter().map(|&shift| Tables { cell_rise: values(shift, 4.0), cell_fall: Vec::new(), rise_transition: values(shift, 5.0), fall_transition: Vec::new() }).collect()],
+        misses: Vec::new(),
+        rounds: 0,
+        drives: Vec::new(),
+        converged: (Vec::new(), Vec::new()),
+        transients: 0,
+        kind: ArcKind::DominoInput,
+        scan: None,
+    };
+
+    // IN1 alone evaluates slower than IN0 alone off the first row
+    let in1_rise = |shift: f64| {
+        let mut table = values(shift, 1.0);
+        table[2][1] += 50e-12;
+        table
+    };
+    let clock_tables = |rise: Vec<Vec<f64>>, fall_offset: f64, shift: f64| Tables { cell_rise: rise, cell_fall: values(shift, fall_offset), rise_transition: values(shift, 2.0), fall_transition: values(shift, 3.0) };
+    let clock = ArcResult {
+        related: "CLK".into(),
+        pin: "OUT".into(),
+        sense: Sense::PositiveUnate,
+        states: vec![
+            state(&[("IN0", true), ("IN1", false)], "IN0&!IN1"),
+            state(&[("IN0", false), ("IN1", true)], "!IN0&IN1"),
+            state(&[("IN0", true), ("IN1", true)], "IN0&IN1"),
+        ],
+        slews: vec![10e-12, 23e-12, 150e-12],
+        loads: vec![0.5e-15, 4.5e-15, 60e-15],
+        tables: vec![
+            SHIFTS.iter().map(|&shift| clock_tables(values(shift, 1.5), 6.0, shift)).collect(),
+            SHIFTS.iter().map(|&shift| clock_tables(in1_rise(shift), 6.0, shift)).collect(),
+            SHIFTS.iter().map(|&shift| clock_tables(values(shift, 0.0), 9.0, shift)).collect(),
+        ],
+        misses: Vec::new(),
+        rounds: 0,
+        drives: Vec::new(),
+        converged: (Vec::new(), Vec::new()),
+        transients: 0,
+        kind: ArcKind::DominoClock,
+        scan: None,
+    };
+    CellResult {
+        cell: "domino_or2".into(),
+        corner: "tt".into(),
+        shifts: SHIFTS.to_vec(),
+        area: 12.0,
+        pg_pins: vec![PgPin { name: "VGND".into(), pg_type: "primary_ground".into() }, PgPin { name: "VPWR".into(), pg_type: "primary_power".into() }],
+        inputs: vec!["CLK".into(), "IN0".into(), "IN1".into()],
+        outputs: vec![("OUT".into(), "CLK&(IN0|IN1)".into())],
+        capacitance: ["CLK", "IN0", "IN1"].iter().map(|pin| (pin.to_string(), vec![(2.2e-15, 2.1e-15); 4])).collect(),
+        arcs: vec![input("IN0", "IN1"), input("IN1", "IN0"), clock],
+        netlist: String::new(),
+        precharge: Some("CLK".into()),
+    }
+}
+
+#[test]
+fn a_domino_view_has_its_groups_and_a_slowest_default() {
+    let result = domino_or2();
+    result.check().unwrap();
+    let view = result.view(0.05).unwrap();
+    eprintln!("domino_or2 groups: {:?}", view.arcs.iter().map(|arc| (&arc.related_pin, &arc.when)).collect::<Vec<_>>());
+    assert!(view.dont_use);
+    assert_eq!(view.footprint.as_deref(), Some("domino_or2"));
+    let output = view.pins.iter().find(|pin| pin.name == "OUT").unwrap();
+    assert!((output.max_transition.unwrap() - 1.5e-9).abs() < 1e-18, "the header's default_max_transition");
+
+    // input groups hold the rise alone, under their one state
+    let in0: Vec<_> = view.arcs.iter().filter(|arc| arc.related_pin == "IN0").collect();
+    assert_eq!(in0.len(), 1);
+    assert_eq!(in0[0].when.as_deref(), Some("CLK&!IN1"));
+    assert_eq!(in0[0].sense, Sense::PositiveUnate);
+    assert!(in0[0].cell_fall.values.is_empty() && in0[0].fall_transition.values.is_empty());
+    assert_eq!(in0[0].cell_rise.values, values(0.05, 4.0));
+
+    // clock groups: each state, then the default with the slowest of each edge
+    let clock: Vec<_> = view.arcs.iter().filter(|arc| arc.related_pin == "CLK").collect();
+    let whens: Vec<Option<&str>> = clock.iter().map(|arc| arc.when.as_deref()).collect();
+    assert_eq!(whens, [Some("IN0&!IN1"), Some("!IN0&IN1"), Some("IN0&IN1"), None]);
+    let default = clock[3];
+    let mut slowest_rise = values(0.05, 1.5);
+    slowest_rise[2][1] = values(0.05, 1.0)[2][1] + 50e-12;
+    assert_eq!(default.cell_rise.values, slowest_rise);
+    assert_eq!(default.cell_fall.values, values(0.05, 9.0));
+
+    // a fall table on an input arc is refused
+    let mut broken = domino_or2();
+    broken.arcs[0].tables[0][1].cell_fall = values(0.02, 1.0);
+    assert!(broken.check().unwrap_err().to_string().contains("holds the output rise alone"));
+}
+
+#[test]
+fn the_domino_model_has_one_delay_for_input_arcs() {
+    let model = domino_or2().verilog_model().unwrap();
+    eprintln!("{model}");
+    assert!(model.contains("assign OUT = CLK & (IN0 | IN1);"), "{model}");
+    // 23 ps and 4.5 fF: (10 + 4 + 7 + 3) ps rise
+    assert!(model.contains("(IN0 => OUT) = 0.0240;"), "{model}");
+}

@@ -254,3 +254,19 @@ fn a_bad_size_command_writes_nothing() {
         assert!(std::fs::read_to_string(&plain).unwrap().is_empty());
     }
 }
+
+#[test]
+fn a_dynamic_node_left_mid_rail_stops_the_cell() {
+    let scratch = folder("keeper-on");
+    let output = Command::new(env!("CARGO_BIN_EXE_jostle"))
+        .args(["char", "tests/cases/domino_keeper_on.spice", "--dvth", "0,0.08", "--jobs", "2", "--char"])
+        .arg(scratch.join("char"))
+        .output()
+        .unwrap();
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    let last = stderr.lines().last().unwrap_or_default();
+    println!("jostle char domino_keeper_on: {last}");
+    assert!(!output.status.success());
+    assert!(last.contains("the dynamic node is at") && last.contains("after evaluation, not within 10% of ground"), "{last}");
+    assert!(!scratch.join("char/tt/domino_keeper_on.json").exists(), "a result was written");
+}

@@ -416,6 +416,65 @@ mod tests {
         }
     }
 
+    const DOMINO: &str = "* jostle pin CLK input\n\
+        * jostle pin IN0 input\n\
+        * jostle pin IN1 input\n\
+        * jostle pin OUT output function \"CLK&(IN0|IN1)\"\n\
+        * jostle area 9.5\n\
+        * jostle max_capacitance 0.2\n\
+        * jostle precharge \"!CLK\"\n\
+        .subckt or2_cell CLK IN0 IN1 OUT VPWR VGND VPB VNB\n\
+        Xpre node CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u\n\
+        Xkeep node OUT VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=420000u l=330000u\n\
+        Xa node IN0 foot VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n\
+        Xb node IN1 foot VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n\
+        Xfoot foot CLK VGND VNB sky130_fd_pr__nfet_01v8 w=780000u l=150000u\n\
+        Xn OUT node VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n\
+        Xp OUT node VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=2.6e+06u l=150000u\n\
+        .ends\n";
+
+    fn domino(text: &str) -> Result<Cell> {
+        from_text(text, Path::new("cases/or2_cell.spice"), &tt())
+    }
+
+    #[test]
+    fn a_precharge_line_names_the_clock_and_the_dynamic_node() {
+        let cell = domino(DOMINO).unwrap();
+        assert_eq!(cell.precharge, Some(Precharge { clock: "CLK".into(), node: "node".into() }));
+        assert_eq!(read(&format!("{FACTS}{BODY}")).unwrap().precharge, None);
+
+        // device names do not matter, connections do
+        let renamed = DOMINO.replace("Xpre ", "Xz9 ").replace("Xkeep ", "Xpre ");
+        assert_eq!(domino(&renamed).unwrap().precharge.unwrap().node, "node");
+    }
+
+    #[test]
+    fn a_broken_precharge_line_fails() {
+        let cases = [
+            ("\"!CLK\"", "!CLK", "must be a quoted expression"),
+            ("\"!CLK\"", "\"CLK\"", "takes the form"),
+            ("\"!CLK\"", "\"!(CLK)\"", "takes the form"),
+            ("\"!CLK\"", "\"!IN0&CLK\"", "takes the form"),
+            ("\"!CLK\"", "\"!OUT\"", "is not an input"),
+            ("\"!CLK\"", "\"!CLK\"\n* jostle precharge \"!CLK\"", "a second precharge line"),
+            ("\"!CLK\"", "\"!IN1\"", "has no pMOS gated by its precharge clock IN1"),
+        ];
+        for (from, to, words) in cases {
+            let message = format!("{:#}", domino(&DOMINO.replacen(from, to, 1)).unwrap_err());
+            println!("{to:?}: {message}");
+            assert!(message.starts_with("cases/or2_cell.spice:"), "{message}");
+            assert!(message.contains(words), "{to:?} gave {message:?}");
+        }
+
+        // the clock's pMOS must reach one inner node
+        let two = DOMINO.replace("Xkeep node OUT", "Xkeep other CLK");
+        let message = format!("{:#}", domino(&two).unwrap_err());
+        assert!(message.contains("reach 2 nodes (node, other)"), "{message}");
+        let port = DOMINO.replace("Xpre node CLK", "Xpre OUT CLK");
+        let message = format!("{:#}", domino(&port).unwrap_err());
+        assert!(message.contains("drives port OUT"), "{message}");
+    }
+
     #[test]
     fn missing_facts_fail_naming_the_file() {
         let cases = [

@@ -769,6 +769,65 @@ mod tests {
         assert!((caps[0].0 - 2.0e-15).abs() < 1e-20 && (caps[0].1 - 3.2e-15 / 1.8).abs() < 1e-20);
     }
 
+    /// A domino deck's output: the output before, after evaluation and after
+    /// precharge, and the dynamic node at the same three times.
+    fn domino_output(outputs: [f64; 3], nodes: [f64; 3]) -> String {
+        format!(
+            "jm0_d1 = 2.0e-11\njm0_s1 = 1.5e-11\njm0_d2 = 3.0e-11\njm0_s2 = 2.5e-11\njm0_v0 = {}\njm0_v1 = {}\njm0_v2 = {}\njm0_n0 = {}\njm0_n1 = {}\njm0_n2 = {}\n",
+            outputs[0], outputs[1], outputs[2], nodes[0], nodes[1], nodes[2]
+        )
+    }
+
+    #[test]
+    fn domino_points_read_the_evaluation_first() {
+        let read = bench().domino_results(&domino_output([0.0, 1.8, 0.0], [1.8, 0.0, 1.8]), 1).unwrap();
+        assert_eq!(settled(&read[0]), Edges { rise_delay: 2.0e-11, rise_slew: 1.5e-11, fall_delay: 3.0e-11, fall_slew: 2.5e-11 });
+    }
+
+    #[test]
+    fn a_domino_output_off_its_rail_runs_again() {
+        let unsettled = |outputs: [f64; 3]| matches!(bench().domino_results(&domino_output(outputs, [1.8, 0.0, 1.8]), 1).unwrap()[0], Outcome::Unsettled(_));
+        assert!(!unsettled([0.0179, 1.8, 0.0]));
+        assert!(unsettled([0.0181, 1.8, 0.0]));
+        assert!(unsettled([0.0, 1.7819, 0.0]));
+        assert!(!unsettled([0.0, 1.7821, 0.0]));
+        assert!(unsettled([0.0, 1.8, 0.0181]));
+    }
+
+    #[test]
+    fn a_dynamic_node_between_ten_and_ninety_percent_is_an_error() {
+        let read = |nodes: [f64; 3]| bench().domino_results(&domino_output([0.0, 1.8, 0.0], nodes), 1);
+        for (nodes, held) in [
+            ([1.621, 0.0, 1.8], true),
+            ([1.619, 0.0, 1.8], false),
+            ([1.8, 0.179, 1.8], true),
+            ([1.8, 0.181, 1.8], false),
+            ([1.8, 0.0, 1.621], true),
+            ([1.8, 0.0, 1.619], false),
+            ([1.8, 1.8, 1.8], false),
+        ] {
+            match read(nodes) {
+                Ok(_) => assert!(held, "{nodes:?} passed"),
+                Err(error) => {
+                    println!("{nodes:?}: {error}");
+                    assert!(!held && error.to_string().contains("dynamic node"), "{nodes:?}: {error}");
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn a_missing_domino_measurement_fails() {
+        let text = domino_output([0.0, 1.8, 0.0], [1.8, 0.0, 1.8]);
+        for name in ["jm0_n1", "jm0_v0", "jm0_s2"] {
+            let line = text.lines().find(|line| line.starts_with(name)).unwrap();
+            let cut = text.replace(&format!("{line}\n"), "");
+            assert!(bench().domino_results(&cut, 1).is_err(), "{name}");
+        }
+        assert!(bench().domino_results(&text.replace("jm0_n2 = 1.8", "jm0_n2 = high"), 1).is_err());
+        assert!(bench().domino_results(&text, 2).is_err());
+    }
+
     fn edges(rise_delay: f64, fall_delay: f64, rise_slew: f64, fall_slew: f64) -> Edges {
         Edges { rise_delay, fall_delay, rise_slew, fall_slew }
     }

@@ -228,6 +228,9 @@ struct ArcWork {
     kind: ArcKind,
 }
 
+/// A table's name, how to read it from a run, and whether it is a delay.
+type TablePick = (&'static str, fn(&Edges) -> f64, bool);
+
 fn key(state: usize, point: &Point) -> (usize, u64, u64, u64) {
     (state, point.shift.to_bits(), point.slew.to_bits(), point.load.to_bits())
 }
@@ -292,13 +295,13 @@ impl ArcWork {
     /// fresh delay misses by more than 0.5 ps. Each miss flags the axis whose
     /// curvature, judged from the grid around it, explains it.
     fn check(&self, shifts: &[f64]) -> Result<(Vec<usize>, Vec<usize>, Vec<Miss>)> {
-        let every: [(&str, fn(&Edges) -> f64, bool); 4] = [
+        let every: [TablePick; 4] = [
             ("cell_rise", |e| e.rise_delay, true),
             ("cell_fall", |e| e.fall_delay, true),
             ("rise_transition", |e| e.rise_slew, false),
             ("fall_transition", |e| e.fall_slew, false),
         ];
-        let picks: Vec<(&str, fn(&Edges) -> f64, bool)> = every.into_iter().filter(|(name, ..)| !self.rise_only() || name.contains("rise")).collect();
+        let picks: Vec<TablePick> = every.into_iter().filter(|(name, ..)| !self.rise_only() || name.contains("rise")).collect();
         let centre_slews = grid::midpoints(&self.slews);
         let centre_loads = grid::midpoints(&self.loads);
         let (mut flag_slew, mut flag_load, mut notes) = (Vec::new(), Vec::new(), Vec::new());
@@ -1262,6 +1265,43 @@ mod tests {
         assert_eq!(delay, vec![vec![15.0, 20.0]]);
         assert_eq!(slew, vec![vec![3.0, 2.0]]);
         assert!(slowest(&[], &[]).is_err());
+    }
+
+    #[test]
+    fn the_scan_picks_the_slowest_and_fastest_state_in_either_order() {
+        assert_eq!(extremes(&[140e-12, 138e-12]).unwrap(), (0, 1));
+        assert_eq!(extremes(&[138e-12, 140e-12]).unwrap(), (1, 0));
+        assert_eq!(extremes(&[139e-12, 141e-12, 137e-12]).unwrap(), (1, 2));
+        // the first of equals stands
+        assert_eq!(extremes(&[5.0, 5.0]).unwrap(), (0, 0));
+        assert_eq!(extremes(&[7.0]).unwrap(), (0, 0));
+        assert!(extremes(&[]).is_err());
+        assert!(extremes(&[1.0, f64::NAN]).unwrap_err().to_string().contains("state 1"));
+    }
+
+    #[test]
+    fn domino_clock_groups_are_single_inputs_every_input_and_the_fastest() {
+        let state = |high: &[&str]| {
+            let levels: BTreeMap<String, bool> = ["IN0", "IN1", "IN2", "IN3"].iter().map(|pin| (pin.to_string(), high.contains(pin))).collect();
+            let when = SideState { levels: levels.clone(), positive: true }.when();
+            StateResult { when, levels, positive: true }
+        };
+        assert!(own_group(&state(&["IN2"]), None));
+        assert!(own_group(&state(&["IN0", "IN1", "IN2", "IN3"]), None));
+        assert!(!own_group(&state(&["IN0", "IN1"]), None));
+        let three = state(&["IN0", "IN1", "IN2"]);
+        assert!(!own_group(&three, None));
+        let scan = Scan {
+            slew: 0.1e-9,
+            load: 0.01e-12,
+            states: Vec::new(),
+            slowest_rise: vec!["IN0&!IN1&!IN2&!IN3".into()],
+            slowest_fall: vec!["IN0&IN1&IN2&IN3".into()],
+            fastest_rise: vec![three.when.clone()],
+            fastest_fall: vec!["IN0&!IN1&!IN2&!IN3".into()],
+        };
+        assert!(own_group(&three, Some(&scan)));
+        assert!(!own_group(&state(&["IN0", "IN1"]), Some(&scan)));
     }
 
     /// A result of one arc on a 2 x 2 index at the four library shifts, with
