@@ -60,10 +60,52 @@ Where a centre misses, a point is inserted in the slew interval, the load interv
 
 Once insertion has converged, the index is pruned. Each axis in turn keeps the fewest lines for the other axis as it stands, such that every simulated point inside an interval that a drop merges (the grid values on the dropped lines and every centre run) is still predicted within the insertion limits at every shift. Both orders of the axes are tried and the smaller table is kept. The limits do not change, and the dropped runs stay in the characterisation as checks between grid points. Pruning makes the tables smaller, not the characterisation cheaper.
 
+Domino cells
+------------
+
+A domino cell is read from its netlist file in ``cells/``, whose ``* jostle`` lines give the pins, the function, the area, max_capacitance and the precharge condition (``* jostle precharge "!CLK"``). The dynamic node is found by connection: it is the one inner node that the pMOS gated by CLK connects to. ``templates/domino_clock.sp`` and ``templates/domino_input.sp`` are the domino testbenches. Both start every point with CLK low, so the cell starts precharged, and set ``.nodeset`` on the dynamic node at VDD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc
+     - Testbench
+     - Tables
+   * - CLK to OUT
+     - the inputs sit at one sensitising state, CLK rises (evaluation) and falls (precharge)
+     - cell_rise and rise_transition from the rise, cell_fall and fall_transition from the fall
+   * - INk to OUT
+     - CLK rises with every input low and is held for its ramp plus 0.2 ns, INk rises, and CLK falls
+     - cell_rise and rise_transition from the INk rise; the precharge edge that follows only sets the step and window
+
+At every point the output must sit within 1% of VDD of ground before evaluation, of VDD after it and of ground after precharge, or the point runs again with a longer window. The dynamic node must be within 10% of VDD of its rail at the same three times. A dynamic node between is an error for the cell, and no table is written. ``tests/cases/domino_keeper_on.spice``, whose keeper is always on, leaves the node at 0.397 V after evaluation and stops ``jostle char`` this way.
+
+The Liberty groups follow the states in which each arc exists:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - ``when``
+   * - INk to OUT, rise only
+     - CLK high and every other input low
+   * - CLK to OUT, one per input
+     - that input alone high
+   * - CLK to OUT
+     - every input high
+   * - CLK to OUT
+     - the fastest state of each edge in the scan, where it is not one of the above
+   * - CLK to OUT, default
+     - none; the slowest of all CLK states at each point, edge by edge
+
+Every group with ``when`` has ``sdf_cond`` equal to it. Before the grid is run, every sensitising state of CLK (15 for domino_or4) is simulated at the middle of the index (0.1225 ns, 12.98 fF for domino_or4) at every shift, and the slowest and fastest state of each edge is kept in the result. The slowest states are characterised with the others, so the default group holds them. The cells carry ``dont_use : true``, a ``pg_pin`` group for each power pin, and ``cell_footprint`` equal to the cell name. The output's ``max_transition`` is the header's ``default_max_transition``, and its ``max_capacitance`` is the value that ``jostle size`` measured, which also ends the load index. A domino cell has no layout, so its area is an estimate: the sum over its devices of (W + 1) x (L + 1) um^2. The library comment repeats this rule.
+
+In the scan of ``jostle char domino_or4 --jobs 6`` at commit 868a30f, the evaluation is slowest with one input high (145.17 ps fresh, 151.63 ps at 80 mV) and fastest with three inputs high (137.46 ps and 144.08 ps). Every input high gives 138.43 ps and 145.19 ps, so it is not the fastest evaluation, and the three-high state gets a group of its own. The precharge is slowest with every input high (214.01 ps and 228.14 ps) and fastest with one input high (195.93 ps and 207.85 ps). The four states with one input high, and the four with three, give the same delays to 0.01 ps.
+
 Results at tt
 -------------
 
-The libraries in ``lib/`` were written by ``make libs`` at commit 61f3444 from one ``jostle char`` result per cell at the shifts 0, 20, 50 and 80 mV. The transients of those results ran at commit 7a95301, whose decks are the same, and the later commands read them back from the run cache. The table below gives, for each arc, the index once insertion converged, the index written, the values of its four tables in one library, and the transients spent on it. Two midpoints of nand2_1 B to Y (0.57 ps on aged minus fresh) and one of clkinv_8 (0.50 ps) still missed the insertion limit after four rounds, and none breaks the bound itself.
+The libraries in ``lib/`` were written by ``make libs`` at commit 391c534 from one ``jostle char`` result per cell at the shifts 0, 20, 50 and 80 mV. The kit cells' results are those of commit 61f3444, whose transients ran at commit 7a95301 with the same decks and were read back from the run cache. domino_or4 was characterised by ``jostle char domino_or4 --jobs 6`` at commit 868a30f in 181 s. No domino_or4 midpoint missed the insertion limit, and its input arcs needed no insertion at all. The table below gives, for each arc, the index once insertion converged, the index written, the values of its four tables in one library, and the transients spent on it. Two midpoints of nand2_1 B to Y (0.57 ps on aged minus fresh) and one of clkinv_8 (0.50 ps) still missed the insertion limit after four rounds, and none breaks the bound itself. A domino input arc has two tables, the clock arc's values count its seven groups, and its transients include the 60 runs of the state scan.
 
 .. list-table::
    :header-rows: 1
@@ -122,6 +164,18 @@ The libraries in ``lib/`` were written by ``make libs`` at commit 61f3444 from o
      - 24 x 27
      - 2592
      - 9704
+   * - domino_or4
+     - INk to OUT, each of four
+     - 7 x 7
+     - 5 x 7
+     - 70
+     - 344
+   * - domino_or4
+     - CLK to OUT, seven groups
+     - 9 x 8
+     - 7 x 7
+     - 1372
+     - 3492
 
 The libraries at commit a247367 held the index that insertion left (inv_1 34 x 36, nand2_1 30 x 36 and 26 x 29, buf_1 18 x 19, nand3_1 28 x 32, 30 x 33 and 28 x 31, clkinv_8 48 x 50). ``cargo run --release --example table_size`` counts the values of two libraries. Between the fresh library of commit a247367 and that of commit 61f3444 the count falls from 34216 to 16008 values, 47% of the former. By cell the share is 53% for inv_1, 61% for nand2_1, 14% for buf_1, 56% for nand3_1 and 27% for clkinv_8. The aged minus fresh limit of 0.5 ps sets the index of every cell but buf_1. With the step that follows the output edge, buf_1 converged after one round of insertion, where its transition tables had zig-zagged before.
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work the plan went through a design review that worked concrete cases through it with only the specification and the plan at hand. Each finding below comes with a case that breaks the plan, and the plan was then changed as the fix column says. Findings 12 to 15 were raised later against the same plan and are kept here in the same form. A part marked "not built yet" stands on ``signoff/pending`` until it lands with the test named.
+Before any design work the plan went through a design review that worked concrete cases through it with only the specification and the plan at hand. Each finding below comes with a case that breaks the plan, and the plan was then changed as the fix column says. Findings 12 to 15 were raised later against the same plan, and 16 to 20 after its domino, pruning and unseen sections changed. They are kept here in the same form. A part marked "not built yet" stands on ``signoff/pending`` until it lands with the test named.
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +41,7 @@ Before any design work the plan went through a design review that worked concret
      - Every sensitising side state of the domino CLK arcs. domino_or8 CLK rise and fall have 255 states each, which gives 518 tables and 356 core-minutes at one corner.
      - high
      - CLK rise has one table per input with that input alone high. CLK fall has one table at its slowest state, found by a one-point scan. domino_or8 needs 17 tables.
-     - Not built yet: domino cells (see also row 12).
+     - Built for domino_or4 with the groups of row 12. Every sensitising CLK state is scanned at one point per shift, and only the named states and the scan's slowest and fastest are characterised (six states, 3492 transients). Tests ``the_scan_picks_the_slowest_and_fastest_state_in_either_order`` in ``src/char/mod.rs`` and ``a_domino_view_has_its_groups_and_a_slowest_default`` in ``tests/cell_view.rs``, and the arcs check of signoff, which compares the default group with the slowest state. domino_or8 is not characterised yet.
    * - 7
      - CI takes 79 minutes on 2 cores at 10 s per model load and 1 minute per signoff cell and corner.
      - high
@@ -61,17 +61,17 @@ Before any design work the plan went through a design review that worked concret
      - With CLK high and every input low the domino is bistable, ``.op`` can land in the discharged state, and keeper alpha comes out 0.5 instead of 1.0.
      - medium
      - Domino node states follow the clock phase and history. An input that falls during evaluation is an error in calc. Domino operating points start precharged by ``.nodeset`` and reject a dynamic node between 10% and 90% of VDD.
-     - Not built yet: calc and audit.
+     - Built in the char testbenches: every point starts with CLK low and ``.nodeset`` on the dynamic node, and a node between 10% and 90% of VDD at the end of a phase is an error. Tests ``a_dynamic_node_between_ten_and_ninety_percent_is_an_error`` in ``src/char/measure.rs`` and ``a_dynamic_node_left_mid_rail_stops_the_cell`` in ``tests/domino.rs``. Not built yet: calc and audit.
    * - 11
      - ABC maps y = en & (a | b | c | d) onto domino_or4 with en on CLK. When a rises and falls again, OUT stays high while the Verilog model gives 0.
      - medium
      - The domino cells carry ``dont_use : true``, and CI fails when a mapped netlist holds a domino cell that its source did not place.
-     - The map stage of ``make check``, whose tests (``scripts/test_checks.sh``) map this design onto a test library with and without ``dont_use``. The ``dont_use`` attribute itself is not built yet and comes with the domino cells.
+     - domino_or4 carries ``dont_use : true`` in every library. The map stage of ``make check`` maps this design (``tests/cases/map_enable_or4.v``) onto the four libraries, where ABC builds it from static cells, and a design that places domino_or4 by name beside static logic (``tests/cases/map_placed_or4.v``), where the placed instance stays. ``scripts/test_checks.sh`` maps the first design onto a test library with and without ``dont_use``.
    * - 12
      - The CLK rise tables of domino_or8 cover only states with one input high. With every input high no table applies, and there is no default table.
      - high
      - Add a table whose ``when`` has every input high, and a default table without ``when`` that holds the slowest state.
-     - Not built yet: domino cells.
+     - Built for domino_or4, with a further group for the scan's fastest state (row D1). Tests as row 6, and signoff's arcs check of every domino_or4 group at the four corners.
    * - 13
      - The audit power limit compares the cell with itself, so it passes for any cell.
      - high
@@ -87,6 +87,31 @@ Before any design work the plan went through a design review that worked concret
      - medium
      - Evaluate only t = 0, the decade points below the lifetime and the lifetime itself.
      - Not built yet: audit, with a test that a one-year audit reports no later point.
+   * - 16
+     - With the inverter skewed four to one, OUT rise reaches 1.5 ns near 0.48 pF, where the precharge fall through the 0.65 um nMOS takes about 2.1 ns, so a bisection on the rise sets max_capacitance too high.
+     - high
+     - Bisect on the slower edge of any domino arc at the largest shift, and write that one value at every shift.
+     - Built in ``jostle size``, see row S1. Every library holds domino_or4 with max_capacitance 0.33677 pF, where its load index ends.
+   * - 17
+     - OpenSTA applies an IOPATH without COND to every group of the arc, so the CLK groups of a domino cell all take the last-written values, and hold analysis loses the every-input-high group.
+     - high
+     - ``sdf_cond`` equal to ``when`` on every conditional group. calc writes COND for them and CONDELSE for the default group, and the SDF design gains a domino cell and min paths.
+     - The Liberty writer writes ``sdf_cond`` beside every ``when`` (``written_library_reads_back_in_header_units`` in ``src/liberty/writer.rs``), and every domino_or4 group with ``when`` carries it. Not built yet: calc and the SDF writer.
+   * - 18
+     - Pruning spends every transient before it drops a line, and a slope break at three quarters of a merged interval shows 1.5 times the error seen at the dropped line.
+     - high
+     - Test each drop against every simulated point in the merged interval, centre runs included. Pruning is for table size, and the run-time target goes to the transient window.
+     - ``a_centre_run_at_three_quarters_decides_a_drop`` and ``pruning_holds_aged_minus_fresh_just_past_half_a_picosecond`` in ``src/char/mod.rs``. The run time went to the step and window instead (rows R1 and R3), and the tables shrank by pruning (row R2).
+   * - 19
+     - The CI budget after the new cells is estimated, not measured: 96 arc edges at 24 unseen points, UNG at 5 mV steps, and domino_or8's 255-state default group in signoff.
+     - high
+     - Electrically alike groups share their unseen points, UNG is bracketed in 25 mV steps, and each cell's issue reports CI time by stage on 2 cores.
+     - The unseen check shares one count of points among the four IN groups of domino_or4, and among its single-input CLK groups. The stage times that ``make check`` prints on 2 cores are given with each issue. Not built yet: UNG.
+   * - 20
+     - domino_or4 missing only at tt_dv80 turns a listed miss into a red CI, and calc cannot interpolate it above 50 mV without extrapolating.
+     - medium
+     - The shifts of a corner are one model. A miss at any shift leaves the cell out of every library of the corner, and it is listed once.
+     - ``a_miss_at_the_largest_shift_leaves_the_cell_out_of_every_library`` in ``src/char/mod.rs``, ``a_cell_that_misses_at_80_mv_is_left_out_of_every_library`` in ``tests/corner_libraries.rs``, and the coverage check of ``jostle unseen``, which fails when the libraries of a corner differ in cells or arcs.
 
 Review of the characteriser at a247367
 --------------------------------------
@@ -213,10 +238,10 @@ Probes of commit 61f3444 fed the commands bad inputs of every kind (command line
      - Each result keeps a hash of the subcircuit text it was characterised from, and ``lib`` refuses a result whose hash differs from the cell's present netlist, with the ``jostle char`` command to run.
      - ``tests/corner_libraries.rs`` (``a_result_of_another_netlist_is_refused``), and the results written by the test helpers there, which must carry the kit netlist's hash to be reused.
 
-Sizing of the domino cells
---------------------------
+Domino cells
+------------
 
-The case below was found while ``jostle size`` was written.
+S1 was found while ``jostle size`` was written, and D1 while domino_or4 was characterised.
 
 .. list-table::
    :header-rows: 1
@@ -232,6 +257,11 @@ The case below was found while ``jostle size`` was written.
      - low
      - max_capacitance is set by the slower of both edges as measured at the largest shift, and the netlist header names that edge.
      - ``the_slower_edge_wins_in_either_order`` in ``src/domino.rs``, and ``max_capacitance_agrees_with_a_transient_of_its_own`` in ``tests/domino.rs``, which requires the rise to be slower at 80 mV and the fall to be slower fresh.
+   * - D1
+     - The plan takes the every-input-high group as the fastest evaluation, for minimum-delay checks. The state scan of domino_or4 at 0.1225 ns and 12.98 fF gives 138.43 ps with every input high and 137.46 ps with three inputs high, fresh, and 145.19 ps against 144.08 ps at 80 mV. A hold check would take the every-input-high group and miss 1 ps.
+     - low
+     - The fastest state of each edge in the scan gets a group of its own beside the every-input-high group, so domino_or4 has seven CLK groups.
+     - ``domino_clock_groups_are_single_inputs_every_input_and_the_fastest`` in ``src/char/mod.rs``, and signoff's arcs check of the three-high group.
    * - P11
      - Two runs that share a missing run folder both make it in their write check, and the first to clean up removes it between the other's mkdir and its test file, so the other stops with "cannot write in .../run: No such file or directory". A clean-clone CI run at 34ba1c6 failed this way in ``two_runs_sharing_a_run_root_give_their_own_results``.
      - medium
