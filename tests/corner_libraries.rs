@@ -1,6 +1,6 @@
 // Libraries of one corner as one model
 
-use jostle::char::{ArcResult, CellResult, Miss, StateResult, Tables};
+use jostle::char::{ArcKind, ArcResult, CellResult, Miss, StateResult, Tables};
 use jostle::liberty::tables::read_library;
 use jostle::model::{PgPin, Sense};
 use std::collections::BTreeMap;
@@ -50,6 +50,8 @@ fn arc(related: &str, shifts: &[f64], misses: Vec<Miss>) -> ArcResult {
         drives: Vec::new(),
         converged: (Vec::new(), Vec::new()),
         transients: 0,
+        kind: ArcKind::Combinational,
+        scan: None,
     }
 }
 
@@ -65,6 +67,7 @@ fn result(cell: &str, inputs: &[&str], function: &str, shifts: &[f64], misses: V
         capacitance: inputs.iter().map(|pin| (pin.to_string(), vec![(2.0e-15, 2.1e-15); shifts.len()])).collect(),
         arcs: inputs.iter().enumerate().map(|(k, pin)| arc(pin, shifts, if k == 0 { misses.clone() } else { Vec::new() })).collect(),
         netlist: jostle::char::netlist_key(&jostle::char::cell::named(cell, &jostle::kit::corner("tt").unwrap()).unwrap().subckt),
+        precharge: None,
     }
 }
 

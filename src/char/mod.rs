@@ -213,6 +213,7 @@ pub fn bench(subckt: &Subckt, corner: &Corner, run_root: &Path) -> Result<Bench>
     })
 }
 
+#[derive(Clone)]
 struct ArcWork {
     related: String,
     pin: String,
@@ -291,10 +292,54 @@ impl ArcWork {
             .collect()
     }
 
+    /// Whether the arc is written with a group that holds its slowest state at
+    /// each point, as unate arcs and domino clock arcs are.
+    fn writes_default(&self) -> bool {
+        self.states.len() > 1
+            && match self.kind {
+                ArcKind::DominoInput => false,
+                ArcKind::DominoClock => true,
+                ArcKind::Combinational => self.states.iter().all(|state| state.positive == self.states[0].positive),
+            }
+    }
+
+    /// The arc with its default group as one more state, made of the slowest
+    /// state of each edge at every point that all states ran. The slowest state
+    /// can change inside an interval, so the default table bends where no state
+    /// does, and it must hold the insertion limits on its own.
+    fn with_default(&self) -> ArcWork {
+        let mut work = self.clone();
+        if !self.writes_default() {
+            return work;
+        }
+        let count = self.states.len();
+        work.states.push(SideState { levels: BTreeMap::new(), positive: self.states[0].positive });
+        for &(state, shift, slew, load) in self.done.keys() {
+            if state != 0 {
+                continue;
+            }
+            let all: Option<Vec<Edges>> = (0..count).map(|other| self.done.get(&(other, shift, slew, load)).copied()).collect();
+            if let Some(all) = all {
+                work.done.insert((count, shift, slew, load), slowest_edges(&all));
+            }
+        }
+        work
+    }
+
+    /// A state's name in messages; the default group has no levels of its own.
+    fn state_name(&self, state: usize) -> String {
+        if self.states[state].levels.is_empty() && self.states.len() > 1 { "default".into() } else { self.states[state].when() }
+    }
+
     /// Flag the intervals whose centre misses half the bound, or whose aged minus
-    /// fresh delay misses by more than 0.5 ps. Each miss flags the axis whose
-    /// curvature, judged from the grid around it, explains it.
+    /// fresh delay misses by more than 0.5 ps, in any state or the default group.
+    /// Each miss flags the axis whose curvature, judged from the grid around it,
+    /// explains it.
     fn check(&self, shifts: &[f64]) -> Result<(Vec<usize>, Vec<usize>, Vec<Miss>)> {
+        self.with_default().check_states(shifts)
+    }
+
+    fn check_states(&self, shifts: &[f64]) -> Result<(Vec<usize>, Vec<usize>, Vec<Miss>)> {
         let every: [TablePick; 4] = [
             ("cell_rise", |e| e.rise_delay, true),
             ("cell_fall", |e| e.fall_delay, true),
@@ -317,7 +362,7 @@ impl ArcWork {
                             let table = grid::bilinear(&self.slews, &self.loads, &tables[k], slew, load)?;
                             let mut text = format!(
                                 "{name} {} at {:.4} ns, {:.4} pF, {:.0} mV: table {:.2} ps, run {:.2} ps",
-                                self.states[state].when(),
+                                self.state_name(state),
                                 slew * 1e9,
                                 load * 1e12,
                                 shift * 1e3,
@@ -485,6 +530,10 @@ impl ArcWork {
     /// insertion limits at every shift. Each axis in turn keeps its fewest lines
     /// for the other as it stands, and the smallest table of both orders wins.
     fn prune(&self, shifts: &[f64]) -> Result<(Vec<f64>, Vec<f64>)> {
+        self.with_default().prune_states(shifts)
+    }
+
+    fn prune_states(&self, shifts: &[f64]) -> Result<(Vec<f64>, Vec<f64>)> {
         // grid[state][shift][slew][load]
         let mut grid_runs = Vec::new();
         for state in 0..self.states.len() {
@@ -881,6 +930,23 @@ fn domino_arcs(bench: &Bench, function: &crate::liberty::verilog::Function, inpu
     Ok((arcs, scan))
 }
 
+/// The slowest of several states' edges, each edge with its own slew; the
+/// first of equals stands, as in `slowest`.
+fn slowest_edges(all: &[Edges]) -> Edges {
+    let mut out = all[0];
+    for edges in &all[1..] {
+        if edges.rise_delay > out.rise_delay {
+            out.rise_delay = edges.rise_delay;
+            out.rise_slew = edges.rise_slew;
+        }
+        if edges.fall_delay > out.fall_delay {
+            out.fall_delay = edges.fall_delay;
+            out.fall_slew = edges.fall_slew;
+        }
+    }
+    out
+}
+
 /// Per point, the side state with the slowest delay of one output edge, and its slew.
 pub fn slowest(delays: &[Vec<Vec<f64>>], slews: &[Vec<Vec<f64>>]) -> Result<(Vec<Vec<f64>>, Vec<Vec<f64>>)> {
     let first = delays.first().context("an arc needs at least one side state")?;
@@ -1173,6 +1239,47 @@ mod tests {
         // bilinear data never flags
         let work = arc(&|s, l, x| base(s, l) * (1.0 + x), false);
         assert!(work.check(&[0.0, 0.08]).unwrap().2.is_empty());
+    }
+
+    /// Two states, each linear in slew, whose delays cross at 87.5 ps, so that
+    /// only their slowest bends inside the interval from 0 to 100 ps.
+    fn crossing(first_is_rising: bool, kind: ArcKind) -> ArcWork {
+        let rising = |s: f64| 100e-12 + 0.4 * s;
+        let falling = |s: f64| 170e-12 - 0.4 * s;
+        let mut work = arc_on(vec![0.0, 100e-12, 200e-12], vec![0.0, 1e-14], &|s, _, _| rising(s), true);
+        work.kind = kind;
+        work.states.push(SideState { levels: BTreeMap::from([("B".to_string(), true)]), positive: false });
+        work.states[0].levels.insert("B".into(), false);
+        let first: Vec<_> = work.done.iter().map(|(k, e)| (*k, *e)).collect();
+        for ((_, shift, slew, load), edges) in first {
+            let s = f64::from_bits(slew);
+            let (a, b) = if first_is_rising { (rising(s), falling(s)) } else { (falling(s), rising(s)) };
+            let set = |value: f64| Edges { rise_delay: value, fall_delay: value, rise_slew: edges.rise_slew, fall_slew: edges.fall_slew };
+            work.done.insert((0, shift, slew, load), set(a));
+            work.done.insert((1, shift, slew, load), set(b));
+        }
+        work
+    }
+
+    #[test]
+    fn the_slowest_state_is_held_where_the_states_cross() {
+        for first_is_rising in [true, false] {
+            // each state alone is linear, so only the default group misses
+            let work = crossing(first_is_rising, ArcKind::Combinational);
+            assert!(work.check_states(&[0.0, 0.08]).unwrap().2.is_empty());
+            let (slews, _, notes) = work.check(&[0.0, 0.08]).unwrap();
+            println!("{}", notes.iter().map(|note| note.text.as_str()).collect::<Vec<_>>().join("\n"));
+            assert!(!notes.is_empty() && notes.iter().all(|note| note.text.contains(" default at 0.0500 ns")), "{notes:?}");
+            assert_eq!(slews, vec![0]);
+
+            // pruning keeps the line that the default group needs
+            assert_eq!(work.prune(&[0.0, 0.08]).unwrap().0.len(), 3);
+            assert_eq!(work.prune_states(&[0.0, 0.08]).unwrap().0.len(), 2);
+
+            // a domino clock arc has a default group, an input arc has none
+            assert!(!crossing(first_is_rising, ArcKind::DominoClock).check(&[0.0, 0.08]).unwrap().2.is_empty());
+            assert!(crossing(first_is_rising, ArcKind::DominoInput).check(&[0.0, 0.08]).unwrap().2.is_empty());
+        }
     }
 
     #[test]
