@@ -9,7 +9,7 @@ fn values(path: &str) -> anyhow::Result<BTreeMap<String, usize>> {
     let mut count = BTreeMap::new();
     for arc in &library.arcs {
         let tables = [&arc.cell_rise, &arc.cell_fall, &arc.rise_transition, &arc.fall_transition];
-        *count.entry(arc.cell.clone()).or_insert(0) += tables.iter().map(|t| t.slew.len() * t.load.len()).sum::<usize>();
+        *count.entry(arc.cell.clone()).or_insert(0) += tables.iter().copied().flatten().map(|t| t.slew.len() * t.load.len()).sum::<usize>();
     }
     Ok(count)
 }

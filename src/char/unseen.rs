@@ -1,6 +1,6 @@
 // Unseen-point check of written libraries
 
-use crate::char::{bench, cell, function, grid, measure};
+use crate::char::{bench, cell, function, grid, measure, ArcKind};
 use crate::kit::Corner;
 use crate::liberty::tables::{ArcTables, Library};
 use crate::liberty::verilog::parse_function;
@@ -31,7 +31,7 @@ impl Draw {
         Draw(state)
     }
 
-    pub fn next(&mut self) -> f64 {
+    pub fn fraction(&mut self) -> f64 {
         self.0 = self.0.wrapping_add(0x9e37_79b9_7f4a_7c15);
         let mut z = self.0;
         z = (z ^ (z >> 30)).wrapping_mul(0xbf58_476d_1ce4_e5b9);
@@ -62,9 +62,9 @@ pub fn points(draw: &mut Draw, slews: &[f64], loads: &[f64], shifts: &[f64], cou
             return Ok(out);
         }
         let point = Point {
-            slew: (s0 + (s1 - s0) * draw.next()).exp(),
-            load: (l0 + (l1 - l0) * draw.next()).exp(),
-            shift: d0 + (d1 - d0) * draw.next(),
+            slew: (s0 + (s1 - s0) * draw.fraction()).exp(),
+            load: (l0 + (l1 - l0) * draw.fraction()).exp(),
+            shift: d0 + (d1 - d0) * draw.fraction(),
         };
         if clear(point.slew, slews) && clear(point.load, loads) && clear(point.shift, shifts) {
             out.push(point);
@@ -102,9 +102,9 @@ pub fn points_in(draw: &mut Draw, slews: &[f64], loads: &[f64], shifts: &[f64], 
         let (l0, l1) = (loads[j].max(1e-18).ln(), loads[j + 1].ln());
         let point = (0..1000).find_map(|_| {
             let point = Point {
-                slew: (s0 + (s1 - s0) * draw.next()).exp(),
-                load: (l0 + (l1 - l0) * draw.next()).exp(),
-                shift: d0 + (d1 - d0) * draw.next(),
+                slew: (s0 + (s1 - s0) * draw.fraction()).exp(),
+                load: (l0 + (l1 - l0) * draw.fraction()).exp(),
+                shift: d0 + (d1 - d0) * draw.fraction(),
             };
             (clear(point.slew, slews) && clear(point.load, loads) && clear(point.shift, shifts)).then_some(point)
         });
@@ -119,10 +119,13 @@ pub fn predict(tables: &[&Table], shifts: &[f64], point: &Point) -> Result<f64> 
     grid::quadratic(shifts, &at, point.shift)
 }
 
-/// One compared point of one arc and edge.
+/// One compared point of one group and edge.
 #[derive(Clone, Debug)]
 pub struct Compared {
-    pub name: String,
+    pub group: String,
+    pub edge: &'static str,
+    /// the set of alike groups that shared the points, if any
+    pub set: Option<String>,
     pub point: Point,
     pub table_delay: f64,
     pub run_delay: f64,
@@ -133,6 +136,10 @@ pub struct Compared {
 }
 
 impl Compared {
+    pub fn name(&self) -> String {
+        format!("{}/{}", self.group, self.edge)
+    }
+
     pub fn delay_error(&self) -> f64 {
         self.table_delay - self.run_delay
     }
@@ -215,10 +222,168 @@ pub fn coverage(libraries: &[(&Path, &Library)], required: &[Vec<String>], judge
     Ok(())
 }
 
-/// Compare unseen points of every arc of the libraries at `shifts` with direct
-/// aged runs: `count` per arc and edge, half uniform over the characterised
-/// range and half in the cells where that edge's aged minus fresh delay table
-/// bends most. Returns every compared point; a failed run is an error.
+/// Output edges of a group, the rise first: the rise alone for a domino
+/// input, both for any other group. The group must hold the delay and slew
+/// tables of exactly these edges.
+pub fn held_edges(arc: &ArcTables, kind: ArcKind, name: &str) -> Result<Vec<bool>> {
+    let (edges, rule) = match kind {
+        ArcKind::DominoInput => (vec![true], "a domino input group must hold cell_rise and rise_transition alone"),
+        ArcKind::DominoClock => (vec![true, false], "a domino clock group must hold the delay and slew tables of both edges"),
+        ArcKind::Combinational => (vec![true, false], "a group must hold the delay and slew tables of both edges"),
+    };
+    let tables = [("cell_rise", &arc.cell_rise, true), ("rise_transition", &arc.rise_transition, true), ("cell_fall", &arc.cell_fall, false), ("fall_transition", &arc.fall_transition, false)];
+    let missing: Vec<String> = tables.iter().filter(|(_, table, rise)| edges.contains(rise) && table.is_none()).map(|(kind, ..)| kind.to_string()).collect();
+    let extra: Vec<String> = tables.iter().filter(|(_, table, rise)| !edges.contains(rise) && table.is_some()).map(|(kind, ..)| kind.to_string()).collect();
+    if !missing.is_empty() {
+        bail!("{name} lacks {}, and {rule}", listed(&missing));
+    }
+    if !extra.is_empty() {
+        bail!("{name} has {}, but {rule}", listed(&extra));
+    }
+    Ok(edges)
+}
+
+fn held<'a>(table: Option<&'a Table>, name: &str) -> Result<&'a Table> {
+    table.with_context(|| format!("{name} lacks a table of an edge it is compared on"))
+}
+
+/// The set of electrically alike groups that a group belongs to, if any:
+/// every input group of one domino output, or the clock groups of one domino
+/// output whose `when` has exactly one input high. `states` are the side
+/// states that the group is run in.
+pub fn alike(arc: &ArcTables, kind: ArcKind, states: &[function::SideState]) -> Option<String> {
+    match (kind, states) {
+        (ArcKind::DominoInput, _) => Some(format!("{} inputs to {}", arc.cell, arc.pin)),
+        (ArcKind::DominoClock, [state]) if arc.when.is_some() && state.levels.values().filter(|high| **high).count() == 1 => {
+            Some(format!("{} {} to {} with one input high", arc.cell, arc.related, arc.pin))
+        }
+        _ => None,
+    }
+}
+
+/// Points of each of `members` alike groups as (uniform, band), so that the
+/// set gets `count`, half uniform and half band, as one arc would. The band
+/// remainder goes to the last members, which keeps the shares even. Every
+/// member needs at least one point of each kind.
+pub fn shares(count: usize, members: usize, set: &str) -> Result<Vec<(usize, usize)>> {
+    let uniform = count / 2;
+    let band = count - uniform;
+    if members == 0 {
+        bail!("{set} has no member");
+    }
+    if uniform < members {
+        bail!("{count} points cannot be shared among the {members} groups of {set}, which need one uniform and one band point each (give --count {} or more)", 2 * members);
+    }
+    Ok((0..members)
+        .map(|k| (uniform / members + usize::from(k < uniform % members), band / members + usize::from(k >= members - band % members)))
+        .collect())
+}
+
+/// Points of every group as (uniform, band), given the set of alike groups
+/// that each belongs to: the count of one arc for a group alone, and a share
+/// of it for a member of a set.
+pub fn share_points(sets: &[Option<String>], count: usize) -> Result<Vec<(usize, usize)>> {
+    let mut members: BTreeMap<&str, Vec<usize>> = BTreeMap::new();
+    for (k, set) in sets.iter().enumerate() {
+        if let Some(set) = set {
+            members.entry(set).or_default().push(k);
+        }
+    }
+    let mut share = vec![(count / 2, count - count / 2); sets.len()];
+    for (set, list) in &members {
+        for (&k, split) in list.iter().zip(shares(count, list.len(), set)?) {
+            share[k] = split;
+        }
+    }
+    Ok(share)
+}
+
+/// The points of one group: `uniform` over the characterised range, then
+/// `band` for each edge in the cells where that edge's aged minus fresh delay
+/// table bends most. `same` holds the group in each library, fresh first.
+pub fn group_points(same: &[&ArcTables], edges: &[bool], shifts: &[f64], uniform: usize, band: usize, draw: &mut Draw, name: &str) -> Result<Vec<Point>> {
+    let (first, last) = (same.first().context("no library")?, same.last().context("no library")?);
+    let index = held(first.cell_rise.as_ref(), name)?;
+    let (slews, loads) = (&index.slew, &index.load);
+    let mut drawn = points(draw, slews, loads, shifts, uniform)?;
+    for &rise in edges {
+        let aged = held(last.edge(rise).0, name)?;
+        let plain = held(first.edge(rise).0, name)?;
+        let difference: Vec<Vec<f64>> = aged.values.iter().zip(&plain.values).map(|(aged, fresh)| aged.iter().zip(fresh).map(|(a, f)| a - f).collect()).collect();
+        let cells = bend_cells(slews, loads, &difference);
+        let cells = &cells[..cells.len().min(BAND_CELLS)];
+        drawn.extend(points_in(draw, slews, loads, shifts, cells, band).with_context(|| name.to_string())?);
+    }
+    Ok(drawn)
+}
+
+/// Per point, the aged and fresh edges of the slowest side state, edge by
+/// edge. Each state's runs come aged and fresh in pairs, and the state with
+/// the larger aged delay of an edge gives that edge's slew and fresh delay.
+pub fn slowest_edges(state_runs: &[Vec<Edges>]) -> Result<Vec<(Edges, Edges)>> {
+    let first = state_runs.first().context("an arc has no runs")?;
+    if state_runs.iter().any(|runs| runs.len() != first.len() || runs.len() % 2 != 0) {
+        bail!("the side states of an arc differ in their runs");
+    }
+    let mut slowest: Vec<(Edges, Edges)> = first.chunks(2).map(|pair| (pair[0], pair[1])).collect();
+    for edges in state_runs.iter().skip(1) {
+        for (kept, new) in slowest.iter_mut().zip(edges.chunks(2)) {
+            if new[0].rise_delay > kept.0.rise_delay {
+                kept.0.rise_delay = new[0].rise_delay;
+                kept.0.rise_slew = new[0].rise_slew;
+                kept.1.rise_delay = new[1].rise_delay;
+            }
+            if new[0].fall_delay > kept.0.fall_delay {
+                kept.0.fall_delay = new[0].fall_delay;
+                kept.0.fall_slew = new[0].fall_slew;
+                kept.1.fall_delay = new[1].fall_delay;
+            }
+        }
+    }
+    Ok(slowest)
+}
+
+/// Compare one group's tables with the slowest runs at its points, on the
+/// edges that the group holds. `same` holds the group in each library at
+/// `shifts`.
+pub fn compare(same: &[&ArcTables], edges: &[bool], shifts: &[f64], drawn: &[Point], slowest: &[(Edges, Edges)], group: &str, set: Option<&String>) -> Result<Vec<Compared>> {
+    if drawn.len() != slowest.len() {
+        bail!("{group}: {} points but {} runs", drawn.len(), slowest.len());
+    }
+    let mut compared = Vec::new();
+    for (point, (aged, fresh_run)) in drawn.iter().zip(slowest) {
+        for &rise in edges {
+            let delays: Vec<&Table> = same.iter().map(|arc| held(arc.edge(rise).0, group)).collect::<Result<_>>()?;
+            let slews: Vec<&Table> = same.iter().map(|arc| held(arc.edge(rise).1, group)).collect::<Result<_>>()?;
+            let table_delay = predict(&delays, shifts, point)?;
+            let table_slew = predict(&slews, shifts, point)?;
+            let table_fresh = grid::bilinear(&delays[0].slew, &delays[0].load, &delays[0].values, point.slew, point.load)?;
+            let (run_delay, run_slew, run_fresh) = if rise {
+                (aged.rise_delay, aged.rise_slew, fresh_run.rise_delay)
+            } else {
+                (aged.fall_delay, aged.fall_slew, fresh_run.fall_delay)
+            };
+            compared.push(Compared {
+                group: group.to_string(),
+                edge: if rise { "rise" } else { "fall" },
+                set: set.cloned(),
+                point: *point,
+                table_delay,
+                run_delay,
+                table_slew,
+                run_slew,
+                difference: (table_delay - table_fresh) - (run_delay - run_fresh),
+            });
+        }
+    }
+    Ok(compared)
+}
+
+/// Compare unseen points of every group of the libraries at `shifts` with
+/// direct aged runs. A group gets `count` points per edge, half uniform over
+/// the characterised range and half in the cells where that edge's aged minus
+/// fresh delay table bends most, and alike groups share the count of one.
+/// Returns every compared point; a failed run is an error.
 pub fn check(libraries: &[(f64, Library)], corner: &Corner, count: usize, seed: u64, run_root: &Path) -> Result<Vec<Compared>> {
     let shifts: Vec<f64> = libraries.iter().map(|(shift, _)| *shift).collect();
     if shifts.len() < 3 || shifts[0] != 0.0 {
@@ -229,16 +394,30 @@ pub fn check(libraries: &[(f64, Library)], corner: &Corner, count: usize, seed: 
     }
     let (_, fresh) = &libraries[0];
 
-    // points and side states of every arc
+    // read every cell, for the clock of a domino
+    let cells: Vec<String> = fresh.arcs.iter().map(|arc| arc.cell.clone()).collect::<std::collections::BTreeSet<_>>().into_iter().collect();
+    let sources: Vec<cell::Cell> = cells.iter().map(|name| cell::named(name, corner)).collect::<Result<_>>()?;
+    let clock_of = |name: &str| -> Option<&str> {
+        cells.iter().zip(&sources).find(|(cell, _)| *cell == name).and_then(|(_, source)| source.precharge.as_ref()).map(|precharge| precharge.clock.as_str())
+    };
+
+    // tables, edges and side states of every group
     struct Planned<'a> {
         name: String,
         same: Vec<&'a ArcTables>,
-        drawn: Vec<Point>,
+        edges: Vec<bool>,
         states: Vec<function::SideState>,
+        set: Option<String>,
+        drawn: Vec<Point>,
     }
     let mut planned = Vec::new();
     for arc in &fresh.arcs {
         let name = arc_name(arc);
+        let kind = match clock_of(&arc.cell) {
+            Some(clock) if arc.related == clock => ArcKind::DominoClock,
+            Some(_) => ArcKind::DominoInput,
+            None => ArcKind::Combinational,
+        };
         let same: Vec<&ArcTables> = libraries
             .iter()
             .map(|(shift, library)| {
@@ -249,19 +428,16 @@ pub fn check(libraries: &[(f64, Library)], corner: &Corner, count: usize, seed: 
                     .ok_or_else(|| anyhow!("{name} is missing from the library at {:.0} mV", shift * 1e3))
             })
             .collect::<Result<_>>()?;
-        if same.iter().any(|other| other.cell_rise.slew != arc.cell_rise.slew || other.cell_rise.load != arc.cell_rise.load) {
-            bail!("{name}: the libraries do not share one index");
+        for (other, (shift, _)) in same.iter().zip(libraries) {
+            held_edges(other, kind, &name).with_context(|| format!("the library at {:.0} mV", shift * 1e3))?;
         }
-        let (slews, loads) = (&arc.cell_rise.slew, &arc.cell_rise.load);
-        let mut draw = Draw::new(seed, &name);
-        let uniform = count / 2;
-        let mut drawn = points(&mut draw, slews, loads, &shifts, uniform)?;
-        let last = same.len() - 1;
-        for (aged, plain) in [(&same[last].cell_rise, &same[0].cell_rise), (&same[last].cell_fall, &same[0].cell_fall)] {
-            let difference: Vec<Vec<f64>> = aged.values.iter().zip(&plain.values).map(|(aged, fresh)| aged.iter().zip(fresh).map(|(a, f)| a - f).collect()).collect();
-            let cells = bend_cells(slews, loads, &difference);
-            let band = &cells[..cells.len().min(BAND_CELLS)];
-            drawn.extend(points_in(&mut draw, slews, loads, &shifts, band, count - uniform).with_context(|| name.clone())?);
+        let edges = held_edges(arc, kind, &name)?;
+        let index = held(arc.cell_rise.as_ref(), &name)?;
+        for other in &same {
+            let tables = [other.cell_rise.as_ref(), other.rise_transition.as_ref(), other.cell_fall.as_ref(), other.fall_transition.as_ref()];
+            if tables.iter().flatten().any(|table| table.slew != index.slew || table.load != index.load) {
+                bail!("{name}: the libraries do not share one index");
+            }
         }
 
         // side states from the function, or the one that `when` names
@@ -274,12 +450,32 @@ pub fn check(libraries: &[(f64, Library)], corner: &Corner, count: usize, seed: 
         if states.is_empty() {
             bail!("{name}: no side state makes the arc");
         }
-        planned.push(Planned { name, same, drawn, states });
+        if kind != ArcKind::Combinational && states.iter().any(|state| !state.positive) {
+            bail!("{name}: a domino output must follow its inputs and clock in every state");
+        }
+        let set = alike(arc, kind, &states);
+        planned.push(Planned { name, same, edges, states, set, drawn: Vec::new() });
+    }
+
+    // share the count within each set of alike groups
+    let sets: Vec<Option<String>> = planned.iter().map(|plan| plan.set.clone()).collect();
+    let share = share_points(&sets, count)?;
+
+    // draw every group's points
+    for (plan, (uniform, band)) in planned.iter_mut().zip(share) {
+        let mut draw = Draw::new(seed, &plan.name);
+        plan.drawn = group_points(&plan.same, &plan.edges, &shifts, uniform, band, &mut draw, &plan.name)?;
     }
 
     // set up every cell's bench before the first run
-    let cells: Vec<String> = fresh.arcs.iter().map(|arc| arc.cell.clone()).collect::<std::collections::BTreeSet<_>>().into_iter().collect();
-    let benches: Vec<_> = cells.iter().map(|cell| bench(&cell::named(cell, corner)?.subckt, corner, run_root)).collect::<Result<_>>()?;
+    let benches: Vec<_> = sources
+        .iter()
+        .map(|source| {
+            let mut bench = bench(&source.subckt, corner, run_root)?;
+            bench.domino = source.precharge.clone();
+            Ok(bench)
+        })
+        .collect::<Result<_>>()?;
 
     // run each cell's drives, then its points, aged and fresh in pairs
     let mut runs: Vec<Vec<Vec<Edges>>> = Vec::new();
@@ -290,9 +486,10 @@ pub fn check(libraries: &[(f64, Library)], corner: &Corner, count: usize, seed: 
         let mut owners = Vec::new();
         for &k in &members {
             let arc = &fresh.arcs[k];
+            let index = held(arc.cell_rise.as_ref(), &planned[k].name)?;
             for state in &planned[k].states {
                 let label = format!("{} {}", planned[k].name, state.when());
-                requests.push(Request::probe(&arc.related, &arc.pin, &state.levels, state.positive, &arc.cell_rise.slew, &arc.cell_rise.load, shifts[shifts.len() - 1], label));
+                requests.push(Request::probe(&arc.related, &arc.pin, &state.levels, state.positive, &index.slew, &index.load, shifts[shifts.len() - 1], label));
                 owners.push(k);
             }
         }
@@ -322,55 +519,11 @@ pub fn check(libraries: &[(f64, Library)], corner: &Corner, count: usize, seed: 
     }
     runs.extend((0..planned.len()).map(|k| by_arc.remove(&k).unwrap_or_default()));
 
-    // slowest side state of each point and edge
+    // compare the slowest side state of each point and edge
     let mut compared = Vec::new();
     for (plan, state_runs) in planned.iter().zip(runs) {
-        let mut slowest: Vec<(Edges, Edges)> = state_runs.first().context("an arc has no runs")?.chunks(2).map(|pair| (pair[0], pair[1])).collect();
-        for edges in state_runs.iter().skip(1) {
-            for (kept, new) in slowest.iter_mut().zip(edges.chunks(2)) {
-                if new[0].rise_delay > kept.0.rise_delay {
-                    kept.0.rise_delay = new[0].rise_delay;
-                    kept.0.rise_slew = new[0].rise_slew;
-                    kept.1.rise_delay = new[1].rise_delay;
-                }
-                if new[0].fall_delay > kept.0.fall_delay {
-                    kept.0.fall_delay = new[0].fall_delay;
-                    kept.0.fall_slew = new[0].fall_slew;
-                    kept.1.fall_delay = new[1].fall_delay;
-                }
-            }
-        }
-        for (point, (aged, fresh_run)) in plan.drawn.iter().zip(slowest) {
-            for rise in [true, false] {
-                let pick = |arc: &ArcTables, delay: bool| -> Table {
-                    match (rise, delay) {
-                        (true, true) => arc.cell_rise.clone(),
-                        (false, true) => arc.cell_fall.clone(),
-                        (true, false) => arc.rise_transition.clone(),
-                        (false, false) => arc.fall_transition.clone(),
-                    }
-                };
-                let delays: Vec<Table> = plan.same.iter().map(|arc| pick(arc, true)).collect();
-                let slews: Vec<Table> = plan.same.iter().map(|arc| pick(arc, false)).collect();
-                let table_delay = predict(&delays.iter().collect::<Vec<_>>(), &shifts, point)?;
-                let table_slew = predict(&slews.iter().collect::<Vec<_>>(), &shifts, point)?;
-                let table_fresh = grid::bilinear(&delays[0].slew, &delays[0].load, &delays[0].values, point.slew, point.load)?;
-                let (run_delay, run_slew, run_fresh) = if rise {
-                    (aged.rise_delay, aged.rise_slew, fresh_run.rise_delay)
-                } else {
-                    (aged.fall_delay, aged.fall_slew, fresh_run.fall_delay)
-                };
-                compared.push(Compared {
-                    name: format!("{}/{}", plan.name, if rise { "rise" } else { "fall" }),
-                    point: *point,
-                    table_delay,
-                    run_delay,
-                    table_slew,
-                    run_slew,
-                    difference: (table_delay - table_fresh) - (run_delay - run_fresh),
-                });
-            }
-        }
+        let slowest = slowest_edges(&state_runs).with_context(|| plan.name.clone())?;
+        compared.extend(compare(&plan.same, &plan.edges, &shifts, &plan.drawn, &slowest, &plan.name, plan.set.as_ref())?);
     }
     Ok(compared)
 }
@@ -378,16 +531,37 @@ pub fn check(libraries: &[(f64, Library)], corner: &Corner, count: usize, seed: 
 /// A short Markdown report of the compared points, worst first by arc.
 pub fn report(compared: &[Compared], command: &str) -> String {
     let mut text = format!(
-        "# Unseen points\n\nGenerated by `{command}`. Each row is one arc and output edge of the written libraries, compared at fixed-seed points at least 2% from every grid line and shift, against direct aged ngspice runs. The bound is 5% or 2 ps for delay and slew, and 1 ps for aged minus fresh delay.\n\n| arc | points | worst delay error | worst slew error | worst aged minus fresh | misses |\n|---|---|---|---|---|---|\n"
+        "# Unseen points\n\nGenerated by `{command}`. Each row is one arc and output edge of the written libraries, compared at fixed-seed points at least 2% from every grid line and shift, against direct aged ngspice runs. The bound is 5% or 2 ps for delay and slew, and 1 ps for aged minus fresh delay.\n\n"
     );
-    let mut names: Vec<&String> = Vec::new();
+
+    // list the groups that shared points
+    let mut sets: Vec<(&String, Vec<&String>)> = Vec::new();
     for c in compared {
-        if !names.contains(&&c.name) {
-            names.push(&c.name);
+        let Some(set) = &c.set else { continue };
+        match sets.iter_mut().find(|(name, _)| *name == set) {
+            Some((_, groups)) if !groups.contains(&&c.group) => groups.push(&c.group),
+            Some(_) => {}
+            None => sets.push((set, vec![&c.group])),
+        }
+    }
+    if !sets.is_empty() {
+        text += "Groups of one set are electrically alike, so they share the points of one arc between them.\n\n| set | groups |\n|---|---|\n";
+        for (set, groups) in &sets {
+            let names: Vec<String> = groups.iter().map(|group| group.to_string()).collect();
+            text += &format!("| {set} | {} |\n", names.join(", "));
+        }
+        text += "\n";
+    }
+
+    text += "| arc | points | worst delay error | worst slew error | worst aged minus fresh | misses |\n|---|---|---|---|---|---|\n";
+    let mut names: Vec<String> = Vec::new();
+    for c in compared {
+        if !names.contains(&c.name()) {
+            names.push(c.name());
         }
     }
     for name in names {
-        let rows: Vec<Compared> = compared.iter().filter(|c| &c.name == name).cloned().collect();
+        let rows: Vec<Compared> = compared.iter().filter(|c| c.name() == name).cloned().collect();
         let cell = |figure: fn(&Compared) -> f64, relative: fn(&Compared) -> f64| match worst(&rows, figure) {
             Some((k, value)) => format!("{:.2} ps ({:.2}%)", value * 1e12, 100.0 * value / relative(&rows[k]).abs()),
             None => "none".into(),
@@ -409,7 +583,7 @@ pub fn report(compared: &[Compared], command: &str) -> String {
         for c in failed {
             text += &format!(
                 "- {} at {:.4} ns, {:.5} pF, {:.1} mV: {}\n",
-                c.name,
+                c.name(),
                 c.point.slew * 1e9,
                 c.point.load * 1e12,
                 c.point.shift * 1e3,
@@ -426,7 +600,9 @@ mod tests {
 
     fn compared(delay_error: f64, slew_error: f64, difference: f64) -> Compared {
         Compared {
-            name: "cell/A-Y/rise".into(),
+            group: "cell/A-Y".into(),
+            edge: "rise",
+            set: None,
             point: Point { slew: 1e-10, load: 1e-14, shift: 0.03 },
             table_delay: 100e-12 + delay_error,
             run_delay: 100e-12,
@@ -478,8 +654,8 @@ mod tests {
         let slews = vec![1.0, 2.0, 3.0, 4.0, 5.0];
         let loads = vec![1.0, 2.0, 3.0, 4.0, 5.0];
         let mut values = vec![vec![0.0; 5]; 5];
-        for j in 0..5 {
-            values[1][j] += first;
+        for value in values[1].iter_mut() {
+            *value += first;
         }
         for row in values.iter_mut() {
             row[3] += second;
@@ -541,7 +717,7 @@ mod tests {
 
     /// A library of the given cells, each with arcs A-Y and, for names that end in 2, B-Y.
     fn library(cells: &[&str]) -> Library {
-        let empty = Table { slew: vec![1e-11], load: vec![1e-15], values: vec![vec![1e-11]] };
+        let empty = Some(Table { slew: vec![1e-11], load: vec![1e-15], values: vec![vec![1e-11]] });
         let mut out = Library { inputs: BTreeMap::new(), functions: BTreeMap::new(), arcs: Vec::new() };
         for cell in cells {
             let inputs: Vec<String> = if cell.ends_with('2') { vec!["A".into(), "B".into()] } else { vec!["A".into()] };
@@ -616,5 +792,237 @@ mod tests {
         assert!(!message.contains("fresh.lib") && message.contains("libs/aged.lib lacks o21ai"), "{message}");
         coverage(&[(fresh_path, &full), (aged_path, &full)], &[names(&["inv", "nand2"]), names(&["nand2"])], JUDGED).unwrap();
         assert!(coverage(&[(fresh_path, &full)], &judged, JUDGED).is_err());
+    }
+
+    const DOMINO: &str = "domino_or4";
+    const OR4: &str = "CLK&(IN0|IN1|IN2|IN3)";
+
+    /// A 3 x 3 table whose entries all differ, grow with the shift and bend.
+    fn grown(shift: f64, offset: f64) -> Table {
+        let values = (0..3).map(|i| (0..3).map(|j| (10.0 + offset + 7.0 * i as f64 + 3.0 * j as f64 + (i * j * i) as f64) * 1e-12 * (1.0 + 5.0 * shift)).collect()).collect();
+        Table { slew: vec![1e-11, 1e-10, 1e-9], load: vec![1e-15, 1e-14, 1e-13], values }
+    }
+
+    /// A group of domino_or4 at one shift, with the rise alone or both edges.
+    fn group(related: &str, when: Option<&str>, shift: f64, rise_only: bool) -> ArcTables {
+        let fall = |offset: f64| (!rise_only).then(|| grown(shift, offset));
+        ArcTables {
+            cell: DOMINO.into(),
+            related: related.into(),
+            pin: "OUT".into(),
+            when: when.map(String::from),
+            cell_rise: Some(grown(shift, 1.0)),
+            cell_fall: fall(0.5),
+            rise_transition: Some(grown(shift, 2.0)),
+            fall_transition: fall(3.0),
+        }
+    }
+
+    fn states(function: &str, inputs: &[&str], related: &str, when: Option<&str>) -> Vec<function::SideState> {
+        let mut states = function::side_states(&parse_function(function).unwrap(), &names(inputs), related).unwrap();
+        if let Some(when) = when {
+            states.retain(|state| state.when() == when);
+        }
+        states
+    }
+
+    fn or4_states(related: &str, when: Option<&str>) -> Vec<function::SideState> {
+        states(OR4, &["CLK", "IN0", "IN1", "IN2", "IN3"], related, when)
+    }
+
+    const SHIFTS: [f64; 4] = [0.0, 0.02, 0.05, 0.08];
+
+    #[test]
+    fn domino_groups_find_the_state_their_when_names() {
+        println!("input groups: the when holds the clock high and the other inputs low");
+        for (input, when) in [("IN0", "CLK&!IN1&!IN2&!IN3"), ("IN3", "CLK&!IN0&!IN1&!IN2")] {
+            let found = or4_states(input, Some(when));
+            assert_eq!(found.len(), 1, "{input}");
+            assert!(found[0].positive && found[0].levels["CLK"]);
+        }
+        println!("clock groups: one state per when, every state for the default group");
+        assert_eq!(or4_states("CLK", Some("IN0&!IN1&!IN2&!IN3")).len(), 1);
+        assert_eq!(or4_states("CLK", Some("IN0&IN1&IN2&!IN3")).len(), 1);
+        let every = or4_states("CLK", None);
+        assert_eq!(every.len(), 15);
+        assert!(every.iter().all(|state| state.positive));
+        assert!(or4_states("IN0", Some("!CLK&!IN1&!IN2&!IN3")).is_empty());
+    }
+
+    #[test]
+    fn alike_sets_follow_the_rule() {
+        println!("input groups of one output form one set");
+        let inputs: Vec<Option<String>> = ["IN0", "IN1", "IN2", "IN3"]
+            .iter()
+            .map(|input| {
+                let when = or4_states(input, None)[0].when();
+                alike(&group(input, Some(&when), 0.0, true), ArcKind::DominoInput, &or4_states(input, Some(&when)))
+            })
+            .collect();
+        assert!(inputs[0].is_some() && inputs.iter().all(|set| *set == inputs[0]), "{inputs:?}");
+        let mut other_pin = group("IN0", Some("CLK&!IN1&!IN2&!IN3"), 0.0, true);
+        other_pin.pin = "OUT2".into();
+        assert_ne!(alike(&other_pin, ArcKind::DominoInput, &or4_states("IN0", None)), inputs[0]);
+
+        println!("clock groups with one input high form another set");
+        let clock = |when: Option<&str>| alike(&group("CLK", when, 0.0, false), ArcKind::DominoClock, &or4_states("CLK", when));
+        let single = clock(Some("IN0&!IN1&!IN2&!IN3"));
+        assert!(single.is_some() && single != inputs[0]);
+        assert_eq!(clock(Some("!IN0&!IN1&IN2&!IN3")), single);
+        assert_eq!(clock(Some("IN0&IN1&IN2&IN3")), None);
+        assert_eq!(clock(Some("IN0&IN1&IN2&!IN3")), None);
+        assert_eq!(clock(None), None);
+        assert_eq!(alike(&group("CLK", None, 0.0, false), ArcKind::DominoClock, &or4_states("CLK", Some("IN0&!IN1&!IN2&!IN3"))), None);
+
+        println!("the rule reads the kind and the levels, not the pin names");
+        let renamed = states("PHI&(A|B)", &["PHI", "A", "B"], "PHI", Some("!A&B"));
+        let mut arc = group("PHI", Some("!A&B"), 0.0, false);
+        arc.cell = "other_or2".into();
+        assert_eq!(alike(&arc, ArcKind::DominoClock, &renamed).as_deref(), Some("other_or2 PHI to OUT with one input high"));
+        assert_eq!(alike(&arc, ArcKind::Combinational, &renamed), None);
+    }
+
+    #[test]
+    fn alike_groups_split_the_count_of_one_arc() {
+        let total = |split: &[(usize, usize)]| split.iter().fold((0, 0), |sum, (uniform, band)| (sum.0 + uniform, sum.1 + band));
+        println!("four members of 24 get 6 each, and a lone member gets all");
+        assert_eq!(shares(24, 4, "set").unwrap(), vec![(3, 3); 4]);
+        assert_eq!(shares(24, 1, "set").unwrap(), vec![(12, 12)]);
+        assert_eq!(shares(25, 1, "set").unwrap(), vec![(12, 13)]);
+
+        println!("an uneven split keeps half of each kind and even shares");
+        for members in [3, 5, 7] {
+            let split = shares(24, members, "set").unwrap();
+            println!("  {members} members: {split:?}");
+            assert_eq!(total(&split), (12, 12));
+            let sizes: Vec<usize> = split.iter().map(|(uniform, band)| uniform + band).collect();
+            assert!(sizes.iter().max().unwrap() - sizes.iter().min().unwrap() <= 1, "{sizes:?}");
+            assert!(split.iter().all(|(uniform, band)| *uniform >= 1 && *band >= 1));
+        }
+
+        println!("every member needs one point of each kind");
+        assert_eq!(shares(8, 4, "set").unwrap(), vec![(1, 1); 4]);
+        let message = shares(7, 4, "domino_or4 inputs to OUT").unwrap_err().to_string();
+        assert!(message.contains("4 groups of domino_or4 inputs to OUT") && message.contains("--count 8"), "{message}");
+        assert!(shares(24, 0, "set").is_err());
+
+        println!("sets of unequal size, interleaved, beside groups alone");
+        let set = |name: &str| Some(name.to_string());
+        let sets = vec![set("a"), set("b"), set("a"), None, set("b"), set("a"), set("b"), set("a"), set("b"), set("b"), set("c"), None];
+        let split = share_points(&sets, 24).unwrap();
+        for name in ["a", "b", "c"] {
+            let members: Vec<(usize, usize)> = sets.iter().zip(&split).filter(|(s, _)| **s == set(name)).map(|(_, share)| *share).collect();
+            println!("  set {name}: {members:?}");
+            assert_eq!(total(&members), (12, 12), "{name}");
+        }
+        assert_eq!(split[3], (12, 12));
+        assert_eq!(split[11], (12, 12));
+        assert_eq!(split[10], (12, 12));
+        assert_eq!(split[0], (3, 3));
+        assert!(share_points(&sets, 9).is_err());
+    }
+
+    fn same(related: &str, when: Option<&str>, rise_only: bool) -> Vec<ArcTables> {
+        SHIFTS.iter().map(|&shift| group(related, when, shift, rise_only)).collect()
+    }
+
+    #[test]
+    fn a_domino_input_group_holds_the_rise_alone() {
+        let when = Some("CLK&!IN1&!IN2&!IN3");
+        println!("a rise-only input group, and a clock group with both edges");
+        assert_eq!(held_edges(&group("IN0", when, 0.0, true), ArcKind::DominoInput, "in").unwrap(), vec![true]);
+        assert_eq!(held_edges(&group("CLK", None, 0.0, false), ArcKind::DominoClock, "clock").unwrap(), vec![true, false]);
+        assert_eq!(held_edges(&group("CLK", None, 0.0, false), ArcKind::Combinational, "plain").unwrap(), vec![true, false]);
+
+        println!("an input group with a fall table, or without its rise, fails");
+        let name = "domino_or4/IN0-OUT/CLK&!IN1&!IN2&!IN3";
+        let message = held_edges(&group("IN0", when, 0.0, false), ArcKind::DominoInput, name).unwrap_err().to_string();
+        println!("  {message}");
+        assert!(message.contains(&format!("{name} has cell_fall and fall_transition, but a domino input group must hold cell_rise and rise_transition alone")), "{message}");
+        let mut one = group("IN0", when, 0.0, true);
+        one.fall_transition = Some(grown(0.0, 3.0));
+        assert!(held_edges(&one, ArcKind::DominoInput, name).unwrap_err().to_string().contains("has fall_transition, but"));
+        for lost in ["cell_rise", "rise_transition"] {
+            let mut bare = group("IN0", when, 0.0, true);
+            if lost == "cell_rise" {
+                bare.cell_rise = None;
+            } else {
+                bare.rise_transition = None;
+            }
+            let message = held_edges(&bare, ArcKind::DominoInput, name).unwrap_err().to_string();
+            println!("  {message}");
+            assert!(message.contains(&format!("{name} lacks {lost}, and a domino input group")), "{message}");
+        }
+
+        println!("a clock or plain group without a fall table fails");
+        let mut clock = group("CLK", None, 0.0, false);
+        clock.fall_transition = None;
+        assert!(held_edges(&clock, ArcKind::DominoClock, "clock").unwrap_err().to_string().contains("clock lacks fall_transition, and a domino clock group"));
+        assert!(held_edges(&group("A", None, 0.0, true), ArcKind::Combinational, "plain").unwrap_err().to_string().contains("lacks cell_fall and fall_transition"));
+    }
+
+    fn edges(rise_delay: f64, fall_delay: f64, rise_slew: f64, fall_slew: f64) -> Edges {
+        Edges { rise_delay, fall_delay, rise_slew, fall_slew }
+    }
+
+    #[test]
+    fn rise_only_groups_draw_and_compare_the_rise_alone() {
+        println!("a rise-only group draws its band from the rise alone");
+        let input = same("IN0", Some("CLK&!IN1&!IN2&!IN3"), true);
+        let input: Vec<&ArcTables> = input.iter().collect();
+        let drawn = group_points(&input, &[true], &SHIFTS, 3, 3, &mut Draw::new(1, "in"), "in").unwrap();
+        assert_eq!(drawn.len(), 6);
+        let clock = same("CLK", Some("IN0&!IN1&!IN2&!IN3"), false);
+        let clock: Vec<&ArcTables> = clock.iter().collect();
+        assert_eq!(group_points(&clock, &[true, false], &SHIFTS, 3, 3, &mut Draw::new(1, "clock"), "clock").unwrap().len(), 9);
+
+        println!("its runs give no fall rows, whatever their fall edge holds");
+        let runs: Vec<(Edges, Edges)> = drawn.iter().map(|_| (edges(30e-12, f64::NAN, 20e-12, f64::NAN), edges(25e-12, f64::NAN, 18e-12, f64::NAN))).collect();
+        let rows = compare(&input, &[true], &SHIFTS, &drawn, &runs, "in", Some(&"set".to_string())).unwrap();
+        assert_eq!(rows.len(), 6);
+        assert!(rows.iter().all(|row| row.edge == "rise" && row.set.as_deref() == Some("set") && row.table_delay.is_finite() && row.difference.is_finite()));
+
+        println!("asked for the fall, a rise-only group fails rather than reading a table it lacks");
+        assert!(compare(&input, &[true, false], &SHIFTS, &drawn, &runs, "in", None).unwrap_err().to_string().contains("in lacks a table"));
+        assert!(group_points(&input, &[true, false], &SHIFTS, 3, 3, &mut Draw::new(1, "in"), "in").is_err());
+        assert!(compare(&input, &[true], &SHIFTS, &drawn[1..], &runs, "in", None).is_err());
+    }
+
+    #[test]
+    fn slowest_state_is_taken_edge_by_edge_in_either_order() {
+        // state one is slower on the rise, state two on the fall
+        let one = vec![edges(50e-12, 20e-12, 11e-12, 12e-12), edges(40e-12, 15e-12, 0.0, 0.0)];
+        let two = vec![edges(30e-12, 60e-12, 21e-12, 22e-12), edges(25e-12, 45e-12, 0.0, 0.0)];
+        for runs in [vec![one.clone(), two.clone()], vec![two.clone(), one.clone()]] {
+            let slowest = slowest_edges(&runs).unwrap();
+            println!("slowest: {slowest:?}");
+            let (aged, fresh) = slowest[0];
+            assert_eq!((aged.rise_delay, aged.rise_slew, fresh.rise_delay), (50e-12, 11e-12, 40e-12));
+            assert_eq!((aged.fall_delay, aged.fall_slew, fresh.fall_delay), (60e-12, 22e-12, 45e-12));
+        }
+        assert!(slowest_edges(&[]).is_err());
+        assert!(slowest_edges(&[one.clone(), two[..1].to_vec()]).is_err());
+        assert!(slowest_edges(&[one[..1].to_vec()]).is_err());
+    }
+
+    #[test]
+    fn report_names_the_groups_that_shared_points() {
+        let mut rows = Vec::new();
+        for (group, set, edge) in [
+            ("domino_or4/IN0-OUT/CLK&!IN1&!IN2&!IN3", Some("domino_or4 inputs to OUT"), "rise"),
+            ("domino_or4/IN1-OUT/CLK&!IN0&!IN2&!IN3", Some("domino_or4 inputs to OUT"), "rise"),
+            ("domino_or4/CLK-OUT", None, "rise"),
+            ("domino_or4/CLK-OUT", None, "fall"),
+        ] {
+            let mut row = compared(1e-12, 0.0, 0.0);
+            (row.group, row.set, row.edge) = (group.into(), set.map(String::from), edge);
+            rows.push(row);
+        }
+        let text = report(&rows, "jostle unseen");
+        println!("{text}");
+        assert!(text.contains("| domino_or4 inputs to OUT | domino_or4/IN0-OUT/CLK&!IN1&!IN2&!IN3, domino_or4/IN1-OUT/CLK&!IN0&!IN2&!IN3 |\n"));
+        assert!(text.contains("| domino_or4/IN0-OUT/CLK&!IN1&!IN2&!IN3/rise | 1 |") && !text.contains("IN0-OUT/CLK&!IN1&!IN2&!IN3/fall"));
+        assert!(text.contains("| domino_or4/CLK-OUT/fall | 1 |"));
+        assert!(!report(&[compared(0.0, 0.0, 0.0)], "jostle unseen").contains("| set |"));
     }
 }

@@ -6,28 +6,43 @@ use anyhow::{anyhow, bail, Context, Result};
 use std::collections::BTreeMap;
 use std::path::Path;
 
-/// One timing group of a written library.
+/// One timing group of a written library. A table that the group does not
+/// hold is None (a domino input group holds the output rise alone).
 #[derive(Clone, Debug)]
 pub struct ArcTables {
     pub cell: String,
     pub related: String,
     pub pin: String,
     pub when: Option<String>,
-    pub cell_rise: Table,
-    pub cell_fall: Table,
-    pub rise_transition: Table,
-    pub fall_transition: Table,
+    pub cell_rise: Option<Table>,
+    pub cell_fall: Option<Table>,
+    pub rise_transition: Option<Table>,
+    pub fall_transition: Option<Table>,
+}
+
+impl ArcTables {
+    /// The delay and slew tables of one output edge.
+    pub fn edge(&self, rise: bool) -> (Option<&Table>, Option<&Table>) {
+        if rise {
+            (self.cell_rise.as_ref(), self.rise_transition.as_ref())
+        } else {
+            (self.cell_fall.as_ref(), self.fall_transition.as_ref())
+        }
+    }
 }
 
 /// A written library: its cells' input pins, output functions and timing groups.
+#[derive(Debug)]
 pub struct Library {
     pub inputs: BTreeMap<String, Vec<String>>,
     pub functions: BTreeMap<(String, String), String>,
     pub arcs: Vec<ArcTables>,
 }
 
-fn table(group: &Group, kind: &str, time: f64, capacitance: f64, place: &str) -> Result<Table> {
-    let (_, found) = group.groups(kind).next().ok_or_else(|| anyhow!("{place}: no {kind} table"))?;
+fn table(group: &Group, kind: &str, time: f64, capacitance: f64, place: &str) -> Result<Option<Table>> {
+    let Some((_, found)) = group.groups(kind).next() else {
+        return Ok(None);
+    };
     let axis = |name: &str| -> Result<Vec<f64>> {
         found
             .complex(name)
@@ -45,7 +60,7 @@ fn table(group: &Group, kind: &str, time: f64, capacitance: f64, place: &str) ->
     if values.len() != slew.len() || values.iter().any(|row| row.len() != load.len()) {
         bail!("{place}: {kind} values do not match its index");
     }
-    Ok(Table { slew, load, values })
+    Ok(Some(Table { slew, load, values }))
 }
 
 /// Read the timing tables of a library written by `jostle lib`.
@@ -73,7 +88,7 @@ pub fn read_library(path: &Path) -> Result<Library> {
             for (timing_statement, timing) in pin.groups("timing") {
                 let place = document.place(timing_statement);
                 let related = timing.simple("related_pin").ok_or_else(|| anyhow!("{place}: timing without related_pin"))?.text.to_string();
-                out.arcs.push(ArcTables {
+                let arc = ArcTables {
                     cell: name.clone(),
                     related,
                     pin: pin_name.clone(),
@@ -82,7 +97,11 @@ pub fn read_library(path: &Path) -> Result<Library> {
                     cell_fall: table(timing, "cell_fall", time, capacitance, &place)?,
                     rise_transition: table(timing, "rise_transition", time, capacitance, &place)?,
                     fall_transition: table(timing, "fall_transition", time, capacitance, &place)?,
-                });
+                };
+                if arc.cell_rise.is_none() && arc.cell_fall.is_none() {
+                    bail!("{place}: timing without a cell_rise or cell_fall table");
+                }
+                out.arcs.push(arc);
             }
         }
         out.inputs.insert(name, inputs);
@@ -101,9 +120,11 @@ mod tests {
     fn committed_library_reads_in_seconds_and_farads() {
         let library = read_library(Path::new("lib/jostle_tt_dv0mV.lib")).unwrap();
         let arc = library.arcs.iter().find(|arc| arc.cell == "sky130_fd_sc_hd__nand3_1" && arc.related == "A").unwrap();
-        assert!((arc.cell_rise.slew[0] - 0.01e-9).abs() < 1e-20);
-        assert!((arc.cell_rise.load[0] - 0.5e-15).abs() < 1e-24);
-        assert!(arc.cell_rise.values[0][0] > 1e-12 && arc.cell_rise.values[0][0] < 1e-10);
+        let rise = arc.cell_rise.as_ref().unwrap();
+        assert!((rise.slew[0] - 0.01e-9).abs() < 1e-20);
+        assert!((rise.load[0] - 0.5e-15).abs() < 1e-24);
+        assert!(rise.values[0][0] > 1e-12 && rise.values[0][0] < 1e-10);
+        assert!(arc.cell_fall.is_some() && arc.rise_transition.is_some() && arc.fall_transition.is_some());
         assert_eq!(library.inputs["sky130_fd_sc_hd__nand3_1"], vec!["A", "B", "C"]);
     }
 

@@ -491,6 +491,53 @@ mod tests {
         assert!(matches!(library.statements.last().unwrap().body, Body::Group(_)));
     }
 
+    /// The text without the first `kind` group after `from`.
+    fn without(text: &str, from: &str, kind: &str) -> String {
+        let start = text.find(from).unwrap();
+        let open = start + text[start..].find(&format!("{kind} (")).unwrap();
+        let mut depth = 0;
+        let close = text[open..]
+            .char_indices()
+            .find_map(|(k, c)| {
+                match c {
+                    '{' => depth += 1,
+                    '}' if depth == 1 => return Some(open + k + 1),
+                    '}' => depth -= 1,
+                    _ => {}
+                }
+                None
+            })
+            .unwrap();
+        format!("{}{}", &text[..open], &text[close..])
+    }
+
+    #[test]
+    fn rise_only_group_reads_back_without_fall_tables() {
+        let folder = folder("tables");
+        let path = folder.join("written.lib");
+        std::fs::write(&path, written()).unwrap();
+        println!("reading {}", path.display());
+        let library = crate::liberty::tables::read_library(&path).unwrap();
+        let input = library.arcs.iter().find(|arc| arc.cell == "jostle_test_or2" && arc.related == "IN0").unwrap();
+        assert!(input.cell_rise.is_some() && input.rise_transition.is_some());
+        assert!(input.cell_fall.is_none() && input.fall_transition.is_none());
+        let clock = library.arcs.iter().find(|arc| arc.cell == "jostle_test_or2" && arc.related == "CLK").unwrap();
+        assert!(clock.cell_fall.is_some() && clock.fall_transition.is_some());
+
+        println!("a group left with no delay table, or with a garbled one, fails");
+        let bare = without(&without(&written(), "related_pin : \"IN0\"", "cell_rise"), "related_pin : \"IN0\"", "rise_transition");
+        std::fs::write(&path, bare).unwrap();
+        let message = format!("{:#}", crate::liberty::tables::read_library(&path).unwrap_err());
+        println!("  {message}");
+        assert!(message.contains("timing without a cell_rise or cell_fall table"), "{message}");
+        let garbled = written().replacen("values(\"0.0859, 0.1859\"", "values(\"0.0859, x\"", 1);
+        std::fs::write(&path, garbled).unwrap();
+        let message = format!("{:#}", crate::liberty::tables::read_library(&path).unwrap_err());
+        println!("  {message}");
+        assert!(message.contains("cell_rise has an unreadable row"), "{message}");
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
     #[test]
     fn footprint_is_needed_only_under_match_footprint() {
         let header = tt_header();
