@@ -8,7 +8,7 @@ pub fn bins(values: &[f64], low: f64, width: f64, count: usize) -> Result<Vec<us
     if values.is_empty() {
         bail!("no values to draw");
     }
-    if !(width > 0.0) || count == 0 {
+    if width.is_nan() || width <= 0.0 || count == 0 {
         bail!("a histogram needs a positive bin width and at least one bin");
     }
     let mut out = vec![0; count];

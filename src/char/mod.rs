@@ -228,6 +228,9 @@ struct ArcWork {
     kind: ArcKind,
 }
 
+/// A table's name, how to read it from a run, and whether it is a delay.
+type TablePick = (&'static str, fn(&Edges) -> f64, bool);
+
 fn key(state: usize, point: &Point) -> (usize, u64, u64, u64) {
     (state, point.shift.to_bits(), point.slew.to_bits(), point.load.to_bits())
 }
@@ -292,13 +295,13 @@ impl ArcWork {
     /// fresh delay misses by more than 0.5 ps. Each miss flags the axis whose
     /// curvature, judged from the grid around it, explains it.
     fn check(&self, shifts: &[f64]) -> Result<(Vec<usize>, Vec<usize>, Vec<Miss>)> {
-        let every: [(&str, fn(&Edges) -> f64, bool); 4] = [
+        let every: [TablePick; 4] = [
             ("cell_rise", |e| e.rise_delay, true),
             ("cell_fall", |e| e.fall_delay, true),
             ("rise_transition", |e| e.rise_slew, false),
             ("fall_transition", |e| e.fall_slew, false),
         ];
-        let picks: Vec<(&str, fn(&Edges) -> f64, bool)> = every.into_iter().filter(|(name, ..)| !self.rise_only() || name.contains("rise")).collect();
+        let picks: Vec<TablePick> = every.into_iter().filter(|(name, ..)| !self.rise_only() || name.contains("rise")).collect();
         let centre_slews = grid::midpoints(&self.slews);
         let centre_loads = grid::midpoints(&self.loads);
         let (mut flag_slew, mut flag_load, mut notes) = (Vec::new(), Vec::new(), Vec::new());
@@ -878,8 +881,11 @@ fn domino_arcs(bench: &Bench, function: &crate::liberty::verilog::Function, inpu
     Ok((arcs, scan))
 }
 
+/// Delay and slew values of one edge over the index.
+pub type EdgeValues = (Vec<Vec<f64>>, Vec<Vec<f64>>);
+
 /// Per point, the side state with the slowest delay of one output edge, and its slew.
-pub fn slowest(delays: &[Vec<Vec<f64>>], slews: &[Vec<Vec<f64>>]) -> Result<(Vec<Vec<f64>>, Vec<Vec<f64>>)> {
+pub fn slowest(delays: &[Vec<Vec<f64>>], slews: &[Vec<Vec<f64>>]) -> Result<EdgeValues> {
     let first = delays.first().context("an arc needs at least one side state")?;
     if delays.len() != slews.len() {
         bail!("delay and slew tables differ in count");
