@@ -947,8 +947,11 @@ fn slowest_edges(all: &[Edges]) -> Edges {
     out
 }
 
+/// Delay and slew values of one edge over the index.
+pub type EdgeValues = (Vec<Vec<f64>>, Vec<Vec<f64>>);
+
 /// Per point, the side state with the slowest delay of one output edge, and its slew.
-pub fn slowest(delays: &[Vec<Vec<f64>>], slews: &[Vec<Vec<f64>>]) -> Result<(Vec<Vec<f64>>, Vec<Vec<f64>>)> {
+pub fn slowest(delays: &[Vec<Vec<f64>>], slews: &[Vec<Vec<f64>>]) -> Result<EdgeValues> {
     let first = delays.first().context("an arc needs at least one side state")?;
     if delays.len() != slews.len() {
         bail!("delay and slew tables differ in count");
