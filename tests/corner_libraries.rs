@@ -147,6 +147,18 @@ fn a_library_of_the_default_cells_and_folder_has_a_short_command() {
         std::fs::write(root.join(format!("out/char/tt/{cell}.json")), serde_json::to_string(&made).unwrap()).unwrap();
         cells.push(cell);
     }
+    let pins = ["CLK", "IN0", "IN1", "IN2", "IN3"];
+    let mut domino = result("domino_or4", &pins, "CLK&(IN0|IN1|IN2|IN3)", &[0.0, 0.02, 0.05, 0.08], Vec::new());
+    domino.outputs = vec![("OUT".into(), "CLK&(IN0|IN1|IN2|IN3)".into())];
+    for arc in domino.arcs.iter_mut() {
+        arc.pin = "OUT".into();
+        arc.sense = Sense::PositiveUnate;
+    }
+    domino.precharge = Some("CLK".into());
+    std::fs::write(root.join("out/char/tt/domino_or4.json"), serde_json::to_string(&domino).unwrap()).unwrap();
+    std::fs::create_dir_all(root.join("cells")).unwrap();
+    std::fs::copy("cells/domino_or4.spice", root.join("cells/domino_or4.spice")).unwrap();
+    cells.push("domino_or4");
 
     // run from the scratch folder, where out/char is the default
     let output = Command::new(env!("CARGO_BIN_EXE_jostle")).args(["lib", "--corner", "tt", "--dvth", "0.05", "-o", "lib/x.lib"]).env("PATH", "").current_dir(&root).output().unwrap();
@@ -181,7 +193,7 @@ fn a_library_cut_after_one_cell_fails_before_any_run() {
     let stderr = String::from_utf8_lossy(&output.stderr);
     assert_eq!(output.status.code(), Some(1));
     let expected = format!(
-        "{} lacks sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__clkinv_8, sky130_fd_sc_hd__nand2_1 and sky130_fd_sc_hd__nand3_1, which another library of the corner holds",
+        "{} lacks domino_or4, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__clkinv_8, sky130_fd_sc_hd__nand2_1 and sky130_fd_sc_hd__nand3_1, which another library of the corner holds",
         fresh.display()
     );
     assert!(stderr.contains(&expected), "{stderr}");
@@ -196,7 +208,7 @@ fn a_library_cut_after_one_cell_fails_before_any_run() {
     let stderr = String::from_utf8_lossy(&output.stderr);
     assert_eq!(output.status.code(), Some(1));
     for millivolts in [0, 20, 50, 80] {
-        let expected = format!("jostle_tt_dv{millivolts}mV.lib lacks sky130_fd_sc_hd__nand2_1, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__nand3_1 and sky130_fd_sc_hd__clkinv_8, which signoff/jostle.toml (with signoff/jostle.limits.toml) judges and signoff/pending does not excuse");
+        let expected = format!("jostle_tt_dv{millivolts}mV.lib lacks sky130_fd_sc_hd__nand2_1, sky130_fd_sc_hd__buf_1, domino_or4, sky130_fd_sc_hd__nand3_1 and sky130_fd_sc_hd__clkinv_8, which signoff/jostle.toml (with signoff/jostle.limits.toml) judges and signoff/pending does not excuse");
         assert!(stderr.contains(&expected), "{stderr}");
     }
     assert!(!root.join("unseen").exists());
