@@ -930,19 +930,15 @@ fn domino_arcs(bench: &Bench, function: &crate::liberty::verilog::Function, inpu
     Ok((arcs, scan))
 }
 
-/// The slowest of several states' edges, each edge with its own slew; the
-/// first of equals stands, as in `slowest`.
+/// The largest delay and the largest slew of each edge over several states,
+/// as the default group holds them.
 fn slowest_edges(all: &[Edges]) -> Edges {
     let mut out = all[0];
     for edges in &all[1..] {
-        if edges.rise_delay > out.rise_delay {
-            out.rise_delay = edges.rise_delay;
-            out.rise_slew = edges.rise_slew;
-        }
-        if edges.fall_delay > out.fall_delay {
-            out.fall_delay = edges.fall_delay;
-            out.fall_slew = edges.fall_slew;
-        }
+        out.rise_delay = out.rise_delay.max(edges.rise_delay);
+        out.rise_slew = out.rise_slew.max(edges.rise_slew);
+        out.fall_delay = out.fall_delay.max(edges.fall_delay);
+        out.fall_slew = out.fall_slew.max(edges.fall_slew);
     }
     out
 }
@@ -950,7 +946,9 @@ fn slowest_edges(all: &[Edges]) -> Edges {
 /// Delay and slew values of one edge over the index.
 pub type EdgeValues = (Vec<Vec<f64>>, Vec<Vec<f64>>);
 
-/// Per point, the side state with the slowest delay of one output edge, and its slew.
+/// Per point, the largest delay and the largest slew of one output edge over
+/// the side states. Each is taken on its own: the slew of the slowest state
+/// would jump where two states' delays cross, and no index can follow a jump.
 pub fn slowest(delays: &[Vec<Vec<f64>>], slews: &[Vec<Vec<f64>>]) -> Result<EdgeValues> {
     let first = delays.first().context("an arc needs at least one side state")?;
     if delays.len() != slews.len() {
@@ -961,10 +959,8 @@ pub fn slowest(delays: &[Vec<Vec<f64>>], slews: &[Vec<Vec<f64>>]) -> Result<Edge
     for (table, slew_table) in delays.iter().zip(slews).skip(1) {
         for (i, row) in table.iter().enumerate() {
             for (j, &value) in row.iter().enumerate() {
-                if value > delay[i][j] {
-                    delay[i][j] = value;
-                    slew[i][j] = slew_table[i][j];
-                }
+                delay[i][j] = delay[i][j].max(value);
+                slew[i][j] = slew[i][j].max(slew_table[i][j]);
             }
         }
     }
@@ -1363,17 +1359,17 @@ mod tests {
     }
 
     #[test]
-    fn slowest_state_is_kept_in_either_order() {
+    fn largest_delay_and_slew_are_kept_in_either_order() {
         let a = vec![vec![10.0, 20.0]];
         let b = vec![vec![15.0, 5.0]];
         let slew_a = vec![vec![1.0, 2.0]];
         let slew_b = vec![vec![3.0, 4.0]];
         let (delay, slew) = slowest(&[a.clone(), b.clone()], &[slew_a.clone(), slew_b.clone()]).unwrap();
         assert_eq!(delay, vec![vec![15.0, 20.0]]);
-        assert_eq!(slew, vec![vec![3.0, 2.0]]);
+        assert_eq!(slew, vec![vec![3.0, 4.0]]);
         let (delay, slew) = slowest(&[b, a], &[slew_b, slew_a]).unwrap();
         assert_eq!(delay, vec![vec![15.0, 20.0]]);
-        assert_eq!(slew, vec![vec![3.0, 2.0]]);
+        assert_eq!(slew, vec![vec![3.0, 4.0]]);
         assert!(slowest(&[], &[]).is_err());
     }
 

@@ -317,9 +317,9 @@ pub fn group_points(same: &[&ArcTables], edges: &[bool], shifts: &[f64], uniform
     Ok(drawn)
 }
 
-/// Per point, the aged and fresh edges of the slowest side state, edge by
-/// edge. Each state's runs come aged and fresh in pairs, and the state with
-/// the larger aged delay of an edge gives that edge's slew and fresh delay.
+/// Per point, the aged and fresh edges that a group of several side states
+/// holds: the largest delay and the largest slew of each edge, each taken on
+/// its own. Each state's runs come aged and fresh in pairs.
 pub fn slowest_edges(state_runs: &[Vec<Edges>]) -> Result<Vec<(Edges, Edges)>> {
     let first = state_runs.first().context("an arc has no runs")?;
     if state_runs.iter().any(|runs| runs.len() != first.len() || runs.len() % 2 != 0) {
@@ -328,16 +328,12 @@ pub fn slowest_edges(state_runs: &[Vec<Edges>]) -> Result<Vec<(Edges, Edges)>> {
     let mut slowest: Vec<(Edges, Edges)> = first.chunks(2).map(|pair| (pair[0], pair[1])).collect();
     for edges in state_runs.iter().skip(1) {
         for (kept, new) in slowest.iter_mut().zip(edges.chunks(2)) {
-            if new[0].rise_delay > kept.0.rise_delay {
-                kept.0.rise_delay = new[0].rise_delay;
-                kept.0.rise_slew = new[0].rise_slew;
-                kept.1.rise_delay = new[1].rise_delay;
-            }
-            if new[0].fall_delay > kept.0.fall_delay {
-                kept.0.fall_delay = new[0].fall_delay;
-                kept.0.fall_slew = new[0].fall_slew;
-                kept.1.fall_delay = new[1].fall_delay;
-            }
+            kept.0.rise_delay = kept.0.rise_delay.max(new[0].rise_delay);
+            kept.0.rise_slew = kept.0.rise_slew.max(new[0].rise_slew);
+            kept.1.rise_delay = kept.1.rise_delay.max(new[1].rise_delay);
+            kept.0.fall_delay = kept.0.fall_delay.max(new[0].fall_delay);
+            kept.0.fall_slew = kept.0.fall_slew.max(new[0].fall_slew);
+            kept.1.fall_delay = kept.1.fall_delay.max(new[1].fall_delay);
         }
     }
     Ok(slowest)
@@ -989,15 +985,16 @@ mod tests {
     }
 
     #[test]
-    fn slowest_state_is_taken_edge_by_edge_in_either_order() {
-        // state one is slower on the rise, state two on the fall
+    fn largest_delay_and_slew_are_taken_edge_by_edge_in_either_order() {
+        // state one is slower on the rise, state two on the fall and in both slews,
+        // and fresh, state two is slower on the rise
         let one = vec![edges(50e-12, 20e-12, 11e-12, 12e-12), edges(40e-12, 15e-12, 0.0, 0.0)];
-        let two = vec![edges(30e-12, 60e-12, 21e-12, 22e-12), edges(25e-12, 45e-12, 0.0, 0.0)];
+        let two = vec![edges(30e-12, 60e-12, 21e-12, 22e-12), edges(42e-12, 45e-12, 0.0, 0.0)];
         for runs in [vec![one.clone(), two.clone()], vec![two.clone(), one.clone()]] {
             let slowest = slowest_edges(&runs).unwrap();
             println!("slowest: {slowest:?}");
             let (aged, fresh) = slowest[0];
-            assert_eq!((aged.rise_delay, aged.rise_slew, fresh.rise_delay), (50e-12, 11e-12, 40e-12));
+            assert_eq!((aged.rise_delay, aged.rise_slew, fresh.rise_delay), (50e-12, 21e-12, 42e-12));
             assert_eq!((aged.fall_delay, aged.fall_slew, fresh.fall_delay), (60e-12, 22e-12, 45e-12));
         }
         assert!(slowest_edges(&[]).is_err());
