@@ -27,7 +27,7 @@ Two deck templates are used, ``templates/arc.sp`` for delay and slew and ``templ
    * - output slew
      - output between 20% and 80%
    * - side inputs
-     - every side state that makes the arc sensitive; a table without ``when`` holds the slowest delay at each point, and the slew of that state
+     - every side state that makes the arc sensitive; a table without ``when`` holds the largest delay and the largest slew of those states at each point, each taken on its own
    * - settling
      - the output must be within 1% of VDD of its rail before each next edge and at the end, or the point is an error
    * - pin capacitance
@@ -96,7 +96,7 @@ The Liberty groups follow the states in which each arc exists:
    * - CLK to OUT
      - the fastest state of each edge in the scan, where it is not one of the above
    * - CLK to OUT, default
-     - none; the slowest of all CLK states at each point, edge by edge
+     - none; the largest delay and the largest slew of all characterised CLK states at each point, edge by edge
 
 Every group with ``when`` has ``sdf_cond`` equal to it. Before the grid is run, every sensitising state of CLK (15 for domino_or4) is simulated at the middle of the index (0.1225 ns, 12.98 fF for domino_or4) at every shift, and the slowest and fastest state of each edge is kept in the result. The slowest states are characterised with the others, so the default group holds them. The cells carry ``dont_use : true``, a ``pg_pin`` group for each power pin, and ``cell_footprint`` equal to the cell name. The output's ``max_transition`` is the header's ``default_max_transition``, and its ``max_capacitance`` is the value that ``jostle size`` measured, which also ends the load index. A domino cell has no layout, so its area is an estimate: the sum over its devices of (W + 1) x (L + 1) um^2. The library comment repeats this rule.
 
@@ -105,7 +105,7 @@ In the scan of ``jostle char domino_or4 --jobs 6`` at commit 868a30f, the evalua
 Results at tt
 -------------
 
-The libraries in ``lib/`` were written by ``make libs`` at commit 391c534 from one ``jostle char`` result per cell at the shifts 0, 20, 50 and 80 mV. The kit cells' results are those of commit 61f3444, whose transients ran at commit 7a95301 with the same decks and were read back from the run cache. domino_or4 was characterised by ``jostle char domino_or4 --jobs 6`` at commit 868a30f in 181 s. No domino_or4 midpoint missed the insertion limit, and its input arcs needed no insertion at all. The table below gives, for each arc, the index once insertion converged, the index written, the values of its four tables in one library, and the transients spent on it. Two midpoints of nand2_1 B to Y (0.57 ps on aged minus fresh) and one of clkinv_8 (0.50 ps) still missed the insertion limit after four rounds, and none breaks the bound itself. A domino input arc has two tables, the clock arc's values count its seven groups, and its transients include the 60 runs of the state scan.
+The libraries in ``lib/`` were written by ``make libs`` at commit 391c534 from one ``jostle char`` result per cell at the shifts 0, 20, 50 and 80 mV. The kit cells' results are those of commit 61f3444, whose transients ran at commit 7a95301 with the same decks and were read back from the run cache. domino_or4 was characterised by ``jostle char domino_or4 --jobs 7`` at commit b166c29. Its input arcs needed no insertion, and every midpoint of its clock arc held the insertion limit after four rounds. The table below gives, for each arc, the index once insertion converged, the index written, the values of its four tables in one library, and the transients spent on it. Two midpoints of nand2_1 B to Y (0.57 ps on aged minus fresh) and one of clkinv_8 (0.50 ps) still missed the insertion limit after four rounds, and none breaks the bound itself. A domino input arc has two tables, the clock arc's values count its seven groups, and its transients include the 60 runs of the state scan.
 
 .. list-table::
    :header-rows: 1
@@ -172,10 +172,10 @@ The libraries in ``lib/`` were written by ``make libs`` at commit 391c534 from o
      - 344
    * - domino_or4
      - CLK to OUT, seven groups
-     - 9 x 8
-     - 7 x 7
-     - 1372
-     - 3492
+     - 13 x 12
+     - 9 x 10
+     - 2520
+     - 8628
 
 The libraries at commit a247367 held the index that insertion left (inv_1 34 x 36, nand2_1 30 x 36 and 26 x 29, buf_1 18 x 19, nand3_1 28 x 32, 30 x 33 and 28 x 31, clkinv_8 48 x 50). ``cargo run --release --example table_size`` counts the values of two libraries. Between the fresh library of commit a247367 and that of commit 61f3444 the count falls from 34216 to 16008 values, 47% of the former. By cell the share is 53% for inv_1, 61% for nand2_1, 14% for buf_1, 56% for nand3_1 and 27% for clkinv_8. The aged minus fresh limit of 0.5 ps sets the index of every cell but buf_1. With the step that follows the output edge, buf_1 converged after one round of insertion, where its transition tables had zig-zagged before.
 

@@ -41,7 +41,7 @@ Before any design work the plan went through a design review that worked concret
      - Every sensitising side state of the domino CLK arcs. domino_or8 CLK rise and fall have 255 states each, which gives 518 tables and 356 core-minutes at one corner.
      - high
      - CLK rise has one table per input with that input alone high. CLK fall has one table at its slowest state, found by a one-point scan. domino_or8 needs 17 tables.
-     - Built for domino_or4 with the groups of row 12. Every sensitising CLK state is scanned at one point per shift, and only the named states and the scan's slowest and fastest are characterised (six states, 3492 transients). Tests ``the_scan_picks_the_slowest_and_fastest_state_in_either_order`` in ``src/char/mod.rs`` and ``a_domino_view_has_its_groups_and_a_slowest_default`` in ``tests/cell_view.rs``, and the arcs check of signoff, which compares the default group with the slowest state. domino_or8 is not characterised yet.
+     - Built for domino_or4 with the groups of row 12. Every sensitising CLK state is scanned at one point per shift, and only the named states and the scan's slowest and fastest are characterised (six states, 8628 transients with the scan). Tests ``the_scan_picks_the_slowest_and_fastest_state_in_either_order`` in ``src/char/mod.rs`` and ``a_domino_view_has_its_groups_and_a_slowest_default`` in ``tests/cell_view.rs``, and the arcs check of signoff, which compares the default group with the slowest state. domino_or8 is not characterised yet.
    * - 7
      - CI takes 79 minutes on 2 cores at 10 s per model load and 1 minute per signoff cell and corner.
      - high
@@ -241,7 +241,7 @@ Probes of commit 61f3444 fed the commands bad inputs of every kind (command line
 Domino cells
 ------------
 
-S1 was found while ``jostle size`` was written, and D1 while domino_or4 was characterised.
+S1 was found while ``jostle size`` was written, and D1 and D2 while domino_or4 was characterised.
 
 .. list-table::
    :header-rows: 1
@@ -262,6 +262,11 @@ S1 was found while ``jostle size`` was written, and D1 while domino_or4 was char
      - low
      - The fastest state of each edge in the scan gets a group of its own beside the every-input-high group, so domino_or4 has seven CLK groups.
      - ``domino_clock_groups_are_single_inputs_every_input_and_the_fastest`` in ``src/char/mod.rs``, and signoff's arcs check of the three-high group.
+   * - D2
+     - The default group took, at each point, the slowest state's delay and that state's slew. At 1.4 ns CLK slew and 0.5 to 3 fF the every-input-high evaluation comes within 2.5 ps of the one-input delay, with a slew about 4.6 ps larger, so the default slew jumps where the two delays cross. Once insertion also held the default group, domino_or4 grew to a 24 x 27 index in four rounds and still missed by 6.6% (44.80 ps against 42.03 ps), and an earlier unseen run without that check found 4.85%.
+     - medium
+     - The default group holds the largest delay and the largest slew of its states, each taken on its own, and insertion and pruning hold it to the same limits as every state.
+     - ``the_slowest_state_is_held_where_the_states_cross`` and ``largest_delay_and_slew_are_kept_in_either_order`` in ``src/char/mod.rs``, ``largest_delay_and_slew_are_taken_edge_by_edge_in_either_order`` in ``src/char/unseen.rs``, and the unseen stage of ``make check``.
    * - P11
      - Two runs that share a missing run folder both make it in their write check, and the first to clean up removes it between the other's mkdir and its test file, so the other stops with "cannot write in .../run: No such file or directory". A clean-clone CI run at 34ba1c6 failed this way in ``two_runs_sharing_a_run_root_give_their_own_results``.
      - medium

@@ -16,6 +16,6 @@ module domino_or4 (CLK, IN0, IN1, IN2, IN3, OUT);
         (IN1 => OUT) = 0.0761;
         (IN2 => OUT) = 0.0761;
         (IN3 => OUT) = 0.0761;
-        (CLK => OUT) = (0.0847, 0.1315);
+        (CLK => OUT) = (0.0791, 0.1250);
     endspecify
 endmodule
