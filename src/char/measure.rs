@@ -299,9 +299,7 @@ impl Bench {
         let vdd = self.corner.vdd;
         let mut out = Vec::with_capacity(count);
         for k in 0..count {
-            let get = |name: &str| {
-                found.get(&format!("jm{k}_{name}")).copied().with_context(|| format!("measurement jm{k}_{name} missing from the ngspice output"))
-            };
+            let get = |name: &str| measured(&found, k, name);
             let (v1, v2) = (get("v1")?, get("v2")?);
 
             // check the rails before each next edge; an edge that never finished may lack its crossings
@@ -310,10 +308,7 @@ impl Bench {
                 out.push(Outcome::Unsettled(format!("output not settled ({v1:.3} V and {v2:.3} V against rails {rail1} V and {rail2} V)")));
                 continue;
             }
-            let (d1, s1, d2, s2) = (get("d1")?, get("s1")?, get("d2")?, get("s2")?);
-            if d1 <= 0.0 && d1.abs() > 1e-9 || s1 <= 0.0 || s2 <= 0.0 {
-                bail!("point {k}: unphysical delay or slew ({d1:e}, {s1:e}, {s2:e})");
-            }
+            let (d1, s1, d2, s2) = edge_figures(k, &get)?;
             let edges = if positive {
                 Edges { rise_delay: d1, rise_slew: s1, fall_delay: d2, fall_slew: s2 }
             } else {
@@ -399,9 +394,7 @@ impl Bench {
         let vdd = self.corner.vdd;
         let mut out = Vec::with_capacity(count);
         for k in 0..count {
-            let get = |name: &str| {
-                found.get(&format!("jm{k}_{name}")).copied().with_context(|| format!("measurement jm{k}_{name} missing from the ngspice output"))
-            };
+            let get = |name: &str| measured(&found, k, name);
             let (v0, v1, v2) = (get("v0")?, get("v1")?, get("v2")?);
             let (n0, n1, n2) = (get("n0")?, get("n1")?, get("n2")?);
 
@@ -416,10 +409,7 @@ impl Bench {
                     bail!("point {k}: the dynamic node is at {value:.3} V {when}, not within {:.0}% of {}", DYNAMIC_MARGIN * 100.0, if high { "VDD" } else { "ground" });
                 }
             }
-            let (d1, s1, d2, s2) = (get("d1")?, get("s1")?, get("d2")?, get("s2")?);
-            if d1 <= 0.0 && d1.abs() > 1e-9 || s1 <= 0.0 || s2 <= 0.0 {
-                bail!("point {k}: unphysical delay or slew ({d1:e}, {s1:e}, {s2:e})");
-            }
+            let (d1, s1, d2, s2) = edge_figures(k, &get)?;
             out.push(Outcome::Settled(Edges { rise_delay: d1, rise_slew: s1, fall_delay: d2, fall_slew: s2 }));
         }
         Ok(out)
@@ -556,6 +546,22 @@ impl Bench {
             .map(|(points, request)| points.into_iter().map(|edges| edges.with_context(|| format!("{}: a point has no result", request.label))).collect())
             .collect()
     }
+}
+
+/// One measurement of point `k` of a deck's output.
+fn measured(found: &BTreeMap<String, f64>, k: usize, name: &str) -> Result<f64> {
+    found.get(&format!("jm{k}_{name}")).copied().with_context(|| format!("measurement jm{k}_{name} missing from the ngspice output"))
+}
+
+/// The first edge's delay and slew, then the second's, of a point whose
+/// output settled; a negative delay past a nanosecond or a slew that is not
+/// positive is an error.
+fn edge_figures(k: usize, get: &dyn Fn(&str) -> Result<f64>) -> Result<(f64, f64, f64, f64)> {
+    let (d1, s1, d2, s2) = (get("d1")?, get("s1")?, get("d2")?, get("s2")?);
+    if d1 <= 0.0 && d1.abs() > 1e-9 || s1 <= 0.0 || s2 <= 0.0 {
+        bail!("point {k}: unphysical delay or slew ({d1:e}, {s1:e}, {s2:e})");
+    }
+    Ok((d1, s1, d2, s2))
 }
 
 /// Rail-to-rail ramp time per second of table slew. The decks drive both input
