@@ -186,7 +186,7 @@ signoff simulates the libraries again at all four corners. In the whole signoff 
 Benchmark
 ---------
 
-``cargo run --release --example bench_char WORKERS CELL ...`` characterises cells at tt from nothing, at the four shifts, and prints for each the decks, transients, wall time and the index, values and transients of every arc. The figures below come from the run of ``jostle char`` for each cell with 6 workers at commit 7a95301 that made the libraries, on an 8-core machine with other work running beside it. Times include the model load of each deck.
+``cargo run --release --example bench_char WORKERS CELL ...`` characterises cells at tt from nothing, at the four shifts, and prints for each the decks, transients, wall time and the index, values and transients of every arc. The figures below come from the run of ``jostle char`` for each cell with 6 workers at commit 7a95301 that made the libraries, on an 8-core machine with other work running beside it. Times include the model load of each deck. The domino_or4 row comes from ``jostle char domino_or4 --jobs 6`` at commit b166c29 with an empty run cache, on six cores beside a CI run held to the other two.
 
 .. list-table::
    :header-rows: 1
@@ -215,5 +215,9 @@ Benchmark
      - 520 s
      - 9708
      - 0.298 s
+   * - domino_or4
+     - 373 s
+     - 10024
+     - 0.216 s
 
 Before, every edge ran for 0.3 ns + 1.5 ramps + 80 kohm times the load with the largest step at 10 ps. The review's run of the README's quick start at commit a247367, on 6 cores, spent 2097 s of its 3056 s on clkinv_8 at 0.57 s a transient. clkinv_8 now takes 520 s with 6 workers, a quarter of that, at 0.30 s a transient. nand3_1 took 25924 transients before and 25176 now. Its transients cost more than the 0.057 s measured at commit 6327d75, because small loads now get steps near 1 ps and every ramp has its breakpoints, so the sample stage of ``make check`` costs about 2500 s of CPU. In the run of ``.ci/run`` on a clean clone of commit c64bb81, held to 2 cores, the sample stage took 1249 s and the whole run 1578 s.
