@@ -10,7 +10,7 @@ STAGE := scripts/stage.sh
 
 CORNERS := tt tt_dv20 tt_dv50 tt_dv80
 SHIFTS := 0:0 0.02:20 0.05:50 0.08:80
-CELLS := sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__nand2_1,sky130_fd_sc_hd__buf_1,sky130_fd_sc_hd__nand3_1,sky130_fd_sc_hd__clkinv_8,domino_or4
+CELLS := sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__nand2_1,sky130_fd_sc_hd__buf_1,sky130_fd_sc_hd__nand3_1,sky130_fd_sc_hd__o21ai_2,sky130_fd_sc_hd__mux2i_1,sky130_fd_sc_hd__xnor2_1,sky130_fd_sc_hd__clkinv_8,domino_or4,domino_or8
 SAMPLE_CELLS := sky130_fd_sc_hd__nand3_1
 
 LIBRARIES := $(foreach pair,$(SHIFTS),lib/jostle_tt_dv$(lastword $(subst :, ,$(pair)))mV.lib)
@@ -45,12 +45,13 @@ sample:
 selftest:
 	@$(STAGE) selftest scripts/test_checks.sh
 
-# c17 on every library, then a placed domino_or4 beside logic, and an enabled
-# OR4 that ABC must build from static cells
+# c17 on every library, then a placed domino_or4 beside logic, an enabled OR4
+# that ABC must build from static cells, and logic that fits the complex gates
 map:
 	@$(STAGE) map bash -ec 'scripts/map_libraries.sh tests/fixtures/c17.v c17 build/map $(MAPPED); \
 		scripts/map_libraries.sh tests/cases/map_placed_or4.v map_placed_or4 build/map $(LIBRARIES); \
-		scripts/map_libraries.sh tests/cases/map_enable_or4.v map_enable_or4 build/map $(LIBRARIES)'
+		scripts/map_libraries.sh tests/cases/map_enable_or4.v map_enable_or4 build/map $(LIBRARIES); \
+		scripts/map_libraries.sh tests/cases/map_complex.v map_complex build/map $(LIBRARIES)'
 
 # Run signoff whole, print the pending list, then fail on either
 signoff:

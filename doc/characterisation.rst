@@ -179,7 +179,7 @@ The libraries in ``lib/`` were written by ``make libs`` at commit 391c534 from o
 
 The libraries at commit a247367 held the index that insertion left (inv_1 34 x 36, nand2_1 30 x 36 and 26 x 29, buf_1 18 x 19, nand3_1 28 x 32, 30 x 33 and 28 x 31, clkinv_8 48 x 50). ``cargo run --release --example table_size`` counts the values of two libraries. Between the fresh library of commit a247367 and that of commit 61f3444 the count falls from 34216 to 16008 values, 47% of the former. By cell the share is 53% for inv_1, 61% for nand2_1, 14% for buf_1, 56% for nand3_1 and 27% for clkinv_8. The aged minus fresh limit of 0.5 ps sets the index of every cell but buf_1. With the step that follows the output edge, buf_1 converged after one round of insertion, where its transition tables had zig-zagged before.
 
-``jostle unseen`` compares the libraries with direct aged runs at 24 fixed-seed points per arc and edge, each at least 2% from every grid line and characterised shift. Half of them are uniform in log slew, log load and shift over the characterised range, and half lie in the three cells of the index where that edge's aged minus fresh delay table bends most. Each point gives both edges, so every arc and edge is compared at 36 points. Interpolation is bilinear in slew and load and quadratic in the shift. A domino cell is run on its precharged benches. Its input groups hold the output rise alone, so they are compared on the rise and draw their band points from the rise table only. Groups that are electrically alike share the points of one arc, and the report lists each such set. The input groups of one domino output form a set, and so do its clock groups whose ``when`` has exactly one input high. Each member gets an even share of the uniform and of the band points, which at the default count gives 6 points to each input group and 9 to each single-input clock group of domino_or4. Every other clock group gets the full count, and the default clock group is compared with the largest delay and the largest slew of all 15 sensitising states, each taken on its own. The count must give every member of a set at least one uniform and one band point. Its report is ``doc/results/unseen_tt.md``, from ``jostle unseen --corner tt --libs lib --count 24 --seed 1`` on the libraries of commit bec2234, with the histograms ``unseen_tt_delay.svg`` and ``unseen_tt_slew.svg`` beside it. Every point holds 5% or 2 ps on delay and slew. The worst delay error in relative terms is 2.54% (0.99 ps, inv_1 fall), and the worst aged minus fresh delay error is 0.58 ps (nand2_1 A to Y rise) against a bound of 1 ps. Among the domino_or4 groups the largest delay error is 5.86 ps (2.02%, IN1 to OUT), the largest slew error 2.02 ps (0.64%, CLK to OUT with IN3 alone high, fall), and the largest aged minus fresh error 0.49 ps (the default CLK group, rise).
+``jostle unseen`` compares the libraries with direct aged runs at 24 fixed-seed points per arc and edge, each at least 2% from every grid line and characterised shift. Half of them are uniform in log slew, log load and shift over the characterised range, and half lie in the three cells of the index where that edge's aged minus fresh delay table bends most. Each point gives both edges, so every arc and edge is compared at 36 points. Interpolation is bilinear in slew and load and quadratic in the shift. A domino cell is run on its precharged benches. Its input groups hold the output rise alone, so they are compared on the rise and draw their band points from the rise table only. Groups that are electrically alike share the points of one arc, and the report lists each such set. The input groups of one domino output form a set, and so do its clock groups whose ``when`` has exactly one input high. Each member gets an even share of the uniform and of the band points, which at the default count gives 6 points to each input group and 9 to each single-input clock group of domino_or4. Every other clock group gets the full count, and the default clock group is compared with the largest delay and the largest slew of the sensitising states, each taken on its own. Where the inputs other than the clock are interchangeable in the netlist, because each gates an identical device between the same nodes, one state stands for each number of high inputs, which is 4 states for domino_or4 and 8 for domino_or8 instead of 15 and 255. The state scan of domino_or4 gives equal delays to 0.01 ps within each such class. The count must give every member of a set at least one uniform and one band point. Its report is ``doc/results/unseen_tt.md``, from ``jostle unseen --corner tt --libs lib --count 24 --seed 1`` on the libraries of commit bec2234, with the histograms ``unseen_tt_delay.svg`` and ``unseen_tt_slew.svg`` beside it. Every point holds 5% or 2 ps on delay and slew. The worst delay error in relative terms is 2.54% (0.99 ps, inv_1 fall), and the worst aged minus fresh delay error is 0.58 ps (nand2_1 A to Y rise) against a bound of 1 ps. Among the domino_or4 groups the largest delay error is 5.86 ps (2.02%, IN1 to OUT), the largest slew error 2.02 ps (0.64%, CLK to OUT with IN3 alone high, fall), and the largest aged minus fresh error 0.49 ps (the default CLK group, rise).
 
 signoff simulates the libraries again at all four corners. In the whole signoff run of ``make check`` on a clean clone of commit 61f3444, all 288 delay, slew and capacitance items of the arcs check passed, and the median error of the fresh tables against the kit's tables (plain netlists) was 6.61% against a limit of 25%. ``doc/results/kit_error_tt.svg`` is the histogram of those errors, drawn by ``jostle histogram`` from that run's ``models/reference.tt.csv``.
 

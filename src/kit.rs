@@ -140,8 +140,11 @@ pub fn device(model: &str) -> Option<&'static str> {
 }
 
 /// Kit cells of the library, in the order they are written.
-pub const KIT_CELLS: [&str; 5] = [
+pub const KIT_CELLS: [&str; 8] = [
     "sky130_fd_sc_hd__nand3_1",
+    "sky130_fd_sc_hd__o21ai_2",
+    "sky130_fd_sc_hd__mux2i_1",
+    "sky130_fd_sc_hd__xnor2_1",
     "sky130_fd_sc_hd__clkinv_8",
     "sky130_fd_sc_hd__inv_1",
     "sky130_fd_sc_hd__nand2_1",
@@ -150,9 +153,6 @@ pub const KIT_CELLS: [&str; 5] = [
 
 /// The project's own cells, from `cells/NAME.spice`.
 pub const OWN_CELLS: [&str; 2] = ["domino_or4", "domino_or8"];
-
-/// Own cells that the libraries hold.
-pub const OWN_LIBRARY_CELLS: [&str; 1] = ["domino_or4"];
 
 #[cfg(test)]
 mod tests {

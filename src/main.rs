@@ -341,7 +341,7 @@ fn run(cli: Cli) -> Result<()> {
             let pool = pool(jobs)?;
             let cells: Vec<String> = match &cell_argument {
                 Some(list) => cell_list(list)?,
-                None => kit::KIT_CELLS.iter().chain(&kit::OWN_LIBRARY_CELLS).map(|c| c.to_string()).collect(),
+                None => kit::KIT_CELLS.iter().chain(&kit::OWN_CELLS).map(|c| c.to_string()).collect(),
             };
 
             // read the saved results; a missing one is characterised below

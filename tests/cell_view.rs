@@ -220,3 +220,55 @@ fn the_domino_model_has_one_delay_for_input_arcs() {
     // 23 ps and 4.5 fF: (10 + 4 + 7 + 3) ps rise
     assert!(model.contains("(IN0 => OUT) = 0.0240;"), "{model}");
 }
+
+#[test]
+fn xnor2_groups_follow_its_function() {
+    let function = jostle::liberty::verilog::parse_function("(!A&!B) | (A&B)").unwrap();
+    let inputs = vec!["A".to_string(), "B".to_string()];
+    let arc = |related: &str| {
+        let states = char::function::side_states(&function, &inputs, related).unwrap();
+        ArcResult {
+            related: related.into(),
+            pin: "Y".into(),
+            sense: Sense::NonUnate,
+            states: states.iter().map(|state| StateResult { when: state.when(), levels: state.levels.clone(), positive: state.positive }).collect(),
+            slews: vec![10e-12, 23e-12, 150e-12],
+            loads: vec![0.5e-15, 4.5e-15, 60e-15],
+            tables: (0..states.len())
+                .map(|k| SHIFTS.iter().map(|&shift| Tables { cell_rise: values(shift, k as f64), cell_fall: values(shift, 2.0 - k as f64), rise_transition: values(shift, 3.0), fall_transition: values(shift, 3.0 + k as f64) }).collect())
+                .collect(),
+            misses: Vec::new(),
+            rounds: 0,
+            drives: Vec::new(),
+            converged: (Vec::new(), Vec::new()),
+            transients: 0,
+            kind: ArcKind::Combinational,
+            scan: None,
+        }
+    };
+    let mut result = nand2();
+    result.cell = "sky130_fd_sc_hd__xnor2_1".into();
+    result.outputs = vec![("Y".into(), "(!A&!B) | (A&B)".into())];
+    result.arcs = vec![arc("A"), arc("B")];
+    result.check().unwrap();
+    let view = result.view(0.0).unwrap();
+    let groups: Vec<(&str, Option<&str>, Sense)> = view.arcs.iter().map(|arc| (arc.related_pin.as_str(), arc.when.as_deref(), arc.sense)).collect();
+    eprintln!("xnor2_1 groups: {groups:?}");
+    assert_eq!(
+        groups,
+        [
+            ("A", Some("!B"), Sense::NegativeUnate),
+            ("A", Some("B"), Sense::PositiveUnate),
+            ("A", None, Sense::NonUnate),
+            ("B", Some("!A"), Sense::NegativeUnate),
+            ("B", Some("A"), Sense::PositiveUnate),
+            ("B", None, Sense::NonUnate),
+        ]
+    );
+
+    // the default group holds the larger delay and slew of each edge
+    let default = &view.arcs[2];
+    assert_eq!(default.cell_rise.values, values(0.0, 1.0));
+    assert_eq!(default.cell_fall.values, values(0.0, 2.0));
+    assert_eq!(default.fall_transition.values, values(0.0, 4.0));
+}

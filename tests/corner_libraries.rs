@@ -132,33 +132,34 @@ fn a_library_of_the_default_cells_and_folder_has_a_short_command() {
     let root = folder("command");
     std::fs::create_dir_all(root.join("out/char/tt")).unwrap();
     let mut cells = Vec::new();
-    for cell in jostle::kit::KIT_CELLS {
-        let inputs: &[&str] = match cell {
-            "sky130_fd_sc_hd__nand3_1" => &["A", "B", "C"],
-            "sky130_fd_sc_hd__nand2_1" => &["A", "B"],
-            _ => &["A"],
+    for cell in jostle::kit::KIT_CELLS.iter().chain(&jostle::kit::OWN_CELLS) {
+        let (inputs, function, output): (&[&str], &str, &str) = match *cell {
+            "sky130_fd_sc_hd__nand3_1" => (&["A", "B", "C"], "(!A) | (!B) | (!C)", "Y"),
+            "sky130_fd_sc_hd__nand2_1" => (&["A", "B"], "(!A) | (!B)", "Y"),
+            "sky130_fd_sc_hd__o21ai_2" => (&["A1", "A2", "B1"], "(!A1&!A2) | (!B1)", "Y"),
+            "sky130_fd_sc_hd__mux2i_1" => (&["A0", "A1", "S"], "(!A0&!S) | (!A1&S)", "Y"),
+            "sky130_fd_sc_hd__xnor2_1" => (&["A", "B"], "(!A&!B) | (A&B)", "Y"),
+            "sky130_fd_sc_hd__buf_1" => (&["A"], "(A)", "X"),
+            "domino_or4" => (&["CLK", "IN0", "IN1", "IN2", "IN3"], "CLK&(IN0|IN1|IN2|IN3)", "OUT"),
+            "domino_or8" => (&["CLK", "IN0", "IN1", "IN2", "IN3", "IN4", "IN5", "IN6", "IN7"], "CLK&(IN0|IN1|IN2|IN3|IN4|IN5|IN6|IN7)", "OUT"),
+            _ => (&["A"], "(!A)", "Y"),
         };
-        let mut made = result(cell, inputs, "(!A)", &[0.0, 0.02, 0.05, 0.08], Vec::new());
-        if cell == "sky130_fd_sc_hd__buf_1" {
-            made.outputs = vec![("X".into(), "(A)".into())];
-            made.arcs[0].pin = "X".into();
-            made.arcs[0].sense = Sense::PositiveUnate;
+        let mut made = result(cell, inputs, function, &[0.0, 0.02, 0.05, 0.08], Vec::new());
+        made.outputs = vec![(output.into(), function.into())];
+        for arc in made.arcs.iter_mut() {
+            arc.pin = output.into();
+            if output != "Y" {
+                arc.sense = Sense::PositiveUnate;
+            }
+        }
+        if cell.starts_with("domino") {
+            made.precharge = Some("CLK".into());
+            std::fs::create_dir_all(root.join("cells")).unwrap();
+            std::fs::copy(format!("cells/{cell}.spice"), root.join(format!("cells/{cell}.spice"))).unwrap();
         }
         std::fs::write(root.join(format!("out/char/tt/{cell}.json")), serde_json::to_string(&made).unwrap()).unwrap();
-        cells.push(cell);
+        cells.push(*cell);
     }
-    let pins = ["CLK", "IN0", "IN1", "IN2", "IN3"];
-    let mut domino = result("domino_or4", &pins, "CLK&(IN0|IN1|IN2|IN3)", &[0.0, 0.02, 0.05, 0.08], Vec::new());
-    domino.outputs = vec![("OUT".into(), "CLK&(IN0|IN1|IN2|IN3)".into())];
-    for arc in domino.arcs.iter_mut() {
-        arc.pin = "OUT".into();
-        arc.sense = Sense::PositiveUnate;
-    }
-    domino.precharge = Some("CLK".into());
-    std::fs::write(root.join("out/char/tt/domino_or4.json"), serde_json::to_string(&domino).unwrap()).unwrap();
-    std::fs::create_dir_all(root.join("cells")).unwrap();
-    std::fs::copy("cells/domino_or4.spice", root.join("cells/domino_or4.spice")).unwrap();
-    cells.push("domino_or4");
 
     // run from the scratch folder, where out/char is the default
     let output = Command::new(env!("CARGO_BIN_EXE_jostle")).args(["lib", "--corner", "tt", "--dvth", "0.05", "-o", "lib/x.lib"]).env("PATH", "").current_dir(&root).output().unwrap();

@@ -309,6 +309,33 @@ fn file_facts(subckt: &Subckt, facts: &[(usize, Fact)], file: &str) -> Result<(K
     Ok((KitCell { name: name.clone(), area, pg_pins, inputs, outputs, three_state }, largest * 1e-12, clock.map(|(_, pin)| pin)))
 }
 
+/// Whether the inputs of a cell other than `clock` are interchangeable: the
+/// devices that each one gates are the same, model, sizes and every other
+/// node, and no input reaches a device but through a gate. States that set
+/// the same number of such inputs high are then electrically alike.
+pub fn interchangeable(subckt: &Subckt, inputs: &[String], clock: &str) -> bool {
+    let data: Vec<&String> = inputs.iter().filter(|input| *input != clock).collect();
+    let mut signatures: Vec<Vec<String>> = Vec::new();
+    for input in &data {
+        let mut gated = Vec::new();
+        for device in &subckt.devices {
+            let touches: Vec<usize> = (0..device.nodes.len()).filter(|&k| device.nodes[k].eq_ignore_ascii_case(input)).collect();
+            match touches.as_slice() {
+                [] => continue,
+                [1] => {}
+                _ => return false,
+            }
+            let mut params = device.params.clone();
+            params.sort();
+            let nodes: Vec<&str> = device.nodes.iter().enumerate().map(|(k, node)| if k == 1 { "gate" } else { node.as_str() }).collect();
+            gated.push(format!("{} {} {:?}", device.model, nodes.join(" "), params));
+        }
+        gated.sort();
+        signatures.push(gated);
+    }
+    !signatures.is_empty() && signatures.iter().all(|signature| !signature.is_empty() && *signature == signatures[0])
+}
+
 /// The dynamic node of a domino cell: the one node other than a supply that
 /// the pMOS gated by the clock connects to. It is found by connection, so
 /// device names do not matter.
@@ -446,6 +473,26 @@ mod tests {
         // device names do not matter, connections do
         let renamed = DOMINO.replace("Xpre ", "Xz9 ").replace("Xkeep ", "Xpre ");
         assert_eq!(domino(&renamed).unwrap().precharge.unwrap().node, "node");
+    }
+
+    #[test]
+    fn domino_inputs_are_interchangeable_and_a_stack_is_not() {
+        let inputs: Vec<String> = ["CLK", "IN0", "IN1"].iter().map(|pin| pin.to_string()).collect();
+        let cell = domino(DOMINO).unwrap();
+        assert!(interchangeable(&cell.subckt, &inputs, "CLK"));
+
+        // a wider pull-down, or an input on a drain, breaks the symmetry
+        let wider = domino(&DOMINO.replace("Xb node IN1 foot VNB sky130_fd_pr__nfet_01v8 w=650000u", "Xb node IN1 foot VNB sky130_fd_pr__nfet_01v8 w=700000u")).unwrap();
+        assert!(!interchangeable(&wider.subckt, &inputs, "CLK"));
+        let drain = domino(&DOMINO.replace("Xb node IN1 foot", "Xb IN1 IN1 foot")).unwrap();
+        assert!(!interchangeable(&drain.subckt, &inputs, "CLK"));
+        assert!(!interchangeable(&cell.subckt, &inputs[..1], "CLK"));
+
+        // the inputs of a series stack reach different nodes
+        let nand3 = named("sky130_fd_sc_hd__nand3_1", &tt()).unwrap();
+        assert!(!interchangeable(&nand3.subckt, &nand3.facts.inputs, "none"));
+        let written = named("domino_or4", &tt()).unwrap();
+        assert!(interchangeable(&written.subckt, &written.facts.inputs, "CLK"));
     }
 
     #[test]

@@ -293,14 +293,9 @@ impl ArcWork {
     }
 
     /// Whether the arc is written with a group that holds its slowest state at
-    /// each point, as unate arcs and domino clock arcs are.
+    /// each point, as every arc but a domino input is.
     fn writes_default(&self) -> bool {
-        self.states.len() > 1
-            && match self.kind {
-                ArcKind::DominoInput => false,
-                ArcKind::DominoClock => true,
-                ArcKind::Combinational => self.states.iter().all(|state| state.positive == self.states[0].positive),
-            }
+        self.states.len() > 1 && self.kind != ArcKind::DominoInput
     }
 
     /// The arc with its default group as one more state, made of the slowest
@@ -1158,7 +1153,6 @@ impl CellResult {
                     for (state, t) in arc.states.iter().zip(&at) {
                         arcs.push(group(state, t, if state.positive { Sense::PositiveUnate } else { Sense::NegativeUnate }));
                     }
-                    continue;
                 }
                 ArcKind::Combinational => {}
             }

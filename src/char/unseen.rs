@@ -261,6 +261,20 @@ pub fn alike(arc: &ArcTables, kind: ArcKind, states: &[function::SideState]) -> 
     }
 }
 
+/// The first state of each number of high inputs, in order.
+pub fn one_per_count(states: Vec<function::SideState>) -> Vec<function::SideState> {
+    let mut seen = Vec::new();
+    states
+        .into_iter()
+        .filter(|state| {
+            let high = state.levels.values().filter(|high| **high).count();
+            let first = !seen.contains(&high);
+            seen.push(high);
+            first
+        })
+        .collect()
+}
+
 /// Points of each of `members` alike groups as (uniform, band), so that the
 /// set gets `count`, half uniform and half band, as one arc would. The band
 /// remainder goes to the last members, which keeps the shares even. Every
@@ -448,6 +462,14 @@ pub fn check(libraries: &[(f64, Library)], corner: &Corner, count: usize, seed: 
         }
         if kind != ArcKind::Combinational && states.iter().any(|state| !state.positive) {
             bail!("{name}: a domino output must follow its inputs and clock in every state");
+        }
+
+        // one state per count of high inputs, where the inputs are interchangeable
+        if kind == ArcKind::DominoClock && arc.when.is_none() {
+            let source = &sources[cells.iter().position(|cell| *cell == arc.cell).context("a cell without its netlist")?];
+            if cell::interchangeable(&source.subckt, inputs, &arc.related) {
+                states = one_per_count(states);
+            }
         }
         let set = alike(arc, kind, &states);
         planned.push(Planned { name, same, edges, states, set, drawn: Vec::new() });
@@ -824,6 +846,15 @@ mod tests {
 
     fn or4_states(related: &str, when: Option<&str>) -> Vec<function::SideState> {
         states(OR4, &["CLK", "IN0", "IN1", "IN2", "IN3"], related, when)
+    }
+
+    #[test]
+    fn one_state_stands_for_each_count_of_high_inputs() {
+        let kept = one_per_count(or4_states("CLK", None));
+        let whens: Vec<String> = kept.iter().map(|state| state.when()).collect();
+        println!("{whens:?}");
+        assert_eq!(whens, ["IN0&!IN1&!IN2&!IN3", "IN0&IN1&!IN2&!IN3", "IN0&IN1&IN2&!IN3", "IN0&IN1&IN2&IN3"]);
+        assert!(one_per_count(Vec::new()).is_empty());
     }
 
     const SHIFTS: [f64; 4] = [0.0, 0.02, 0.05, 0.08];
