@@ -27,7 +27,7 @@ Two deck templates are used, ``templates/arc.sp`` for delay and slew and ``templ
    * - output slew
      - output between 20% and 80%
    * - side inputs
-     - every side state that makes the arc sensitive; a table without ``when`` holds the largest delay and the largest slew of those states at each point, each taken on its own
+     - every side state that makes the arc sensitive; a table without ``when`` holds the largest delay and the largest slew of those states at each point, each taken on its own. A non-unate arc (mux2i_1 S, xnor2_1) also has one group for each state, with its ``when``, its ``sdf_cond`` and the sense that the state gives, and its table without ``when`` is ``non_unate``
    * - settling
      - the output must be within 1% of VDD of its rail before each next edge and at the end, or the point is an error
    * - pin capacitance
@@ -102,10 +102,43 @@ Every group with ``when`` has ``sdf_cond`` equal to it. Before the grid is run, 
 
 In the scan of ``jostle char domino_or4 --jobs 6`` at commit 868a30f, the evaluation is slowest with one input high (145.17 ps fresh, 151.63 ps at 80 mV) and fastest with three inputs high (137.46 ps and 144.08 ps). Every input high gives 138.43 ps and 145.19 ps, so it is not the fastest evaluation, and the three-high state gets a group of its own. The precharge is slowest with every input high (214.01 ps and 228.14 ps) and fastest with one input high (195.93 ps and 207.85 ps). The four states with one input high, and the four with three, give the same delays to 0.01 ps.
 
+The scan of ``jostle char domino_or8 --jobs 6`` at commit f3e20a7 ran all 255 sensitising states at the same point. Every state with the same number of high inputs gave the same delays, and the extremes were these:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Shift
+     - Slowest evaluation
+     - Fastest evaluation
+     - Slowest precharge
+     - Fastest precharge
+   * - 0 mV
+     - one input high, 160.05 ps
+     - three inputs high, 148.30 ps
+     - every input high, 258.79 ps
+     - one input high, 216.27 ps
+   * - 20 mV
+     - one input high, 161.66 ps
+     - three inputs high, 149.94 ps
+     - every input high, 263.29 ps
+     - one input high, 219.60 ps
+   * - 50 mV
+     - one input high, 164.23 ps
+     - three inputs high, 152.54 ps
+     - every input high, 270.49 ps
+     - one input high, 224.88 ps
+   * - 80 mV
+     - one input high, 167.01 ps
+     - three inputs high, 155.36 ps
+     - every input high, 278.26 ps
+     - one input high, 230.54 ps
+
+With every input high, domino_or8 evaluates in 154.26 ps fresh, 5.96 ps slower than with three inputs high, so its three-high group matters more than domino_or4's. The states named in the table are the first of their class in the scan (IN0 alone, IN0 to IN2, and so on).
+
 Results at tt
 -------------
 
-The libraries in ``lib/`` were written by ``make libs`` at commit 391c534 from one ``jostle char`` result per cell at the shifts 0, 20, 50 and 80 mV. The kit cells' results are those of commit 61f3444, whose transients ran at commit 7a95301 with the same decks and were read back from the run cache. domino_or4 was characterised by ``jostle char domino_or4 --jobs 7`` at commit b166c29. Its input arcs needed no insertion, and every midpoint of its clock arc held the insertion limit after four rounds. The table below gives, for each arc, the index once insertion converged, the index written, the values of its four tables in one library, and the transients spent on it. Two midpoints of nand2_1 B to Y (0.57 ps on aged minus fresh) and one of clkinv_8 (0.50 ps) still missed the insertion limit after four rounds, and none breaks the bound itself. A domino input arc has two tables, the clock arc's values count its seven groups, and its transients include the 60 runs of the state scan.
+The libraries in ``lib/`` were written by ``make libs`` at commit 391c534 from one ``jostle char`` result per cell at the shifts 0, 20, 50 and 80 mV. The kit cells' results are those of commit 61f3444, whose transients ran at commit 7a95301 with the same decks and were read back from the run cache. domino_or4 was characterised by ``jostle char domino_or4 --jobs 7`` at commit b166c29. Its input arcs needed no insertion, and every midpoint of its clock arc held the insertion limit after four rounds. The table below gives, for each arc, the index once insertion converged, the index written, the values of its four tables in one library, and the transients spent on it. Two midpoints of nand2_1 B to Y (0.57 ps on aged minus fresh) and one of clkinv_8 (0.50 ps) still missed the insertion limit after four rounds, and none breaks the bound itself. A domino input arc has two tables, a clock arc's values count all its groups, and its transients include the runs of the state scan (60 for domino_or4 and 1020 for domino_or8). Two midpoints of the default CLK rise group of domino_or8 still missed the insertion limit on aged minus fresh (0.56 ps and 0.51 ps at 80 mV), within the bound of 1 ps.
 
 .. list-table::
    :header-rows: 1
@@ -164,6 +197,54 @@ The libraries in ``lib/`` were written by ``make libs`` at commit 391c534 from o
      - 24 x 27
      - 2592
      - 9704
+   * - sky130_fd_sc_hd__o21ai_2
+     - A1 to Y
+     - 21 x 24
+     - 17 x 18
+     - 1224
+     - 4732
+   * - sky130_fd_sc_hd__o21ai_2
+     - A2 to Y
+     - 29 x 32
+     - 22 x 24
+     - 2112
+     - 8700
+   * - sky130_fd_sc_hd__o21ai_2
+     - B1 to Y, three states
+     - 29 x 35
+     - 21 x 29
+     - 2436
+     - 28584
+   * - sky130_fd_sc_hd__mux2i_1
+     - A0 to Y, two states
+     - 28 x 33
+     - 26 x 23
+     - 2392
+     - 17480
+   * - sky130_fd_sc_hd__mux2i_1
+     - A1 to Y, two states
+     - 29 x 34
+     - 27 x 23
+     - 2484
+     - 18552
+   * - sky130_fd_sc_hd__mux2i_1
+     - S to Y, three groups
+     - 30 x 31
+     - 28 x 26
+     - 8736
+     - 17584
+   * - sky130_fd_sc_hd__xnor2_1 (left out)
+     - A to Y, three groups
+     - 20 x 23
+     - 19 x 15
+     - 3420
+     - 8280
+   * - sky130_fd_sc_hd__xnor2_1 (left out)
+     - B to Y, three groups
+     - 30 x 37
+     - 26 x 31
+     - 9672
+     - 20976
    * - domino_or4
      - INk to OUT, each of four
      - 7 x 7
@@ -176,6 +257,18 @@ The libraries in ``lib/`` were written by ``make libs`` at commit 391c534 from o
      - 9 x 10
      - 2520
      - 8628
+   * - domino_or8
+     - INk to OUT, each of eight
+     - 7 x 7
+     - 5 x 7
+     - 70
+     - 344
+   * - domino_or8
+     - CLK to OUT, eleven groups
+     - 20 x 18
+     - 13 x 15
+     - 8580
+     - 35500
 
 The libraries at commit a247367 held the index that insertion left (inv_1 34 x 36, nand2_1 30 x 36 and 26 x 29, buf_1 18 x 19, nand3_1 28 x 32, 30 x 33 and 28 x 31, clkinv_8 48 x 50). ``cargo run --release --example table_size`` counts the values of two libraries. Between the fresh library of commit a247367 and that of commit 61f3444 the count falls from 34216 to 16008 values, 47% of the former. By cell the share is 53% for inv_1, 61% for nand2_1, 14% for buf_1, 56% for nand3_1 and 27% for clkinv_8. The aged minus fresh limit of 0.5 ps sets the index of every cell but buf_1. With the step that follows the output edge, buf_1 converged after one round of insertion, where its transition tables had zig-zagged before.
 

@@ -51,6 +51,16 @@ pub fn clear(x: f64, index: &[f64]) -> bool {
     })
 }
 
+/// Whether interval `k` of an index leaves at least half its width clear of
+/// both its lines. Insertion can leave intervals too narrow for the random
+/// draws of `points_in` to land clear, so band points skip them.
+pub fn roomy(index: &[f64], k: usize) -> bool {
+    let span = index.last().copied().unwrap_or(0.0) - index.first().copied().unwrap_or(0.0);
+    let (low, high) = (index[k], index[k + 1]);
+    let first = if low > 0.0 { low * (1.0 + CLEARANCE) } else { low + CLEARANCE * span };
+    high * (1.0 - CLEARANCE) - first >= 0.5 * (high - low)
+}
+
 /// Draw `count` points uniform in log slew, log load and shift, clear of every grid line.
 pub fn points(draw: &mut Draw, slews: &[f64], loads: &[f64], shifts: &[f64], count: usize) -> Result<Vec<Point>> {
     let (s0, s1) = (slews[0].ln(), slews[slews.len() - 1].ln());
@@ -324,7 +334,7 @@ pub fn group_points(same: &[&ArcTables], edges: &[bool], shifts: &[f64], uniform
         let aged = held(last.edge(rise).0, name)?;
         let plain = held(first.edge(rise).0, name)?;
         let difference: Vec<Vec<f64>> = aged.values.iter().zip(&plain.values).map(|(aged, fresh)| aged.iter().zip(fresh).map(|(a, f)| a - f).collect()).collect();
-        let cells = bend_cells(slews, loads, &difference);
+        let cells: Vec<(usize, usize)> = bend_cells(slews, loads, &difference).into_iter().filter(|&(i, j)| roomy(slews, i) && roomy(loads, j)).collect();
         let cells = &cells[..cells.len().min(BAND_CELLS)];
         drawn.extend(points_in(draw, slews, loads, shifts, cells, band).with_context(|| name.to_string())?);
     }
@@ -855,6 +865,20 @@ mod tests {
         println!("{whens:?}");
         assert_eq!(whens, ["IN0&!IN1&!IN2&!IN3", "IN0&IN1&!IN2&!IN3", "IN0&IN1&IN2&!IN3", "IN0&IN1&IN2&IN3"]);
         assert!(one_per_count(Vec::new()).is_empty());
+    }
+
+    #[test]
+    fn a_band_point_is_never_drawn_in_an_interval_too_narrow_for_it() {
+        // 1.4204 to 1.4735 ns is 3.7% wide, and 1.4735 to 1.5 ns 1.8%
+        let slews = [0.01e-9, 0.6507e-9, 1.4204e-9, 1.4735e-9, 1.5e-9];
+        assert!(roomy(&slews, 0) && roomy(&slews, 1));
+        assert!(!roomy(&slews, 2) && !roomy(&slews, 3));
+        // half the width is clear at a ratio of 0.52 / 0.48, just either side of it
+        let ratio = 0.52 / 0.48;
+        assert!(roomy(&[1.0, ratio * 1.0001], 0));
+        assert!(!roomy(&[1.0, ratio * 0.9999], 0));
+        // from 0 the clearance is a share of the span
+        assert!(roomy(&[0.0, 1.0], 0) && roomy(&[0.0, 0.1, 1.0], 0) && !roomy(&[0.0, 0.039, 1.0], 0));
     }
 
     const SHIFTS: [f64; 4] = [0.0, 0.02, 0.05, 0.08];

@@ -41,7 +41,7 @@ Every command checks its inputs and its output paths before the first simulation
 
 `unseen` first reads the four libraries of the corner and fails, naming what is missing, unless each holds every cell and arc of the others. Each must also hold every cell that signoff judges, from `[library] cells` and `[[cell]] name` in `signoff/jostle.toml` and the files it includes, unless `signoff/pending` lists the cell as `jostle:liberty:CELL/CORNER/present` (CORNER may be `*`). `--signoff` and `--pending` name other files. These files are read strictly, and a line that cannot be read is an error.
 
-The cells built so far are domino_or4, sky130_fd_sc_hd__nand3_1 and __clkinv_8 of the specification, with __inv_1, __nand2_1 and __buf_1 added so that ABC can map a design onto a library. domino_or8 is sized (see Domino cells) but not characterised yet, and the remaining kit cells, calc, audit and the fitted polynomial are not built yet. Each stands in `signoff/pending` with the reason.
+The cells built so far are domino_or8, domino_or4, sky130_fd_sc_hd__nand3_1, __o21ai_2, __mux2i_1, __xnor2_1 and __clkinv_8 of the specification, with __inv_1, __nand2_1 and __buf_1 added so that ABC can map a design onto a library. ebufn_2, calc, audit and the fitted polynomial are not built yet. Each stands in `signoff/pending` with the reason.
 
 ## Cell netlists
 
@@ -90,7 +90,7 @@ The header comment of the file names the command, every measured figure and the 
 
 `tests/domino.rs` compares the written figures with decks of its own: an operating point of the input path and the keeper at the written length, the small-signal capacitance of inv_16 pin A averaged over 19 bias points, and a transient of each cell at its max_capacitance with its own 80 mV gate sources.
 
-`jostle char domino_or4` characterises the cell with precharged testbenches, and the libraries hold it with `dont_use : true`, so that it is placed only by name. Its testbenches, groups and state scan are described in `doc/characterisation.rst` (Domino cells).
+`jostle char domino_or4` characterises the cell with precharged testbenches, and the libraries hold both domino cells with `dont_use : true`, so that they are placed only by name. Its testbenches, groups and state scan are described in `doc/characterisation.rst` (Domino cells).
 
 ## Tools
 
@@ -122,7 +122,7 @@ The crates are those that the specification names (clap, nom, nalgebra, rayon) p
 | unseen | `jostle unseen`: the four libraries must hold the same cells and arcs and every cell that signoff judges, then 24 fixed-seed points per arc and edge, half of them where aged minus fresh delay bends most, clear of every grid line and shift, against direct aged runs; 5% or 2 ps on delay and slew, 1 ps on aged minus fresh delay |
 | sample | characterises nand3_1 afresh into `build/char` and writes `build/sample/jostle_tt_dv0mV.lib` and `jostle_tt_dv50mV.lib` |
 | selftest | tests of the mapping check, the simulation check and the pending gate |
-| map | maps ISCAS-85 c17 (`tests/fixtures/c17.v`) with Yosys onto every library in `lib/` and `build/sample/`, and onto the libraries in `lib/` a design that places domino_or4 by name beside static logic (`tests/cases/map_placed_or4.v`) and an enabled OR4 that ABC must build from static cells (`tests/cases/map_enable_or4.v`), then simulates each mapped netlist against the RTL |
+| map | maps ISCAS-85 c17 (`tests/fixtures/c17.v`) with Yosys onto every library in `lib/` and `build/sample/`, and onto the libraries in `lib/` a design that places domino_or4 by name beside static logic (`tests/cases/map_placed_or4.v`) an enabled OR4 that ABC must build from static cells (`tests/cases/map_enable_or4.v`) and logic that fits o21ai_2, mux2i_1 and xnor2_1 (`tests/cases/map_complex.v`), then simulates each mapped netlist against the RTL and prints the cells that each mapping used |
 | signoff | `signoff run signoff/jostle.toml`, whole |
 | pending | prints `signoff/pending` and refuses any accuracy check on it |
 | histogram | draws the error histogram of the fresh tables against the kit's, from signoff's `models/reference.tt.csv`, into `build/histograms/` |
@@ -139,7 +139,7 @@ Only a last line of `SIGNOFF PASS` means the libraries are signed off. `SIGNOFF 
 
 ## Libraries
 
-The libraries in `lib/` are generated files. `make libs` writes them again at the four shifts with all six cells, together with their Verilog models in `lib/verilog/`. One model of a cell serves every shift. Its path delays are the fresh table entries at the index point nearest 20 ps input slew and 5 fF load, the largest over the arc's side states. Each kit cell keeps the kit cell's `cell_footprint`, and each of its outputs keeps the kit's `max_transition`. A domino cell is its own footprint, and its output takes the header's `default_max_transition`. `lib/sample/` holds the committed sample (nand3_1 at 0 and 50 mV), which `make check` builds again and signoff compares with the committed copy.
+The libraries in `lib/` are generated files. `make libs` writes them again at the four shifts with all ten cells, together with their Verilog models in `lib/verilog/`. One model of a cell serves every shift. Its path delays are the fresh table entries at the index point nearest 20 ps input slew and 5 fF load, the largest over the arc's side states. Each kit cell keeps the kit cell's `cell_footprint`, and each of its outputs keeps the kit's `max_transition`. A domino cell is its own footprint, and its output takes the header's `default_max_transition`. `lib/sample/` holds the committed sample (nand3_1 at 0 and 50 mV), which `make check` builds again and signoff compares with the committed copy.
 
 ## References
 

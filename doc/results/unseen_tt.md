@@ -8,25 +8,43 @@ Groups of one set are electrically alike, so they share the points of one arc be
 |---|---|
 | domino_or4 inputs to OUT | domino_or4/IN0-OUT/CLK&!IN1&!IN2&!IN3, domino_or4/IN1-OUT/CLK&!IN0&!IN2&!IN3, domino_or4/IN2-OUT/CLK&!IN0&!IN1&!IN3, domino_or4/IN3-OUT/CLK&!IN0&!IN1&!IN2 |
 | domino_or4 CLK to OUT with one input high | domino_or4/CLK-OUT/IN0&!IN1&!IN2&!IN3, domino_or4/CLK-OUT/!IN0&IN1&!IN2&!IN3, domino_or4/CLK-OUT/!IN0&!IN1&IN2&!IN3, domino_or4/CLK-OUT/!IN0&!IN1&!IN2&IN3 |
+| domino_or8 inputs to OUT | domino_or8/IN0-OUT/CLK&!IN1&!IN2&!IN3&!IN4&!IN5&!IN6&!IN7, domino_or8/IN1-OUT/CLK&!IN0&!IN2&!IN3&!IN4&!IN5&!IN6&!IN7, domino_or8/IN2-OUT/CLK&!IN0&!IN1&!IN3&!IN4&!IN5&!IN6&!IN7, domino_or8/IN3-OUT/CLK&!IN0&!IN1&!IN2&!IN4&!IN5&!IN6&!IN7, domino_or8/IN4-OUT/CLK&!IN0&!IN1&!IN2&!IN3&!IN5&!IN6&!IN7, domino_or8/IN5-OUT/CLK&!IN0&!IN1&!IN2&!IN3&!IN4&!IN6&!IN7, domino_or8/IN6-OUT/CLK&!IN0&!IN1&!IN2&!IN3&!IN4&!IN5&!IN7, domino_or8/IN7-OUT/CLK&!IN0&!IN1&!IN2&!IN3&!IN4&!IN5&!IN6 |
+| domino_or8 CLK to OUT with one input high | domino_or8/CLK-OUT/IN0&!IN1&!IN2&!IN3&!IN4&!IN5&!IN6&!IN7, domino_or8/CLK-OUT/!IN0&IN1&!IN2&!IN3&!IN4&!IN5&!IN6&!IN7, domino_or8/CLK-OUT/!IN0&!IN1&IN2&!IN3&!IN4&!IN5&!IN6&!IN7, domino_or8/CLK-OUT/!IN0&!IN1&!IN2&IN3&!IN4&!IN5&!IN6&!IN7, domino_or8/CLK-OUT/!IN0&!IN1&!IN2&!IN3&IN4&!IN5&!IN6&!IN7, domino_or8/CLK-OUT/!IN0&!IN1&!IN2&!IN3&!IN4&IN5&!IN6&!IN7, domino_or8/CLK-OUT/!IN0&!IN1&!IN2&!IN3&!IN4&!IN5&IN6&!IN7, domino_or8/CLK-OUT/!IN0&!IN1&!IN2&!IN3&!IN4&!IN5&!IN6&IN7 |
 
 | arc | points | worst delay error | worst slew error | worst aged minus fresh | misses |
 |---|---|---|---|---|---|
-| sky130_fd_sc_hd__inv_1/A-Y/rise | 36 | 1.12 ps (0.35%) | 0.80 ps (0.59%) | 0.37 ps | 0 |
-| sky130_fd_sc_hd__inv_1/A-Y/fall | 36 | 0.99 ps (2.54%) | 1.08 ps (0.21%) | 0.13 ps | 0 |
-| sky130_fd_sc_hd__nand2_1/A-Y/rise | 36 | 1.19 ps (0.29%) | 21.48 ps (1.70%) | 0.58 ps | 0 |
-| sky130_fd_sc_hd__nand2_1/A-Y/fall | 36 | 21.11 ps (1.85%) | 17.57 ps (1.96%) | 0.11 ps | 0 |
-| sky130_fd_sc_hd__nand2_1/B-Y/rise | 36 | 2.44 ps (0.46%) | 1.99 ps (0.73%) | 0.46 ps | 0 |
-| sky130_fd_sc_hd__nand2_1/B-Y/fall | 36 | 2.59 ps (2.00%) | 0.99 ps (0.51%) | 0.22 ps | 0 |
+| sky130_fd_sc_hd__inv_1/A-Y/rise | 36 | 1.12 ps (0.35%) | 0.90 ps (0.88%) | 0.25 ps | 0 |
+| sky130_fd_sc_hd__inv_1/A-Y/fall | 36 | 0.96 ps (1.09%) | 1.08 ps (0.21%) | 0.12 ps | 0 |
+| sky130_fd_sc_hd__nand2_1/A-Y/rise | 36 | 1.68 ps (0.46%) | 18.43 ps (1.38%) | 0.54 ps | 0 |
+| sky130_fd_sc_hd__nand2_1/A-Y/fall | 36 | 10.58 ps (0.95%) | 17.43 ps (1.91%) | 0.14 ps | 0 |
+| sky130_fd_sc_hd__nand2_1/B-Y/rise | 36 | 2.09 ps (0.49%) | 1.69 ps (0.71%) | 0.43 ps | 0 |
+| sky130_fd_sc_hd__nand2_1/B-Y/fall | 36 | 2.10 ps (1.58%) | 0.84 ps (0.49%) | 0.17 ps | 0 |
 | sky130_fd_sc_hd__buf_1/A-X/rise | 36 | 2.07 ps (0.36%) | 1.23 ps (1.66%) | 0.28 ps | 0 |
 | sky130_fd_sc_hd__buf_1/A-X/fall | 36 | 2.28 ps (0.44%) | 4.40 ps (1.24%) | 0.36 ps | 0 |
-| sky130_fd_sc_hd__nand3_1/A-Y/rise | 36 | 2.63 ps (0.56%) | 16.42 ps (1.37%) | 0.32 ps | 0 |
-| sky130_fd_sc_hd__nand3_1/A-Y/fall | 36 | 7.01 ps (0.57%) | 16.32 ps (1.40%) | 0.24 ps | 0 |
-| sky130_fd_sc_hd__nand3_1/B-Y/rise | 36 | 1.84 ps (0.41%) | 16.00 ps (1.31%) | 0.40 ps | 0 |
-| sky130_fd_sc_hd__nand3_1/B-Y/fall | 36 | 7.28 ps (0.61%) | 12.51 ps (1.13%) | 0.16 ps | 0 |
-| sky130_fd_sc_hd__nand3_1/C-Y/rise | 36 | 1.65 ps (0.33%) | 15.53 ps (1.26%) | 0.20 ps | 0 |
-| sky130_fd_sc_hd__nand3_1/C-Y/fall | 36 | 6.58 ps (0.62%) | 7.80 ps (0.69%) | 0.11 ps | 0 |
-| sky130_fd_sc_hd__clkinv_8/A-Y/rise | 36 | 2.14 ps (0.57%) | 5.68 ps (0.52%) | 0.33 ps | 0 |
-| sky130_fd_sc_hd__clkinv_8/A-Y/fall | 36 | 2.07 ps (0.17%) | 6.00 ps (0.56%) | 0.26 ps | 0 |
+| sky130_fd_sc_hd__nand3_1/A-Y/rise | 36 | 2.45 ps (0.59%) | 14.35 ps (1.31%) | 0.43 ps | 0 |
+| sky130_fd_sc_hd__nand3_1/A-Y/fall | 36 | 2.18 ps (1.39%) | 14.79 ps (1.40%) | 0.20 ps | 0 |
+| sky130_fd_sc_hd__nand3_1/B-Y/rise | 36 | 1.90 ps (0.41%) | 1.52 ps (0.62%) | 0.30 ps | 0 |
+| sky130_fd_sc_hd__nand3_1/B-Y/fall | 36 | 2.18 ps (1.30%) | 0.94 ps (0.46%) | 0.15 ps | 0 |
+| sky130_fd_sc_hd__nand3_1/C-Y/rise | 36 | 1.54 ps (0.35%) | 1.57 ps (0.68%) | 0.37 ps | 0 |
+| sky130_fd_sc_hd__nand3_1/C-Y/fall | 36 | 2.05 ps (1.56%) | 0.67 ps (0.40%) | 0.09 ps | 0 |
+| sky130_fd_sc_hd__o21ai_2/A1-Y/rise | 36 | 2.02 ps (0.42%) | 1.03 ps (0.53%) | 0.27 ps | 0 |
+| sky130_fd_sc_hd__o21ai_2/A1-Y/fall | 36 | 1.55 ps (1.53%) | 1.48 ps (0.31%) | 0.15 ps | 0 |
+| sky130_fd_sc_hd__o21ai_2/A2-Y/rise | 36 | 1.05 ps (0.21%) | 10.05 ps (0.78%) | 0.27 ps | 0 |
+| sky130_fd_sc_hd__o21ai_2/A2-Y/fall | 36 | 7.41 ps (1.13%) | 0.83 ps (7.60%) | 0.09 ps | 0 |
+| sky130_fd_sc_hd__o21ai_2/B1-Y/rise | 36 | 1.93 ps (0.44%) | 0.84 ps (0.31%) | 0.37 ps | 0 |
+| sky130_fd_sc_hd__o21ai_2/B1-Y/fall | 36 | 1.18 ps (0.73%) | 1.02 ps (0.50%) | 0.13 ps | 0 |
+| sky130_fd_sc_hd__mux2i_1/A0-Y/rise | 36 | 0.33 ps (0.34%) | 7.32 ps (0.55%) | 0.51 ps | 0 |
+| sky130_fd_sc_hd__mux2i_1/A0-Y/fall | 36 | 7.11 ps (1.00%) | 2.46 ps (0.43%) | 0.07 ps | 0 |
+| sky130_fd_sc_hd__mux2i_1/A1-Y/rise | 36 | 0.45 ps (0.13%) | 6.24 ps (0.53%) | 0.38 ps | 0 |
+| sky130_fd_sc_hd__mux2i_1/A1-Y/fall | 36 | 6.12 ps (0.87%) | 2.20 ps (0.41%) | 0.06 ps | 0 |
+| sky130_fd_sc_hd__mux2i_1/S-Y/A0&!A1/rise | 36 | 0.81 ps (0.26%) | 0.05 ps (0.03%) | 0.11 ps | 0 |
+| sky130_fd_sc_hd__mux2i_1/S-Y/A0&!A1/fall | 36 | 0.50 ps (0.39%) | 0.13 ps (0.15%) | 0.15 ps | 0 |
+| sky130_fd_sc_hd__mux2i_1/S-Y/!A0&A1/rise | 36 | 1.70 ps (0.36%) | 0.85 ps (0.46%) | 0.47 ps | 0 |
+| sky130_fd_sc_hd__mux2i_1/S-Y/!A0&A1/fall | 36 | 1.47 ps (0.80%) | 0.75 ps (0.53%) | 0.08 ps | 0 |
+| sky130_fd_sc_hd__mux2i_1/S-Y/rise | 36 | 1.65 ps (0.31%) | 0.48 ps (0.18%) | 0.15 ps | 0 |
+| sky130_fd_sc_hd__mux2i_1/S-Y/fall | 36 | 0.52 ps (0.43%) | 0.71 ps (0.44%) | 0.15 ps | 0 |
+| sky130_fd_sc_hd__clkinv_8/A-Y/rise | 36 | 1.85 ps (0.51%) | 1.19 ps (0.65%) | 0.39 ps | 0 |
+| sky130_fd_sc_hd__clkinv_8/A-Y/fall | 36 | 1.68 ps (1.11%) | 1.11 ps (0.63%) | 0.19 ps | 0 |
 | domino_or4/IN0-OUT/CLK&!IN1&!IN2&!IN3/rise | 6 | 5.73 ps (2.06%) | 1.53 ps (1.29%) | 0.33 ps | 0 |
 | domino_or4/IN1-OUT/CLK&!IN0&!IN2&!IN3/rise | 6 | 5.86 ps (2.02%) | 0.88 ps (2.46%) | 0.31 ps | 0 |
 | domino_or4/IN2-OUT/CLK&!IN0&!IN1&!IN3/rise | 6 | 5.48 ps (0.68%) | 0.86 ps (2.11%) | 0.28 ps | 0 |
@@ -45,5 +63,35 @@ Groups of one set are electrically alike, so they share the points of one arc be
 | domino_or4/CLK-OUT/IN0&IN1&IN2&!IN3/fall | 36 | 4.40 ps (0.70%) | 1.69 ps (1.34%) | 0.18 ps | 0 |
 | domino_or4/CLK-OUT/rise | 36 | 3.46 ps (1.28%) | 1.10 ps (0.37%) | 0.49 ps | 0 |
 | domino_or4/CLK-OUT/fall | 36 | 3.68 ps (0.66%) | 1.39 ps (0.44%) | 0.19 ps | 0 |
+| domino_or8/IN0-OUT/CLK&!IN1&!IN2&!IN3&!IN4&!IN5&!IN6&!IN7/rise | 3 | 5.31 ps (0.75%) | 0.56 ps (0.56%) | 0.11 ps | 0 |
+| domino_or8/IN1-OUT/CLK&!IN0&!IN2&!IN3&!IN4&!IN5&!IN6&!IN7/rise | 3 | 4.17 ps (1.59%) | 0.51 ps (0.52%) | 0.03 ps | 0 |
+| domino_or8/IN2-OUT/CLK&!IN0&!IN1&!IN3&!IN4&!IN5&!IN6&!IN7/rise | 3 | 2.22 ps (1.08%) | 0.37 ps (0.46%) | 0.05 ps | 0 |
+| domino_or8/IN3-OUT/CLK&!IN0&!IN1&!IN2&!IN4&!IN5&!IN6&!IN7/rise | 3 | 2.76 ps (0.25%) | 0.43 ps (0.43%) | 0.01 ps | 0 |
+| domino_or8/IN4-OUT/CLK&!IN0&!IN1&!IN2&!IN3&!IN5&!IN6&!IN7/rise | 3 | 5.84 ps (0.63%) | 0.84 ps (2.14%) | 0.23 ps | 0 |
+| domino_or8/IN5-OUT/CLK&!IN0&!IN1&!IN2&!IN3&!IN4&!IN6&!IN7/rise | 3 | 2.79 ps (0.32%) | 0.37 ps (0.97%) | 0.20 ps | 0 |
+| domino_or8/IN6-OUT/CLK&!IN0&!IN1&!IN2&!IN3&!IN4&!IN5&!IN7/rise | 3 | 6.12 ps (0.56%) | 0.81 ps (2.21%) | 0.12 ps | 0 |
+| domino_or8/IN7-OUT/CLK&!IN0&!IN1&!IN2&!IN3&!IN4&!IN5&!IN6/rise | 3 | 5.75 ps (0.48%) | 0.69 ps (1.90%) | 0.34 ps | 0 |
+| domino_or8/CLK-OUT/IN0&!IN1&!IN2&!IN3&!IN4&!IN5&!IN6&!IN7/rise | 4 | 2.00 ps (0.72%) | 0.42 ps (1.12%) | 0.07 ps | 0 |
+| domino_or8/CLK-OUT/IN0&!IN1&!IN2&!IN3&!IN4&!IN5&!IN6&!IN7/fall | 4 | 3.92 ps (0.70%) | 0.42 ps (0.91%) | 0.10 ps | 0 |
+| domino_or8/CLK-OUT/!IN0&IN1&!IN2&!IN3&!IN4&!IN5&!IN6&!IN7/rise | 4 | 2.26 ps (0.86%) | 0.43 ps (1.19%) | 0.12 ps | 0 |
+| domino_or8/CLK-OUT/!IN0&IN1&!IN2&!IN3&!IN4&!IN5&!IN6&!IN7/fall | 4 | 4.42 ps (0.87%) | 0.41 ps (0.96%) | 0.16 ps | 0 |
+| domino_or8/CLK-OUT/!IN0&!IN1&IN2&!IN3&!IN4&!IN5&!IN6&!IN7/rise | 4 | 2.49 ps (0.30%) | 0.33 ps (0.86%) | 0.23 ps | 0 |
+| domino_or8/CLK-OUT/!IN0&!IN1&IN2&!IN3&!IN4&!IN5&!IN6&!IN7/fall | 4 | 4.75 ps (0.42%) | 0.32 ps (0.69%) | 0.33 ps | 0 |
+| domino_or8/CLK-OUT/!IN0&!IN1&!IN2&IN3&!IN4&!IN5&!IN6&!IN7/rise | 4 | 2.59 ps (0.98%) | 0.41 ps (1.16%) | 0.32 ps | 0 |
+| domino_or8/CLK-OUT/!IN0&!IN1&!IN2&IN3&!IN4&!IN5&!IN6&!IN7/fall | 4 | 4.95 ps (0.85%) | 0.38 ps (0.91%) | 0.43 ps | 0 |
+| domino_or8/CLK-OUT/!IN0&!IN1&!IN2&!IN3&IN4&!IN5&!IN6&!IN7/rise | 5 | 2.35 ps (0.91%) | 0.39 ps (1.01%) | 0.28 ps | 0 |
+| domino_or8/CLK-OUT/!IN0&!IN1&!IN2&!IN3&IN4&!IN5&!IN6&!IN7/fall | 5 | 4.43 ps (0.80%) | 0.41 ps (0.87%) | 0.36 ps | 0 |
+| domino_or8/CLK-OUT/!IN0&!IN1&!IN2&!IN3&!IN4&IN5&!IN6&!IN7/rise | 5 | 3.32 ps (1.17%) | 0.64 ps (0.24%) | 0.27 ps | 0 |
+| domino_or8/CLK-OUT/!IN0&!IN1&!IN2&!IN3&!IN4&IN5&!IN6&!IN7/fall | 5 | 5.82 ps (0.97%) | 0.85 ps (0.32%) | 0.40 ps | 0 |
+| domino_or8/CLK-OUT/!IN0&!IN1&!IN2&!IN3&!IN4&!IN5&IN6&!IN7/rise | 5 | 2.24 ps (0.86%) | 0.38 ps (0.99%) | 0.22 ps | 0 |
+| domino_or8/CLK-OUT/!IN0&!IN1&!IN2&!IN3&!IN4&!IN5&IN6&!IN7/fall | 5 | 4.34 ps (0.81%) | 0.34 ps (0.73%) | 0.32 ps | 0 |
+| domino_or8/CLK-OUT/!IN0&!IN1&!IN2&!IN3&!IN4&!IN5&!IN6&IN7/rise | 5 | 3.27 ps (1.18%) | 0.59 ps (1.37%) | 0.21 ps | 0 |
+| domino_or8/CLK-OUT/!IN0&!IN1&!IN2&!IN3&!IN4&!IN5&!IN6&IN7/fall | 5 | 5.76 ps (1.01%) | 0.58 ps (1.16%) | 0.32 ps | 0 |
+| domino_or8/CLK-OUT/IN0&IN1&IN2&IN3&IN4&IN5&IN6&IN7/rise | 36 | 5.36 ps (1.68%) | 1.26 ps (0.56%) | 0.35 ps | 0 |
+| domino_or8/CLK-OUT/IN0&IN1&IN2&IN3&IN4&IN5&IN6&IN7/fall | 36 | 7.16 ps (1.12%) | 0.85 ps (0.31%) | 0.32 ps | 0 |
+| domino_or8/CLK-OUT/IN0&IN1&IN2&!IN3&!IN4&!IN5&!IN6&!IN7/rise | 36 | 4.70 ps (1.48%) | 0.88 ps (1.92%) | 0.30 ps | 0 |
+| domino_or8/CLK-OUT/IN0&IN1&IN2&!IN3&!IN4&!IN5&!IN6&!IN7/fall | 36 | 6.99 ps (1.04%) | 0.51 ps (1.03%) | 0.38 ps | 0 |
+| domino_or8/CLK-OUT/rise | 36 | 3.07 ps (0.62%) | 1.91 ps (0.82%) | 0.18 ps | 0 |
+| domino_or8/CLK-OUT/fall | 36 | 5.68 ps (0.91%) | 1.05 ps (0.44%) | 0.26 ps | 0 |
 
 Every point holds its bound.
