@@ -138,7 +138,7 @@ With every input high, domino_or8 evaluates in 154.26 ps fresh, 5.96 ps slower t
 Results at tt
 -------------
 
-The libraries in ``lib/`` were written by ``make libs`` at commit 391c534 from one ``jostle char`` result per cell at the shifts 0, 20, 50 and 80 mV. The kit cells' results are those of commit 61f3444, whose transients ran at commit 7a95301 with the same decks and were read back from the run cache. domino_or4 was characterised by ``jostle char domino_or4 --jobs 7`` at commit b166c29. Its input arcs needed no insertion, and every midpoint of its clock arc held the insertion limit after four rounds. The table below gives, for each arc, the index once insertion converged, the index written, the values of its four tables in one library, and the transients spent on it. Two midpoints of nand2_1 B to Y (0.57 ps on aged minus fresh) and one of clkinv_8 (0.50 ps) still missed the insertion limit after four rounds, and none breaks the bound itself. A domino input arc has two tables, a clock arc's values count all its groups, and its transients include the runs of the state scan (60 for domino_or4 and 1020 for domino_or8). Two midpoints of the default CLK rise group of domino_or8 still missed the insertion limit on aged minus fresh (0.56 ps and 0.51 ps at 80 mV), within the bound of 1 ps.
+The libraries in ``lib/`` were written by ``make libs`` at commit 85620ef from one ``jostle char`` result per cell at the shifts 0, 20, 50 and 80 mV. The results of inv_1, nand2_1, buf_1, nand3_1 and clkinv_8 are those of commit 61f3444, whose transients ran at commit 7a95301 with the same decks and were read back from the run cache. domino_or4 was characterised by ``jostle char domino_or4 --jobs 7`` at commit b166c29, and domino_or8, o21ai_2, mux2i_1 and xnor2_1 by ``jostle char CELL --jobs 6`` with the code of commit f3e20a7, whose decks and rules commit 85620ef keeps. The domino input arcs needed no insertion, and every midpoint of the domino_or4 clock arc held the insertion limit after four rounds. xnor2_1 is left out of every library: after four rounds the default fall group of B to Y still misses aged minus fresh by up to 1.21 ps at 1.4735 ns and 51.3 fF, where its two states' fall delays cross, so it stands on ``signoff/pending`` with that figure. mux2i_1 S to Y has 16 such midpoints left in its default fall group, the worst 0.90 ps, within the bound. The table below gives, for each arc, the index once insertion converged, the index written, the values of its four tables in one library, and the transients spent on it. Two midpoints of nand2_1 B to Y (0.57 ps on aged minus fresh) and one of clkinv_8 (0.50 ps) still missed the insertion limit after four rounds, and none breaks the bound itself. A domino input arc has two tables, a clock arc's values count all its groups, and its transients include the runs of the state scan (60 for domino_or4 and 1020 for domino_or8). Two midpoints of the default CLK rise group of domino_or8 still missed the insertion limit on aged minus fresh (0.56 ps and 0.51 ps at 80 mV), within the bound of 1 ps.
 
 .. list-table::
    :header-rows: 1
@@ -272,14 +272,42 @@ The libraries in ``lib/`` were written by ``make libs`` at commit 391c534 from o
 
 The libraries at commit a247367 held the index that insertion left (inv_1 34 x 36, nand2_1 30 x 36 and 26 x 29, buf_1 18 x 19, nand3_1 28 x 32, 30 x 33 and 28 x 31, clkinv_8 48 x 50). ``cargo run --release --example table_size`` counts the values of two libraries. Between the fresh library of commit a247367 and that of commit 61f3444 the count falls from 34216 to 16008 values, 47% of the former. By cell the share is 53% for inv_1, 61% for nand2_1, 14% for buf_1, 56% for nand3_1 and 27% for clkinv_8. The aged minus fresh limit of 0.5 ps sets the index of every cell but buf_1. With the step that follows the output edge, buf_1 converged after one round of insertion, where its transition tables had zig-zagged before.
 
-``jostle unseen`` compares the libraries with direct aged runs at 24 fixed-seed points per arc and edge, each at least 2% from every grid line and characterised shift. Half of them are uniform in log slew, log load and shift over the characterised range, and half lie in the three cells of the index where that edge's aged minus fresh delay table bends most. Each point gives both edges, so every arc and edge is compared at 36 points. Interpolation is bilinear in slew and load and quadratic in the shift. A domino cell is run on its precharged benches. Its input groups hold the output rise alone, so they are compared on the rise and draw their band points from the rise table only. Groups that are electrically alike share the points of one arc, and the report lists each such set. The input groups of one domino output form a set, and so do its clock groups whose ``when`` has exactly one input high. Each member gets an even share of the uniform and of the band points, which at the default count gives 6 points to each input group and 9 to each single-input clock group of domino_or4. Every other clock group gets the full count, and the default clock group is compared with the largest delay and the largest slew of the sensitising states, each taken on its own. Where the inputs other than the clock are interchangeable in the netlist, because each gates an identical device between the same nodes, one state stands for each number of high inputs, which is 4 states for domino_or4 and 8 for domino_or8 instead of 15 and 255. The state scan of domino_or4 gives equal delays to 0.01 ps within each such class. The count must give every member of a set at least one uniform and one band point. Its report is ``doc/results/unseen_tt.md``, from ``jostle unseen --corner tt --libs lib --count 24 --seed 1`` on the libraries of commit bec2234, with the histograms ``unseen_tt_delay.svg`` and ``unseen_tt_slew.svg`` beside it. Every point holds 5% or 2 ps on delay and slew. The worst delay error in relative terms is 2.54% (0.99 ps, inv_1 fall), and the worst aged minus fresh delay error is 0.58 ps (nand2_1 A to Y rise) against a bound of 1 ps. Among the domino_or4 groups the largest delay error is 5.86 ps (2.02%, IN1 to OUT), the largest slew error 2.02 ps (0.64%, CLK to OUT with IN3 alone high, fall), and the largest aged minus fresh error 0.49 ps (the default CLK group, rise).
+``jostle unseen`` compares the libraries with direct aged runs at 24 fixed-seed points per arc and edge, each at least 2% from every grid line and characterised shift. Half of them are uniform in log slew, log load and shift over the characterised range, and half lie in the three cells of the index where that edge's aged minus fresh delay table bends most. Each point gives both edges, so every arc and edge is compared at 36 points. Interpolation is bilinear in slew and load and quadratic in the shift. A domino cell is run on its precharged benches. Its input groups hold the output rise alone, so they are compared on the rise and draw their band points from the rise table only. Groups that are electrically alike share the points of one arc, and the report lists each such set. The input groups of one domino output form a set, and so do its clock groups whose ``when`` has exactly one input high. Each member gets an even share of the uniform and of the band points, which at the default count gives 6 points to each input group and 9 to each single-input clock group of domino_or4. Every other clock group gets the full count, and the default clock group is compared with the largest delay and the largest slew of the sensitising states, each taken on its own. Where the inputs other than the clock are interchangeable in the netlist, because each gates an identical device between the same nodes, one state stands for each number of high inputs, which is 4 states for domino_or4 and 8 for domino_or8 instead of 15 and 255. The state scan of domino_or4 gives equal delays to 0.01 ps within each such class. The count must give every member of a set at least one uniform and one band point. Its report is ``doc/results/unseen_tt.md``, from ``jostle unseen --corner tt --libs lib --count 24 --seed 1`` on the libraries of commit 85620ef, with the histograms ``unseen_tt_delay.svg`` and ``unseen_tt_slew.svg`` beside it. A band point is drawn only in an interval whose width is at least half clear of its two lines, because insertion can leave intervals too narrow to draw in. Every point holds 5% or 2 ps on delay and slew, and 1 ps on aged minus fresh delay. The table below gives the worst of each figure by cell, each with its group.
 
-signoff simulates the libraries again at all four corners. In the whole signoff run of ``make check`` on a clean clone of commit 61f3444, all 288 delay, slew and capacitance items of the arcs check passed, and the median error of the fresh tables against the kit's tables (plain netlists) was 6.61% against a limit of 25%. ``doc/results/kit_error_tt.svg`` is the histogram of those errors, drawn by ``jostle histogram`` from that run's ``models/reference.tt.csv``.
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Largest delay error
+     - Largest slew error
+     - Largest aged minus fresh error
+   * - kit cells of commit 61f3444
+     - 10.58 ps (nand2_1 A to Y fall)
+     - 18.43 ps (nand2_1 A to Y rise)
+     - 0.54 ps (nand2_1 A to Y rise)
+   * - domino_or4
+     - 5.86 ps, 2.02% (IN1 to OUT)
+     - 2.02 ps (CLK to OUT fall, IN3 alone high)
+     - 0.49 ps (default CLK group, rise)
+   * - domino_or8
+     - 7.16 ps, 1.12% (CLK to OUT fall, every input high)
+     - 1.91 ps (default CLK group, rise)
+     - 0.43 ps (CLK to OUT fall, IN3 alone high)
+   * - o21ai_2
+     - 7.41 ps, 1.13% (A2 to Y fall)
+     - 10.05 ps, 0.78% (A2 to Y rise)
+     - 0.37 ps (B1 to Y rise)
+   * - mux2i_1
+     - 7.11 ps, 1.00% (A0 to Y fall)
+     - 7.32 ps, 0.55% (A0 to Y rise)
+     - 0.51 ps (A0 to Y rise)
+
+signoff simulates the libraries again at all four corners. In the whole run of ``signoff run signoff/jostle.toml`` on commit 85620ef, all 1392 delay, slew and capacitance items of the arcs check passed, and the median error of the fresh tables against the kit's tables (plain netlists) was 5.13% against a limit of 25%. The domino cells have no kit table and are not in that median. ``doc/results/kit_error_tt.svg`` is the histogram of those errors, drawn by ``jostle histogram`` from that run's ``models/reference.tt.csv``.
 
 Benchmark
 ---------
 
-``cargo run --release --example bench_char WORKERS CELL ...`` characterises cells at tt from nothing, at the four shifts, and prints for each the decks, transients, wall time and the index, values and transients of every arc. The figures below come from the run of ``jostle char`` for each cell with 6 workers at commit 7a95301 that made the libraries, on an 8-core machine with other work running beside it. Times include the model load of each deck. The domino_or4 row comes from ``jostle char domino_or4 --jobs 6`` at commit b166c29 with an empty run cache, on six cores beside a CI run held to the other two.
+``cargo run --release --example bench_char WORKERS CELL ...`` characterises cells at tt from nothing, at the four shifts, and prints for each the decks, transients, wall time and the index, values and transients of every arc. The figures below come from the run of ``jostle char`` for each cell with 6 workers at commit 7a95301 that made the libraries, on an 8-core machine with other work running beside it. Times include the model load of each deck. The domino_or4 row comes from ``jostle char domino_or4 --jobs 6`` at commit b166c29 with an empty run cache, on six cores beside a CI run held to the other two. The rows of domino_or8, o21ai_2 and mux2i_1 come from the runs that made their results, with the code of commit f3e20a7 on six cores beside a CI run, with no earlier decks of these cells in the cache. Their deck times were not kept apart from other runs. domino_or8 costs about four times the transients of domino_or4, most of them in its clock arc (35500 against 8628), and its state scan 1020 runs against 60. xnor2_1 ran beside a second run of itself that shared the cache, so its time is not given.
 
 .. list-table::
    :header-rows: 1
@@ -312,5 +340,17 @@ Benchmark
      - 373 s
      - 10024
      - 0.216 s
+   * - domino_or8
+     - 1635 s
+     - 38288
+     - not recorded
+   * - sky130_fd_sc_hd__o21ai_2
+     - 1226 s
+     - 42028
+     - not recorded
+   * - sky130_fd_sc_hd__mux2i_1
+     - 1357 s
+     - 53628
+     - not recorded
 
 Before, every edge ran for 0.3 ns + 1.5 ramps + 80 kohm times the load with the largest step at 10 ps. The review's run of the README's quick start at commit a247367, on 6 cores, spent 2097 s of its 3056 s on clkinv_8 at 0.57 s a transient. clkinv_8 now takes 520 s with 6 workers, a quarter of that, at 0.30 s a transient. nand3_1 took 25924 transients before and 25176 now. Its transients cost more than the 0.057 s measured at commit 6327d75, because small loads now get steps near 1 ps and every ramp has its breakpoints, so the sample stage of ``make check`` costs about 2500 s of CPU. In the run of ``.ci/run`` on a clean clone of commit c64bb81, held to 2 cores, the sample stage took 1249 s and the whole run 1578 s.

@@ -272,3 +272,23 @@ S1 was found while ``jostle size`` was written, and D1 and D2 while domino_or4 w
      - medium
      - The write check makes the folder again when it vanishes between the two steps, at most five times. Cleanup removes only empty folders, so a folder in use is never taken away.
      - ``checks_that_share_a_missing_folder_all_pass`` in ``src/output.rs`` (four threads, 200 rounds; it fails at once with a single try), and ``two_runs_sharing_a_run_root_give_their_own_results`` in ``tests/ngspice_faults.rs``.
+
+Complex kit cells
+-----------------
+
+The case below was found while o21ai_2, mux2i_1 and xnor2_1 were characterised.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The default group of a non-unate arc holds the larger of two states' delays, and the two fall delays of xnor2_1 B to Y cross near 1.4 ns and 50 fF at a place that moves with the shift. Aged minus fresh delay of the default fall group then bends sharply there, and after four rounds of insertion a midpoint still misses by 1.21 ps. mux2i_1 S to Y shows the same at 0.90 ps, inside the bound.
+     - medium
+     - None yet. xnor2_1 is left out of every library and stands on ``signoff/pending`` with the figure. More rounds of insertion or a finer index only near the crossing would change every cell's tables and were not tried in this work.
+     - ``jostle lib``, which prints the miss, and the unseen stage of ``make check`` for mux2i_1.
