@@ -447,7 +447,7 @@ mod tests {
         assert_eq!(judged.name, "jostle");
         assert!(judged.cells.contains(&"sky130_fd_sc_hd__nand3_1".to_string()) && judged.cells.contains(&"sky130_fd_sc_hd__inv_1".to_string()));
         let excused = read_pending(Path::new("signoff/pending"), "jostle").unwrap();
-        assert!(excused.contains(&Excused { cell: "domino_or8".into(), corner: "*".into() }));
+        assert!(excused.contains(&Excused { cell: "sky130_fd_sc_hd__xnor2_1".into(), corner: "*".into() }));
     }
 
     #[test]
