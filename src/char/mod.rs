@@ -830,9 +830,15 @@ pub fn extremes(values: &[f64]) -> Result<(usize, usize)> {
 /// that a minimum-delay check finds the fastest evaluation. Any other state
 /// only feeds the default group.
 pub fn own_group(state: &StateResult, scan: Option<&Scan>) -> bool {
-    let high = state.levels.values().filter(|high| **high).count();
     let fastest = scan.is_some_and(|scan| scan.fastest_rise.iter().chain(&scan.fastest_fall).any(|when| *when == state.when));
-    high == 1 || high == state.levels.len() || fastest
+    named_state(&state.levels) || fastest
+}
+
+/// One input alone high, or every input high: the domino clock states that
+/// always have a group.
+fn named_state(levels: &BTreeMap<String, bool>) -> bool {
+    let high = levels.values().filter(|high| **high).count();
+    high == 1 || high == levels.len()
 }
 
 /// The arcs of a domino output. Each input arc has the one state in which it
@@ -891,12 +897,7 @@ fn domino_arcs(bench: &Bench, function: &crate::liberty::verilog::Function, inpu
         fastest_rise: Vec::new(),
         fastest_fall: Vec::new(),
     };
-    let mut chosen: Vec<usize> = (0..every.len())
-        .filter(|&k| {
-            let high = every[k].levels.values().filter(|high| **high).count();
-            high == 1 || high == every[k].levels.len()
-        })
-        .collect();
+    let mut chosen: Vec<usize> = (0..every.len()).filter(|&k| named_state(&every[k].levels)).collect();
     for k in 0..shifts.len() {
         let (slow_rise, fast_rise) = extremes(&runs.iter().map(|edges| edges[k].rise_delay).collect::<Vec<_>>())?;
         let (slow_fall, fast_fall) = extremes(&runs.iter().map(|edges| edges[k].fall_delay).collect::<Vec<_>>())?;
@@ -927,7 +928,7 @@ fn domino_arcs(bench: &Bench, function: &crate::liberty::verilog::Function, inpu
 
 /// The largest delay and the largest slew of each edge over several states,
 /// as the default group holds them.
-fn slowest_edges(all: &[Edges]) -> Edges {
+pub fn slowest_edges(all: &[Edges]) -> Edges {
     let mut out = all[0];
     for edges in &all[1..] {
         out.rise_delay = out.rise_delay.max(edges.rise_delay);

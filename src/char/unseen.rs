@@ -349,18 +349,8 @@ pub fn slowest_edges(state_runs: &[Vec<Edges>]) -> Result<Vec<(Edges, Edges)>> {
     if state_runs.iter().any(|runs| runs.len() != first.len() || runs.len() % 2 != 0) {
         bail!("the side states of an arc differ in their runs");
     }
-    let mut slowest: Vec<(Edges, Edges)> = first.chunks(2).map(|pair| (pair[0], pair[1])).collect();
-    for edges in state_runs.iter().skip(1) {
-        for (kept, new) in slowest.iter_mut().zip(edges.chunks(2)) {
-            kept.0.rise_delay = kept.0.rise_delay.max(new[0].rise_delay);
-            kept.0.rise_slew = kept.0.rise_slew.max(new[0].rise_slew);
-            kept.1.rise_delay = kept.1.rise_delay.max(new[1].rise_delay);
-            kept.0.fall_delay = kept.0.fall_delay.max(new[0].fall_delay);
-            kept.0.fall_slew = kept.0.fall_slew.max(new[0].fall_slew);
-            kept.1.fall_delay = kept.1.fall_delay.max(new[1].fall_delay);
-        }
-    }
-    Ok(slowest)
+    let group = |pair: usize, aged: usize| -> Vec<Edges> { state_runs.iter().map(|runs| runs[2 * pair + aged]).collect() };
+    Ok((0..first.len() / 2).map(|pair| (crate::char::slowest_edges(&group(pair, 0)), crate::char::slowest_edges(&group(pair, 1)))).collect())
 }
 
 /// Compare one group's tables with the slowest runs at its points, on the
