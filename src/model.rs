@@ -28,12 +28,36 @@ impl Sense {
     }
 }
 
-/// A combinational timing arc as written to Liberty.
+/// Liberty `timing_type` of an arc.
+#[derive(Clone, Copy, Debug, Default, Serialize, Deserialize, PartialEq, Eq)]
+#[serde(rename_all = "snake_case")]
+pub enum TimingType {
+    #[default]
+    Combinational,
+    /// the edge that turns a three-state output on: cell_rise is Z to 1, cell_fall Z to 0
+    ThreeStateEnable,
+    /// the edge that turns it off: cell_rise is 0 to Z, cell_fall 1 to Z, and no slew
+    ThreeStateDisable,
+}
+
+impl TimingType {
+    pub fn liberty(self) -> &'static str {
+        match self {
+            TimingType::Combinational => "combinational",
+            TimingType::ThreeStateEnable => "three_state_enable",
+            TimingType::ThreeStateDisable => "three_state_disable",
+        }
+    }
+}
+
+/// A timing arc as written to Liberty.
 #[derive(Clone, Debug, Serialize, Deserialize)]
 pub struct ArcView {
     pub related_pin: String,
     pub pin: String,
     pub sense: Sense,
+    #[serde(default)]
+    pub timing_type: TimingType,
     /// Liberty `when`, absent for the table that holds the slowest side state
     pub when: Option<String>,
     pub cell_rise: Table,
@@ -55,7 +79,8 @@ pub struct PinView {
     pub direction: Direction,
     /// Liberty function of an output, in the kit's notation
     pub function: Option<String>,
-    /// rise and fall capacitance of an input (F)
+    /// rise and fall capacitance of an input, or of a three-state output
+    /// with its driver off (F)
     pub rise_capacitance: Option<f64>,
     pub fall_capacitance: Option<f64>,
     /// largest load of the output's tables (F)
@@ -63,6 +88,9 @@ pub struct PinView {
     /// of an input, the largest input slew of its tables; of an output, the
     /// kit cell's own limit on the output slew (s)
     pub max_transition: Option<f64>,
+    /// Liberty `three_state` of an output: the condition that turns it off
+    #[serde(default)]
+    pub three_state: Option<String>,
 }
 
 #[derive(Clone, Debug, Serialize, Deserialize)]

@@ -8,7 +8,7 @@ pub mod unseen;
 
 use crate::kit::{self, Corner};
 use crate::liberty::header;
-use crate::model::{ArcView, CellView, Direction, PgPin, PinView, Sense, Table};
+use crate::model::{ArcView, CellView, Direction, PgPin, PinView, Sense, Table, TimingType};
 use crate::spice::netlist::Subckt;
 use crate::spice::{age, deck};
 use anyhow::{bail, Context, Result};
@@ -1108,6 +1108,7 @@ impl CellResult {
                 fall_capacitance: Some(fall),
                 max_capacitance: None,
                 max_transition: Some(largest_slew),
+                three_state: None,
             });
         }
         for (pin, function) in &self.outputs {
@@ -1121,6 +1122,7 @@ impl CellResult {
                 fall_capacitance: None,
                 max_capacitance: largest.is_finite().then_some(largest),
                 max_transition: Some(slew_limit),
+                three_state: None,
             });
         }
         let mut arcs = Vec::new();
@@ -1131,6 +1133,7 @@ impl CellResult {
                 related_pin: arc.related.clone(),
                 pin: arc.pin.clone(),
                 sense,
+                timing_type: TimingType::Combinational,
                 when: Some(state.when.clone()),
                 cell_rise: table(t.cell_rise.clone()),
                 cell_fall: if arc.rise_only() { Table::default() } else { table(t.cell_fall.clone()) },
@@ -1165,6 +1168,7 @@ impl CellResult {
                 related_pin: arc.related.clone(),
                 pin: arc.pin.clone(),
                 sense: arc.sense,
+                timing_type: TimingType::Combinational,
                 when: None,
                 cell_rise: table(rise),
                 cell_fall: table(fall),

@@ -4,7 +4,7 @@ use crate::char::{bench, cell, function, grid, measure, ArcKind};
 use crate::kit::Corner;
 use crate::liberty::tables::{ArcTables, Library};
 use crate::liberty::verilog::parse_function;
-use crate::model::Table;
+use crate::model::{Table, TimingType};
 use anyhow::{anyhow, bail, Context, Result};
 use measure::{Edges, Point, Request};
 use std::collections::BTreeMap;
@@ -744,6 +744,7 @@ mod tests {
                     cell: cell.to_string(),
                     related: input.clone(),
                     pin: "Y".into(),
+                    timing_type: TimingType::Combinational,
                     when: None,
                     cell_rise: empty.clone(),
                     cell_fall: empty.clone(),
@@ -828,6 +829,7 @@ mod tests {
             cell: DOMINO.into(),
             related: related.into(),
             pin: "OUT".into(),
+            timing_type: TimingType::Combinational,
             when: when.map(String::from),
             cell_rise: Some(grown(shift, 1.0)),
             cell_fall: fall(0.5),

@@ -1,7 +1,7 @@
 // Timing tables of written libraries
 
 use super::header::{self, Group};
-use crate::model::Table;
+use crate::model::{Table, TimingType};
 use anyhow::{anyhow, bail, Context, Result};
 use std::collections::BTreeMap;
 use std::path::Path;
@@ -13,6 +13,7 @@ pub struct ArcTables {
     pub cell: String,
     pub related: String,
     pub pin: String,
+    pub timing_type: TimingType,
     pub when: Option<String>,
     pub cell_rise: Option<Table>,
     pub cell_fall: Option<Table>,
@@ -88,10 +89,17 @@ pub fn read_library(path: &Path) -> Result<Library> {
             for (timing_statement, timing) in pin.groups("timing") {
                 let place = document.place(timing_statement);
                 let related = timing.simple("related_pin").ok_or_else(|| anyhow!("{place}: timing without related_pin"))?.text.to_string();
+                let timing_type = match timing.simple("timing_type").map(|kind| kind.text) {
+                    None | Some("combinational") => TimingType::Combinational,
+                    Some("three_state_enable") => TimingType::ThreeStateEnable,
+                    Some("three_state_disable") => TimingType::ThreeStateDisable,
+                    Some(other) => bail!("{place}: timing_type {other} is not one jostle writes"),
+                };
                 let arc = ArcTables {
                     cell: name.clone(),
                     related,
                     pin: pin_name.clone(),
+                    timing_type,
                     when: timing.simple("when").map(|w| w.text.to_string()),
                     cell_rise: table(timing, "cell_rise", time, capacitance, &place)?,
                     cell_fall: table(timing, "cell_fall", time, capacitance, &place)?,

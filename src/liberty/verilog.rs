@@ -322,7 +322,7 @@ pub fn verilog_model(cell: &CellView) -> Result<String> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::model::{PgPin, PinView, Sense};
+    use crate::model::{PgPin, PinView, Sense, TimingType};
     use std::path::PathBuf;
     use std::process::Command;
 
@@ -335,6 +335,7 @@ mod tests {
             fall_capacitance: None,
             max_capacitance: None,
             max_transition: None,
+            three_state: None,
         }
     }
 
@@ -347,6 +348,7 @@ mod tests {
             related_pin: related.into(),
             pin: output.into(),
             sense: Sense::NegativeUnate,
+            timing_type: TimingType::Combinational,
             when: None,
             cell_rise: table(1e-11),
             cell_fall: table(2e-11),

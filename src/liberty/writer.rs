@@ -340,7 +340,7 @@ mod tests {
     use super::*;
     use crate::kit;
     use crate::liberty::header::{parse_liberty, read_header, Body};
-    use crate::model::{PgPin, Sense};
+    use crate::model::{PgPin, Sense, TimingType};
     use std::path::{Path, PathBuf};
     use std::process::Command;
 
@@ -356,11 +356,11 @@ mod tests {
     }
 
     fn input(name: &str, rise: f64, fall: f64) -> PinView {
-        PinView { name: name.into(), direction: Direction::Input, function: None, rise_capacitance: Some(rise), fall_capacitance: Some(fall), max_capacitance: None, max_transition: Some(1.5e-9) }
+        PinView { name: name.into(), direction: Direction::Input, function: None, rise_capacitance: Some(rise), fall_capacitance: Some(fall), max_capacitance: None, max_transition: Some(1.5e-9), three_state: None }
     }
 
     fn output(name: &str, function: &str) -> PinView {
-        PinView { name: name.into(), direction: Direction::Output, function: Some(function.into()), rise_capacitance: None, fall_capacitance: None, max_capacitance: Some(0.1465e-12), max_transition: Some(1.496376e-9) }
+        PinView { name: name.into(), direction: Direction::Output, function: Some(function.into()), rise_capacitance: None, fall_capacitance: None, max_capacitance: Some(0.1465e-12), max_transition: Some(1.496376e-9), three_state: None }
     }
 
     /// A 3 x 2 table whose entries all differ; the first entry is 85.9 ps.
@@ -375,6 +375,7 @@ mod tests {
             related_pin: related.into(),
             pin: pin.into(),
             sense: Sense::NegativeUnate,
+            timing_type: TimingType::Combinational,
             when: when.map(String::from),
             cell_rise: table(slew, 0.0),
             cell_fall: table(slew, 1e-12),
