@@ -10,7 +10,7 @@ STAGE := scripts/stage.sh
 
 CORNERS := tt tt_dv20 tt_dv50 tt_dv80
 SHIFTS := 0:0 0.02:20 0.05:50 0.08:80
-CELLS := sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__nand2_1,sky130_fd_sc_hd__buf_1,sky130_fd_sc_hd__nand3_1,sky130_fd_sc_hd__o21ai_2,sky130_fd_sc_hd__mux2i_1,sky130_fd_sc_hd__xnor2_1,sky130_fd_sc_hd__clkinv_8,domino_or4,domino_or8
+CELLS := sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__nand2_1,sky130_fd_sc_hd__buf_1,sky130_fd_sc_hd__nand3_1,sky130_fd_sc_hd__o21ai_2,sky130_fd_sc_hd__mux2i_1,sky130_fd_sc_hd__xnor2_1,sky130_fd_sc_hd__clkinv_8,sky130_fd_sc_hd__ebufn_2,domino_or4,domino_or8
 SAMPLE_CELLS := sky130_fd_sc_hd__nand3_1
 
 LIBRARIES := $(foreach pair,$(SHIFTS),lib/jostle_tt_dv$(lastword $(subst :, ,$(pair)))mV.lib)

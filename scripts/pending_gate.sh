@@ -16,11 +16,18 @@ echo "---"
 # An arcs row is an accuracy row unless its item names the cell, the corner and
 # a kind of figure other than delay or slew (capacitance, energy, leakage or a
 # constraint), because a wildcard or a bare check would also cover delay and slew.
+# A delay or slew row whose reason starts with "tool:" says that signoff's own
+# bench is wrong for that figure. It must name one cell and the kind of figure,
+# and the unseen check, which compares every arc of the libraries with direct
+# runs, stands in for it. The kit reference and the project's own accuracy
+# checks are never excused, by a tool row or any other.
 awk '
     /^[ \t]*$/ || /^[ \t]*#/ { next }
     {
         rows++
         key = $1
+        reason = $0
+        sub(/^[ \t]*[^ \t]+[ \t]+/, "", reason)
         if (NF < 4) {
             printf "pending FAIL: line %d needs a key and a reason of three words or more: %s\n", NR, $0
             bad++
@@ -39,6 +46,16 @@ awk '
         } else if (field[2] == "arcs") {
             split(item, part, "/")
             accuracy = part[3] !~ /^(capacitance|energy|leakage|setup|hold|recovery|removal|pulse)$/
+            if (accuracy && reason ~ /^tool:/) {
+                if (part[1] == "" || part[1] ~ /[*?]/ || part[3] !~ /^(delay|slew)$/) {
+                    printf "pending FAIL: line %d is a tool row that does not name one cell and a delay or slew item: %s\n", NR, key
+                    bad++
+                    next
+                }
+                printf "pending: line %d is a tool row, and the unseen check stands in for it: %s\n", NR, key
+                tools++
+                accuracy = 0
+            }
         }
         if (accuracy) {
             printf "pending FAIL: line %d lists an accuracy check, which must never be pending: %s\n", NR, key
@@ -47,6 +64,6 @@ awk '
     }
     END {
         if (bad) exit 1
-        printf "pending: %d rows, no accuracy check among them\n", rows
+        printf "pending: %d rows, %d of them tool rows, no accuracy check among them\n", rows, tools
     }
 ' "$pending"

@@ -165,6 +165,16 @@ expect fail "a project accuracy row" \
     gate 'accuracy:unseen  the polynomial misses by 7 percent'
 expect fail "an accuracy row after good rows" \
     gate $'plan:polynomial  the fit is not written yet\njostle:arcs:*/tt/delay/*  they miss by 6 percent'
+expect pass "a tool row on the delay of one cell" \
+    gate 'jostle:arcs:sky130_fd_sc_hd__ebufn_2/*/delay/A-Z/*  tool: signoff loads the output with the index value'
+expect fail "a tool row on every cell" \
+    gate 'jostle:arcs:*/tt/delay/*  tool: signoff loads the output with the index value'
+expect fail "a tool row on every figure of one cell" \
+    gate 'jostle:arcs:sky130_fd_sc_hd__ebufn_2/*  tool: signoff loads the output with the index value'
+expect fail "a tool row on the kit reference" \
+    gate 'jostle:reference:tt  tool: the kit tables count the pin twice'
+expect fail "a tool row without its mark" \
+    gate 'jostle:arcs:sky130_fd_sc_hd__ebufn_2/*/delay/A-Z/*  signoff loads the output with the index value'
 expect pass "a reason of three words" \
     gate 'plan:polynomial  not written yet'
 expect fail "a reason of two words" \

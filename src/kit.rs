@@ -140,12 +140,13 @@ pub fn device(model: &str) -> Option<&'static str> {
 }
 
 /// Kit cells of the library, in the order they are written.
-pub const KIT_CELLS: [&str; 8] = [
+pub const KIT_CELLS: [&str; 9] = [
     "sky130_fd_sc_hd__nand3_1",
     "sky130_fd_sc_hd__o21ai_2",
     "sky130_fd_sc_hd__mux2i_1",
     "sky130_fd_sc_hd__xnor2_1",
     "sky130_fd_sc_hd__clkinv_8",
+    "sky130_fd_sc_hd__ebufn_2",
     "sky130_fd_sc_hd__inv_1",
     "sky130_fd_sc_hd__nand2_1",
     "sky130_fd_sc_hd__buf_1",

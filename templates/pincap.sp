@@ -13,7 +13,7 @@ vin {related} 0 pwl(0 0 {tfirst} 0 {tfirst+0.25*ramp} {0.25*supply} {tfirst+0.5*
 + {tsecond} {vdd} {tsecond+0.25*ramp} {0.75*supply} {tsecond+0.5*ramp} {0.5*supply} {tsecond+0.75*ramp} {0.25*supply} {tsecond+ramp} 0)
 {sides}
 xdut {ports} {cell} {shifts}
-cload {pin} 0 {cload}
+{load}
 {nodeset}
 * An aborted transient would make batch mode exit 1 although its measures are
 * kept, so the deck quits with 0 and jostle reads each measure that it needs.

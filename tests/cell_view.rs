@@ -54,6 +54,7 @@ fn nand2() -> CellResult {
         arcs: vec![arc("A", 2), arc("B", 1)],
         netlist: String::new(),
         precharge: None,
+        three_state: Vec::new(),
     }
 }
 
@@ -174,6 +175,7 @@ fn domino_or2() -> CellResult {
         arcs: vec![input("IN0", "IN1"), input("IN1", "IN0"), clock],
         netlist: String::new(),
         precharge: Some("CLK".into()),
+        three_state: Vec::new(),
     }
 }
 

@@ -35,7 +35,7 @@ fn halve(cell: &str, sides: BTreeMap<String, bool>, positive: bool, largest_load
     let mut found = Vec::new();
     for scale in [1.0, 0.5] {
         bench.step_scale = scale;
-        let request = Request { related: "A", pin: "Y", levels: &sides, positive, drive, points: points.to_vec(), label: cell.into() };
+        let request = Request { related: "A", pin: "Y", levels: &sides, positive, drive, points: points.to_vec(), label: cell.into(), kind: char::ArcKind::Combinational };
         found.push(bench.run_requests(&[request], "step").unwrap().remove(0));
     }
     let mut worst: f64 = 0.0;
@@ -124,7 +124,7 @@ fn an_unsettled_point_runs_again_with_a_longer_window() {
     let measured = drive(&bench, "A", "Y", &sides, false, (0.5e-15, 0.1465e-12));
     let points = [Point { slew: 0.01e-9, load: 0.1465e-12, shift: 0.05 }];
     let run = |drive: Drive| {
-        let request = Request { related: "A", pin: "Y", levels: &sides, positive: false, drive, points: points.to_vec(), label: "nand3_1 A to Y".into() };
+        let request = Request { related: "A", pin: "Y", levels: &sides, positive: false, drive, points: points.to_vec(), label: "nand3_1 A to Y".into(), kind: char::ArcKind::Combinational };
         bench.run_requests(&[request], "stretch").map(|mut found| found.remove(0)[0])
     };
 

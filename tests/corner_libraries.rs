@@ -68,6 +68,7 @@ fn result(cell: &str, inputs: &[&str], function: &str, shifts: &[f64], misses: V
         arcs: inputs.iter().enumerate().map(|(k, pin)| arc(pin, shifts, if k == 0 { misses.clone() } else { Vec::new() })).collect(),
         netlist: jostle::char::netlist_key(&jostle::char::cell::named(cell, &jostle::kit::corner("tt").unwrap()).unwrap().subckt),
         precharge: None,
+        three_state: Vec::new(),
     }
 }
 
@@ -140,6 +141,7 @@ fn a_library_of_the_default_cells_and_folder_has_a_short_command() {
             "sky130_fd_sc_hd__mux2i_1" => (&["A0", "A1", "S"], "(!A0&!S) | (!A1&S)", "Y"),
             "sky130_fd_sc_hd__xnor2_1" => (&["A", "B"], "(!A&!B) | (A&B)", "Y"),
             "sky130_fd_sc_hd__buf_1" => (&["A"], "(A)", "X"),
+            "sky130_fd_sc_hd__ebufn_2" => (&["A", "TE_B"], "(A)", "Z"),
             "domino_or4" => (&["CLK", "IN0", "IN1", "IN2", "IN3"], "CLK&(IN0|IN1|IN2|IN3)", "OUT"),
             "domino_or8" => (&["CLK", "IN0", "IN1", "IN2", "IN3", "IN4", "IN5", "IN6", "IN7"], "CLK&(IN0|IN1|IN2|IN3|IN4|IN5|IN6|IN7)", "OUT"),
             _ => (&["A"], "(!A)", "Y"),
@@ -151,6 +153,18 @@ fn a_library_of_the_default_cells_and_folder_has_a_short_command() {
             if output != "Y" {
                 arc.sense = Sense::PositiveUnate;
             }
+        }
+        // the enable pin turns Z on and off, with Z's capacitance held off
+        if output == "Z" {
+            made.three_state = vec![("Z".into(), "(TE_B)".into())];
+            made.capacitance.insert("Z".into(), vec![(3.0e-15, 2.9e-15); 4]);
+            let mut enable = made.arcs.pop().unwrap();
+            enable.sense = Sense::NegativeUnate;
+            enable.kind = ArcKind::ThreeStateEnable;
+            let mut disable = enable.clone();
+            disable.sense = Sense::PositiveUnate;
+            disable.kind = ArcKind::ThreeStateDisable;
+            made.arcs.extend([enable, disable]);
         }
         if cell.starts_with("domino") {
             made.precharge = Some("CLK".into());

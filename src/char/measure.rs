@@ -16,6 +16,8 @@ pub const ARC_TEMPLATE: &str = include_str!("../../templates/arc.sp");
 pub const PINCAP_TEMPLATE: &str = include_str!("../../templates/pincap.sp");
 pub const DOMINO_CLOCK_TEMPLATE: &str = include_str!("../../templates/domino_clock.sp");
 pub const DOMINO_INPUT_TEMPLATE: &str = include_str!("../../templates/domino_input.sp");
+pub const ENABLE_TEMPLATE: &str = include_str!("../../templates/three_state_enable.sp");
+pub const DISABLE_TEMPLATE: &str = include_str!("../../templates/three_state_disable.sp");
 
 /// Points of one deck; small enough to spread a cell over the workers.
 pub const CHUNK: usize = 24;
@@ -41,6 +43,48 @@ pub const DYNAMIC_MARGIN: f64 = 0.1;
 /// Time that the clock of a domino input bench is held high before the
 /// input rises, after its own ramp (s).
 pub const CLOCK_HOLD: f64 = 0.2e-9;
+
+/// The hold switch of an enable bench opens this long before the enabling
+/// edge, with the driver still off (s).
+pub const HOLD_RELEASE: f64 = 20e-12;
+
+/// A disable bench holds the output this share of VDD short of the rail it
+/// is driven to.
+pub const DISABLE_HOLD: f64 = 0.1;
+
+/// The disable time ends when the output current has fallen to this share
+/// of its enabled value.
+pub const DISABLE_CURRENT: f64 = 0.1;
+
+/// Time after the disabling ramp for the current to die away, and the share
+/// of the enabled current that it must be below by then.
+pub const DISABLE_WINDOW: f64 = 0.4e-9;
+pub const DISABLE_SETTLED: f64 = 0.02;
+
+/// Largest step of a disable bench, which has no load to set it (s).
+pub const DISABLE_STEP: f64 = 0.5e-12;
+
+/// A three-state output as its benches see it.
+#[derive(Clone, Debug, PartialEq)]
+pub struct ThreeState {
+    pub pin: String,
+    /// the one input of the three_state condition
+    pub enable: String,
+    /// whether the output is off while the enable pin is high
+    pub off_high: bool,
+    /// levels of the other inputs that drive the output high, and low
+    pub high: BTreeMap<String, bool>,
+    pub low: BTreeMap<String, bool>,
+    /// own capacitance with the driver off at each shift, as (shift, F)
+    pub own: Vec<(f64, f64)>,
+}
+
+impl ThreeState {
+    /// The output's own capacitance at a shift.
+    pub fn own_at(&self, shift: f64) -> Result<f64> {
+        self.own.iter().find(|(at, _)| (at - shift).abs() < 1e-12).map(|(_, capacitance)| *capacitance).with_context(|| format!("{} has no own capacitance at {:.1} mV", self.pin, shift * 1e3))
+    }
+}
 
 /// Output edge and settling time of one side state against load, measured
 /// once per cell and corner at the fastest input slew.
@@ -125,6 +169,8 @@ pub struct Request<'a> {
     pub points: Vec<Point>,
     /// names the cell, arc and state in messages
     pub label: String,
+    /// which bench the points run in
+    pub kind: super::ArcKind,
 }
 
 impl<'a> Request<'a> {
@@ -132,7 +178,12 @@ impl<'a> Request<'a> {
     #[allow(clippy::too_many_arguments)]
     pub fn probe(related: &'a str, pin: &'a str, levels: &'a BTreeMap<String, bool>, positive: bool, slews: &[f64], loads: &[f64], shift: f64, label: String) -> Request<'a> {
         let points = drive_points((slews[0], slews[slews.len() - 1]), (loads[0], loads[loads.len() - 1]), shift);
-        Request { related, pin, levels, positive, drive: Drive::PROBE, points, label }
+        Request { related, pin, levels, positive, drive: Drive::PROBE, points, label, kind: super::ArcKind::Combinational }
+    }
+
+    /// The same request in another bench.
+    pub fn in_bench(self, kind: super::ArcKind) -> Request<'a> {
+        Request { kind, ..self }
     }
 }
 
@@ -153,6 +204,8 @@ pub struct Bench {
     pub step_scale: f64,
     /// the clock and dynamic node of a domino cell, whose benches precharge first
     pub domino: Option<super::cell::Precharge>,
+    /// a three-state output, whose tables count its own capacitance in the load
+    pub three_state: Option<ThreeState>,
 }
 
 /// One simulated grid point of one side state.
@@ -235,6 +288,21 @@ impl Bench {
         (drive.fastest_edge(load) / STEP_DIVISOR).clamp(MIN_STEP, MAX_STEP)
     }
 
+    /// The capacitor placed on `pin` for a table load. The tables of a
+    /// three-state output are indexed by the whole net, its own capacitance
+    /// included, because OpenSTA adds the pin's capacitance to the net load.
+    pub fn external_load(&self, pin: &str, point: &Point) -> Result<f64> {
+        let Some(three) = self.three_state.as_ref().filter(|three| three.pin == pin) else {
+            return Ok(point.load);
+        };
+        let own = three.own_at(point.shift)?;
+        let external = point.load - own;
+        if external <= 0.0 {
+            bail!("{} {pin}: load {:.4} fF is not above the pin's own {:.4} fF", self.cell, point.load * 1e15, own * 1e15);
+        }
+        Ok(external)
+    }
+
     /// A delay and slew deck over `points` for the arc `related` to `pin`, the
     /// output rising on the input's rise when `positive`. Each edge gets the
     /// window that `drive` predicts, times `stretch`.
@@ -266,8 +334,9 @@ impl Bench {
             };
             let (a1, b1) = slew_pair(out_first);
             let (a2, b2) = slew_pair(out_second);
+            let external = self.external_load(pin, point)?;
             lines.push(format!(
-                "alterparam slew={:e}\nalterparam cload={:e}\nalterparam shift={}\nalterparam tfirst={first:e}\nalterparam tsecond={second:e}\nreset\ntran {:e} {stop:e}\n\
+                "alterparam slew={:e}\nalterparam cload={external:e}\nalterparam shift={}\nalterparam tfirst={first:e}\nalterparam tsecond={second:e}\nreset\ntran {:e} {stop:e}\n\
                  meas tran jm{k}_d1 trig v({related}) val={:.4} rise=1 targ v({pin}) val={:.4} {out_first}=1\n\
                  meas tran jm{k}_s1 trig v({pin}) val={a1:.4} {out_first}=1 targ v({pin}) val={b1:.4} {out_first}=1\n\
                  meas tran jm{k}_d2 trig v({related}) val={:.4} fall=1 targ v({pin}) val={:.4} {out_second}=1 td={second:e}\n\
@@ -275,7 +344,6 @@ impl Bench {
                  meas tran jm{k}_v1 find v({pin}) at={second:e}\n\
                  meas tran jm{k}_v2 find v({pin}) at={:e}",
                 point.slew,
-                point.load,
                 point.shift,
                 Self::step(point.load, drive) * self.step_scale,
                 h.input_threshold_rise * vdd,
@@ -415,13 +483,226 @@ impl Bench {
         Ok(out)
     }
 
+    /// Parameter lines of the inputs that differ between the output's high and
+    /// low states, and the sources that drive them.
+    fn data_sources(&self, three: &ThreeState) -> Result<(String, String)> {
+        let mut params = Vec::new();
+        let mut sources = Vec::new();
+        for (name, high) in &three.high {
+            let low = three.low.get(name).with_context(|| format!("{}: {name} has no level for the low output", self.cell))?;
+            if low == high {
+                sources.push(format!("vdata_{name} {name} 0 {}", if *high { self.corner.vdd } else { 0.0 }));
+            } else {
+                params.push(format!(".param jlevel_{name}=0"));
+                sources.push(format!("vdata_{name} {name} 0 {{jlevel_{name}}}"));
+            }
+        }
+        Ok((params.join("\n"), sources.join("\n")))
+    }
+
+    /// alterparam lines that set the inputs for the output high or low.
+    fn data_levels(&self, three: &ThreeState, high: bool) -> String {
+        let levels = if high { &three.high } else { &three.low };
+        three
+            .high
+            .iter()
+            .filter(|(name, level)| three.low.get(*name) != Some(*level))
+            .map(|(name, _)| format!("alterparam jlevel_{name}={}\n", if levels[name] { self.corner.vdd } else { 0.0 }))
+            .collect()
+    }
+
+    fn three_state_values(&self, three: &ThreeState, related: &str, pin: &str, sides: &BTreeMap<String, bool>) -> Result<BTreeMap<&'static str, String>> {
+        if related != three.enable || pin != three.pin {
+            bail!("{} {related} to {pin} is no three-state arc of the cell", self.cell);
+        }
+        let vdd = self.corner.vdd;
+        let (params, sources) = self.data_sources(three)?;
+        let mut values = self.common(related, pin, sides);
+        values.insert("ramp_per_slew", format!("{}", ramp_per_slew(&self.header)?));
+        values.insert("on", format!("{}", if three.off_high { 0.0 } else { vdd }));
+        values.insert("off", format!("{}", if three.off_high { vdd } else { 0.0 }));
+        values.insert("levels", params);
+        values.insert("data", sources);
+        Ok(values)
+    }
+
+    /// A three-state enable deck. Each point runs twice: the output leaves
+    /// ground for VDD, then VDD for ground, each time held at the rail it
+    /// leaves until just before the enable pin moves.
+    fn enable_deck(&self, related: &str, pin: &str, sides: &BTreeMap<String, bool>, drive: &Drive, stretch: f64, points: &[Point]) -> Result<Job> {
+        let three = self.three_state.as_ref().with_context(|| format!("{} has no three-state output", self.cell))?;
+        let h = &self.header;
+        let vdd = self.corner.vdd;
+        let ramp_per_slew = ramp_per_slew(h)?;
+        let edge = if three.off_high { "fall" } else { "rise" };
+        let input = if three.off_high { h.input_threshold_fall } else { h.input_threshold_rise } * vdd;
+        let first = 0.1e-9;
+        let mut lines = Vec::new();
+        for (k, point) in points.iter().enumerate() {
+            let stop = first + stretch * drive.window(point.slew * ramp_per_slew, point.load);
+            let external = self.external_load(pin, point)?;
+            let step = Self::step(point.load, drive) * self.step_scale;
+            let common = format!(
+                "alterparam slew={:e}\nalterparam cload={external:e}\nalterparam shift={}\nalterparam tfirst={first:e}\nalterparam trelease={:e}\n",
+                point.slew,
+                point.shift,
+                first - HOLD_RELEASE
+            );
+            for (high, number) in [(true, 1), (false, 2)] {
+                let (out, start, (low_mark, high_mark), threshold) = if high {
+                    ("rise", 0.0, (h.slew_lower_rise * vdd, h.slew_upper_rise * vdd), h.output_threshold_rise * vdd)
+                } else {
+                    ("fall", vdd, (h.slew_upper_fall * vdd, h.slew_lower_fall * vdd), h.output_threshold_fall * vdd)
+                };
+                lines.push(format!(
+                    "{common}alterparam hold={start}\n{}reset\ntran {step:e} {stop:e}\n\
+                     meas tran jm{k}_d{number} trig v({related}) val={input:.4} {edge}=1 targ v({pin}) val={threshold:.4} {out}=1\n\
+                     meas tran jm{k}_s{number} trig v({pin}) val={low_mark:.4} {out}=1 targ v({pin}) val={high_mark:.4} {out}=1\n\
+                     meas tran jm{k}_b{number} find v({pin}) at={first:e}\n\
+                     meas tran jm{k}_v{number} find v({pin}) at={:e}",
+                    self.data_levels(three, high),
+                    stop - 1e-12
+                ));
+            }
+        }
+        let mut values = self.three_state_values(three, related, pin, sides)?;
+        values.insert("points", lines.join("\n"));
+        Ok(Job { text: deck::fill(ENABLE_TEMPLATE, &values)?, points: points.len(), label: format!("{} {related} to {pin} enable at {}", self.cell, describe(points)) })
+    }
+
+    /// Read an enable deck: the output must start at the rail it leaves and
+    /// end at the other, or the point runs again with a longer window.
+    pub fn enable_results(&self, stdout: &str, count: usize) -> Result<Vec<Outcome>> {
+        let found = run::measures(stdout, "jm")?;
+        let vdd = self.corner.vdd;
+        let mut out = Vec::with_capacity(count);
+        for k in 0..count {
+            let get = |name: &str| measured(&found, k, name);
+            let (b1, v1, b2, v2) = (get("b1")?, get("v1")?, get("b2")?, get("v2")?);
+            if b1.abs() > SETTLED * vdd || (b2 - vdd).abs() > SETTLED * vdd {
+                bail!("point {k}: the output starts at {b1:.3} V and {b2:.3} V, not at ground and VDD, so the hold switch did not hold it");
+            }
+            if (v1 - vdd).abs() > SETTLED * vdd || v2.abs() > SETTLED * vdd {
+                out.push(Outcome::Unsettled(format!("output not settled ({v1:.3} V after the rise, {v2:.3} V after the fall)")));
+                continue;
+            }
+            let (d1, s1, d2, s2) = edge_figures(k, &get)?;
+            out.push(Outcome::Settled(Edges { rise_delay: d1, rise_slew: s1, fall_delay: d2, fall_slew: s2 }));
+        }
+        Ok(out)
+    }
+
+    /// A three-state disable deck. Each point runs twice, the output driven
+    /// high then low, each time against a source held 10% of VDD short of
+    /// that rail. The disable time runs from the enable pin's threshold to
+    /// the point where the current into the source has fallen to 10% of its
+    /// enabled value. No output voltage moves, so the slew written for the
+    /// arc is the time in which that current falls between the header's slew
+    /// thresholds, as shares of its enabled value.
+    fn disable_deck(&self, related: &str, pin: &str, sides: &BTreeMap<String, bool>, stretch: f64, points: &[Point]) -> Result<Job> {
+        let three = self.three_state.as_ref().with_context(|| format!("{} has no three-state output", self.cell))?;
+        let h = &self.header;
+        let vdd = self.corner.vdd;
+        let ramp_per_slew = ramp_per_slew(h)?;
+        let edge = if three.off_high { "rise" } else { "fall" };
+        let input = if three.off_high { h.input_threshold_rise } else { h.input_threshold_fall } * vdd;
+        let (upper, lower) = (h.slew_upper_fall, h.slew_lower_fall);
+        let first = 0.1e-9;
+        let mut lines = Vec::new();
+        for (k, point) in points.iter().enumerate() {
+            let stop = first + point.slew * ramp_per_slew + stretch * DISABLE_WINDOW;
+            let common = format!("alterparam slew={:e}\nalterparam shift={}\nalterparam tfirst={first:e}\n", point.slew, point.shift);
+            for (high, number) in [(true, 1), (false, 2)] {
+                let held = if high { (1.0 - DISABLE_HOLD) * vdd } else { DISABLE_HOLD * vdd };
+                lines.push(format!(
+                    "{common}alterparam held={held}\n{}reset\ntran {:e} {stop:e}\n\
+                     meas tran jm{k}_on{number} find i(vheld) at={first:e}\n\
+                     let jtarget = {DISABLE_CURRENT}*jm{k}_on{number}\n\
+                     let jupper = {upper}*jm{k}_on{number}\n\
+                     let jlower = {lower}*jm{k}_on{number}\n\
+                     meas tran jm{k}_d{number} trig v({related}) val={input:.4} {edge}=1 targ i(vheld) val=$&jtarget cross=1 td={first:e}\n\
+                     meas tran jm{k}_s{number} trig i(vheld) val=$&jupper cross=1 td={first:e} targ i(vheld) val=$&jlower cross=1 td={first:e}\n\
+                     meas tran jm{k}_end{number} find i(vheld) at={:e}",
+                    self.data_levels(three, high),
+                    DISABLE_STEP * self.step_scale,
+                    stop - 1e-12
+                ));
+            }
+        }
+        let mut values = self.three_state_values(three, related, pin, sides)?;
+        values.insert("points", lines.join("\n"));
+        Ok(Job { text: deck::fill(DISABLE_TEMPLATE, &values)?, points: points.len(), label: format!("{} {related} to {pin} disable at {}", self.cell, describe(points)) })
+    }
+
+    /// Read a disable deck. The driver pushes current into the held output
+    /// when it drives high and pulls it out when it drives low; the opposite
+    /// sign means a swapped bench and is an error. A current that has not died
+    /// away by the end runs again with a longer window. The times from the
+    /// output high are the 1 to Z figures (cell_fall), from the output low
+    /// the 0 to Z figures (cell_rise).
+    pub fn disable_results(&self, stdout: &str, count: usize) -> Result<Vec<Outcome>> {
+        let found = run::measures(stdout, "jm")?;
+        let mut out = Vec::with_capacity(count);
+        for k in 0..count {
+            let get = |name: &str| measured(&found, k, name);
+            let (on_high, end_high, on_low, end_low) = (get("on1")?, get("end1")?, get("on2")?, get("end2")?);
+            if !(on_high > 0.0 && on_low < 0.0) {
+                bail!("point {k}: the enabled output current is {on_high:e} A driven high and {on_low:e} A driven low, where the first must flow into the held output and the second out of it");
+            }
+            if end_high.abs() > DISABLE_SETTLED * on_high.abs() || end_low.abs() > DISABLE_SETTLED * on_low.abs() {
+                out.push(Outcome::Unsettled(format!("output current not settled ({end_high:e} A and {end_low:e} A at the end, against {on_high:e} A and {on_low:e} A enabled)")));
+                continue;
+            }
+            let (fall_delay, fall_slew, rise_delay, rise_slew) = (get("d1")?, get("s1")?, get("d2")?, get("s2")?);
+            if !(fall_slew > 0.0 && rise_slew > 0.0) {
+                bail!("point {k}: the output current falls in {fall_slew:e} s and {rise_slew:e} s, which are not positive");
+            }
+            out.push(Outcome::Settled(Edges { rise_delay, fall_delay, rise_slew, fall_slew }));
+        }
+        Ok(out)
+    }
+
+    /// The deck of a request's points in the bench of its arc kind.
+    fn request_deck(&self, request: &Request, stretch: f64, points: &[Point]) -> Result<Job> {
+        match request.kind {
+            super::ArcKind::ThreeStateEnable => self.enable_deck(request.related, request.pin, request.levels, &request.drive, stretch, points),
+            super::ArcKind::ThreeStateDisable => self.disable_deck(request.related, request.pin, request.levels, stretch, points),
+            _ => self.arc_deck(request.related, request.pin, request.levels, request.positive, &request.drive, stretch, points),
+        }
+    }
+
+    /// Read a deck made by `request_deck`.
+    fn request_results(&self, request: &Request, stdout: &str, count: usize) -> Result<Vec<Outcome>> {
+        match (request.kind, &self.domino) {
+            (super::ArcKind::ThreeStateEnable, _) => self.enable_results(stdout, count),
+            (super::ArcKind::ThreeStateDisable, _) => self.disable_results(stdout, count),
+            (_, Some(_)) => self.domino_results(stdout, count),
+            (_, None) => self.arc_results(stdout, request.positive, count),
+        }
+    }
+
     /// A pin capacitance deck: charge delivered by the input source over each
     /// swing, at every shift.
     #[allow(clippy::too_many_arguments)]
     pub fn pincap_deck(&self, related: &str, pin: &str, sides: &BTreeMap<String, bool>, drive: &Drive, slew: f64, load: f64, shifts: &[f64]) -> Result<Job> {
+        let label = format!("{} {related} capacitance at {:.4} ns, {:.5} pF", self.cell, slew * 1e9, load * 1e12);
+        self.charge_deck(related, Some((pin, load)), sides, drive, slew, shifts, label)
+    }
+
+    /// A charge deck on a three-state output with its driver off, `sides`
+    /// holding the enable pin at its off level. Only the pin's own
+    /// capacitance is charged, so the window is the probe drive's at no load.
+    pub fn off_pincap_deck(&self, pin: &str, sides: &BTreeMap<String, bool>, slew: f64, shifts: &[f64]) -> Result<Job> {
+        let label = format!("{} {pin} capacitance with the driver off at {:.4} ns", self.cell, slew * 1e9);
+        self.charge_deck(pin, None, sides, &Drive::PROBE, slew, shifts, label)
+    }
+
+    #[allow(clippy::too_many_arguments)]
+    fn charge_deck(&self, related: &str, load: Option<(&str, f64)>, sides: &BTreeMap<String, bool>, drive: &Drive, slew: f64, shifts: &[f64], label: String) -> Result<Job> {
         let h = &self.header;
         let ramp = slew * ramp_per_slew(h)?;
-        let window = drive.window(ramp, load);
+        let capacitance = load.map_or(0.0, |(_, capacitance)| capacitance);
+        let window = drive.window(ramp, capacitance);
         let second = 0.1e-9 + window;
         let stop = second + window;
         let mut lines = Vec::new();
@@ -430,23 +711,27 @@ impl Bench {
                 "alterparam shift={shift}\nreset\ntran {:e} {stop:e}\n\
                  meas tran jc{k}_qr integ i(vin) from=0 to={second:e}\n\
                  meas tran jc{k}_qf integ i(vin) from={second:e} to={:e}",
-                Self::step(load, drive) * self.step_scale,
+                Self::step(capacitance, drive) * self.step_scale,
                 stop - 1e-12
             ));
         }
-        let mut values = self.common(related, pin, sides);
+        let mut values = self.common(related, "", sides);
+        values.remove("pin");
         let nodeset = match &self.domino {
             Some(precharge) => format!(".nodeset v(xdut.{})={}", precharge.node, self.corner.vdd),
             None => String::new(),
         };
         values.insert("nodeset", nodeset);
         values.insert("ramp", format!("{ramp:e}"));
-        values.insert("cload", format!("{load:e}"));
+        values.insert("cload", format!("{capacitance:e}"));
+        values.insert("load", match load {
+            Some((pin, _)) => format!("cload {pin} 0 {{cload}}"),
+            None => "* no load: the driver is off and the pin is driven directly".into(),
+        });
         values.insert("tsecond", format!("{second:e}"));
         values.insert("points", lines.join("\n"));
         let millivolts: Vec<String> = shifts.iter().map(|shift| format!("{:.1}", shift * 1e3)).collect();
-        let label = format!("{} {related} capacitance at {:.4} ns, {:.5} pF, {} mV", self.cell, slew * 1e9, load * 1e12, millivolts.join(", "));
-        Ok(Job { text: deck::fill(PINCAP_TEMPLATE, &values)?, points: shifts.len(), label })
+        Ok(Job { text: deck::fill(PINCAP_TEMPLATE, &values)?, points: shifts.len(), label: format!("{label}, {} mV", millivolts.join(", ")) })
     }
 
     /// (rise, fall) capacitance for each shift, in farads.
@@ -496,7 +781,7 @@ impl Bench {
                 let request = &requests[*r];
                 for chunk in indices.chunks(CHUNK) {
                     let points: Vec<Point> = chunk.iter().map(|&i| request.points[i]).collect();
-                    let mut job = self.arc_deck(request.related, request.pin, request.levels, request.positive, &request.drive, stretch, &points)?;
+                    let mut job = self.request_deck(request, stretch, &points)?;
                     job.label = format!("{} at {}", request.label, describe(&points));
                     jobs.push(job);
                     owners.push((*r, chunk.to_vec()));
@@ -507,10 +792,7 @@ impl Bench {
             }
             let read = |index: usize, stdout: &str| {
                 let (r, chunk) = &owners[index];
-                match &self.domino {
-                    Some(_) => self.domino_results(stdout, chunk.len()),
-                    None => self.arc_results(stdout, requests[*r].positive, chunk.len()),
-                }
+                self.request_results(&requests[*r], stdout, chunk.len())
             };
             let outputs = run_all(&jobs, &self.model_key, &self.run_root, label, read)?;
 
@@ -723,6 +1005,7 @@ mod tests {
             run_root: PathBuf::from("unused"),
             step_scale: 1.0,
             domino: None,
+            three_state: None,
         }
     }
 
@@ -832,6 +1115,88 @@ mod tests {
         }
         assert!(bench().domino_results(&text.replace("jm0_n2 = 1.8", "jm0_n2 = high"), 1).is_err());
         assert!(bench().domino_results(&text, 2).is_err());
+    }
+
+    /// An enable deck's output: the output at the edge and at the end of
+    /// the rise, then of the fall.
+    fn enable_output(starts: [f64; 2], ends: [f64; 2]) -> String {
+        format!(
+            "jm0_d1 = 2.0e-11\njm0_s1 = 1.5e-11\njm0_d2 = 3.0e-11\njm0_s2 = 2.5e-11\njm0_b1 = {}\njm0_v1 = {}\njm0_b2 = {}\njm0_v2 = {}\n",
+            starts[0], ends[0], starts[1], ends[1]
+        )
+    }
+
+    #[test]
+    fn enable_points_read_the_rise_first_and_start_at_the_other_rail() {
+        let read = bench().enable_results(&enable_output([0.0, 1.8], [1.8, 0.0]), 1).unwrap();
+        assert_eq!(settled(&read[0]), Edges { rise_delay: 2.0e-11, rise_slew: 1.5e-11, fall_delay: 3.0e-11, fall_slew: 2.5e-11 });
+
+        // an output that ends off its rail runs again, one that starts off it is a broken bench
+        let unsettled = |ends: [f64; 2]| matches!(bench().enable_results(&enable_output([0.0, 1.8], ends), 1).unwrap()[0], Outcome::Unsettled(_));
+        assert!(!unsettled([1.7821, 0.0179]));
+        assert!(unsettled([1.7819, 0.0]));
+        assert!(unsettled([1.8, 0.0181]));
+        for starts in [[0.0181, 1.8], [0.0, 1.7819], [1.8, 0.0]] {
+            let error = bench().enable_results(&enable_output(starts, [1.8, 0.0]), 1).unwrap_err().to_string();
+            assert!(error.contains("hold switch"), "{error}");
+        }
+        assert!(bench().enable_results(&enable_output([0.0179, 1.7821], [1.8, 0.0]), 1).is_ok());
+
+        // a missing or garbled figure fails
+        let text = enable_output([0.0, 1.8], [1.8, 0.0]);
+        assert!(bench().enable_results(&text.replace("jm0_b2 = 1.8\n", ""), 1).is_err());
+        assert!(bench().enable_results(&text.replace("jm0_s1 = 1.5e-11", "jm0_s1 = failed"), 1).is_err());
+        assert!(bench().enable_results(&text, 2).is_err());
+    }
+
+    /// A disable deck's output: enabled and final current, driven high then low.
+    fn disable_output(high: (f64, f64), low: (f64, f64)) -> String {
+        format!("jm0_on1 = {}\njm0_d1 = 2.0e-11\njm0_s1 = 1.5e-11\njm0_end1 = {}\njm0_on2 = {}\njm0_d2 = 3.0e-11\njm0_s2 = 2.5e-11\njm0_end2 = {}\n", high.0, high.1, low.0, low.1)
+    }
+
+    #[test]
+    fn disable_points_take_one_to_z_from_the_output_high() {
+        let read = bench().disable_results(&disable_output((1e-4, 0.0), (-2e-4, 0.0)), 1).unwrap();
+        assert_eq!(settled(&read[0]), Edges { fall_delay: 2.0e-11, fall_slew: 1.5e-11, rise_delay: 3.0e-11, rise_slew: 2.5e-11 });
+        assert!(bench().disable_results(&disable_output((1e-4, 0.0), (-2e-4, 0.0)).replace("jm0_s2 = 2.5e-11", "jm0_s2 = -1e-15"), 1).is_err());
+
+        // a current of the wrong sign means a swapped bench
+        for (high, low) in [((-1e-4, 0.0), (-2e-4, 0.0)), ((1e-4, 0.0), (2e-4, 0.0)), ((0.0, 0.0), (-2e-4, 0.0))] {
+            let error = bench().disable_results(&disable_output(high, low), 1).unwrap_err().to_string();
+            assert!(error.contains("must flow into"), "{error}");
+        }
+
+        // a current left above 2% of its enabled value runs again
+        let unsettled = |high_end: f64, low_end: f64| matches!(bench().disable_results(&disable_output((1e-4, high_end), (-2e-4, low_end)), 1).unwrap()[0], Outcome::Unsettled(_));
+        assert!(!unsettled(1.99e-6, -3.99e-6));
+        assert!(unsettled(2.01e-6, 0.0));
+        assert!(unsettled(0.0, -4.01e-6));
+
+        // a missing or garbled figure fails
+        let text = disable_output((1e-4, 0.0), (-2e-4, 0.0));
+        assert!(bench().disable_results(&text.replace("jm0_d2 = 3.0e-11\n", ""), 1).is_err());
+        assert!(bench().disable_results(&text.replace("jm0_on1 = 0.0001", "jm0_on1 = none"), 1).is_err());
+        assert!(bench().disable_results(&text, 2).is_err());
+    }
+
+    #[test]
+    fn a_three_state_output_counts_its_own_capacitance_in_the_load() {
+        let mut bench = bench();
+        bench.three_state = Some(ThreeState {
+            pin: "Y".into(),
+            enable: "A".into(),
+            off_high: true,
+            high: BTreeMap::new(),
+            low: BTreeMap::new(),
+            own: vec![(0.0, 3.0e-15), (0.05, 3.1e-15)],
+        });
+        let at = |load: f64, shift: f64| bench.external_load("Y", &Point { slew: 1e-11, load, shift });
+        assert!((at(10e-15, 0.0).unwrap() - 7.0e-15).abs() < 1e-24);
+        assert!((at(10e-15, 0.05).unwrap() - 6.9e-15).abs() < 1e-24);
+        assert!(at(3.0e-15, 0.0).is_err());
+        assert!(at(3.01e-15, 0.0).is_ok());
+        assert!(at(10e-15, 0.02).is_err());
+        assert_eq!(bench.external_load("A", &Point { slew: 1e-11, load: 10e-15, shift: 0.02 }).unwrap(), 10e-15);
     }
 
     fn edges(rise_delay: f64, fall_delay: f64, rise_slew: f64, fall_slew: f64) -> Edges {

@@ -74,6 +74,35 @@ pub enum ArcKind {
     DominoInput,
     /// a domino clock: evaluation (rise) and precharge (fall)
     DominoClock,
+    /// the pin that turns a three-state output on: Z to 1 (rise) and Z to 0 (fall)
+    ThreeStateEnable,
+    /// the pin that turns it off: 0 to Z (rise) and 1 to Z (fall)
+    ThreeStateDisable,
+}
+
+impl ArcKind {
+    /// Whether the bench holds the output by a source, so that no load sets
+    /// the step or window of its runs.
+    pub fn held_by_source(self) -> bool {
+        self == ArcKind::ThreeStateDisable
+    }
+
+    /// Words after "A to Y" that tell the arcs of one pin pair apart.
+    pub fn label(self) -> &'static str {
+        match self {
+            ArcKind::ThreeStateEnable => " enable",
+            ArcKind::ThreeStateDisable => " disable",
+            _ => "",
+        }
+    }
+
+    pub fn timing_type(self) -> TimingType {
+        match self {
+            ArcKind::ThreeStateEnable => TimingType::ThreeStateEnable,
+            ArcKind::ThreeStateDisable => TimingType::ThreeStateDisable,
+            _ => TimingType::Combinational,
+        }
+    }
 }
 
 /// Delays of every sensitising state of a domino clock arc at one grid point.
@@ -144,6 +173,10 @@ pub struct CellResult {
     /// the clock of a domino cell, which precharges while it is low
     #[serde(default, skip_serializing_if = "Option::is_none")]
     pub precharge: Option<String>,
+    /// each three-state output and the condition that turns it off; its
+    /// capacitance, with the driver off, stands beside the inputs'
+    #[serde(default, skip_serializing_if = "Vec::is_empty")]
+    pub three_state: Vec<(String, String)>,
 }
 
 /// Hash of a subcircuit's text, which ties a result to the netlist it came from.
@@ -210,6 +243,7 @@ pub fn bench(subckt: &Subckt, corner: &Corner, run_root: &Path) -> Result<Bench>
         run_root: run_root.to_path_buf(),
         step_scale: 1.0,
         domino: None,
+        three_state: None,
     })
 }
 
@@ -603,11 +637,38 @@ pub fn characterise(source: &cell::Cell, corner: &Corner, options: &Options) -> 
     if facts.outputs.is_empty() {
         bail!("{cell} has no output with a function");
     }
-    if !facts.three_state.is_empty() {
-        bail!("{cell} has a three-state output, which char does not measure yet");
-    }
     let largest = options.largest_load.unwrap_or(source.largest_load);
     let loads = grid::load_index(largest)?;
+
+    // own capacitance of a three-state output with its driver off, which its tables count in the load
+    let three_state = match facts.three_state.as_slice() {
+        [] => None,
+        [(pin, condition)] => {
+            if source.precharge.is_some() {
+                bail!("{cell}: a domino cell with a three-state output is not benched");
+            }
+            let function = facts.outputs.iter().find(|(output, _)| output == pin).with_context(|| format!("{cell}: three-state pin {pin} has no function"))?;
+            let mut three = three_state_plan(&crate::liberty::verilog::parse_function(&function.1)?, &crate::liberty::verilog::parse_function(condition)?, &inputs, pin)
+                .with_context(|| format!("{cell} three-state output {pin}"))?;
+            let mut jobs = Vec::new();
+            for levels in [&three.high, &three.low] {
+                let mut sides = levels.clone();
+                sides.insert(three.enable.clone(), three.off_high);
+                jobs.push(bench.off_pincap_deck(pin, &sides, PINCAP_SLEW, &shifts)?);
+            }
+            let found = measure::run_all(&jobs, &bench.model_key, &run_root, &format!("{cell} {pin} capacitance"), |_, stdout| bench.pincap_results(stdout, shifts.len()))?;
+            let larger: Vec<(f64, f64)> = found[0].iter().zip(&found[1]).map(|(a, b)| (a.0.max(b.0), a.1.max(b.1))).collect();
+            three.own = shifts.iter().zip(&larger).map(|(&shift, (rise, fall))| (shift, (rise + fall) / 2.0)).collect();
+            eprintln!("{cell} {pin}: {:.4} fF with the driver off, fresh", three.own[0].1 * 1e15);
+            bench.three_state = Some(three.clone());
+            Some((three, larger))
+        }
+        more => bail!("{cell} has {} three-state outputs, and char benches one", more.len()),
+    };
+    let own_loads: Vec<f64> = match &three_state {
+        Some((three, _)) => loads.iter().map(|load| load + three.own[0].1).collect(),
+        None => loads.clone(),
+    };
 
     // arcs and side states from the function
     let mut work = Vec::new();
@@ -620,28 +681,42 @@ pub fn characterise(source: &cell::Cell, corner: &Corner, options: &Options) -> 
             scans.push((pin.clone(), scan));
             continue;
         }
+        let three = three_state.as_ref().map(|(three, _)| three).filter(|three| &three.pin == pin);
         for input in &inputs {
-            let states = function::side_states(&function, &inputs, input)?;
+            if let Some(three) = three.filter(|three| &three.enable == input) {
+                let state = |positive: bool| vec![SideState { levels: BTreeMap::new(), positive }];
+                work.push(ArcWork::new(input, pin, state(!three.off_high), &own_loads, ArcKind::ThreeStateEnable));
+                work.push(ArcWork::new(input, pin, state(three.off_high), &own_loads, ArcKind::ThreeStateDisable));
+                continue;
+            }
+            let mut states = function::side_states(&function, &inputs, input)?;
+            if let Some(three) = three {
+                states.retain(|state| state.levels.get(&three.enable) == Some(&!three.off_high));
+            }
             if states.is_empty() {
                 continue;
             }
-            work.push(ArcWork::new(input, pin, states, &loads, ArcKind::Combinational));
+            work.push(ArcWork::new(input, pin, states, if three.is_some() { &own_loads } else { &loads }, ArcKind::Combinational));
         }
     }
 
     // drive of every side state, for the step and window of its runs
     let largest_shift = shifts[shifts.len() - 1];
     let mut requests = Vec::new();
-    for arc in &work {
+    for arc in work.iter().filter(|arc| !arc.kind.held_by_source()) {
         for state in &arc.states {
-            let label = format!("{cell} {} to {} {}", arc.related, arc.pin, state.when());
-            requests.push(Request::probe(&arc.related, &arc.pin, &state.levels, state.positive, &grid::SLEW_INDEX, &loads, largest_shift, label));
+            let label = format!("{cell} {} to {}{} {}", arc.related, arc.pin, arc.kind.label(), state.when());
+            requests.push(Request::probe(&arc.related, &arc.pin, &state.levels, state.positive, &grid::SLEW_INDEX, &arc.loads, largest_shift, label).in_bench(arc.kind));
         }
     }
     let probes = requests.first().map(|request| request.points.len()).unwrap_or(0);
     let mut drives = bench.drives(&requests, &format!("{cell} drive"))?.into_iter();
     drop(requests);
     for arc in work.iter_mut() {
+        if arc.kind.held_by_source() {
+            arc.drives = vec![Drive::PROBE; arc.states.len()];
+            continue;
+        }
         arc.drives = drives.by_ref().take(arc.states.len()).collect();
         arc.transients += probes * arc.states.len();
     }
@@ -667,7 +742,8 @@ pub fn characterise(source: &cell::Cell, corner: &Corner, options: &Options) -> 
                     positive: side.positive,
                     drive: arc.drives[state],
                     points,
-                    label: format!("{cell} {} to {} {}", arc.related, arc.pin, side.when()),
+                    label: format!("{cell} {} to {}{} {}", arc.related, arc.pin, arc.kind.label(), side.when()),
+                    kind: arc.kind,
                 });
                 owners.push((a, state));
             }
@@ -699,9 +775,10 @@ pub fn characterise(source: &cell::Cell, corner: &Corner, options: &Options) -> 
                     }
                 }
                 eprintln!(
-                    "{cell} {} to {}: {} midpoint misses, inserting {} slews and {} loads",
+                    "{cell} {} to {}{}: {} midpoint misses, inserting {} slews and {} loads",
                     arc.related,
                     arc.pin,
+                    arc.kind.label(),
                     notes.len(),
                     flag_slew.len(),
                     flag_load.len()
@@ -718,9 +795,10 @@ pub fn characterise(source: &cell::Cell, corner: &Corner, options: &Options) -> 
         converged.push((arc.slews.clone(), arc.loads.clone()));
         let (slews, loads) = arc.prune(&shifts)?;
         eprintln!(
-            "{cell} {} to {}: index {}x{} pruned to {}x{}",
+            "{cell} {} to {}{}: index {}x{} pruned to {}x{}",
             arc.related,
             arc.pin,
+            arc.kind.label(),
             arc.slews.len(),
             arc.loads.len(),
             slews.len(),
@@ -734,12 +812,20 @@ pub fn characterise(source: &cell::Cell, corner: &Corner, options: &Options) -> 
     let mut cap_jobs = Vec::new();
     let mut cap_pins = Vec::new();
     for input in &inputs {
-        let arc = work.iter().find(|arc| &arc.related == input).with_context(|| format!("{cell} input {input} has no arc"))?;
-        cap_jobs.push(bench.pincap_deck(input, &arc.pin, &arc.states[0].levels, &arc.drives[0], PINCAP_SLEW, loads[0], &shifts)?);
+        let arc = work.iter().find(|arc| &arc.related == input && !arc.kind.held_by_source()).with_context(|| format!("{cell} input {input} has no arc"))?;
+        // an enable pin switches the output it drives high
+        let sides = match (&three_state, arc.kind) {
+            (Some((three, _)), ArcKind::ThreeStateEnable) => three.high.clone(),
+            _ => arc.states[0].levels.clone(),
+        };
+        cap_jobs.push(bench.pincap_deck(input, &arc.pin, &sides, &arc.drives[0], PINCAP_SLEW, loads[0], &shifts)?);
         cap_pins.push(input.clone());
     }
     let outputs = measure::run_all(&cap_jobs, &bench.model_key, &run_root, &format!("{cell} capacitance"), |_, stdout| bench.pincap_results(stdout, shifts.len()))?;
-    let capacitance: BTreeMap<String, Vec<(f64, f64)>> = cap_pins.into_iter().zip(outputs).collect();
+    let mut capacitance: BTreeMap<String, Vec<(f64, f64)>> = cap_pins.into_iter().zip(outputs).collect();
+    if let Some((three, larger)) = &three_state {
+        capacitance.insert(three.pin.clone(), larger.clone());
+    }
 
     let mut arcs = Vec::new();
     for (index, arc) in work.iter().enumerate() {
@@ -799,10 +885,46 @@ pub fn characterise(source: &cell::Cell, corner: &Corner, options: &Options) -> 
         arcs,
         netlist: netlist_key(&source.subckt),
         precharge: source.precharge.as_ref().map(|precharge| precharge.clock.clone()),
+        three_state: facts.three_state.clone(),
     };
     let path = result_path(&options.char_dir, &corner.name, cell);
     crate::output::write(&path, &serde_json::to_string_pretty(&result)?)?;
     Ok(result)
+}
+
+/// The benches of a three-state output: its one enable pin, the level of
+/// that pin that turns the output off, and the levels of the other inputs
+/// that drive the output high and low. Each level must come from exactly one
+/// state, so that the enable and disable tables need no side states.
+pub fn three_state_plan(function: &crate::liberty::verilog::Function, condition: &crate::liberty::verilog::Function, inputs: &[String], pin: &str) -> Result<measure::ThreeState> {
+    let enable = match condition.pins().as_slice() {
+        [one] => one.clone(),
+        other => bail!("the three_state condition names {} pins, and char benches one enable pin", other.len()),
+    };
+    if !inputs.contains(&enable) {
+        bail!("the enable pin {enable} is not an input");
+    }
+    let off_high = condition.eval(&BTreeMap::from([(enable.clone(), true)]))?;
+    if condition.eval(&BTreeMap::from([(enable.clone(), false)]))? == off_high {
+        bail!("the three_state condition does not follow {enable}");
+    }
+    let others: Vec<&String> = inputs.iter().filter(|input| **input != enable).collect();
+    if others.len() > 16 {
+        bail!("{} inputs are too many to enumerate", others.len());
+    }
+    let (mut high, mut low) = (Vec::new(), Vec::new());
+    for code in 0..(1u32 << others.len()) {
+        let levels: BTreeMap<String, bool> = others.iter().enumerate().map(|(bit, name)| ((*name).clone(), code >> bit & 1 == 1)).collect();
+        if function.eval(&levels)? {
+            high.push(levels);
+        } else {
+            low.push(levels);
+        }
+    }
+    match (high.as_slice(), low.as_slice()) {
+        ([high], [low]) => Ok(measure::ThreeState { pin: pin.to_string(), enable, off_high, high: high.clone(), low: low.clone(), own: Vec::new() }),
+        _ => bail!("the output is high in {} states and low in {}, and char benches a three-state output with one of each", high.len(), low.len()),
+    }
 }
 
 /// Positions of the slowest and the fastest value, the first of equals.
@@ -885,6 +1007,7 @@ fn domino_arcs(bench: &Bench, function: &crate::liberty::verilog::Function, inpu
             drive: Drive::PROBE,
             points: points.clone(),
             label: format!("{cell} {clock} to {pin} scan {}", state.when()),
+            kind: ArcKind::DominoClock,
         })
         .collect();
     let runs = bench.run_requests(&requests, &format!("{cell} {clock} state scan"))?;
@@ -983,11 +1106,12 @@ pub fn corner_cells(results: &[CellResult]) -> (Vec<&CellResult>, Vec<String>) {
             let breaking: Vec<&Miss> = arc.misses.iter().filter(|miss| miss.breaks_bound()).collect();
             let Some(worst) = breaking.iter().copied().reduce(|a, b| if excess(b) > excess(a) { b } else { a }) else { continue };
             lines.push(format!(
-                "{} is left out of every library of corner {}: arc {} to {} breaks the bound at {} midpoint run{}, the worst {}",
+                "{} is left out of every library of corner {}: arc {} to {}{} breaks the bound at {} midpoint run{}, the worst {}",
                 result.cell,
                 result.corner,
                 arc.related,
                 arc.pin,
+                arc.kind.label(),
                 breaking.len(),
                 if breaking.len() == 1 { "" } else { "s" },
                 worst.text
@@ -1018,7 +1142,13 @@ impl CellResult {
             bail!("{cell}: the shifts {:?} do not ascend from 0", self.shifts);
         }
         let count = self.shifts.len();
-        for input in &self.inputs {
+        let three_state: Vec<&String> = self.three_state.iter().map(|(pin, _)| pin).collect();
+        for (pin, _) in &self.three_state {
+            if !self.outputs.iter().any(|(output, _)| output == pin) {
+                bail!("{cell}: three-state pin {pin} is not an output");
+            }
+        }
+        for input in self.inputs.iter().chain(three_state.iter().copied()) {
             match self.capacitance.get(input) {
                 Some(values) if values.len() == count && values.iter().all(|(rise, fall)| rise.is_finite() && fall.is_finite()) => {}
                 Some(values) => bail!("{cell}: pin {input} has {} capacitances for {count} shifts", values.len()),
@@ -1044,6 +1174,9 @@ impl CellResult {
                     bail!("{name}: tables at {} shifts, not {count}", per_shift.len());
                 }
                 for tables in per_shift {
+                    if matches!(arc.kind, ArcKind::ThreeStateEnable | ArcKind::ThreeStateDisable) && !three_state.contains(&&arc.pin) {
+                        bail!("{name}: a three-state arc on an output that is not three-state");
+                    }
                     for values in [&tables.cell_rise, &tables.rise_transition] {
                         if values.len() != arc.slews.len() || values.iter().any(|row| row.len() != arc.loads.len() || row.iter().any(|v| !v.is_finite())) {
                             bail!("{name}: a table does not match the {} x {} index", arc.slews.len(), arc.loads.len());
@@ -1114,15 +1247,25 @@ impl CellResult {
         for (pin, function) in &self.outputs {
             let largest = self.arcs.iter().filter(|a| &a.pin == pin).filter_map(|a| a.loads.last().copied()).fold(f64::INFINITY, f64::min);
             let slew_limit = output_limits.iter().find(|(name, _)| name == pin).map(|(_, limit)| *limit).with_context(|| format!("{} output {pin} has no max_transition in the kit", self.cell))?;
+            // A three-state output's own capacitance is one figure, because its
+            // tables count that same figure in the load on both edges.
+            let condition = self.three_state.iter().find(|(name, _)| name == pin).map(|(_, condition)| condition.clone());
+            let own = match &condition {
+                Some(_) => {
+                    let (rise, fall) = self.capacitance.get(pin).and_then(|c| c.get(k)).copied().with_context(|| format!("{} pin {pin} has no capacitance", self.cell))?;
+                    Some((rise + fall) / 2.0)
+                }
+                None => None,
+            };
             pins.push(PinView {
                 name: pin.clone(),
                 direction: Direction::Output,
                 function: Some(function.clone()),
-                rise_capacitance: None,
-                fall_capacitance: None,
+                rise_capacitance: own,
+                fall_capacitance: own,
                 max_capacitance: largest.is_finite().then_some(largest),
                 max_transition: Some(slew_limit),
-                three_state: None,
+                three_state: condition,
             });
         }
         let mut arcs = Vec::new();
@@ -1141,6 +1284,21 @@ impl CellResult {
                 fall_transition: if arc.rise_only() { Table::default() } else { table(t.fall_transition.clone()) },
             };
             match arc.kind {
+                ArcKind::ThreeStateEnable | ArcKind::ThreeStateDisable => {
+                    let t = at.first().copied().context("a three-state arc has no table")?;
+                    arcs.push(ArcView {
+                        related_pin: arc.related.clone(),
+                        pin: arc.pin.clone(),
+                        sense: arc.sense,
+                        timing_type: arc.kind.timing_type(),
+                        when: None,
+                        cell_rise: table(t.cell_rise.clone()),
+                        cell_fall: table(t.cell_fall.clone()),
+                        rise_transition: table(t.rise_transition.clone()),
+                        fall_transition: table(t.fall_transition.clone()),
+                    });
+                    continue;
+                }
                 ArcKind::DominoInput => {
                     let (state, t) = arc.states.iter().zip(&at).next().context("a domino input arc has no state")?;
                     arcs.push(group(state, t, Sense::PositiveUnate));
@@ -1442,6 +1600,7 @@ mod tests {
             }],
             netlist: String::new(),
             precharge: None,
+            three_state: Vec::new(),
         }
     }
 
@@ -1518,6 +1677,95 @@ mod tests {
         for (given, words) in [(vec![0.0, 0.3001], "between 0 and 0.3 V"), (vec![-0.0001, 0.0], "between 0 and 0.3 V"), (vec![0.02, 0.05], "must include 0"), (vec![f64::NAN, 0.0], "between 0 and 0.3 V")] {
             let message = shift_set(&given).unwrap_err().to_string();
             assert!(message.contains(words), "{given:?}: {message}");
+        }
+    }
+
+    fn plan(function: &str, condition: &str, inputs: &[&str]) -> Result<measure::ThreeState> {
+        let inputs: Vec<String> = inputs.iter().map(|name| name.to_string()).collect();
+        let parse = crate::liberty::verilog::parse_function;
+        three_state_plan(&parse(function)?, &parse(condition)?, &inputs, "Z")
+    }
+
+    #[test]
+    fn three_state_plan_finds_the_enable_pin_and_the_output_levels() {
+        let ebufn = plan("(A)", "(TE_B)", &["A", "TE_B"]).unwrap();
+        assert_eq!((ebufn.enable.as_str(), ebufn.off_high), ("TE_B", true));
+        assert_eq!(ebufn.high, BTreeMap::from([("A".to_string(), true)]));
+        assert_eq!(ebufn.low, BTreeMap::from([("A".to_string(), false)]));
+
+        // an active-high enable and an inverting output swap both
+        let einv = plan("(!A)", "(!EN)", &["A", "EN"]).unwrap();
+        assert_eq!((einv.enable.as_str(), einv.off_high), ("EN", false));
+        assert_eq!(einv.high, BTreeMap::from([("A".to_string(), false)]));
+
+        // refuse what the benches cannot drive
+        for (function, condition, inputs, words) in [
+            ("(A)", "(TE_B&A)", &["A", "TE_B"][..], "names 2 pins"),
+            ("(A)", "(OE)", &["A", "TE_B"][..], "not an input"),
+            ("(A&B)", "(TE_B)", &["A", "B", "TE_B"][..], "high in 1 states and low in 3"),
+            ("(A)", "(TE_B", &["A", "TE_B"][..], ""),
+        ] {
+            let error = format!("{:#}", plan(function, condition, inputs).unwrap_err());
+            println!("{function} off when {condition}: {error}");
+            assert!(error.contains(words), "{error}");
+        }
+    }
+
+    /// A result of an ebufn-like cell: A to Z, and TE_B enable and disable.
+    fn three_state_result() -> CellResult {
+        let mut result = result("nokit_ebufn", Vec::new());
+        result.inputs = vec!["A".into(), "TE_B".into()];
+        result.outputs = vec![("Z".into(), "(A)".into())];
+        result.three_state = vec![("Z".into(), "(TE_B)".into())];
+        result.capacitance.insert("TE_B".into(), vec![(2e-15, 2e-15); 4]);
+        result.capacitance.insert("Z".into(), vec![(3e-15, 2e-15); 4]);
+        let mut plain = result.arcs.remove(0);
+        plain.pin = "Z".into();
+        plain.sense = Sense::PositiveUnate;
+        let mut enable = plain.clone();
+        enable.related = "TE_B".into();
+        enable.sense = Sense::NegativeUnate;
+        enable.kind = ArcKind::ThreeStateEnable;
+        let mut disable = enable.clone();
+        disable.sense = Sense::PositiveUnate;
+        disable.kind = ArcKind::ThreeStateDisable;
+        result.arcs = vec![plain, enable, disable];
+        result
+    }
+
+    #[test]
+    fn a_three_state_result_gives_its_pin_and_timing_types() {
+        let result = three_state_result();
+        result.check().unwrap();
+        let view = result.view(0.05).unwrap();
+        let z = view.pins.iter().find(|pin| pin.name == "Z").unwrap();
+        assert_eq!(z.three_state.as_deref(), Some("(TE_B)"));
+        assert_eq!((z.rise_capacitance, z.fall_capacitance), (Some(2.5e-15), Some(2.5e-15)));
+        let types: Vec<(String, TimingType, Sense)> = view.arcs.iter().map(|arc| (arc.related_pin.clone(), arc.timing_type, arc.sense)).collect();
+        assert_eq!(
+            types,
+            [
+                ("A".to_string(), TimingType::Combinational, Sense::PositiveUnate),
+                ("TE_B".to_string(), TimingType::ThreeStateEnable, Sense::NegativeUnate),
+                ("TE_B".to_string(), TimingType::ThreeStateDisable, Sense::PositiveUnate),
+            ]
+        );
+    }
+
+    #[test]
+    fn a_broken_three_state_result_fails() {
+        let mut no_capacitance = three_state_result();
+        no_capacitance.capacitance.remove("Z");
+        let mut short = three_state_result();
+        short.arcs[2].tables[0][1].fall_transition = vec![vec![1e-11, 1e-11]];
+        let mut plain = three_state_result();
+        plain.three_state.clear();
+        let mut stranger = three_state_result();
+        stranger.three_state = vec![("TE_B".into(), "(TE_B)".into())];
+        for (result, words) in [(no_capacitance, "pin Z has no capacitance"), (short, "does not match"), (plain, "not three-state"), (stranger, "is not an output")] {
+            let error = format!("{:#}", result.check().unwrap_err());
+            println!("{error}");
+            assert!(error.contains(words), "{error}");
         }
     }
 }

@@ -182,7 +182,12 @@ pub fn worst(compared: &[Compared], figure: fn(&Compared) -> f64) -> Option<(usi
 }
 
 fn arc_name(arc: &ArcTables) -> String {
-    format!("{}/{}-{}{}", arc.cell, arc.related, arc.pin, arc.when.as_ref().map(|w| format!("/{w}")).unwrap_or_default())
+    let kind = match arc.timing_type {
+        TimingType::Combinational => "",
+        TimingType::ThreeStateEnable => "/enable",
+        TimingType::ThreeStateDisable => "/disable",
+    };
+    format!("{}/{}-{}{}{kind}", arc.cell, arc.related, arc.pin, arc.when.as_ref().map(|w| format!("/{w}")).unwrap_or_default())
 }
 
 fn listed(names: &[String]) -> String {
@@ -239,7 +244,7 @@ pub fn held_edges(arc: &ArcTables, kind: ArcKind, name: &str) -> Result<Vec<bool
     let (edges, rule) = match kind {
         ArcKind::DominoInput => (vec![true], "a domino input group must hold cell_rise and rise_transition alone"),
         ArcKind::DominoClock => (vec![true, false], "a domino clock group must hold the delay and slew tables of both edges"),
-        ArcKind::Combinational => (vec![true, false], "a group must hold the delay and slew tables of both edges"),
+        _ => (vec![true, false], "a group must hold the delay and slew tables of both edges"),
     };
     let tables = [("cell_rise", &arc.cell_rise, true), ("rise_transition", &arc.rise_transition, true), ("cell_fall", &arc.cell_fall, false), ("fall_transition", &arc.fall_transition, false)];
     let missing: Vec<String> = tables.iter().filter(|(_, table, rise)| edges.contains(rise) && table.is_none()).map(|(kind, ..)| kind.to_string()).collect();
@@ -411,9 +416,28 @@ pub fn check(libraries: &[(f64, Library)], corner: &Corner, count: usize, seed: 
         cells.iter().zip(&sources).find(|(cell, _)| *cell == name).and_then(|(_, source)| source.precharge.as_ref()).map(|precharge| precharge.clock.as_str())
     };
 
+    // the three-state output of a cell, with its own capacitance at each shift from the libraries
+    let three_state_of = |name: &str, pin: &str| -> Result<Option<measure::ThreeState>> {
+        let Some(source) = cells.iter().zip(&sources).find(|(cell, _)| *cell == name).map(|(_, source)| source) else {
+            return Ok(None);
+        };
+        let Some((_, condition)) = source.facts.three_state.iter().find(|(output, _)| output == pin) else {
+            return Ok(None);
+        };
+        let function = fresh.functions.get(&(name.to_string(), pin.to_string())).ok_or_else(|| anyhow!("{name} {pin}: no function"))?;
+        let inputs = fresh.inputs.get(name).ok_or_else(|| anyhow!("{name}: no inputs"))?;
+        let mut three = crate::char::three_state_plan(&parse_function(function)?, &parse_function(condition)?, inputs, pin).with_context(|| format!("{name} {pin}"))?;
+        for (shift, library) in libraries {
+            let own = library.output_capacitance.get(&(name.to_string(), pin.to_string())).ok_or_else(|| anyhow!("{name} three-state pin {pin} has no capacitance in the library at {:.0} mV", shift * 1e3))?;
+            three.own.push((*shift, *own));
+        }
+        Ok(Some(three))
+    };
+
     // tables, edges and side states of every group
     struct Planned<'a> {
         name: String,
+        kind: ArcKind,
         same: Vec<&'a ArcTables>,
         edges: Vec<bool>,
         states: Vec<function::SideState>,
@@ -423,10 +447,12 @@ pub fn check(libraries: &[(f64, Library)], corner: &Corner, count: usize, seed: 
     let mut planned = Vec::new();
     for arc in &fresh.arcs {
         let name = arc_name(arc);
-        let kind = match clock_of(&arc.cell) {
-            Some(clock) if arc.related == clock => ArcKind::DominoClock,
-            Some(_) => ArcKind::DominoInput,
-            None => ArcKind::Combinational,
+        let kind = match (arc.timing_type, clock_of(&arc.cell)) {
+            (TimingType::ThreeStateEnable, _) => ArcKind::ThreeStateEnable,
+            (TimingType::ThreeStateDisable, _) => ArcKind::ThreeStateDisable,
+            (_, Some(clock)) if arc.related == clock => ArcKind::DominoClock,
+            (_, Some(_)) => ArcKind::DominoInput,
+            (_, None) => ArcKind::Combinational,
         };
         let same: Vec<&ArcTables> = libraries
             .iter()
@@ -434,7 +460,7 @@ pub fn check(libraries: &[(f64, Library)], corner: &Corner, count: usize, seed: 
                 library
                     .arcs
                     .iter()
-                    .find(|other| other.cell == arc.cell && other.related == arc.related && other.pin == arc.pin && other.when == arc.when)
+                    .find(|other| other.cell == arc.cell && other.related == arc.related && other.pin == arc.pin && other.when == arc.when && other.timing_type == arc.timing_type)
                     .ok_or_else(|| anyhow!("{name} is missing from the library at {:.0} mV", shift * 1e3))
             })
             .collect::<Result<_>>()?;
@@ -453,14 +479,27 @@ pub fn check(libraries: &[(f64, Library)], corner: &Corner, count: usize, seed: 
         // side states from the function, or the one that `when` names
         let function = fresh.functions.get(&(arc.cell.clone(), arc.pin.clone())).ok_or_else(|| anyhow!("{name}: no function"))?;
         let inputs = fresh.inputs.get(&arc.cell).ok_or_else(|| anyhow!("{name}: no inputs"))?;
-        let mut states = function::side_states(&parse_function(function)?, inputs, &arc.related)?;
+        let three = three_state_of(&arc.cell, &arc.pin)?;
+        let mut states = match (kind, &three) {
+            (ArcKind::ThreeStateEnable | ArcKind::ThreeStateDisable, Some(three)) if three.enable == arc.related => {
+                let enabling = (kind == ArcKind::ThreeStateEnable) != three.off_high;
+                vec![function::SideState { levels: BTreeMap::new(), positive: enabling }]
+            }
+            (ArcKind::ThreeStateEnable | ArcKind::ThreeStateDisable, _) => bail!("{name}: a three-state group on a pin that the cell's netlist does not turn off by {}", arc.related),
+            _ => function::side_states(&parse_function(function)?, inputs, &arc.related)?,
+        };
+        if let Some(three) = &three
+            && kind == ArcKind::Combinational
+        {
+            states.retain(|state| state.levels.get(&three.enable) == Some(&!three.off_high));
+        }
         if let Some(when) = &arc.when {
             states.retain(|state| &state.when() == when);
         }
         if states.is_empty() {
             bail!("{name}: no side state makes the arc");
         }
-        if kind != ArcKind::Combinational && states.iter().any(|state| !state.positive) {
+        if matches!(kind, ArcKind::DominoClock | ArcKind::DominoInput) && states.iter().any(|state| !state.positive) {
             bail!("{name}: a domino output must follow its inputs and clock in every state");
         }
 
@@ -472,7 +511,7 @@ pub fn check(libraries: &[(f64, Library)], corner: &Corner, count: usize, seed: 
             }
         }
         let set = alike(arc, kind, &states);
-        planned.push(Planned { name, same, edges, states, set, drawn: Vec::new() });
+        planned.push(Planned { name, kind, same, edges, states, set, drawn: Vec::new() });
     }
 
     // share the count within each set of alike groups
@@ -491,6 +530,9 @@ pub fn check(libraries: &[(f64, Library)], corner: &Corner, count: usize, seed: 
         .map(|source| {
             let mut bench = bench(&source.subckt, corner, run_root)?;
             bench.domino = source.precharge.clone();
+            if let Some((pin, _)) = source.facts.three_state.first() {
+                bench.three_state = three_state_of(source.name(), pin)?;
+            }
             Ok(bench)
         })
         .collect::<Result<_>>()?;
@@ -506,9 +548,12 @@ pub fn check(libraries: &[(f64, Library)], corner: &Corner, count: usize, seed: 
             let arc = &fresh.arcs[k];
             let index = held(arc.cell_rise.as_ref(), &planned[k].name)?;
             for state in &planned[k].states {
-                let label = format!("{} {}", planned[k].name, state.when());
-                requests.push(Request::probe(&arc.related, &arc.pin, &state.levels, state.positive, &index.slew, &index.load, shifts[shifts.len() - 1], label));
                 owners.push(k);
+                if planned[k].kind.held_by_source() {
+                    continue;
+                }
+                let label = format!("{} {}", planned[k].name, state.when());
+                requests.push(Request::probe(&arc.related, &arc.pin, &state.levels, state.positive, &index.slew, &index.load, shifts[shifts.len() - 1], label).in_bench(planned[k].kind));
             }
         }
         let drives = bench.drives(&requests, &format!("{cell} drive"))?;
@@ -518,16 +563,23 @@ pub fn check(libraries: &[(f64, Library)], corner: &Corner, count: usize, seed: 
             let arc = &fresh.arcs[k];
             let pairs: Vec<Point> = planned[k].drawn.iter().flat_map(|p| [*p, Point { shift: 0.0, ..*p }]).collect();
             for state in &planned[k].states {
+                // a disable bench holds its output by a source, so no drive was run for it
+                let drive = if planned[k].kind.held_by_source() {
+                    measure::Drive::PROBE
+                } else {
+                    index += 1;
+                    drives[index - 1]
+                };
                 requests.push(Request {
                     related: &arc.related,
                     pin: &arc.pin,
                     levels: &state.levels,
                     positive: state.positive,
-                    drive: drives[index],
+                    drive,
                     points: pairs.clone(),
                     label: format!("{} {}", planned[k].name, state.when()),
+                    kind: planned[k].kind,
                 });
-                index += 1;
             }
         }
         let measured = bench.run_requests(&requests, &format!("{cell} unseen points"))?;
@@ -736,7 +788,7 @@ mod tests {
     /// A library of the given cells, each with arcs A-Y and, for names that end in 2, B-Y.
     fn library(cells: &[&str]) -> Library {
         let empty = Some(Table { slew: vec![1e-11], load: vec![1e-15], values: vec![vec![1e-11]] });
-        let mut out = Library { inputs: BTreeMap::new(), functions: BTreeMap::new(), arcs: Vec::new() };
+        let mut out = Library { inputs: BTreeMap::new(), functions: BTreeMap::new(), arcs: Vec::new(), output_capacitance: BTreeMap::new() };
         for cell in cells {
             let inputs: Vec<String> = if cell.ends_with('2') { vec!["A".into(), "B".into()] } else { vec!["A".into()] };
             for input in &inputs {

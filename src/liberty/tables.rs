@@ -38,6 +38,8 @@ pub struct Library {
     pub inputs: BTreeMap<String, Vec<String>>,
     pub functions: BTreeMap<(String, String), String>,
     pub arcs: Vec<ArcTables>,
+    /// capacitance of each output that has one, a three-state output's (F)
+    pub output_capacitance: BTreeMap<(String, String), f64>,
 }
 
 fn table(group: &Group, kind: &str, time: f64, capacitance: f64, place: &str) -> Result<Option<Table>> {
@@ -72,7 +74,7 @@ pub fn read_library(path: &Path) -> Result<Library> {
     let library = document.library()?;
     let units = header::header_of(&document)?;
     let (time, capacitance) = (units.time_unit, units.capacitance_unit);
-    let mut out = Library { inputs: BTreeMap::new(), functions: BTreeMap::new(), arcs: Vec::new() };
+    let mut out = Library { inputs: BTreeMap::new(), functions: BTreeMap::new(), arcs: Vec::new(), output_capacitance: BTreeMap::new() };
     for (statement, cell) in library.groups("cell") {
         let name = statement.title().ok_or_else(|| anyhow!("{}: cell without a name", document.place(statement)))?.to_string();
         let mut inputs = Vec::new();
@@ -83,6 +85,10 @@ pub fn read_library(path: &Path) -> Result<Library> {
                 Some("output") => {
                     let function = pin.simple("function").ok_or_else(|| anyhow!("{}: output without a function", document.place(pin_statement)))?;
                     out.functions.insert((name.clone(), pin_name.clone()), function.text.to_string());
+                    if let Some(value) = pin.simple("capacitance") {
+                        let farads = value.number().ok_or_else(|| anyhow!("{}: capacitance of {pin_name} is not a number", document.place(pin_statement)))? * capacitance;
+                        out.output_capacitance.insert((name.clone(), pin_name.clone()), farads);
+                    }
                 }
                 _ => bail!("{}: pin {pin_name} has no known direction", document.place(pin_statement)),
             }

@@ -1,0 +1,125 @@
+// Three-state benches against signoff's run and second simulations
+
+mod common;
+
+use jostle::char::{self, measure::{Bench, Drive, Edges, Point, Request}, ArcKind};
+use jostle::kit;
+use jostle::liberty::verilog::parse_function;
+use std::collections::BTreeMap;
+use std::path::PathBuf;
+
+const EBUFN: &str = "sky130_fd_sc_hd__ebufn_2";
+
+fn run_root(name: &str) -> PathBuf {
+    let root = std::env::temp_dir().join(format!("jostle-test-{name}-{}", std::process::id()));
+    std::fs::create_dir_all(&root).unwrap();
+    root
+}
+
+/// The ebufn_2 bench at tt, with the output's own capacitance given at every shift.
+fn ebufn_bench(name: &str, own: f64) -> Bench {
+    let corner = kit::corner("tt").unwrap();
+    let cell = char::cell::named(EBUFN, &corner).unwrap();
+    let mut bench = char::bench(&cell.subckt, &corner, &run_root(name)).unwrap();
+    let (pin, condition) = cell.facts.three_state[0].clone();
+    let function = &cell.facts.outputs.iter().find(|(output, _)| *output == pin).unwrap().1;
+    let mut three = char::three_state_plan(&parse_function(function).unwrap(), &parse_function(&condition).unwrap(), &cell.facts.inputs, &pin).unwrap();
+    three.own = [0.0, 0.02, 0.05, 0.08].iter().map(|&shift| (shift, own)).collect();
+    bench.three_state = Some(three);
+    bench
+}
+
+fn run(bench: &Bench, kind: ArcKind, points: &[Point]) -> Vec<Edges> {
+    let levels = BTreeMap::new();
+    let positive = kind == ArcKind::ThreeStateDisable;
+    let probe = Request::probe("TE_B", "Z", &levels, positive, &[0.01e-9, 1.5e-9], &[3.25e-15, 128.2e-15], 0.08, "probe".into()).in_bench(kind);
+    let drive = if kind == ArcKind::ThreeStateDisable { Drive::PROBE } else { bench.drives(&[probe], "drive").unwrap()[0] };
+    let request = Request { related: "TE_B", pin: "Z", levels: &levels, positive, drive, points: points.to_vec(), label: format!("{EBUFN} TE_B to Z"), kind };
+    bench.run_requests(&[request], "three-state").unwrap().remove(0)
+}
+
+#[test]
+fn enable_and_disable_at_signoff_points() {
+    let bench = ebufn_bench("signoff-points", 0.0);
+    let points = [Point { slew: 0.01e-9, load: 22.64e-15, shift: 0.0 }, Point { slew: 0.1225e-9, load: 128.2e-15, shift: 0.0 }, Point { slew: 0.8112e-9, load: 12.95e-15, shift: 0.0 }];
+    let enable = run(&bench, ArcKind::ThreeStateEnable, &points);
+    let disable = run(&bench, ArcKind::ThreeStateDisable, &points);
+    for ((point, on), off) in points.iter().zip(&enable).zip(&disable) {
+        println!("{point}: enable rise {:.2} ps slew {:.2} ps, fall {:.2} ps slew {:.2} ps; disable 0 to Z {:.2} ps, 1 to Z {:.2} ps", on.rise_delay * 1e12, on.rise_slew * 1e12, on.fall_delay * 1e12, on.fall_slew * 1e12, off.rise_delay * 1e12, off.fall_delay * 1e12);
+    }
+}
+
+/// A stand-in for the cell whose disable times are known exactly. The
+/// output is driven from a 10 fF store through 5 kohm while A is high and
+/// 10 kohm while it is low. A switch ties the store to A's level until TE_B
+/// passes half the supply, after which the store discharges into the held
+/// output, so the current falls as exp(-t/RC) and reaches a tenth of its
+/// enabled value RC ln 10 after TE_B's threshold: 115.13 ps for 1 to Z and
+/// 230.26 ps for 0 to Z. It falls from 80% to 20% of that value in RC ln 4:
+/// 69.31 ps and 138.63 ps.
+const STAND_IN: &str = ".subckt stand_in A TE_B VGND VNB VPB VPWR Z
+esource source VGND A VGND 1
+econtrol control VGND VPWR TE_B 1
+sdrive store source control VGND jideal
+cstore store VGND 10f
+einverse inverse VGND VPWR A 1
+shigh store high A VGND jideal
+slow store low inverse VGND jideal
+rhigh high Z 5k
+rlow low Z 10k
+.model jideal sw vt=0.9 vh=0 ron=1 roff=1e12
+.ends
+";
+
+#[test]
+fn disable_bench_matches_a_hand_calculation() {
+    let mut bench = ebufn_bench("disable-hand", 0.0);
+    bench.cell = "stand_in".into();
+    bench.netlist = STAND_IN.into();
+    bench.shift_parameters.clear();
+    let points = [Point { slew: 0.1e-9, load: 3.25e-15, shift: 0.0 }, Point { slew: 1.0e-9, load: 0.1282e-12, shift: 0.0 }];
+    let found = run(&bench, ArcKind::ThreeStateDisable, &points);
+    let tenth = 10f64.ln();
+    let (one_to_z, zero_to_z) = (5e3 * 10e-15 * tenth, 10e3 * 10e-15 * tenth);
+    let (one_slew, zero_slew) = (5e3 * 10e-15 * 4f64.ln(), 10e3 * 10e-15 * 4f64.ln());
+    for (point, edges) in points.iter().zip(&found) {
+        println!(
+            "stand-in at {point}: 1 to Z {:.3} ps in {:.3} ps (hand {:.3} ps in {:.3} ps), 0 to Z {:.3} ps in {:.3} ps (hand {:.3} ps in {:.3} ps)",
+            edges.fall_delay * 1e12,
+            edges.fall_slew * 1e12,
+            one_to_z * 1e12,
+            one_slew * 1e12,
+            edges.rise_delay * 1e12,
+            edges.rise_slew * 1e12,
+            zero_to_z * 1e12,
+            zero_slew * 1e12
+        );
+        assert!((edges.fall_delay - one_to_z).abs() < 0.5e-12, "1 to Z");
+        assert!((edges.rise_delay - zero_to_z).abs() < 0.5e-12, "0 to Z");
+        assert!((edges.fall_slew - one_slew).abs() < 0.5e-12, "1 to Z slew");
+        assert!((edges.rise_slew - zero_slew).abs() < 0.5e-12, "0 to Z slew");
+    }
+}
+
+#[test]
+fn off_state_capacitance_agrees_with_small_signal_average() {
+    let bench = ebufn_bench("off-capacitance", 0.0);
+    let root = run_root("off-capacitance-ac");
+    let models = jostle::spice::deck::model_section(&kit::combined_models().unwrap(), "tt").unwrap();
+    for (level, node) in [(false, "0"), (true, "vpwr")] {
+        let sides = BTreeMap::from([("A".to_string(), level), ("TE_B".to_string(), true)]);
+        let job = bench.off_pincap_deck("Z", &sides, char::PINCAP_SLEW, &[0.0]).unwrap();
+        let stdout = jostle::spice::run::ngspice(&job.text, &root.join(format!("charge{level}"))).unwrap();
+        let (rise, fall) = bench.pincap_results(&stdout, 1).unwrap()[0];
+
+        // drive Z as the input of the small-signal deck, with the driver off. Below
+        // a threshold of Z the pMOS stack strands its inner node, so the two
+        // methods part by a few percent, as they do on inputs.
+        let instance = format!("x1 {node} vpwr 0 0 vpwr vpwr a {EBUFN}");
+        let mean = common::small_signal_capacitance(&models, EBUFN, &instance, "ry y 0 1k", &root.join(format!("ac{level}")));
+        println!("Z with TE_B high and A {}: charge over swing rise {:.4} fF, fall {:.4} fF; small-signal average {:.4} fF", u8::from(level), rise * 1e15, fall * 1e15, mean * 1e15);
+        for value in [rise, fall] {
+            assert!((value / mean - 1.0).abs() < 0.1, "{:.4} fF against {:.4} fF", value * 1e15, mean * 1e15);
+        }
+    }
+}
