@@ -2,7 +2,7 @@
 
 use super::header::Header;
 use super::verilog::parse_function;
-use crate::model::{ArcView, CellView, Direction, PinView, Table};
+use crate::model::{ArcView, CellView, Direction, PinView, Table, TimingType};
 use anyhow::{anyhow, bail, Result};
 use std::fmt::Write;
 
@@ -67,7 +67,10 @@ fn check_table(table: &Table, what: &str) -> Result<()> {
 }
 
 fn check_arc(cell: &CellView, arc: &ArcView) -> Result<()> {
-    let what = format!("{} arc {} to {}", cell.name, arc.related_pin, arc.pin);
+    let what = match arc.timing_type {
+        TimingType::Combinational => format!("{} arc {} to {}", cell.name, arc.related_pin, arc.pin),
+        other => format!("{} {} arc {} to {}", cell.name, other.liberty(), arc.related_pin, arc.pin),
+    };
     let pin = |name: &str, direction: Direction| cell.pins.iter().any(|pin| pin.name == name && pin.direction == direction);
     if !pin(&arc.related_pin, Direction::Input) {
         bail!("{what}: {} is not an input pin of the cell", arc.related_pin);
@@ -76,22 +79,56 @@ fn check_arc(cell: &CellView, arc: &ArcView) -> Result<()> {
         bail!("{what}: {} is not an output pin of the cell", arc.pin);
     }
     if let Some(when) = &arc.when {
+        if arc.timing_type != TimingType::Combinational {
+            bail!("{what} has a when, which a three-state arc cannot carry");
+        }
         let function = parse_function(when).map_err(|error| anyhow!("{what}: when: {error}"))?;
         if let Some(stranger) = function.pins().into_iter().find(|name| !pin(name, Direction::Input)) {
             bail!("{what}: when {when:?} names {stranger}, which is not an input pin");
         }
     }
-    for (delay, slew, edge) in [(&arc.cell_rise, &arc.rise_transition, "rise"), (&arc.cell_fall, &arc.fall_transition, "fall")] {
-        if present(delay) != present(slew) {
-            bail!("{what}: cell_{edge} and {edge}_transition must both be given or both be absent");
-        }
-        if present(delay) {
-            check_table(delay, &format!("{what} cell_{edge}"))?;
-            check_table(slew, &format!("{what} {edge}_transition"))?;
+
+    // Tie a three-state arc to the control of its output
+    if arc.timing_type != TimingType::Combinational {
+        let output = cell.pins.iter().find(|pin| pin.name == arc.pin).ok_or_else(|| anyhow!("{what}: no pin {}", arc.pin))?;
+        let control = output.three_state.as_deref().ok_or_else(|| anyhow!("{what}: {} is not a three-state output", arc.pin))?;
+        let function = parse_function(control).map_err(|error| anyhow!("{what}: three_state: {error}"))?;
+        if !function.pins().contains(&arc.related_pin) {
+            bail!("{what}: {} is not named in three_state {control:?} of {}", arc.related_pin, arc.pin);
         }
     }
-    if !present(&arc.cell_rise) && !present(&arc.cell_fall) {
-        bail!("{what} has no table");
+
+    let tables = [("cell_rise", &arc.cell_rise), ("rise_transition", &arc.rise_transition), ("cell_fall", &arc.cell_fall), ("fall_transition", &arc.fall_transition)];
+    match arc.timing_type {
+        TimingType::Combinational => {
+            for (delay, slew, edge) in [(&arc.cell_rise, &arc.rise_transition, "rise"), (&arc.cell_fall, &arc.fall_transition, "fall")] {
+                if present(delay) != present(slew) {
+                    bail!("{what}: cell_{edge} and {edge}_transition must both be given or both be absent");
+                }
+            }
+            if !present(&arc.cell_rise) && !present(&arc.cell_fall) {
+                bail!("{what} has no table");
+            }
+        }
+        TimingType::ThreeStateEnable => {
+            if let Some((kind, _)) = tables.iter().find(|(_, table)| !present(table)) {
+                bail!("{what} has no {kind} table, and an enable arc needs all four");
+            }
+        }
+        // The output has no slew of its own once its driver is off
+        TimingType::ThreeStateDisable => {
+            if let Some((kind, _)) = tables.iter().find(|(kind, table)| kind.starts_with("cell_") && !present(table)) {
+                bail!("{what} has no {kind} table, and a disable arc needs cell_rise and cell_fall");
+            }
+            if let Some((kind, _)) = tables.iter().find(|(kind, table)| kind.ends_with("_transition") && present(table)) {
+                bail!("{what} has a {kind} table, which a disable arc must not have");
+            }
+        }
+    }
+    for (kind, table) in tables {
+        if present(table) {
+            check_table(table, &format!("{what} {kind}"))?;
+        }
     }
     Ok(())
 }
@@ -148,6 +185,7 @@ fn check_cell(header: &Header, cell: &CellView) -> Result<()> {
         match pin.direction {
             Direction::Input if pin.rise_capacitance.is_none() => bail!("{name}: input {} has no capacitance", pin.name),
             Direction::Input if pin.function.is_some() => bail!("{name}: input {} has a function", pin.name),
+            Direction::Input if pin.three_state.is_some() => bail!("{name}: input {} has a three_state", pin.name),
             Direction::Input => {}
             Direction::Output => {
                 if pin.max_transition.is_none() {
@@ -158,13 +196,28 @@ fn check_cell(header: &Header, cell: &CellView) -> Result<()> {
                 if let Some(stranger) = function.pins().into_iter().find(|other| !cell.pins.iter().any(|pin| pin.name == *other && pin.direction == Direction::Input)) {
                     bail!("{name}: function {text:?} of {} names {stranger}, which is not an input pin", pin.name);
                 }
+
+                // Check the three-state control and the capacitance of the idle output
+                match &pin.three_state {
+                    Some(control) => {
+                        let function = parse_function(control).map_err(|error| anyhow!("{name} pin {} three_state: {error}", pin.name))?;
+                        if let Some(stranger) = function.pins().into_iter().find(|other| !cell.pins.iter().any(|pin| pin.name == *other && pin.direction == Direction::Input)) {
+                            bail!("{name}: three_state {control:?} of {} names {stranger}, which is not an input pin", pin.name);
+                        }
+                        if pin.rise_capacitance.is_none() {
+                            bail!("{name}: three-state output {} has no capacitance", pin.name);
+                        }
+                    }
+                    None if pin.rise_capacitance.is_some() => bail!("{name}: output {} has a capacitance, which only a three-state output may have", pin.name),
+                    None => {}
+                }
             }
         }
     }
     for (index, arc) in cell.arcs.iter().enumerate() {
         check_arc(cell, arc)?;
-        if cell.arcs[..index].iter().any(|other| other.related_pin == arc.related_pin && other.pin == arc.pin && other.when == arc.when) {
-            bail!("{name}: arc {} to {} with when {:?} appears twice", arc.related_pin, arc.pin, arc.when);
+        if cell.arcs[..index].iter().any(|other| other.related_pin == arc.related_pin && other.pin == arc.pin && other.when == arc.when && other.timing_type == arc.timing_type) {
+            bail!("{name}: {} arc {} to {} with when {:?} appears twice", arc.timing_type.liberty(), arc.related_pin, arc.pin, arc.when);
         }
     }
     Ok(())
@@ -201,16 +254,22 @@ fn write_pin(text: &mut String, header: &Header, templates: &Templates, cell: &C
         Direction::Output => {
             writeln!(text, "            direction : \"output\";")?;
             writeln!(text, "            function : \"{}\";", pin.function.as_deref().unwrap_or_default())?;
+            if let Some(control) = &pin.three_state {
+                writeln!(text, "            three_state : \"{}\";", parse_function(control)?.liberty())?;
+            }
         }
     }
     writeln!(text, "            related_power_pin : \"{power}\";")?;
     writeln!(text, "            related_ground_pin : \"{ground}\";")?;
 
-    // The plain capacitance is the mean of rise and fall, as the kit writes it
+    // The plain capacitance is the mean of rise and fall, as the kit writes it, and a
+    // three-state output gets the mean alone, as the kit writes Z of ebufn_2
     if let (Some(rise), Some(fall)) = (pin.rise_capacitance, pin.fall_capacitance) {
         writeln!(text, "            capacitance : {};", cap((rise + fall) / 2.0))?;
-        writeln!(text, "            rise_capacitance : {};", cap(rise))?;
-        writeln!(text, "            fall_capacitance : {};", cap(fall))?;
+        if pin.direction == Direction::Input {
+            writeln!(text, "            rise_capacitance : {};", cap(rise))?;
+            writeln!(text, "            fall_capacitance : {};", cap(fall))?;
+        }
     }
     if let (Direction::Output, Some(load)) = (pin.direction, pin.max_capacitance) {
         writeln!(text, "            max_capacitance : {};", cap(load))?;
@@ -224,7 +283,7 @@ fn write_pin(text: &mut String, header: &Header, templates: &Templates, cell: &C
         writeln!(text, "            timing () {{")?;
         writeln!(text, "                related_pin : \"{}\";", arc.related_pin)?;
         writeln!(text, "                timing_sense : \"{}\";", arc.sense.liberty())?;
-        writeln!(text, "                timing_type : \"combinational\";")?;
+        writeln!(text, "                timing_type : \"{}\";", arc.timing_type.liberty())?;
         if let Some(when) = &arc.when {
             let condition = parse_function(when)?.liberty();
             writeln!(text, "                when : \"{condition}\";")?;
@@ -408,7 +467,39 @@ mod tests {
         or.arcs[1].sense = Sense::PositiveUnate;
         or.arcs[1].cell_fall = Table::default();
         or.arcs[1].fall_transition = Table::default();
-        vec![nand, or]
+        vec![nand, or, ebufn()]
+    }
+
+    /// A cell like ebufn_2, with a different offset for each table of its arcs.
+    fn ebufn() -> CellView {
+        let mut z = output("Z", "(A)");
+        z.three_state = Some("(TE_B)".into());
+        z.rise_capacitance = Some(2.8e-15);
+        z.fall_capacitance = Some(2.7e-15);
+        let mut data = arc("A", "Z", None, &SLEW);
+        data.sense = Sense::PositiveUnate;
+        let mut enable = arc("TE_B", "Z", None, &SLEW);
+        enable.timing_type = TimingType::ThreeStateEnable;
+        enable.cell_rise = table(&SLEW, 20e-12);
+        enable.cell_fall = table(&SLEW, 21e-12);
+        enable.rise_transition = table(&SLEW, 22e-12);
+        enable.fall_transition = table(&SLEW, 23e-12);
+        let mut disable = arc("TE_B", "Z", None, &SLEW);
+        disable.sense = Sense::PositiveUnate;
+        disable.timing_type = TimingType::ThreeStateDisable;
+        disable.cell_rise = table(&SLEW, 30e-12);
+        disable.cell_fall = table(&SLEW, 31e-12);
+        disable.rise_transition = Table::default();
+        disable.fall_transition = Table::default();
+        CellView {
+            name: "jostle_test_ebufn_2".into(),
+            area: 11.2608,
+            footprint: Some("sky130_fd_sc_hd__ebufn".into()),
+            pg_pins: pg_pins(),
+            pins: vec![input("A", 1.9e-15, 1.7e-15), input("TE_B", 4.4e-15, 3.8e-15), z],
+            arcs: vec![data, enable, disable],
+            dont_use: false,
+        }
     }
 
     fn folder(test: &str) -> PathBuf {
@@ -540,6 +631,58 @@ mod tests {
     }
 
     #[test]
+    fn three_state_pin_reads_back() {
+        let text = written();
+        let document = parse_liberty(&text, "written").unwrap();
+        let library = document.library().unwrap();
+        let (_, cell) = library.groups("cell").find(|(statement, _)| statement.title() == Some("jostle_test_ebufn_2")).unwrap();
+        let (_, z) = cell.groups("pin").find(|(statement, _)| statement.title() == Some("Z")).unwrap();
+
+        println!("Z: three_state, and one capacitance in pF");
+        assert_eq!(z.simple("function").unwrap().text, "(A)");
+        assert_eq!(z.simple("three_state").unwrap().text, "TE_B");
+        assert_eq!(z.simple("capacitance").unwrap().text, "0.00275");
+        assert!(z.simple("rise_capacitance").is_none() && z.simple("fall_capacitance").is_none());
+        let (_, te_b) = cell.groups("pin").find(|(statement, _)| statement.title() == Some("TE_B")).unwrap();
+        assert_eq!(te_b.simple("capacitance").unwrap().number(), Some(0.0041));
+        assert_eq!(te_b.simple("rise_capacitance").unwrap().text, "0.0044");
+        let (_, y) = library.groups("cell").next().unwrap().1.groups("pin").nth(2).unwrap();
+        assert!(y.simple("capacitance").is_none() && y.simple("three_state").is_none());
+
+        println!("Z: timing type, sense and tables of each group");
+        let expected = [
+            ("A", "combinational", "positive_unate", ["cell_rise", "rise_transition", "cell_fall", "fall_transition"].as_slice()),
+            ("TE_B", "three_state_enable", "negative_unate", ["cell_rise", "rise_transition", "cell_fall", "fall_transition"].as_slice()),
+            ("TE_B", "three_state_disable", "positive_unate", ["cell_rise", "cell_fall"].as_slice()),
+        ];
+        let timings: Vec<_> = z.groups("timing").collect();
+        assert_eq!(timings.len(), expected.len());
+        for ((_, timing), (related, timing_type, sense, kinds)) in timings.iter().zip(expected) {
+            println!("  {related} {timing_type} {sense} {kinds:?}");
+            assert_eq!(timing.simple("related_pin").unwrap().text, related);
+            assert_eq!(timing.simple("timing_type").unwrap().text, timing_type);
+            assert_eq!(timing.simple("timing_sense").unwrap().text, sense);
+            assert!(timing.simple("when").is_none());
+            let found: Vec<&str> = timing.statements.iter().filter(|statement| matches!(statement.body, Body::Group(_))).map(|statement| statement.name).collect();
+            assert_eq!(found, kinds);
+        }
+        let (_, disable_rise) = timings[2].1.groups("cell_rise").next().unwrap();
+        assert_eq!(disable_rise.complex("values").unwrap()[0].text, "0.1159, 0.2159");
+
+        println!("the library reader keeps the timing type and leaves the disable slews out");
+        let folder = folder("three-state");
+        let path = folder.join("written.lib");
+        std::fs::write(&path, &text).unwrap();
+        let tables = crate::liberty::tables::read_library(&path).unwrap();
+        let arcs: Vec<_> = tables.arcs.iter().filter(|arc| arc.cell == "jostle_test_ebufn_2").collect();
+        assert_eq!(arcs.iter().map(|arc| arc.timing_type).collect::<Vec<_>>(), [TimingType::Combinational, TimingType::ThreeStateEnable, TimingType::ThreeStateDisable]);
+        assert!(arcs[1].rise_transition.is_some() && arcs[1].fall_transition.is_some());
+        assert!(arcs[2].cell_rise.is_some() && arcs[2].cell_fall.is_some());
+        assert!(arcs[2].rise_transition.is_none() && arcs[2].fall_transition.is_none());
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
     fn footprint_is_needed_only_under_match_footprint() {
         let header = tt_header();
         assert!(matches_footprint(&header));
@@ -557,23 +700,53 @@ mod tests {
         assert!(!matches_footprint(&free));
     }
 
-    fn print_and_fail_on(tool: &str, output: std::process::Output, bad: &[&str]) {
+    fn print_and_fail_on(tool: &str, output: std::process::Output, bad: &[&str], excused: &[String]) {
         let text = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
         eprintln!("--- {tool}\n{text}---");
         assert!(output.status.success(), "{tool} exited with {}", output.status);
-        let complaints: Vec<&str> = text.lines().filter(|line| bad.iter().any(|word| line.contains(word))).collect();
+        let complaints: Vec<&str> = text.lines().filter(|line| bad.iter().any(|word| line.contains(word)) && !excused.iter().any(|known| known == line)).collect();
         assert!(complaints.is_empty(), "{tool} complained: {complaints:?}");
+    }
+
+    /// OpenSTA's warnings about the slew tables that a three_state_disable group leaves out.
+    /// The kit fills that place with a scalar zero table, which the library reader of this
+    /// project cannot read, so these warnings are expected and every other one still fails.
+    fn missing_disable_slews(path: &Path) -> Vec<String> {
+        let text = std::fs::read_to_string(path).unwrap();
+        let mut group = 0;
+        let mut excused = Vec::new();
+        for (index, line) in text.lines().enumerate() {
+            if line.trim() == "timing () {" {
+                group = index + 1;
+            }
+            if line.trim() == "timing_type : \"three_state_disable\";" {
+                for edge in ["rise", "fall"] {
+                    excused.push(format!("Warning 1210: {} line {group}, missing {edge}_transition.", path.display()));
+                }
+            }
+        }
+        excused
     }
 
     fn read_in_tools(path: &Path) {
         let script = path.with_extension("tcl");
-        std::fs::write(&script, format!("read_liberty {}\nputs \"read [get_name [lindex [get_libs *] 0]]\"\n", path.display())).unwrap();
+        let report = "report_lib_cell [get_name [lindex [get_libs *] 0]]/jostle_test_ebufn_2";
+        std::fs::write(&script, format!("read_liberty {}\nputs \"read [get_name [lindex [get_libs *] 0]]\"\n{report}\n", path.display())).unwrap();
         let sta = Command::new("sta").arg("-no_init").arg("-exit").arg(&script).output().expect("sta must be on PATH");
         let text = String::from_utf8_lossy(&sta.stdout).to_string();
-        print_and_fail_on("sta", sta, &["Warning", "Error", "warning", "error"]);
+        let excused = missing_disable_slews(path);
+        eprintln!("expecting {} warnings of missing disable slews", excused.len());
+        print_and_fail_on("sta", sta, &["Warning", "Error", "warning", "error"], &excused);
         assert!(text.contains("read jostle_test"), "sta did not report the library: {text}");
+
+        // Check that OpenSTA sees the three-state pin and both of its arcs
+        let lines: Vec<&str> = text.lines().map(str::trim).collect();
+        assert!(lines.iter().any(|line| line.starts_with("Z tristate enable=!TE_B function=A")), "sta did not see Z as three-state: {text}");
+        for arc in [["TE_B -> Z", "tristate enable", "v -> Z1", "v -> Z0"], ["TE_B -> Z", "tristate disable", "^ -> 0Z", "^ -> 1Z"]] {
+            assert!(lines.windows(4).any(|window| window == arc), "sta did not report {arc:?}: {text}");
+        }
         let yosys = Command::new("yosys").arg("-p").arg(format!("read_liberty -lib {}", path.display())).output().expect("yosys must be on PATH");
-        print_and_fail_on("yosys", yosys, &["ERROR", "Warning"]);
+        print_and_fail_on("yosys", yosys, &["ERROR", "Warning"], &[]);
     }
 
     #[test]
@@ -593,7 +766,7 @@ mod tests {
     fn bad_cells_fail() {
         let header = tt_header();
         type Edit = fn(&mut Vec<CellView>);
-        let cases: [(&str, Edit); 21] = [
+        let cases: [(&str, Edit); 30] = [
             ("rows", |cells| cells[0].arcs[0].cell_rise.values.pop().map(|_| ()).unwrap()),
             ("values for", |cells| cells[0].arcs[0].fall_transition.values[1].push(1e-12)),
             ("is NaN", |cells| cells[0].arcs[0].cell_fall.values[2][1] = f64::NAN),
@@ -621,6 +794,21 @@ mod tests {
             ("no max_transition", |cells| cells[1].pins[2].max_transition = None),
             ("no cell_footprint", |cells| cells[0].footprint = None),
             ("cannot be written", |cells| cells[1].footprint = Some("a\"b".into())),
+            ("three-state output Z has no capacitance", |cells| {
+                cells[2].pins[2].rise_capacitance = None;
+                cells[2].pins[2].fall_capacitance = None;
+            }),
+            ("only a three-state output", |cells| {
+                cells[0].pins[2].rise_capacitance = Some(2e-15);
+                cells[0].pins[2].fall_capacitance = Some(2e-15);
+            }),
+            ("rise_transition table, which a disable arc must not have", |cells| cells[2].arcs[2].rise_transition = cells[2].arcs[1].rise_transition.clone()),
+            ("no cell_fall table, and a disable arc needs", |cells| cells[2].arcs[2].cell_fall = Table::default()),
+            ("no fall_transition table, and an enable arc needs all four", |cells| cells[2].arcs[1].fall_transition = Table::default()),
+            ("Y is not a three-state output", |cells| cells[0].arcs[0].timing_type = TimingType::ThreeStateEnable),
+            ("A is not named in three_state", |cells| cells[2].arcs[2].related_pin = "A".into()),
+            ("three-state arc cannot carry", |cells| cells[2].arcs[1].when = Some("A".into())),
+            ("input TE_B has a three_state", |cells| cells[2].pins[1].three_state = Some("A".into())),
         ];
         for (expected, edit) in cases {
             let mut edited = cells();
