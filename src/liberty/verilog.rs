@@ -1,6 +1,6 @@
 // Verilog cell models
 
-use crate::model::{ArcView, CellView, Direction, Table};
+use crate::model::{ArcView, CellView, Direction, Table, TimingType};
 use anyhow::{anyhow, bail, Result};
 use std::collections::BTreeMap;
 use std::fmt::Write;
@@ -235,15 +235,15 @@ fn typical(table: &Table) -> Option<f64> {
     row.get(nearest(&table.load, SPECIFY_LOAD)?).copied()
 }
 
-/// (input, output) and its rise and fall delay in seconds
-type PathDelay = ((String, String), Option<f64>, Option<f64>);
+/// (input, output, timing type) and its rise and fall delay in seconds
+type PathDelay = ((String, String, TimingType), Option<f64>, Option<f64>);
 
-/// Path delays per (input, output) pair: the typical entry of the cell_rise and cell_fall tables,
-/// the largest over the pair's arcs.
+/// Path delays per input, output and timing type: the typical entry of the cell_rise and
+/// cell_fall tables, the largest over the arcs of that key.
 fn path_delays(arcs: &[ArcView]) -> Vec<PathDelay> {
     let mut paths: Vec<PathDelay> = Vec::new();
     for arc in arcs {
-        let key = (arc.related_pin.clone(), arc.pin.clone());
+        let key = (arc.related_pin.clone(), arc.pin.clone(), arc.timing_type);
         let index = match paths.iter().position(|(found, ..)| *found == key) {
             Some(index) => index,
             None => {
@@ -259,6 +259,39 @@ fn path_delays(arcs: &[ArcView]) -> Vec<PathDelay> {
         paths[index].2 = larger(paths[index].2, typical(&arc.cell_fall));
     }
     paths
+}
+
+/// Delays of one specify path in ns: (rise, fall) of a combinational path, or the six delays
+/// (01, 10, 0z, z1, 1z, z0) from a three-state control.
+fn specify_delays(cell: &CellView, input: &str, output: &str, paths: &[PathDelay]) -> Result<String> {
+    let find = |kind: TimingType| paths.iter().find(|((from, to, found), ..)| from == input && to == output && *found == kind).map(|(_, rise, fall)| (*rise, *fall));
+    let nanoseconds = |seconds: f64| format!("{:.4}", seconds * 1e9);
+    let both = |kind: TimingType| -> Result<(f64, f64)> {
+        match find(kind) {
+            Some((Some(rise), Some(fall))) => Ok((rise, fall)),
+            Some(_) => bail!("{} arc {input} to {output} of {} lacks cell_rise or cell_fall", kind.liberty(), cell.name),
+            None => bail!("{input} to {output} of {} has no {} arc", cell.name, kind.liberty()),
+        }
+    };
+    let combinational = find(TimingType::Combinational);
+    let three_state = find(TimingType::ThreeStateEnable).is_some() || find(TimingType::ThreeStateDisable).is_some();
+    if combinational.is_some() && three_state {
+        bail!("{input} to {output} of {} has both combinational and three-state arcs, which one specify path cannot hold", cell.name);
+    }
+    if !three_state {
+        return match combinational {
+            Some((Some(rise), Some(fall))) => Ok(format!("({}, {})", nanoseconds(rise), nanoseconds(fall))),
+            Some((Some(only), None) | (None, Some(only))) => Ok(nanoseconds(only)),
+            _ => bail!("arc {input} to {output} of {} has no delay table", cell.name),
+        };
+    }
+
+    // Repeat the enable delays as 01 and 10, because a control pin has no plain edge of its
+    // own and sign-off wants every delay inside the range of its own tables
+    let (enable_rise, enable_fall) = both(TimingType::ThreeStateEnable)?;
+    let (disable_rise, disable_fall) = both(TimingType::ThreeStateDisable)?;
+    let order = [enable_rise, enable_fall, disable_rise, enable_rise, disable_fall, enable_fall];
+    Ok(format!("({})", order.map(nanoseconds).join(", ")))
 }
 
 /// A functional Verilog module of a cell, with a specify block whose delays come from its tables.
@@ -291,27 +324,47 @@ pub fn verilog_model(cell: &CellView) -> Result<String> {
     text.push('\n');
 
     // Assign outputs
+    let parsed = |source: &str, pin: &str, what: &str| -> Result<Function> {
+        let function = parse_function(source).map_err(|error| anyhow!("{} pin {pin}: {what}: {error}", cell.name))?;
+        if let Some(stranger) = function.pins().into_iter().find(|name| !inputs.contains(&name.as_str())) {
+            bail!("{what} {source:?} of {} pin {pin} names {stranger}, which is not an input", cell.name);
+        }
+        Ok(function)
+    };
     for pin in cell.pins.iter().filter(|pin| pin.direction == Direction::Output) {
         let source = pin.function.as_deref().ok_or_else(|| anyhow!("output {} of {} has no function", pin.name, cell.name))?;
-        let function = parse_function(source).map_err(|error| anyhow!("{} pin {}: {error}", cell.name, pin.name))?;
-        if let Some(stranger) = function.pins().into_iter().find(|name| !inputs.contains(&name.as_str())) {
-            bail!("function {source:?} of {} pin {} names {stranger}, which is not an input", cell.name, pin.name);
+        let function = parsed(source, &pin.name, "function")?;
+        match &pin.three_state {
+            Some(control) => {
+                let control = parsed(control, &pin.name, "three_state")?;
+                writeln!(text, "    assign {} = ({}) ? 1'bz : ({});", identifier(&pin.name), control.verilog(), function.verilog())?;
+            }
+            None => writeln!(text, "    assign {} = {};", identifier(&pin.name), function.verilog())?,
         }
-        writeln!(text, "    assign {} = {};", identifier(&pin.name), function.verilog())?;
+    }
+
+    // Check that each three-state arc ends on an output that its pin turns off
+    for arc in cell.arcs.iter().filter(|arc| arc.timing_type != TimingType::Combinational) {
+        let control = cell.pins.iter().find(|pin| pin.name == arc.pin).and_then(|pin| pin.three_state.as_deref());
+        let named = control.and_then(|control| parse_function(control).ok()).is_some_and(|control| control.pins().contains(&arc.related_pin));
+        if !named {
+            bail!("{} arc {} to {} of {}: {} does not turn {} off", arc.timing_type.liberty(), arc.related_pin, arc.pin, cell.name, arc.related_pin, arc.pin);
+        }
     }
 
     // Add path delays
     let paths = path_delays(&cell.arcs);
-    if !paths.is_empty() {
+    let mut pairs: Vec<(&str, &str)> = Vec::new();
+    for ((input, output, _), ..) in &paths {
+        if !pairs.contains(&(input.as_str(), output.as_str())) {
+            pairs.push((input, output));
+        }
+    }
+    if !pairs.is_empty() {
         writeln!(text, "\n    specify")?;
-        for ((input, output), rise, fall) in paths {
-            let nanoseconds = |seconds: f64| format!("{:.4}", seconds * 1e9);
-            let delays = match (rise, fall) {
-                (Some(rise), Some(fall)) => format!("({}, {})", nanoseconds(rise), nanoseconds(fall)),
-                (Some(only), None) | (None, Some(only)) => nanoseconds(only),
-                (None, None) => bail!("arc {input} to {output} of {} has no delay table", cell.name),
-            };
-            writeln!(text, "        ({} => {}) = {delays};", identifier(&input), identifier(&output))?;
+        for (input, output) in pairs {
+            let delays = specify_delays(cell, input, output, &paths)?;
+            writeln!(text, "        ({} => {}) = {delays};", identifier(input), identifier(output))?;
         }
         writeln!(text, "    endspecify")?;
     }
@@ -520,6 +573,143 @@ mod tests {
         let values: Vec<Vec<f64>> = (0..slew.len()).map(|i| (0..load.len()).map(|j| 1e-12 * (10 * i + j) as f64).collect()).collect();
         assert_eq!(typical(&Table { slew, load, values }), Some(1e-12 * (10 + column) as f64));
         assert_eq!(typical(&Table::default()), None);
+    }
+
+    /// A cell like ebufn_2 whose typical delays all differ: 11 and 12 ps from A, 31 and 32 ps
+    /// to turn Z on (rise, fall), 41 and 42 ps to turn it off (from 0, from 1).
+    fn ebufn() -> CellView {
+        let mut ebufn = cell("jostle_test_ebufn_2", &["A", "TE_B"], "Z", "(A)");
+        ebufn.pins[2].three_state = Some("(TE_B)".into());
+        let mut data = arc("A", "Z");
+        data.cell_rise = table(1.1e-11);
+        data.cell_fall = table(1.2e-11);
+        let mut enable = arc("TE_B", "Z");
+        enable.timing_type = TimingType::ThreeStateEnable;
+        enable.cell_rise = table(3.1e-11);
+        enable.cell_fall = table(3.2e-11);
+        let mut disable = arc("TE_B", "Z");
+        disable.timing_type = TimingType::ThreeStateDisable;
+        disable.cell_rise = table(4.1e-11);
+        disable.cell_fall = table(4.2e-11);
+        disable.rise_transition = Table::default();
+        disable.fall_transition = Table::default();
+        ebufn.arcs = vec![data, enable, disable];
+        ebufn
+    }
+
+    /// Drive a three-state model through every change of A and TE_B in Icarus with its specify
+    /// delays, and check the level of Z after each step and, where given, the delay of each change.
+    fn simulate_three_state(cell: &CellView, test: &str, delays: Option<[f64; 6]>) {
+        let model = verilog_model(cell).unwrap();
+        eprintln!("{model}");
+
+        // Step through (A, TE_B, Z at the end, index of the expected delay)
+        let steps = [(0, 1, "z", None), (0, 0, "0", Some(0)), (1, 0, "1", Some(1)), (1, 1, "z", Some(2)), (1, 0, "1", Some(3)), (0, 0, "0", Some(4)), (0, 1, "z", Some(5)), (1, 1, "z", None)];
+        let mut stimulus = String::new();
+        for (a, te_b, ..) in steps {
+            stimulus.push_str(&format!("        A = {a}; TE_B = {te_b};\n        #4 $display(\"STEP %b %b %b\", A, TE_B, Z);\n        #1;\n"));
+        }
+        let bench = format!(
+            "`timescale 1ns/1ps\nmodule bench;\n    reg A, TE_B;\n    wire Z;\n    {} dut(.A(A), .TE_B(TE_B), .Z(Z));\n    always @(Z) $display(\"CHANGE %0.4f %b\", $realtime, Z);\n    initial begin\n{stimulus}    end\nendmodule\n",
+            cell.name
+        );
+        let folder = folder(test);
+        std::fs::write(folder.join("model.v"), &model).unwrap();
+        std::fs::write(folder.join("bench.v"), bench).unwrap();
+        let compiled = Command::new("iverilog").args(["-g2012", "-gspecify", "-o", "bench.vvp", "bench.v", "model.v"]).current_dir(&folder).output().expect("iverilog must be on PATH");
+        let messages = format!("{}{}", String::from_utf8_lossy(&compiled.stdout), String::from_utf8_lossy(&compiled.stderr));
+        assert!(compiled.status.success() && messages.trim().is_empty(), "iverilog: {messages}");
+        let run = Command::new("vvp").args(["-n", "bench.vvp"]).current_dir(&folder).output().expect("vvp must be on PATH");
+        let stdout = String::from_utf8_lossy(&run.stdout);
+        assert!(run.status.success(), "vvp failed: {stdout}");
+
+        // Check the level after each step
+        let levels: Vec<&str> = stdout.lines().filter(|line| line.starts_with("STEP ")).collect();
+        assert_eq!(levels.len(), steps.len(), "vvp printed: {stdout}");
+        for (line, (a, te_b, z, _)) in levels.iter().zip(steps) {
+            eprintln!("{line}, expected Z {z}");
+            assert_eq!(*line, format!("STEP {a} {te_b} {z}"));
+        }
+
+        // Check the time of each change
+        let changes: Vec<(f64, &str)> = stdout
+            .lines()
+            .filter_map(|line| line.strip_prefix("CHANGE "))
+            .map(|change| change.split_once(' ').map(|(time, level)| (time.parse().unwrap(), level)).unwrap())
+            .filter(|(time, _)| *time >= 5.0)
+            .collect();
+        let expected: Vec<usize> = steps.iter().filter_map(|step| step.3).collect();
+        assert_eq!(changes.len(), expected.len(), "vvp printed: {stdout}");
+        if let Some(delays) = delays {
+            for ((time, level), (step, (.., z, index))) in changes.iter().zip(steps.iter().enumerate().filter(|(_, step)| step.3.is_some())) {
+                let delay = time - 5.0 * step as f64;
+                eprintln!("step {step}: Z to {level} after {delay:.4} ns, expected {:.4} ns", delays[index.unwrap()]);
+                assert_eq!(level, z);
+                assert!((delay - delays[index.unwrap()]).abs() < 0.5e-3, "step {step}: delay {delay} ns");
+            }
+        }
+        std::fs::remove_dir_all(folder).ok();
+    }
+
+    #[test]
+    fn three_state_model_turns_off_and_takes_six_delays() {
+        let mut ebufn = ebufn();
+        let model = verilog_model(&ebufn).unwrap();
+        println!("assign and specify lines of {}", ebufn.name);
+        assert!(model.contains("    assign Z = (TE_B) ? 1'bz : (A);\n"), "{model}");
+        assert!(model.contains("        (A => Z) = (0.0110, 0.0120);\n"), "{model}");
+        assert!(model.contains("        (TE_B => Z) = (0.0310, 0.0320, 0.0410, 0.0310, 0.0420, 0.0320);\n"), "{model}");
+        assert_eq!(model.matches("=>").count(), 2);
+
+        println!("the order of the arcs does not matter");
+        ebufn.arcs.swap(1, 2);
+        assert_eq!(verilog_model(&ebufn).unwrap(), model);
+
+        println!("Icarus: Z is off while TE_B is high and follows A while it is low, with delays in the order 0z to z0");
+        // Z changes to 0 (enable), 1 (A), z (disable from 1), 1 (enable), 0 (A), z (disable from 0)
+        simulate_three_state(&ebufn, "three-state", Some([0.032, 0.011, 0.042, 0.031, 0.012, 0.041]));
+
+        println!("an active-low control gives an inverted condition");
+        let mut einvp = ebufn.clone();
+        einvp.pins[2].three_state = Some("!TE".into());
+        einvp.pins[1].name = "TE".into();
+        einvp.arcs.iter_mut().filter(|arc| arc.related_pin == "TE_B").for_each(|arc| arc.related_pin = "TE".into());
+        let model = verilog_model(&einvp).unwrap();
+        assert!(model.contains("    assign Z = (~TE) ? 1'bz : (A);\n"), "{model}");
+        assert!(model.contains("        (TE => Z) = (0.0310, 0.0320, 0.0410, 0.0310, 0.0420, 0.0320);\n"), "{model}");
+    }
+
+    #[test]
+    fn negative_disable_delay_is_written_as_it_is() {
+        let mut ebufn = ebufn();
+        ebufn.arcs[2].cell_rise = table(-0.5e-11);
+        let model = verilog_model(&ebufn).unwrap();
+        println!("a disable delay of -5 ps stays negative");
+        assert!(model.contains("        (TE_B => Z) = (0.0310, 0.0320, -0.0050, 0.0310, 0.0420, 0.0320);\n"), "{model}");
+        println!("Icarus compiles it with no message and Z keeps its levels");
+        simulate_three_state(&ebufn, "negative-disable", None);
+    }
+
+    #[test]
+    fn three_state_arcs_without_their_control_fail() {
+        type Edit = fn(&mut CellView);
+        let cases: [(&str, Edit); 6] = [
+            ("no three_state_disable arc", |cell| cell.arcs.truncate(2)),
+            ("no three_state_enable arc", |cell| {
+                cell.arcs.remove(1);
+            }),
+            ("TE_B does not turn Z off", |cell| cell.pins[2].three_state = None),
+            ("A does not turn Z off", |cell| cell.arcs[2].related_pin = "A".into()),
+            ("both combinational and three-state", |cell| cell.arcs.push(arc("TE_B", "Z"))),
+            ("names EN, which is not an input", |cell| cell.pins[2].three_state = Some("EN".into())),
+        ];
+        for (expected, edit) in cases {
+            let mut cell = ebufn();
+            edit(&mut cell);
+            let error = verilog_model(&cell).err().unwrap_or_else(|| panic!("{expected}: written")).to_string();
+            println!("{expected}: {error}");
+            assert!(error.contains(expected), "expected {expected:?} in {error}");
+        }
     }
 
     #[test]
