@@ -141,6 +141,21 @@ Only a last line of `SIGNOFF PASS` means the libraries are signed off. `SIGNOFF 
 
 The libraries in `lib/` are generated files. `make libs` writes them again at the four shifts with all ten cells, together with their Verilog models in `lib/verilog/`. One model of a cell serves every shift. Its path delays are the fresh table entries at the index point nearest 20 ps input slew and 5 fF load, the largest over the arc's side states. Each kit cell keeps the kit cell's `cell_footprint`, and each of its outputs keeps the kit's `max_transition`. A domino cell is its own footprint, and its output takes the header's `default_max_transition`. `lib/sample/` holds the committed sample (nand3_1 at 0 and 50 mV), which `make check` builds again and signoff compares with the committed copy.
 
+### Three-state outputs
+
+A three-state output such as Z of ebufn_2 is written with the `three_state` condition of its kit cell and one `capacitance`, the mean of its rise and fall capacitance with the driver off. Every other output has no capacitance. The control pin of the output has two timing groups. The `three_state_enable` group holds all four tables, and the `three_state_disable` group holds cell_rise (0 to Z) and cell_fall (1 to Z) with no slew table, because the output has no slew once its driver is off. Three-state groups carry no `when`. OpenSTA reports Warning 1210 (missing rise_transition and fall_transition) for each disable group. The kit fills that place with a scalar table of zero, which the jostle library reader cannot read yet.
+
+In the Verilog model the output is assigned as `assign Z = (TE_B) ? 1'bz : (A);`, and the path from the control pin takes the six delays of Verilog, each from the typical entry of one table:
+
+| specify delay | table |
+|---|---|
+| 01 and z1 | cell_rise of the enable group |
+| 10 and z0 | cell_fall of the enable group |
+| 0z | cell_rise of the disable group |
+| 1z | cell_fall of the disable group |
+
+A control pin has no plain 0 to 1 edge, so 01 and 10 repeat the enable delays to keep every delay inside the range of its own tables. A disable delay can be negative at slow input slews, and it is written as it is.
+
 ## References
 
 The domino paper is "An optimization method for NBTI-aware design of domino logic circuits in nano-scale CMOS" (M. Houshmand Kaffashian, R. Lotfi, K. Mafinezhad, H. Mahmoodi). The aging gate delay slides are "Aging Gate Delay Model at Logic Circuit under NBTI Effect" (Guo Haixia, East China Normal University, 2016).
