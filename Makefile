@@ -46,12 +46,20 @@ selftest:
 	@$(STAGE) selftest scripts/test_checks.sh
 
 # c17 on every library, then a placed domino_or4 beside logic, an enabled OR4
-# that ABC must build from static cells, and logic that fits the complex gates
+# that ABC must build from static cells, logic that fits the complex gates, and
+# a net of two placed ebufn_2 whose load in OpenSTA must hold both Z pins
 map:
 	@$(STAGE) map bash -ec 'scripts/map_libraries.sh tests/fixtures/c17.v c17 build/map $(MAPPED); \
 		scripts/map_libraries.sh tests/cases/map_placed_or4.v map_placed_or4 build/map $(LIBRARIES); \
 		scripts/map_libraries.sh tests/cases/map_enable_or4.v map_enable_or4 build/map $(LIBRARIES); \
-		scripts/map_libraries.sh tests/cases/map_complex.v map_complex build/map $(LIBRARIES)'
+		scripts/map_libraries.sh tests/cases/map_complex.v map_complex build/map $(LIBRARIES); \
+		scripts/map_libraries.sh tests/cases/map_three_state.v map_three_state build/map $(LIBRARIES); \
+		status=0; \
+		for liberty in $(LIBRARIES); do \
+			place=$${liberty%.lib}; \
+			scripts/three_state_check.sh $$liberty build/map/$${place#/}/map_three_state.v || status=1; \
+		done; \
+		exit $$status'
 
 # Run signoff whole, print the pending list, then fail on either
 signoff:

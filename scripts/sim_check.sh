@@ -52,6 +52,8 @@ read -r -a outs <<<"$(echo $outputs)"
 # Write the testbench for every ordered pair of vectors
 # Each vector is held for one step and the outputs are compared at its end. The
 # first port is the leftmost bit, so that %b prints the ports in their order.
+# An output left at x or z fails even where the RTL agrees, because a three-state
+# net of these designs must always have one driver on.
 connect() {
     local bus=$1 index=$(($# - 2)) list=() port
     shift
@@ -74,7 +76,7 @@ module jostle_sim_bench;
     $top mapped ($(connect vector "${ins[@]}"), $(connect mapped_out "${outs[@]}"));
     ${top}_rtl rtl ($(connect vector "${ins[@]}"), $(connect rtl_out "${outs[@]}"));
 
-    integer first, second, checked, wrong;
+    integer first, second, checked, wrong, undriven;
     realtime applied, changed, slowest;
     always @(mapped_out) changed = \$realtime;
 
@@ -89,6 +91,9 @@ module jostle_sim_bench;
             if (mapped_out !== rtl_out) begin
                 wrong = wrong + 1;
                 if (wrong <= 20) \$display("MISMATCH vector %b after %b: mapped %b, rtl %b", next_vector, last_vector, mapped_out, rtl_out);
+            end else if (^mapped_out === 1'bx) begin
+                undriven = undriven + 1;
+                if (undriven <= 20) \$display("UNDRIVEN vector %b after %b: mapped and rtl %b", next_vector, last_vector, mapped_out);
             end
         end
     endtask
@@ -96,6 +101,7 @@ module jostle_sim_bench;
     initial begin
         checked = 0;
         wrong = 0;
+        undriven = 0;
         slowest = 0;
         vector = 0;
         #($step);
@@ -104,8 +110,9 @@ module jostle_sim_bench;
                 apply(first, vector);
                 apply(second, first);
             end
-        if (wrong == 0) \$display("VERDICT PASS %0d vectors, slowest settling %0.3f ns", checked, slowest);
-        else \$display("VERDICT FAIL %0d of %0d vectors differ", wrong, checked);
+        if (wrong == 0 && undriven == 0) \$display("VERDICT PASS %0d vectors, slowest settling %0.3f ns", checked, slowest);
+        else if (undriven == 0) \$display("VERDICT FAIL %0d of %0d vectors differ", wrong, checked);
+        else \$display("VERDICT FAIL %0d of %0d vectors differ and %0d leave an output at x or z", wrong, checked, undriven);
         \$finish;
     end
 endmodule
@@ -118,7 +125,7 @@ if ! iverilog -g2012 -gspecify -s jostle_sim_bench -o "$work/bench.vvp" "$work/b
 fi
 vvp -n "$work/bench.vvp" >"$work/run.log" 2>&1
 status=$?
-grep '^MISMATCH' "$work/run.log" | sed 's/^/    /'
+grep -E '^(MISMATCH|UNDRIVEN)' "$work/run.log" | sed 's/^/    /'
 verdict=$(grep '^VERDICT ' "$work/run.log")
 [ $status -eq 0 ] || fail "vvp exited with $status (log $work/run.log)"
 [ "$(grep -c '^VERDICT ' "$work/run.log")" -eq 1 ] || fail "the bench printed no single verdict (log $work/run.log)"

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Tests of the mapping check, the simulation check and the pending gate
+# Tests of the mapping, simulation, three-state net and pending checks
 set -uo pipefail
 
 work=$(mktemp -d)
@@ -66,6 +66,8 @@ expect_text "Assertion failed" "a library without cells fails" \
     $map "$work/none.lib" tests/fixtures/c17.v c17 "$work/c17.v"
 expect fail "a wrong top module fails" \
     $map $cases/map_gates.lib tests/fixtures/c17.v c18 "$work/c17.v"
+expect pass "two ebufn_2 placed by the source keep their shared net" \
+    $map $cases/map_three_state.lib $cases/map_three_state.v map_three_state "$work/three.v"
 
 echo "simulation check"
 sim=scripts/sim_check.sh
@@ -109,6 +111,10 @@ expect_text "exactly once" "an RTL without the top module fails" \
     $sim "$work/sim/c17.v" $cases/map_flop.v c17 $models
 expect_text "not a positive number" "a garbled step fails" \
     $sim "$work/sim/c17.v" tests/fixtures/c17.v c17 $models 1ns
+sed 's/\.TE_B(en_b)/.TE_B(en)/' $cases/map_three_state.v >"$work/float.v"
+$map $cases/map_three_state.lib "$work/float.v" map_three_state "$work/sim/float.v" >/dev/null
+expect_text "x or z" "a shared net that no buffer drives fails even where the RTL agrees" \
+    $sim "$work/sim/float.v" "$work/float.v" map_three_state $models
 
 echo "listed mapping misses"
 cp $cases/map_gates.lib "$work/good.lib"
@@ -139,6 +145,110 @@ cp $cases/map_gates.lib "$work/slowlib/good.lib"
 cp -r "$work/slow" "$work/slowlib/verilog"
 expect_text "differ" "a library whose models are too slow for the step fails" \
     env PENDING="$work/empty.pending" scripts/map_libraries.sh tests/fixtures/c17.v c17 "$work/map" "$work/slowlib/good.lib"
+
+echo "three-state net check"
+check=scripts/three_state_check.sh
+library=$cases/map_three_state.lib
+netlist=$work/three/map_three_state.v
+expect pass "the shared net and its two ebufn_2 map onto the test library and simulate" \
+    env PENDING="$work/empty.pending" scripts/map_libraries.sh $cases/map_three_state.v map_three_state "$work/three_map" $library
+$map $library $cases/map_three_state.v map_three_state "$netlist" >/dev/null
+expect pass "the net load holds both Z pins and every load pin" \
+    $check $library "$netlist"
+cp "${netlist%.v}.sta.log" "$work/report.txt"
+
+# Swap the rise and fall capacitance of the NAND2 load
+sed 's/rise_capacitance : 0.0024; fall_capacitance : 0.0022;/rise_capacitance : 0.0022; fall_capacitance : 0.0024;/' $library >"$work/swapped.lib"
+expect pass "a load pin with the larger fall capacitance passes" \
+    $check "$work/swapped.lib" "$netlist"
+
+# Replay the saved report against edited libraries and reports
+mkdir -p "$work/fake"
+printf '%s\n' '#!/usr/bin/env bash' 'sleep "${FAKE_STA_SLEEP:-0}"' 'cat "$FAKE_STA_REPORT"' 'exit "${FAKE_STA_STATUS:-0}"' >"$work/fake/sta"
+chmod +x "$work/fake/sta"
+replay() {
+    local report=$1
+    shift
+    env STA="$work/fake/sta" FAKE_STA_REPORT="$report" "$@"
+}
+edited() {
+    sed "$2" $library >"$work/$1.lib"
+}
+expect pass "the saved report passes on its own library" \
+    replay "$work/report.txt" $check $library "$netlist"
+
+# Give each Z pin 0.2 aF or 0.3 aF more, against 0.5 aF of rounding on the sum
+edited z_inside 's/capacitance : 0.0026;/capacitance : 0.0026002;/'
+expect pass "a library sum just inside the rounding allowance passes" \
+    replay "$work/report.txt" $check "$work/z_inside.lib" "$netlist"
+edited z_past 's/capacitance : 0.0026;/capacitance : 0.0026003;/'
+expect_text "less than the 0.005201 pF of the two ebufn_2 Z pins" "a report short of the Z pins by just more than the rounding allowance fails" \
+    replay "$work/report.txt" $check "$work/z_past.lib" "$netlist"
+sed 's/^ Pin capacitance: .*/ Pin capacitance: 0.002700-0.002900/' "$work/report.txt" >"$work/no_z.txt"
+expect_text "Z pins are left out" "a net load without the Z pins fails" \
+    replay "$work/no_z.txt" $check $library "$netlist"
+
+# Move one end of the NAND2 load by 0.4 aF or 0.6 aF, up on the rise and down on the fall
+edited rise_inside 's/rise_capacitance : 0.0024;/rise_capacitance : 0.0024004;/'
+expect pass "an upper end just inside the rounding allowance passes" \
+    replay "$work/report.txt" $check "$work/rise_inside.lib" "$netlist"
+edited rise_past 's/rise_capacitance : 0.0024;/rise_capacitance : 0.0024006;/'
+expect_text "beyond the rounding allowance" "a report whose upper end is short by just more than the allowance fails" \
+    replay "$work/report.txt" $check "$work/rise_past.lib" "$netlist"
+edited fall_inside 's/fall_capacitance : 0.0022;/fall_capacitance : 0.0021996;/'
+expect pass "a lower end just inside the rounding allowance passes" \
+    replay "$work/report.txt" $check "$work/fall_inside.lib" "$netlist"
+edited fall_past 's/fall_capacitance : 0.0022;/fall_capacitance : 0.0021994;/'
+expect_text "beyond the rounding allowance" "a report whose lower end is over by just more than the allowance fails" \
+    replay "$work/report.txt" $check "$work/fall_past.lib" "$netlist"
+sed '/^ u_second\/Z /d; s/^ Number of drivers: 2/ Number of drivers: 1/; s/^ Number of pins: 4/ Number of pins: 3/' "$work/report.txt" >"$work/one_driver.txt"
+expect_text "1 driver pins" "a net with one ebufn_2 driver fails" \
+    replay "$work/one_driver.txt" $check $library "$netlist"
+sed 's/^ u_first\/Z / u_second\/Z /' "$work/report.txt" >"$work/twice.txt"
+expect_text "listed twice" "one ebufn_2 listed twice fails" \
+    replay "$work/twice.txt" $check $library "$netlist"
+
+# Break the report
+sed '/^Net /,/^Load pins/d' "$work/report.txt" >"$work/no_net.txt"
+expect_text "no Net section" "a report without report_net fails" \
+    replay "$work/no_net.txt" $check $library "$netlist"
+sed '/^ Pin capacitance: /d' "$work/report.txt" >"$work/no_pin_cap.txt"
+expect_text "no pin capacitance" "a report_net without its pin capacitance fails" \
+    replay "$work/no_pin_cap.txt" $check $library "$netlist"
+sed 's/^ Pin capacitance: 0\.0079/ Pin capacitance: 0.OO79/' "$work/report.txt" >"$work/garbled.txt"
+expect_text "cannot be parsed" "a garbled pin capacitance fails" \
+    replay "$work/garbled.txt" $check $library "$netlist"
+sed 's/^ y output port pin/ y output wire pin/' "$work/report.txt" >"$work/odd_load.txt"
+expect_text "cannot be parsed" "a load pin line that cannot be parsed fails" \
+    replay "$work/odd_load.txt" $check $library "$netlist"
+{ echo 'Warning 1210: map_three_state.lib line 118, missing rise_transition.'; cat "$work/report.txt"; } >"$work/warned.txt"
+expect_text "warnings or errors" "an OpenSTA warning fails" \
+    replay "$work/warned.txt" $check $library "$netlist"
+expect_text "exited with 1" "an OpenSTA exit status fails" \
+    env FAKE_STA_STATUS=1 STA="$work/fake/sta" FAKE_STA_REPORT="$work/report.txt" $check $library "$netlist"
+expect_text "timed out" "an OpenSTA run that does not end fails" \
+    env FAKE_STA_SLEEP=5 STA_TIMEOUT=1 STA="$work/fake/sta" FAKE_STA_REPORT="$work/report.txt" $check $library "$netlist"
+
+# Break the inputs
+edited no_transition '/rise_transition (slew_load) { values ("0.010, 0.010", "0.010, 0.010"); }/d'
+expect_text "warnings or errors" "a disable arc without transition tables fails on the OpenSTA warning" \
+    $check "$work/no_transition.lib" "$netlist"
+edited no_z_cap 's/ *capacitance : 0.0026;//'
+expect_text "pin Z of sky130_fd_sc_hd__ebufn_2 has no capacitance" "a library whose Z has no capacitance fails" \
+    $check "$work/no_z_cap.lib" "$netlist"
+expect_text "no sky130_fd_sc_hd__ebufn_2" "a library without ebufn_2 fails" \
+    $check $cases/map_gates.lib "$netlist"
+expect_text "is missing" "a missing library fails" \
+    $check $cases/map_absent.lib "$netlist"
+expect_text "is missing" "a missing netlist fails" \
+    $check $library "$work/three/absent.v"
+awk '/u_second/ { second = 1 } second && /\.Z\(shared\)/ { sub(/shared/, "apart"); second = 0 } { print }' "$netlist" >"$work/three/apart.v"
+expect_text "drives apart" "two ebufn_2 on separate nets fail" \
+    $check $library "$work/three/apart.v"
+expect_text "is not found" "a missing OpenSTA fails" \
+    env STA="$work/absent/sta" $check $library "$netlist"
+expect_text "unbalanced braces" "a truncated library fails" \
+    $check "$work/cut.lib" "$netlist"
 
 echo "pending gate"
 gate() {

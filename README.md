@@ -100,10 +100,10 @@ The header comment of the file names the command, every measured figure and the 
 | ngspice 45 | every simulation |
 | sky130A PDK in `$PDK_ROOT` (required) | device models (`libs.tech/combined`), cell netlists and Liberty headers |
 | Yosys with ABC | mapping check of every written library |
-| OpenSTA (`sta`) | reading the libraries, run by signoff |
+| OpenSTA (`sta`) | reading the libraries, run by signoff and by the map stage |
 | Icarus Verilog (`iverilog`, `vvp`) | simulation of the Verilog models, run by signoff and by the map stage |
 | `signoff` | sign-off of the libraries, the rebuilt sample and the planted faults |
-| GNU make, patch, awk, git | `make check`, and signoff for the planted faults and the list of tracked files |
+| GNU make, patch, gawk, git | `make check`, and signoff for the planted faults and the list of tracked files |
 | `kill` (procps) | the signal test of `jostle` with a stand-in ngspice |
 
 The project needs `signoff` installed on the machine. Its configuration is `signoff/jostle.toml`, which includes the locked `signoff/jostle.limits.toml`.
@@ -121,15 +121,19 @@ The crates are those that the specification names (clap, nom, nalgebra, rayon) p
 | netlist | `jostle netlist` at every corner, which writes the netlists that signoff simulates |
 | unseen | `jostle unseen`: the four libraries must hold the same cells and arcs and every cell that signoff judges, then 24 fixed-seed points per arc and edge, half of them where aged minus fresh delay bends most, clear of every grid line and shift, against direct aged runs; 5% or 2 ps on delay and slew, 1 ps on aged minus fresh delay |
 | sample | characterises nand3_1 afresh into `build/char` and writes `build/sample/jostle_tt_dv0mV.lib` and `jostle_tt_dv50mV.lib` |
-| selftest | tests of the mapping check, the simulation check and the pending gate |
-| map | maps ISCAS-85 c17 (`tests/fixtures/c17.v`) with Yosys onto every library in `lib/` and `build/sample/`, and onto the libraries in `lib/` a design that places domino_or4 by name beside static logic (`tests/cases/map_placed_or4.v`) an enabled OR4 that ABC must build from static cells (`tests/cases/map_enable_or4.v`) and logic that fits o21ai_2, mux2i_1 and xnor2_1 (`tests/cases/map_complex.v`), then simulates each mapped netlist against the RTL and prints the cells that each mapping used |
+| selftest | tests of the mapping check, the simulation check, the three-state net check and the pending gate |
+| map | maps ISCAS-85 c17 (`tests/fixtures/c17.v`) with Yosys onto every library in `lib/` and `build/sample/`, and onto the libraries in `lib/` a design that places domino_or4 by name beside static logic (`tests/cases/map_placed_or4.v`), an enabled OR4 that ABC must build from static cells (`tests/cases/map_enable_or4.v`), logic that fits o21ai_2, mux2i_1 and xnor2_1 (`tests/cases/map_complex.v`) and a net driven by two ebufn_2 placed by name (`tests/cases/map_three_state.v`), then simulates each mapped netlist against the RTL, prints the cells that each mapping used and times the three-state net in OpenSTA |
 | signoff | `signoff run signoff/jostle.toml`, whole |
 | pending | prints `signoff/pending` and refuses any accuracy check on it |
 | histogram | draws the error histogram of the fresh tables against the kit's, from signoff's `models/reference.tt.csv`, into `build/histograms/` |
 
 The mapping check fails when a mapped netlist holds a cell that is not in the library, or a domino cell that its source did not place. A missing or unreadable library always fails.
 
-Each mapped netlist is then simulated in Icarus Verilog with `-gspecify`, using the Verilog models in the `verilog/` folder beside the library, against the RTL (`scripts/sim_check.sh`). The testbench applies every ordered pair of input vectors, holds each vector for 1 ns and compares every output at the end of the step, about five times the 0.18 ns in which mapped c17 settles with fresh delays. `SIM_STEP` sets another step in ns. A mismatch fails the stage and prints the vectors, and so do a missing model, a compile error and a testbench that prints no verdict.
+Each mapped netlist is then simulated in Icarus Verilog with `-gspecify`, using the Verilog models in the `verilog/` folder beside the library, against the RTL (`scripts/sim_check.sh`). The testbench applies every ordered pair of input vectors, holds each vector for 1 ns and compares every output at the end of the step, about five times the 0.18 ns in which mapped c17 settles with fresh delays. `SIM_STEP` sets another step in ns. A mismatch fails the stage and prints the vectors, and so do a missing model, a compile error and a testbench that prints no verdict. An output left at x or z also fails, even where the RTL agrees, because no design of the stage may leave a net undriven.
+
+The three-state design drives one net from two ebufn_2 whose enables are opposite, so that exactly one of them drives it at a time. The net goes to output `y` and to a NAND2 input. `scripts/three_state_check.sh` reads each library and its mapped netlist into OpenSTA with `sta/three_state_net.tcl`, which sets a 20 ps input slew and a 0.5 fF load on every output, reports the shared net with `report_net` and times a path from an input through each ebufn_2 to `y`. The pin capacitance that `report_net` prints must equal the sum over every pin of the net, taken from the same Liberty file for rise and fall, plus the port load, within half a unit of the last printed digit. That sum includes the `capacitance` of both Z pins, because OpenSTA adds the driver's own pin capacitance to the net and the ebufn_2 tables are indexed by that total. The check fails on any OpenSTA warning or error, a missing tool or file, a missing report section, a line it cannot parse, a Z pin without `capacitance` and a run longer than 120 s. `STA` names another OpenSTA program and `STA_TIMEOUT` another limit in seconds.
+
+The libraries in `lib/` do not hold ebufn_2 yet, so the map stage fails on the three-state design until they do.
 
 Only a last line of `SIGNOFF PASS` means the libraries are signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, and CI accepts it. CI fails when signoff fails, when an unseen point misses, or when an accuracy check stands on the pending list: a delay or slew item of the signoff arcs check, a reference item, or a project row whose key starts with `accuracy:`.
 
