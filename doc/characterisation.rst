@@ -13,7 +13,7 @@ The Id-Vg test (``tests/idvg.rs``) proves the rewrite on one ``sky130_fd_pr__pfe
 Decks
 -----
 
-Two deck templates are used, ``templates/arc.sp`` for delay and slew and ``templates/pincap.sp`` for input capacitance. Each deck loads the kit's ``tt`` section of ``libs.tech/combined/sky130.lib.spice`` line by line instead of through ``.lib``, includes the aged subcircuit, and steps through its points in one ``.control`` block with ``alterparam`` and ``reset``. A deck holds at most 24 points, and the decks of a cell run in parallel, one ngspice process of one thread per worker. A deck whose text was run before is read back from the run cache, ``run/cache`` beside the ``--char`` folder (``out/run/cache`` by default).
+Two deck templates serve every cell, ``templates/arc.sp`` for delay and slew and ``templates/pincap.sp`` for pin capacitance, and the domino and three-state cells have testbenches of their own (see below). Each deck loads the kit's ``tt`` section of ``libs.tech/combined/sky130.lib.spice`` line by line instead of through ``.lib``, includes the aged subcircuit, and steps through its points in one ``.control`` block with ``alterparam`` and ``reset``. A deck holds at most 24 points, and the decks of a cell run in parallel, one ngspice process of one thread per worker. A deck whose text was run before is read back from the run cache, ``run/cache`` beside the ``--char`` folder (``out/run/cache`` by default).
 
 .. list-table::
    :header-rows: 1
@@ -134,6 +134,55 @@ The scan of ``jostle char domino_or8 --jobs 6`` at commit f3e20a7 ran all 255 se
      - one input high, 230.54 ps
 
 With every input high, domino_or8 evaluates in 154.26 ps fresh, 5.96 ps slower than with three inputs high, so its three-high group matters more than domino_or4's. The states named in the table are the first of their class in the scan (IN0 alone, IN0 to IN2, and so on).
+
+Three-state cells
+-----------------
+
+sky130_fd_sc_hd__ebufn_2 drives Z from A while TE_B is low, and Z is off while TE_B is high. The kit's ``three_state`` condition (``TE_B``) names the enable pin and its off level, and the function (``A``) gives the levels of the other inputs that drive Z high and low. Three templates serve the cell beside ``templates/arc.sp``, which times A to Z with TE_B low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Testbench
+     - Tables
+   * - Z capacitance with the driver off
+     - ``templates/pincap.sp`` drives Z itself with TE_B high, once with A low and once with A high. Rise and fall each take the larger of the two states, and the pin gets one ``capacitance``, their mean
+     - ``capacitance`` of Z
+   * - enable (``templates/three_state_enable.sp``)
+     - Z is held at the rail it leaves through a switch of 1 ohm, which opens 20 ps before TE_B starts to fall. Each point runs twice, A high (Z rises from ground) and A low (Z falls from VDD). Delay and slew are measured as for any arc
+     - cell_rise (Z to 1) and cell_fall (Z to 0), with their slews
+   * - disable (``templates/three_state_disable.sp``)
+     - Z is held by a source at 90% of VDD with A high, and at 10% with A low. The current into that source is read as TE_B starts to rise. The disable time runs from TE_B at 50% until that current has fallen to 10% of its enabled value, and the slew is the time in which it falls from 80% to 20%
+     - cell_rise (0 to Z, A low) and cell_fall (1 to Z, A high), with their slews
+
+OpenSTA adds the capacitance of every pin on a net to the load, the driving Z pin's own included, and looks that sum up in the table. The tables of Z are therefore indexed by the whole net: a table load L is simulated with L less Z's capacitance at that shift on the output. The index starts from the kit's loads plus Z's fresh capacitance, 3.535 fF to 128.472 fF. The disable bench holds Z by a source, so its tables do not depend on load, and pruning leaves them two load lines.
+
+The disable group needs slew tables although no output voltage moves when the driver turns off. OpenSTA warns on a disable group without them, and signoff refuses a slew of zero. The time in which the driver's current dies away is a measured figure of the cell that answers both, and the header's slew thresholds define it as they define every slew. The enable and disable benches each check their own start. An enable output that does not sit within 1% of VDD of the rail it leaves when TE_B moves is an error, and so is a disable current of the wrong sign, which would mean a swapped bench. A current still above 2% of its enabled value at the end of the window runs again with the window doubled. The disable window is the ramp plus 0.4 ns and its largest step 0.5 ps, since no load sets it.
+
+``tests/three_state.rs`` checks each figure once against a second source, in the run of ``cargo test --release --test three_state`` at commit 28d73ab:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - jostle
+     - Second source
+   * - disable time and slew, stand-in cell of 10 fF and 5 kohm (1 to Z) or 10 kohm (0 to Z)
+     - 114.944 ps and 69.328 ps, 230.073 ps and 138.643 ps
+     - hand calculation RC ln 10 and RC ln 4: 115.129 ps and 69.315 ps, 230.259 ps and 138.629 ps
+   * - Z capacitance with TE_B high and A low
+     - rise 2.5097 fF, fall 2.5089 fF
+     - small-signal average over 19 bias points, 2.6189 fF
+   * - Z capacitance with TE_B high and A high
+     - rise 3.1751 fF, fall 2.8945 fF
+     - small-signal average, 3.0984 fF
+
+The stand-in replaces the cell by a 10 fF store that a switch ties to A's level until TE_B passes half the supply, and that then discharges through the resistor into the held output. A threshold of 20% instead of 10% would give RC ln 5, and swapped edges would swap the two times. Below a threshold of Z the pMOS stack of ebufn_2 strands its inner node, so the charge and the small-signal average part by a few percent, as they do on inputs.
+
+Before the grid was filled, one point of each table was compared with signoff's own run. signoff simulates the index value itself as the load on Z and starts an enabled output at the other rail. With the same load on Z (Z's capacitance set to zero in the bench), the enable bench gives 122.14 ps and 92.21 ps slew for Z to 0 at 10 ps and 22.64 fF, where signoff gave 120.4 ps and 92.23 ps. For Z to 1 at 122.5 ps and 128.2 fF it gives 1083.19 ps and 1395.89 ps against signoff's 1082 ps and 1398 ps. A hand deck of A to Z fall at 10 ps and 3.254 fF gave 97.45 ps, and signoff 97.44 ps. signoff does not simulate three_state_disable groups, so the stand-in above checks the disable bench instead.
+
+signoff's own load differs from the load the tables are indexed by, so its arcs check finds the tables of Z faster than its runs at light loads by the delay that Z's own 3 fF adds. At 3.254 fF, A to Z fall takes 82.5 ps with 0.5 fF on Z and 97.4 ps with 3.254 fF. OpenSTA with the kit's library looks up 3.25 fF for a 0.5 fF port load on Z (``report_dcalc``), so a table indexed by the external load alone would time that net 15 ps slow. The project keeps the tables as OpenSTA reads them. The items of signoff that fail only for this reason stand on ``signoff/pending`` with a reason that begins with ``tool:``, and the unseen check, which runs the project's own benches at 24 points per arc and edge, stands in for them.
 
 Results at tt
 -------------

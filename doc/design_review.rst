@@ -26,17 +26,17 @@ Before any design work the plan went through a design review that worked concret
      - Three-state enable measured with Z starting at mid-rail. Z at 0.9 V is already at 50% and never crosses 20% or 80%, so the slew is missing and ebufn_2 drops out of the library. signoff starts an enabled output at the other rail.
      - high
      - Z is held at the other rail through a switch that opens before the TE_B edge, and one grid point is compared with signoff before the grid is filled.
-     - Not built yet: ebufn_2 characterisation.
+     - ``templates/three_state_enable.sp``, ``enable_points_read_the_rise_first_and_start_at_the_other_rail`` in ``src/char/measure.rs``, and ``enable_and_disable_at_signoff_points`` in ``tests/three_state.rs``, which gives signoff's own figures within 1.7 ps at signoff's load (see Three-state cells in ``doc/characterisation.rst``). Every enable group of ebufn_2 is in signoff's arcs check at the four corners, with the items of row T1 listed.
    * - 4
      - Three-state disable into 1 kohm. The pull-up delivers about 92 uA, so Z sits near 0.1 V before TE_B moves and "Z left its rail by 10%" is true at once.
      - high
      - Z is held 10% of VDD from the driven rail by a source, and the disable time ends when the current the cell drives into Z falls to 10% of its enabled value.
-     - Not built yet: ebufn_2 characterisation.
+     - ``templates/three_state_disable.sp``, ``disable_bench_matches_a_hand_calculation`` in ``tests/three_state.rs`` (a 10 fF store and 5 or 10 kohm in place of the cell, within 0.19 ps of RC ln 10), ``disable_points_take_one_to_z_from_the_output_high`` in ``src/char/measure.rs``, and the unseen stage of ``make check``. signoff does not simulate disable groups.
    * - 5
      - ebufn_2 driving one nand3_1 pin. OpenSTA looks up 7.86 fF including Z's own 2.75 fF and reports about 131 ps, where the circuit gives 106 ps. Comparing report_checks on calc's SDF with calc only repeats calc's own values.
      - high
      - Z tables are indexed by the external capacitance plus Z's own, as the kit's are. calc adds the driver pin capacitance, and calc is compared with OpenSTA's own delay calculation without SDF on a design with a net driven by ebufn_2.
-     - Not built yet: ebufn_2 characterisation and calc.
+     - Built for the tables: ``a_three_state_output_counts_its_own_capacitance_in_the_load`` in ``src/char/measure.rs``, ``off_state_capacitance_agrees_with_small_signal_average`` in ``tests/three_state.rs``, and the map stage of ``make check``, where ``scripts/three_state_check.sh`` requires OpenSTA's ``report_net`` of a net driven by two ebufn_2 to hold both Z pins' capacitance with every library. Not built yet: calc.
    * - 6
      - Every sensitising side state of the domino CLK arcs. domino_or8 CLK rise and fall have 255 states each, which gives 518 tables and 356 core-minutes at one corner.
      - high
@@ -271,7 +271,37 @@ S1 was found while ``jostle size`` was written, and D1 and D2 while domino_or4 w
      - Two runs that share a missing run folder both make it in their write check, and the first to clean up removes it between the other's mkdir and its test file, so the other stops with "cannot write in .../run: No such file or directory". A clean-clone CI run at 34ba1c6 failed this way in ``two_runs_sharing_a_run_root_give_their_own_results``.
      - medium
      - The write check makes the folder again when it vanishes between the two steps, at most five times. Cleanup removes only empty folders, so a folder in use is never taken away.
-     - ``checks_that_share_a_missing_folder_all_pass`` in ``src/output.rs`` (four threads, 200 rounds; it fails at once with a single try), and ``two_runs_sharing_a_run_root_give_their_own_results`` in ``tests/ngspice_faults.rs``.
+     - ``checks_that_share_a_missing_folder_all_pass`` in ``src/output.rs`` (four threads, 200 rounds; it fails at once with a single try), and ``two_runs_sharing_a_run_root_give_their_own_results`` in ``tests/ngspice_faults.rs``. The test later failed once with "File exists", when the folder that ``create_dir_all`` found made was removed before it looked again. That error is now taken for the same race and retried.
+
+Three-state cells
+-----------------
+
+The cases below were found while ebufn_2 was characterised.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - signoff places the table load itself on Z, while OpenSTA adds Z's own capacitance to the net load that it looks up (3.25 fF for a 0.5 fF port load with the kit's library). The tables of Z, indexed by the whole net as row 5 asks, are then faster than signoff's runs at light loads. In signoff's run on the libraries of commit 28d73ab, 33 of its 1464 arcs items missed, all on A to Z and the enable group of ebufn_2, for example the enable rise at 80 mV, 0.5586 ns and 3.535 fF: 204.02 ps in the table against 258.80 ps.
+     - high
+     - None in the project. The tables stay as OpenSTA reads them, and the four rows of signoff's items on Z stand on ``signoff/pending`` with reasons that begin with ``tool:``. The pending gate accepts such a row only for the delay or slew of one named cell. The unseen check stands in for these items.
+     - ``signoff_misses_on_z_come_from_its_load`` in ``tests/three_state.rs``: at four of those points jostle's bench gives signoff's figure within 5% or 2 ps with signoff's load, and the table's figure with Z's capacitance taken off. ``scripts/test_checks.sh`` holds the tool-row cases of the pending gate.
+   * - T2
+     - A disable group with cell_rise and cell_fall alone makes OpenSTA print Warning 1210 (missing rise_transition and fall_transition), and the kit's scalar slew of zero fails signoff's liberty check, which refuses a slew of zero or less.
+     - medium
+     - The disable group's slew tables hold the time in which the driver's current falls from 80% to 20% of its enabled value, measured in the disable bench beside the disable time.
+     - ``disable_bench_matches_a_hand_calculation`` (RC ln 4) and ``opensta_and_yosys_read_it_at_every_kit_header`` in ``src/liberty/writer.rs``, and the liberty check of signoff.
+   * - T3
+     - Z's charge with the driver off depends on A, because one transistor of the output stack stays on and adds its inner node: 2.51 fF with A low, 3.18 fF rise and 2.89 fF fall with A high. OpenSTA reads one figure for every state.
+     - low
+     - Rise and fall each take the larger of the two states, so a bus is timed with the larger load, and the pin's ``capacitance`` is their mean, which is also the figure the tables subtract.
+     - ``off_state_capacitance_agrees_with_small_signal_average`` in ``tests/three_state.rs``, which compares both states with a small-signal average.
 
 Complex kit cells
 -----------------

@@ -41,13 +41,19 @@ pub fn check_folder(folder: &Path) -> Result<()> {
 
     // Another run's check may remove an empty folder that both made, between
     // this check's mkdir and its open, so a vanished folder is made again.
+    // create_dir_all reports "File exists" when the folder it found made goes
+    // before it can look again, and that is the same race.
     let probe = folder.join(format!(".jostle-write-check-{}-{}", std::process::id(), PROBES.fetch_add(1, Ordering::Relaxed)));
     let mut outcome = Err(anyhow::anyhow!("no attempt"));
     for _ in 0..ATTEMPTS {
         outcome = std::fs::create_dir_all(folder)
             .with_context(|| format!("cannot make folder {}", folder.display()))
             .and_then(|_| std::fs::OpenOptions::new().write(true).create_new(true).open(&probe).with_context(|| format!("cannot write in {}", folder.display())));
-        let vanished = outcome.as_ref().err().and_then(|error| error.downcast_ref::<std::io::Error>()).is_some_and(|error| error.kind() == std::io::ErrorKind::NotFound);
+        let vanished = outcome
+            .as_ref()
+            .err()
+            .and_then(|error| error.downcast_ref::<std::io::Error>())
+            .is_some_and(|error| matches!(error.kind(), std::io::ErrorKind::NotFound | std::io::ErrorKind::AlreadyExists));
         if !vanished {
             break;
         }

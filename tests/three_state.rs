@@ -4,7 +4,10 @@ mod common;
 
 use jostle::char::{self, measure::{Bench, Drive, Edges, Point, Request}, ArcKind};
 use jostle::kit;
+use jostle::char::grid;
+use jostle::liberty::tables;
 use jostle::liberty::verilog::parse_function;
+use jostle::model::{Table, TimingType};
 use std::collections::BTreeMap;
 use std::path::PathBuf;
 
@@ -30,11 +33,13 @@ fn ebufn_bench(name: &str, own: f64) -> Bench {
 }
 
 fn run(bench: &Bench, kind: ArcKind, points: &[Point]) -> Vec<Edges> {
-    let levels = BTreeMap::new();
-    let positive = kind == ArcKind::ThreeStateDisable;
-    let probe = Request::probe("TE_B", "Z", &levels, positive, &[0.01e-9, 1.5e-9], &[3.25e-15, 128.2e-15], 0.08, "probe".into()).in_bench(kind);
+    // A to Z runs with TE_B low, the TE_B arcs in their own benches
+    let related = if kind == ArcKind::Combinational { "A" } else { "TE_B" };
+    let levels = if kind == ArcKind::Combinational { BTreeMap::from([("TE_B".to_string(), false)]) } else { BTreeMap::new() };
+    let positive = kind != ArcKind::ThreeStateEnable;
+    let probe = Request::probe(related, "Z", &levels, positive, &[0.01e-9, 1.5e-9], &[3.535e-15, 128.5e-15], 0.08, "probe".into()).in_bench(kind);
     let drive = if kind == ArcKind::ThreeStateDisable { Drive::PROBE } else { bench.drives(&[probe], "drive").unwrap()[0] };
-    let request = Request { related: "TE_B", pin: "Z", levels: &levels, positive, drive, points: points.to_vec(), label: format!("{EBUFN} TE_B to Z"), kind };
+    let request = Request { related, pin: "Z", levels: &levels, positive, drive, points: points.to_vec(), label: format!("{EBUFN} {related} to Z"), kind };
     bench.run_requests(&[request], "three-state").unwrap().remove(0)
 }
 
@@ -121,5 +126,73 @@ fn off_state_capacitance_agrees_with_small_signal_average() {
         for value in [rise, fall] {
             assert!((value / mean - 1.0).abs() < 0.1, "{:.4} fF against {:.4} fF", value * 1e15, mean * 1e15);
         }
+    }
+}
+
+/// The committed tables of Z at one point, bilinear in slew and load.
+fn table_at(millivolts: u32, kind: TimingType, related: &str, point: &Point) -> Edges {
+    let library = tables::read_library(std::path::Path::new(&format!("lib/jostle_tt_dv{millivolts}mV.lib"))).unwrap();
+    let arc = library.arcs.iter().find(|arc| arc.cell == EBUFN && arc.related == related && arc.timing_type == kind).unwrap();
+    let at = |table: &Option<Table>| {
+        let table = table.as_ref().unwrap();
+        grid::bilinear(&table.slew, &table.load, &table.values, point.slew, point.load).unwrap()
+    };
+    Edges { rise_delay: at(&arc.cell_rise), fall_delay: at(&arc.cell_fall), rise_slew: at(&arc.rise_transition), fall_slew: at(&arc.fall_transition) }
+}
+
+/// Items of signoff's arcs check that missed on Z in its run on the
+/// libraries of commit 28d73ab, each with the figure signoff's ngspice gave:
+/// the shift (mV), arc, figure, input slew, load and value (s).
+const SIGNOFF_MISSES: [(u32, &str, &str, f64, f64, f64); 4] = [
+    (80, "TE_B", "rise delay", 0.5586e-9, 3.535e-15, 258.8e-12),
+    (20, "TE_B", "rise slew", 0.9692e-9, 5.239e-15, 186.2e-12),
+    (0, "A", "fall slew", 1.075e-9, 22.92e-15, 109.0e-12),
+    (50, "A", "fall slew", 0.4665e-9, 6.188e-15, 45.25e-12),
+];
+
+fn figure(edges: &Edges, name: &str) -> f64 {
+    match name {
+        "rise delay" => edges.rise_delay,
+        "fall delay" => edges.fall_delay,
+        "rise slew" => edges.rise_slew,
+        "fall slew" => edges.fall_slew,
+        _ => panic!("no figure {name}"),
+    }
+}
+
+fn bound(value: f64) -> f64 {
+    (0.05 * value.abs()).max(2e-12)
+}
+
+#[test]
+fn signoff_misses_on_z_come_from_its_load() {
+    // Z's own capacitance as the libraries write it, the larger of the two A states
+    let signoff_load = ebufn_bench("signoff-load", 0.0);
+    let own: Vec<(f64, f64)> = [0, 20, 50, 80]
+        .iter()
+        .map(|&millivolts| {
+            let library = tables::read_library(std::path::Path::new(&format!("lib/jostle_tt_dv{millivolts}mV.lib"))).unwrap();
+            (millivolts as f64 * 1e-3, library.output_capacitance[&(EBUFN.to_string(), "Z".to_string())])
+        })
+        .collect();
+    let mut table_load = ebufn_bench("table-load", 0.0);
+    table_load.three_state.as_mut().unwrap().own = own;
+
+    for (millivolts, related, name, slew, load, signoff) in SIGNOFF_MISSES {
+        let point = Point { slew, load, shift: millivolts as f64 * 1e-3 };
+        let kind = if related == "A" { ArcKind::Combinational } else { ArcKind::ThreeStateEnable };
+        let timing = if related == "A" { TimingType::Combinational } else { TimingType::ThreeStateEnable };
+        let plain = figure(&run(&signoff_load, kind, &[point])[0], name);
+        let counted = figure(&run(&table_load, kind, &[point])[0], name);
+        let table = figure(&table_at(millivolts, timing, related, &point), name);
+        println!(
+            "{related} to Z {name} at {point}: signoff {:.2} ps, jostle with that load on Z {:.2} ps; table {:.2} ps, jostle with Z's own capacitance taken off {:.2} ps",
+            signoff * 1e12,
+            plain * 1e12,
+            table * 1e12,
+            counted * 1e12
+        );
+        assert!((plain - signoff).abs() <= bound(signoff), "the bench disagrees with signoff at signoff's load");
+        assert!((counted - table).abs() <= bound(counted), "the table disagrees with the bench at its own load");
     }
 }

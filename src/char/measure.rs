@@ -80,9 +80,15 @@ pub struct ThreeState {
 }
 
 impl ThreeState {
-    /// The output's own capacitance at a shift.
+    /// The output's own capacitance at a shift: as measured at a shift of
+    /// the characterisation, and between them quadratic in the shift, as the
+    /// tables are interpolated.
     pub fn own_at(&self, shift: f64) -> Result<f64> {
-        self.own.iter().find(|(at, _)| (at - shift).abs() < 1e-12).map(|(_, capacitance)| *capacitance).with_context(|| format!("{} has no own capacitance at {:.1} mV", self.pin, shift * 1e3))
+        if let Some((_, capacitance)) = self.own.iter().find(|(at, _)| (at - shift).abs() < 1e-12) {
+            return Ok(*capacitance);
+        }
+        let (shifts, values): (Vec<f64>, Vec<f64>) = self.own.iter().copied().unzip();
+        super::grid::quadratic(&shifts, &values, shift).with_context(|| format!("{} has no own capacitance at {:.1} mV", self.pin, shift * 1e3))
     }
 }
 
@@ -1196,6 +1202,16 @@ mod tests {
         assert!(at(3.0e-15, 0.0).is_err());
         assert!(at(3.01e-15, 0.0).is_ok());
         assert!(at(10e-15, 0.02).is_err());
+
+        // between shifts the capacitance is quadratic through the three nearest
+        let three = bench.three_state.as_mut().unwrap();
+        three.own = vec![(0.0, 3.0e-15), (0.02, 3.05e-15), (0.05, 3.2e-15), (0.08, 3.5e-15)];
+        let at = |load: f64, shift: f64| bench.external_load("Y", &Point { slew: 1e-11, load, shift });
+        // Newton's form through 0, 20 and 50 mV
+        let expected = 3.0e-15 + 0.035 * (0.05e-15 / 0.02) + 0.035 * (0.035 - 0.02) * ((0.15e-15 / 0.03 - 0.05e-15 / 0.02) / 0.05);
+        println!("own capacitance at 35 mV: {:.5} fF", (10e-15 - at(10e-15, 0.035).unwrap()) * 1e15);
+        assert!((10e-15 - at(10e-15, 0.035).unwrap() - expected).abs() < 1e-22);
+        assert!(at(10e-15, 0.09).is_err());
         assert_eq!(bench.external_load("A", &Point { slew: 1e-11, load: 10e-15, shift: 0.02 }).unwrap(), 10e-15);
     }
 

@@ -591,8 +591,8 @@ mod tests {
         disable.timing_type = TimingType::ThreeStateDisable;
         disable.cell_rise = table(4.1e-11);
         disable.cell_fall = table(4.2e-11);
-        disable.rise_transition = Table::default();
-        disable.fall_transition = Table::default();
+        disable.rise_transition = table(1e-11);
+        disable.fall_transition = table(1e-11);
         ebufn.arcs = vec![data, enable, disable];
         ebufn
     }

@@ -110,18 +110,10 @@ fn check_arc(cell: &CellView, arc: &ArcView) -> Result<()> {
                 bail!("{what} has no table");
             }
         }
-        TimingType::ThreeStateEnable => {
+        // The disable group's slews are the times in which the driver current dies away
+        TimingType::ThreeStateEnable | TimingType::ThreeStateDisable => {
             if let Some((kind, _)) = tables.iter().find(|(_, table)| !present(table)) {
-                bail!("{what} has no {kind} table, and an enable arc needs all four");
-            }
-        }
-        // The output has no slew of its own once its driver is off
-        TimingType::ThreeStateDisable => {
-            if let Some((kind, _)) = tables.iter().find(|(kind, table)| kind.starts_with("cell_") && !present(table)) {
-                bail!("{what} has no {kind} table, and a disable arc needs cell_rise and cell_fall");
-            }
-            if let Some((kind, _)) = tables.iter().find(|(kind, table)| kind.ends_with("_transition") && present(table)) {
-                bail!("{what} has a {kind} table, which a disable arc must not have");
+                bail!("{what} has no {kind} table, and a three-state arc needs all four");
             }
         }
     }
@@ -489,8 +481,8 @@ mod tests {
         disable.timing_type = TimingType::ThreeStateDisable;
         disable.cell_rise = table(&SLEW, 30e-12);
         disable.cell_fall = table(&SLEW, 31e-12);
-        disable.rise_transition = Table::default();
-        disable.fall_transition = Table::default();
+        disable.rise_transition = table(&SLEW, 32e-12);
+        disable.fall_transition = table(&SLEW, 33e-12);
         CellView {
             name: "jostle_test_ebufn_2".into(),
             area: 11.2608,
@@ -653,7 +645,7 @@ mod tests {
         let expected = [
             ("A", "combinational", "positive_unate", ["cell_rise", "rise_transition", "cell_fall", "fall_transition"].as_slice()),
             ("TE_B", "three_state_enable", "negative_unate", ["cell_rise", "rise_transition", "cell_fall", "fall_transition"].as_slice()),
-            ("TE_B", "three_state_disable", "positive_unate", ["cell_rise", "cell_fall"].as_slice()),
+            ("TE_B", "three_state_disable", "positive_unate", ["cell_rise", "rise_transition", "cell_fall", "fall_transition"].as_slice()),
         ];
         let timings: Vec<_> = z.groups("timing").collect();
         assert_eq!(timings.len(), expected.len());
@@ -669,7 +661,7 @@ mod tests {
         let (_, disable_rise) = timings[2].1.groups("cell_rise").next().unwrap();
         assert_eq!(disable_rise.complex("values").unwrap()[0].text, "0.1159, 0.2159");
 
-        println!("the library reader keeps the timing type and leaves the disable slews out");
+        println!("the library reader keeps the timing type and every table of the disable group");
         let folder = folder("three-state");
         let path = folder.join("written.lib");
         std::fs::write(&path, &text).unwrap();
@@ -678,7 +670,7 @@ mod tests {
         assert_eq!(arcs.iter().map(|arc| arc.timing_type).collect::<Vec<_>>(), [TimingType::Combinational, TimingType::ThreeStateEnable, TimingType::ThreeStateDisable]);
         assert!(arcs[1].rise_transition.is_some() && arcs[1].fall_transition.is_some());
         assert!(arcs[2].cell_rise.is_some() && arcs[2].cell_fall.is_some());
-        assert!(arcs[2].rise_transition.is_none() && arcs[2].fall_transition.is_none());
+        assert!(arcs[2].rise_transition.is_some() && arcs[2].fall_transition.is_some());
         std::fs::remove_dir_all(&folder).unwrap();
     }
 
@@ -700,32 +692,12 @@ mod tests {
         assert!(!matches_footprint(&free));
     }
 
-    fn print_and_fail_on(tool: &str, output: std::process::Output, bad: &[&str], excused: &[String]) {
+    fn print_and_fail_on(tool: &str, output: std::process::Output, bad: &[&str]) {
         let text = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
         eprintln!("--- {tool}\n{text}---");
         assert!(output.status.success(), "{tool} exited with {}", output.status);
-        let complaints: Vec<&str> = text.lines().filter(|line| bad.iter().any(|word| line.contains(word)) && !excused.iter().any(|known| known == line)).collect();
+        let complaints: Vec<&str> = text.lines().filter(|line| bad.iter().any(|word| line.contains(word))).collect();
         assert!(complaints.is_empty(), "{tool} complained: {complaints:?}");
-    }
-
-    /// OpenSTA's warnings about the slew tables that a three_state_disable group leaves out.
-    /// The kit fills that place with a scalar zero table, which the library reader of this
-    /// project cannot read, so these warnings are expected and every other one still fails.
-    fn missing_disable_slews(path: &Path) -> Vec<String> {
-        let text = std::fs::read_to_string(path).unwrap();
-        let mut group = 0;
-        let mut excused = Vec::new();
-        for (index, line) in text.lines().enumerate() {
-            if line.trim() == "timing () {" {
-                group = index + 1;
-            }
-            if line.trim() == "timing_type : \"three_state_disable\";" {
-                for edge in ["rise", "fall"] {
-                    excused.push(format!("Warning 1210: {} line {group}, missing {edge}_transition.", path.display()));
-                }
-            }
-        }
-        excused
     }
 
     fn read_in_tools(path: &Path) {
@@ -734,9 +706,7 @@ mod tests {
         std::fs::write(&script, format!("read_liberty {}\nputs \"read [get_name [lindex [get_libs *] 0]]\"\n{report}\n", path.display())).unwrap();
         let sta = Command::new("sta").arg("-no_init").arg("-exit").arg(&script).output().expect("sta must be on PATH");
         let text = String::from_utf8_lossy(&sta.stdout).to_string();
-        let excused = missing_disable_slews(path);
-        eprintln!("expecting {} warnings of missing disable slews", excused.len());
-        print_and_fail_on("sta", sta, &["Warning", "Error", "warning", "error"], &excused);
+        print_and_fail_on("sta", sta, &["Warning", "Error", "warning", "error"]);
         assert!(text.contains("read jostle_test"), "sta did not report the library: {text}");
 
         // Check that OpenSTA sees the three-state pin and both of its arcs
@@ -746,7 +716,7 @@ mod tests {
             assert!(lines.windows(4).any(|window| window == arc), "sta did not report {arc:?}: {text}");
         }
         let yosys = Command::new("yosys").arg("-p").arg(format!("read_liberty -lib {}", path.display())).output().expect("yosys must be on PATH");
-        print_and_fail_on("yosys", yosys, &["ERROR", "Warning"], &[]);
+        print_and_fail_on("yosys", yosys, &["ERROR", "Warning"]);
     }
 
     #[test]
@@ -802,9 +772,9 @@ mod tests {
                 cells[0].pins[2].rise_capacitance = Some(2e-15);
                 cells[0].pins[2].fall_capacitance = Some(2e-15);
             }),
-            ("rise_transition table, which a disable arc must not have", |cells| cells[2].arcs[2].rise_transition = cells[2].arcs[1].rise_transition.clone()),
-            ("no cell_fall table, and a disable arc needs", |cells| cells[2].arcs[2].cell_fall = Table::default()),
-            ("no fall_transition table, and an enable arc needs all four", |cells| cells[2].arcs[1].fall_transition = Table::default()),
+            ("no rise_transition table, and a three-state arc needs all four", |cells| cells[2].arcs[2].rise_transition = Table::default()),
+            ("no cell_fall table, and a three-state arc needs all four", |cells| cells[2].arcs[2].cell_fall = Table::default()),
+            ("no fall_transition table, and a three-state arc needs all four", |cells| cells[2].arcs[1].fall_transition = Table::default()),
             ("Y is not a three-state output", |cells| cells[0].arcs[0].timing_type = TimingType::ThreeStateEnable),
             ("A is not named in three_state", |cells| cells[2].arcs[2].related_pin = "A".into()),
             ("three-state arc cannot carry", |cells| cells[2].arcs[1].when = Some("A".into())),

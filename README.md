@@ -147,7 +147,7 @@ The libraries in `lib/` are generated files. `make libs` writes them again at th
 
 ### Three-state outputs
 
-A three-state output such as Z of ebufn_2 is written with the `three_state` condition of its kit cell and one `capacitance`, the mean of its rise and fall capacitance with the driver off. Every other output has no capacitance. The control pin of the output has two timing groups. The `three_state_enable` group holds all four tables, and the `three_state_disable` group holds cell_rise (0 to Z) and cell_fall (1 to Z) with no slew table, because the output has no slew once its driver is off. Three-state groups carry no `when`. OpenSTA reports Warning 1210 (missing rise_transition and fall_transition) for each disable group. The kit fills that place with a scalar table of zero, which the jostle library reader cannot read yet.
+A three-state output such as Z of ebufn_2 is written with the `three_state` condition of its kit cell and one `capacitance`, the mean of its rise and fall capacitance with the driver off. Every other output has no capacitance. The control pin of the output has two timing groups, each with all four tables and no `when`. The `three_state_enable` group holds Z to 1 in cell_rise and Z to 0 in cell_fall. The `three_state_disable` group holds 0 to Z in cell_rise and 1 to Z in cell_fall, and its slews are the times in which the driver's current falls between the header's slew thresholds (see Three-state cells in `doc/characterisation.rst`). No output voltage moves when the driver turns off, but OpenSTA warns on a disable group without slew tables and signoff refuses a slew of zero.
 
 In the Verilog model the output is assigned as `assign Z = (TE_B) ? 1'bz : (A);`, and the path from the control pin takes the six delays of Verilog, each from the typical entry of one table:
 
