@@ -153,12 +153,12 @@ sky130_fd_sc_hd__ebufn_2 drives Z from A while TE_B is low, and Z is off while T
      - Z is held at the rail it leaves through a switch of 1 ohm, which opens 20 ps before TE_B starts to fall. Each point runs twice, A high (Z rises from ground) and A low (Z falls from VDD). Delay and slew are measured as for any arc
      - cell_rise (Z to 1) and cell_fall (Z to 0), with their slews
    * - disable (``templates/three_state_disable.sp``)
-     - Z is held by a source at 90% of VDD with A high, and at 10% with A low. The current into that source is read as TE_B starts to rise. The disable time runs from TE_B at 50% until that current has fallen to 10% of its enabled value, and the slew is the time in which it falls from 80% to 20%
-     - cell_rise (0 to Z, A low) and cell_fall (1 to Z, A high), with their slews
+     - Z is held by a source at 90% of VDD with A high, and at 10% with A low. The current into that source is read as TE_B starts to rise. The disable time runs from TE_B at 50% until that current has fallen to 10% of its enabled value
+     - cell_rise (0 to Z, A low) and cell_fall (1 to Z, A high), with slews of zero
 
 OpenSTA adds the capacitance of every pin on a net to the load, the driving Z pin's own included, and looks that sum up in the table. The tables of Z are therefore indexed by the whole net: a table load L is simulated with L less Z's capacitance at that shift on the output. The index starts from the kit's loads plus Z's fresh capacitance, 3.535 fF to 128.472 fF. The disable bench holds Z by a source, so its tables do not depend on load, and pruning leaves them two load lines.
 
-The disable group needs slew tables although no output voltage moves when the driver turns off. OpenSTA warns on a disable group without them, and signoff refuses a slew of zero. The time in which the driver's current dies away is a measured figure of the cell that answers both, and the header's slew thresholds define it as they define every slew. The enable and disable benches each check their own start. An enable output that does not sit within 1% of VDD of the rail it leaves when TE_B moves is an error, and so is a disable current of the wrong sign, which would mean a swapped bench. A current still above 2% of its enabled value at the end of the window runs again with the window doubled. The disable window is the ramp plus 0.4 ns and its largest step 0.5 ps, since no load sets it.
+The driver makes no edge when it turns off, so the disable group's slew tables hold zero, as the kit's do. OpenSTA warns on a disable group without slew tables, and it takes the 1 to Z slew as a fall at Z when it keeps the worst slew of a net. Any figure above zero there would slow every path that leaves the net (row T2 of the design review). The enable and disable benches each check their own start. An enable output that does not sit within 1% of VDD of the rail it leaves when TE_B moves is an error, and so is a disable current of the wrong sign, which would mean a swapped bench. A current still above 2% of its enabled value at the end of the window runs again with the window doubled. The disable window is the ramp plus 0.4 ns and its largest step 0.5 ps, since no load sets it.
 
 ``tests/three_state.rs`` checks each figure once against a second source, in the run of ``cargo test --release --test three_state`` at commit 28d73ab:
 
@@ -168,9 +168,9 @@ The disable group needs slew tables although no output voltage moves when the dr
    * - Figure
      - jostle
      - Second source
-   * - disable time and slew, stand-in cell of 10 fF and 5 kohm (1 to Z) or 10 kohm (0 to Z)
-     - 114.944 ps and 69.328 ps, 230.073 ps and 138.643 ps
-     - hand calculation RC ln 10 and RC ln 4: 115.129 ps and 69.315 ps, 230.259 ps and 138.629 ps
+   * - disable time, stand-in cell of 10 fF and 5 kohm (1 to Z) or 10 kohm (0 to Z)
+     - 114.944 ps and 230.073 ps
+     - hand calculation RC ln 10: 115.129 ps and 230.259 ps
    * - Z capacitance with TE_B high and A low
      - rise 2.5097 fF, fall 2.5089 fF
      - small-signal average over 19 bias points, 2.6189 fF
@@ -294,6 +294,24 @@ The libraries in ``lib/`` were written by ``make libs`` at commit 85620ef from o
      - 26 x 31
      - 9672
      - 20976
+   * - sky130_fd_sc_hd__ebufn_2
+     - A to Z
+     - 10 x 7
+     - 8 x 6
+     - 192
+     - 572
+   * - sky130_fd_sc_hd__ebufn_2
+     - TE_B to Z, three_state_enable
+     - 21 x 23
+     - 18 x 16
+     - 1152
+     - 4520
+   * - sky130_fd_sc_hd__ebufn_2
+     - TE_B to Z, three_state_disable
+     - 11 x 7
+     - 11 x 2
+     - 88
+     - 644
    * - domino_or4
      - INk to OUT, each of four
      - 7 x 7
@@ -350,6 +368,10 @@ The libraries at commit a247367 held the index that insertion left (inv_1 34 x 3
      - 7.11 ps, 1.00% (A0 to Y fall)
      - 7.32 ps, 0.55% (A0 to Y rise)
      - 0.51 ps (A0 to Y rise)
+   * - ebufn_2
+     - 4.04 ps, 1.07% (A to Z fall)
+     - 3.23 ps, 0.28% (TE_B to Z enable rise)
+     - 0.27 ps (A to Z fall)
 
 signoff simulates the libraries again at all four corners. In the whole run of ``signoff run signoff/jostle.toml`` on commit 85620ef, all 1392 delay, slew and capacitance items of the arcs check passed, and the median error of the fresh tables against the kit's tables (plain netlists) was 5.13% against a limit of 25%. The domino cells have no kit table and are not in that median. ``doc/results/kit_error_tt.svg`` is the histogram of those errors, drawn by ``jostle histogram`` from that run's ``models/reference.tt.csv``.
 
@@ -400,6 +422,10 @@ Benchmark
    * - sky130_fd_sc_hd__mux2i_1
      - 1357 s
      - 53628
+     - not recorded
+   * - sky130_fd_sc_hd__ebufn_2
+     - 467 s
+     - 5752
      - not recorded
 
 Before, every edge ran for 0.3 ns + 1.5 ramps + 80 kohm times the load with the largest step at 10 ps. The review's run of the README's quick start at commit a247367, on 6 cores, spent 2097 s of its 3056 s on clkinv_8 at 0.57 s a transient. clkinv_8 now takes 520 s with 6 workers, a quarter of that, at 0.30 s a transient. nand3_1 took 25924 transients before and 25176 now. Its transients cost more than the 0.057 s measured at commit 6327d75, because small loads now get steps near 1 ps and every ramp has its breakpoints, so the sample stage of ``make check`` costs about 2500 s of CPU. In the run of ``.ci/run`` on a clean clone of commit c64bb81, held to 2 cores, the sample stage took 1249 s and the whole run 1578 s.

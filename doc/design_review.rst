@@ -276,7 +276,7 @@ S1 was found while ``jostle size`` was written, and D1 and D2 while domino_or4 w
 Three-state cells
 -----------------
 
-The cases below were found while ebufn_2 was characterised.
+The cases below were found while ebufn_2 was characterised, T2 and T3 in part by one reviewer who read the three-state benches with the specification and the plan.
 
 .. list-table::
    :header-rows: 1
@@ -293,15 +293,15 @@ The cases below were found while ebufn_2 was characterised.
      - None in the project. The tables stay as OpenSTA reads them, and the four rows of signoff's items on Z stand on ``signoff/pending`` with reasons that begin with ``tool:``. The pending gate accepts such a row only for the delay or slew of one named cell. The unseen check stands in for these items.
      - ``signoff_misses_on_z_come_from_its_load`` in ``tests/three_state.rs``: at four of those points jostle's bench gives signoff's figure within 5% or 2 ps with signoff's load, and the table's figure with Z's capacitance taken off. ``scripts/test_checks.sh`` holds the tool-row cases of the pending gate.
    * - T2
-     - A disable group with cell_rise and cell_fall alone makes OpenSTA print Warning 1210 (missing rise_transition and fall_transition), and the kit's scalar slew of zero fails signoff's liberty check, which refuses a slew of zero or less.
-     - medium
-     - The disable group's slew tables hold the time in which the driver's current falls from 80% to 20% of its enabled value, measured in the disable bench beside the disable time.
-     - ``disable_bench_matches_a_hand_calculation`` (RC ln 4) and ``opensta_and_yosys_read_it_at_every_kit_header`` in ``src/liberty/writer.rs``, and the liberty check of signoff.
+     - A disable group with cell_rise and cell_fall alone makes OpenSTA print Warning 1210 (missing rise_transition and fall_transition). A first fix wrote there the time in which the driver's current falls from 80% to 20% of its enabled value, up to 597 ps at 1.5 ns TE_B slew. A reviewer found that OpenSTA takes that figure as the fall slew of Z when it keeps the worst slew of the net: with two ebufn_2 of opposite enables and an inv_1 on the net, the inv_1 delay grew from 50.3 ps to 150.1 ps, where the transistor circuit gives 39.0 ps.
+     - high
+     - The disable group's slew tables hold zero, as the kit's do, because the driver makes no edge when it turns off. A zero never wins the worst-slew merge, and OpenSTA reads the tables without a warning.
+     - ``opensta_and_yosys_read_it_at_every_kit_header`` in ``src/liberty/writer.rs`` (zero disable slews, no warning), ``disable_points_take_one_to_z_from_the_output_high`` in ``src/char/measure.rs``, and the liberty check of signoff at the four corners.
    * - T3
-     - Z's charge with the driver off depends on A, because one transistor of the output stack stays on and adds its inner node: 2.51 fF with A low, 3.18 fF rise and 2.89 fF fall with A high. OpenSTA reads one figure for every state.
-     - low
-     - Rise and fall each take the larger of the two states, so a bus is timed with the larger load, and the pin's ``capacitance`` is their mean, which is also the figure the tables subtract.
-     - ``off_state_capacitance_agrees_with_small_signal_average`` in ``tests/three_state.rs``, which compares both states with a small-signal average.
+     - Z's charge with the driver off depends on A, because one transistor of the output stack stays on and adds its inner node: 2.51 fF with A low, 3.18 fF rise and 2.89 fF fall with A high. A reviewer then timed one ebufn_2 driving a net that holds an idle ebufn_2 and an inv_1 (A at 10 ps slew). The idle pin slows the rise like 1.07 fF with its A high and 3.09 fF with its A low, and the fall like about 3.6 fF and 1.05 fF, because its inner node charges late and barely moves the 50% point. With the one figure of 3.035 fF that OpenSTA adds, the rise is 17.6 ps (21.6%) slow against the circuit with the idle A high, and the fall 2.2 ps fast.
+     - medium
+     - Partly. Rise and fall each take the larger of the two states, and the pin's ``capacitance`` is their mean, which is also the figure the tables subtract. No single figure per edge covers both states of the idle driver, and a load by delay equivalence would change the definition of pin capacitance in the plan, so it was not tried in this work. The miss stays on the timed path through such a net, which the transistor-level path check of calc (not built yet) will measure.
+     - ``off_state_capacitance_agrees_with_small_signal_average`` in ``tests/three_state.rs``, which compares both states with a small-signal average. The bus figures come from the reviewer's ngspice decks and are not part of ``make check``.
 
 Complex kit cells
 -----------------

@@ -60,8 +60,7 @@ fn enable_and_disable_at_signoff_points() {
 /// passes half the supply, after which the store discharges into the held
 /// output, so the current falls as exp(-t/RC) and reaches a tenth of its
 /// enabled value RC ln 10 after TE_B's threshold: 115.13 ps for 1 to Z and
-/// 230.26 ps for 0 to Z. It falls from 80% to 20% of that value in RC ln 4:
-/// 69.31 ps and 138.63 ps.
+/// 230.26 ps for 0 to Z.
 const STAND_IN: &str = ".subckt stand_in A TE_B VGND VNB VPB VPWR Z
 esource source VGND A VGND 1
 econtrol control VGND VPWR TE_B 1
@@ -86,23 +85,11 @@ fn disable_bench_matches_a_hand_calculation() {
     let found = run(&bench, ArcKind::ThreeStateDisable, &points);
     let tenth = 10f64.ln();
     let (one_to_z, zero_to_z) = (5e3 * 10e-15 * tenth, 10e3 * 10e-15 * tenth);
-    let (one_slew, zero_slew) = (5e3 * 10e-15 * 4f64.ln(), 10e3 * 10e-15 * 4f64.ln());
     for (point, edges) in points.iter().zip(&found) {
-        println!(
-            "stand-in at {point}: 1 to Z {:.3} ps in {:.3} ps (hand {:.3} ps in {:.3} ps), 0 to Z {:.3} ps in {:.3} ps (hand {:.3} ps in {:.3} ps)",
-            edges.fall_delay * 1e12,
-            edges.fall_slew * 1e12,
-            one_to_z * 1e12,
-            one_slew * 1e12,
-            edges.rise_delay * 1e12,
-            edges.rise_slew * 1e12,
-            zero_to_z * 1e12,
-            zero_slew * 1e12
-        );
+        println!("stand-in at {point}: 1 to Z {:.3} ps (hand {:.3} ps), 0 to Z {:.3} ps (hand {:.3} ps)", edges.fall_delay * 1e12, one_to_z * 1e12, edges.rise_delay * 1e12, zero_to_z * 1e12);
         assert!((edges.fall_delay - one_to_z).abs() < 0.5e-12, "1 to Z");
         assert!((edges.rise_delay - zero_to_z).abs() < 0.5e-12, "0 to Z");
-        assert!((edges.fall_slew - one_slew).abs() < 0.5e-12, "1 to Z slew");
-        assert!((edges.rise_slew - zero_slew).abs() < 0.5e-12, "0 to Z slew");
+        assert_eq!((edges.rise_slew, edges.fall_slew), (0.0, 0.0));
     }
 }
 

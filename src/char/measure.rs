@@ -602,9 +602,7 @@ impl Bench {
     /// high then low, each time against a source held 10% of VDD short of
     /// that rail. The disable time runs from the enable pin's threshold to
     /// the point where the current into the source has fallen to 10% of its
-    /// enabled value. No output voltage moves, so the slew written for the
-    /// arc is the time in which that current falls between the header's slew
-    /// thresholds, as shares of its enabled value.
+    /// enabled value.
     fn disable_deck(&self, related: &str, pin: &str, sides: &BTreeMap<String, bool>, stretch: f64, points: &[Point]) -> Result<Job> {
         let three = self.three_state.as_ref().with_context(|| format!("{} has no three-state output", self.cell))?;
         let h = &self.header;
@@ -612,7 +610,6 @@ impl Bench {
         let ramp_per_slew = ramp_per_slew(h)?;
         let edge = if three.off_high { "rise" } else { "fall" };
         let input = if three.off_high { h.input_threshold_rise } else { h.input_threshold_fall } * vdd;
-        let (upper, lower) = (h.slew_upper_fall, h.slew_lower_fall);
         let first = 0.1e-9;
         let mut lines = Vec::new();
         for (k, point) in points.iter().enumerate() {
@@ -624,10 +621,7 @@ impl Bench {
                     "{common}alterparam held={held}\n{}reset\ntran {:e} {stop:e}\n\
                      meas tran jm{k}_on{number} find i(vheld) at={first:e}\n\
                      let jtarget = {DISABLE_CURRENT}*jm{k}_on{number}\n\
-                     let jupper = {upper}*jm{k}_on{number}\n\
-                     let jlower = {lower}*jm{k}_on{number}\n\
                      meas tran jm{k}_d{number} trig v({related}) val={input:.4} {edge}=1 targ i(vheld) val=$&jtarget cross=1 td={first:e}\n\
-                     meas tran jm{k}_s{number} trig i(vheld) val=$&jupper cross=1 td={first:e} targ i(vheld) val=$&jlower cross=1 td={first:e}\n\
                      meas tran jm{k}_end{number} find i(vheld) at={:e}",
                     self.data_levels(three, high),
                     DISABLE_STEP * self.step_scale,
@@ -643,9 +637,10 @@ impl Bench {
     /// Read a disable deck. The driver pushes current into the held output
     /// when it drives high and pulls it out when it drives low; the opposite
     /// sign means a swapped bench and is an error. A current that has not died
-    /// away by the end runs again with a longer window. The times from the
-    /// output high are the 1 to Z figures (cell_fall), from the output low
-    /// the 0 to Z figures (cell_rise).
+    /// away by the end runs again with a longer window. The time from the
+    /// output high is the 1 to Z delay (cell_fall), from the output low the 0
+    /// to Z delay (cell_rise). The driver makes no edge when it turns off, so
+    /// both slews are zero.
     pub fn disable_results(&self, stdout: &str, count: usize) -> Result<Vec<Outcome>> {
         let found = run::measures(stdout, "jm")?;
         let mut out = Vec::with_capacity(count);
@@ -659,11 +654,8 @@ impl Bench {
                 out.push(Outcome::Unsettled(format!("output current not settled ({end_high:e} A and {end_low:e} A at the end, against {on_high:e} A and {on_low:e} A enabled)")));
                 continue;
             }
-            let (fall_delay, fall_slew, rise_delay, rise_slew) = (get("d1")?, get("s1")?, get("d2")?, get("s2")?);
-            if !(fall_slew > 0.0 && rise_slew > 0.0) {
-                bail!("point {k}: the output current falls in {fall_slew:e} s and {rise_slew:e} s, which are not positive");
-            }
-            out.push(Outcome::Settled(Edges { rise_delay, fall_delay, rise_slew, fall_slew }));
+            let (fall_delay, rise_delay) = (get("d1")?, get("d2")?);
+            out.push(Outcome::Settled(Edges { rise_delay, fall_delay, rise_slew: 0.0, fall_slew: 0.0 }));
         }
         Ok(out)
     }
@@ -1157,14 +1149,13 @@ mod tests {
 
     /// A disable deck's output: enabled and final current, driven high then low.
     fn disable_output(high: (f64, f64), low: (f64, f64)) -> String {
-        format!("jm0_on1 = {}\njm0_d1 = 2.0e-11\njm0_s1 = 1.5e-11\njm0_end1 = {}\njm0_on2 = {}\njm0_d2 = 3.0e-11\njm0_s2 = 2.5e-11\njm0_end2 = {}\n", high.0, high.1, low.0, low.1)
+        format!("jm0_on1 = {}\njm0_d1 = 2.0e-11\njm0_end1 = {}\njm0_on2 = {}\njm0_d2 = 3.0e-11\njm0_end2 = {}\n", high.0, high.1, low.0, low.1)
     }
 
     #[test]
     fn disable_points_take_one_to_z_from_the_output_high() {
         let read = bench().disable_results(&disable_output((1e-4, 0.0), (-2e-4, 0.0)), 1).unwrap();
-        assert_eq!(settled(&read[0]), Edges { fall_delay: 2.0e-11, fall_slew: 1.5e-11, rise_delay: 3.0e-11, rise_slew: 2.5e-11 });
-        assert!(bench().disable_results(&disable_output((1e-4, 0.0), (-2e-4, 0.0)).replace("jm0_s2 = 2.5e-11", "jm0_s2 = -1e-15"), 1).is_err());
+        assert_eq!(settled(&read[0]), Edges { fall_delay: 2.0e-11, rise_delay: 3.0e-11, rise_slew: 0.0, fall_slew: 0.0 });
 
         // a current of the wrong sign means a swapped bench
         for (high, low) in [((-1e-4, 0.0), (-2e-4, 0.0)), ((1e-4, 0.0), (2e-4, 0.0)), ((0.0, 0.0), (-2e-4, 0.0))] {

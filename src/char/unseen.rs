@@ -632,8 +632,10 @@ pub fn report(compared: &[Compared], command: &str) -> String {
     }
     for name in names {
         let rows: Vec<Compared> = compared.iter().filter(|c| c.name() == name).cloned().collect();
+        // a disable group's slew is zero in the table and the run alike, so it has no share
         let cell = |figure: fn(&Compared) -> f64, relative: fn(&Compared) -> f64| match worst(&rows, figure) {
-            Some((k, value)) => format!("{:.2} ps ({:.2}%)", value * 1e12, 100.0 * value / relative(&rows[k]).abs()),
+            Some((k, value)) if relative(&rows[k]) != 0.0 => format!("{:.2} ps ({:.2}%)", value * 1e12, 100.0 * value / relative(&rows[k]).abs()),
+            Some((_, value)) => format!("{:.2} ps", value * 1e12),
             None => "none".into(),
         };
         let difference = worst(&rows, |c| c.difference).map(|(_, v)| format!("{:.2} ps", v * 1e12)).unwrap_or_default();
@@ -1120,5 +1122,11 @@ mod tests {
         assert!(text.contains("| domino_or4/IN0-OUT/CLK&!IN1&!IN2&!IN3/rise | 1 |") && !text.contains("IN0-OUT/CLK&!IN1&!IN2&!IN3/fall"));
         assert!(text.contains("| domino_or4/CLK-OUT/fall | 1 |"));
         assert!(!report(&[compared(0.0, 0.0, 0.0)], "jostle unseen").contains("| set |"));
+
+        // a disable group's zero slew is reported without a share
+        let mut disable = compared(1e-12, 0.0, 0.0);
+        (disable.group, disable.table_slew, disable.run_slew) = ("cell/EN-Z/disable".into(), 0.0, 0.0);
+        let text = report(&[disable], "jostle unseen");
+        assert!(text.contains("| cell/EN-Z/disable/rise | 1 | 1.00 ps (1.00%) | 0.00 ps | 0.00 ps | 0 |"), "{text}");
     }
 }

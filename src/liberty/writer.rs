@@ -110,7 +110,7 @@ fn check_arc(cell: &CellView, arc: &ArcView) -> Result<()> {
                 bail!("{what} has no table");
             }
         }
-        // The disable group's slews are the times in which the driver current dies away
+        // A disable group's slews are zero, but OpenSTA warns when they are missing
         TimingType::ThreeStateEnable | TimingType::ThreeStateDisable => {
             if let Some((kind, _)) = tables.iter().find(|(_, table)| !present(table)) {
                 bail!("{what} has no {kind} table, and a three-state arc needs all four");
@@ -481,8 +481,10 @@ mod tests {
         disable.timing_type = TimingType::ThreeStateDisable;
         disable.cell_rise = table(&SLEW, 30e-12);
         disable.cell_fall = table(&SLEW, 31e-12);
-        disable.rise_transition = table(&SLEW, 32e-12);
-        disable.fall_transition = table(&SLEW, 33e-12);
+        // the driver makes no edge when it turns off
+        let zero = |table: Table| Table { values: table.values.iter().map(|row| vec![0.0; row.len()]).collect(), ..table };
+        disable.rise_transition = zero(table(&SLEW, 0.0));
+        disable.fall_transition = zero(table(&SLEW, 0.0));
         CellView {
             name: "jostle_test_ebufn_2".into(),
             area: 11.2608,

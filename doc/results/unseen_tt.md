@@ -45,6 +45,12 @@ Groups of one set are electrically alike, so they share the points of one arc be
 | sky130_fd_sc_hd__mux2i_1/S-Y/fall | 36 | 0.52 ps (0.43%) | 0.71 ps (0.44%) | 0.15 ps | 0 |
 | sky130_fd_sc_hd__clkinv_8/A-Y/rise | 36 | 1.85 ps (0.51%) | 1.19 ps (0.65%) | 0.39 ps | 0 |
 | sky130_fd_sc_hd__clkinv_8/A-Y/fall | 36 | 1.68 ps (1.11%) | 1.11 ps (0.63%) | 0.19 ps | 0 |
+| sky130_fd_sc_hd__ebufn_2/A-Z/rise | 36 | 3.43 ps (1.83%) | 1.13 ps (1.24%) | 0.22 ps | 0 |
+| sky130_fd_sc_hd__ebufn_2/A-Z/fall | 36 | 4.04 ps (1.07%) | 1.42 ps (0.45%) | 0.27 ps | 0 |
+| sky130_fd_sc_hd__ebufn_2/TE_B-Z/enable/rise | 36 | 0.76 ps (0.86%) | 3.23 ps (0.28%) | 0.22 ps | 0 |
+| sky130_fd_sc_hd__ebufn_2/TE_B-Z/enable/fall | 36 | 0.79 ps (0.80%) | 0.27 ps (0.08%) | 0.26 ps | 0 |
+| sky130_fd_sc_hd__ebufn_2/TE_B-Z/disable/rise | 36 | 1.21 ps (1.47%) | 0.00 ps | 0.08 ps | 0 |
+| sky130_fd_sc_hd__ebufn_2/TE_B-Z/disable/fall | 36 | 0.87 ps (7.43%) | 0.00 ps | 0.10 ps | 0 |
 | domino_or4/IN0-OUT/CLK&!IN1&!IN2&!IN3/rise | 6 | 5.73 ps (2.06%) | 1.53 ps (1.29%) | 0.33 ps | 0 |
 | domino_or4/IN1-OUT/CLK&!IN0&!IN2&!IN3/rise | 6 | 5.86 ps (2.02%) | 0.88 ps (2.46%) | 0.31 ps | 0 |
 | domino_or4/IN2-OUT/CLK&!IN0&!IN1&!IN3/rise | 6 | 5.48 ps (0.68%) | 0.86 ps (2.11%) | 0.28 ps | 0 |
