@@ -160,7 +160,7 @@ OpenSTA adds the capacitance of every pin on a net to the load, the driving Z pi
 
 The driver makes no edge when it turns off, so the disable group's slew tables hold zero, as the kit's do. OpenSTA warns on a disable group without slew tables, and it takes the 1 to Z slew as a fall at Z when it keeps the worst slew of a net. Any figure above zero there would slow every path that leaves the net (row T2 of the design review). The enable and disable benches each check their own start. An enable output that does not sit within 1% of VDD of the rail it leaves when TE_B moves is an error, and so is a disable current of the wrong sign, which would mean a swapped bench. A current still above 2% of its enabled value at the end of the window runs again with the window doubled. The disable window is the ramp plus 0.4 ns and its largest step 0.5 ps, since no load sets it.
 
-``tests/three_state.rs`` checks each figure once against a second source, in the run of ``cargo test --release --test three_state`` at commit 28d73ab:
+``tests/three_state.rs`` checks each figure once against a second source, in the run of ``cargo test --release --test three_state`` at commit cef81c7:
 
 .. list-table::
    :header-rows: 1
@@ -178,6 +178,8 @@ The driver makes no edge when it turns off, so the disable group's slew tables h
      - rise 3.1751 fF, fall 2.8945 fF
      - small-signal average, 3.0984 fF
 
+The same file halves the step of both benches at 0.01 ns and 3.535 fF with 80 mV, and at 1.5 ns and 128.47 fF fresh. No delay or slew moves by 0.1 ps, and the largest move was 0.045 ps, an enable fall at 1.5 ns.
+
 The stand-in replaces the cell by a 10 fF store that a switch ties to A's level until TE_B passes half the supply, and that then discharges through the resistor into the held output. A threshold of 20% instead of 10% would give RC ln 5, and swapped edges would swap the two times. Below a threshold of Z the pMOS stack of ebufn_2 strands its inner node, so the charge and the small-signal average part by a few percent, as they do on inputs.
 
 Before the grid was filled, one point of each table was compared with signoff's own run. signoff simulates the index value itself as the load on Z and starts an enabled output at the other rail. With the same load on Z (Z's capacitance set to zero in the bench), the enable bench gives 122.14 ps and 92.21 ps slew for Z to 0 at 10 ps and 22.64 fF, where signoff gave 120.4 ps and 92.23 ps. For Z to 1 at 122.5 ps and 128.2 fF it gives 1083.19 ps and 1395.89 ps against signoff's 1082 ps and 1398 ps. A hand deck of A to Z fall at 10 ps and 3.254 fF gave 97.45 ps, and signoff 97.44 ps. signoff does not simulate three_state_disable groups, so the stand-in above checks the disable bench instead.
@@ -187,7 +189,7 @@ signoff's own load differs from the load the tables are indexed by, so its arcs 
 Results at tt
 -------------
 
-The libraries in ``lib/`` were written by ``make libs`` at commit 85620ef from one ``jostle char`` result per cell at the shifts 0, 20, 50 and 80 mV. The results of inv_1, nand2_1, buf_1, nand3_1 and clkinv_8 are those of commit 61f3444, whose transients ran at commit 7a95301 with the same decks and were read back from the run cache. domino_or4 was characterised by ``jostle char domino_or4 --jobs 7`` at commit b166c29, and domino_or8, o21ai_2, mux2i_1 and xnor2_1 by ``jostle char CELL --jobs 6`` with the code of commit f3e20a7, whose decks and rules commit 85620ef keeps. The domino input arcs needed no insertion, and every midpoint of the domino_or4 clock arc held the insertion limit after four rounds. xnor2_1 is left out of every library: after four rounds the default fall group of B to Y still misses aged minus fresh by up to 1.21 ps at 1.4735 ns and 51.3 fF, where its two states' fall delays cross, so it stands on ``signoff/pending`` with that figure. mux2i_1 S to Y has 16 such midpoints left in its default fall group, the worst 0.90 ps, within the bound. The table below gives, for each arc, the index once insertion converged, the index written, the values of its four tables in one library, and the transients spent on it. Two midpoints of nand2_1 B to Y (0.57 ps on aged minus fresh) and one of clkinv_8 (0.50 ps) still missed the insertion limit after four rounds, and none breaks the bound itself. A domino input arc has two tables, a clock arc's values count all its groups, and its transients include the runs of the state scan (60 for domino_or4 and 1020 for domino_or8). Two midpoints of the default CLK rise group of domino_or8 still missed the insertion limit on aged minus fresh (0.56 ps and 0.51 ps at 80 mV), within the bound of 1 ps.
+The libraries in ``lib/`` were written by ``make libs`` at commit cef81c7 from one ``jostle char`` result per cell at the shifts 0, 20, 50 and 80 mV. ebufn_2 was characterised by ``jostle char sky130_fd_sc_hd__ebufn_2 --jobs 4`` with the code of commit 28d73ab, and its disable arc again with ``--jobs 5`` once the disable slews were set to zero (commit cef81c7), the other arcs being read back from the run cache. Its three arcs held every midpoint after insertion. The other cells' results are those that made the libraries of commit 85620ef, which commit cef81c7 writes again unchanged. The results of inv_1, nand2_1, buf_1, nand3_1 and clkinv_8 are those of commit 61f3444, whose transients ran at commit 7a95301 with the same decks and were read back from the run cache. domino_or4 was characterised by ``jostle char domino_or4 --jobs 7`` at commit b166c29, and domino_or8, o21ai_2, mux2i_1 and xnor2_1 by ``jostle char CELL --jobs 6`` with the code of commit f3e20a7, whose decks and rules commit 85620ef keeps. The domino input arcs needed no insertion, and every midpoint of the domino_or4 clock arc held the insertion limit after four rounds. xnor2_1 is left out of every library: after four rounds the default fall group of B to Y still misses aged minus fresh by up to 1.21 ps at 1.4735 ns and 51.3 fF, where its two states' fall delays cross, so it stands on ``signoff/pending`` with that figure. mux2i_1 S to Y has 16 such midpoints left in its default fall group, the worst 0.90 ps, within the bound. The table below gives, for each arc, the index once insertion converged, the index written, the values of its four tables in one library, and the transients spent on it. Two midpoints of nand2_1 B to Y (0.57 ps on aged minus fresh) and one of clkinv_8 (0.50 ps) still missed the insertion limit after four rounds, and none breaks the bound itself. A domino input arc has two tables, a clock arc's values count all its groups, and its transients include the runs of the state scan (60 for domino_or4 and 1020 for domino_or8). Two midpoints of the default CLK rise group of domino_or8 still missed the insertion limit on aged minus fresh (0.56 ps and 0.51 ps at 80 mV), within the bound of 1 ps.
 
 .. list-table::
    :header-rows: 1
@@ -339,7 +341,7 @@ The libraries in ``lib/`` were written by ``make libs`` at commit 85620ef from o
 
 The libraries at commit a247367 held the index that insertion left (inv_1 34 x 36, nand2_1 30 x 36 and 26 x 29, buf_1 18 x 19, nand3_1 28 x 32, 30 x 33 and 28 x 31, clkinv_8 48 x 50). ``cargo run --release --example table_size`` counts the values of two libraries. Between the fresh library of commit a247367 and that of commit 61f3444 the count falls from 34216 to 16008 values, 47% of the former. By cell the share is 53% for inv_1, 61% for nand2_1, 14% for buf_1, 56% for nand3_1 and 27% for clkinv_8. The aged minus fresh limit of 0.5 ps sets the index of every cell but buf_1. With the step that follows the output edge, buf_1 converged after one round of insertion, where its transition tables had zig-zagged before.
 
-``jostle unseen`` compares the libraries with direct aged runs at 24 fixed-seed points per arc and edge, each at least 2% from every grid line and characterised shift. Half of them are uniform in log slew, log load and shift over the characterised range, and half lie in the three cells of the index where that edge's aged minus fresh delay table bends most. Each point gives both edges, so every arc and edge is compared at 36 points. Interpolation is bilinear in slew and load and quadratic in the shift. A domino cell is run on its precharged benches. Its input groups hold the output rise alone, so they are compared on the rise and draw their band points from the rise table only. Groups that are electrically alike share the points of one arc, and the report lists each such set. The input groups of one domino output form a set, and so do its clock groups whose ``when`` has exactly one input high. Each member gets an even share of the uniform and of the band points, which at the default count gives 6 points to each input group and 9 to each single-input clock group of domino_or4. Every other clock group gets the full count, and the default clock group is compared with the largest delay and the largest slew of the sensitising states, each taken on its own. Where the inputs other than the clock are interchangeable in the netlist, because each gates an identical device between the same nodes, one state stands for each number of high inputs, which is 4 states for domino_or4 and 8 for domino_or8 instead of 15 and 255. The state scan of domino_or4 gives equal delays to 0.01 ps within each such class. The count must give every member of a set at least one uniform and one band point. Its report is ``doc/results/unseen_tt.md``, from ``jostle unseen --corner tt --libs lib --count 24 --seed 1`` on the libraries of commit 85620ef, with the histograms ``unseen_tt_delay.svg`` and ``unseen_tt_slew.svg`` beside it. A band point is drawn only in an interval whose width is at least half clear of its two lines, because insertion can leave intervals too narrow to draw in. Every point holds 5% or 2 ps on delay and slew, and 1 ps on aged minus fresh delay. The table below gives the worst of each figure by cell, each with its group.
+``jostle unseen`` compares the libraries with direct aged runs at 24 fixed-seed points per arc and edge, each at least 2% from every grid line and characterised shift. Half of them are uniform in log slew, log load and shift over the characterised range, and half lie in the three cells of the index where that edge's aged minus fresh delay table bends most. Each point gives both edges, so every arc and edge is compared at 36 points. Interpolation is bilinear in slew and load and quadratic in the shift. A domino cell is run on its precharged benches. Its input groups hold the output rise alone, so they are compared on the rise and draw their band points from the rise table only. Groups that are electrically alike share the points of one arc, and the report lists each such set. The input groups of one domino output form a set, and so do its clock groups whose ``when`` has exactly one input high. Each member gets an even share of the uniform and of the band points, which at the default count gives 6 points to each input group and 9 to each single-input clock group of domino_or4. Every other clock group gets the full count, and the default clock group is compared with the largest delay and the largest slew of the sensitising states, each taken on its own. Where the inputs other than the clock are interchangeable in the netlist, because each gates an identical device between the same nodes, one state stands for each number of high inputs, which is 4 states for domino_or4 and 8 for domino_or8 instead of 15 and 255. The state scan of domino_or4 gives equal delays to 0.01 ps within each such class. The count must give every member of a set at least one uniform and one band point. Its report is ``doc/results/unseen_tt.md``, from ``jostle unseen --corner tt --libs lib --count 24 --seed 1`` on the libraries of commit cef81c7, with the histograms ``unseen_tt_delay.svg`` and ``unseen_tt_slew.svg`` beside it. The tables of Z are run with Z's capacitance from each library taken off the load, quadratic in the shift between libraries. The disable groups' zero slews are compared with the zero slews of their runs and left out of the slew histogram. A band point is drawn only in an interval whose width is at least half clear of its two lines, because insertion can leave intervals too narrow to draw in. Every point holds 5% or 2 ps on delay and slew, and 1 ps on aged minus fresh delay. The table below gives the worst of each figure by cell, each with its group.
 
 .. list-table::
    :header-rows: 1
@@ -373,7 +375,7 @@ The libraries at commit a247367 held the index that insertion left (inv_1 34 x 3
      - 3.23 ps, 0.28% (TE_B to Z enable rise)
      - 0.27 ps (A to Z fall)
 
-signoff simulates the libraries again at all four corners. In the whole run of ``signoff run signoff/jostle.toml`` on commit 85620ef, all 1392 delay, slew and capacitance items of the arcs check passed, and the median error of the fresh tables against the kit's tables (plain netlists) was 5.13% against a limit of 25%. The domino cells have no kit table and are not in that median. ``doc/results/kit_error_tt.svg`` is the histogram of those errors, drawn by ``jostle histogram`` from that run's ``models/reference.tt.csv``.
+signoff simulates the libraries again at all four corners. In the whole run of ``signoff run signoff/jostle.toml`` on commit cef81c7, 1431 of the 1464 delay, slew and capacitance items of the arcs check passed. The 33 others are delays and slews of ebufn_2's A to Z and enable groups at light loads, where signoff places the table load itself on Z (see Three-state cells), and they stand on ``signoff/pending`` as tool rows. The median error of the fresh tables against the kit's tables (plain netlists) was 5.35% against a limit of 25%. The domino cells have no kit table and are not in that median. ``doc/results/kit_error_tt.svg`` is the histogram of those errors, drawn by ``jostle histogram`` from that run's ``models/reference.tt.csv``.
 
 Benchmark
 ---------

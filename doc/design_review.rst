@@ -288,7 +288,7 @@ The cases below were found while ebufn_2 was characterised, T2 and T3 in part by
      - Fix
      - Covered by
    * - T1
-     - signoff places the table load itself on Z, while OpenSTA adds Z's own capacitance to the net load that it looks up (3.25 fF for a 0.5 fF port load with the kit's library). The tables of Z, indexed by the whole net as row 5 asks, are then faster than signoff's runs at light loads. In signoff's run on the libraries of commit 28d73ab, 33 of its 1464 arcs items missed, all on A to Z and the enable group of ebufn_2, for example the enable rise at 80 mV, 0.5586 ns and 3.535 fF: 204.02 ps in the table against 258.80 ps.
+     - signoff places the table load itself on Z, while OpenSTA adds Z's own capacitance to the net load that it looks up (3.25 fF for a 0.5 fF port load with the kit's library). The tables of Z, indexed by the whole net as row 5 asks, are then faster than signoff's runs at light loads. In signoff's run on the libraries of commit cef81c7, 33 of its 1464 arcs items missed, all on A to Z and the enable group of ebufn_2, for example the enable rise at 80 mV, 0.5586 ns and 3.535 fF: 204.02 ps in the table against 258.80 ps.
      - high
      - None in the project. The tables stay as OpenSTA reads them, and the four rows of signoff's items on Z stand on ``signoff/pending`` with reasons that begin with ``tool:``. The pending gate accepts such a row only for the delay or slew of one named cell. The unseen check stands in for these items.
      - ``signoff_misses_on_z_come_from_its_load`` in ``tests/three_state.rs``: at four of those points jostle's bench gives signoff's figure within 5% or 2 ps with signoff's load, and the table's figure with Z's capacitance taken off. ``scripts/test_checks.sh`` holds the tool-row cases of the pending gate.

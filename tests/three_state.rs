@@ -43,14 +43,38 @@ fn run(bench: &Bench, kind: ArcKind, points: &[Point]) -> Vec<Edges> {
     bench.run_requests(&[request], "three-state").unwrap().remove(0)
 }
 
+/// Enable figures of signoff's own runs before the grid was filled, from its
+/// arcs check of a library with made-up tables of ebufn_2 (its ngspice
+/// figures do not depend on the tables): slew, load placed on Z, rise delay
+/// and slew, fall delay and slew (s), where signoff ran them.
+const SIGNOFF_ENABLE: [(f64, f64, Option<(f64, f64)>, Option<(f64, f64)>); 3] = [
+    (0.01e-9, 22.64e-15, None, Some((120.4e-12, 92.23e-12))),
+    (0.1225e-9, 128.2e-15, Some((1082e-12, 1398e-12)), None),
+    (0.8112e-9, 12.95e-15, Some((400.2e-12, 241.5e-12)), Some((311.5e-12, 67.92e-12))),
+];
+
 #[test]
 fn enable_and_disable_at_signoff_points() {
+    // signoff places the whole load on Z, so the bench takes none off here
     let bench = ebufn_bench("signoff-points", 0.0);
-    let points = [Point { slew: 0.01e-9, load: 22.64e-15, shift: 0.0 }, Point { slew: 0.1225e-9, load: 128.2e-15, shift: 0.0 }, Point { slew: 0.8112e-9, load: 12.95e-15, shift: 0.0 }];
+    let points: Vec<Point> = SIGNOFF_ENABLE.iter().map(|&(slew, load, ..)| Point { slew, load, shift: 0.0 }).collect();
     let enable = run(&bench, ArcKind::ThreeStateEnable, &points);
     let disable = run(&bench, ArcKind::ThreeStateDisable, &points);
-    for ((point, on), off) in points.iter().zip(&enable).zip(&disable) {
-        println!("{point}: enable rise {:.2} ps slew {:.2} ps, fall {:.2} ps slew {:.2} ps; disable 0 to Z {:.2} ps, 1 to Z {:.2} ps", on.rise_delay * 1e12, on.rise_slew * 1e12, on.fall_delay * 1e12, on.fall_slew * 1e12, off.rise_delay * 1e12, off.fall_delay * 1e12);
+    for (((point, on), off), (.., rise, fall)) in points.iter().zip(&enable).zip(&disable).zip(SIGNOFF_ENABLE) {
+        println!(
+            "{point}: enable rise {:.2} ps slew {:.2} ps, fall {:.2} ps slew {:.2} ps; disable 0 to Z {:.2} ps, 1 to Z {:.2} ps",
+            on.rise_delay * 1e12,
+            on.rise_slew * 1e12,
+            on.fall_delay * 1e12,
+            on.fall_slew * 1e12,
+            off.rise_delay * 1e12,
+            off.fall_delay * 1e12
+        );
+        for (edge, figures, ours) in [("rise", rise, (on.rise_delay, on.rise_slew)), ("fall", fall, (on.fall_delay, on.fall_slew))] {
+            let Some((delay, slew)) = figures else { continue };
+            println!("  signoff {edge}: {:.2} ps, slew {:.2} ps", delay * 1e12, slew * 1e12);
+            assert!((ours.0 - delay).abs() <= bound(delay) && (ours.1 - slew).abs() <= bound(slew), "{edge} at {point}");
+        }
     }
 }
 
@@ -128,7 +152,7 @@ fn table_at(millivolts: u32, kind: TimingType, related: &str, point: &Point) -> 
 }
 
 /// Items of signoff's arcs check that missed on Z in its run on the
-/// libraries of commit 28d73ab, each with the figure signoff's ngspice gave:
+/// libraries of commit cef81c7, each with the figure signoff's ngspice gave:
 /// the shift (mV), arc, figure, input slew, load and value (s).
 const SIGNOFF_MISSES: [(u32, &str, &str, f64, f64, f64); 4] = [
     (80, "TE_B", "rise delay", 0.5586e-9, 3.535e-15, 258.8e-12),
@@ -181,5 +205,23 @@ fn signoff_misses_on_z_come_from_its_load() {
         );
         assert!((plain - signoff).abs() <= bound(signoff), "the bench disagrees with signoff at signoff's load");
         assert!((counted - table).abs() <= bound(counted), "the table disagrees with the bench at its own load");
+    }
+}
+
+#[test]
+fn halving_the_step_moves_three_state_figures_under_a_tenth_of_a_picosecond() {
+    // the fastest corner and one slow point of each three-state bench
+    let points = [Point { slew: 0.01e-9, load: 3.535e-15, shift: 0.08 }, Point { slew: 1.5e-9, load: 128.47e-15, shift: 0.0 }];
+    let mut bench = ebufn_bench("three-state-step", 3.035e-15);
+    for kind in [ArcKind::ThreeStateEnable, ArcKind::ThreeStateDisable] {
+        bench.step_scale = 1.0;
+        let full = run(&bench, kind, &points);
+        bench.step_scale = 0.5;
+        let half = run(&bench, kind, &points);
+        for ((point, a), b) in points.iter().zip(&full).zip(&half) {
+            let moves = [a.rise_delay - b.rise_delay, a.fall_delay - b.fall_delay, a.rise_slew - b.rise_slew, a.fall_slew - b.fall_slew];
+            println!("{kind:?} at {point}: delays {:.3} and {:.3} ps, at half the step {:.3} and {:.3} ps; largest move {:.4} ps", a.rise_delay * 1e12, a.fall_delay * 1e12, b.rise_delay * 1e12, b.fall_delay * 1e12, moves.iter().fold(0.0f64, |m, x| m.max(x.abs())) * 1e12);
+            assert!(moves.iter().all(|x| x.abs() < 0.1e-12), "{kind:?} at {point}");
+        }
     }
 }
