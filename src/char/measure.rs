@@ -80,6 +80,25 @@ pub struct ThreeState {
 }
 
 impl ThreeState {
+    /// The one bench state of the enable or disable arc of the enable pin. The
+    /// bench sets the other inputs itself, and the state is positive where
+    /// the arc's edge of the enable pin rises.
+    pub fn arc_state(&self, kind: super::ArcKind) -> super::function::SideState {
+        let enabling = kind == super::ArcKind::ThreeStateEnable;
+        super::function::SideState { levels: BTreeMap::new(), positive: enabling != self.off_high }
+    }
+
+    /// Whether a side state of a data arc leaves the output on.
+    pub fn enabled(&self, state: &super::function::SideState) -> bool {
+        state.levels.get(&self.enable) == Some(&!self.off_high)
+    }
+
+    /// The one capacitance of the pin, written in Liberty and taken off the
+    /// table load: the mean of its rise and fall.
+    pub fn one_figure((rise, fall): (f64, f64)) -> f64 {
+        (rise + fall) / 2.0
+    }
+
     /// The output's own capacitance at a shift: as measured at a shift of
     /// the characterisation, and between them quadratic in the shift, as the
     /// tables are interpolated.

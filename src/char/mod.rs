@@ -658,7 +658,7 @@ pub fn characterise(source: &cell::Cell, corner: &Corner, options: &Options) -> 
             }
             let found = measure::run_all(&jobs, &bench.model_key, &run_root, &format!("{cell} {pin} capacitance"), |_, stdout| bench.pincap_results(stdout, shifts.len()))?;
             let larger: Vec<(f64, f64)> = found[0].iter().zip(&found[1]).map(|(a, b)| (a.0.max(b.0), a.1.max(b.1))).collect();
-            three.own = shifts.iter().zip(&larger).map(|(&shift, (rise, fall))| (shift, (rise + fall) / 2.0)).collect();
+            three.own = shifts.iter().zip(&larger).map(|(&shift, &pair)| (shift, measure::ThreeState::one_figure(pair))).collect();
             eprintln!("{cell} {pin}: {:.4} fF with the driver off, fresh", three.own[0].1 * 1e15);
             bench.three_state = Some(three.clone());
             Some((three, larger))
@@ -684,14 +684,14 @@ pub fn characterise(source: &cell::Cell, corner: &Corner, options: &Options) -> 
         let three = three_state.as_ref().map(|(three, _)| three).filter(|three| &three.pin == pin);
         for input in &inputs {
             if let Some(three) = three.filter(|three| &three.enable == input) {
-                let state = |positive: bool| vec![SideState { levels: BTreeMap::new(), positive }];
-                work.push(ArcWork::new(input, pin, state(!three.off_high), &own_loads, ArcKind::ThreeStateEnable));
-                work.push(ArcWork::new(input, pin, state(three.off_high), &own_loads, ArcKind::ThreeStateDisable));
+                for kind in [ArcKind::ThreeStateEnable, ArcKind::ThreeStateDisable] {
+                    work.push(ArcWork::new(input, pin, vec![three.arc_state(kind)], &own_loads, kind));
+                }
                 continue;
             }
             let mut states = function::side_states(&function, &inputs, input)?;
             if let Some(three) = three {
-                states.retain(|state| state.levels.get(&three.enable) == Some(&!three.off_high));
+                states.retain(|state| three.enabled(state));
             }
             if states.is_empty() {
                 continue;
@@ -1252,8 +1252,8 @@ impl CellResult {
             let condition = self.three_state.iter().find(|(name, _)| name == pin).map(|(_, condition)| condition.clone());
             let own = match &condition {
                 Some(_) => {
-                    let (rise, fall) = self.capacitance.get(pin).and_then(|c| c.get(k)).copied().with_context(|| format!("{} pin {pin} has no capacitance", self.cell))?;
-                    Some((rise + fall) / 2.0)
+                    let pair = self.capacitance.get(pin).and_then(|c| c.get(k)).copied().with_context(|| format!("{} pin {pin} has no capacitance", self.cell))?;
+                    Some(measure::ThreeState::one_figure(pair))
                 }
                 None => None,
             };
@@ -1697,6 +1697,16 @@ mod tests {
         let einv = plan("(!A)", "(!EN)", &["A", "EN"]).unwrap();
         assert_eq!((einv.enable.as_str(), einv.off_high), ("EN", false));
         assert_eq!(einv.high, BTreeMap::from([("A".to_string(), false)]));
+
+        // the enable arc follows the edge that turns Z on, the disable arc the other
+        let senses = |three: &measure::ThreeState| [ArcKind::ThreeStateEnable, ArcKind::ThreeStateDisable].map(|kind| three.arc_state(kind).positive);
+        assert_eq!(senses(&ebufn), [false, true]);
+        assert_eq!(senses(&einv), [true, false]);
+        let side = |level: bool, pin: &str| SideState { levels: BTreeMap::from([(pin.to_string(), level)]), positive: true };
+        assert!(ebufn.enabled(&side(false, "TE_B")) && !ebufn.enabled(&side(true, "TE_B")));
+        assert!(einv.enabled(&side(true, "EN")) && !einv.enabled(&side(false, "EN")));
+        assert!(!ebufn.enabled(&side(false, "EN")));
+        assert_eq!(measure::ThreeState::one_figure((3.0e-15, 2.0e-15)), 2.5e-15);
 
         // refuse what the benches cannot drive
         for (function, condition, inputs, words) in [

@@ -481,17 +481,14 @@ pub fn check(libraries: &[(f64, Library)], corner: &Corner, count: usize, seed: 
         let inputs = fresh.inputs.get(&arc.cell).ok_or_else(|| anyhow!("{name}: no inputs"))?;
         let three = three_state_of(&arc.cell, &arc.pin)?;
         let mut states = match (kind, &three) {
-            (ArcKind::ThreeStateEnable | ArcKind::ThreeStateDisable, Some(three)) if three.enable == arc.related => {
-                let enabling = (kind == ArcKind::ThreeStateEnable) != three.off_high;
-                vec![function::SideState { levels: BTreeMap::new(), positive: enabling }]
-            }
+            (ArcKind::ThreeStateEnable | ArcKind::ThreeStateDisable, Some(three)) if three.enable == arc.related => vec![three.arc_state(kind)],
             (ArcKind::ThreeStateEnable | ArcKind::ThreeStateDisable, _) => bail!("{name}: a three-state group on a pin that the cell's netlist does not turn off by {}", arc.related),
             _ => function::side_states(&parse_function(function)?, inputs, &arc.related)?,
         };
         if let Some(three) = &three
             && kind == ArcKind::Combinational
         {
-            states.retain(|state| state.levels.get(&three.enable) == Some(&!three.off_high));
+            states.retain(|state| three.enabled(state));
         }
         if let Some(when) = &arc.when {
             states.retain(|state| &state.when() == when);

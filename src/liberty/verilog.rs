@@ -344,12 +344,8 @@ pub fn verilog_model(cell: &CellView) -> Result<String> {
     }
 
     // Check that each three-state arc ends on an output that its pin turns off
-    for arc in cell.arcs.iter().filter(|arc| arc.timing_type != TimingType::Combinational) {
-        let control = cell.pins.iter().find(|pin| pin.name == arc.pin).and_then(|pin| pin.three_state.as_deref());
-        let named = control.and_then(|control| parse_function(control).ok()).is_some_and(|control| control.pins().contains(&arc.related_pin));
-        if !named {
-            bail!("{} arc {} to {} of {}: {} does not turn {} off", arc.timing_type.liberty(), arc.related_pin, arc.pin, cell.name, arc.related_pin, arc.pin);
-        }
+    for arc in &cell.arcs {
+        super::writer::check_control(cell, arc).map_err(|error| anyhow!("{} arc {} to {} of {}: {error}", arc.timing_type.liberty(), arc.related_pin, arc.pin, cell.name))?;
     }
 
     // Add path delays
@@ -698,8 +694,8 @@ mod tests {
             ("no three_state_enable arc", |cell| {
                 cell.arcs.remove(1);
             }),
-            ("TE_B does not turn Z off", |cell| cell.pins[2].three_state = None),
-            ("A does not turn Z off", |cell| cell.arcs[2].related_pin = "A".into()),
+            ("Z is not a three-state output", |cell| cell.pins[2].three_state = None),
+            ("A is not named in three_state", |cell| cell.arcs[2].related_pin = "A".into()),
             ("both combinational and three-state", |cell| cell.arcs.push(arc("TE_B", "Z"))),
             ("names EN, which is not an input", |cell| cell.pins[2].three_state = Some("EN".into())),
         ];

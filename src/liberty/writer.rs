@@ -88,15 +88,7 @@ fn check_arc(cell: &CellView, arc: &ArcView) -> Result<()> {
         }
     }
 
-    // Tie a three-state arc to the control of its output
-    if arc.timing_type != TimingType::Combinational {
-        let output = cell.pins.iter().find(|pin| pin.name == arc.pin).ok_or_else(|| anyhow!("{what}: no pin {}", arc.pin))?;
-        let control = output.three_state.as_deref().ok_or_else(|| anyhow!("{what}: {} is not a three-state output", arc.pin))?;
-        let function = parse_function(control).map_err(|error| anyhow!("{what}: three_state: {error}"))?;
-        if !function.pins().contains(&arc.related_pin) {
-            bail!("{what}: {} is not named in three_state {control:?} of {}", arc.related_pin, arc.pin);
-        }
-    }
+    check_control(cell, arc).map_err(|error| anyhow!("{what}: {error}"))?;
 
     let tables = [("cell_rise", &arc.cell_rise), ("rise_transition", &arc.rise_transition), ("cell_fall", &arc.cell_fall), ("fall_transition", &arc.fall_transition)];
     match arc.timing_type {
@@ -121,6 +113,21 @@ fn check_arc(cell: &CellView, arc: &ArcView) -> Result<()> {
         if present(table) {
             check_table(table, &format!("{what} {kind}"))?;
         }
+    }
+    Ok(())
+}
+
+/// Check that a three-state arc ends on an output whose three_state condition
+/// names the arc's pin. A combinational arc passes.
+pub fn check_control(cell: &CellView, arc: &ArcView) -> Result<()> {
+    if arc.timing_type == TimingType::Combinational {
+        return Ok(());
+    }
+    let output = cell.pins.iter().find(|pin| pin.name == arc.pin).ok_or_else(|| anyhow!("no pin {}", arc.pin))?;
+    let control = output.three_state.as_deref().ok_or_else(|| anyhow!("{} is not a three-state output", arc.pin))?;
+    let function = parse_function(control).map_err(|error| anyhow!("three_state: {error}"))?;
+    if !function.pins().contains(&arc.related_pin) {
+        bail!("{} is not named in three_state {control:?} of {}", arc.related_pin, arc.pin);
     }
     Ok(())
 }
