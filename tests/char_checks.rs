@@ -140,3 +140,59 @@ fn an_unsettled_point_runs_again_with_a_longer_window() {
     println!("never settled: {error}");
     assert!(error.contains("did not settle"), "{error}");
 }
+
+#[test]
+fn points_set_by_alter_agree_with_decks_of_their_own() {
+    let root = run_root("alter");
+    let corner = kit::corner("tt").unwrap();
+    let subckt = char::cell::named("sky130_fd_sc_hd__nand3_1", &corner).unwrap().subckt;
+    let bench = char::bench(&subckt, &corner, &root).unwrap();
+    let sides = nand3_sides();
+    let drive = drive(&bench, "A", "Y", &sides, false, (0.5e-15, 0.1465e-12));
+
+    // one deck of three points, each altering what the one before set
+    let points = [
+        Point { slew: 0.0531329e-9, load: 13.0e-15, shift: 0.08 },
+        Point { slew: 1.5e-9, load: 0.5e-15, shift: 0.0 },
+        Point { slew: 0.01e-9, load: 146.5e-15, shift: 0.05 },
+    ];
+    let request = Request { related: "A", pin: "Y", levels: &sides, positive: false, drive, points: points.to_vec(), label: "alter".into(), kind: char::ArcKind::Combinational };
+    let found = bench.run_requests(&[request], "alter").unwrap().remove(0);
+
+    // the same points in decks that fix every value in the netlist
+    let models = deck::model_section(&kit::combined_models().unwrap(), "tt").unwrap();
+    for (k, point) in points.iter().enumerate() {
+        let netlist = jostle::spice::age::aged_cell_text(&subckt, point.shift).unwrap();
+        let ramp = point.slew / 0.6;
+        let window = drive.window(ramp, point.load);
+        let (first, second) = (0.1e-9, 0.1e-9 + window);
+        let edge = |start: f64, from: f64, to: f64| -> String {
+            (1..=4).map(|q| format!(" {:e} {}", start + 0.25 * q as f64 * ramp, from + (to - from) * 0.25 * q as f64)).collect()
+        };
+        let text = format!(
+            "nand3_1 A to Y at fixed values\n{models}\n{netlist}\n.option seed=1\n.temp 25\nvpower vpwr 0 1.8\nvground vgnd 0 0\n\
+             vin A 0 pwl(0 0 {first:e} 0{} {second:e} 1.8{})\nvb B 0 1.8\nvc C 0 1.8\nxdut A B C vgnd vgnd vpwr vpwr Y sky130_fd_sc_hd__nand3_1\ncload Y 0 {:e}\n\
+             .control\ntran {:e} {:e}\nmeas tran jf_fall trig v(A) val=0.9 rise=1 targ v(Y) val=0.9 fall=1\n\
+             meas tran jf_rise trig v(A) val=0.9 fall=1 targ v(Y) val=0.9 rise=1 td={second:e}\nquit 0\n.endc\n.end\n",
+            edge(first, 0.0, 1.8),
+            edge(second, 1.8, 0.0),
+            point.load,
+            char::measure::Bench::step(point.load, &drive),
+            second + window,
+        );
+        let stdout = run::ngspice(&text, &root.join(format!("fixed{k}"))).unwrap();
+        let own = run::measures(&stdout, "jf_").unwrap();
+        println!(
+            "{:.4} ns, {:.1} fF, {:.0} mV: fall {:.4} ps by alter, {:.4} ps fixed; rise {:.4} ps by alter, {:.4} ps fixed",
+            point.slew * 1e9,
+            point.load * 1e15,
+            point.shift * 1e3,
+            found[k].fall_delay * 1e12,
+            own["jf_fall"] * 1e12,
+            found[k].rise_delay * 1e12,
+            own["jf_rise"] * 1e12
+        );
+        assert!((found[k].fall_delay - own["jf_fall"]).abs() < 0.01e-12);
+        assert!((found[k].rise_delay - own["jf_rise"]).abs() < 0.01e-12);
+    }
+}

@@ -35,6 +35,28 @@ fn interval(index: &[f64], x: f64) -> usize {
     (0..=last).find(|&k| x <= index[k + 1]).unwrap_or(last)
 }
 
+/// Interval of `index` that holds `x`, for a point inside the index.
+pub fn cell(index: &[f64], x: f64) -> usize {
+    interval(index, x)
+}
+
+/// Which axes to split for a miss of `ratio` times its limit, given the
+/// curvature estimates of each axis at the point (NaN where an axis has too
+/// few lines to tell). The larger is split. The other is split too when
+/// halving the larger alone would leave the miss over its limit and its own
+/// share is over half the limit, since the error of an interval falls with
+/// its width squared.
+pub fn axes(ratio: f64, slew_part: f64, load_part: f64) -> (bool, bool) {
+    if !(slew_part.is_finite() && load_part.is_finite()) || !(slew_part > 0.0 || load_part > 0.0) {
+        return (true, true);
+    }
+    let (larger, smaller) = (slew_part.max(load_part), slew_part.min(load_part));
+    let total = larger + smaller;
+    let both = ratio * (larger / 4.0 + smaller) / total > 1.0 && ratio * smaller / total > 0.5;
+    let slew_larger = slew_part >= load_part;
+    (slew_larger || both, !slew_larger || both)
+}
+
 /// Bilinear interpolation of `values[slew][load]`.
 pub fn bilinear(slews: &[f64], loads: &[f64], values: &[Vec<f64>], slew: f64, load: f64) -> Result<f64> {
     if slews.len() < 2 || loads.len() < 2 {
@@ -221,6 +243,32 @@ mod tests {
         let bent_load: Vec<Vec<f64>> = slews.iter().map(|&s| loads.iter().map(|&l| s + 3.0 * l * l).collect()).collect();
         let (along_slew, along_load) = curvature(&slews, &loads, &bent_load, 2, 1);
         assert!(along_slew.abs() < 1e-12 && (along_load - 0.75).abs() < 1e-12, "{along_slew} {along_load}");
+    }
+
+    #[test]
+    fn the_larger_curvature_is_split_and_the_other_when_needed() {
+        // one axis explains the miss
+        assert_eq!(axes(1.5, 3.0, 0.0), (true, false));
+        assert_eq!(axes(1.5, 0.0, 3.0), (false, true));
+        // unequal parts in both orders
+        assert_eq!(axes(1.2, 3.0, 1.0), (true, false));
+        assert_eq!(axes(1.2, 1.0, 3.0), (false, true));
+        // halving the larger leaves 1.75 / 4 of the miss: just past the limit at 4 / 1.75
+        let edge = 4.0 / 1.75;
+        assert_eq!(axes(edge * 1.01, 3.0, 1.0), (true, true));
+        assert_eq!(axes(edge * 0.99, 3.0, 1.0), (true, false));
+        assert_eq!(axes(edge * 1.01, 1.0, 3.0), (true, true));
+        assert_eq!(axes(edge * 0.99, 1.0, 3.0), (false, true));
+        // a large miss leaves the small axis alone while its share is under half the limit
+        assert_eq!(axes(4.41, 0.045, 0.002), (true, false));
+        assert_eq!(axes(4.41, 0.002, 0.045), (false, true));
+        let share = 0.5 * 47.0 / 2.0;
+        assert_eq!(axes(share * 1.01, 45.0, 2.0), (true, true));
+        assert_eq!(axes(share * 0.99, 45.0, 2.0), (true, false));
+        // no estimate, or an axis too short to tell, splits both
+        assert_eq!(axes(2.0, 0.0, 0.0), (true, true));
+        assert_eq!(axes(2.0, f64::NAN, 3.0), (true, true));
+        assert_eq!(axes(2.0, 3.0, f64::NAN), (true, true));
     }
 
     #[test]

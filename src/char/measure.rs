@@ -20,7 +20,7 @@ pub const ENABLE_TEMPLATE: &str = include_str!("../../templates/three_state_enab
 pub const DISABLE_TEMPLATE: &str = include_str!("../../templates/three_state_disable.sp");
 
 /// Points of one deck; small enough to spread a cell over the workers.
-pub const CHUNK: usize = 24;
+pub const CHUNK: usize = 48;
 
 /// The output counts as settled within this share of VDD of its rail.
 pub const SETTLED: f64 = 0.01;
@@ -224,6 +224,8 @@ pub struct Bench {
     pub netlist: String,
     pub ports: Vec<String>,
     pub shift_parameters: Vec<String>,
+    /// gate sources of the pMOS inside the instance, in the same order
+    pub shift_sources: Vec<String>,
     pub run_root: PathBuf,
     /// multiplies every transient step; 1 except in the step convergence test
     pub step_scale: f64,
@@ -360,16 +362,22 @@ impl Bench {
             let (a1, b1) = slew_pair(out_first);
             let (a2, b2) = slew_pair(out_second);
             let external = self.external_load(pin, point)?;
+            let ramp = point.slew * ramp_per_slew;
+            let mut corners = vec![(0.0, 0.0), (first, 0.0)];
+            corners.extend((1..=4).map(|q| (first + 0.25 * q as f64 * ramp, 0.25 * q as f64 * vdd)));
+            corners.push((second, vdd));
+            corners.extend((1..=4).map(|q| (second + 0.25 * q as f64 * ramp, (1.0 - 0.25 * q as f64) * vdd)));
+            let pwl: Vec<String> = corners.iter().map(|(time, level)| format!("{time:e} {level:e}")).collect();
+            let shifts: String = self.shift_sources.iter().map(|source| format!("alter @v.xdut.{}[dc] = {}\n", source.to_ascii_lowercase(), point.shift)).collect();
             lines.push(format!(
-                "alterparam slew={:e}\nalterparam cload={external:e}\nalterparam shift={}\nalterparam tfirst={first:e}\nalterparam tsecond={second:e}\nreset\ntran {:e} {stop:e}\n\
+                "alter @vin[pwl] = [ {} ]\nalter cload = {external:e}\n{shifts}tran {:e} {stop:e}\n\
                  meas tran jm{k}_d1 trig v({related}) val={:.4} rise=1 targ v({pin}) val={:.4} {out_first}=1\n\
                  meas tran jm{k}_s1 trig v({pin}) val={a1:.4} {out_first}=1 targ v({pin}) val={b1:.4} {out_first}=1\n\
                  meas tran jm{k}_d2 trig v({related}) val={:.4} fall=1 targ v({pin}) val={:.4} {out_second}=1 td={second:e}\n\
                  meas tran jm{k}_s2 trig v({pin}) val={a2:.4} {out_second}=1 td={second:e} targ v({pin}) val={b2:.4} {out_second}=1 td={second:e}\n\
                  meas tran jm{k}_v1 find v({pin}) at={second:e}\n\
                  meas tran jm{k}_v2 find v({pin}) at={:e}",
-                point.slew,
-                point.shift,
+                pwl.join(" "),
                 Self::step(point.load, drive) * self.step_scale,
                 h.input_threshold_rise * vdd,
                 threshold(out_first),
@@ -379,7 +387,7 @@ impl Bench {
             ));
         }
         let mut values = self.common(related, pin, sides);
-        values.insert("ramp_per_slew", format!("{ramp_per_slew}"));
+        values.remove("shifts");
         values.insert("points", lines.join("\n"));
         Ok(Job { text: deck::fill(ARC_TEMPLATE, &values)?, points: points.len(), label: format!("{} {related} to {pin} at {}", self.cell, describe(points)) })
     }
@@ -1019,6 +1027,7 @@ mod tests {
             netlist: String::new(),
             ports: vec!["A".into(), "VGND".into(), "VNB".into(), "VPB".into(), "VPWR".into(), "Y".into()],
             shift_parameters: vec!["dvth_x0".into()],
+            shift_sources: vec!["VX0_shift".into()],
             run_root: PathBuf::from("unused"),
             step_scale: 1.0,
             domino: None,
@@ -1278,8 +1287,21 @@ mod tests {
         let sides = BTreeMap::new();
         let job = bench().arc_deck("A", "Y", &sides, false, &Drive::PROBE, 1.0, &[Point { slew: 1e-11, load: 5e-16, shift: 0.05 }]).unwrap();
         assert!(job.text.starts_with("* jostle delay and slew deck"));
-        assert!(job.text.contains("xdut A vgnd vgnd vpwr vpwr Y sky130_fd_sc_hd__inv_1 dvth_x0={shift}"));
-        assert!(job.text.contains("alterparam shift=0.05"));
+        assert!(job.text.contains("xdut A vgnd vgnd vpwr vpwr Y sky130_fd_sc_hd__inv_1\n"));
+        assert!(job.text.contains("alter @v.xdut.vx0_shift[dc] = 0.05\n"));
+        assert!(job.text.contains("alter cload = 5e-16\n"));
+        assert!(!job.text.lines().any(|line| line.trim() == "reset"));
+
+        // ramp corners: 10 ps at 20% to 80% is a 16.67 ps ramp from 0.1 ns
+        let ramp = 1e-11 / 0.6;
+        let line = job.text.lines().find(|line| line.starts_with("alter @vin[pwl]")).unwrap();
+        let values: Vec<f64> = line.split_whitespace().filter_map(|word| word.parse().ok()).collect();
+        assert_eq!(values.len(), 22, "{line}");
+        assert_eq!((values[2], values[3]), (1e-10, 0.0));
+        assert!((values[6] - (1e-10 + 0.5 * ramp)).abs() < 1e-22 && (values[7] - 0.9).abs() < 1e-12);
+        assert!((values[10] - (1e-10 + ramp)).abs() < 1e-22 && (values[11] - 1.8).abs() < 1e-12);
+        assert_eq!(values[13], 1.8);
+        assert!((values[21] - 0.0).abs() < 1e-12 && values[20] > values[12]);
         assert!(job.text.contains("trig v(A) val=0.9000 rise=1 targ v(Y) val=0.9000 fall=1"));
         assert!(job.text.contains("trig v(Y) val=1.4400 fall=1 targ v(Y) val=0.3600 fall=1"));
     }

@@ -135,7 +135,7 @@ pub struct ArcResult {
     /// drive of each side state, which sets the step and window of its runs
     #[serde(default)]
     pub drives: Vec<Drive>,
-    /// index once insertion converged, before pruning
+    /// every index line that was run as a grid line, of slew and of load
     #[serde(default)]
     pub converged: (Vec<f64>, Vec<f64>),
     /// transients run for the arc, drive runs included
@@ -240,6 +240,7 @@ pub fn bench(subckt: &Subckt, corner: &Corner, run_root: &Path) -> Result<Bench>
         netlist,
         ports: subckt.ports.clone(),
         shift_parameters: age::shift_parameters(subckt),
+        shift_sources: age::shift_sources(subckt),
         run_root: run_root.to_path_buf(),
         step_scale: 1.0,
         domino: None,
@@ -261,6 +262,8 @@ struct ArcWork {
     rounds: usize,
     transients: usize,
     kind: ArcKind,
+    /// every line run as a grid line, kept or not
+    simulated: (Vec<f64>, Vec<f64>),
 }
 
 /// A table's name, how to read it from a run, and whether it is a delay.
@@ -285,23 +288,42 @@ impl ArcWork {
             rounds: 0,
             transients: 0,
             kind,
+            simulated: (Vec::new(), Vec::new()),
         }
     }
 
+    /// Points still to run: every grid point of the index, and the centre of
+    /// every cell that holds no simulated point strictly inside it. A cell
+    /// that pruning merged keeps the runs of its parts as its checks.
     fn wanted(&self, shifts: &[f64]) -> Vec<(usize, Point)> {
-        let centre_slews = grid::midpoints(&self.slews);
-        let centre_loads = grid::midpoints(&self.loads);
+        let inside: Vec<(f64, f64)> = self
+            .done
+            .keys()
+            .filter(|(state, shift, _, _)| *state == 0 && f64::from_bits(*shift) == shifts[0])
+            .map(|&(_, _, slew, load)| (f64::from_bits(slew), f64::from_bits(load)))
+            .collect();
+        let mut places = Vec::new();
+        for &slew in &self.slews {
+            for &load in &self.loads {
+                places.push((slew, load));
+            }
+        }
+        for i in 0..self.slews.len() - 1 {
+            for j in 0..self.loads.len() - 1 {
+                let (low_slew, high_slew, low_load, high_load) = (self.slews[i], self.slews[i + 1], self.loads[j], self.loads[j + 1]);
+                let held = inside.iter().any(|&(slew, load)| slew > low_slew && slew < high_slew && load > low_load && load < high_load);
+                if !held {
+                    places.push((0.5 * (low_slew + high_slew), 0.5 * (low_load + high_load)));
+                }
+            }
+        }
         let mut out = Vec::new();
         for state in 0..self.states.len() {
             for &shift in shifts {
-                for (slews, loads) in [(&self.slews, &self.loads), (&centre_slews, &centre_loads)] {
-                    for &slew in slews.iter() {
-                        for &load in loads.iter() {
-                            let point = Point { slew, load, shift };
-                            if !self.done.contains_key(&key(state, &point)) {
-                                out.push((state, point));
-                            }
-                        }
+                for &(slew, load) in &places {
+                    let point = Point { slew, load, shift };
+                    if !self.done.contains_key(&key(state, &point)) {
+                        out.push((state, point));
                     }
                 }
             }
@@ -376,52 +398,72 @@ impl ArcWork {
             ("fall_transition", |e| e.fall_slew, false),
         ];
         let picks: Vec<TablePick> = every.into_iter().filter(|(name, ..)| !self.rise_only() || name.contains("rise")).collect();
-        let centre_slews = grid::midpoints(&self.slews);
-        let centre_loads = grid::midpoints(&self.loads);
+        let on = |index: &[f64], x: f64| index.iter().any(|&line| line == x);
+        let samples = self.samples(shifts);
         let (mut flag_slew, mut flag_load, mut notes) = (Vec::new(), Vec::new(), Vec::new());
         for state in 0..self.states.len() {
             for &(name, pick, is_delay) in &picks {
                 let tables: Vec<Vec<Vec<f64>>> = shifts.iter().map(|&shift| self.table(state, shift, pick)).collect::<Result<_>>()?;
-                for (i, &slew) in centre_slews.iter().enumerate() {
-                    for (j, &load) in centre_loads.iter().enumerate() {
-                        let fresh_run = pick(&self.done[&key(state, &Point { slew, load, shift: shifts[0] })]);
-                        let fresh_table = grid::bilinear(&self.slews, &self.loads, &tables[0], slew, load)?;
-                        for (k, &shift) in shifts.iter().enumerate() {
-                            let run = pick(&self.done[&key(state, &Point { slew, load, shift })]);
-                            let table = grid::bilinear(&self.slews, &self.loads, &tables[k], slew, load)?;
-                            let mut text = format!(
-                                "{name} {} at {:.4} ns, {:.4} pF, {:.0} mV: table {:.2} ps, run {:.2} ps",
-                                self.state_name(state),
-                                slew * 1e9,
-                                load * 1e12,
-                                shift * 1e3,
-                                table * 1e12,
-                                run * 1e12
-                            );
-                            let own = (table - run).abs() > 0.5 * grid::bound(run);
-                            let off = (table - fresh_table) - (run - fresh_run);
-                            let difference = k > 0 && is_delay && off.abs() > grid::DIFFERENCE_S;
-                            if !own && !difference {
-                                continue;
-                            }
-                            if difference {
-                                text += &format!(", aged minus fresh off by {:.2} ps", off * 1e12);
-                            }
-                            let miss = Miss { text, error: table - run, bound: grid::bound(run), difference: difference.then_some(off) };
-                            // judge the axis on the table that missed: own values, or the difference
-                            let judged: Vec<Vec<f64>> = if own {
-                                tables[k].clone()
-                            } else {
-                                tables[k].iter().zip(&tables[0]).map(|(a, f)| a.iter().zip(f).map(|(x, y)| x - y).collect()).collect()
-                            };
-                            let (along_slew, along_load) = grid::curvature(&self.slews, &self.loads, &judged, i, j);
-                            if along_slew >= 0.25 * along_load {
-                                flag_slew.push(i);
-                            }
-                            if along_load >= 0.25 * along_slew {
-                                flag_load.push(j);
-                            }
-                            notes.push(miss);
+                for sample in samples.iter().filter(|sample| sample.state == state) {
+                    let (on_slew, on_load) = (on(&self.slews, sample.slew), on(&self.loads, sample.load));
+                    if on_slew && on_load {
+                        continue;
+                    }
+                    let (slew, load) = (sample.slew, sample.load);
+                    let i = grid::cell(&self.slews, slew);
+                    let j = grid::cell(&self.loads, load);
+                    let u = (slew - self.slews[i]) / (self.slews[i + 1] - self.slews[i]);
+                    let v = (load - self.loads[j]) / (self.loads[j + 1] - self.loads[j]);
+                    let fresh_run = pick(&sample.edges[0]);
+                    let fresh_table = grid::bilinear(&self.slews, &self.loads, &tables[0], slew, load)?;
+                    for (k, &shift) in shifts.iter().enumerate() {
+                        let run = pick(&sample.edges[k]);
+                        let table = grid::bilinear(&self.slews, &self.loads, &tables[k], slew, load)?;
+                        let own = (table - run).abs() / (0.5 * grid::bound(run));
+                        let off = (table - fresh_table) - (run - fresh_run);
+                        let difference = if k > 0 && is_delay { off.abs() / grid::DIFFERENCE_S } else { 0.0 };
+                        if own <= 1.0 && difference <= 1.0 {
+                            continue;
+                        }
+                        let mut text = format!(
+                            "{name} {} at {:.4} ns, {:.4} pF, {:.0} mV: table {:.2} ps, run {:.2} ps",
+                            self.state_name(state),
+                            slew * 1e9,
+                            load * 1e12,
+                            shift * 1e3,
+                            table * 1e12,
+                            run * 1e12
+                        );
+                        if difference > 1.0 {
+                            text += &format!(", aged minus fresh off by {:.2} ps", off * 1e12);
+                        }
+                        notes.push(Miss { text, error: table - run, bound: grid::bound(run), difference: (difference > 1.0).then_some(off) });
+
+                        // a point on a line of one axis tells only of the other
+                        if on_slew {
+                            flag_load.push(j);
+                            continue;
+                        }
+                        if on_load {
+                            flag_slew.push(i);
+                            continue;
+                        }
+
+                        // judge the axis on the table that missed: own values, or the difference
+                        let judged: Vec<Vec<f64>> = if own > 1.0 {
+                            tables[k].clone()
+                        } else {
+                            tables[k].iter().zip(&tables[0]).map(|(a, f)| a.iter().zip(f).map(|(x, y)| x - y).collect()).collect()
+                        };
+                        let (along_slew, along_load) = grid::curvature(&self.slews, &self.loads, &judged, i, j);
+                        let known = |index: &[f64], along: f64| if index.len() < 3 { f64::NAN } else { along };
+                        let (slew_part, load_part) = (4.0 * u * (1.0 - u) * known(&self.slews, along_slew), 4.0 * v * (1.0 - v) * known(&self.loads, along_load));
+                        let (flags_slew, flags_load) = grid::axes(own.max(difference), slew_part, load_part);
+                        if flags_slew {
+                            flag_slew.push(i);
+                        }
+                        if flags_load {
+                            flag_load.push(j);
                         }
                     }
                 }
@@ -721,8 +763,8 @@ pub fn characterise(source: &cell::Cell, corner: &Corner, options: &Options) -> 
         arc.transients += probes * arc.states.len();
     }
 
-    // grid and midpoints, then insertion until the midpoints hold
-    for round in 0..=MAX_ROUNDS {
+    // grid and checks, then insertion until every check holds
+    for round in 0.. {
         let mut requests = Vec::new();
         let mut owners = Vec::new();
         for (a, arc) in work.iter().enumerate() {
@@ -748,24 +790,33 @@ pub fn characterise(source: &cell::Cell, corner: &Corner, options: &Options) -> 
                 owners.push((a, state));
             }
         }
-        if requests.is_empty() {
-            break;
-        }
-        eprintln!("{cell} round {round}: {} points", requests.iter().map(|r| r.points.len()).sum::<usize>());
-        let outputs = bench.run_requests(&requests, &format!("{cell} round {round}"))?;
-        let points: Vec<Vec<Point>> = requests.into_iter().map(|request| request.points).collect();
-        for ((a, state), (points, edges)) in owners.into_iter().zip(points.into_iter().zip(outputs)) {
-            work[a].transients += points.len();
-            for (point, edge) in points.iter().zip(edges) {
-                work[a].done.insert(key(state, point), edge);
+        if !requests.is_empty() {
+            eprintln!("{cell} round {round}: {} points", requests.iter().map(|r| r.points.len()).sum::<usize>());
+            let outputs = bench.run_requests(&requests, &format!("{cell} round {round}"))?;
+            let points: Vec<Vec<Point>> = requests.into_iter().map(|request| request.points).collect();
+            for ((a, state), (points, edges)) in owners.into_iter().zip(points.into_iter().zip(outputs)) {
+                work[a].transients += points.len();
+                for (point, edge) in points.iter().zip(edges) {
+                    work[a].done.insert(key(state, point), edge);
+                }
             }
         }
         for arc in work.iter_mut().filter(|arc| !arc.finished) {
-            arc.rounds = round;
+            arc.simulated.0 = grid::union(&[arc.simulated.0.clone(), arc.slews.clone()]);
+            arc.simulated.1 = grid::union(&[arc.simulated.1.clone(), arc.loads.clone()]);
+            let name = format!("{cell} {} to {}{}", arc.related, arc.pin, arc.kind.label());
+
+            // drop the lines that every run between them allows, then check what is left
+            let (slews, loads) = arc.prune(&shifts)?;
+            if (slews.len(), loads.len()) != (arc.slews.len(), arc.loads.len()) {
+                eprintln!("{name}: index {}x{} pruned to {}x{}", arc.slews.len(), arc.loads.len(), slews.len(), loads.len());
+            }
+            arc.slews = slews;
+            arc.loads = loads;
             let (flag_slew, flag_load, notes) = arc.check(&shifts)?;
             if notes.is_empty() {
                 arc.finished = true;
-            } else if round == MAX_ROUNDS {
+            } else if arc.rounds == MAX_ROUNDS {
                 arc.misses = notes;
                 arc.finished = true;
             } else {
@@ -774,38 +825,29 @@ pub fn characterise(source: &cell::Cell, corner: &Corner, options: &Options) -> 
                         eprintln!("  {}", note.text);
                     }
                 }
-                eprintln!(
-                    "{cell} {} to {}{}: {} midpoint misses, inserting {} slews and {} loads",
-                    arc.related,
-                    arc.pin,
-                    arc.kind.label(),
-                    notes.len(),
-                    flag_slew.len(),
-                    flag_load.len()
-                );
+                eprintln!("{name}: {} misses between grid points in round {}, inserting {} slews and {} loads", notes.len(), arc.rounds, flag_slew.len(), flag_load.len());
                 arc.slews = grid::insert(&arc.slews, &flag_slew);
                 arc.loads = grid::insert(&arc.loads, &flag_load);
+                arc.rounds += 1;
             }
+        }
+        if work.iter().all(|arc| arc.finished) {
+            break;
         }
     }
 
-    // prune index lines that the rest of the index predicts
-    let mut converged = Vec::new();
-    for arc in work.iter_mut() {
-        converged.push((arc.slews.clone(), arc.loads.clone()));
-        let (slews, loads) = arc.prune(&shifts)?;
+    for arc in &work {
         eprintln!(
-            "{cell} {} to {}{}: index {}x{} pruned to {}x{}",
+            "{cell} {} to {}{}: {}x{} lines run, {}x{} written, {} transients",
             arc.related,
             arc.pin,
             arc.kind.label(),
+            arc.simulated.0.len(),
+            arc.simulated.1.len(),
             arc.slews.len(),
             arc.loads.len(),
-            slews.len(),
-            loads.len()
+            arc.transients
         );
-        arc.slews = slews;
-        arc.loads = loads;
     }
 
     // input capacitance, with the first side state that switches the output
@@ -828,7 +870,7 @@ pub fn characterise(source: &cell::Cell, corner: &Corner, options: &Options) -> 
     }
 
     let mut arcs = Vec::new();
-    for (index, arc) in work.iter().enumerate() {
+    for arc in &work {
         let positives: Vec<bool> = arc.states.iter().map(|s| s.positive).collect();
         let sense = if positives.iter().all(|p| *p) {
             Sense::PositiveUnate
@@ -866,7 +908,7 @@ pub fn characterise(source: &cell::Cell, corner: &Corner, options: &Options) -> 
             misses: arc.misses.clone(),
             rounds: arc.rounds,
             drives: arc.drives.clone(),
-            converged: converged[index].clone(),
+            converged: arc.simulated.clone(),
             transients: arc.transients,
             kind: arc.kind,
             scan: (arc.kind == ArcKind::DominoClock).then(|| scans.iter().find(|(pin, _)| *pin == arc.pin).map(|(_, scan)| scan.clone())).flatten(),
@@ -1362,6 +1404,7 @@ mod tests {
             rounds: 0,
             transients: 0,
             kind: ArcKind::Combinational,
+            simulated: (Vec::new(), Vec::new()),
         };
         for (state, point) in work.wanted(&[0.0, 0.08]) {
             let v = value(point.slew, point.load, point.shift);
@@ -1385,16 +1428,59 @@ mod tests {
                 let run = middle + k * 0.25e-20;
                 k = scale * 0.5 * grid::bound(run) * 4.0 / (h * h);
             }
-            let work = arc(&|s, l, _| base(s, l) + k * s * s, false);
+            let work = arc_on(vec![0.0, 1e-10, 2e-10], vec![0.0, 1e-14, 2e-14], &|s, l, _| base(s, l) + k * s * s, false);
             let (slews, loads, notes) = work.check(&[0.0, 0.08]).unwrap();
             assert_eq!(!notes.is_empty(), flagged, "scale {scale}: {notes:?}");
             if flagged {
                 assert!(!slews.is_empty() && loads.is_empty(), "only the slew axis is bent: {slews:?} {loads:?}");
+
+                // two load lines cannot tell whether load is bent, so both axes split
+                let (slews, loads, _) = arc(&|s, l, _| base(s, l) + k * s * s, false).check(&[0.0, 0.08]).unwrap();
+                assert!(!slews.is_empty() && !loads.is_empty(), "{slews:?} {loads:?}");
             }
         }
         // bilinear data never flags
         let work = arc(&|s, l, x| base(s, l) * (1.0 + x), false);
         assert!(work.check(&[0.0, 0.08]).unwrap().2.is_empty());
+    }
+
+    #[test]
+    fn a_merged_cell_keeps_its_runs_as_checks() {
+        let work = arc_on(vec![0.0, 1e-10, 2e-10], vec![0.0, 1e-14, 2e-14], &|s, l, _| 1e-10 + s + 1e3 * l, false);
+        assert!(work.wanted(&[0.0, 0.08]).is_empty());
+
+        // dropping the middle slew line leaves two centres inside each merged cell
+        let mut merged = work.clone();
+        merged.slews = vec![0.0, 2e-10];
+        assert!(merged.wanted(&[0.0, 0.08]).is_empty());
+
+        // a new load line puts both old centres on it, so its cells need centres of their own
+        merged.loads = vec![0.0, 0.5e-14, 1e-14, 2e-14];
+        let wanted = merged.wanted(&[0.0, 0.08]);
+        let centres: Vec<(f64, f64)> = wanted.iter().filter(|(_, p)| p.shift == 0.0 && p.slew == 1e-10).map(|(_, p)| (p.slew, p.load)).collect();
+        assert_eq!(centres, vec![(1e-10, 0.25e-14), (1e-10, 0.75e-14)]);
+        assert!(wanted.iter().all(|(_, p)| p.slew == 1e-10 || p.load == 0.5e-14), "{wanted:?}");
+    }
+
+    #[test]
+    fn a_miss_on_a_grid_line_splits_only_the_other_axis() {
+        // a bump at 0.1 ns and 10 fF, where both dropped lines met
+        let bump = |s: f64, l: f64| if s == 1e-10 && l == 1e-14 { 20e-12 } else { 0.0 };
+        let work = arc_on(vec![0.0, 1e-10, 2e-10], vec![0.0, 1e-14, 2e-14], &|s, l, _| 1e-10 + s + 1e3 * l + bump(s, l), true);
+
+        // on a kept load line, only the slew interval can help
+        let mut kept_loads = work.clone();
+        kept_loads.slews = vec![0.0, 2e-10];
+        let (slews, loads, notes) = kept_loads.check(&[0.0, 0.08]).unwrap();
+        assert!(!notes.is_empty() && notes.iter().all(|note| note.text.contains("at 0.1000 ns, 0.0100 pF")), "{notes:?}");
+        assert_eq!((slews, loads), (vec![0], vec![]));
+
+        // on a kept slew line, only the load interval
+        let mut kept_slews = work.clone();
+        kept_slews.loads = vec![0.0, 2e-14];
+        let (slews, loads, notes) = kept_slews.check(&[0.0, 0.08]).unwrap();
+        assert!(!notes.is_empty(), "{notes:?}");
+        assert_eq!((slews, loads), (vec![], vec![0]));
     }
 
     /// Two states, each linear in slew, whose delays cross at 87.5 ps, so that

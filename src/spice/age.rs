@@ -59,6 +59,11 @@ pub fn shift_parameters(sub: &Subckt) -> Vec<String> {
     plan(sub).into_iter().map(|shift| shift.parameter).collect()
 }
 
+/// Names of the gate sources that `aged` adds, one per pMOS, in device order.
+pub fn shift_sources(sub: &Subckt) -> Vec<String> {
+    plan(sub).into_iter().map(|shift| shift.source).collect()
+}
+
 /// The subcircuit with each pMOS gate driven through its own DC source from
 /// the original gate net, positive at the device. The source value is the
 /// subcircuit parameter `dvth_<device>` with `dvth` as its default, so the
@@ -253,6 +258,7 @@ mod tests {
         assert_eq!(aged.name, plain.name);
         assert_eq!(aged.ports, plain.ports);
         assert_eq!(shift_parameters(&plain), ["dvth_x0", "dvth_x4", "dvth_x5"]);
+        assert_eq!(shift_sources(&plain), ["VX0_shift", "VX4_shift", "VX5_shift"]);
         assert_eq!(
             aged.params,
             [("dvth_x0".into(), "0.05".into()), ("dvth_x4".into(), "0.05".into()), ("dvth_x5".into(), "0.05".into())]
