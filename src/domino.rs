@@ -29,6 +29,13 @@ pub const TOLERANCE: f64 = 0.005;
 /// Keeper lengths searched (um).
 pub const KEEPER_BRACKET: (f64, f64) = (0.15, 1.0);
 
+/// Keeper widths searched on the grid when the length alone misses (um).
+/// 0.42 um is the narrowest bin of the hvt pMOS models, so the width can only grow.
+pub const KEEPER_WIDTH_BRACKET: (f64, f64) = (0.42, 1.0);
+
+/// Manufacturing grid of the kit (nm).
+pub const GRID_NM: i64 = 5;
+
 /// Loads searched for max_capacitance (F).
 pub const LOAD_BRACKET: (f64, f64) = (1e-15, 2e-12);
 
@@ -91,6 +98,36 @@ pub fn kit_units(micrometres: f64) -> String {
     format!("{mantissa}e+{exponent:02}u")
 }
 
+/// The grid value nearest a size, in um.
+pub fn snap(micrometres: f64) -> Result<f64> {
+    if !(micrometres.is_finite() && micrometres > 0.0) {
+        bail!("the size {micrometres} um is no positive number");
+    }
+    let steps = (micrometres * 1e3 / GRID_NM as f64).round() as i64;
+    if steps < 1 {
+        bail!("the size {micrometres} um is below one grid step of {GRID_NM} nm");
+    }
+    Ok((steps * GRID_NM) as f64 / 1e3)
+}
+
+/// Check that a size, as the netlist writes it, lies on the grid.
+pub fn check_grid(micrometres: f64, what: &str) -> Result<()> {
+    let text = kit_units(micrometres);
+    let picometres: f64 = text.trim_end_matches('u').parse().with_context(|| format!("cannot read back {text}"))?;
+    let steps = picometres / (GRID_NM as f64 * 1e3);
+    if !(steps.is_finite() && steps >= 1.0 && (steps - steps.round()).abs() < 1e-6) {
+        bail!("{what} {text} is off the {GRID_NM} nm grid");
+    }
+    Ok(())
+}
+
+/// Width and length of a device, in um.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Size {
+    pub width: f64,
+    pub length: f64,
+}
+
 #[derive(Clone, Debug, PartialEq)]
 pub struct Transistor {
     pub name: String,
@@ -121,10 +158,10 @@ impl Transistor {
 }
 
 /// The devices of a footed domino OR, in netlist order.
-pub fn devices(fanin: usize, keeper_length: f64) -> Vec<Transistor> {
+pub fn devices(fanin: usize, keeper: Size) -> Vec<Transistor> {
     let mut devices = vec![
         Transistor::new("Xprecharge", PMOS, ["dynamic", "CLK", "VPWR", "VPB"], PRECHARGE_WIDTH, LENGTH),
-        Transistor::new("Xkeeper", PMOS, ["dynamic", "OUT", "VPWR", "VPB"], KEEPER_WIDTH, keeper_length),
+        Transistor::new("Xkeeper", PMOS, ["dynamic", "OUT", "VPWR", "VPB"], keeper.width, keeper.length),
     ];
     for input in inputs(fanin) {
         let name = format!("Xpull{}", &input[2..]);
@@ -143,9 +180,18 @@ pub fn ports(fanin: usize) -> Vec<String> {
     ports
 }
 
-pub fn subckt_text(fanin: usize, keeper_length: f64) -> String {
+/// Check that every width and length of a cell is on the grid.
+pub fn check_devices(fanin: usize, keeper: Size) -> Result<()> {
+    for device in devices(fanin, keeper) {
+        check_grid(device.width, &format!("{} W", device.name))?;
+        check_grid(device.length, &format!("{} L", device.name))?;
+    }
+    Ok(())
+}
+
+pub fn subckt_text(fanin: usize, keeper: Size) -> String {
     let mut text = format!(".subckt {} {}\n", cell_name(fanin), ports(fanin).join(" "));
-    for device in devices(fanin, keeper_length) {
+    for device in devices(fanin, keeper) {
         text += &device.line();
         text.push('\n');
     }
@@ -157,8 +203,8 @@ pub fn area_rule() -> String {
     format!("sum over the devices of (W + {}) x (L + {}) um^2, an estimate with no layout behind it", 2.0 * AREA_MARGIN, 2.0 * AREA_MARGIN)
 }
 
-pub fn area(fanin: usize, keeper_length: f64) -> f64 {
-    devices(fanin, keeper_length).iter().map(Transistor::area).sum()
+pub fn area(fanin: usize, keeper: Size) -> f64 {
+    devices(fanin, keeper).iter().map(Transistor::area).sum()
 }
 
 /// Result of a bisection: the point, the value there and the evaluations spent.
@@ -219,6 +265,103 @@ pub fn bisect(mut f: impl FnMut(f64) -> Result<f64>, bracket: (f64, f64), target
     bail!("no point within {:.2}% of {target:e} after {steps} halvings, between {low:e} and {high:e}", tolerance * 100.0)
 }
 
+/// Search the grid values of `bracket` (um, both ends on the grid) for the
+/// one where a monotonic `f` comes nearest `target`, by halving the steps
+/// between the ends. A target beyond both ends gives the nearer end, and of
+/// two values equally near the smaller size is taken.
+pub fn search_grid(mut f: impl FnMut(f64) -> Result<f64>, bracket: (f64, f64), target: f64) -> Result<Found> {
+    for end in [bracket.0, bracket.1] {
+        check_grid(end, "the search end")?;
+    }
+    let step = |micrometres: f64| (micrometres * 1e3 / GRID_NM as f64).round() as i64;
+    let (mut low, mut high) = (step(bracket.0), step(bracket.1));
+    if low >= high {
+        bail!("the grid bracket {} to {} um is empty", bracket.0, bracket.1);
+    }
+    if !(target.is_finite() && target != 0.0) {
+        bail!("the target {target:e} is unusable");
+    }
+    let mut evaluations = 0;
+    let mut evaluate = |index: i64| -> Result<Found> {
+        evaluations += 1;
+        let x = (index * GRID_NM) as f64 / 1e3;
+        let value = f(x)?;
+        if !value.is_finite() {
+            bail!("the value at {x} um is not finite");
+        }
+        Ok(Found { x, value, evaluations })
+    };
+
+    // halve the steps while the ends enclose the target
+    let (mut at_low, mut at_high) = (evaluate(low)?, evaluate(high)?);
+    while high - low > 1 && (at_low.value - target) * (at_high.value - target) < 0.0 {
+        let middle = (low + high) / 2;
+        let at_middle = evaluate(middle)?;
+        if (at_middle.value < target) == (at_low.value < target) {
+            (low, at_low) = (middle, at_middle);
+        } else {
+            (high, at_high) = (middle, at_middle);
+        }
+    }
+
+    // take the nearer end
+    let distance = |found: &Found| (found.value / target - 1.0).abs();
+    let nearest = if distance(&at_high) < distance(&at_low) { at_high } else { at_low };
+    Ok(Found { evaluations, ..nearest })
+}
+
+/// Whether a current ratio is within the tolerance of KEEPER_RATIO.
+pub fn keeper_within(ratio: f64) -> bool {
+    (ratio / KEEPER_RATIO - 1.0).abs() <= TOLERANCE
+}
+
+/// The keeper as written, with the currents measured at its size.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Keeper {
+    pub size: Size,
+    pub currents: Currents,
+    /// length found by the bisection, before it was put on the grid (um)
+    pub bisected: f64,
+    pub length_runs: usize,
+    /// runs of the width search, zero when the typical width is kept
+    pub width_runs: usize,
+}
+
+/// Put a bisected keeper length on the grid at the typical width. If the
+/// ratio there misses the tolerance, search the width on the grid at that
+/// length, which fails when no grid width is within the tolerance.
+pub fn grid_keeper(bisected: &Found, mut currents: impl FnMut(Size) -> Result<Currents>) -> Result<Keeper> {
+    let length = snap(bisected.x).context("keeper length")?;
+    let typical = Size { width: KEEPER_WIDTH, length };
+    let mut keeper = Keeper { size: typical, currents: currents(typical)?, bisected: bisected.x, length_runs: bisected.evaluations, width_runs: 0 };
+    if keeper_within(keeper.currents.ratio()) {
+        return Ok(keeper);
+    }
+
+    // search the width at the grid length
+    let found = search_grid(|width| Ok(currents(Size { width, length })?.ratio()), KEEPER_WIDTH_BRACKET, KEEPER_RATIO).context("keeper width")?;
+    if !keeper_within(found.value) {
+        bail!(
+            "no keeper width from {} to {} um on the {GRID_NM} nm grid at L {length} um gives a current ratio within {:.1}% of {:.0}%; the nearest is {:.4}% at W {} um",
+            KEEPER_WIDTH_BRACKET.0,
+            KEEPER_WIDTH_BRACKET.1,
+            TOLERANCE * 100.0,
+            KEEPER_RATIO * 100.0,
+            found.value * 100.0,
+            found.x
+        );
+    }
+
+    // measure again at the width found
+    keeper.size.width = found.x;
+    keeper.currents = currents(keeper.size)?;
+    keeper.width_runs = found.evaluations + 1;
+    if !keeper_within(keeper.currents.ratio()) {
+        bail!("the keeper at W {} um, L {length} um gives a current ratio of {:.4}% when measured again", found.x, keeper.currents.ratio() * 100.0);
+    }
+    Ok(keeper)
+}
+
 /// An output edge of the domino bench.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Edge {
@@ -275,9 +418,7 @@ impl Slews {
 #[derive(Clone, Debug)]
 pub struct Sizing {
     pub fanin: usize,
-    pub keeper_length: f64,
-    pub currents: Currents,
-    pub keeper_evaluations: usize,
+    pub keeper: Keeper,
     /// rise and fall input capacitance of the inverter's pin A (F)
     pub inverter: (f64, f64),
     pub max_transition: f64,
@@ -315,47 +456,49 @@ impl Sizer {
         found.pop().with_context(|| format!("{label}: no result"))
     }
 
-    /// The current deck of one input path and of the keeper at a length.
-    pub fn currents_deck(&self, keeper_length: f64) -> Result<measure::Job> {
-        let cell = devices(1, keeper_length);
+    /// The current deck of one input path and of the keeper at a size.
+    pub fn currents_deck(&self, keeper: Size) -> Result<measure::Job> {
+        let cell = devices(1, keeper);
         let find = |name: &str| cell.iter().find(|device| device.name == name).cloned().with_context(|| format!("no device {name}"));
         let path = [find("Xpull0")?.on(["dynamic", "gate", "foot", "0"]), find("Xfoot")?.on(["foot", "gate", "0", "0"])];
-        let keeper = find("Xkeeper")?.on(["0", "0", "keeper_source", "keeper_source"]);
+        let keeper_device = find("Xkeeper")?.on(["0", "0", "keeper_source", "keeper_source"]);
         let values = BTreeMap::from([
             ("cell", "domino".to_string()),
             ("models", self.models.clone()),
             ("temp", format!("{}", self.corner.temp)),
             ("vdd", format!("{}", self.corner.vdd)),
             ("path", path.iter().map(Transistor::line).collect::<Vec<_>>().join("\n")),
-            ("keeper", keeper.line()),
+            ("keeper", keeper_device.line()),
         ]);
         let text = deck::fill(CURRENTS_TEMPLATE, &values)?;
-        Ok(measure::Job { text, points: 1, label: format!("domino currents at keeper length {keeper_length:.6} um") })
+        Ok(measure::Job { text, points: 1, label: format!("domino currents at keeper W {:.3} um, L {:.6} um", keeper.width, keeper.length) })
     }
 
-    pub fn currents(&self, keeper_length: f64) -> Result<Currents> {
-        self.run(self.currents_deck(keeper_length)?, currents_results)
+    pub fn currents(&self, keeper: Size) -> Result<Currents> {
+        let currents = self.run(self.currents_deck(keeper)?, currents_results)?;
+        eprintln!(
+            "keeper W {:.3} um, L {:.6} um: keeper {:.3} uA, input path {:.3} uA, ratio {:.5}",
+            keeper.width,
+            keeper.length,
+            currents.keeper * 1e6,
+            currents.path * 1e6,
+            currents.ratio()
+        );
+        Ok(currents)
     }
 
-    /// Bisect the keeper length until the current ratio is KEEPER_RATIO.
-    pub fn keeper_length(&self) -> Result<(Found, Currents)> {
+    /// Bisect the keeper length at the typical width until the current ratio
+    /// is KEEPER_RATIO, then put the keeper on the grid.
+    pub fn keeper(&self) -> Result<Keeper> {
         let found = bisect(
-            |length| {
-                let currents = self.currents(length)?;
-                eprintln!("keeper L {length:.6} um: keeper {:.3} uA, input path {:.3} uA, ratio {:.5}", currents.keeper * 1e6, currents.path * 1e6, currents.ratio());
-                Ok(currents.ratio())
-            },
+            |length| Ok(self.currents(Size { width: KEEPER_WIDTH, length })?.ratio()),
             KEEPER_BRACKET,
             KEEPER_RATIO,
             TOLERANCE,
             MAX_STEPS,
         )
         .context("keeper length")?;
-
-        // measure again at the length as written
-        let length = written_length(found.x)?;
-        let currents = self.currents(length)?;
-        Ok((Found { x: length, value: currents.ratio(), evaluations: found.evaluations + 1 }, currents))
+        grid_keeper(&found, |size| self.currents(size))
     }
 
     /// Input capacitance of the inverter's pin A by charge over each swing,
@@ -441,9 +584,9 @@ impl Sizer {
 
     /// Bisect the load until the slower output edge reaches the header's
     /// default_max_transition with every pMOS shifted by `shift`.
-    pub fn max_capacitance(&self, fanin: usize, keeper_length: f64, shift: f64) -> Result<(Found, Slews, Edge)> {
+    pub fn max_capacitance(&self, fanin: usize, keeper: Size, shift: f64) -> Result<(Found, Slews, Edge)> {
         let limit = self.header.default_max_transition.with_context(|| format!("the {} header has no default_max_transition", self.corner.header))?;
-        let subckt = netlist::parse(&subckt_text(fanin, keeper_length), "domino")?.remove(0);
+        let subckt = netlist::parse(&subckt_text(fanin, keeper), "domino")?.remove(0);
         let bench = char::bench(&subckt, &self.corner, &self.run_root)?;
         let found = bisect(
             |load| {
@@ -478,13 +621,6 @@ pub fn currents_results(stdout: &str) -> Result<Currents> {
     Ok(currents)
 }
 
-/// The keeper length as the netlist holds it (um).
-pub fn written_length(length: f64) -> Result<f64> {
-    let text = kit_units(length);
-    let value: f64 = text.trim_end_matches('u').parse().with_context(|| format!("cannot read back {text}"))?;
-    Ok(value * 1e-6)
-}
-
 /// max_capacitance as the fact line holds it (pF).
 pub fn written_capacitance(load: f64) -> Result<f64> {
     let text = format!("{:.6}", load * 1e12);
@@ -496,17 +632,15 @@ pub fn size(fanin: usize, shift: f64, run_root: &Path) -> Result<Sizing> {
     check_fanin(fanin)?;
     let sizer = Sizer::new(run_root)?;
 
-    eprintln!("{}: keeper length", cell_name(fanin));
-    let (keeper, currents) = sizer.keeper_length()?;
-    if (keeper.value / KEEPER_RATIO - 1.0).abs() > TOLERANCE {
-        bail!("the keeper length as written, {:.6} um, gives a current ratio of {:.5}", keeper.x, keeper.value);
-    }
+    eprintln!("{}: keeper", cell_name(fanin));
+    let keeper = sizer.keeper()?;
+    check_devices(fanin, keeper.size)?;
 
     eprintln!("{}: input capacitance of {INVERTER} A", cell_name(fanin));
     let inverter = sizer.inverter_capacitance()?;
 
     eprintln!("{}: max_capacitance at {:.0} mV", cell_name(fanin), shift * 1e3);
-    let (load, slews, edge) = sizer.max_capacitance(fanin, keeper.x, shift)?;
+    let (load, slews, edge) = sizer.max_capacitance(fanin, keeper.size, shift)?;
     let max_transition = sizer.header.default_max_transition.context("no default_max_transition")?;
     if (load.value / max_transition - 1.0).abs() > TOLERANCE {
         bail!("max_capacitance as written, {:.6} pF, gives a slew of {:.4} ns", load.x * 1e12, load.value * 1e9);
@@ -514,9 +648,7 @@ pub fn size(fanin: usize, shift: f64, run_root: &Path) -> Result<Sizing> {
 
     Ok(Sizing {
         fanin,
-        keeper_length: keeper.x,
-        currents,
-        keeper_evaluations: keeper.evaluations,
+        keeper,
         inverter,
         max_transition,
         shift,
@@ -532,6 +664,11 @@ pub fn netlist_file(sizing: &Sizing, command: &str) -> String {
     let fanin = sizing.fanin;
     let name = cell_name(fanin);
     let percent = |value: f64| value * 100.0;
+    let keeper = &sizing.keeper;
+    let width = match keeper.width_runs {
+        0 => "W is the typical width".to_string(),
+        runs => format!("W was searched on the grid in {runs} runs"),
+    };
     let mut lines = vec![
         format!("* {name}: footed domino OR of {fanin} inputs, sized by the typical rules of the domino paper (section 2)"),
         "* Generated file, do not edit.".to_string(),
@@ -539,10 +676,17 @@ pub fn netlist_file(sizing: &Sizing, command: &str) -> String {
         "*".to_string(),
         format!("* Devices are {NMOS} and {PMOS} at L = {LENGTH} um, except the keeper."),
         "* Measured at tt, 25 C, 1.8 V in ngspice:".to_string(),
-        format!("*   input path current (one pull-down over the foot, gates and dynamic node at VDD): {:.3} uA", sizing.currents.path * 1e6),
-        format!("*   keeper saturation current at |Vgs| = |Vds| = VDD: {:.3} uA", sizing.currents.keeper * 1e6),
-        format!("*   keeper length {:.6} um by bisection ({} runs), for a current ratio of {:.4}%", sizing.keeper_length, sizing.keeper_evaluations, percent(sizing.currents.ratio())),
-        format!("*     against a target of {:.0}% within {:.1}%", percent(KEEPER_RATIO), percent(TOLERANCE)),
+        format!("*   input path current (one pull-down over the foot, gates and dynamic node at VDD): {:.3} uA", keeper.currents.path * 1e6),
+        format!("*   keeper saturation current at |Vgs| = |Vds| = VDD: {:.3} uA", keeper.currents.keeper * 1e6),
+        format!(
+            "*   keeper W {} um and L {} um on the {GRID_NM} nm grid, current ratio reached {:.4}% against a target of {:.0}% within {:.1}%",
+            keeper.size.width,
+            keeper.size.length,
+            percent(keeper.currents.ratio()),
+            percent(KEEPER_RATIO),
+            percent(TOLERANCE)
+        ),
+        format!("*     (L is the grid value nearest the {:.6} um that bisection found in {} runs, and {width})", keeper.bisected, keeper.length_runs),
         format!("*   input capacitance of {INVERTER} pin A, the load of the benches: rise {:.4} fF, fall {:.4} fF", sizing.inverter.0 * 1e15, sizing.inverter.1 * 1e15),
         format!("*     (charge over each swing at {:.2} ns slew and 0.5 fF load)", char::PINCAP_SLEW * 1e9),
         format!(
@@ -567,17 +711,20 @@ pub fn netlist_file(sizing: &Sizing, command: &str) -> String {
         lines.push(format!("* {} pin {input} input", char::cell::MARK));
     }
     lines.push(format!("* {} pin OUT output function \"{}\"", char::cell::MARK, function(fanin)));
-    lines.push(format!("* {} area {:.4}", char::cell::MARK, area(fanin, sizing.keeper_length)));
+    lines.push(format!("* {} area {:.4}", char::cell::MARK, area(fanin, keeper.size)));
     lines.push(format!("* {} max_capacitance {:.6}", char::cell::MARK, sizing.max_capacitance * 1e12));
     lines.push(format!("* {} precharge \"!CLK\"", char::cell::MARK));
     lines.push(String::new());
-    lines.join("\n") + "\n" + &subckt_text(fanin, sizing.keeper_length)
+    lines.join("\n") + "\n" + &subckt_text(fanin, keeper.size)
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
     use crate::spice::age;
+
+    const KEEPER: Size = Size { width: KEEPER_WIDTH, length: 0.33 };
+    const HALF_MICRON: Size = Size { width: KEEPER_WIDTH, length: 0.5 };
 
     #[test]
     fn lengths_are_written_as_the_kit_writes_them() {
@@ -601,7 +748,7 @@ mod tests {
     #[test]
     fn netlist_reads_back_flat_with_every_pmos_aged() {
         for fanin in [1, 3, 16] {
-            let text = subckt_text(fanin, 0.33);
+            let text = subckt_text(fanin, KEEPER);
             let subckt = netlist::parse(&text, "domino").unwrap().remove(0);
             netlist::check_flat(&subckt, "domino").unwrap();
             assert_eq!(subckt.name, cell_name(fanin));
@@ -609,12 +756,146 @@ mod tests {
             assert_eq!(subckt.devices.len(), fanin + 5);
             assert_eq!(age::shift_parameters(&subckt), ["dvth_xprecharge", "dvth_xkeeper", "dvth_xout_p"]);
         }
-        let text = subckt_text(2, 0.33);
+        let text = subckt_text(2, KEEPER);
         println!("{text}");
         assert!(text.contains("Xkeeper dynamic OUT VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=420000u l=330000u\n"));
         assert!(text.contains("Xpull1 dynamic IN1 foot VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n"));
         assert!(text.contains("Xfoot foot CLK VGND VNB sky130_fd_pr__nfet_01v8 w=780000u l=150000u\n"));
         assert_eq!(function(3), "CLK&(IN0|IN1|IN2)");
+    }
+
+    #[test]
+    fn lengths_just_off_the_grid_round_to_the_nearest() {
+        let cases = [(0.3274, 0.325), (0.3276, 0.33), (0.329297, 0.33), (0.3324, 0.33), (0.3326, 0.335), (0.33, 0.33), (0.15, 0.15), (1.0, 1.0), (1.0024, 1.0), (1.0026, 1.005)];
+        for (length, nearest) in cases {
+            println!("{length} um goes to {} um", snap(length).unwrap());
+            assert_eq!(snap(length).unwrap(), nearest, "{length} um");
+            assert_eq!(kit_units(snap(length).unwrap()), kit_units(nearest));
+        }
+
+        // nothing to round
+        for broken in [f64::NAN, f64::INFINITY, 0.0, -0.33, 0.0024] {
+            assert!(snap(broken).is_err(), "{broken}");
+        }
+    }
+
+    #[test]
+    fn every_typical_size_is_on_the_grid_and_one_picometre_off_is_not() {
+        for fanin in [1, 4, 8, 16] {
+            check_devices(fanin, KEEPER).unwrap();
+        }
+        for size in [0.33, 0.325, 1.005, 2.6] {
+            check_grid(size, "size").unwrap();
+        }
+        for size in [0.329297, 0.330001, 0.329999, 1.00001, 0.0] {
+            let message = check_grid(size, "size").unwrap_err().to_string();
+            println!("{message}");
+            assert!(message.ends_with("is off the 5 nm grid"), "{message}");
+        }
+        let message = check_devices(4, Size { width: KEEPER_WIDTH, length: 0.329297 }).unwrap_err().to_string();
+        assert_eq!(message, "Xkeeper L 329297u is off the 5 nm grid");
+        let message = check_devices(4, Size { width: 0.4225, length: 0.33 }).unwrap_err().to_string();
+        assert_eq!(message, "Xkeeper W 422500u is off the 5 nm grid");
+    }
+
+    #[test]
+    fn grid_search_takes_the_nearer_neighbour_either_way() {
+        // rising and falling functions, the target nearer the lower and then the upper neighbour
+        type Model = fn(f64) -> f64;
+        let cases: [(Model, f64, f64); 4] = [(|w| w, 0.5012, 0.5), (|w| w, 0.5038, 0.505), (|w| 1.0 / w, 1.0 / 0.5012, 0.5), (|w| 1.0 / w, 1.0 / 0.5038, 0.505)];
+        for (f, target, nearest) in cases {
+            let found = search_grid(|w| Ok(f(w)), KEEPER_WIDTH_BRACKET, target).unwrap();
+            println!("target {target}: {} um after {} evaluations", found.x, found.evaluations);
+            assert_eq!((found.x, found.value), (nearest, f(nearest)));
+            assert!(found.evaluations <= 9, "{} evaluations for 116 steps", found.evaluations);
+        }
+
+        // a target beyond either end gives that end
+        assert_eq!(search_grid(Ok, KEEPER_WIDTH_BRACKET, 0.3).unwrap().x, 0.42);
+        assert_eq!(search_grid(Ok, KEEPER_WIDTH_BRACKET, 1.2).unwrap().x, 1.0);
+        assert_eq!(search_grid(Ok, KEEPER_WIDTH_BRACKET, 0.3).unwrap().evaluations, 2);
+
+        // halfway between two neighbours the smaller size is taken
+        assert_eq!(search_grid(|w| Ok((w * 1e3).round()), (0.42, 0.425), 422.5).unwrap().x, 0.42);
+    }
+
+    #[test]
+    fn a_failed_or_garbled_grid_search_stops() {
+        let mut calls = 0;
+        let failed = search_grid(
+            |w| {
+                calls += 1;
+                if calls == 3 { bail!("ngspice failed") } else { Ok(w) }
+            },
+            KEEPER_WIDTH_BRACKET,
+            0.6,
+        );
+        assert_eq!(failed.unwrap_err().to_string(), "ngspice failed");
+        assert!(search_grid(|w| Ok(if w > 0.7 { f64::NAN } else { w }), KEEPER_WIDTH_BRACKET, 0.6).is_err());
+        for bracket in [(0.42, 0.42), (0.5, 0.42), (0.4225, 1.0), (0.42, f64::NAN)] {
+            assert!(search_grid(Ok, bracket, 0.6).is_err(), "{bracket:?}");
+        }
+        assert!(search_grid(Ok, KEEPER_WIDTH_BRACKET, 0.0).is_err());
+    }
+
+    /// A keeper whose ratio at the typical width and L = 0.33 um is `at_typical`
+    /// times the target and grows with the width; the sizes asked for are kept.
+    fn model_keeper(at_typical: f64, asked: &mut Vec<Size>) -> impl FnMut(Size) -> Result<Currents> + '_ {
+        move |size| {
+            asked.push(size);
+            let ratio = KEEPER_RATIO * at_typical * size.width / KEEPER_WIDTH * 0.33 / size.length;
+            Ok(Currents { path: 200e-6, keeper: 200e-6 * ratio })
+        }
+    }
+
+    fn bisected(length: f64) -> Found {
+        Found { x: length, value: KEEPER_RATIO, evaluations: 10 }
+    }
+
+    #[test]
+    fn the_width_is_searched_only_when_the_grid_length_misses() {
+        // just inside, below and above the target: the typical width stays
+        for at_typical in [0.9951, 1.0049] {
+            let mut asked = Vec::new();
+            let keeper = grid_keeper(&bisected(0.329297), model_keeper(at_typical, &mut asked)).unwrap();
+            println!("{at_typical}: W {} um, L {} um, ratio {:.5}", keeper.size.width, keeper.size.length, keeper.currents.ratio());
+            assert_eq!(asked, [Size { width: 0.42, length: 0.33 }]);
+            assert_eq!((keeper.size, keeper.bisected, keeper.length_runs, keeper.width_runs), (asked[0], 0.329297, 10, 0));
+        }
+
+        // just outside below: in this model one width step is 1.2%, so 0.42 um and 0.425 um both miss
+        let mut asked = Vec::new();
+        let message = grid_keeper(&bisected(0.3276), model_keeper(0.9949, &mut asked)).unwrap_err().to_string();
+        println!("{message}");
+        assert_eq!(message, "no keeper width from 0.42 to 1 um on the 5 nm grid at L 0.33 um gives a current ratio within 0.5% of 15%; the nearest is 14.9235% at W 0.42 um");
+        assert!(asked.len() > 2 && asked.iter().all(|size| size.length == 0.33));
+        assert!(asked.contains(&Size { width: 0.425, length: 0.33 }));
+
+        // just outside above: the width cannot shrink below the narrowest bin
+        let mut asked = Vec::new();
+        let message = grid_keeper(&bisected(0.3276), model_keeper(1.0051, &mut asked)).unwrap_err().to_string();
+        println!("{message}");
+        assert!(message.ends_with("the nearest is 15.0765% at W 0.42 um"), "{message}");
+        assert_eq!(asked.len(), 3);
+
+        // further below: 0.425 um reaches the target, measured again there
+        let mut asked = Vec::new();
+        let keeper = grid_keeper(&bisected(0.3301), model_keeper(0.99, &mut asked)).unwrap();
+        println!("0.99: W {} um after {} runs, ratio {:.5}", keeper.size.width, keeper.width_runs, keeper.currents.ratio());
+        assert_eq!(keeper.size, Size { width: 0.425, length: 0.33 });
+        assert!(keeper_within(keeper.currents.ratio()));
+        assert_eq!(asked.last(), Some(&keeper.size));
+        assert_eq!(keeper.width_runs, asked.len() - 1);
+    }
+
+    #[test]
+    fn a_missing_or_garbled_keeper_measurement_fails() {
+        let mut asked = Vec::new();
+        assert!(grid_keeper(&bisected(f64::NAN), model_keeper(1.0, &mut asked)).is_err());
+        assert!(asked.is_empty());
+        assert!(grid_keeper(&bisected(0.33), |_| bail!("jc_keeper missing from the ngspice output")).is_err());
+        let garbled = grid_keeper(&bisected(0.33), |_| Ok(Currents { path: 200e-6, keeper: f64::NAN }));
+        assert!(garbled.unwrap_err().to_string().contains("keeper width"));
     }
 
     #[test]
@@ -627,8 +908,8 @@ mod tests {
     fn area_by_hand() {
         // one input: precharge, keeper, pull-down, foot, inverter nMOS and pMOS
         let by_hand = 2.0 * 1.15 + 1.42 * 1.5 + 1.65 * 1.15 + 1.78 * 1.15 + 1.65 * 1.15 + 3.6 * 1.15;
-        assert!((area(1, 0.5) - by_hand).abs() < 1e-9, "{} against {by_hand}", area(1, 0.5));
-        assert!((area(4, 0.5) - area(1, 0.5) - 3.0 * 1.65 * 1.15).abs() < 1e-9);
+        assert!((area(1, HALF_MICRON) - by_hand).abs() < 1e-9, "{} against {by_hand}", area(1, HALF_MICRON));
+        assert!((area(4, HALF_MICRON) - area(1, HALF_MICRON) - 3.0 * 1.65 * 1.15).abs() < 1e-9);
     }
 
     #[test]
@@ -767,7 +1048,7 @@ mod tests {
     #[test]
     fn edge_deck_starts_precharged_and_shifts_every_pmos() {
         let sizer = sizer();
-        let subckt = netlist::parse(&subckt_text(3, 0.33), "domino").unwrap().remove(0);
+        let subckt = netlist::parse(&subckt_text(3, KEEPER), "domino").unwrap().remove(0);
         let bench = char::bench(&subckt, &sizer.corner, Path::new("unused")).unwrap();
         let job = sizer.edges_deck(&bench, 3, 0.2e-12, 0.08).unwrap();
         println!("{}", job.text.lines().filter(|line| !line.starts_with(".include")).collect::<Vec<_>>().join("\n"));

@@ -320,7 +320,8 @@ fn run(cli: Cli) -> Result<()> {
             char::cell::from_text(&text, &output, &corner).context("the written netlist does not read back")?;
             output::write(&output, &text)?;
             let _ = std::fs::remove_dir_all(&run_root);
-            println!("{}", output.display());
+            let keeper = &sizing.keeper;
+            println!("{}: keeper W {} um, L {} um, current ratio {:.2}%", output.display(), keeper.size.width, keeper.size.length, keeper.currents.ratio() * 100.0);
             Ok(())
         }
         Command::Histogram { reference, output } => {

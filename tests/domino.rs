@@ -35,13 +35,29 @@ fn figure(text: &str, label: &str) -> f64 {
     word.trim_end_matches(['%', ',']).parse().unwrap_or_else(|_| panic!("{word:?} after {label:?} is no number"))
 }
 
+/// A written size in nm, from the kit's form of micrometres times 1e6 with the unit u.
+fn nanometres(value: &str) -> Result<f64, String> {
+    let number = value.strip_suffix('u').ok_or_else(|| format!("{value:?} lacks the unit u"))?;
+    let picometres: f64 = number.parse().map_err(|_| format!("{value:?} is no number"))?;
+    if !(picometres.is_finite() && picometres > 0.0) {
+        return Err(format!("{value:?} is no positive size"));
+    }
+    Ok(picometres / 1e3)
+}
+
+/// Distance of a size from the nearest point of the 5 nm grid, in nm.
+fn off_grid(nanometres: f64) -> f64 {
+    let steps = nanometres / 5.0;
+    (steps - steps.round()).abs() * 5.0
+}
+
 /// Width and length of a written device, in um.
 fn sizes(fanin: usize, device: &str) -> (f64, f64) {
     let subckt = netlist::parse(&text(fanin), "written").unwrap().remove(0);
     let found = subckt.devices.iter().find(|d| d.name == device).unwrap_or_else(|| panic!("no {device}"));
     let get = |key: &str| {
         let value = &found.params.iter().find(|(name, _)| name == key).unwrap().1;
-        value.strip_suffix('u').unwrap().parse::<f64>().unwrap() * 1e-6
+        value.strip_suffix('u').unwrap().parse::<f64>().unwrap() / 1e6
     };
     (get("w"), get("l"))
 }
@@ -100,15 +116,17 @@ fn written_cells_read_back_with_their_facts_and_every_pmos_aged() {
             assert_eq!(age::shift_parameters(subckt), ["dvth_xprecharge", "dvth_xkeeper", "dvth_xout_p"]);
         }
 
-        // sizes of the typical rules
-        for (device, width) in [("Xprecharge", 1.0), ("Xkeeper", 0.42), ("Xpull0", 0.65), ("Xfoot", 0.78), ("Xout_n", 0.65), ("Xout_p", 2.6)] {
+        // sizes of the typical rules, and the keeper that the header names
+        for (device, width) in [("Xprecharge", 1.0), ("Xpull0", 0.65), ("Xfoot", 0.78), ("Xout_n", 0.65), ("Xout_p", 2.6)] {
             let (w, l) = sizes(fanin, device);
             assert!((w - width).abs() < 1e-9, "{device} width {w}");
-            if device != "Xkeeper" {
-                assert!((l - 0.15).abs() < 1e-9, "{device} length {l}");
-            }
+            assert!((l - 0.15).abs() < 1e-9, "{device} length {l}");
         }
         assert!((sizes(fanin, &format!("Xpull{}", fanin - 1)).0 - 0.65).abs() < 1e-9);
+        let (w, l) = sizes(fanin, "Xkeeper");
+        println!("{name}: keeper W {w} um, L {l} um");
+        assert!((w - figure(&text, "keeper W")).abs() < 1e-9 && (l - figure(&text, "um and L")).abs() < 1e-9);
+        assert!(w >= 0.42 - 1e-9, "the keeper is narrower than the smallest hvt pMOS bin");
 
         // the aged netlist that signoff would simulate
         let out = folder(&format!("netlist{fanin}"));
@@ -123,11 +141,41 @@ fn written_cells_read_back_with_their_facts_and_every_pmos_aged() {
 }
 
 #[test]
-fn currents_and_keeper_length_agree_with_an_operating_point_deck() {
+fn every_written_width_and_length_is_on_the_grid() {
+    for fanin in FANINS {
+        let subckt = netlist::parse(&text(fanin), "written").unwrap().remove(0);
+        assert_eq!(subckt.devices.len(), fanin + 5);
+        for device in &subckt.devices {
+            for key in ["w", "l"] {
+                let value = &device.params.iter().find(|(name, _)| name == key).unwrap_or_else(|| panic!("{} has no {key}", device.name)).1;
+                let size = nanometres(value).unwrap();
+                assert!(off_grid(size) < 1e-6, "{} {key}={value} is {:.6} nm off the 5 nm grid", device.name, off_grid(size));
+            }
+        }
+        println!("domino_or{fanin}: {} devices on the 5 nm grid", subckt.devices.len());
+    }
+}
+
+#[test]
+fn the_grid_check_refuses_sizes_off_the_grid_and_garbled_sizes() {
+    for (value, off) in [("330000u", 0.0), ("2.6e+06u", 0.0), ("1e+06u", 0.0), ("329297u", 0.703), ("330001u", 0.001), ("332500u", 2.5)] {
+        let size = nanometres(value).unwrap();
+        println!("{value}: {:.4} nm off the grid", off_grid(size));
+        assert!((off_grid(size) - off).abs() < 1e-9, "{value}");
+    }
+    for value in ["", "u", "330000", "garbled", "-330000u", "0u", "nanu"] {
+        assert!(nanometres(value).is_err(), "{value:?}");
+    }
+}
+
+#[test]
+fn currents_and_keeper_size_agree_with_an_operating_point_deck() {
     let root = folder("op");
     let text = text(4);
-    let (_, keeper_length) = sizes(4, "Xkeeper");
-    assert_eq!(sizes(8, "Xkeeper").1, keeper_length, "both fan-ins share one keeper");
+    let (keeper_width, keeper_length) = sizes(4, "Xkeeper");
+    assert_eq!(sizes(8, "Xkeeper"), (keeper_width, keeper_length), "both fan-ins share one keeper");
+    let other = self::text(8);
+    assert_eq!(figure(&other, "current ratio reached"), figure(&text, "current ratio reached"));
 
     // the devices at the typical sizes, with an ammeter in the path and the keeper's own drain current
     let deck = format!(
@@ -135,9 +183,10 @@ fn currents_and_keeper_length_agree_with_an_operating_point_deck() {
          vsupply supply 0 1.8\nvammeter supply drain 0\nvgates gates 0 1.8\n\
          xinput drain gates middle 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n\
          xevaluate middle gates 0 0 sky130_fd_pr__nfet_01v8 w=0.78 l=0.15\n\
-         vsource source 0 1.8\nxkeep 0 0 source source sky130_fd_pr__pfet_01v8_hvt w=0.42 l={}\n\
+         vsource source 0 1.8\nxkeep 0 0 source source sky130_fd_pr__pfet_01v8_hvt w={} l={}\n\
          .control\nop\nprint i(vammeter)\nprint @m.xkeep.msky130_fd_pr__pfet_01v8_hvt[id]\nquit 0\n.endc\n.end\n",
         library(),
+        keeper_width,
         keeper_length
     );
     let found = simulate(&deck, &root);
@@ -146,13 +195,15 @@ fn currents_and_keeper_length_agree_with_an_operating_point_deck() {
     let ratio = keeper / path;
     let (written_path, written_keeper) = (figure(&text, "at VDD):") * 1e-6, figure(&text, "= VDD:") * 1e-6);
     println!("input path: operating point {:.4} uA, written {:.4} uA", path * 1e6, written_path * 1e6);
-    println!("keeper at L = {:.6} um: operating point {:.4} uA, written {:.4} uA", keeper_length, keeper * 1e6, written_keeper * 1e6);
-    println!("current ratio {:.5}", ratio);
+    println!("keeper at W = {keeper_width} um, L = {keeper_length} um: operating point {:.4} uA, written {:.4} uA", keeper * 1e6, written_keeper * 1e6);
+    let written_ratio = figure(&text, "current ratio reached") / 100.0;
+    println!("current ratio: operating point {:.4}%, written {:.4}%", ratio * 100.0, written_ratio * 100.0);
 
     // the written figures have three decimals in uA
     assert!((path - written_path).abs() < 0.001 * written_path);
     assert!((keeper - written_keeper).abs() < 0.001 * written_keeper);
-    assert!((ratio / 0.15 - 1.0).abs() < 0.005 + 0.001, "ratio {ratio}");
+    assert!((ratio - written_ratio).abs() < 0.002 * written_ratio);
+    assert!((ratio / 0.15 - 1.0).abs() <= 0.005, "ratio {ratio}");
 }
 
 #[test]

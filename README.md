@@ -74,21 +74,23 @@ The fan-in can be 1 to 16. The subcircuit `domino_orN` has the ports CLK, IN0 to
 | `Xprecharge` (pMOS) | CLK | VPWR, dynamic node | 1.0 | 0.15 |
 | `Xpull0` to `XpullN-1` (nMOS) | IN0 to IN(N-1) | dynamic node, foot | 0.65 | 0.15 |
 | `Xfoot` (nMOS) | CLK | foot, VGND | 0.78 | 0.15 |
-| `Xkeeper` (pMOS) | OUT | VPWR, dynamic node | 0.42 | by bisection |
+| `Xkeeper` (pMOS) | OUT | VPWR, dynamic node | 0.42, wider only if needed | 0.33, bisected and put on the 5 nm grid |
 | `Xout_n` (nMOS) | dynamic node | OUT, VGND | 0.65 | 0.15 |
 | `Xout_p` (pMOS) | dynamic node | OUT, VPWR | 2.6 | 0.15 |
 
 `jostle size` measures three things in ngspice at tt, 25 C and 1.8 V:
 
-* The keeper length is bisected between 0.15 um and 1 um until the keeper's saturation current (|Vgs| = |Vds| = VDD) is 15% of the current of one input path, within 0.5%. The input path is one pull-down nMOS over the foot, with both gates and the dynamic node at VDD.
+* The keeper length is bisected at W = 0.42 um between 0.15 um and 1 um until the keeper's saturation current (|Vgs| = |Vds| = VDD) is 15% of the current of one input path, within 0.5%. The input path is one pull-down nMOS over the foot, with both gates and the dynamic node at VDD. The length is then moved to the nearest point of the kit's 5 nm manufacturing grid and the ratio is measured again. If it is no longer within 0.5% of 15%, the keeper width is searched on the same grid at that length, from 0.42 um (the narrowest bin of the hvt pMOS models) to 1 um, and the grid width nearest the target is taken. If no grid width comes within 0.5%, the command stops and names the nearest ratio it found.
 * The input capacitance of sky130_fd_sc_hd__inv_16 pin A, which is the load of the cell's own benches, is measured rise and fall by charge over the swing, as `jostle char` measures pin capacitance.
 * max_capacitance is the load at which the slower OUT edge reaches the header's default_max_transition (1.5 ns at tt) within 0.5%, with every pMOS shifted by 80 mV, the largest library shift. The load is bisected between 1 fF and 2 pF. The testbench (`templates/domino_edges.sp`) starts precharged with CLK low, raises CLK and then IN0 with the other inputs low, which gives the OUT rise of evaluation, and lowers CLK again, which gives the OUT fall of precharge. CLK and IN0 switch with a slew of 0.05 ns. OUT must stay low until IN0 rises and come within 1% of VDD of each rail before the next edge, or the command stops.
 
-A bisection whose target lies outside its bracket, or that is not within 0.5% after 40 halvings, stops the command, and both figures are measured again at the values as written. In both written cells the OUT rise sets max_capacitance, because the 80 mV shift slows the inverter pMOS. Fresh, the OUT fall is the slower edge at that load.
+A bisection whose target lies outside its bracket, or that is not within 0.5% after 40 halvings, stops the command. Every width and length of the cell must be on the 5 nm grid as written, and max_capacitance is bisected with the devices as written and measured again at the load as written.
+
+In both written cells the keeper length bisects to 0.329297 um and goes to L = 0.33 um, where the keeper carries 29.093 uA against 194.862 uA in the input path. The ratio reached is 14.93%, inside the 0.5% tolerance, so the keeper keeps W = 0.42 um. Note that the width can only grow from 0.42 um, so a grid length that leaves the ratio more than 0.5% above 15% stops the command. The command prints the keeper W, L and the ratio reached, and the header comment gives them with the bisected length. In both written cells the OUT rise sets max_capacitance, because the 80 mV shift slows the inverter pMOS. Fresh, the OUT fall is the slower edge at that load.
 
 The header comment of the file names the command, every measured figure and the edge that set max_capacitance. The fact lines (see Cell netlists) give the pins, the function, the area, max_capacitance in pF and the precharge condition `"!CLK"`. The area has no layout behind it. It is the sum over the devices of (W + 1 um) x (L + 1 um), which allows 0.5 um around every gate.
 
-`tests/domino.rs` compares the written figures with decks of its own: an operating point of the input path and the keeper at the written length, the small-signal capacitance of inv_16 pin A averaged over 19 bias points, and a transient of each cell at its max_capacitance with its own 80 mV gate sources.
+`tests/domino.rs` checks that every W and L of both cells is a whole number of 5 nm steps, and compares the written figures with decks of its own: an operating point of the input path and the keeper at the written W and L, whose current ratio must be within 0.5% of 15%, the small-signal capacitance of inv_16 pin A averaged over 19 bias points, and a transient of each cell at its max_capacitance with its own 80 mV gate sources.
 
 `jostle char domino_or4` characterises the cell with precharged testbenches, and the libraries hold both domino cells with `dont_use : true`, so that they are placed only by name. Its testbenches, groups and state scan are described in `doc/characterisation.rst` (Domino cells).
 
