@@ -375,6 +375,8 @@ The libraries at commit a247367 held the index that insertion left (inv_1 34 x 3
      - 3.23 ps, 0.28% (TE_B to Z enable rise)
      - 0.27 ps (A to Z fall)
 
+Before it draws any point, ``jostle unseen`` checks every entry of every cell_rise, cell_fall, rise_transition and fall_transition table at each shift against the quadratic through the same entry at the other three shifts. For 0 mV and 80 mV the quadratic is extrapolated. The entry must lie within 5% or 2 ps of the quadratic, with the bound taken at the quadratic's value and its magnitude used for the negative delays of disable groups. The unseen points sample only a few dozen cells of each table, so a single wrong entry can pass them, and this check covers the rest. Groups are matched across the libraries by cell, related pin, pin, timing type, ``when`` and timing sense. A group that one library lacks, a table whose index differs between shifts and a table whose values do not fit its index are errors. Every miss is listed with its library, group, table, position in the index, entry, quadratic and bound (the first 20 and a count), and the command exits 1 before any run. On the libraries of commit cef81c7 the check covers 195056 entries. The worst uses 0.86 of its bound, in the cell_fall table of the mux2i_1 S to Y non_unate group at 80 mV, and no entry of another group uses more than 0.24 of it (domino_or8 CLK to OUT fall_transition at 80 mV). Note that an entry of less than about 2 ps, such as a cell_fall near zero at a slow input and a light load, can be doubled without a miss, because the change stays within the 2 ps floor.
+
 signoff simulates the libraries again at all four corners. In the whole run of ``signoff run signoff/jostle.toml`` on commit cef81c7, 1431 of the 1464 delay, slew and capacitance items of the arcs check passed. The 33 others are delays and slews of ebufn_2's A to Z and enable groups at light loads, where signoff places the table load itself on Z (see Three-state cells), and they stand on ``signoff/pending`` as tool rows. The median error of the fresh tables against the kit's tables (plain netlists) was 5.35% against a limit of 25%. The domino cells have no kit table and are not in that median. ``doc/results/kit_error_tt.svg`` is the histogram of those errors, drawn by ``jostle histogram`` from that run's ``models/reference.tt.csv``.
 
 Benchmark

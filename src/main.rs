@@ -266,6 +266,16 @@ fn run(cli: Cli) -> Result<()> {
             let judged_by = format!("{config} judges and {} does not excuse", pending.display());
             char::unseen::coverage(&held, &required, &judged_by)?;
 
+            // check every table entry against the other shifts before any point is drawn
+            let library_shifts: Vec<f64> = libraries.iter().map(|(shift, _)| *shift).collect();
+            let entries = char::entries::check(&held, &library_shifts)?;
+            println!(
+                "{} table entries lie within the bound of the quadratic through the other three shifts, the worst at {:.2} of it: {}",
+                entries.checked,
+                entries.worst.ratio(),
+                entries.worst.place()
+            );
+
             // check every output before the first run
             let stem = output.file_stem().unwrap_or_default().to_string_lossy().into_owned();
             let charts: Vec<(&str, PathBuf)> = ["delay", "slew"].into_iter().map(|figure| (figure, output.with_file_name(format!("{stem}_{figure}.svg")))).collect();

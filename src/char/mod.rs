@@ -1,6 +1,7 @@
 // Characterisation
 
 pub mod cell;
+pub mod entries;
 pub mod function;
 pub mod grid;
 pub mod measure;

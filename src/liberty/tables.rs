@@ -1,7 +1,7 @@
 // Timing tables of written libraries
 
 use super::header::{self, Group};
-use crate::model::{Table, TimingType};
+use crate::model::{Sense, Table, TimingType};
 use anyhow::{anyhow, bail, Context, Result};
 use std::collections::BTreeMap;
 use std::path::Path;
@@ -15,6 +15,7 @@ pub struct ArcTables {
     pub pin: String,
     pub timing_type: TimingType,
     pub when: Option<String>,
+    pub sense: Option<Sense>,
     pub cell_rise: Option<Table>,
     pub cell_fall: Option<Table>,
     pub rise_transition: Option<Table>,
@@ -101,12 +102,20 @@ pub fn read_library(path: &Path) -> Result<Library> {
                     Some("three_state_disable") => TimingType::ThreeStateDisable,
                     Some(other) => bail!("{place}: timing_type {other} is not one jostle writes"),
                 };
+                let sense = match timing.simple("timing_sense").map(|sense| sense.text) {
+                    None => None,
+                    Some("positive_unate") => Some(Sense::PositiveUnate),
+                    Some("negative_unate") => Some(Sense::NegativeUnate),
+                    Some("non_unate") => Some(Sense::NonUnate),
+                    Some(other) => bail!("{place}: timing_sense {other} is not one jostle writes"),
+                };
                 let arc = ArcTables {
                     cell: name.clone(),
                     related,
                     pin: pin_name.clone(),
                     timing_type,
                     when: timing.simple("when").map(|w| w.text.to_string()),
+                    sense,
                     cell_rise: table(timing, "cell_rise", time, capacitance, &place)?,
                     cell_fall: table(timing, "cell_fall", time, capacitance, &place)?,
                     rise_transition: table(timing, "rise_transition", time, capacitance, &place)?,

@@ -27,7 +27,7 @@ To run every test and the sign-off, as CI does:
 | `jostle char sky130_fd_sc_hd__nand3_1 --grid slew,load --dvth 0,0.02,0.05,0.08` | characterisation results in `out/char/CORNER/CELL.json` |
 | `jostle char FILE.spice` | the same for the subcircuit of a netlist file (see Cell netlists) |
 | `jostle lib --corner tt --dvth 0.05 -o FILE` | Liberty library at one shift, plus `verilog/CELL.v` beside it |
-| `jostle unseen --corner tt --libs lib` | the libraries of every shift compared with direct aged runs at unseen points, report and error histograms in `build/unseen/`; exits 1 on a miss, and before any run on a library that does not cover the corner |
+| `jostle unseen --corner tt --libs lib` | the libraries of every shift compared with direct aged runs at unseen points, report and error histograms in `build/unseen/`; exits 1 on a miss, and before any run on a library that does not cover the corner or on a table entry that strays from the other shifts |
 | `jostle histogram --reference CSV -o FILE.svg` | error histogram of the fresh tables against the kit's, from a signoff run |
 | `jostle size --typical --fanin N -o FILE.spice` | netlist of a footed domino OR of N inputs, sized by the typical rules (see Domino cells) |
 
@@ -119,7 +119,7 @@ The crates are those that the specification names (clap, nom, nalgebra, rayon) p
 | build | `cargo build --release --locked` |
 | test | `cargo test --release --locked`, including the Id-Vg test of the gate shift in ngspice |
 | netlist | `jostle netlist` at every corner, which writes the netlists that signoff simulates |
-| unseen | `jostle unseen`: the four libraries must hold the same cells and arcs and every cell that signoff judges, then 24 fixed-seed points per arc and edge, half of them where aged minus fresh delay bends most, clear of every grid line and shift, against direct aged runs; 5% or 2 ps on delay and slew, 1 ps on aged minus fresh delay |
+| unseen | `jostle unseen`: the four libraries must hold the same cells and arcs and every cell that signoff judges, and every table entry is first checked against the quadratic through the same entry at the other three shifts, within 5% or 2 ps, then 24 fixed-seed points per arc and edge, half of them where aged minus fresh delay bends most, clear of every grid line and shift, against direct aged runs; 5% or 2 ps on delay and slew, 1 ps on aged minus fresh delay |
 | sample | characterises nand3_1 afresh into `build/char` and writes `build/sample/jostle_tt_dv0mV.lib` and `jostle_tt_dv50mV.lib` |
 | selftest | tests of the mapping check, the simulation check, the three-state net check and the pending gate |
 | map | maps ISCAS-85 c17 (`tests/fixtures/c17.v`) with Yosys onto every library in `lib/` and `build/sample/`, and onto the libraries in `lib/` a design that places domino_or4 by name beside static logic (`tests/cases/map_placed_or4.v`), an enabled OR4 that ABC must build from static cells (`tests/cases/map_enable_or4.v`), logic that fits o21ai_2, mux2i_1 and xnor2_1 (`tests/cases/map_complex.v`) and a net driven by two ebufn_2 placed by name (`tests/cases/map_three_state.v`), then simulates each mapped netlist against the RTL, prints the cells that each mapping used and times the three-state net in OpenSTA |
