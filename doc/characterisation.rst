@@ -27,7 +27,7 @@ Two deck templates serve every cell, ``templates/arc.sp`` for delay and slew and
    * - output slew
      - output between 20% and 80%
    * - side inputs
-     - every side state that makes the arc sensitive; a table without ``when`` holds the largest delay and the largest slew of those states at each point, each taken on its own. A non-unate arc (mux2i_1 S, xnor2_1) also has one group for each state, with its ``when``, its ``sdf_cond`` and the sense that the state gives, and its table without ``when`` is ``non_unate``
+     - every side state that makes the arc sensitive. The states that give one sense share a table without ``when``, which holds their largest delay and their largest slew at each point, each taken on its own. A non-unate arc (mux2i_1 S, xnor2_1) has one group for each state, with its ``when``, its ``sdf_cond`` and the sense that the state gives, and a ``positive_unate`` and a ``negative_unate`` table without ``when``. No table holds states of both senses, as in the kit's library, so the bend where the two senses of xnor2_1 B to Y cross (row C1 of the design review) is never tabulated
    * - settling
      - the output must be within 1% of VDD of its rail before each next edge and at the end, or the point is an error
    * - pin capacitance

@@ -53,7 +53,8 @@ fn main() -> anyhow::Result<()> {
         println!("  sum of model loads / workers: {:.1} s", decks as f64 * load / workers as f64);
         for arc in &result.arcs {
             let (slews, loads) = &arc.converged;
-            let values = |s: usize, l: usize| 4 * s * l * if arc.sense == jostle::model::Sense::NonUnate { arc.states.len() } else { 1 };
+            // a non-unate arc writes a group for each state and one without when for each sense
+            let values = |s: usize, l: usize| 4 * s * l * if arc.sense == jostle::model::Sense::NonUnate { arc.states.len() + 2 } else { 1 };
             println!(
                 "  {} to {}: index {}x{} after insertion, {}x{} written; {} values a library, {} before pruning; {} transients",
                 arc.related,

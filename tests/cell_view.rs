@@ -223,54 +223,155 @@ fn the_domino_model_has_one_delay_for_input_arcs() {
     assert!(model.contains("(IN0 => OUT) = 0.0240;"), "{model}");
 }
 
+/// An arc of a cell from its function, every side state with its own tables:
+/// cell_rise at `rise[k]`, cell_fall at `fall[k]`, and slews at `rise_slew[k]`
+/// and `fall_slew[k]` for state k.
+fn arc_of(function: &str, inputs: &[&str], related: &str, pin: &str, offsets: [&[f64]; 4]) -> ArcResult {
+    let function = jostle::liberty::verilog::parse_function(function).unwrap();
+    let inputs: Vec<String> = inputs.iter().map(|name| name.to_string()).collect();
+    let states = char::function::side_states(&function, &inputs, related).unwrap();
+    let positives = states.iter().filter(|state| state.positive).count();
+    let [rise, fall, rise_slew, fall_slew] = offsets;
+    ArcResult {
+        related: related.into(),
+        pin: pin.into(),
+        sense: match positives {
+            0 => Sense::NegativeUnate,
+            n if n == states.len() => Sense::PositiveUnate,
+            _ => Sense::NonUnate,
+        },
+        states: states.iter().map(|state| StateResult { when: state.when(), levels: state.levels.clone(), positive: state.positive }).collect(),
+        slews: vec![10e-12, 23e-12, 150e-12],
+        loads: vec![0.5e-15, 4.5e-15, 60e-15],
+        tables: (0..states.len())
+            .map(|k| SHIFTS.iter().map(|&shift| Tables { cell_rise: values(shift, rise[k]), cell_fall: values(shift, fall[k]), rise_transition: values(shift, rise_slew[k]), fall_transition: values(shift, fall_slew[k]) }).collect())
+            .collect(),
+        misses: Vec::new(),
+        rounds: 0,
+        drives: Vec::new(),
+        converged: (Vec::new(), Vec::new()),
+        transients: 0,
+        kind: ArcKind::Combinational,
+        scan: None,
+    }
+}
+
+/// A result of a kit cell with the given output, function and arcs.
+fn cell_of(cell: &str, output: &str, function: &str, inputs: &[&str], arcs: Vec<ArcResult>) -> CellResult {
+    let mut result = nand2();
+    result.cell = cell.into();
+    result.inputs = inputs.iter().map(|name| name.to_string()).collect();
+    result.outputs = vec![(output.into(), function.into())];
+    result.capacitance = inputs.iter().map(|name| (name.to_string(), vec![(2.3e-15, 2.2e-15); 4])).collect();
+    result.arcs = arcs;
+    result.check().unwrap();
+    result
+}
+
+/// Related pin, when and sense of every group of a view.
+fn groups(view: &CellView) -> Vec<(&str, Option<&str>, Sense)> {
+    view.arcs.iter().map(|arc| (arc.related_pin.as_str(), arc.when.as_deref(), arc.sense)).collect()
+}
+
 #[test]
 fn xnor2_groups_follow_its_function() {
-    let function = jostle::liberty::verilog::parse_function("(!A&!B) | (A&B)").unwrap();
-    let inputs = vec!["A".to_string(), "B".to_string()];
-    let arc = |related: &str| {
-        let states = char::function::side_states(&function, &inputs, related).unwrap();
-        ArcResult {
-            related: related.into(),
-            pin: "Y".into(),
-            sense: Sense::NonUnate,
-            states: states.iter().map(|state| StateResult { when: state.when(), levels: state.levels.clone(), positive: state.positive }).collect(),
-            slews: vec![10e-12, 23e-12, 150e-12],
-            loads: vec![0.5e-15, 4.5e-15, 60e-15],
-            tables: (0..states.len())
-                .map(|k| SHIFTS.iter().map(|&shift| Tables { cell_rise: values(shift, k as f64), cell_fall: values(shift, 2.0 - k as f64), rise_transition: values(shift, 3.0), fall_transition: values(shift, 3.0 + k as f64) }).collect())
-                .collect(),
-            misses: Vec::new(),
-            rounds: 0,
-            drives: Vec::new(),
-            converged: (Vec::new(), Vec::new()),
-            transients: 0,
-            kind: ArcKind::Combinational,
-            scan: None,
-        }
-    };
-    let mut result = nand2();
-    result.cell = "sky130_fd_sc_hd__xnor2_1".into();
-    result.outputs = vec![("Y".into(), "(!A&!B) | (A&B)".into())];
-    result.arcs = vec![arc("A"), arc("B")];
-    result.check().unwrap();
+    let xnor = "(!A&!B) | (A&B)";
+    let offsets: [&[f64]; 4] = [&[0.0, 1.0], &[2.0, 1.0], &[3.0, 3.0], &[3.0, 4.0]];
+    let arc = |related: &str| arc_of(xnor, &["A", "B"], related, "Y", offsets);
+    let result = cell_of("sky130_fd_sc_hd__xnor2_1", "Y", xnor, &["A", "B"], vec![arc("A"), arc("B")]);
     let view = result.view(0.0).unwrap();
-    let groups: Vec<(&str, Option<&str>, Sense)> = view.arcs.iter().map(|arc| (arc.related_pin.as_str(), arc.when.as_deref(), arc.sense)).collect();
-    eprintln!("xnor2_1 groups: {groups:?}");
+    eprintln!("xnor2_1 groups: {:?}", groups(&view));
     assert_eq!(
-        groups,
+        groups(&view),
         [
             ("A", Some("!B"), Sense::NegativeUnate),
             ("A", Some("B"), Sense::PositiveUnate),
-            ("A", None, Sense::NonUnate),
+            ("A", None, Sense::PositiveUnate),
+            ("A", None, Sense::NegativeUnate),
             ("B", Some("!A"), Sense::NegativeUnate),
             ("B", Some("A"), Sense::PositiveUnate),
-            ("B", None, Sense::NonUnate),
+            ("B", None, Sense::PositiveUnate),
+            ("B", None, Sense::NegativeUnate),
+        ]
+    );
+    assert!(view.arcs.iter().all(|arc| arc.sense != Sense::NonUnate));
+
+    // each group without when holds its own state, never the other sense's larger value
+    for (default, state) in [(&view.arcs[2], &view.arcs[1]), (&view.arcs[3], &view.arcs[0])] {
+        assert_eq!(default.cell_rise.values, state.cell_rise.values);
+        assert_eq!(default.cell_fall.values, state.cell_fall.values);
+        assert_eq!(default.rise_transition.values, state.rise_transition.values);
+        assert_eq!(default.fall_transition.values, state.fall_transition.values);
+    }
+    assert_eq!(view.arcs[2].cell_fall.values, values(0.0, 1.0));
+    assert_eq!(view.arcs[3].cell_rise.values, values(0.0, 0.0));
+}
+
+#[test]
+fn mux2i_select_has_a_group_without_when_per_sense() {
+    let mux = "(!A0&!S) | (!A1&S)";
+    let inputs = ["A0", "A1", "S"];
+    let unate: [&[f64]; 4] = [&[1.0, 2.0], &[2.0, 1.0], &[3.0, 3.0], &[3.0, 3.0]];
+    let select: [&[f64]; 4] = [&[5.0, 1.0], &[2.0, 6.0], &[3.0, 3.5], &[4.0, 3.0]];
+    let arcs = vec![arc_of(mux, &inputs, "A0", "Y", unate), arc_of(mux, &inputs, "A1", "Y", unate), arc_of(mux, &inputs, "S", "Y", select)];
+    let result = cell_of("sky130_fd_sc_hd__mux2i_1", "Y", mux, &inputs, arcs);
+    let view = result.view(0.05).unwrap();
+    eprintln!("mux2i_1 groups: {:?}", groups(&view));
+    assert_eq!(
+        groups(&view),
+        [
+            ("A0", None, Sense::NegativeUnate),
+            ("A1", None, Sense::NegativeUnate),
+            ("S", Some("A0&!A1"), Sense::PositiveUnate),
+            ("S", Some("!A0&A1"), Sense::NegativeUnate),
+            ("S", None, Sense::PositiveUnate),
+            ("S", None, Sense::NegativeUnate),
         ]
     );
 
-    // the default group holds the larger delay and slew of each edge
-    let default = &view.arcs[2];
-    assert_eq!(default.cell_rise.values, values(0.0, 1.0));
-    assert_eq!(default.cell_fall.values, values(0.0, 2.0));
-    assert_eq!(default.fall_transition.values, values(0.0, 4.0));
+    // a unate arc keeps one default of both its states; S keeps each state apart
+    assert_eq!(view.arcs[0].cell_rise.values, values(0.05, 2.0));
+    assert_eq!(view.arcs[0].cell_fall.values, values(0.05, 2.0));
+    assert_eq!(view.arcs[4].cell_rise.values, values(0.05, 5.0));
+    assert_eq!(view.arcs[4].cell_fall.values, values(0.05, 2.0));
+    assert_eq!(view.arcs[5].cell_rise.values, values(0.05, 1.0));
+    assert_eq!(view.arcs[5].cell_fall.values, values(0.05, 6.0));
+    assert_eq!(view.arcs[5].rise_transition.values, values(0.05, 3.5));
+    assert_eq!(view.arcs[4].fall_transition.values, values(0.05, 4.0));
+
+    // the Verilog model takes the larger of both senses
+    let model = result.verilog_model().unwrap();
+    eprintln!("{model}");
+    assert!(model.contains("(S => Y) = (0.0250, 0.0260);"), "{model}");
+}
+
+#[test]
+fn each_sense_holds_the_slowest_of_its_own_states_in_either_order() {
+    // xor3 A has two states of each sense, in the order !B&!C, B&!C, !B&C, B&C,
+    // positive, negative, negative, positive
+    let xor = "(A^B^C)";
+    let offsets: [&[f64]; 4] = [&[1.0, 8.0, 9.0, 2.0], &[2.0, 9.0, 7.0, 1.0], &[3.0, 5.0, 6.0, 4.0], &[4.0, 5.0, 7.0, 3.0]];
+    let arc = arc_of(xor, &["A", "B", "C"], "A", "X", offsets);
+    assert_eq!(arc.states.iter().map(|state| (state.when.as_str(), state.positive)).collect::<Vec<_>>(), [("!B&!C", true), ("B&!C", false), ("!B&C", false), ("B&C", true)]);
+    let mut reversed = arc.clone();
+    reversed.states.reverse();
+    reversed.tables.reverse();
+    for arc in [arc, reversed] {
+        let result = cell_of("sky130_fd_sc_hd__xor3_1", "X", xor, &["A", "B", "C"], vec![arc]);
+        let view = result.view(0.08).unwrap();
+        let defaults: Vec<_> = view.arcs.iter().filter(|arc| arc.when.is_none()).collect();
+        assert_eq!(defaults.iter().map(|arc| arc.sense).collect::<Vec<_>>(), [Sense::PositiveUnate, Sense::NegativeUnate]);
+        assert_eq!(view.arcs.len(), 6);
+
+        // each figure comes from whichever state of the sense is larger there
+        let (positive, negative) = (defaults[0], defaults[1]);
+        assert_eq!(positive.cell_rise.values, values(0.08, 2.0));
+        assert_eq!(positive.cell_fall.values, values(0.08, 2.0));
+        assert_eq!(positive.rise_transition.values, values(0.08, 4.0));
+        assert_eq!(positive.fall_transition.values, values(0.08, 4.0));
+        assert_eq!(negative.cell_rise.values, values(0.08, 9.0));
+        assert_eq!(negative.cell_fall.values, values(0.08, 9.0));
+        assert_eq!(negative.rise_transition.values, values(0.08, 6.0));
+        assert_eq!(negative.fall_transition.values, values(0.08, 7.0));
+    }
 }

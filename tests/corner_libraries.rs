@@ -152,6 +152,7 @@ fn a_library_of_the_default_cells_and_folder_has_a_short_command() {
             arc.pin = output.into();
             if output != "Y" {
                 arc.sense = Sense::PositiveUnate;
+                arc.states.iter_mut().for_each(|state| state.positive = true);
             }
         }
         // the enable pin turns Z on and off, with Z's capacitance held off
@@ -160,9 +161,11 @@ fn a_library_of_the_default_cells_and_folder_has_a_short_command() {
             made.capacitance.insert("Z".into(), vec![(3.0e-15, 2.9e-15); 4]);
             let mut enable = made.arcs.pop().unwrap();
             enable.sense = Sense::NegativeUnate;
+            enable.states[0].positive = false;
             enable.kind = ArcKind::ThreeStateEnable;
             let mut disable = enable.clone();
             disable.sense = Sense::PositiveUnate;
+            disable.states[0].positive = true;
             disable.kind = ArcKind::ThreeStateDisable;
             made.arcs.extend([enable, disable]);
         }

@@ -326,38 +326,60 @@ impl ArcWork {
             .collect()
     }
 
-    /// Whether the arc is written with a group that holds its slowest state at
-    /// each point, as every arc but a domino input is.
-    fn writes_default(&self) -> bool {
-        self.states.len() > 1 && self.kind != ArcKind::DominoInput
+    /// The states of each sense that share a group without `when`, for every
+    /// sense with more than one state. A sense with one state is written with
+    /// that state's own tables, and a domino input has no such group.
+    fn default_groups(&self) -> Vec<Vec<usize>> {
+        let Some(first) = self.states.first() else { return Vec::new() };
+        if self.kind == ArcKind::DominoInput {
+            return Vec::new();
+        }
+        [first.positive, !first.positive]
+            .into_iter()
+            .map(|positive| (0..self.states.len()).filter(|&k| self.states[k].positive == positive).collect::<Vec<usize>>())
+            .filter(|members| members.len() > 1)
+            .collect()
     }
 
-    /// The arc with its default group as one more state, made of the slowest
-    /// state of each edge at every point that all states ran. The slowest state
-    /// can change inside an interval, so the default table bends where no state
-    /// does, and it must hold the insertion limits on its own.
+    /// The arc with one more state for each default group, made of the slowest
+    /// of that sense's states at every point that all of them ran, edge by edge.
+    /// The slowest state can change inside an interval, so a default table bends
+    /// where no state does, and it must hold the insertion limits on its own.
+    /// A default never spans two senses, as in the kit's library, so the bend
+    /// where the two senses cross (row C1 of the design review) is never
+    /// tabulated.
     fn with_default(&self) -> ArcWork {
         let mut work = self.clone();
-        if !self.writes_default() {
-            return work;
-        }
-        let count = self.states.len();
-        work.states.push(SideState { levels: BTreeMap::new(), positive: self.states[0].positive });
-        for &(state, shift, slew, load) in self.done.keys() {
-            if state != 0 {
-                continue;
-            }
-            let all: Option<Vec<Edges>> = (0..count).map(|other| self.done.get(&(other, shift, slew, load)).copied()).collect();
-            if let Some(all) = all {
-                work.done.insert((count, shift, slew, load), slowest_edges(&all));
+        for members in self.default_groups() {
+            let default = work.states.len();
+            work.states.push(SideState { levels: BTreeMap::new(), positive: self.states[members[0]].positive });
+            for &(state, shift, slew, load) in self.done.keys() {
+                if state != members[0] {
+                    continue;
+                }
+                let all: Option<Vec<Edges>> = members.iter().map(|&other| self.done.get(&(other, shift, slew, load)).copied()).collect();
+                if let Some(all) = all {
+                    work.done.insert((default, shift, slew, load), slowest_edges(&all));
+                }
             }
         }
         work
     }
 
-    /// A state's name in messages; the default group has no levels of its own.
+    /// A state's name in messages. A default state has no levels of its own, and
+    /// on an arc of both senses its name carries the sense it holds.
     fn state_name(&self, state: usize) -> String {
-        if self.states[state].levels.is_empty() && self.states.len() > 1 { "default".into() } else { self.states[state].when() }
+        let side = &self.states[state];
+        if !side.levels.is_empty() || self.states.len() == 1 {
+            return side.when();
+        }
+        if self.states.iter().all(|other| other.positive == side.positive) {
+            "default".into()
+        } else if side.positive {
+            "default positive_unate".into()
+        } else {
+            "default negative_unate".into()
+        }
     }
 
     /// Flag the intervals whose centre misses half the bound, or whose aged minus
@@ -1125,6 +1147,17 @@ pub fn corner_cells(results: &[CellResult]) -> (Vec<&CellResult>, Vec<String>) {
     (fit, left_out)
 }
 
+/// The sense that an arc's side states give it together.
+fn sense_of(states: &[StateResult]) -> Sense {
+    if states.iter().all(|state| state.positive) {
+        Sense::PositiveUnate
+    } else if states.iter().all(|state| !state.positive) {
+        Sense::NegativeUnate
+    } else {
+        Sense::NonUnate
+    }
+}
+
 fn ascending(values: &[f64]) -> bool {
     !values.is_empty() && values.iter().all(|v| v.is_finite()) && values.windows(2).all(|pair| pair[0] < pair[1])
 }
@@ -1168,6 +1201,10 @@ impl CellResult {
             }
             if arc.states.is_empty() || arc.tables.len() != arc.states.len() {
                 bail!("{name}: {} tables for {} side states", arc.tables.len(), arc.states.len());
+            }
+            let given = sense_of(&arc.states);
+            if !matches!(arc.kind, ArcKind::ThreeStateEnable | ArcKind::ThreeStateDisable) && arc.sense != given {
+                bail!("{name}: the arc is {} but its side states make it {}", arc.sense.liberty(), given.liberty());
             }
             for per_shift in &arc.tables {
                 if per_shift.len() != count {
@@ -1319,20 +1356,26 @@ impl CellResult {
                 ArcKind::Combinational => {}
             }
 
-            // the default group holds the slowest state, edge by edge
-            let (rise, rise_slew) = slowest(&at.iter().map(|t| t.cell_rise.clone()).collect::<Vec<_>>(), &at.iter().map(|t| t.rise_transition.clone()).collect::<Vec<_>>())?;
-            let (fall, fall_slew) = slowest(&at.iter().map(|t| t.cell_fall.clone()).collect::<Vec<_>>(), &at.iter().map(|t| t.fall_transition.clone()).collect::<Vec<_>>())?;
-            arcs.push(ArcView {
-                related_pin: arc.related.clone(),
-                pin: arc.pin.clone(),
-                sense: arc.sense,
-                timing_type: TimingType::Combinational,
-                when: None,
-                cell_rise: table(rise),
-                cell_fall: table(fall),
-                rise_transition: table(rise_slew),
-                fall_transition: table(fall_slew),
-            });
+            // each sense's group without when holds the slowest of its states, edge by edge
+            for positive in [true, false] {
+                let members: Vec<&Tables> = arc.states.iter().zip(&at).filter(|(state, _)| state.positive == positive).map(|(_, t)| *t).collect();
+                if members.is_empty() {
+                    continue;
+                }
+                let (rise, rise_slew) = slowest(&members.iter().map(|t| t.cell_rise.clone()).collect::<Vec<_>>(), &members.iter().map(|t| t.rise_transition.clone()).collect::<Vec<_>>())?;
+                let (fall, fall_slew) = slowest(&members.iter().map(|t| t.cell_fall.clone()).collect::<Vec<_>>(), &members.iter().map(|t| t.fall_transition.clone()).collect::<Vec<_>>())?;
+                arcs.push(ArcView {
+                    related_pin: arc.related.clone(),
+                    pin: arc.pin.clone(),
+                    sense: if positive { Sense::PositiveUnate } else { Sense::NegativeUnate },
+                    timing_type: TimingType::Combinational,
+                    when: None,
+                    cell_rise: table(rise),
+                    cell_fall: table(fall),
+                    rise_transition: table(rise_slew),
+                    fall_transition: table(fall_slew),
+                });
+            }
         }
         Ok(CellView { name: self.cell.clone(), area: self.area, footprint: Some(footprint), pg_pins: self.pg_pins.clone(), pins, arcs, dont_use: self.precharge.is_some() })
     }
@@ -1435,6 +1478,81 @@ mod tests {
             // a domino clock arc has a default group, an input arc has none
             assert!(!crossing(first_is_rising, ArcKind::DominoClock).check(&[0.0, 0.08]).unwrap().2.is_empty());
             assert!(crossing(first_is_rising, ArcKind::DominoInput).check(&[0.0, 0.08]).unwrap().2.is_empty());
+        }
+    }
+
+    /// An arc of the given states, each a sense and the same edges at every
+    /// point, shift and level of B and C.
+    fn states_of(given: &[(bool, Edges)]) -> ArcWork {
+        let mut work = arc_on(vec![0.0, 100e-12], vec![0.0, 1e-14], &|_, _, _| 1e-12, false);
+        work.states = given
+            .iter()
+            .enumerate()
+            .map(|(k, &(positive, _))| SideState { levels: BTreeMap::from([("B".to_string(), k & 1 == 1), ("C".to_string(), k & 2 == 2)]), positive })
+            .collect();
+        let points: Vec<_> = work.done.keys().copied().collect();
+        for (_, shift, slew, load) in points {
+            for (k, &(_, edges)) in given.iter().enumerate() {
+                work.done.insert((k, shift, slew, load), edges);
+            }
+        }
+        work
+    }
+
+    fn edges(rise_delay: f64, fall_delay: f64, rise_slew: f64, fall_slew: f64) -> Edges {
+        Edges { rise_delay, fall_delay, rise_slew, fall_slew }
+    }
+
+    #[test]
+    fn each_sense_has_its_own_default_of_its_own_states() {
+        // the negative states are the slower, so a default across senses would hold theirs
+        let positive = [edges(50e-12, 20e-12, 11e-12, 32e-12), edges(40e-12, 25e-12, 21e-12, 12e-12)];
+        let negative = [edges(90e-12, 70e-12, 41e-12, 62e-12), edges(80e-12, 75e-12, 51e-12, 42e-12)];
+        let slowest_positive = edges(50e-12, 25e-12, 21e-12, 32e-12);
+        let slowest_negative = edges(90e-12, 75e-12, 51e-12, 62e-12);
+        for order in [[0, 1], [1, 0]] {
+            let given = [(true, positive[order[0]]), (false, negative[order[0]]), (true, positive[order[1]]), (false, negative[order[1]])];
+            let work = states_of(&given).with_default();
+            assert_eq!(work.states.len(), 6);
+            let names: Vec<String> = (4..6).map(|k| work.state_name(k)).collect();
+            println!("order {order:?}: defaults {names:?}");
+            assert_eq!(names, ["default positive_unate", "default negative_unate"]);
+            assert!(work.states[4].positive && !work.states[5].positive);
+            assert!(work.states[4].levels.is_empty() && work.states[5].levels.is_empty());
+            for (&(state, shift, slew, load), edges) in &work.done {
+                match state {
+                    4 => assert_eq!(*edges, slowest_positive, "{shift} {slew} {load}"),
+                    5 => assert_eq!(*edges, slowest_negative, "{shift} {slew} {load}"),
+                    _ => {}
+                }
+            }
+            assert_eq!(work.done.keys().filter(|key| key.0 == 4).count(), work.done.keys().filter(|key| key.0 == 0).count());
+        }
+
+        // a sense of one state is held by that state's own tables
+        let work = states_of(&[(true, positive[0]), (false, negative[0]), (false, negative[1])]).with_default();
+        assert_eq!(work.states.len(), 4);
+        assert!(!work.states[3].positive);
+        assert_eq!(work.state_name(3), "default negative_unate");
+        assert!(work.done.iter().filter(|(key, _)| key.0 == 3).all(|(_, edges)| *edges == slowest_negative));
+        assert_eq!(states_of(&[(true, positive[0]), (false, negative[0])]).with_default().states.len(), 2);
+
+        // one sense of several states keeps today's one default
+        let work = states_of(&[(false, negative[1]), (false, negative[0]), (false, positive[0])]).with_default();
+        assert_eq!(work.states.len(), 4);
+        assert_eq!(work.state_name(3), "default");
+        assert!(work.done.iter().filter(|(key, _)| key.0 == 3).all(|(_, edges)| *edges == slowest_negative));
+    }
+
+    #[test]
+    fn states_of_two_senses_that_cross_get_no_default_across_them() {
+        for first_is_rising in [true, false] {
+            let mut work = crossing(first_is_rising, ArcKind::Combinational);
+            work.states[0].positive = true;
+            assert_eq!(work.with_default().states.len(), 2);
+            let (slews, loads, notes) = work.check(&[0.0, 0.08]).unwrap();
+            assert!(notes.is_empty() && slews.is_empty() && loads.is_empty(), "{notes:?}");
+            assert_eq!(work.prune(&[0.0, 0.08]).unwrap().0.len(), 2);
         }
     }
 
@@ -1663,6 +1781,12 @@ mod tests {
         let mut broken = whole.clone();
         broken.arcs.clear();
         cases.push((broken, "holds no arc"));
+        let mut broken = whole.clone();
+        broken.arcs[0].sense = Sense::PositiveUnate;
+        cases.push((broken, "the arc is positive_unate but its side states make it negative_unate"));
+        let mut broken = whole.clone();
+        broken.arcs[0].sense = Sense::NonUnate;
+        cases.push((broken, "the arc is non_unate but its side states make it negative_unate"));
         for (broken, words) in cases {
             let message = format!("{:#}", broken.check().unwrap_err());
             println!("{message}");
@@ -1732,6 +1856,7 @@ mod tests {
         let mut plain = result.arcs.remove(0);
         plain.pin = "Z".into();
         plain.sense = Sense::PositiveUnate;
+        plain.states[0].positive = true;
         let mut enable = plain.clone();
         enable.related = "TE_B".into();
         enable.sense = Sense::NegativeUnate;

@@ -3,8 +3,8 @@
 use crate::char::{bench, cell, function, grid, measure, ArcKind};
 use crate::kit::Corner;
 use crate::liberty::tables::{ArcTables, Library};
-use crate::liberty::verilog::parse_function;
-use crate::model::{Table, TimingType};
+use crate::liberty::verilog::{parse_function, Function};
+use crate::model::{Sense, Table, TimingType};
 use anyhow::{anyhow, bail, Context, Result};
 use measure::{Edges, Point, Request};
 use std::collections::BTreeMap;
@@ -190,6 +190,27 @@ fn arc_name(arc: &ArcTables) -> String {
     format!("{}/{}-{}{}{kind}", arc.cell, arc.related, arc.pin, arc.when.as_ref().map(|w| format!("/{w}")).unwrap_or_default())
 }
 
+/// The name of every group of a library. A group without `when` also carries
+/// its sense where its pins hold groups of another sense, because a non-unate
+/// arc has one such group per sense.
+fn group_names(arcs: &[ArcTables]) -> Vec<String> {
+    arcs.iter()
+        .map(|arc| {
+            let mixed = arcs.iter().any(|other| other.cell == arc.cell && other.related == arc.related && other.pin == arc.pin && other.timing_type == arc.timing_type && other.sense != arc.sense);
+            if arc.when.is_none() && mixed { format!("{}/{}", arc_name(arc), arc.sense.liberty()) } else { arc_name(arc) }
+        })
+        .collect()
+}
+
+/// The group of another library that stands for `arc`: the same pins, timing
+/// type, `when` and sense.
+pub fn same_group<'a>(library: &'a Library, arc: &ArcTables) -> Option<&'a ArcTables> {
+    library
+        .arcs
+        .iter()
+        .find(|other| other.cell == arc.cell && other.related == arc.related && other.pin == arc.pin && other.when == arc.when && other.timing_type == arc.timing_type && other.sense == arc.sense)
+}
+
 fn listed(names: &[String]) -> String {
     match names {
         [] => String::new(),
@@ -209,7 +230,7 @@ pub fn coverage(libraries: &[(&Path, &Library)], required: &[Vec<String>], judge
         bail!("{} libraries but {} lists of required cells", libraries.len(), required.len());
     }
     let cells_of = |library: &Library| -> std::collections::BTreeSet<String> { library.inputs.keys().cloned().chain(library.arcs.iter().map(|arc| arc.cell.clone())).collect() };
-    let arcs_of = |library: &Library| -> std::collections::BTreeSet<String> { library.arcs.iter().map(arc_name).collect() };
+    let arcs_of = |library: &Library| -> std::collections::BTreeSet<String> { group_names(&library.arcs).into_iter().collect() };
     let every_cell: std::collections::BTreeSet<String> = libraries.iter().flat_map(|(_, library)| cells_of(library)).collect();
     let every_arc: std::collections::BTreeSet<String> = libraries.iter().flat_map(|(_, library)| arcs_of(library)).collect();
 
@@ -273,6 +294,48 @@ pub fn alike(arc: &ArcTables, kind: ArcKind, states: &[function::SideState]) -> 
             Some(format!("{} {} to {} with one input high", arc.cell, arc.related, arc.pin))
         }
         _ => None,
+    }
+}
+
+/// The side states that a group is compared with: those of the function in
+/// which the arc exists, or the three-state bench's own, then the one that
+/// `when` names, then those that give the group its sense.
+pub fn group_states(arc: &ArcTables, kind: ArcKind, function: &Function, inputs: &[String], three: Option<&measure::ThreeState>, name: &str) -> Result<Vec<function::SideState>> {
+    let mut states = match (kind, three) {
+        (ArcKind::ThreeStateEnable | ArcKind::ThreeStateDisable, Some(three)) if three.enable == arc.related => vec![three.arc_state(kind)],
+        (ArcKind::ThreeStateEnable | ArcKind::ThreeStateDisable, _) => bail!("{name}: a three-state group on a pin that the cell's netlist does not turn off by {}", arc.related),
+        _ => function::side_states(function, inputs, &arc.related)?,
+    };
+    if let Some(three) = three
+        && kind == ArcKind::Combinational
+    {
+        states.retain(|state| three.enabled(state));
+    }
+    if let Some(when) = &arc.when {
+        states.retain(|state| &state.when() == when);
+    }
+    if states.is_empty() {
+        bail!("{name}: no side state makes the arc");
+    }
+    if matches!(kind, ArcKind::DominoClock | ArcKind::DominoInput) && states.iter().any(|state| !state.positive) {
+        bail!("{name}: a domino output must follow its inputs and clock in every state");
+    }
+
+    // keep the states of the group's own sense
+    let states = of_sense(states, arc.sense);
+    if states.is_empty() {
+        bail!("{name}: no side state gives the group its sense, {}", arc.sense.liberty());
+    }
+    Ok(states)
+}
+
+/// The states that a group of one sense holds: those that give it that sense,
+/// or every state for a non_unate group.
+pub fn of_sense(states: Vec<function::SideState>, sense: Sense) -> Vec<function::SideState> {
+    match sense {
+        Sense::PositiveUnate => states.into_iter().filter(|state| state.positive).collect(),
+        Sense::NegativeUnate => states.into_iter().filter(|state| !state.positive).collect(),
+        Sense::NonUnate => states,
     }
 }
 
@@ -445,8 +508,7 @@ pub fn check(libraries: &[(f64, Library)], corner: &Corner, count: usize, seed: 
         drawn: Vec<Point>,
     }
     let mut planned = Vec::new();
-    for arc in &fresh.arcs {
-        let name = arc_name(arc);
+    for (arc, name) in fresh.arcs.iter().zip(group_names(&fresh.arcs)) {
         let kind = match (arc.timing_type, clock_of(&arc.cell)) {
             (TimingType::ThreeStateEnable, _) => ArcKind::ThreeStateEnable,
             (TimingType::ThreeStateDisable, _) => ArcKind::ThreeStateDisable,
@@ -457,11 +519,7 @@ pub fn check(libraries: &[(f64, Library)], corner: &Corner, count: usize, seed: 
         let same: Vec<&ArcTables> = libraries
             .iter()
             .map(|(shift, library)| {
-                library
-                    .arcs
-                    .iter()
-                    .find(|other| other.cell == arc.cell && other.related == arc.related && other.pin == arc.pin && other.when == arc.when && other.timing_type == arc.timing_type)
-                    .ok_or_else(|| anyhow!("{name} is missing from the library at {:.0} mV", shift * 1e3))
+                same_group(library, arc).ok_or_else(|| anyhow!("{name} is missing from the library at {:.0} mV", shift * 1e3))
             })
             .collect::<Result<_>>()?;
         for (other, (shift, _)) in same.iter().zip(libraries) {
@@ -480,25 +538,7 @@ pub fn check(libraries: &[(f64, Library)], corner: &Corner, count: usize, seed: 
         let function = fresh.functions.get(&(arc.cell.clone(), arc.pin.clone())).ok_or_else(|| anyhow!("{name}: no function"))?;
         let inputs = fresh.inputs.get(&arc.cell).ok_or_else(|| anyhow!("{name}: no inputs"))?;
         let three = three_state_of(&arc.cell, &arc.pin)?;
-        let mut states = match (kind, &three) {
-            (ArcKind::ThreeStateEnable | ArcKind::ThreeStateDisable, Some(three)) if three.enable == arc.related => vec![three.arc_state(kind)],
-            (ArcKind::ThreeStateEnable | ArcKind::ThreeStateDisable, _) => bail!("{name}: a three-state group on a pin that the cell's netlist does not turn off by {}", arc.related),
-            _ => function::side_states(&parse_function(function)?, inputs, &arc.related)?,
-        };
-        if let Some(three) = &three
-            && kind == ArcKind::Combinational
-        {
-            states.retain(|state| three.enabled(state));
-        }
-        if let Some(when) = &arc.when {
-            states.retain(|state| &state.when() == when);
-        }
-        if states.is_empty() {
-            bail!("{name}: no side state makes the arc");
-        }
-        if matches!(kind, ArcKind::DominoClock | ArcKind::DominoInput) && states.iter().any(|state| !state.positive) {
-            bail!("{name}: a domino output must follow its inputs and clock in every state");
-        }
+        let mut states = group_states(arc, kind, &parse_function(function)?, inputs, three.as_ref(), &name)?;
 
         // one state per count of high inputs, where the inputs are interchangeable
         if kind == ArcKind::DominoClock && arc.when.is_none() {
@@ -796,6 +836,7 @@ mod tests {
                     related: input.clone(),
                     pin: "Y".into(),
                     timing_type: TimingType::Combinational,
+                    sense: Sense::NegativeUnate,
                     when: None,
                     cell_rise: empty.clone(),
                     cell_fall: empty.clone(),
@@ -864,6 +905,97 @@ mod tests {
         assert!(coverage(&[(fresh_path, &full)], &judged, JUDGED).is_err());
     }
 
+    /// A combinational group on Y of the given sense, all tables alike.
+    fn plain(cell: &str, related: &str, when: Option<&str>, sense: Sense) -> ArcTables {
+        let mut arc = library(&[cell]).arcs.remove(0);
+        arc.related = related.into();
+        arc.when = when.map(String::from);
+        arc.sense = sense;
+        arc
+    }
+
+    /// The `when` of every state that a group of the given cell is compared with.
+    fn compared_states(cell: &str, function: &str, inputs: &[&str], arc: &ArcTables) -> Result<Vec<String>> {
+        let states = group_states(arc, ArcKind::Combinational, &parse_function(function)?, &names(inputs), None, &format!("{cell}/{}-Y", arc.related))?;
+        Ok(states.iter().map(|state| state.when()).collect())
+    }
+
+    #[test]
+    fn each_group_without_when_is_compared_with_its_own_sense() {
+        let xnor = |related: &str, when: Option<&str>, sense: Sense| compared_states("xnor2_1", "(!A&!B) | (A&B)", &["A", "B"], &plain("xnor2_1", related, when, sense));
+        let mux = |when: Option<&str>, sense: Sense| compared_states("mux2i_1", "(!A0&!S) | (!A1&S)", &["A0", "A1", "S"], &plain("mux2i_1", "S", when, sense));
+        let o21ai = |related: &str, sense: Sense| compared_states("o21ai_2", "(!A1&!A2) | (!B1)", &["A1", "A2", "B1"], &plain("o21ai_2", related, None, sense));
+
+        println!("xnor2_1: one state per sense on each input");
+        assert_eq!(xnor("B", None, Sense::PositiveUnate).unwrap(), ["A"]);
+        assert_eq!(xnor("B", None, Sense::NegativeUnate).unwrap(), ["!A"]);
+        assert_eq!(xnor("A", None, Sense::PositiveUnate).unwrap(), ["B"]);
+        assert_eq!(xnor("A", None, Sense::NegativeUnate).unwrap(), ["!B"]);
+        assert_eq!(xnor("B", Some("A"), Sense::PositiveUnate).unwrap(), ["A"]);
+
+        println!("mux2i_1 S: one state per sense");
+        assert_eq!(mux(None, Sense::PositiveUnate).unwrap(), ["A0&!A1"]);
+        assert_eq!(mux(None, Sense::NegativeUnate).unwrap(), ["!A0&A1"]);
+
+        println!("o21ai_2 B1: every state of the one sense");
+        assert_eq!(o21ai("B1", Sense::NegativeUnate).unwrap(), ["A1&!A2", "!A1&A2", "A1&A2"]);
+
+        println!("a non_unate group of an older library holds every state");
+        assert_eq!(xnor("B", None, Sense::NonUnate).unwrap(), ["!A", "A"]);
+
+        println!("a group whose sense no state gives fails");
+        for (found, words) in [
+            (o21ai("B1", Sense::PositiveUnate), "o21ai_2/B1-Y: no side state gives the group its sense, positive_unate"),
+            (xnor("B", Some("A"), Sense::NegativeUnate), "xnor2_1/B-Y: no side state gives the group its sense, negative_unate"),
+            (mux(Some("A0&A1"), Sense::PositiveUnate), "mux2i_1/S-Y: no side state makes the arc"),
+        ] {
+            let message = found.unwrap_err().to_string();
+            println!("  {message}");
+            assert!(message.contains(words), "{message}");
+        }
+    }
+
+    /// nand2 beside an xnor2 whose B to Y has a group with `when` for each
+    /// state and the groups without `when` of the given senses, in that order.
+    fn with_xnor(defaults: &[Sense]) -> Library {
+        let mut out = library(&["nand2"]);
+        out.arcs.push(plain("xnor2", "B", Some("A"), Sense::PositiveUnate));
+        out.arcs.push(plain("xnor2", "B", Some("!A"), Sense::NegativeUnate));
+        out.arcs.extend(defaults.iter().map(|&sense| plain("xnor2", "B", None, sense)));
+        out.inputs.insert("xnor2".into(), names(&["A", "B"]));
+        out
+    }
+
+    #[test]
+    fn groups_without_when_of_both_senses_keep_apart() {
+        let (fresh_path, aged_path) = (Path::new("libs/fresh.lib"), Path::new("libs/aged.lib"));
+        let full = with_xnor(&[Sense::PositiveUnate, Sense::NegativeUnate]);
+        let found = group_names(&full.arcs);
+        println!("{found:?}");
+        assert_eq!(found, ["nand2/A-Y", "nand2/B-Y", "xnor2/B-Y/A", "xnor2/B-Y/!A", "xnor2/B-Y/positive_unate", "xnor2/B-Y/negative_unate"]);
+        assert_eq!(group_names(&with_xnor(&[Sense::NonUnate]).arcs)[4], "xnor2/B-Y/non_unate");
+
+        println!("each library finds the group of the same sense, in either order");
+        let swapped = with_xnor(&[Sense::NegativeUnate, Sense::PositiveUnate]);
+        for arc in &full.arcs[4..] {
+            assert_eq!(same_group(&swapped, arc).unwrap().sense, arc.sense);
+            assert_eq!(same_group(&full, arc).unwrap().sense, arc.sense);
+        }
+        let mut stranger = plain("xnor2", "B", None, Sense::NonUnate);
+        assert!(same_group(&full, &stranger).is_none());
+        stranger.sense = Sense::PositiveUnate;
+        stranger.timing_type = TimingType::ThreeStateEnable;
+        assert!(same_group(&full, &stranger).is_none());
+
+        println!("a library that lacks one sense lacks that group alone");
+        let short = with_xnor(&[Sense::NegativeUnate]);
+        let none = vec![Vec::new(), Vec::new()];
+        coverage(&[(fresh_path, &full), (aged_path, &swapped)], &none, JUDGED).unwrap();
+        let message = coverage_error(&[(fresh_path, &full), (aged_path, &short)], &none);
+        assert!(message.contains("libs/aged.lib lacks arc xnor2/B-Y/positive_unate, which another"), "{message}");
+        assert!(!message.contains("fresh.lib"), "{message}");
+    }
+
     const DOMINO: &str = "domino_or4";
     const OR4: &str = "CLK&(IN0|IN1|IN2|IN3)";
 
@@ -881,6 +1013,7 @@ mod tests {
             related: related.into(),
             pin: "OUT".into(),
             timing_type: TimingType::Combinational,
+            sense: Sense::PositiveUnate,
             when: when.map(String::from),
             cell_rise: Some(grown(shift, 1.0)),
             cell_fall: fall(0.5),

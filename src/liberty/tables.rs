@@ -1,7 +1,7 @@
 // Timing tables of written libraries
 
 use super::header::{self, Group};
-use crate::model::{Table, TimingType};
+use crate::model::{Sense, Table, TimingType};
 use anyhow::{anyhow, bail, Context, Result};
 use std::collections::BTreeMap;
 use std::path::Path;
@@ -14,6 +14,7 @@ pub struct ArcTables {
     pub related: String,
     pub pin: String,
     pub timing_type: TimingType,
+    pub sense: Sense,
     pub when: Option<String>,
     pub cell_rise: Option<Table>,
     pub cell_fall: Option<Table>,
@@ -101,11 +102,19 @@ pub fn read_library(path: &Path) -> Result<Library> {
                     Some("three_state_disable") => TimingType::ThreeStateDisable,
                     Some(other) => bail!("{place}: timing_type {other} is not one jostle writes"),
                 };
+                let sense = match timing.simple("timing_sense").map(|sense| sense.text) {
+                    Some("positive_unate") => Sense::PositiveUnate,
+                    Some("negative_unate") => Sense::NegativeUnate,
+                    Some("non_unate") => Sense::NonUnate,
+                    Some(other) => bail!("{place}: timing_sense {other} is not one jostle writes"),
+                    None => bail!("{place}: timing without timing_sense"),
+                };
                 let arc = ArcTables {
                     cell: name.clone(),
                     related,
                     pin: pin_name.clone(),
                     timing_type,
+                    sense,
                     when: timing.simple("when").map(|w| w.text.to_string()),
                     cell_rise: table(timing, "cell_rise", time, capacitance, &place)?,
                     cell_fall: table(timing, "cell_fall", time, capacitance, &place)?,

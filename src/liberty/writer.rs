@@ -2,7 +2,7 @@
 
 use super::header::Header;
 use super::verilog::parse_function;
-use crate::model::{ArcView, CellView, Direction, PinView, Table, TimingType};
+use crate::model::{ArcView, CellView, Direction, PinView, Sense, Table, TimingType};
 use anyhow::{anyhow, bail, Result};
 use std::fmt::Write;
 
@@ -77,6 +77,11 @@ fn check_arc(cell: &CellView, arc: &ArcView) -> Result<()> {
     }
     if !pin(&arc.pin, Direction::Output) {
         bail!("{what}: {} is not an output pin of the cell", arc.pin);
+    }
+
+    // Refuse a group across both senses, as its slowest bends where their delays cross
+    if arc.sense == Sense::NonUnate {
+        bail!("{what} is non_unate, and a group holds the states of one sense");
     }
     if let Some(when) = &arc.when {
         if arc.timing_type != TimingType::Combinational {
@@ -215,7 +220,9 @@ fn check_cell(header: &Header, cell: &CellView) -> Result<()> {
     }
     for (index, arc) in cell.arcs.iter().enumerate() {
         check_arc(cell, arc)?;
-        if cell.arcs[..index].iter().any(|other| other.related_pin == arc.related_pin && other.pin == arc.pin && other.when == arc.when && other.timing_type == arc.timing_type) {
+        // Allow a pin pair one group without when for each sense
+        let same = |other: &&ArcView| other.related_pin == arc.related_pin && other.pin == arc.pin && other.when == arc.when && other.timing_type == arc.timing_type;
+        if cell.arcs[..index].iter().filter(same).any(|other| arc.when.is_some() || other.sense == arc.sense) {
             bail!("{name}: {} arc {} to {} with when {:?} appears twice", arc.timing_type.liberty(), arc.related_pin, arc.pin, arc.when);
         }
     }
@@ -398,7 +405,7 @@ mod tests {
     use super::*;
     use crate::kit;
     use crate::liberty::header::{parse_liberty, read_header, Body};
-    use crate::model::{PgPin, Sense, TimingType};
+    use crate::model::{PgPin, TimingType};
     use std::path::{Path, PathBuf};
     use std::process::Command;
 
@@ -680,6 +687,69 @@ mod tests {
         assert!(arcs[1].rise_transition.is_some() && arcs[1].fall_transition.is_some());
         assert!(arcs[2].cell_rise.is_some() && arcs[2].cell_fall.is_some());
         assert!(arcs[2].rise_transition.is_some() && arcs[2].fall_transition.is_some());
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn a_pin_pair_has_one_group_without_when_per_sense() {
+        println!("nand2 B to Y with a positive_unate group beside its negative one");
+        let mut both = cells();
+        let mut positive = arc("B", "Y", None, &SLEW);
+        positive.sense = Sense::PositiveUnate;
+        positive.cell_rise = table(&SLEW, 40e-12);
+        let mut negative = arc("B", "Y", None, &SLEW);
+        negative.cell_rise = table(&SLEW, 50e-12);
+        both[0].arcs.push(positive);
+        both[0].arcs.push(negative);
+        let folder = folder("senses");
+        let path = folder.join("written.lib");
+        std::fs::write(&path, write_library(&tt_header(), "jostle_test", "test", &both).unwrap()).unwrap();
+        let library = crate::liberty::tables::read_library(&path).unwrap();
+        let groups: Vec<(Option<&str>, Sense, f64)> = library
+            .arcs
+            .iter()
+            .filter(|arc| arc.cell == "jostle_test_nand2" && arc.related == "B")
+            .map(|arc| (arc.when.as_deref(), arc.sense, arc.cell_rise.as_ref().unwrap().values[0][0]))
+            .collect();
+        println!("  {groups:?}");
+        assert_eq!(groups.len(), 3);
+        assert_eq!((groups[1].0, groups[1].1), (None, Sense::PositiveUnate));
+        assert_eq!((groups[2].0, groups[2].1), (None, Sense::NegativeUnate));
+        assert!((groups[1].2 - 125.9e-12).abs() < 1e-18 && (groups[2].2 - 135.9e-12).abs() < 1e-18);
+
+        println!("a second group of one sense, or a non_unate group, is refused");
+        let mut twice = both.clone();
+        twice[0].arcs[2].sense = Sense::NegativeUnate;
+        twice[0].arcs[3].sense = Sense::PositiveUnate;
+        write_library(&tt_header(), "jostle_test", "test", &twice).unwrap();
+        twice[0].arcs[3].sense = Sense::NegativeUnate;
+        let message = write_library(&tt_header(), "jostle_test", "test", &twice).unwrap_err().to_string();
+        println!("  {message}");
+        assert!(message.contains("combinational arc B to Y with when None appears twice"), "{message}");
+        let mut across = both.clone();
+        across[0].arcs[2].sense = Sense::NonUnate;
+        let message = write_library(&tt_header(), "jostle_test", "test", &across).unwrap_err().to_string();
+        println!("  {message}");
+        assert!(message.contains("jostle_test_nand2 arc B to Y is non_unate, and a group holds the states of one sense"), "{message}");
+
+        println!("a group of either sense with the same when is one group twice");
+        let mut when = cells();
+        let mut other = when[0].arcs[1].clone();
+        other.sense = Sense::PositiveUnate;
+        when[0].arcs.push(other);
+        assert!(write_library(&tt_header(), "jostle_test", "test", &when).unwrap_err().to_string().contains("with when Some(\"A\") appears twice"));
+
+        println!("a group with no timing_sense, or an unknown one, does not read back");
+        let text = written();
+        for (edited, words) in [
+            (text.replacen("timing_sense : \"negative_unate\";", "", 1), "timing without timing_sense"),
+            (text.replacen("timing_sense : \"negative_unate\";", "timing_sense : \"nokit_unate\";", 1), "timing_sense nokit_unate is not one jostle writes"),
+        ] {
+            std::fs::write(&path, edited).unwrap();
+            let message = format!("{:#}", crate::liberty::tables::read_library(&path).unwrap_err());
+            println!("  {message}");
+            assert!(message.contains(words), "{message}");
+        }
         std::fs::remove_dir_all(&folder).unwrap();
     }
 

@@ -145,6 +145,10 @@ Only a last line of `SIGNOFF PASS` means the libraries are signed off. `SIGNOFF 
 
 The libraries in `lib/` are generated files. `make libs` writes them again at the four shifts with all eleven cells, together with their Verilog models in `lib/verilog/`. One model of a cell serves every shift. Its path delays are the fresh table entries at the index point nearest 20 ps input slew and 5 fF load, the largest over the arc's side states. Each kit cell keeps the kit cell's `cell_footprint`, and each of its outputs keeps the kit's `max_transition`. A domino cell is its own footprint, and its output takes the header's `default_max_transition`. `lib/sample/` holds the committed sample (nand3_1 at 0 and 50 mV), which `make check` builds again and signoff compares with the committed copy.
 
+### Non-unate arcs
+
+An arc whose output follows the input in some side states and opposes it in others, such as S to Y of mux2i_1 or either input of xnor2_1, has one timing group for each state, with its `when` and `sdf_cond`. Beside them it has one group without `when` for each sense, `positive_unate` and `negative_unate`, which holds the slowest of that sense's states, as the kit's library writes these cells. OpenSTA takes the worst group between two pins, so it times the arc as a single slowest group would.
+
 ### Three-state outputs
 
 A three-state output such as Z of ebufn_2 is written with the `three_state` condition of its kit cell and one `capacitance`, the mean of its rise and fall capacitance with the driver off. Every other output has no capacitance. The control pin of the output has two timing groups, each with all four tables and no `when`. The `three_state_enable` group holds Z to 1 in cell_rise and Z to 0 in cell_fall. The `three_state_disable` group holds 0 to Z in cell_rise and 1 to Z in cell_fall, and slews of zero, as the kit's do, because the driver makes no edge when it turns off and OpenSTA warns on a disable group without slew tables. The tables of Z are indexed by the whole net, Z's own capacitance included, because OpenSTA adds it to the load (see Three-state cells in `doc/characterisation.rst`).
