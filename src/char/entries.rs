@@ -30,7 +30,7 @@ struct Key {
     pin: String,
     timing_type: &'static str,
     when: Option<String>,
-    sense: Option<&'static str>,
+    sense: &'static str,
 }
 
 impl Key {
@@ -41,13 +41,13 @@ impl Key {
             pin: arc.pin.clone(),
             timing_type: arc.timing_type.liberty(),
             when: arc.when.clone(),
-            sense: arc.sense.map(|sense| sense.liberty()),
+            sense: arc.sense.liberty(),
         }
     }
 
     fn name(&self) -> String {
         let when = self.when.as_ref().map(|when| format!(", when {when}")).unwrap_or_default();
-        format!("{} {} to {} ({}{when}, {})", self.cell, self.related, self.pin, self.timing_type, self.sense.unwrap_or("no timing_sense"))
+        format!("{} {} to {} ({}{when}, {})", self.cell, self.related, self.pin, self.timing_type, self.sense)
     }
 }
 
@@ -294,7 +294,7 @@ mod tests {
             pin: "Y".into(),
             timing_type: TimingType::Combinational,
             when: None,
-            sense: Some(sense),
+            sense,
             cell_rise: Some(table(value)),
             cell_fall: Some(table(0.9 * value)),
             rise_transition: Some(table(0.7 * value)),
@@ -440,13 +440,13 @@ mod tests {
         let mut pair = libraries(dip(0.0, 100.0, 0.002));
         for library in pair.iter_mut() {
             library.arcs[1].related = "A".into();
-            library.arcs[1].sense = Some(Sense::PositiveUnate);
+            library.arcs[1].sense = Sense::PositiveUnate;
         }
         pair[2].arcs.swap(0, 1);
         run(&pair).unwrap();
 
         let mut lost = pair;
-        lost[1].arcs.retain(|arc| arc.sense != Some(Sense::PositiveUnate));
+        lost[1].arcs.retain(|arc| arc.sense != Sense::PositiveUnate);
         let message = error(&lost);
         assert!(message.contains("libs/nokit_dv20mV.lib lacks the group nokit_nand2 A to Y (combinational, positive_unate), which libs/nokit_dv0mV.lib holds"), "{message}");
         assert!(!message.contains("negative_unate"), "{message}");
