@@ -13,7 +13,7 @@ The Id-Vg test (``tests/idvg.rs``) proves the rewrite on one ``sky130_fd_pr__pfe
 Decks
 -----
 
-Two deck templates serve every cell, ``templates/arc.sp`` for delay and slew and ``templates/pincap.sp`` for pin capacitance, and the domino and three-state cells have testbenches of their own (see below). Each deck loads the kit's ``tt`` section of ``libs.tech/combined/sky130.lib.spice`` line by line instead of through ``.lib``, includes the aged subcircuit, and steps through its points in one ``.control`` block with ``alterparam`` and ``reset``. A deck holds at most 24 points, and the decks of a cell run in parallel, one ngspice process of one thread per worker. A deck whose text was run before is read back from the run cache, ``run/cache`` beside the ``--char`` folder (``out/run/cache`` by default).
+Two deck templates serve every cell, ``templates/arc.sp`` for delay and slew and ``templates/pincap.sp`` for pin capacitance, and the domino and three-state cells have testbenches of their own (see below). Each deck loads the kit's ``tt`` section of ``libs.tech/combined/sky130.lib.spice`` line by line instead of through ``.lib``, includes the aged subcircuit, and steps through its points in one ``.control`` block. A delay and slew deck sets each point with ``alter`` on the devices themselves: the corners of the input ramp (``@vin[pwl]``), the load capacitor and the gate source of every pMOS inside the instance (``@v.xdut.vx0_shift[dc]``). This needs no ``reset``, which cost 0.032 s of the 0.098 s of a nand3_1 point, and gives the same figures (``points_set_by_alter_agree_with_decks_of_their_own`` in ``tests/char_checks.rs`` compares three points of one deck, each overriding the one before, with decks that fix every value in the netlist, within 0.01 ps). The pin capacitance, domino and three-state benches set more sources per point and keep ``alterparam`` and ``reset``. A deck holds at most 48 points, and the decks of a cell run in parallel, one ngspice process of one thread per worker. A deck whose text was run before is read back from the run cache, ``run/cache`` beside the ``--char`` folder (``out/run/cache`` by default).
 
 .. list-table::
    :header-rows: 1
@@ -51,14 +51,17 @@ A deck that has run for 10 minutes is reported on standard error with its deck f
 Table index
 -----------
 
-Every arc starts from the kit's 7 x 7 index: slew 0.01 ns to 1.5 ns, and seven loads from 0.5 fF to the kit's ``max_capacitance`` of the cell, spaced geometrically. Each interval is then checked by a run at its centre, at every shift:
+Every arc starts from the kit's 7 x 7 index: slew 0.01 ns to 1.5 ns, and seven loads from 0.5 fF to the kit's ``max_capacitance`` of the cell, spaced geometrically. The grid points and the centre of every cell are run at every shift. Then each round does three things.
 
-* the table, interpolated bilinearly, must hold half the bound (2.5% or 1 ps) for delay and slew;
-* the aged minus fresh delay must hold within 0.5 ps.
+1. The index is pruned. Each axis in turn keeps the fewest lines for the other axis as it stands, such that every simulated point inside an interval that a drop merges is still predicted within the insertion limits at every shift. Both orders of the axes are tried and the smaller table is kept.
+2. Every simulated point that is not a grid point of the index is compared with the index's bilinear interpolation at every shift. Delay and slew must hold half the bound (2.5% or 1 ps), and aged minus fresh delay must hold within 0.5 ps.
+3. Where a point misses, its interval is split at the midpoint, and the grid points of the new lines and the centre of every cell that holds no simulated point strictly inside it are run at every shift.
 
-Where a centre misses, a point is inserted in the slew interval, the load interval or both, whichever the curvature of the grid around it points to, and the new grid is run again. All shifts of one arc share one index. After four rounds, any remaining miss is recorded in the cell's result. A cell with a miss beyond the bound itself (5% or 2 ps, or 1 ps on aged minus fresh) at any shift is left out of every library of the corner, because the shifts of a corner are one model. The whole cell is left out, since a cell without one of its arcs would time that path as free, and ``jostle lib`` prints the arc and its worst miss.
+A point on a line of one axis only splits the interval of the other axis that holds it, since interpolation along its own line is already exact there. A point inside a cell is judged by the curvature of the table that missed (its own values, or aged minus fresh) along each axis, a parabola through three grid lines against the straight line, weighted by where the point lies in the cell. The larger part is split. The other axis is split as well only when halving the larger alone would leave the point over its limit and the other part alone is over half the limit. An axis of two lines cannot show its curvature, so both are split then.
 
-Once insertion has converged, the index is pruned. Each axis in turn keeps the fewest lines for the other axis as it stands, such that every simulated point inside an interval that a drop merges (the grid values on the dropped lines and every centre run) is still predicted within the insertion limits at every shift. Both orders of the axes are tried and the smaller table is kept. The limits do not change, and the dropped runs stay in the characterisation as checks between grid points. Pruning makes the tables smaller, not the characterisation cheaper.
+All shifts of one arc share one index. Once a round finds no miss, the pruned index is written. After the round numbered four (five checks), any remaining miss is recorded in the cell's result. A cell with a miss beyond the bound itself (5% or 2 ps, or 1 ps on aged minus fresh) at any shift is left out of every library of the corner, because the shifts of a corner are one model. The whole cell is left out, since a cell without one of its arcs would time that path as free, and ``jostle lib`` prints the arc and its worst miss.
+
+Every written cell therefore holds at least one simulated point strictly inside it at every shift, and every simulated point off the written grid (centre runs, and the grid points of dropped lines) lies within the insertion limits or is recorded as a miss. Pruning in every round, not only at the end, keeps lines that the runs show to be unneeded from being crossed by later lines, and a miss that one axis explains splits only that axis. Before this method a round checked only the centres of the present cells, split both axes unless one curvature was four times the other, and pruned once at the end. nand3_1 then spent 25176 transients and now spends SAMPLE_TRANSIENTS (see Benchmark).
 
 Domino cells
 ------------

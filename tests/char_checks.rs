@@ -27,6 +27,12 @@ fn drive(bench: &char::measure::Bench, related: &str, pin: &str, sides: &BTreeMa
 /// Run `points` at the step rule and at half of it, and require every delay
 /// and slew to move by less than 0.1 ps.
 fn halve(cell: &str, sides: BTreeMap<String, bool>, positive: bool, largest_load: f64, points: &[Point]) {
+    let worst = largest_move(cell, sides, positive, largest_load, points);
+    assert!(worst < 0.1e-12, "{cell}: halving the step moved a result by {:.3} ps", worst * 1e12);
+}
+
+/// The largest move of a delay or slew of `points` when the step is halved.
+fn largest_move(cell: &str, sides: BTreeMap<String, bool>, positive: bool, largest_load: f64, points: &[Point]) -> f64 {
     let root = run_root(&format!("step-{cell}"));
     let corner = kit::corner("tt").unwrap();
     let mut bench = char::bench(&char::cell::named(cell, &corner).unwrap().subckt, &corner, &root).unwrap();
@@ -58,7 +64,7 @@ fn halve(cell: &str, sides: BTreeMap<String, bool>, positive: bool, largest_load
             worst = worst.max((a - b).abs());
         }
     }
-    assert!(worst < 0.1e-12, "{cell}: halving the step moved a result by {:.3} ps", worst * 1e12);
+    worst
 }
 
 #[test]
@@ -75,6 +81,23 @@ fn halving_the_step_moves_clkinv_8_under_a_tenth_of_a_picosecond() {
 fn halving_the_step_moves_nand3_1_under_a_tenth_of_a_picosecond() {
     let points = [Point { slew: 0.01e-9, load: 0.5e-15, shift: 0.05 }, Point { slew: 1.5e-9, load: 0.1465e-12, shift: 0.0 }];
     halve("sky130_fd_sc_hd__nand3_1", nand3_sides(), false, 0.1465e-12, &points);
+}
+
+#[test]
+fn halving_the_step_at_slow_slews_and_middle_loads_is_listed_where_it_moves() {
+    // Near 8 fF the step rule gives 9.5 ps, close to its 10 ps ceiling, while
+    // the output edge is 200 to 300 ps. The miss is listed, not failed, until
+    // the step rule follows the edge there.
+    let points = [Point { slew: 0.65e-9, load: 8e-15, shift: 0.0 }, Point { slew: 1.0e-9, load: 8e-15, shift: 0.0 }];
+    let worst = largest_move("sky130_fd_sc_hd__nand3_1", nand3_sides(), false, 0.1465e-12, &points);
+    let pending = std::fs::read_to_string("signoff/pending").unwrap();
+    let listed = pending.lines().any(|line| line.starts_with("step:sky130_fd_sc_hd__nand3_1 "));
+    println!("halving the step at 8 fF moved a result by {:.3} ps; listed in signoff/pending: {listed}", worst * 1e12);
+    if worst < 0.1e-12 {
+        assert!(!listed, "the step holds 0.1 ps at 8 fF, so its row must leave signoff/pending");
+    } else {
+        assert!(listed, "halving the step moved a result by {:.3} ps, and signoff/pending must list it as step:sky130_fd_sc_hd__nand3_1", worst * 1e12);
+    }
 }
 
 #[test]
