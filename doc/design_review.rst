@@ -318,7 +318,72 @@ The case below was found while o21ai_2, mux2i_1 and xnor2_1 were characterised.
      - Fix
      - Covered by
    * - C1
-     - The default group of a non-unate arc holds the larger of two states' delays, and the two fall delays of xnor2_1 B to Y cross near 1.4 ns and 50 fF at a place that moves with the shift. Aged minus fresh delay of the default fall group then bends sharply there, and after four rounds of insertion a midpoint still misses by 1.21 ps. mux2i_1 S to Y shows the same at 0.90 ps, inside the bound.
+     - The default group of a non-unate arc held the larger of two states' delays, and the two fall delays of xnor2_1 B to Y cross near 1.4 ns and 50 fF at a place that moves with the shift. Aged minus fresh delay of the default fall group then bent sharply there, and after four rounds of insertion a midpoint still missed by 1.21 ps. mux2i_1 S to Y showed the same at 0.90 ps, inside the bound.
      - medium
-     - None yet. xnor2_1 is left out of every library and stands on ``signoff/pending`` with the figure. More rounds of insertion or a finer index only near the crossing would change every cell's tables and were not tried in this work.
-     - ``jostle lib``, which prints the miss, and the unseen stage of ``make check`` for mux2i_1.
+     - A non-unate arc has one group without ``when`` for each sense, each holding the slowest state of that sense, beside the groups with ``when`` and ``sdf_cond``, as the kit writes xnor2_1. No group holds the slowest across senses, and insertion and pruning add a default state only for a sense with two or more states. xnor2_1 is in the four libraries.
+     - ``each_sense_has_its_own_default_of_its_own_states`` and ``states_of_two_senses_that_cross_get_no_default_across_them`` in ``src/char/mod.rs``, ``xnor2_groups_follow_its_function`` and ``mux2i_select_has_a_group_without_when_per_sense`` in ``tests/cell_view.rs``, ``each_group_without_when_is_compared_with_its_own_sense`` in ``src/char/unseen.rs``, ``a_pin_pair_has_one_group_without_when_per_sense`` in ``src/liberty/writer.rs``, and the unseen stage of ``make check`` (see Library repairs below for the figures).
+
+Library repairs
+---------------
+
+A review of the libraries found the cases E1, K1 and M1. One reviewer then read the new insertion method (rows M2 to M6), and S2 and E2 were found while the repairs were made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - ``jostle unseen`` passed libraries in which one value of the 20 mV or 50 mV library was doubled, because its points sample a few dozen entries of each table.
+     - high
+     - Before it draws a point, ``unseen`` compares every entry of every delay and slew table at every shift with the quadratic through the same entry at the other three shifts, within 5% or 2 ps of the quadratic's value, and fails naming the library, cell, group, table and entry. Groups are matched by pins, timing type, ``when`` and sense.
+     - ``tests/unseen_entries.rs``, which doubles an inner entry of nand3_1 A to Y cell_rise and the last entry of inv_1 A to Y fall_transition in each of the four libraries and requires a failure before any deck is written, and the unit tests of ``src/char/entries.rs``.
+   * - E2
+     - The entry gate cannot see an error shared by all four shifts, or one that is quadratic in the shift, and a doubled entry under about 1.6 ps stays inside the 2 ps floor. Doubling each of the 195056 entries of the libraries of commit cef81c7 one at a time, 23 doublings passed, all cell_fall entries under 1.6 ps of kit cells at slow input and light load.
+     - low
+     - None. The 2 ps floor is the specification's bound, and an error common to every shift is the unseen check's to find.
+     - The unseen stage of ``make check``, which compares the tables with direct runs.
+   * - K1
+     - The keeper length of both domino cells was written as 0.329297 um, off the kit's 5 nm manufacturing grid, so the cells could not be drawn as characterised.
+     - medium
+     - ``jostle size`` puts L on the nearest grid value, measures the ratio there, and changes W on the grid only if the ratio misses 15% by more than 0.5%. Both cells now have W 0.42 um and L 0.33 um at a ratio of 14.93%, and their max_capacitance (0.336770 pF) did not change.
+     - The grid tests of ``src/domino.rs``, and ``every_size_in_the_written_netlists_lies_on_the_grid`` and the keeper operating point in ``tests/domino.rs``.
+   * - M1
+     - The sample stage of CI (nand3_1 characterised afresh at four shifts) took 1249 to 1577 s on 2 cores, with nand3_1 spending 25176 transients for tables of 6152 values a library.
+     - high
+     - Insertion checks every simulated point between grid points, prunes in every round, and splits one axis where its curvature explains the miss (see Table index in ``doc/characterisation.rst``). Delay and slew decks set each point by ``alter`` without ``reset`` and hold up to 48 points. nand3_1 now spends 18556 transients.
+     - The elapsed time of the sample stage of ``make check``, and the benchmark in ``doc/characterisation.rst``.
+   * - M2
+     - The budget of the new method was estimated, not measured.
+     - high
+     - Measured. The sample stage took 789 s held to 2 cores while six other cores characterised the libraries, SAMPLE_IDLE_NOTE
+     - The elapsed time that the sample stage prints.
+   * - M3
+     - Setting points by ``alter`` on the input, the load and the gate sources would break the domino and three-state benches, whose clock, hold and data sources also change from point to point.
+     - medium
+     - Only the delay and slew deck uses ``alter``. The pin capacitance, domino and three-state benches keep ``alterparam`` and ``reset``.
+     - ``points_set_by_alter_agree_with_decks_of_their_own`` in ``tests/char_checks.rs``, and the domino and three-state tests.
+   * - M4
+     - The first axis rule split the second axis on every miss of four times its limit or more, whatever that axis's curvature, and took an axis of two lines as flat. mux2i_1 S to Y in round 0 would split 6 load intervals where a slew split alone explains the miss.
+     - medium
+     - The second axis is split only when halving the first would leave the miss over its limit and the second part alone is over half the limit. An axis of two lines is unknown, so both are split.
+     - ``the_larger_curvature_is_split_and_the_other_when_needed`` in ``src/char/grid.rs``, and ``midpoint_limit_is_half_the_bound_on_the_bent_axis`` in ``src/char/mod.rs``.
+   * - M5
+     - Six rounds instead of four cost 44% more points on arcs that end with misses, such as mux2i_1 S to Y in a simulation of the method.
+     - medium
+     - Four rounds after the first check, as before.
+     - ``MAX_ROUNDS`` in ``src/char/mod.rs``.
+   * - M6
+     - A merged cell holds the points of its dropped line only on its edges, not inside it, so counting them as the cell's check would leave a cell with no run inside.
+     - low
+     - Only a run strictly inside a cell counts as its check.
+     - ``a_merged_cell_keeps_its_runs_as_checks`` and ``a_miss_on_a_grid_line_splits_only_the_other_axis`` in ``src/char/mod.rs``.
+   * - S2
+     - Halving the transient step at 0.65 ns and 8 fF moves the nand3_1 A to Y fall slew by 0.166 ps, and at 1.0 ns by 0.108 ps, where the step rule aims at 0.1 ps. The step there is 9.5 ps, near the 10 ps ceiling, while points at lighter loads get finer steps.
+     - low
+     - None yet. The move is under a tenth of the 2 ps bound, and a finer ceiling would make every large-load point dearer. It stands on ``signoff/pending`` as ``step:sky130_fd_sc_hd__nand3_1``.
+     - ``halving_the_step_at_slow_slews_and_middle_loads_is_listed_where_it_moves`` in ``tests/char_checks.rs``, which fails when the move exceeds 0.1 ps without the row, or stays under it with the row.
