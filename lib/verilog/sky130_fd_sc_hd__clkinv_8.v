@@ -8,6 +8,6 @@ module sky130_fd_sc_hd__clkinv_8 (A, Y);
     assign Y = ~A;
 
     specify
-        (A => Y) = (0.0191, 0.0180);
+        (A => Y) = (0.0200, 0.0191);
     endspecify
 endmodule

@@ -10,8 +10,8 @@ module sky130_fd_sc_hd__mux2i_1 (A0, A1, S, Y);
     assign Y = (~A0 & ~S) | (~A1 & S);
 
     specify
-        (A0 => Y) = (0.1357, 0.0557);
-        (A1 => Y) = (0.1357, 0.0558);
+        (A0 => Y) = (0.1229, 0.0511);
+        (A1 => Y) = (0.1229, 0.0512);
         (S => Y) = (0.1424, 0.0839);
     endspecify
 endmodule

@@ -12,6 +12,6 @@ module sky130_fd_sc_hd__nand3_1 (A, B, C, Y);
     specify
         (A => Y) = (0.0703, 0.0687);
         (B => Y) = (0.0726, 0.0714);
-        (C => Y) = (0.0689, 0.0643);
+        (C => Y) = (0.0788, 0.0744);
     endspecify
 endmodule
