@@ -61,7 +61,7 @@ A point on a line of one axis only splits the interval of the other axis that ho
 
 All shifts of one arc share one index. Once a round finds no miss, the pruned index is written. After the round numbered four (five checks), any remaining miss is recorded in the cell's result. A cell with a miss beyond the bound itself (5% or 2 ps, or 1 ps on aged minus fresh) at any shift is left out of every library of the corner, because the shifts of a corner are one model. The whole cell is left out, since a cell without one of its arcs would time that path as free, and ``jostle lib`` prints the arc and its worst miss.
 
-Every written cell therefore holds at least one simulated point strictly inside it at every shift, and every simulated point off the written grid (centre runs, and the grid points of dropped lines) lies within the insertion limits or is recorded as a miss. Pruning in every round, not only at the end, keeps lines that the runs show to be unneeded from being crossed by later lines, and a miss that one axis explains splits only that axis. Before this method a round checked only the centres of the present cells, split both axes unless one curvature was four times the other, and pruned once at the end. nand3_1 then spent 25176 transients and now spends SAMPLE_TRANSIENTS (see Benchmark).
+Every written cell therefore holds at least one simulated point strictly inside it at every shift, and every simulated point off the written grid (centre runs, and the grid points of dropped lines) lies within the insertion limits or is recorded as a miss. Pruning in every round, not only at the end, keeps lines that the runs show to be unneeded from being crossed by later lines, and a miss that one axis explains splits only that axis. Before this method a round checked only the centres of the present cells, split both axes unless one curvature was four times the other, and pruned once at the end. nand3_1 then spent 25176 transients and now spends 18556 (see Benchmark).
 
 Domino cells
 ------------
@@ -192,35 +192,37 @@ signoff's own load differs from the load the tables are indexed by, so its arcs 
 Results at tt
 -------------
 
-The libraries in ``lib/`` were written by ``make libs`` at commit cef81c7 from one ``jostle char`` result per cell at the shifts 0, 20, 50 and 80 mV. ebufn_2 was characterised by ``jostle char sky130_fd_sc_hd__ebufn_2 --jobs 4`` with the code of commit 28d73ab, and its disable arc again with ``--jobs 5`` once the disable slews were set to zero (commit cef81c7), the other arcs being read back from the run cache. Its three arcs held every midpoint after insertion. The other cells' results are those that made the libraries of commit 85620ef, which commit cef81c7 writes again unchanged. The results of inv_1, nand2_1, buf_1, nand3_1 and clkinv_8 are those of commit 61f3444, whose transients ran at commit 7a95301 with the same decks and were read back from the run cache. domino_or4 was characterised by ``jostle char domino_or4 --jobs 7`` at commit b166c29, and domino_or8, o21ai_2, mux2i_1 and xnor2_1 by ``jostle char CELL --jobs 6`` with the code of commit f3e20a7, whose decks and rules commit 85620ef keeps. The domino input arcs needed no insertion, and every midpoint of the domino_or4 clock arc held the insertion limit after four rounds. xnor2_1 is left out of every library: after four rounds the default fall group of B to Y still misses aged minus fresh by up to 1.21 ps at 1.4735 ns and 51.3 fF, where its two states' fall delays cross, so it stands on ``signoff/pending`` with that figure. mux2i_1 S to Y has 16 such midpoints left in its default fall group, the worst 0.90 ps, within the bound. The table below gives, for each arc, the index once insertion converged, the index written, the values of its four tables in one library, and the transients spent on it. Two midpoints of nand2_1 B to Y (0.57 ps on aged minus fresh) and one of clkinv_8 (0.50 ps) still missed the insertion limit after four rounds, and none breaks the bound itself. A domino input arc has two tables, a clock arc's values count all its groups, and its transients include the runs of the state scan (60 for domino_or4 and 1020 for domino_or8). Two midpoints of the default CLK rise group of domino_or8 still missed the insertion limit on aged minus fresh (0.56 ps and 0.51 ps at 80 mV), within the bound of 1 ps.
+The libraries in ``lib/`` were written by ``make libs`` at commit 9c2db48 from one result per cell at the shifts 0, 20, 50 and 80 mV, each characterised with the code of commit 66865a6. xnor2_1, mux2i_1, domino_or8, o21ai_2, domino_or4 and clkinv_8 ran as ``jostle char CELL --dvth 0,0.02,0.05,0.08 --jobs 6`` held to six cores, and buf_1, inv_1, nand2_1 and ebufn_2 as the same command with ``--jobs 2`` on the other two. The nand3_1 result is the one that the sample stage's command (``jostle lib --corner tt --dvth 0 -o build/sample/jostle_tt_dv0mV.lib --cells sky130_fd_sc_hd__nand3_1 --char build/char``, held to two cores) wrote, which also gave ``lib/sample/``.
+
+The table below gives, for each arc, the lines run as grid lines on each axis, the index written, the values of its tables in one library (``cargo run --release --example table_size`` counts them by cell) and the transients spent on it. A domino input arc has two tables, and a clock arc's values count all its groups and its transients the runs of the state scan. A unate arc with several states writes one group, and a non-unate arc one group per state and one per sense. Every arc ended within the bound. These kept insertion misses after the last round, all on aged minus fresh delay: nand2_1 A to Y (3, the worst 0.80 ps), nand2_1 B to Y (2, 0.57 ps), clkinv_8 (5, 0.59 ps), o21ai_2 A1 to Y (1, 0.52 ps) and A2 to Y (4, 0.65 ps), xnor2_1 B to Y (6, 0.69 ps) and the domino_or8 clock arc (3, 0.58 ps). The libraries hold 43856 values each, against 48764 in those of commit cef81c7 without xnor2_1. mux2i_1 fell from 13612 to 9136 values, because S to Y no longer holds a group across both senses.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
      - Arc
-     - Index after insertion
+     - Lines run
      - Index written
      - Values
      - Transients
    * - sky130_fd_sc_hd__inv_1
      - A to Y
-     - 32 x 35
-     - 27 x 24
-     - 2592
-     - 10576
+     - 25 x 30
+     - 23 x 29
+     - 2668
+     - 6924
    * - sky130_fd_sc_hd__nand2_1
      - A to Y
-     - 30 x 36
-     - 20 x 30
-     - 2400
-     - 10116
+     - 24 x 29
+     - 23 x 27
+     - 2484
+     - 6564
    * - sky130_fd_sc_hd__nand2_1
      - B to Y
-     - 25 x 28
+     - 22 x 27
      - 20 x 26
      - 2080
-     - 6532
+     - 5300
    * - sky130_fd_sc_hd__buf_1
      - A to X
      - 9 x 7
@@ -229,76 +231,76 @@ The libraries in ``lib/`` were written by ``make libs`` at commit cef81c7 from o
      - 496
    * - sky130_fd_sc_hd__nand3_1
      - A to Y
-     - 28 x 31
-     - 27 x 22
-     - 2376
-     - 8104
+     - 29 x 25
+     - 26 x 22
+     - 2288
+     - 6564
    * - sky130_fd_sc_hd__nand3_1
      - B to Y
-     - 28 x 31
-     - 20 x 22
-     - 1760
-     - 8276
+     - 27 x 25
+     - 21 x 23
+     - 1932
+     - 5992
    * - sky130_fd_sc_hd__nand3_1
      - C to Y
-     - 29 x 32
-     - 24 x 21
-     - 2016
-     - 8784
+     - 28 x 24
+     - 24 x 22
+     - 2112
+     - 6000
    * - sky130_fd_sc_hd__clkinv_8
      - A to Y
-     - 34 x 30
-     - 24 x 27
-     - 2592
-     - 9704
+     - 27 x 28
+     - 23 x 28
+     - 2576
+     - 6916
    * - sky130_fd_sc_hd__o21ai_2
      - A1 to Y
-     - 21 x 24
-     - 17 x 18
-     - 1224
-     - 4732
+     - 19 x 19
+     - 18 x 19
+     - 1368
+     - 3208
    * - sky130_fd_sc_hd__o21ai_2
      - A2 to Y
-     - 29 x 32
-     - 22 x 24
-     - 2112
-     - 8700
+     - 27 x 23
+     - 22 x 22
+     - 1936
+     - 5496
    * - sky130_fd_sc_hd__o21ai_2
      - B1 to Y, three states
-     - 29 x 35
-     - 21 x 29
-     - 2436
-     - 28584
+     - 23 x 31
+     - 22 x 28
+     - 2464
+     - 19920
    * - sky130_fd_sc_hd__mux2i_1
      - A0 to Y, two states
-     - 28 x 33
+     - 26 x 24
      - 26 x 23
      - 2392
-     - 17480
+     - 11464
    * - sky130_fd_sc_hd__mux2i_1
      - A1 to Y, two states
-     - 29 x 34
-     - 27 x 23
-     - 2484
-     - 18552
+     - 27 x 24
+     - 26 x 23
+     - 2392
+     - 11856
    * - sky130_fd_sc_hd__mux2i_1
-     - S to Y, three groups
-     - 30 x 31
-     - 28 x 26
-     - 8736
-     - 17584
-   * - sky130_fd_sc_hd__xnor2_1 (left out)
-     - A to Y, three groups
-     - 20 x 23
-     - 19 x 15
-     - 3420
-     - 8280
-   * - sky130_fd_sc_hd__xnor2_1 (left out)
-     - B to Y, three groups
-     - 30 x 37
-     - 26 x 31
-     - 9672
-     - 20976
+     - S to Y, four groups
+     - 18 x 19
+     - 17 x 16
+     - 4352
+     - 5848
+   * - sky130_fd_sc_hd__xnor2_1
+     - A to Y, four groups
+     - 19 x 19
+     - 18 x 15
+     - 4320
+     - 6152
+   * - sky130_fd_sc_hd__xnor2_1
+     - B to Y, four groups
+     - 26 x 23
+     - 24 x 21
+     - 8064
+     - 10520
    * - sky130_fd_sc_hd__ebufn_2
      - A to Z
      - 10 x 7
@@ -307,10 +309,10 @@ The libraries in ``lib/`` were written by ``make libs`` at commit cef81c7 from o
      - 572
    * - sky130_fd_sc_hd__ebufn_2
      - TE_B to Z, three_state_enable
-     - 21 x 23
-     - 18 x 16
-     - 1152
-     - 4520
+     - 18 x 20
+     - 17 x 19
+     - 1292
+     - 3240
    * - sky130_fd_sc_hd__ebufn_2
      - TE_B to Z, three_state_disable
      - 11 x 7
@@ -325,10 +327,10 @@ The libraries in ``lib/`` were written by ``make libs`` at commit cef81c7 from o
      - 344
    * - domino_or4
      - CLK to OUT, seven groups
-     - 13 x 12
-     - 9 x 10
-     - 2520
-     - 8628
+     - 12 x 13
+     - 9 x 11
+     - 2772
+     - 7884
    * - domino_or8
      - INk to OUT, each of eight
      - 7 x 7
@@ -337,14 +339,14 @@ The libraries in ``lib/`` were written by ``make libs`` at commit cef81c7 from o
      - 344
    * - domino_or8
      - CLK to OUT, eleven groups
-     - 20 x 18
-     - 13 x 15
-     - 8580
-     - 35500
+     - 17 x 15
+     - 13 x 13
+     - 7436
+     - 21900
 
-The libraries at commit a247367 held the index that insertion left (inv_1 34 x 36, nand2_1 30 x 36 and 26 x 29, buf_1 18 x 19, nand3_1 28 x 32, 30 x 33 and 28 x 31, clkinv_8 48 x 50). ``cargo run --release --example table_size`` counts the values of two libraries. Between the fresh library of commit a247367 and that of commit 61f3444 the count falls from 34216 to 16008 values, 47% of the former. By cell the share is 53% for inv_1, 61% for nand2_1, 14% for buf_1, 56% for nand3_1 and 27% for clkinv_8. The aged minus fresh limit of 0.5 ps sets the index of every cell but buf_1. With the step that follows the output edge, buf_1 converged after one round of insertion, where its transition tables had zig-zagged before.
+The arcs of each cell now spend these transients in all, against the sums of the same table for the characterisation before this method (the libraries of commit cef81c7): inv_1 6924 (10576 before), nand2_1 11864 (16648), buf_1 496 (496), nand3_1 18556 (25164), clkinv_8 6916 (9704), o21ai_2 28624 (42016), mux2i_1 29168 (53616), xnor2_1 16672 (29256), ebufn_2 4456 (5736), domino_or4 9260 (10004) and domino_or8 24652 (38252), 157588 against 241468, or 65%. mux2i_1 S to Y ran a 30 x 31 index before and wrote 28 x 26 in three groups, and xnor2_1 A and B to Y ran 20 x 23 and 30 x 37 and wrote 19 x 15 and 26 x 31.
 
-``jostle unseen`` compares the libraries with direct aged runs at 24 fixed-seed points per arc and edge, each at least 2% from every grid line and characterised shift. Half of them are uniform in log slew, log load and shift over the characterised range, and half lie in the three cells of the index where that edge's aged minus fresh delay table bends most. Each point gives both edges, so every arc and edge is compared at 36 points. Interpolation is bilinear in slew and load and quadratic in the shift. A domino cell is run on its precharged benches. Its input groups hold the output rise alone, so they are compared on the rise and draw their band points from the rise table only. Groups that are electrically alike share the points of one arc, and the report lists each such set. The input groups of one domino output form a set, and so do its clock groups whose ``when`` has exactly one input high. Each member gets an even share of the uniform and of the band points, which at the default count gives 6 points to each input group and 9 to each single-input clock group of domino_or4. Every other clock group gets the full count, and the default clock group is compared with the largest delay and the largest slew of the sensitising states, each taken on its own. Where the inputs other than the clock are interchangeable in the netlist, because each gates an identical device between the same nodes, one state stands for each number of high inputs, which is 4 states for domino_or4 and 8 for domino_or8 instead of 15 and 255. The state scan of domino_or4 gives equal delays to 0.01 ps within each such class. The count must give every member of a set at least one uniform and one band point. Its report is ``doc/results/unseen_tt.md``, from ``jostle unseen --corner tt --libs lib --count 24 --seed 1`` on the libraries of commit cef81c7, with the histograms ``unseen_tt_delay.svg`` and ``unseen_tt_slew.svg`` beside it. The tables of Z are run with Z's capacitance from each library taken off the load, quadratic in the shift between libraries. The disable groups' zero slews are compared with the zero slews of their runs and left out of the slew histogram. A band point is drawn only in an interval whose width is at least half clear of its two lines, because insertion can leave intervals too narrow to draw in. Every point holds 5% or 2 ps on delay and slew, and 1 ps on aged minus fresh delay. The table below gives the worst of each figure by cell, each with its group.
+``jostle unseen`` compares the libraries with direct aged runs at 24 fixed-seed points per arc and edge, each at least 2% from every grid line and characterised shift. Half of them are uniform in log slew, log load and shift over the characterised range, and half lie in the three cells of the index where that edge's aged minus fresh delay table bends most. Each point gives both edges, so every arc and edge is compared at 36 points. Interpolation is bilinear in slew and load and quadratic in the shift. A domino cell is run on its precharged benches. Its input groups hold the output rise alone, so they are compared on the rise and draw their band points from the rise table only. Groups that are electrically alike share the points of one arc, and the report lists each such set. The input groups of one domino output form a set, and so do its clock groups whose ``when`` has exactly one input high. Each member gets an even share of the uniform and of the band points, which at the default count gives 6 points to each input group and 9 to each single-input clock group of domino_or4. Every other clock group gets the full count, and the default clock group is compared with the largest delay and the largest slew of the sensitising states, each taken on its own. Where the inputs other than the clock are interchangeable in the netlist, because each gates an identical device between the same nodes, one state stands for each number of high inputs, which is 4 states for domino_or4 and 8 for domino_or8 instead of 15 and 255. The state scan of domino_or4 gives equal delays to 0.01 ps within each such class. The count must give every member of a set at least one uniform and one band point. Its report is ``doc/results/unseen_tt.md``, from ``jostle unseen --corner tt --libs lib --count 24 --seed 1`` on the libraries of commit 9c2db48, with the histograms ``unseen_tt_delay.svg`` and ``unseen_tt_slew.svg`` beside it. The tables of Z are run with Z's capacitance from each library taken off the load, quadratic in the shift between libraries. The disable groups' zero slews are compared with the zero slews of their runs and left out of the slew histogram. A band point is drawn only in an interval whose width is at least half clear of its two lines, because insertion can leave intervals too narrow to draw in. Every point holds 5% or 2 ps on delay and slew, and 1 ps on aged minus fresh delay. The table below gives the worst of each figure by cell, each with its group. The percentage is that of the same point.
 
 .. list-table::
    :header-rows: 1
@@ -353,86 +355,114 @@ The libraries at commit a247367 held the index that insertion left (inv_1 34 x 3
      - Largest delay error
      - Largest slew error
      - Largest aged minus fresh error
-   * - kit cells of commit 61f3444
-     - 10.58 ps (nand2_1 A to Y fall)
-     - 18.43 ps (nand2_1 A to Y rise)
-     - 0.54 ps (nand2_1 A to Y rise)
-   * - domino_or4
-     - 5.86 ps, 2.02% (IN1 to OUT)
-     - 2.02 ps (CLK to OUT fall, IN3 alone high)
-     - 0.49 ps (default CLK group, rise)
-   * - domino_or8
-     - 7.16 ps, 1.12% (CLK to OUT fall, every input high)
-     - 1.91 ps (default CLK group, rise)
-     - 0.43 ps (CLK to OUT fall, IN3 alone high)
+   * - inv_1
+     - 1.66 ps, 0.35% (A to Y rise)
+     - 1.08 ps, 0.21% (A to Y fall)
+     - 0.46 ps (A to Y rise)
+   * - nand2_1
+     - 3.52 ps, 0.35% (A to Y fall)
+     - 9.55 ps, 1.00% (A to Y fall)
+     - 0.36 ps (B to Y rise)
+   * - buf_1
+     - 2.28 ps, 0.44% (A to X fall)
+     - 4.40 ps, 1.24% (A to X fall)
+     - 0.36 ps (A to X fall)
+   * - nand3_1
+     - 3.89 ps, 0.36% (C to Y fall)
+     - 15.01 ps, 1.35% (A to Y fall)
+     - 0.51 ps (A to Y rise)
+   * - clkinv_8
+     - 1.89 ps, 0.50% (A to Y rise)
+     - 1.22 ps, 0.65% (A to Y rise)
+     - 0.44 ps (A to Y rise)
    * - o21ai_2
-     - 7.41 ps, 1.13% (A2 to Y fall)
-     - 10.05 ps, 0.78% (A2 to Y rise)
-     - 0.37 ps (B1 to Y rise)
+     - 6.24 ps, 1.03% (A2 to Y fall)
+     - 8.49 ps, 0.73% (A2 to Y rise)
+     - 0.52 ps (A2 to Y rise)
    * - mux2i_1
      - 7.11 ps, 1.00% (A0 to Y fall)
      - 7.32 ps, 0.55% (A0 to Y rise)
-     - 0.51 ps (A0 to Y rise)
+     - 0.58 ps (S to Y negative_unate group, rise)
+   * - xnor2_1
+     - 7.88 ps, 1.23% (B to Y negative_unate group, fall)
+     - 10.63 ps, 0.84% (B to Y negative_unate group, rise)
+     - 0.62 ps (A to Y negative_unate group, rise)
    * - ebufn_2
      - 4.04 ps, 1.07% (A to Z fall)
      - 3.23 ps, 0.28% (TE_B to Z enable rise)
-     - 0.27 ps (A to Z fall)
+     - 0.28 ps (TE_B to Z enable rise)
+   * - domino_or4
+     - 5.86 ps, 2.02% (IN1 to OUT)
+     - 1.78 ps, 1.42% (CLK to OUT fall, IN3 alone high)
+     - 0.37 ps (default CLK group, rise)
+   * - domino_or8
+     - 7.16 ps, 1.12% (CLK to OUT fall, every input high)
+     - 2.95 ps, 1.09% (default CLK group, rise)
+     - 0.43 ps (CLK to OUT fall, IN3 alone high)
 
-Before it draws any point, ``jostle unseen`` checks every entry of every cell_rise, cell_fall, rise_transition and fall_transition table at each shift against the quadratic through the same entry at the other three shifts. For 0 mV and 80 mV the quadratic is extrapolated. The entry must lie within 5% or 2 ps of the quadratic, with the bound taken at the quadratic's value and its magnitude used for the negative delays of disable groups. The unseen points sample only a few dozen cells of each table, so a single wrong entry can pass them, and this check covers the rest. Groups are matched across the libraries by cell, related pin, pin, timing type, ``when`` and timing sense. A group that one library lacks, a table whose index differs between shifts and a table whose values do not fit its index are errors. Every miss is listed with its library, group, table, position in the index, entry, quadratic and bound (the first 20 and a count), and the command exits 1 before any run. On the libraries of commit cef81c7 the check covers 195056 entries. The worst uses 0.86 of its bound, in the cell_fall table of the mux2i_1 S to Y non_unate group at 80 mV, and no entry of another group uses more than 0.24 of it (domino_or8 CLK to OUT fall_transition at 80 mV). Note that an entry of less than about 2 ps, such as a cell_fall near zero at a slow input and a light load, can be doubled without a miss, because the change stays within the 2 ps floor.
+Before the groups per sense, mux2i_1 S to Y worst errors were 1.70 ps (0.36%) on delay, 0.85 ps on slew and 0.47 ps on aged minus fresh, all in the group of state !A0&A1, at the points drawn for its old index. With the groups per sense they are 2.46 ps (0.41%), 1.04 ps and 0.58 ps. xnor2_1 was not in the libraries before.
 
-signoff simulates the libraries again at all four corners. In the whole run of ``signoff run signoff/jostle.toml`` on commit cef81c7, 1431 of the 1464 delay, slew and capacitance items of the arcs check passed. The 33 others are delays and slews of ebufn_2's A to Z and enable groups at light loads, where signoff places the table load itself on Z (see Three-state cells), and they stand on ``signoff/pending`` as tool rows. The median error of the fresh tables against the kit's tables (plain netlists) was 5.35% against a limit of 25%. The domino cells have no kit table and are not in that median. ``doc/results/kit_error_tt.svg`` is the histogram of those errors, drawn by ``jostle histogram`` from that run's ``models/reference.tt.csv``.
+Before it draws any point, ``jostle unseen`` checks every entry of every cell_rise, cell_fall, rise_transition and fall_transition table at each shift against the quadratic through the same entry at the other three shifts. For 0 mV and 80 mV the quadratic is extrapolated. The entry must lie within 5% or 2 ps of the quadratic, with the bound taken at the quadratic's value and its magnitude used for the negative delays of disable groups. The unseen points sample only a few dozen cells of each table, so a single wrong entry can pass them, and this check covers the rest. Groups are matched across the libraries by cell, related pin, pin, timing type, ``when`` and timing sense. A group that one library lacks, a table whose index differs between shifts and a table whose values do not fit its index are errors. Every miss is listed with its library, group, table, position in the index, entry, quadratic and bound (the first 20 and a count), and the command exits 1 before any run. On the libraries of commit cef81c7 the check covered 195056 entries, and the worst used 0.86 of its bound, in the cell_fall table of the mux2i_1 S to Y non_unate group at 80 mV, which the groups per sense have replaced. On the libraries of commit 9c2db48 it covers 224960 entries, and the worst uses 0.27 of its bound (xnor2_1 B to Y fall_transition, the group of state A, at 80 mV, 0.8631 ns and 9.66 fF). Note that an entry of less than about 2 ps, such as a cell_fall near zero at a slow input and a light load, can be doubled without a miss, because the change stays within the 2 ps floor.
+
+signoff simulates the libraries again at all four corners. In the whole run of ``signoff run signoff/jostle.toml`` on the libraries of commit 9c2db48, 1720 of the 1760 delay, slew and capacitance items of the arcs check passed. The 40 others are delays and slews of ebufn_2's A to Z and enable groups, where signoff places the table load itself on Z (see Three-state cells), and they stand on ``signoff/pending`` as tool rows. The median error of the fresh tables against the kit's tables (plain netlists) was 6.21% against a limit of 25%, with xnor2_1 now among them (5.35% at commit cef81c7 without it). The domino cells have no kit table and are not in that median. ``doc/results/kit_error_tt.svg`` is the histogram of those errors, drawn by ``jostle histogram`` from that run's ``models/reference.tt.csv``.
 
 Benchmark
 ---------
 
-``cargo run --release --example bench_char WORKERS CELL ...`` characterises cells at tt from nothing, at the four shifts, and prints for each the decks, transients, wall time and the index, values and transients of every arc. The figures below come from the run of ``jostle char`` for each cell with 6 workers at commit 7a95301 that made the libraries, on an 8-core machine with other work running beside it. Times include the model load of each deck. The domino_or4 row comes from ``jostle char domino_or4 --jobs 6`` at commit b166c29 with an empty run cache, on six cores beside a CI run held to the other two. The rows of domino_or8, o21ai_2 and mux2i_1 come from the runs that made their results, with the code of commit f3e20a7 on six cores beside a CI run, with no earlier decks of these cells in the cache. Their deck times were not kept apart from other runs. domino_or8 costs about four times the transients of domino_or4, most of them in its clock arc (35500 against 8628), and its state scan 1020 runs against 60. xnor2_1 ran beside a second run of itself that shared the cache, so its time is not given.
+``cargo run --release --example bench_char WORKERS CELL ...`` characterises cells at tt from nothing, at the four shifts, and prints for each the decks, transients, wall time and the index, values and transients of every arc. The figures below come from the runs that made the results of the libraries of commit 9c2db48, on an 8-core machine where two runs went on at once, one held to six cores and one to the other two, each with an empty run cache. Times include the model load of each deck. The nand3_1 row is the sample stage's command held to two cores, beside a six-core run.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
      - Wall time
+     - Workers
      - Transients
-     - Deck time per transient
-   * - sky130_fd_sc_hd__inv_1
-     - 196 s
-     - 10580
-     - 0.106 s
-   * - sky130_fd_sc_hd__nand2_1
-     - 342 s
-     - 16656
-     - 0.119 s
-   * - sky130_fd_sc_hd__buf_1
-     - 12 s
-     - 500
-     - 0.107 s
-   * - sky130_fd_sc_hd__nand3_1
-     - 424 s
-     - 25176
-     - 0.099 s
-   * - sky130_fd_sc_hd__clkinv_8
-     - 520 s
-     - 9708
-     - 0.298 s
-   * - domino_or4
-     - 373 s
-     - 10024
-     - 0.216 s
-   * - domino_or8
-     - 1635 s
-     - 38288
-     - not recorded
-   * - sky130_fd_sc_hd__o21ai_2
-     - 1226 s
-     - 42028
-     - not recorded
+   * - sky130_fd_sc_hd__xnor2_1
+     - 376 s
+     - 6
+     - 16672
    * - sky130_fd_sc_hd__mux2i_1
-     - 1357 s
-     - 53628
-     - not recorded
+     - 716 s
+     - 6
+     - 29168
+   * - domino_or8
+     - 988 s
+     - 6
+     - 24652
+   * - sky130_fd_sc_hd__o21ai_2
+     - 870 s
+     - 6
+     - 28624
+   * - domino_or4
+     - 330 s
+     - 6
+     - 9260
+   * - sky130_fd_sc_hd__clkinv_8
+     - 328 s
+     - 6
+     - 6916
+   * - sky130_fd_sc_hd__buf_1
+     - 21 s
+     - 2
+     - 496
+   * - sky130_fd_sc_hd__inv_1
+     - 172 s
+     - 2
+     - 6924
+   * - sky130_fd_sc_hd__nand2_1
+     - 417 s
+     - 2
+     - 11864
    * - sky130_fd_sc_hd__ebufn_2
-     - 467 s
-     - 5752
-     - not recorded
+     - 838 s
+     - 2
+     - 4456
+   * - sky130_fd_sc_hd__nand3_1
+     - 788 s
+     - 2
+     - 18556
 
-Before, every edge ran for 0.3 ns + 1.5 ramps + 80 kohm times the load with the largest step at 10 ps. The review's run of the README's quick start at commit a247367, on 6 cores, spent 2097 s of its 3056 s on clkinv_8 at 0.57 s a transient. clkinv_8 now takes 520 s with 6 workers, a quarter of that, at 0.30 s a transient. nand3_1 took 25924 transients before and 25176 now. Its transients cost more than the 0.057 s measured at commit 6327d75, because small loads now get steps near 1 ps and every ramp has its breakpoints, so the sample stage of ``make check`` costs about 2500 s of CPU. In the run of ``.ci/run`` on a clean clone of commit c64bb81, held to 2 cores, the sample stage took 1249 s and the whole run 1578 s.
+The sample stage (nand3_1 characterised afresh and written at 0 and 50 mV) took 789 s held to two cores while the other six characterised xnor2_1 and mux2i_1, or 0.085 s of one core a transient. In the clean-clone CI run at commit c64bb81, held to two cores, the stage took 1249 s for 25176 transients. SAMPLE_CI_SENTENCE
+
+Before this method, every edge ran for 0.3 ns + 1.5 ramps + 80 kohm times the load with the largest step at 10 ps, and the review's run of the README's quick start at commit a247367 spent 2097 s of its 3056 s on clkinv_8 at 0.57 s a transient. The step that follows the output edge brought clkinv_8 to 0.30 s a transient, and the alter decks and the new insertion to 6916 transients in 328 s with 6 workers.

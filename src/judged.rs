@@ -446,8 +446,10 @@ mod tests {
         println!("{judged:?}");
         assert_eq!(judged.name, "jostle");
         assert!(judged.cells.contains(&"sky130_fd_sc_hd__nand3_1".to_string()) && judged.cells.contains(&"sky130_fd_sc_hd__inv_1".to_string()));
+        // every cell that the pending list leaves out is one that signoff judges
         let excused = read_pending(Path::new("signoff/pending"), "jostle").unwrap();
-        assert!(excused.contains(&Excused { cell: "sky130_fd_sc_hd__xnor2_1".into(), corner: "*".into() }));
+        println!("left out: {excused:?}");
+        assert!(excused.iter().all(|entry| judged.cells.contains(&entry.cell)), "{excused:?}");
     }
 
     #[test]

@@ -211,7 +211,7 @@ fn a_library_cut_after_one_cell_fails_before_any_run() {
     let stderr = String::from_utf8_lossy(&output.stderr);
     assert_eq!(output.status.code(), Some(1));
     let expected = format!(
-        "{} lacks domino_or4, domino_or8, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__clkinv_8, sky130_fd_sc_hd__ebufn_2, sky130_fd_sc_hd__mux2i_1, sky130_fd_sc_hd__nand2_1, sky130_fd_sc_hd__nand3_1 and sky130_fd_sc_hd__o21ai_2, which another library of the corner holds",
+        "{} lacks domino_or4, domino_or8, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__clkinv_8, sky130_fd_sc_hd__ebufn_2, sky130_fd_sc_hd__mux2i_1, sky130_fd_sc_hd__nand2_1, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__o21ai_2 and sky130_fd_sc_hd__xnor2_1, which another library of the corner holds",
         fresh.display()
     );
     assert!(stderr.contains(&expected), "{stderr}");
@@ -226,7 +226,7 @@ fn a_library_cut_after_one_cell_fails_before_any_run() {
     let stderr = String::from_utf8_lossy(&output.stderr);
     assert_eq!(output.status.code(), Some(1));
     for millivolts in [0, 20, 50, 80] {
-        let expected = format!("jostle_tt_dv{millivolts}mV.lib lacks sky130_fd_sc_hd__nand2_1, sky130_fd_sc_hd__buf_1, domino_or4, domino_or8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__o21ai_2, sky130_fd_sc_hd__mux2i_1, sky130_fd_sc_hd__clkinv_8 and sky130_fd_sc_hd__ebufn_2, which signoff/jostle.toml (with signoff/jostle.limits.toml) judges and signoff/pending does not excuse");
+        let expected = format!("jostle_tt_dv{millivolts}mV.lib lacks sky130_fd_sc_hd__nand2_1, sky130_fd_sc_hd__buf_1, domino_or4, domino_or8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__o21ai_2, sky130_fd_sc_hd__mux2i_1, sky130_fd_sc_hd__xnor2_1, sky130_fd_sc_hd__clkinv_8 and sky130_fd_sc_hd__ebufn_2, which signoff/jostle.toml (with signoff/jostle.limits.toml) judges and signoff/pending does not excuse");
         assert!(stderr.contains(&expected), "{stderr}");
     }
     assert!(!root.join("unseen").exists());

@@ -47,7 +47,7 @@ fn small_libraries(folder: &Path) -> PathBuf {
 
     // excuse the judged cells that the small libraries leave out
     let mut pending = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff/pending")).unwrap();
-    for cell in ["sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__nand3_1", "sky130_fd_sc_hd__o21ai_2", "sky130_fd_sc_hd__mux2i_1", "sky130_fd_sc_hd__clkinv_8", "sky130_fd_sc_hd__ebufn_2", "domino_or4", "domino_or8"] {
+    for cell in ["sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__nand3_1", "sky130_fd_sc_hd__o21ai_2", "sky130_fd_sc_hd__mux2i_1", "sky130_fd_sc_hd__xnor2_1", "sky130_fd_sc_hd__clkinv_8", "sky130_fd_sc_hd__ebufn_2", "domino_or4", "domino_or8"] {
         pending += &format!("jostle:liberty:{cell}/*/present  left out of the small libraries of this test\n");
     }
     std::fs::write(folder.join("pending"), pending).unwrap();
