@@ -13,7 +13,7 @@ The Id-Vg test (``tests/idvg.rs``) proves the rewrite on one ``sky130_fd_pr__pfe
 Decks
 -----
 
-Two deck templates serve every cell, ``templates/arc.sp`` for delay and slew and ``templates/pincap.sp`` for pin capacitance, and the domino and three-state cells have testbenches of their own (see below). Each deck loads the kit's ``tt`` section of ``libs.tech/combined/sky130.lib.spice`` line by line instead of through ``.lib``, includes the aged subcircuit, and steps through its points in one ``.control`` block. A delay and slew deck sets each point with ``alter`` on the devices themselves: the corners of the input ramp (``@vin[pwl]``), the load capacitor and the gate source of every pMOS inside the instance (``@v.xdut.vx0_shift[dc]``). This needs no ``reset``, which cost 0.032 s of the 0.098 s of a nand3_1 point, and gives the same figures (``points_set_by_alter_agree_with_decks_of_their_own`` in ``tests/char_checks.rs`` compares three points of one deck, each overriding the one before, with decks that fix every value in the netlist, within 0.01 ps). The pin capacitance, domino and three-state benches set more sources per point and keep ``alterparam`` and ``reset``. A deck holds at most 48 points, and the decks of a cell run in parallel, one ngspice process of one thread per worker. A deck whose text was run before is read back from the run cache, ``run/cache`` beside the ``--char`` folder (``out/run/cache`` by default).
+Two deck templates serve every cell, ``templates/arc.sp`` for delay and slew and ``templates/pincap.sp`` for pin capacitance, and the domino and three-state cells have testbenches of their own (see below). Each deck loads the kit's ``tt`` section of ``libs.tech/combined/sky130.lib.spice`` line by line instead of through ``.lib``, includes the aged subcircuit, and steps through its points in one ``.control`` block. A delay and slew deck sets each point with ``alter`` on the devices themselves: the corners of the input ramp (``@vin[pwl]``), the load capacitor and the gate source of every pMOS inside the instance (``@v.xdut.vx0_shift[dc]``). This needs no ``reset``, which cost 0.032 s of the 0.098 s of a nand3_1 point, and gives the same figures (``points_set_by_alter_agree_with_decks_of_their_own`` in ``tests/char_checks.rs`` compares three points of one deck, each overriding the one before, with decks that fix every value in the netlist, within 0.01 ps). The pin capacitance, domino and three-state benches set more sources per point and keep ``alterparam`` and ``reset``. A deck holds at most 48 points, and the decks of a cell run in parallel, one ngspice process of one thread per worker. A deck whose text was run before by the same ngspice is read back from the run cache, ``run/cache`` beside the ``--char`` folder (``out/run/cache`` by default).
 
 .. list-table::
    :header-rows: 1
@@ -42,11 +42,17 @@ ngspice 45 can abort a transient on its last step before tstop with a step of ab
 Runs and the cache
 ------------------
 
-An output enters the cache only after its measurements have been read, and each entry is written to a temporary file and then renamed, so runs that share a run folder can also share its cache. A point that has not settled is a valid result and is cached, because its rerun is a different deck. Every batch of decks in a process works in worker folders of its own, ``run/PID-N/workerK`` for process PID, batch N and worker K, which are removed when the batch ends.
+An output enters the cache only after its measurements have been read and every point in it has passed its checks. Each entry is written to a temporary file and then renamed, so runs that share a run folder can also share its cache. A deck with a point that has not settled is used for its other points but is not cached, so a later run simulates it again before its rerun with the longer window. Every batch of decks in a process works in worker folders of its own, ``run/PID-N/workerK`` for process PID, batch N and worker K, which are removed when the batch ends, also on an error or a signal.
+
+The cache key is the SHA-256 of the deck text, the path and size of the model file, and the identity of the ngspice that runs the deck. That ngspice is the first executable file named ``ngspice`` on PATH, found once per command, and its identity is the first line of its ``--version`` output that names ngspice, with the size and modification time of the file. An ngspice that is rebuilt, replaced or put ahead on PATH therefore finds none of the entries of another. A wrapper script is identified by its own file, so a wrapper that picks its ngspice from the environment must be edited when that choice changes.
 
 A deck fails on an error line from ngspice, a non-zero exit or a measurement that cannot be read. The first failure stops the run. No further deck starts, the decks still running are ended, and the failing deck is kept with its ``.spiceinit`` and ngspice log in ``run/failures/KEY``, where KEY is its cache key. The error names that folder and the cell, arc and points of the deck, and you can run ``ngspice -b deck.sp`` there to repeat it.
 
-A deck that has run for 10 minutes is reported on standard error with its deck file and label, and again every 10 minutes. It is not ended, because no limit of the project is set in seconds. On SIGINT, SIGTERM or SIGHUP, jostle ends its ngspice processes and exits with 130 and a message.
+A deck that has run for 10 minutes is reported on standard error with its deck file and label, and again every 10 minutes. It is not ended, because no limit of the project is set in seconds.
+
+Each ngspice is started in a process group of its own, and the whole group is killed when the run ends, so a wrapper script and every process it started go with it. On SIGINT, SIGTERM or SIGHUP, jostle kills the group of every running ngspice, removes its worker folders and the scratch folder of ``jostle size``, waits for any output file being written, and exits with 130 and a message. ``jostle size`` runs its decks in ``jostle-size-PID`` in the system's temporary folder (``TMPDIR``), which is removed on every exit except a failed deck. Then only ``failures/KEY`` is kept there, and the error names it.
+
+While ``char`` and ``lib`` run, a progress line on standard error shows the cells done of those that the command characterises, the decks done of the present batch, its points, and an estimate of the time that the batch has left.
 
 Table index
 -----------

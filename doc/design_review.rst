@@ -387,3 +387,43 @@ A review of the libraries found the cases E1, K1 and M1. One reviewer then read 
      - low
      - None yet. The move is under a tenth of the 2 ps bound, and a finer ceiling would make every large-load point dearer. It stands on ``signoff/pending`` as ``step:sky130_fd_sc_hd__nand3_1``.
      - ``halving_the_step_at_slow_slews_and_middle_loads_is_listed_where_it_moves`` in ``tests/char_checks.rs``, which fails when the move exceeds 0.1 ps without the row, or stays under it with the row.
+
+Reliability probes of the library review
+----------------------------------------
+
+The review of the libraries also probed the runs with stand-in ``ngspice`` programs that fail, print plausible figures that are wrong, hang or fork, and with interruptions. It found the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - With a stand-in ``ngspice`` first on PATH whose points never settle, every deck that it ran was cached, because an unsettled point counted as a valid result and the key named only the deck and the model file. A healthy ngspice then read the same unsettled outputs back and failed with no new run. Wrong but plausible figures (every delay doubled) were answered from the cache to the healthy ngspice in the same way.
+     - high
+     - The key adds the identity of the ngspice first on PATH, found as execvp finds it: the first line of its ``--version`` output that names ngspice, and the size and modification time of its file. The decks run that same file. An output is cached only when every point in it passes its checks, so a deck with an unsettled point is simulated again by a later run.
+     - ``tests/ngspice_faults.rs``: ``a_point_that_fails_its_checks_is_never_cached`` and ``the_cache_key_names_the_simulator``, where a run with the real ngspice in the same run folder must simulate again and give the report of a clean run. Unit tests ``the_first_executable_on_path_is_found`` and ``the_identity_follows_the_version_size_and_time_of_the_program`` in ``src/spice/run.rs``, and ``an_output_is_cached_only_when_every_point_passed`` and ``the_key_names_the_deck_the_models_and_the_simulator`` in ``src/char/measure.rs``.
+   * - Q2
+     - An ``ngspice`` wrapper script that waits for a child left the child running after SIGINT or SIGTERM, and after a failure that ended the other decks, while jostle reported the runs as ended. Only the script itself was killed.
+     - high
+     - Every run starts in a process group of its own. When the run finishes, fails or is ended, the whole group is killed before its leader is reaped, so that no other process can take the group's id in between.
+     - Stand-in ``fork`` in ``a_signal_ends_jostle_and_its_ngspice`` and ``a_failure_ends_the_running_decks_at_once`` in ``tests/ngspice_faults.rs``. Unit tests ``an_ended_run_takes_the_children_of_its_program_along`` and ``a_finished_run_leaves_no_process_behind`` (a stand-in that exits and leaves a sleep running) in ``src/spice/run.rs``.
+   * - Q3
+     - A write that failed part way, as on a full disk, left a cut library under the library's own name. Results, reports, histograms, Verilog models and netlists were written the same way.
+     - high
+     - Every output goes through one write function, which writes a temporary file in the same folder, syncs it and renames it over the path. On an error the temporary file is removed and the old file stays. ``jostle netlist`` and the run cache now use it too.
+     - ``a_write_cut_short_keeps_the_old_file_whole`` in ``tests/cli.rs`` (``jostle histogram`` under a file size limit of 1 KiB, which fails the write as a full disk does). ``a_write_replaces_the_file_whole_and_leaves_no_temporary`` and ``a_write_that_cannot_finish_keeps_the_old_file_and_no_temporary`` in ``src/output.rs``.
+   * - Q4
+     - SIGINT left the worker folders ``run/PID-N`` behind. ``jostle size`` left ``jostle-size-PID`` in the temporary folder on a signal, and on an error after the sizing, such as an output that cannot be written.
+     - medium
+     - Worker folders and the scratch folder of ``size`` are removed when they go out of scope, on an error as well, and the signal handler removes all of them. Folders and output files are made under a lock that the handler takes before it removes them, so nothing appears after the cleanup and no write is cut by it. A failed deck of ``size`` is kept alone in ``failures/KEY`` of the scratch folder, because the error names it.
+     - ``a_signal_ends_jostle_and_its_ngspice``, ``a_signal_leaves_no_run_folder_of_char_or_size`` (``jostle char`` and ``jostle size`` under SIGINT) and ``a_failed_size_keeps_only_the_failed_deck`` in ``tests/ngspice_faults.rs``. ``a_scratch_folder_goes_on_every_way_out`` in ``src/output.rs``.
+   * - Q5
+     - The progress line of ``char`` and ``lib`` gave the points of one batch and the elapsed time, with no count of decks or cells and no estimate of the time left.
+     - low
+     - The line gives the cells done of those that the command characterises, the decks and points done of the batch, and indicatif's estimate of the time that the batch has left.
+     - ``the_progress_line_counts_cells_and_decks`` in ``src/char/measure.rs``, which also checks the layout. The line is drawn only on a terminal, and no test reads it there.

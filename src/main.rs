@@ -164,8 +164,10 @@ fn check_char_folders(char_dir: &Path, corner: &str) -> Result<()> {
     output::check_folder(&char_dir.parent().unwrap_or(Path::new(".")).join("run"))
 }
 
-fn characterise(source: &char::cell::Cell, corner: &kit::Corner, shift_list: &[f64], char_dir: &Path) -> Result<char::CellResult> {
+/// Characterise one cell, the `done` cells before it of `total` being finished.
+fn characterise(source: &char::cell::Cell, corner: &kit::Corner, shift_list: &[f64], char_dir: &Path, (done, total): (usize, usize)) -> Result<char::CellResult> {
     let cell = source.name();
+    char::measure::count_cells(done, total);
     let options = char::Options { shifts: shift_list.to_vec(), char_dir: char_dir.to_path_buf(), largest_load: None };
     let started = std::time::Instant::now();
     let result = char::characterise(source, corner, &options)?;
@@ -233,7 +235,7 @@ fn run(cli: Cli) -> Result<()> {
             let corner = fresh_corner(&corner)?;
             let source = cell_source(&cell, &corner)?;
             check_char_folders(&char_dir, &corner.name)?;
-            let result = pool.install(|| characterise(&source, &corner, &shift_list, &char_dir))?;
+            let result = pool.install(|| characterise(&source, &corner, &shift_list, &char_dir, (0, 1)))?;
             println!("{}", char::result_path(&char_dir, &result.corner, &result.cell).display());
             Ok(())
         }
@@ -318,18 +320,22 @@ fn run(cli: Cli) -> Result<()> {
             let largest_shift = shifts(LIBRARY_SHIFTS)?.into_iter().fold(0.0, f64::max);
             let corner = fresh_corner("tt")?;
 
-            // run in a folder of this process, kept only when a deck fails
-            let run_root = std::env::temp_dir().join(format!("jostle-size-{}", std::process::id()));
-            let sizing = domino::size(fanin, largest_shift, &run_root);
-            if sizing.is_err() && !run_root.join("failures").exists() {
-                let _ = std::fs::remove_dir_all(&run_root);
-            }
-            let sizing = sizing?;
+            // run in a scratch folder of this process, of which only a failed deck is kept
+            let scratch = output::Scratch::new(std::env::temp_dir().join(format!("jostle-size-{}", std::process::id())));
+            let sizing = match domino::size(fanin, largest_shift, scratch.path()) {
+                Ok(sizing) => sizing,
+                Err(error) => {
+                    if scratch.path().join("failures").exists() {
+                        scratch.keep_only("failures");
+                    }
+                    return Err(error);
+                }
+            };
             let command = format!("jostle size --typical --fanin {fanin} -o {}", output.display());
             let text = domino::netlist_file(&sizing, &command);
             char::cell::from_text(&text, &output, &corner).context("the written netlist does not read back")?;
             output::write(&output, &text)?;
-            let _ = std::fs::remove_dir_all(&run_root);
+            drop(scratch);
             let keeper = &sizing.keeper;
             println!("{}: keeper W {} um, L {} um, current ratio {:.2}%", output.display(), keeper.size.width, keeper.size.length, keeper.currents.ratio() * 100.0);
             Ok(())
@@ -407,8 +413,8 @@ fn run(cli: Cli) -> Result<()> {
 
             // characterise what is missing
             let mut made = Vec::new();
-            for source in &sources {
-                made.push(pool.install(|| characterise(source, &fresh, &library_shifts, &char_dir))?);
+            for (done, source) in sources.iter().enumerate() {
+                made.push(pool.install(|| characterise(source, &fresh, &library_shifts, &char_dir, (done, sources.len())))?);
             }
             let mut made = made.into_iter();
             let results: Vec<char::CellResult> = saved.into_iter().map(|result| result.or_else(|| made.next())).collect::<Option<_>>().context("a characterised result went missing")?;

@@ -73,7 +73,7 @@ fn renamed_copy_matches_the_kit_cell_and_a_wider_nmos_does_not() {
     std::fs::write(&wide_path, text.replace(narrow, "X3 a_193_47# A Y VNB sky130_fd_pr__nfet_01v8 w=1.3e+06u")).unwrap();
     let wide = cell::from_file(&wide_path, &corner).unwrap();
     let (wide_text, wide_edges) = arc_a_to_y(&wide, &corner, &root, "wide");
-    assert_ne!(measure::cache_key(&wide_text, "key"), measure::cache_key(&copy_text, "key"));
+    assert_ne!(measure::cache_key(&wide_text, "key", "ngspice"), measure::cache_key(&copy_text, "key", "ngspice"));
     let change = (wide_edges.fall_delay - copy_edges.fall_delay) / copy_edges.fall_delay;
     println!("fall delay moves by {:.2}% with X3 twice as wide", change * 100.0);
     assert!(change.abs() > 0.01, "fall delay moved by only {:.3}%", change * 100.0);

@@ -47,3 +47,34 @@ fn char_of_a_broken_netlist_fails_before_any_run() {
     fails_saying(&["char", "tests/cases/nokit.spice"], "tests/cases/nokit.spice");
     assert!(!char_dir.exists(), "nothing may be written for a broken netlist");
 }
+
+#[test]
+fn a_write_cut_short_keeps_the_old_file_whole() {
+    let folder = std::path::Path::new(env!("CARGO_TARGET_TMPDIR")).join("cli-cut-write");
+    if folder.exists() {
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+    std::fs::create_dir_all(&folder).unwrap();
+    let reference = folder.join("reference.tt.csv");
+    std::fs::write(&reference, "cell,arc,own_ps,kit_ps\nx,A-Y,90,100\nx,A-Y,55,50\nx,A-Y,101,100\n").unwrap();
+    let output = folder.join("histogram.svg");
+    std::fs::write(&output, "old histogram\n").unwrap();
+
+    // a file size limit of 1 KiB stands in for a full disk; the ignored SIGXFSZ makes the write fail with EFBIG
+    let script = format!("trap '' XFSZ; ulimit -f 1; exec \"$0\" histogram --reference {} -o {}", reference.display(), output.display());
+    let result = Command::new("bash").args(["-c", &script, env!("CARGO_BIN_EXE_jostle")]).output().unwrap();
+    let stderr = String::from_utf8_lossy(&result.stderr);
+    println!("jostle histogram at a 1 KiB limit: exit {:?}\n  stderr: {}", result.status.code(), stderr.trim_end());
+    assert_eq!(result.status.code(), Some(1));
+    assert!(stderr.contains(&format!("cannot write {}", output.display())), "{stderr}");
+    assert_eq!(std::fs::read_to_string(&output).unwrap(), "old histogram\n", "the old file must stay whole");
+    let names: Vec<String> = std::fs::read_dir(&folder).unwrap().map(|entry| entry.unwrap().file_name().to_string_lossy().into_owned()).collect();
+    assert_eq!(names.len(), 2, "a temporary file was left: {names:?}");
+
+    // without the limit the new file replaces the old one
+    let result = jostle(&["histogram", "--reference", &reference.display().to_string(), "-o", &output.display().to_string()]);
+    assert!(result.status.success());
+    let text = std::fs::read_to_string(&output).unwrap();
+    println!("written: {} bytes", text.len());
+    assert!(text.len() > 1024 && text.trim_end().ends_with("</svg>"), "{text}");
+}

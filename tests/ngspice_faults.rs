@@ -61,8 +61,6 @@ struct Fake<'a> {
 }
 
 /// `jostle unseen` on the small libraries, with output to files in `folder`.
-/// The stand-in goes first on the PATH of the child alone, so that it never
-/// reaches the other tests.
 fn unseen(folder: &Path, name: &str, run: &Path, count: usize, seed: u64, jobs: usize, fake: Option<&Fake>) -> Child {
     let libs = folder.join("libs");
     let mut command = Command::new(env!("CARGO_BIN_EXE_jostle"));
@@ -74,7 +72,16 @@ fn unseen(folder: &Path, name: &str, run: &Path, count: usize, seed: u64, jobs: 
         .arg("-o")
         .arg(folder.join(format!("{name}.md")))
         .arg("--pending")
-        .arg(folder.join("pending"))
+        .arg(folder.join("pending"));
+    println!("{name}: jostle unseen, seed {seed}, count {count}, {}", fake.map(|fake| fake.behaviour).unwrap_or("real ngspice"));
+    start(command, folder, name, fake)
+}
+
+/// Start jostle with its output to files in `folder`. The stand-in goes
+/// first on the PATH of the child alone, so that it never reaches the other
+/// tests.
+fn start(mut command: Command, folder: &Path, name: &str, fake: Option<&Fake>) -> Child {
+    command
         .stdin(Stdio::null())
         .stdout(std::fs::File::create(folder.join(format!("{name}.stdout"))).unwrap())
         .stderr(std::fs::File::create(folder.join(format!("{name}.stderr"))).unwrap());
@@ -88,7 +95,6 @@ fn unseen(folder: &Path, name: &str, run: &Path, count: usize, seed: u64, jobs: 
             .env("FAKE_NGSPICE_CALLS", fake.calls)
             .env("REAL_NGSPICE", real_ngspice());
     }
-    println!("{name}: jostle unseen, seed {seed}, count {count}, {}", fake.map(|fake| fake.behaviour).unwrap_or("real ngspice"));
     command.spawn().unwrap()
 }
 
@@ -140,8 +146,13 @@ fn running_in(folder: &Path) -> Vec<String> {
     found
 }
 
-/// End the processes still running in `folder`, and return their ids.
+/// End the processes still running in `folder`, and return their ids. A
+/// process that was killed but not reaped by jostle gets a second to go.
 fn end_leftovers(folder: &Path) -> Vec<String> {
+    let started = Instant::now();
+    while !running_in(folder).is_empty() && started.elapsed() < Duration::from_secs(1) {
+        std::thread::sleep(Duration::from_millis(20));
+    }
     let left = running_in(folder);
     for pid in &left {
         let _ = Command::new("kill").args(["-KILL", pid]).status();
@@ -195,10 +206,10 @@ fn a_failed_measurement_is_never_cached() {
     assert_eq!(calls(&fake), 2);
     assert_eq!(cache_entries(&run), 1, "only the drive deck may be cached");
 
-    // with the real ngspice the points run again and give the figures of a clean run
+    // with the real ngspice both decks run again, since the drive entry names the stand-in, and give the figures of a clean run
     let (code, stderr) = finish(unseen(&folder, "again", &run, 2, 1, 1, None), &folder, "again");
     assert_eq!(code, Some(0), "{stderr}");
-    assert_eq!(cache_entries(&run), 2, "the deck of the points must run again");
+    assert_eq!(cache_entries(&run), 3, "the deck of the points must run again");
     let (code, stderr) = finish(unseen(&folder, "clean", &folder.join("clean"), 2, 1, 1, None), &folder, "clean");
     assert_eq!(code, Some(0), "{stderr}");
     assert_eq!(report(&folder, "again"), report(&folder, "clean"));
@@ -206,46 +217,164 @@ fn a_failed_measurement_is_never_cached() {
 
 #[test]
 fn a_failure_ends_the_running_decks_at_once() {
-    let folder = folder("prompt");
-    small_libraries(&folder);
+    // the stand-in that hangs is a sleep alone, or a script waiting for its sleep
+    for hang in ["hang", "fork"] {
+        let folder = folder(&format!("prompt-{hang}"));
+        small_libraries(&folder);
 
-    // 72 unseen points make three decks on two workers: one hangs, one fails
-    let run = folder.join("run");
-    let fake = Fake { behaviour: "pass,hang,exit1", calls: &folder.join("calls") };
-    let (code, stderr) = finish(unseen(&folder, "prompt", &run, 24, 1, 2, Some(&fake)), &folder, "prompt");
-    let left = end_leftovers(&folder);
-    assert_eq!(code, Some(1));
-    assert!(stderr.contains("giving up on purpose"), "{stderr}");
-    kept_deck(&stderr, &run);
-    assert_eq!(calls(&fake), 3, "the third deck may not start after the failure");
-    assert!(left.is_empty(), "processes {left:?} were left running");
+        // 72 unseen points make three decks on two workers: one hangs, one fails
+        let run = folder.join("run");
+        let behaviour = format!("pass,{hang},exit1");
+        let fake = Fake { behaviour: &behaviour, calls: &folder.join("calls") };
+        let (code, stderr) = finish(unseen(&folder, "prompt", &run, 24, 1, 2, Some(&fake)), &folder, "prompt");
+        let left = end_leftovers(&folder);
+        assert_eq!(code, Some(1));
+        assert!(stderr.contains("giving up on purpose"), "{stderr}");
+        kept_deck(&stderr, &run);
+        assert_eq!(calls(&fake), 3, "the third deck may not start after the failure");
+        assert!(left.is_empty(), "{hang}: processes {left:?} were left running");
+    }
+}
+
+/// Wait until a stand-in's sleep runs in `folder`.
+fn wait_for_sleep(folder: &Path) {
+    let started = Instant::now();
+    let sleeping = || running_in(folder).iter().any(|pid| std::fs::read(format!("/proc/{pid}/cmdline")).is_ok_and(|line| line.starts_with(b"sleep\0")));
+    while !sleeping() {
+        assert!(started.elapsed() < LIMIT, "the stand-in never started");
+        std::thread::sleep(Duration::from_millis(50));
+    }
+}
+
+/// Send a signal to a jostle run, and return its exit code, its standard
+/// error and the processes that it left running in `folder`.
+fn signal(child: Child, signal: &str, folder: &Path, name: &str) -> (Option<i32>, String, Vec<String>) {
+    println!("SIG{signal} to jostle {} with the stand-in running", child.id());
+    assert!(Command::new("kill").args(["-s", signal, &child.id().to_string()]).status().unwrap().success());
+    let (code, stderr) = finish(child, folder, name);
+    let left = end_leftovers(folder);
+    (code, stderr, left)
+}
+
+fn names(folder: &Path) -> Vec<String> {
+    let mut names: Vec<String> = std::fs::read_dir(folder).map(|entries| entries.map(|entry| entry.unwrap().file_name().to_string_lossy().into_owned()).collect()).unwrap_or_default();
+    names.sort();
+    names
 }
 
 #[test]
 fn a_signal_ends_jostle_and_its_ngspice() {
-    for signal in ["INT", "TERM"] {
-        let folder = folder(&format!("signal-{signal}"));
+    for (signal_name, hang) in [("INT", "hang"), ("TERM", "hang"), ("INT", "fork"), ("TERM", "fork")] {
+        let folder = folder(&format!("signal-{signal_name}-{hang}"));
         small_libraries(&folder);
         let run = folder.join("run");
-        let fake = Fake { behaviour: "hang", calls: &folder.join("calls") };
+        let fake = Fake { behaviour: hang, calls: &folder.join("calls") };
         let child = unseen(&folder, "hang", &run, 2, 1, 1, Some(&fake));
-
-        // wait for the stand-in to reach its sleep
-        let started = Instant::now();
-        let sleeping = || running_in(&run).iter().any(|pid| std::fs::read(format!("/proc/{pid}/cmdline")).is_ok_and(|line| line.starts_with(b"sleep\0")));
-        while !sleeping() {
-            assert!(started.elapsed() < LIMIT, "the stand-in never started");
-            std::thread::sleep(Duration::from_millis(50));
-        }
-        println!("SIG{signal} to jostle {} with the stand-in running", child.id());
-        assert!(Command::new("kill").args(["-s", signal, &child.id().to_string()]).status().unwrap().success());
-        let (code, stderr) = finish(child, &folder, "hang");
-        let left = end_leftovers(&folder);
-        assert!(code.is_some_and(|code| code != 0), "{code:?}");
+        wait_for_sleep(&run);
+        let (code, stderr, left) = signal(child, signal_name, &folder, "hang");
+        assert_eq!(code, Some(130));
         assert!(stderr.contains("jostle: stopped by a signal, 1 ngspice runs ended"), "{stderr}");
-        assert!(left.is_empty(), "processes {left:?} were left running");
+        assert!(left.is_empty(), "{hang}: processes {left:?} were left running");
         assert_eq!(calls(&fake), 1);
+        assert_eq!(names(&run), ["cache"], "the worker folders of the run must go");
     }
+}
+
+#[test]
+fn a_signal_leaves_no_run_folder_of_char_or_size() {
+    let folder = folder("signal-folders");
+
+    // char keeps its runs beside the results folder
+    let fake = Fake { behaviour: "fork", calls: &folder.join("char-calls") };
+    let mut command = Command::new(env!("CARGO_BIN_EXE_jostle"));
+    command.args(["char", CELL, "--jobs", "1", "--char"]).arg(folder.join("char"));
+    println!("char: jostle char {CELL}, fork");
+    let child = start(command, &folder, "char", Some(&fake));
+    wait_for_sleep(&folder.join("run"));
+    let (code, stderr, left) = signal(child, "INT", &folder, "char");
+    assert_eq!(code, Some(130), "{stderr}");
+    assert!(left.is_empty(), "char: processes {left:?} were left running");
+    assert_eq!(names(&folder.join("run")), ["cache"], "the worker folders of char must go");
+
+    // size runs in a scratch folder in the temporary folder
+    let temporary = folder.join("tmp");
+    std::fs::create_dir_all(&temporary).unwrap();
+    let fake = Fake { behaviour: "hang", calls: &folder.join("size-calls") };
+    let mut command = Command::new(env!("CARGO_BIN_EXE_jostle"));
+    command.args(["size", "--typical", "--fanin", "2", "-o"]).arg(folder.join("or2.spice")).env("TMPDIR", &temporary);
+    println!("size: jostle size --typical --fanin 2, hang");
+    let child = start(command, &folder, "size", Some(&fake));
+    wait_for_sleep(&temporary);
+    let (code, stderr, left) = signal(child, "INT", &folder, "size");
+    assert_eq!(code, Some(130), "{stderr}");
+    assert!(left.is_empty(), "size: processes {left:?} were left running");
+    assert!(names(&temporary).is_empty(), "size left {:?}", names(&temporary));
+    assert!(!folder.join("or2.spice").exists());
+}
+
+#[test]
+fn a_failed_size_keeps_only_the_failed_deck() {
+    let folder = folder("size-failure");
+    let temporary = folder.join("tmp");
+    std::fs::create_dir_all(&temporary).unwrap();
+    let fake = Fake { behaviour: "exit1", calls: &folder.join("calls") };
+    let mut command = Command::new(env!("CARGO_BIN_EXE_jostle"));
+    command.args(["size", "--typical", "--fanin", "2", "-o"]).arg(folder.join("or2.spice")).env("TMPDIR", &temporary);
+    println!("size: jostle size --typical --fanin 2, exit1");
+    let (code, stderr) = finish(start(command, &folder, "size", Some(&fake)), &folder, "size");
+    assert_eq!(code, Some(1));
+    let [scratch] = &names(&temporary)[..] else { panic!("size left {:?}", names(&temporary)) };
+    let scratch = temporary.join(scratch);
+    kept_deck(&stderr, &scratch);
+    assert_eq!(names(&scratch), ["failures"]);
+    assert!(!folder.join("or2.spice").exists());
+}
+
+#[test]
+fn a_point_that_fails_its_checks_is_never_cached() {
+    let folder = folder("unsettled");
+    small_libraries(&folder);
+
+    // the drive deck passes and every point of the later decks is left at mid-rail
+    let run = folder.join("run");
+    let fake = Fake { behaviour: "pass,unsettled", calls: &folder.join("calls") };
+    let (code, stderr) = finish(unseen(&folder, "unsettled", &run, 2, 1, 1, Some(&fake)), &folder, "unsettled");
+    assert_eq!(code, Some(1));
+    assert!(stderr.contains("did not settle with the window doubled 2 times"), "{stderr}");
+    assert_eq!(calls(&fake), 4, "the deck of the points runs at three windows");
+    assert_eq!(cache_entries(&run), 1, "only the drive deck may be cached");
+
+    // the real ngspice runs both decks again and gives the figures of a clean run
+    let (code, stderr) = finish(unseen(&folder, "again", &run, 2, 1, 1, None), &folder, "again");
+    assert_eq!(code, Some(0), "{stderr}");
+    assert_eq!(cache_entries(&run), 3, "both decks must run again under the real ngspice");
+    let (code, stderr) = finish(unseen(&folder, "clean", &folder.join("clean"), 2, 1, 1, None), &folder, "clean");
+    assert_eq!(code, Some(0), "{stderr}");
+    assert_eq!(report(&folder, "again"), report(&folder, "clean"));
+}
+
+#[test]
+fn the_cache_key_names_the_simulator() {
+    let folder = folder("simulator");
+    small_libraries(&folder);
+
+    // every delay of the stand-in is doubled, which reads as a valid result
+    let run = folder.join("run");
+    let fake = Fake { behaviour: "slow", calls: &folder.join("calls") };
+    let (code, stderr) = finish(unseen(&folder, "slow", &run, 2, 1, 1, Some(&fake)), &folder, "slow");
+    println!("slow: exit {code:?}");
+    assert!(!stderr.contains("fake ngspice: REAL_NGSPICE"), "{stderr}");
+    assert_eq!(calls(&fake), 2);
+    assert_eq!(cache_entries(&run), 2);
+
+    // the real ngspice finds none of them and gives the figures of a clean run
+    let (code, stderr) = finish(unseen(&folder, "real", &run, 2, 1, 1, None), &folder, "real");
+    assert_eq!(code, Some(0), "{stderr}");
+    assert_eq!(cache_entries(&run), 4, "the decks of the stand-in must not answer for the real ngspice");
+    let (code, stderr) = finish(unseen(&folder, "clean", &folder.join("clean"), 2, 1, 1, None), &folder, "clean");
+    assert_eq!(code, Some(0), "{stderr}");
+    assert_eq!(report(&folder, "real"), report(&folder, "clean"));
+    assert_ne!(report(&folder, "slow"), report(&folder, "clean"), "the doubled delays must show in the report of the stand-in");
 }
 
 #[test]

@@ -815,11 +815,14 @@ impl Bench {
             if jobs.is_empty() {
                 break;
             }
+            // use an output with an unsettled point, but never cache it
             let read = |index: usize, stdout: &str| {
                 let (r, chunk) = &owners[index];
-                self.request_results(&requests[*r], stdout, chunk.len())
+                let outcomes = self.request_results(&requests[*r], stdout, chunk.len())?;
+                let passed = outcomes.iter().all(|outcome| matches!(outcome, Outcome::Settled(_)));
+                Ok(Reading { value: outcomes, passed })
             };
-            let outputs = run_all(&jobs, &self.model_key, &self.run_root, label, read)?;
+            let outputs = run_judged(&jobs, &self.model_key, &self.run_root, label, read)?;
 
             // collect settled points, and those that need a longer window
             let mut again: BTreeMap<usize, Vec<usize>> = BTreeMap::new();
@@ -883,30 +886,79 @@ pub fn ramp_per_slew(header: &Header) -> Result<f64> {
     Ok(header.slew_derate / rise)
 }
 
-/// Key of a deck's cached output: the deck text and the model file's path and size.
-pub fn cache_key(text: &str, model_key: &str) -> String {
+/// SHA-256 of the parts one after another, in hex.
+pub fn digest(parts: &[&str]) -> String {
     let mut hash = Sha256::new();
-    hash.update(text.as_bytes());
-    hash.update(model_key.as_bytes());
+    for part in parts {
+        hash.update(part.as_bytes());
+    }
     hash.finalize().iter().map(|byte| format!("{byte:02x}")).collect()
+}
+
+/// Key of a deck's cached output: the deck text, the model file's path and
+/// size, and the identity of the ngspice that runs it.
+pub fn cache_key(text: &str, model_key: &str, simulator: &str) -> String {
+    digest(&[text, model_key, simulator])
 }
 
 /// Numbers the run folders that one process makes under a run root.
 static RUNS: AtomicUsize = AtomicUsize::new(0);
 
+/// Layout of the progress line of `run_all`.
+pub const PROGRESS: &str = "{msg} [{bar:30}] {pos}/{len} points, {elapsed} elapsed, about {eta} left";
+
+/// Cells of a command that are done and that it characterises in all, for the progress line.
+static CELLS: Mutex<Option<(usize, usize)>> = Mutex::new(None);
+
+/// Give the progress line the cells that are done and the cells in all.
+pub fn count_cells(done: usize, total: usize) {
+    *CELLS.lock().unwrap_or_else(|poisoned| poisoned.into_inner()) = Some((done, total));
+}
+
+/// Message of the progress line: the cells and decks done of the total.
+pub fn progress_message(cells: Option<(usize, usize)>, label: &str, done: usize, decks: usize) -> String {
+    match cells {
+        Some((finished, total)) => format!("{label}: {finished}/{total} cells, {done}/{decks} decks done"),
+        None => format!("{label}: {done}/{decks} decks done"),
+    }
+}
+
+/// What a reader made of one output, and whether every point in it passed
+/// its checks. Only an output that passed is cached.
+pub struct Reading<T> {
+    pub value: T,
+    pub passed: bool,
+}
+
 /// Run the decks on the current rayon pool and return what `read` makes of
-/// each output (given the deck's index), in order. A deck whose text was run
-/// before is read from the cache, and an output enters the cache only once
-/// `read` accepts it. The first deck that fails stops the run, and its text
-/// and log are kept under its key in the `failures` folder of the run root.
+/// each output (given the deck's index), in order. Every output that reads
+/// counts as passed, see `run_judged`.
 pub fn run_all<T: Send>(jobs: &[Job], model_key: &str, run_root: &Path, label: &str, read: impl Fn(usize, &str) -> Result<T> + Sync) -> Result<Vec<T>> {
+    run_judged(jobs, model_key, run_root, label, |index, stdout| Ok(Reading { value: read(index, stdout)?, passed: true }))
+}
+
+/// Run the decks as `run_all` does. A deck that was run before by the same
+/// ngspice is read from the cache, and an output enters the cache only once
+/// `read` accepts it and every point passed. The first deck that fails stops
+/// the run, and its text and log are kept under its key in the `failures`
+/// folder of the run root.
+pub fn run_judged<T: Send>(jobs: &[Job], model_key: &str, run_root: &Path, label: &str, read: impl Fn(usize, &str) -> Result<Reading<T>> + Sync) -> Result<Vec<T>> {
+    let simulator = run::simulator()?;
     let cache = run_root.join("cache");
     std::fs::create_dir_all(&cache).with_context(|| format!("cannot make {}", cache.display()))?;
     let own = format!("{}-{}", std::process::id(), RUNS.fetch_add(1, Ordering::SeqCst));
+
+    // remove the worker folders on every way out, since a failed deck is kept in failures
+    let _folders = crate::output::Scratch::new(run_root.join(&own));
+
+    // count points for the bar and its estimate, decks and cells in the message
     let total: usize = jobs.iter().map(|job| job.points).sum();
+    let cells = *CELLS.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
     let bar = ProgressBar::new(total as u64);
-    bar.set_style(ProgressStyle::with_template("{msg} [{bar:30}] {pos}/{len} points, {elapsed}").unwrap_or(ProgressStyle::default_bar()));
-    bar.set_message(format!("{label}: {} decks", jobs.len()));
+    bar.set_style(ProgressStyle::with_template(PROGRESS).unwrap_or_else(|_| ProgressStyle::default_bar()));
+    bar.set_message(progress_message(cells, label, 0, jobs.len()));
+    let decks_done = AtomicUsize::new(0);
+
     let say = |text: &str| bar.suspend(|| eprintln!("jostle: {text}"));
     let stop = AtomicBool::new(false);
     let failure: Mutex<Option<anyhow::Error>> = Mutex::new(None);
@@ -917,10 +969,12 @@ pub fn run_all<T: Send>(jobs: &[Job], model_key: &str, run_root: &Path, label: &
             if stop.load(Ordering::SeqCst) {
                 return None;
             }
-            let deck = Deck { job, key: cache_key(&job.text, model_key), run_root, own: &own };
+            let deck = Deck { job, key: cache_key(&job.text, model_key, &simulator.identity), program: &simulator.path, run_root, own: &own };
             let watch = run::Watch { label: &job.label, stop: &stop, notice: run::NOTICE, say: &say };
             match deck.run(&watch, |stdout| read(index, stdout)) {
                 Ok(value) => {
+                    let done = decks_done.fetch_add(1, Ordering::SeqCst) + 1;
+                    bar.set_message(progress_message(cells, label, done, jobs.len()));
                     bar.inc(job.points as u64);
                     Some(value)
                 }
@@ -935,9 +989,6 @@ pub fn run_all<T: Send>(jobs: &[Job], model_key: &str, run_root: &Path, label: &
         })
         .collect();
     bar.finish_and_clear();
-
-    // a failed deck is kept in failures, so the worker folders can go in every case
-    let _ = std::fs::remove_dir_all(run_root.join(&own));
     if let Some(error) = failure.into_inner().unwrap_or_else(|poisoned| poisoned.into_inner()) {
         return Err(error);
     }
@@ -948,6 +999,8 @@ pub fn run_all<T: Send>(jobs: &[Job], model_key: &str, run_root: &Path, label: &
 struct Deck<'a> {
     job: &'a Job,
     key: String,
+    /// the ngspice that the key names
+    program: &'a Path,
     run_root: &'a Path,
     /// this process's run folder under the run root
     own: &'a str,
@@ -955,12 +1008,14 @@ struct Deck<'a> {
 
 impl Deck<'_> {
     /// The deck's result from the cache, or from a run that `read` accepts,
-    /// which is then cached. A failed run is kept and named in the error.
-    fn run<T>(&self, watch: &run::Watch, read: impl Fn(&str) -> Result<T>) -> Result<T> {
+    /// which is then cached if every point passed. A failed run is kept and
+    /// named in the error.
+    fn run<T>(&self, watch: &run::Watch, read: impl Fn(&str) -> Result<Reading<T>>) -> Result<T> {
         let cached = self.run_root.join("cache").join(format!("{}.out", self.key));
         if let Ok(text) = std::fs::read_to_string(&cached) {
             match read(&text) {
-                Ok(value) => return Ok(value),
+                Ok(reading) if reading.passed => return Ok(reading.value),
+                Ok(_) => (watch.say)(&format!("{}: cached output {} holds a point that fails its checks, running the deck again", self.job.label, cached.display())),
                 Err(error) => (watch.say)(&format!("{}: cached output {} is unreadable ({error:#}), running the deck again", self.job.label, cached.display())),
             }
         }
@@ -969,8 +1024,8 @@ impl Deck<'_> {
         let worker = rayon::current_thread_index().unwrap_or(0);
         let folder = self.run_root.join(self.own).join(format!("worker{worker}"));
         let started = std::time::Instant::now();
-        let result = run::batch(std::process::Command::new("ngspice"), &self.job.text, &folder, watch).and_then(|stdout| Ok((read(&stdout)?, stdout)));
-        let (value, stdout) = match result {
+        let result = run::batch(std::process::Command::new(self.program), &self.job.text, &folder, watch).and_then(|stdout| Ok((read(&stdout)?, stdout)));
+        let (reading, stdout) = match result {
             Ok(found) => found,
             Err(error) if run::ended(&error) => return Err(error),
             Err(error) => {
@@ -983,17 +1038,17 @@ impl Deck<'_> {
         };
         let seconds = started.elapsed().as_secs_f64();
 
-        // write the cache entry whole, so that a reader never sees half of it
-        let partial = cached.with_file_name(format!(".{}.{}-{worker}.part", self.key, self.own));
-        std::fs::write(&partial, &stdout).with_context(|| format!("cannot write {}", partial.display()))?;
-        std::fs::rename(&partial, &cached).with_context(|| format!("cannot write {}", cached.display()))?;
+        // cache only an output whose every point passed, written whole so that a reader never sees half of it
+        if reading.passed {
+            crate::output::write(&cached, &stdout)?;
+        }
 
         // record deck times for the benchmark
         use std::io::Write;
         if let Ok(mut log) = std::fs::OpenOptions::new().create(true).append(true).open(self.run_root.join("times.tsv")) {
             let _ = log.write_all(format!("{seconds:.3}\t{}\n", self.job.points).as_bytes());
         }
-        Ok(value)
+        Ok(reading.value)
     }
 
     /// Copy the deck, its `.spiceinit` and its log to `failures/KEY`, so that
@@ -1326,8 +1381,12 @@ mod tests {
         rayon::ThreadPoolBuilder::new().num_threads(1).build().unwrap().install(|| run_all(jobs, "models", root, "test", read))
     }
 
+    fn key(job: &Job) -> String {
+        cache_key(&job.text, "models", &run::simulator().unwrap().identity)
+    }
+
     fn entry(root: &Path, job: &Job) -> PathBuf {
-        root.join("cache").join(format!("{}.out", cache_key(&job.text, "models")))
+        root.join("cache").join(format!("{}.out", key(job)))
     }
 
     fn entries(root: &Path) -> usize {
@@ -1353,7 +1412,7 @@ mod tests {
         let garbled = echo("inv_1 A to Y at 0.0100 ns", &["jx0 = failed"]);
         let error = format!("{:#}", run_in_order(std::slice::from_ref(&garbled), &root, first).unwrap_err());
         println!("{error}");
-        let kept = root.join("failures").join(cache_key(&garbled.text, "models"));
+        let kept = root.join("failures").join(key(&garbled));
         assert!(error.starts_with(&format!("inv_1 A to Y at 0.0100 ns: deck and ngspice log kept in {}: ", kept.display())), "{error}");
         assert!(!entry(&root, &garbled).exists());
         assert_eq!(std::fs::read_to_string(kept.join("deck.sp")).unwrap(), garbled.text);
@@ -1371,13 +1430,58 @@ mod tests {
     }
 
     #[test]
-    fn an_unsettled_point_is_cached() {
+    fn an_output_is_cached_only_when_every_point_passed() {
         let root = root("unsettled");
-        let job = echo("unsettled", &["jm0_d1 = 2e-11", "jm0_s1 = 1.5e-11", "jm0_d2 = 3e-11", "jm0_s2 = 2.5e-11", "jm0_v1 = 0.9", "jm0_v2 = 1.8"]);
         let bench = bench();
-        let found = run_in_order(std::slice::from_ref(&job), &root, |_, stdout| bench.arc_results(stdout, false, 1)).unwrap();
-        assert!(matches!(found[0][0], Outcome::Unsettled(_)), "{found:?}");
+        let read = |_: usize, stdout: &str| {
+            let outcomes = bench.arc_results(stdout, false, 2)?;
+            let passed = outcomes.iter().all(|outcome| matches!(outcome, Outcome::Settled(_)));
+            Ok(Reading { value: outcomes, passed })
+        };
+        let run = |job: &Job| rayon::ThreadPoolBuilder::new().num_threads(1).build().unwrap().install(|| run_judged(std::slice::from_ref(job), "models", &root, "test", read));
+        let point = |k: usize, v1: f64| {
+            [format!("jm{k}_d1 = 2e-11"), format!("jm{k}_s1 = 1.5e-11"), format!("jm{k}_d2 = 3e-11"), format!("jm{k}_s2 = 2.5e-11"), format!("jm{k}_v1 = {v1}"), format!("jm{k}_v2 = 1.8")]
+        };
+
+        // one unsettled point of two keeps the deck out of the cache, whichever it is
+        for (name, first, second) in [("second", 0.0, 0.9), ("first", 0.9, 0.0)] {
+            let lines: Vec<String> = point(0, first).into_iter().chain(point(1, second)).collect();
+            let job = echo(&format!("unsettled {name}"), &lines.iter().map(String::as_str).collect::<Vec<_>>());
+            let found = run(&job).unwrap();
+            println!("{name}: {:?}", found[0]);
+            assert_eq!(found[0].iter().filter(|outcome| matches!(outcome, Outcome::Unsettled(_))).count(), 1);
+            assert!(!entry(&root, &job).exists(), "{name}");
+        }
+
+        // both settled, just inside 1% of VDD, is cached
+        let lines: Vec<String> = point(0, 0.0179).into_iter().chain(point(1, 0.0)).collect();
+        let job = echo("settled", &lines.iter().map(String::as_str).collect::<Vec<_>>());
+        run(&job).unwrap();
         assert!(entry(&root, &job).exists());
+
+        // an entry with an unsettled point, as older runs cached, runs again and is replaced
+        std::fs::write(entry(&root, &job), std::fs::read_to_string(entry(&root, &job)).unwrap().replace("jm0_v1 = 0.0179", "jm0_v1 = 0.0181")).unwrap();
+        let found = run(&job).unwrap();
+        assert!(found[0].iter().all(|outcome| matches!(outcome, Outcome::Settled(_))), "{found:?}");
+        assert!(std::fs::read_to_string(entry(&root, &job)).unwrap().contains("jm0_v1 = 0.0179"));
+    }
+
+    #[test]
+    fn the_key_names_the_deck_the_models_and_the_simulator() {
+        let key = cache_key("deck", "models", "ngspice-45\n8631008 bytes\nmodified 1.000000000");
+        assert_ne!(key, cache_key("deck", "models", "ngspice-45\n8631009 bytes\nmodified 1.000000000"));
+        assert_ne!(key, cache_key("deck", "other models", "ngspice-45\n8631008 bytes\nmodified 1.000000000"));
+        assert_ne!(key, cache_key("other deck", "models", "ngspice-45\n8631008 bytes\nmodified 1.000000000"));
+
+        // the netlist hash of saved results is the plain SHA-256 of the text, as before
+        assert_eq!(digest(&["abc"]), "ba7816bf8f01cfea414140de5dae2223b00361a396177a9cb410ff61f20015ad");
+    }
+
+    #[test]
+    fn the_progress_line_counts_cells_and_decks() {
+        assert!(ProgressStyle::with_template(PROGRESS).is_ok());
+        assert_eq!(progress_message(Some((1, 5)), "nand3_1 round 0", 12, 30), "nand3_1 round 0: 1/5 cells, 12/30 decks done");
+        assert_eq!(progress_message(None, "inv_1 unseen points", 0, 3), "inv_1 unseen points: 0/3 decks done");
     }
 
     #[test]

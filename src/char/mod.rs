@@ -182,7 +182,7 @@ pub struct CellResult {
 
 /// Hash of a subcircuit's text, which ties a result to the netlist it came from.
 pub fn netlist_key(subckt: &crate::spice::netlist::Subckt) -> String {
-    measure::cache_key(&subckt.text(), "")
+    measure::digest(&[&subckt.text()])
 }
 
 pub struct Options {

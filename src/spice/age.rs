@@ -175,7 +175,7 @@ pub fn write_netlists(corner: &kit::Corner, cells: &[String], out_root: &Path) -
     std::fs::create_dir_all(&folder).with_context(|| format!("cannot make {}", folder.display()))?;
     let mut written = Vec::new();
     for (path, text) in texts {
-        std::fs::write(&path, text).with_context(|| format!("cannot write {}", path.display()))?;
+        crate::output::write(&path, &text)?;
         written.push(path);
     }
     Ok(written)

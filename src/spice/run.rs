@@ -2,11 +2,15 @@
 
 use anyhow::{bail, Context, Result};
 use std::collections::BTreeMap;
+use std::ffi::OsStr;
 use std::fs::File;
-use std::path::Path;
+use std::io::Read;
+use std::os::unix::fs::{MetadataExt, PermissionsExt};
+use std::os::unix::process::CommandExt;
+use std::path::{Path, PathBuf};
 use std::process::{Child, Command, ExitStatus, Stdio};
 use std::sync::atomic::{AtomicBool, Ordering};
-use std::sync::{Arc, Mutex, MutexGuard};
+use std::sync::{Arc, Mutex, MutexGuard, OnceLock};
 use std::time::{Duration, Instant};
 
 /// Lines of `.spiceinit` for every run: the kit's behaviour flags and one thread.
@@ -18,7 +22,11 @@ pub const NOTICE: Duration = Duration::from_secs(600);
 /// Time between looks at a running deck.
 const POLL: Duration = Duration::from_millis(20);
 
-/// The ngspice processes running now, so that a signal can end them.
+/// Most of the output of `ngspice --version` that is read.
+const VERSION_TEXT: u64 = 1 << 16;
+
+/// The ngspice processes running now, so that a signal can end them. Each
+/// leads a process group of its own, which is ended whole.
 struct Children {
     /// set by a signal; no further process starts
     stopping: bool,
@@ -59,6 +67,84 @@ pub struct Watch<'a> {
     pub say: &'a (dyn Fn(&str) + Sync),
 }
 
+/// The ngspice that runs the decks, and what tells it apart in the cache.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Simulator {
+    pub path: PathBuf,
+    /// version line, file size and modification time
+    pub identity: String,
+}
+
+static SIMULATOR: OnceLock<std::result::Result<Simulator, String>> = OnceLock::new();
+
+/// The ngspice first on PATH, found and identified once in a process.
+pub fn simulator() -> Result<&'static Simulator> {
+    let found = SIMULATOR.get_or_init(|| {
+        let path = std::env::var_os("PATH").unwrap_or_default();
+        locate("ngspice", &path).and_then(|program| identify(&program)).map_err(|error| format!("{error:#}"))
+    });
+    found.as_ref().map_err(|error| anyhow::anyhow!("{error}"))
+}
+
+/// The first executable file called `name` in the folders of `path`, as
+/// execvp finds it. An empty entry stands for the working folder.
+pub fn locate(name: &str, path: &OsStr) -> Result<PathBuf> {
+    for folder in std::env::split_paths(path) {
+        let program = if folder.as_os_str().is_empty() { Path::new(".").join(name) } else { folder.join(name) };
+        let executable = std::fs::metadata(&program).is_ok_and(|metadata| metadata.is_file() && metadata.permissions().mode() & 0o111 != 0);
+        if executable {
+            return std::path::absolute(&program).with_context(|| format!("cannot resolve {}", program.display()));
+        }
+    }
+    bail!("{name} is not on PATH")
+}
+
+/// Identify a simulator by the first line of its `--version` output that
+/// names ngspice, and by its file's size and modification time.
+pub fn identify(program: &Path) -> Result<Simulator> {
+    let metadata = std::fs::metadata(program).with_context(|| format!("cannot read {}", program.display()))?;
+    let stop = AtomicBool::new(false);
+    let say = |text: &str| eprintln!("jostle: {text}");
+    let label = format!("{} --version", program.display());
+    let watch = Watch { label: &label, stop: &stop, notice: NOTICE, say: &say };
+    let version = version(program, &watch)?;
+    let line = version
+        .lines()
+        .map(|line| line.trim_matches(|c: char| c == '*' || c.is_whitespace()))
+        .find(|line| line.to_ascii_lowercase().contains("ngspice"))
+        .with_context(|| format!("{label} printed no line naming ngspice"))?;
+    Ok(Simulator {
+        path: program.to_path_buf(),
+        identity: format!("{line}\n{} bytes\nmodified {}.{:09}", metadata.len(), metadata.mtime(), metadata.mtime_nsec()),
+    })
+}
+
+/// Standard output of `program --version`, which must exit 0.
+fn version(program: &Path, watch: &Watch) -> Result<String> {
+    let mut command = Command::new(program);
+    command.arg("--version").env("OMP_NUM_THREADS", "1").stdin(Stdio::null()).stdout(Stdio::piped()).stderr(Stdio::null());
+    let (pid, child) = {
+        let _making = crate::output::making();
+        start(&mut command).with_context(|| format!("cannot start {}", program.display()))?
+    };
+
+    // read the pipe beside the wait, so that a long answer cannot block the program
+    let pipe = lock(&child).stdout.take();
+    let reader = std::thread::spawn(move || {
+        let mut text = Vec::new();
+        if let Some(pipe) = pipe {
+            let _ = pipe.take(VERSION_TEXT).read_to_end(&mut text);
+        }
+        text
+    });
+    let status = wait(pid, &child, &program.display().to_string(), watch)?;
+    let text = reader.join().unwrap_or_default();
+    if !status.success() {
+        bail!("{} failed ({status})", watch.label);
+    }
+    Ok(String::from_utf8_lossy(&text).into_owned())
+}
+
 /// Run one deck in batch mode in `folder` and return its standard output.
 /// A non-zero exit, or an error line from ngspice, is an error.
 pub fn ngspice(deck: &str, folder: &Path) -> Result<String> {
@@ -66,19 +152,27 @@ pub fn ngspice(deck: &str, folder: &Path) -> Result<String> {
     let label = format!("deck in {}", folder.display());
     let say = |text: &str| eprintln!("jostle: {text}");
     let watch = Watch { label: &label, stop: &stop, notice: NOTICE, say: &say };
-    batch(Command::new("ngspice"), deck, folder, &watch).with_context(|| label.clone())
+    let program = simulator().with_context(|| label.clone())?;
+    batch(Command::new(&program.path), deck, folder, &watch).with_context(|| label.clone())
 }
 
 /// Run one deck with `command` (ngspice or a stand-in) in batch mode in
 /// `folder`, which holds the deck, its `.spiceinit` and `deck.log` afterwards.
 pub fn batch(mut command: Command, deck: &str, folder: &Path, watch: &Watch) -> Result<String> {
+    let (out_path, err_path) = (folder.join("deck.out"), folder.join("deck.err"));
+    let program = command.get_program().to_string_lossy().into_owned();
+
+    // make the folder and start the run where a signal's cleanup waits for both
+    let making = crate::output::making();
+    if stopping() {
+        bail!(Ended);
+    }
     std::fs::create_dir_all(folder).with_context(|| format!("cannot make run folder {}", folder.display()))?;
     std::fs::write(folder.join(".spiceinit"), SPICEINIT)?;
     std::fs::write(folder.join("deck.sp"), deck)?;
     let _ = std::fs::remove_file(folder.join("deck.log"));
 
     // send the output to files, which cannot fill up as a pipe can while nobody reads it
-    let (out_path, err_path) = (folder.join("deck.out"), folder.join("deck.err"));
     command
         .arg("-b")
         .arg("deck.sp")
@@ -87,11 +181,9 @@ pub fn batch(mut command: Command, deck: &str, folder: &Path, watch: &Watch) -> 
         .stdin(Stdio::null())
         .stdout(File::create(&out_path)?)
         .stderr(File::create(&err_path)?);
-    let program = command.get_program().to_string_lossy().into_owned();
-    let (pid, child) = start(&mut command).with_context(|| format!("cannot start {program}; is it on PATH?"))?;
-    let status = wait(&child, folder, watch);
-    lock(&CHILDREN).running.remove(&pid);
-    let status = status?;
+    let (pid, child) = start(&mut command).with_context(|| format!("cannot start {program}"))?;
+    drop(making);
+    let status = wait(pid, &child, &format!("deck {}", folder.join("deck.sp").display()), watch)?;
 
     let stdout = String::from_utf8_lossy(&std::fs::read(&out_path)?).into_owned();
     let stderr = String::from_utf8_lossy(&std::fs::read(&err_path)?).into_owned();
@@ -109,43 +201,78 @@ pub fn batch(mut command: Command, deck: &str, folder: &Path, watch: &Watch) -> 
     Ok(stdout)
 }
 
-/// Start a child and register it, unless a signal is ending the run.
+/// Start a child in a process group of its own and register it, unless a
+/// signal is ending the run.
 fn start(command: &mut Command) -> Result<(u32, Arc<Mutex<Child>>)> {
     let mut children = lock(&CHILDREN);
     if children.stopping {
         bail!(Ended);
     }
-    let child = command.spawn()?;
+    let child = command.process_group(0).spawn()?;
     let pid = child.id();
     let child = Arc::new(Mutex::new(child));
     children.running.insert(pid, child.clone());
     Ok((pid, child))
 }
 
-/// Wait for a child, report it at each notice period, and end it when asked.
-fn wait(child: &Mutex<Child>, folder: &Path, watch: &Watch) -> Result<ExitStatus> {
+/// Wait for a child, report it at each notice period, and end it when
+/// asked. `subject` follows the label in the notices.
+fn wait(pid: u32, child: &Mutex<Child>, subject: &str, watch: &Watch) -> Result<ExitStatus> {
     let started = Instant::now();
     let mut next = watch.notice;
     loop {
-        // release the child before looking at the registry, which a signal holds while it locks each child
-        let status = lock(child).try_wait()?;
-        if let Some(status) = status {
-            if stopping() {
-                bail!(Ended);
-            }
-            return Ok(status);
-        }
-        if watch.stop.load(Ordering::SeqCst) {
-            let mut child = lock(child);
-            let _ = child.kill();
-            let _ = child.wait();
+        // leave the child to a signal's cleanup, which ends and reaps every registered child
+        if stopping() {
             bail!(Ended);
         }
+        let exited = exited(pid);
+        let asked = watch.stop.load(Ordering::SeqCst);
+        if asked || !matches!(exited, Ok(false)) {
+            let Some(status) = end(pid, child)? else {
+                bail!(Ended);
+            };
+            return match exited {
+                Ok(true) => Ok(status),
+                Ok(false) => Err(Ended.into()),
+                Err(error) => Err(anyhow::Error::new(error).context(format!("cannot wait for {}", watch.label))),
+            };
+        }
         if started.elapsed() >= next {
-            (watch.say)(&format!("{} has run for {}, deck {}", watch.label, span(started.elapsed()), folder.join("deck.sp").display()));
+            (watch.say)(&format!("{} has run for {}, {subject}", watch.label, span(started.elapsed())));
             next += watch.notice;
         }
         std::thread::sleep(POLL);
+    }
+}
+
+/// Whether a child has exited, without reaping it. Until it is reaped its
+/// id cannot go to another process, so its group can still be ended.
+fn exited(pid: u32) -> std::io::Result<bool> {
+    // SAFETY: waitid writes only into the zeroed siginfo_t it is given
+    let mut info: libc::siginfo_t = unsafe { std::mem::zeroed() };
+    let found = unsafe { libc::waitid(libc::P_PID, pid as libc::id_t, &mut info, libc::WEXITED | libc::WNOHANG | libc::WNOWAIT) };
+    if found != 0 {
+        return Err(std::io::Error::last_os_error());
+    }
+    // SAFETY: si_pid is set by waitid, and left zero while the child runs
+    Ok(unsafe { info.si_pid() } != 0)
+}
+
+/// Take a child out of the registry, end its whole process group and reap
+/// it. Returns None when a signal's cleanup took it first.
+fn end(pid: u32, child: &Mutex<Child>) -> Result<Option<ExitStatus>> {
+    if lock(&CHILDREN).running.remove(&pid).is_none() {
+        return Ok(None);
+    }
+    end_group(pid);
+    Ok(Some(lock(child).wait()?))
+}
+
+/// Kill every process of the group that `pid` leads.
+fn end_group(pid: u32) {
+    // SAFETY: kill takes plain integers; a group that is gone gives ESRCH, which is ignored
+    unsafe {
+        libc::kill(-(pid as libc::pid_t), libc::SIGKILL);
     }
 }
 
@@ -162,23 +289,27 @@ pub fn stopping() -> bool {
     lock(&CHILDREN).stopping
 }
 
-/// Kill every running child and start no more. Returns how many were running.
+/// Kill the process group of every running child and start no more.
+/// Returns how many were running.
 pub fn end_children() -> usize {
-    let mut children = lock(&CHILDREN);
-    children.stopping = true;
-    let running = std::mem::take(&mut children.running);
-    for child in running.values() {
-        let mut child = lock(child);
-        let _ = child.kill();
-        let _ = child.wait();
+    let running = {
+        let mut children = lock(&CHILDREN);
+        children.stopping = true;
+        std::mem::take(&mut children.running)
+    };
+    for (pid, child) in &running {
+        end_group(*pid);
+        let _ = lock(child).wait();
     }
     running.len()
 }
 
-/// On SIGINT, SIGTERM or SIGHUP, end every running ngspice and exit with 130.
+/// On SIGINT, SIGTERM or SIGHUP, end every running ngspice, remove the
+/// scratch folders and exit with 130.
 pub fn end_children_on_signal() -> Result<()> {
     ctrlc::set_handler(|| {
         let count = end_children();
+        let _held = crate::output::remove_scratch();
         eprintln!("jostle: stopped by a signal, {count} ngspice runs ended");
         std::process::exit(130);
     })
@@ -271,8 +402,22 @@ mod tests {
         found
     }
 
-    /// Run the hanging stand-in, end it after `after`, and return the notices.
-    fn hang(name: &str, notice: Duration, after: Duration) -> Vec<String> {
+    /// Whether every process in `folder` has gone within a second. A killed
+    /// process that its run did not reap itself can take a moment to go.
+    fn cleared(folder: &Path) -> bool {
+        let started = Instant::now();
+        while !running_in(folder).is_empty() {
+            if started.elapsed() > Duration::from_secs(1) {
+                println!("still running in {}: {:?}", folder.display(), running_in(folder));
+                return false;
+            }
+            std::thread::sleep(Duration::from_millis(10));
+        }
+        true
+    }
+
+    /// Run a hanging stand-in, end it after `after`, and return the notices.
+    fn hang(name: &str, behaviour: &str, notice: Duration, after: Duration) -> Vec<String> {
         let folder = folder(name);
         let stop = AtomicBool::new(false);
         let said = Mutex::new(Vec::new());
@@ -283,11 +428,11 @@ mod tests {
                 std::thread::sleep(after);
                 stop.store(true, Ordering::SeqCst);
             });
-            batch(stand_in("hang"), "* hanging deck\n", &folder, &watch)
+            batch(stand_in(behaviour), "* hanging deck\n", &folder, &watch)
         });
         let error = result.expect_err("a hanging run must not return");
         assert!(ended(&error), "{error:#}");
-        assert!(running_in(&folder).is_empty(), "the stand-in outlived its run");
+        assert!(cleared(&folder), "the stand-in outlived its run");
         let said = said.into_inner().unwrap();
         for text in &said {
             println!("notice: {text}");
@@ -300,7 +445,7 @@ mod tests {
     #[test]
     fn a_long_run_is_reported_each_period_and_ended_on_request() {
         // six periods of 200 ms pass before the end at 1.3 s, and at least five are reported under load
-        let said = hang("notice", Duration::from_millis(200), Duration::from_millis(1300));
+        let said = hang("notice", "hang", Duration::from_millis(200), Duration::from_millis(1300));
         assert!((5..=6).contains(&said.len()), "{said:?}");
         for (k, text) in said.iter().enumerate() {
             let seconds: f64 = text.split("has run for ").nth(1).and_then(|rest| rest.split(" s,").next()).unwrap().parse().unwrap();
@@ -308,7 +453,91 @@ mod tests {
         }
 
         // a run ended before its first period is never reported
-        assert!(hang("no-notice", Duration::from_secs(30), Duration::from_millis(300)).is_empty());
+        assert!(hang("no-notice", "hang", Duration::from_secs(30), Duration::from_millis(300)).is_empty());
+    }
+
+    #[test]
+    fn an_ended_run_takes_the_children_of_its_program_along() {
+        // the stand-in waits for a sleep that it started, and both must go
+        assert!(hang("fork", "fork", Duration::from_secs(30), Duration::from_millis(500)).is_empty());
+    }
+
+    #[test]
+    fn a_finished_run_leaves_no_process_behind() {
+        let stop = AtomicBool::new(false);
+        let say = |text: &str| panic!("unexpected notice {text}");
+        let watch = Watch { label: "stray", stop: &stop, notice: NOTICE, say: &say };
+        let folder = folder("stray");
+        let stdout = batch(stand_in("stray"), "* deck\n", &folder, &watch).unwrap();
+        println!("stray: {:?}", stdout);
+        assert!(cleared(&folder), "the sleep that the stand-in left outlived its run");
+    }
+
+    /// A program in `folder` that prints `text` to `--version` and exits with `code`.
+    fn program(folder: &Path, name: &str, text: &str, code: i32) -> PathBuf {
+        let path = folder.join(name);
+        std::fs::write(&path, format!("#!/bin/sh\nprintf '{text}'\nexit {code}\n")).unwrap();
+        std::fs::set_permissions(&path, std::fs::Permissions::from_mode(0o755)).unwrap();
+        path
+    }
+
+    #[test]
+    fn the_first_executable_on_path_is_found() {
+        let root = folder("locate");
+        let (plain, empty, tools) = (root.join("plain"), root.join("empty"), root.join("tools"));
+        for folder in [&plain, &empty, &tools] {
+            std::fs::create_dir_all(folder).unwrap();
+        }
+        std::fs::write(plain.join("ngspice"), "not a program\n").unwrap();
+        std::fs::create_dir_all(empty.join("ngspice")).unwrap();
+        let found = program(&tools, "ngspice", "ngspice-45\n", 0);
+        let path = std::env::join_paths([&plain, &empty, &tools]).unwrap();
+        assert_eq!(locate("ngspice", &path).unwrap(), found);
+        let path = std::env::join_paths([&plain, &empty]).unwrap();
+        let error = locate("ngspice", &path).unwrap_err().to_string();
+        assert_eq!(error, "ngspice is not on PATH");
+        assert!(locate("ngspice", OsStr::new("")).is_err());
+    }
+
+    #[test]
+    fn the_identity_follows_the_version_size_and_time_of_the_program() {
+        let root = folder("identify");
+        std::fs::create_dir_all(&root).unwrap();
+        let banner = "******\n** ngspice-45 : Circuit level simulation program\n** Compiled with KLU\n";
+        let first = identify(&program(&root, "first", banner, 0)).unwrap();
+        println!("identity: {:?}", first.identity);
+        assert!(first.identity.starts_with("ngspice-45 : Circuit level simulation program\n"), "{}", first.identity);
+        assert_eq!(identify(&root.join("first")).unwrap(), first);
+
+        // the same text in another file of the same size and time is the same simulator
+        let copy = program(&root, "copy", banner, 0);
+        let time = std::fs::metadata(root.join("first")).unwrap().modified().unwrap();
+        File::options().write(true).open(&copy).unwrap().set_modified(time).unwrap();
+        assert_eq!(identify(&copy).unwrap().identity, first.identity);
+
+        // another version line, another size, another time, each alone
+        let other = program(&root, "other", &banner.replace("ngspice-45", "ngspice-44"), 0);
+        File::options().write(true).open(&other).unwrap().set_modified(time).unwrap();
+        let other = identify(&other).unwrap().identity;
+        println!("other version: {other:?}");
+        assert_ne!(other, first.identity);
+        let longer = program(&root, "longer", &format!("{banner}*\n"), 0);
+        File::options().write(true).open(&longer).unwrap().set_modified(time).unwrap();
+        let longer = identify(&longer).unwrap().identity;
+        println!("longer file: {longer:?}");
+        assert_ne!(longer, first.identity);
+        File::options().write(true).open(&copy).unwrap().set_modified(time + Duration::from_nanos(1000)).unwrap();
+        let later = identify(&copy).unwrap().identity;
+        println!("one microsecond later: {later:?}");
+        assert_ne!(later, first.identity);
+
+        // no line naming ngspice, a failed exit and a missing file fail
+        for (name, text, code) in [("silent", "", 0), ("other_tool", "Icarus Verilog 12\n", 0), ("failing", banner, 1)] {
+            let error = format!("{:#}", identify(&program(&root, name, text, code)).unwrap_err());
+            println!("{name}: {error}");
+            assert!(error.contains(&format!("{name} --version")), "{error}");
+        }
+        assert!(identify(&root.join("missing")).is_err());
     }
 
     #[test]

@@ -33,7 +33,7 @@ To run every test and the sign-off, as CI does:
 
 `--jobs N` sets the number of parallel ngspice runs of `char` and `lib` (default: every core), and `--char DIR` moves the characterisation results. The corners are tt and tt_dv20, tt_dv50 and tt_dv80, which are tt with every pMOS shifted by 20, 50 or 80 mV.
 
-Every command checks its inputs and its output paths before the first simulation, and an error names the file (and line, where there is one). A command that stops on a bad input leaves no output file and no new folder behind.
+Every command checks its inputs and its output paths before the first simulation, and an error names the file (and line, where there is one). A command that stops on a bad input leaves no output file and no new folder behind. Every output (library, Verilog model, result, report, histogram and netlist) is written to a temporary file in its own folder and then renamed over the path, so a full disk or a stop leaves the old file or none, never a cut one.
 
 ### Libraries of a corner
 
