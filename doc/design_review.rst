@@ -387,3 +387,38 @@ A review of the libraries found the cases E1, K1 and M1. One reviewer then read 
      - low
      - None yet. The move is under a tenth of the 2 ps bound, and a finer ceiling would make every large-load point dearer. It stands on ``signoff/pending`` as ``step:sky130_fd_sc_hd__nand3_1``.
      - ``halving_the_step_at_slow_slews_and_middle_loads_is_listed_where_it_moves`` in ``tests/char_checks.rs``, which fails when the move exceeds 0.1 ps without the row, or stays under it with the row.
+
+Input probes of the library review
+----------------------------------
+
+The review of the library also fed the commands bad netlists, facts and numbers. In the cases below jostle went on to simulate, or printed a result, and then failed on a later symptom or not at all, so its message did not name the cause.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q6
+     - A domino netlist whose precharge fact was missing or misspelt (``* jostel``, ``* Jostle``) was read as a static cell, benched as one, and failed only after minutes with points that did not settle.
+     - high
+     - A comment whose first word is a near miss of ``jostle`` is refused with its file and line. A near miss is the word in other case, or with one letter missing, wrong or added, or two neighbouring letters swapped, and a word that goes on past the whole of ``jostle`` (``jostles``) is not one. A cell without a precharge fact is refused, naming the precharge pMOS and its line, when its devices hold a domino stage. That is a pMOS from VPWR to an inner node whose gate also gates an nMOS on a path of nMOS from that node to VGND, where another nMOS of the path is gated by a net that drives no pMOS of the node's pull-up, which a static inverter such as the one inside buf_1 never has.
+     - ``a_near_miss_of_the_fact_mark_is_refused`` and ``a_domino_stage_without_its_precharge_line_is_refused`` in ``src/char/cell.rs``, ``a_footed_stage_is_found_by_connection``, ``near_shapes_are_no_domino_stage`` and ``no_kit_cell_of_the_libraries_is_a_domino_stage`` in ``src/char/topology.rs`` (inv_1, nand2_1, buf_1, nand3_1, o21ai_2, mux2i_1, xnor2_1, clkinv_8, ebufn_2, inv_16 and every other subcircuit of the kit netlist), and the ``char_domino_`` cases of ``tests/cases/bad/cases.tsv``.
+   * - Q7
+     - ``jostle lib --cells FILE.spice`` looked for the saved result at ``--char``, corner and the netlist path as given, plus ``.json``, which for an absolute path is beside the netlist. ``char`` saves it under ``--char`` by the subcircuit name, so the cell was characterised again on every call.
+     - medium
+     - ``lib`` reads every netlist first and looks for a result under ``--char`` by the subcircuit name, as for a named cell. The ``jostle char`` command that it gives for a stale result names the file, and a cell given twice, once by name and once by file, is refused.
+     - ``the_result_of_a_netlist_file_is_found_under_char`` in ``tests/corner_libraries.rs``, and the cases ``lib_file_cell_result_under_char`` and ``lib_file_and_name_of_one_cell`` of ``tests/cases/bad/cases.tsv``.
+   * - Q8
+     - A W or L of zero or below and an input port that gates no device were reported as points that did not settle. An inverted three-state condition printed the capacitance of the output with the driver off and then failed as a hold switch that did not hold.
+     - medium
+     - The netlist reader refuses a W or L written as a number that is not above zero, naming the device and line. An input that drives no transistor gate is refused with its pin line. Each three-state output is evaluated at switch level in every input state before any bench, and must be off where its condition holds and driven to its function elsewhere. An inverted condition is named as such, and an output whose level the switches cannot settle is refused.
+     - ``device_lines_must_name_kit_devices`` in ``src/spice/netlist.rs``, ``device_faults_are_named_before_any_bench`` in ``src/char/cell.rs``, ``an_input_that_gates_nothing_is_named``, ``switch_levels_of_a_three_state_buffer`` and ``a_three_state_condition_must_match_the_devices`` in ``src/char/topology.rs``, and the cases ``char_zero_width``, ``netlist_negative_length``, ``char_floating_input`` and ``char_inverted_three_state`` of ``tests/cases/bad/cases.tsv``.
+   * - Q9
+     - ``jostle dvth --t 1e300`` printed 3.5e48 mV, and ``--years 1e302`` said that the stress time must be at least 0 s.
+     - low
+     - A shift above 1 V is refused as outside the model, and a lifetime whose time in seconds overflows is named as infinite.
+     - ``a_shift_above_one_volt_is_outside_the_model`` and ``an_infinite_time_is_named`` in ``src/nbti.rs``, and the ``dvth_`` cases of ``tests/cases/bad/cases.tsv``.

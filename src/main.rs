@@ -356,9 +356,20 @@ fn run(cli: Cli) -> Result<()> {
                 None => kit::KIT_CELLS.iter().chain(&kit::OWN_CELLS).map(|c| c.to_string()).collect(),
             };
 
+            // read every netlist, so that the result of a file is looked up by its subcircuit name
+            let mut read: Vec<(&String, char::cell::Cell)> = Vec::new();
+            for given in &cells {
+                let source = cell_source(given, &fresh)?;
+                if let Some((first, _)) = read.iter().find(|(_, other)| other.name() == source.name()) {
+                    bail!("--cells gives cell {} twice, as {first} and as {given}", source.name());
+                }
+                read.push((given, source));
+            }
+
             // read the saved results; a missing one is characterised below
             let mut saved: Vec<Option<char::CellResult>> = Vec::new();
-            for cell in &cells {
+            for (given, source) in &read {
+                let cell = source.name();
                 let path = char::result_path(&char_dir, &fresh.name, cell);
                 match std::fs::symlink_metadata(&path) {
                     Err(error) if error.kind() == std::io::ErrorKind::NotFound => {
@@ -369,10 +380,10 @@ fn run(cli: Cli) -> Result<()> {
                     Ok(_) => {}
                 }
                 let result = char::load_result(&path)?;
-                if result.cell != *cell || result.corner != fresh.name {
+                if result.cell != cell || result.corner != fresh.name {
                     bail!("{} holds {} at corner {}, not {cell} at {}", path.display(), result.cell, result.corner, fresh.name);
                 }
-                let mut again = format!("jostle char {cell} --dvth {LIBRARY_SHIFTS}");
+                let mut again = format!("jostle char {given} --dvth {LIBRARY_SHIFTS}");
                 if fresh.name != "tt" {
                     again += &format!(" --corner {}", fresh.name);
                 }
@@ -384,19 +395,14 @@ fn run(cli: Cli) -> Result<()> {
                     bail!("{} holds {cell} at the shifts {} V, not at every shift of the libraries ({LIBRARY_SHIFTS} V); run `{again}` to characterise it again", path.display(), held.join(","));
                 }
                 result.check().with_context(|| format!("{} is not a whole characterisation result", path.display()))?;
-                if result.netlist != char::netlist_key(&cell_source(cell, &fresh)?.subckt) {
+                if result.netlist != char::netlist_key(&source.subckt) {
                     bail!("{} was not characterised from the netlist of {cell} as it is now; run `{again}` to characterise it again", path.display());
                 }
                 saved.push(Some(result));
             }
 
-            // read the netlists to characterise and check every output, before any run
-            let mut sources = Vec::new();
-            for (cell, result) in cells.iter().zip(&saved) {
-                if result.is_none() {
-                    sources.push(cell_source(cell, &fresh)?);
-                }
-            }
+            // check every output before any run
+            let sources: Vec<char::cell::Cell> = read.into_iter().zip(&saved).filter(|(_, result)| result.is_none()).map(|((_, source), _)| source).collect();
             output::check_file(&output)?;
             let verilog = output.parent().unwrap_or(Path::new(".")).join("verilog");
             output::check_folder(&verilog)?;

@@ -255,3 +255,42 @@ fn a_result_of_another_netlist_is_refused() {
     assert!(!path.exists() && !root.join("lib").exists(), "nothing may be written");
     std::fs::remove_dir_all(&root).unwrap();
 }
+
+#[test]
+fn the_result_of_a_netlist_file_is_found_under_char() {
+    let root = folder("file");
+    let char_dir = root.join("char");
+    std::fs::create_dir_all(char_dir.join("tt")).unwrap();
+    let renamed = "tests/cases/nand3_renamed.spice";
+    let corner = jostle::kit::corner("tt").unwrap();
+
+    // save the renamed nand3_1 under its subcircuit name, as `jostle char FILE` does
+    let copy = jostle::char::cell::from_file(Path::new(renamed), &corner).unwrap();
+    let mut saved = result("sky130_fd_sc_hd__nand3_1", &["A", "B", "C"], "(!A) | (!B) | (!C)", &[0.0, 0.02, 0.05, 0.08], Vec::new());
+    saved.cell = copy.name().to_string();
+    saved.netlist = jostle::char::netlist_key(&copy.subckt);
+    std::fs::write(char_dir.join("tt/jostle_nand3_copy.json"), serde_json::to_string_pretty(&saved).unwrap()).unwrap();
+
+    // expect the library from the saved result, with no run and nothing beside the netlist
+    let path = root.join("lib/jostle_tt_dv0mV.lib");
+    let (path_text, char_text) = (path.display().to_string(), char_dir.display().to_string());
+    let output = jostle(&["lib", "--corner", "tt", "--dvth", "0", "-o", &path_text, "--cells", renamed, "--char", &char_text]);
+    assert!(output.status.success(), "lib of a netlist file failed");
+    assert_eq!(read_library(&path).unwrap().inputs.keys().collect::<Vec<_>>(), ["jostle_nand3_copy"]);
+    assert!(std::fs::read_to_string(&path).unwrap().contains(&format!("Command: jostle lib --corner tt --dvth 0 -o {path_text} --cells {renamed} --char {char_text}\n")));
+    assert!(!Path::new("tests/cases/nand3_renamed.spice.json").exists());
+    assert!(!char_dir.join("tt/tests").exists());
+
+    // an edited copy of the file is refused with the command that names the file
+    let edited = root.join("nand3_renamed.spice");
+    let text = std::fs::read_to_string(renamed).unwrap().replace("X3 a_193_47# A Y VNB sky130_fd_pr__nfet_01v8 w=650000u", "X3 a_193_47# A Y VNB sky130_fd_pr__nfet_01v8 w=1.3e+06u");
+    std::fs::write(&edited, text).unwrap();
+    let edited_text = edited.display().to_string();
+    let other = root.join("other/jostle_tt_dv0mV.lib");
+    let output = jostle(&["lib", "--corner", "tt", "--dvth", "0", "-o", &other.display().to_string(), "--cells", &edited_text, "--char", &char_text]);
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert!(!output.status.success());
+    assert!(stderr.contains(&format!("run `jostle char {edited_text} --dvth 0,0.02,0.05,0.08 --char {char_text}`")), "{stderr}");
+    assert!(!root.join("other").exists(), "nothing may be written");
+    std::fs::remove_dir_all(&root).unwrap();
+}

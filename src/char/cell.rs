@@ -1,6 +1,6 @@
 // Cells to characterise
 
-use super::largest_load;
+use super::{largest_load, topology};
 use crate::kit::{self, Corner};
 use crate::liberty::kit::{self as kitlib, KitCell};
 use crate::liberty::verilog::parse_function;
@@ -83,9 +83,44 @@ pub fn from_text(text: &str, path: &Path, corner: &Corner) -> Result<Cell> {
         }
         return kit_cell(subckt, corner, &file);
     }
-    let (facts, largest, clock) = file_facts(&subckt, &facts, &file)?;
+    let (cell_facts, largest, clock) = file_facts(&subckt, &facts, &file)?;
+    let place = |pin: &str| {
+        let line = facts.iter().find(|(_, fact)| matches!(fact, Fact::Input(name) | Fact::Output { pin: name, .. } if name == pin));
+        line.map(|(line, _)| format!("{file}:{line}")).unwrap_or_else(|| file.clone())
+    };
+    check_devices(&subckt, &cell_facts, clock.is_some(), &file, place)?;
     let precharge = clock.map(|clock| dynamic_node(&subckt, &clock, &file).map(|node| Precharge { clock, node })).transpose()?;
-    Ok(Cell { subckt, facts, largest_load: largest, precharge })
+    Ok(Cell { subckt, facts: cell_facts, largest_load: largest, precharge })
+}
+
+/// Check the facts against the devices before any bench: every input gates
+/// a transistor, each three-state output is off exactly where its condition
+/// holds, and a cell without a precharge fact has no domino stage. `place`
+/// gives the file and line of a pin's fact.
+fn check_devices(subckt: &Subckt, facts: &KitCell, precharged: bool, file: &str, place: impl Fn(&str) -> String) -> Result<()> {
+    let name = &subckt.name;
+    topology::check_inputs(subckt, &facts.inputs).map_err(|(pin, message)| anyhow!("{}: {message}", place(&pin)))?;
+
+    // check each three-state output at switch level
+    for (pin, condition) in &facts.three_state {
+        let function = facts.outputs.iter().find(|(output, _)| output == pin).map(|(_, function)| function).with_context(|| format!("{file}: three-state pin {pin} of {name} is not an output"))?;
+        topology::check_three_state(subckt, &facts.inputs, pin, function, condition).with_context(|| place(pin))?;
+    }
+
+    // refuse a domino stage without its precharge fact
+    if !precharged && let Some(stage) = topology::domino_stage(subckt).with_context(|| format!("{file}: {name}"))? {
+        bail!(
+            "{file}:{}: {name} has a domino stage, {} precharging {} while {} is low and {} with {} discharging it, but no `* {MARK} precharge \"!{}\"` line, so it would be benched as a static cell",
+            stage.line,
+            stage.precharge,
+            stage.node,
+            stage.clock,
+            stage.foot,
+            stage.evaluate,
+            stage.clock
+        );
+    }
+    Ok(())
 }
 
 fn kit_cell(subckt: Subckt, corner: &Corner, file: &str) -> Result<Cell> {
@@ -98,6 +133,7 @@ fn kit_cell(subckt: Subckt, corner: &Corner, file: &str) -> Result<Cell> {
     if let Some(port) = subckt.ports.iter().find(|port| power_type(port).is_none() && !pins.contains(port)) {
         bail!("{file}: port {port} of {} is no pin of the kit cell", subckt.name);
     }
+    check_devices(&subckt, &facts, false, file, |_| file.to_string())?;
     let largest_load = largest_load(&liberty, &subckt.name)?;
     Ok(Cell { subckt, facts, largest_load, precharge: None })
 }
@@ -193,17 +229,49 @@ fn fact(body: &str) -> std::result::Result<Fact, String> {
     }
 }
 
-/// Every `* jostle ...` comment line of the file, with its line number.
+/// Whether the first word of a comment is a slip of the fact mark: the mark
+/// in other case, or with one letter missing, wrong or added, or two
+/// neighbouring letters swapped. A word that goes on past the whole mark
+/// (jostles, jostle_tt_dv50mV) is another word.
+pub fn near_miss(word: &str) -> bool {
+    let lower = word.to_ascii_lowercase();
+    if word == MARK || (lower.starts_with(MARK) && lower != MARK) {
+        return false;
+    }
+    let (given, mark): (Vec<char>, Vec<char>) = (lower.chars().collect(), MARK.chars().collect());
+    let (short, long) = if given.len() <= mark.len() { (&given, &mark) } else { (&mark, &given) };
+    match long.len() - short.len() {
+        0 => {
+            let differ: Vec<usize> = (0..long.len()).filter(|&k| short[k] != long[k]).collect();
+            match differ.as_slice() {
+                [] | [_] => true,
+                [first, second] => *second == first + 1 && short[*first] == long[*second] && short[*second] == long[*first],
+                _ => false,
+            }
+        }
+        1 => (0..long.len()).any(|skip| long.iter().enumerate().filter(|(k, _)| *k != skip).map(|(_, c)| c).eq(short.iter())),
+        _ => false,
+    }
+}
+
+/// Every `* jostle ...` comment line of the file, with its line number. A
+/// comment that begins with a near miss of the mark is refused, because a
+/// misspelt fact would otherwise be dropped without a word.
 fn fact_lines(text: &str, file: &str) -> Result<Vec<(usize, Fact)>> {
     let mut found = Vec::new();
     for (index, raw) in text.lines().enumerate() {
+        let line = index + 1;
         let Some(comment) = raw.trim_start().strip_prefix('*') else { continue };
         let comment = comment.trim_start();
+        if let Some(first) = comment.split_whitespace().next()
+            && near_miss(first)
+        {
+            bail!("{file}:{line}: the comment begins with {first:?}, which is close to the fact mark; begin a fact line with `* {MARK}`, or a free comment with another word");
+        }
         let Some(body) = comment.strip_prefix(MARK) else { continue };
         if !(body.is_empty() || body.starts_with(char::is_whitespace)) {
             continue;
         }
-        let line = index + 1;
         found.push((line, fact(body).map_err(|message| anyhow!("{file}:{line}: {message}"))?));
     }
     Ok(found)
@@ -366,6 +434,20 @@ mod tests {
     const BODY: &str = ".subckt mux_cell A B S VGND VNB VPB VPWR Y\n\
         X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n\
         X1 Y B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u\n\
+        Xs VGND S Y VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n\
+        .ends\n";
+
+    /// Y follows A while S is high and is off while S is low; B gates a spare nMOS.
+    const THREE_STATE: &str = ".subckt mux_cell A B S VGND VNB VPB VPWR Y\n\
+        Xsn sb S VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u\n\
+        Xsp sb S VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=640000u l=150000u\n\
+        Xan an A VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u\n\
+        Xap an A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=640000u l=150000u\n\
+        Xup up sb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u\n\
+        Xpy Y an up VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u\n\
+        Xny Y an down VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n\
+        Xdown down S VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n\
+        Xb spare B VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u\n\
         .ends\n";
 
     const FACTS: &str = "* A cell for the fact tests\n\
@@ -402,7 +484,7 @@ mod tests {
         assert_eq!(pg, [("VGND", "primary_ground"), ("VNB", "pwell"), ("VPB", "nwell"), ("VPWR", "primary_power")]);
 
         // accept facts after the subcircuit and a three-state output
-        let late = format!("{BODY}{}", FACTS.replace("\"(A&!S) | (B&S)\"", "\"A\" three_state \"!S\""));
+        let late = format!("{THREE_STATE}{}", FACTS.replace("\"(A&!S) | (B&S)\"", "\"A\" three_state \"!S\""));
         let cell = read(&late).unwrap();
         assert_eq!(cell.facts.three_state, [("Y".to_string(), "!S".to_string())]);
     }
@@ -551,6 +633,81 @@ mod tests {
     }
 
     #[test]
+    fn a_near_miss_of_the_fact_mark_is_refused() {
+        let slips = [
+            ("* jostle pin A input", "* jostel pin A input", "\"jostel\""),
+            ("* jostle pin A input", "* Jostle pin A input", "\"Jostle\""),
+            ("* jostle pin A input", "* JOSTLE pin A input", "\"JOSTLE\""),
+            ("* jostle pin A input", "* Jostel pin A input", "\"Jostel\""),
+            ("* jostle pin A input", "*jostl pin A input", "\"jostl\""),
+            ("* jostle pin A input", "* ostle pin A input", "\"ostle\""),
+            ("* jostle pin A input", "* jostla pin A input", "\"jostla\""),
+            ("* jostle pin A input", "* josttle pin A input", "\"josttle\""),
+            ("* jostle pin A input", "* ojstle pin A input", "\"ojstle\""),
+        ];
+        for (from, to, word) in slips {
+            let message = error(&format!("{}{BODY}", FACTS.replacen(from, to, 1)));
+            println!("{to:?}: {message}");
+            assert!(message.starts_with(&format!("cases/mux_cell.spice:2: the comment begins with {word}, which is close to the fact mark")), "{to:?} gave {message:?}");
+        }
+
+        // two slips, or a word that goes on past the mark, is another word
+        for free in ["jotsel", "hostel", "jostling", "jostles", "Jostled", "jostle_tt_dv50mV", "jo", "JOSTLER"] {
+            assert!(!near_miss(free), "{free}");
+            let text = format!("* {free} and more\n{FACTS}{BODY}");
+            assert_eq!(read(&text).unwrap().facts.inputs, ["A", "B", "S"], "{free}");
+        }
+        for slip in ["jostel", "Jostle", "jostl", "jstle", "jostlf", "josstle", "jjostle", "ojstle"] {
+            assert!(near_miss(slip), "{slip}");
+        }
+        assert!(!near_miss("jostle"));
+    }
+
+    #[test]
+    fn device_faults_are_named_before_any_bench() {
+        // an input that gates no transistor names its pin line
+        let floating = BODY.replace("Xs VGND S Y", "Xs VGND A Y");
+        let message = error(&format!("{FACTS}{floating}"));
+        println!("{message}");
+        assert!(message.starts_with("cases/mux_cell.spice:4: input S of mux_cell is floating"), "{message}");
+        let channel_only = BODY.replace("Xs VGND S Y", "Xs S A Y");
+        let message = error(&format!("{FACTS}{channel_only}"));
+        assert!(message.starts_with("cases/mux_cell.spice:4: input S of mux_cell gates no transistor (it reaches only Xs)"), "{message}");
+
+        // an inverted or misplaced three-state condition names the output line
+        let facts = |condition: &str| FACTS.replace("\"(A&!S) | (B&S)\"", &format!("\"A\" three_state \"{condition}\""));
+        read(&format!("{}{THREE_STATE}", facts("!S"))).unwrap();
+        let message = error(&format!("{}{THREE_STATE}", facts("S")));
+        println!("{message}");
+        assert!(message.starts_with("cases/mux_cell.spice:5: the three_state condition \"S\" of Y is inverted"), "{message}");
+        let message = error(&format!("{}{THREE_STATE}", facts("!S&!B")));
+        assert!(message.contains("Y is off at A=0 B=1 S=0, where its three_state condition \"!S&!B\" is false"), "{message}");
+    }
+
+    #[test]
+    fn a_domino_stage_without_its_precharge_line_is_refused() {
+        let message = format!("{:#}", domino(&DOMINO.replace("* jostle precharge \"!CLK\"\n", "")).unwrap_err());
+        println!("{message}");
+        assert!(message.starts_with("cases/or2_cell.spice:8: or2_cell has a domino stage, Xpre precharging node while CLK is low and Xfoot with Xa discharging it, but no `* jostle precharge \"!CLK\"` line"), "{message}");
+
+        // a misspelt line is caught as a near miss first
+        for slip in ["jostel", "Jostle"] {
+            let message = format!("{:#}", domino(&DOMINO.replace("* jostle precharge", &format!("* {slip} precharge"))).unwrap_err());
+            assert!(message.starts_with(&format!("cases/or2_cell.spice:7: the comment begins with \"{slip}\"")), "{message}");
+        }
+
+        // the written cells and every kit cell of the libraries read
+        for name in ["domino_or4", "domino_or8"] {
+            assert!(named(name, &tt()).unwrap().precharge.is_some(), "{name}");
+        }
+        for name in ["inv_1", "nand2_1", "buf_1", "nand3_1", "o21ai_2", "mux2i_1", "xnor2_1", "clkinv_8", "ebufn_2", "inv_16"] {
+            let cell = named(&format!("sky130_fd_sc_hd__{name}"), &tt()).unwrap();
+            println!("{}: inputs {:?}, three-state {:?}", cell.name(), cell.facts.inputs, cell.facts.three_state);
+            assert!(cell.precharge.is_none());
+        }
+    }
+
+    #[test]
     fn subcircuit_is_the_only_one_or_the_one_named_like_the_file() {
         let other = ".subckt helper P Q\nR0 P Q 1k\n.ends\n";
         let cell = read(&format!("{FACTS}{other}{BODY}")).unwrap();
@@ -569,7 +726,7 @@ mod tests {
     fn instances_of_other_subcircuits_are_refused() {
         let nested = BODY.replace(".ends", "X2 Y S VGND VNB VPB VPWR sky130_fd_sc_hd__inv_1\n.ends");
         let message = error(&format!("{FACTS}{nested}"));
-        assert!(message.starts_with("cases/mux_cell.spice:11: X2 instantiates sky130_fd_sc_hd__inv_1"), "{message}");
+        assert!(message.starts_with("cases/mux_cell.spice:12: X2 instantiates sky130_fd_sc_hd__inv_1"), "{message}");
     }
 
     #[test]

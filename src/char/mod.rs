@@ -5,6 +5,7 @@ pub mod entries;
 pub mod function;
 pub mod grid;
 pub mod measure;
+pub mod topology;
 pub mod unseen;
 
 use crate::kit::{self, Corner};

@@ -385,18 +385,25 @@ fn device(items: &[Item], line: usize) -> std::result::Result<Device, String> {
 }
 
 /// Refuse, inside a subcircuit, a MOSFET element, an instance whose model is
-/// no name, or looks like a kit device but is none, and a kit device
-/// parameter that is not a number or an expression.
+/// no name, or looks like a kit device but is none, a kit device parameter
+/// that is not a number or an expression, and a width or length written as a
+/// number that is not above zero.
 fn kit_device(device: &Device) -> std::result::Result<(), String> {
     let name = &device.name;
     let model = &device.model;
     let is_name = model.starts_with(|c: char| c.is_ascii_alphabetic() || c == '_') && model.chars().all(|c| c.is_ascii_alphanumeric() || matches!(c, '_' | '.' | '-'));
     match name.chars().next().map(|c| c.to_ascii_lowercase()) {
         Some('m') => Err(format!("{name} is a MOSFET element, but kit transistors are subcircuits, so write it as an X line")),
-        Some('x') if kit::device(model).is_some() => match device.params.iter().find(|(_, value)| !number_or_expression(value)) {
-            Some((key, value)) => Err(format!("{name}: parameter {key}={value} is not a number")),
-            None => Ok(()),
-        },
+        Some('x') if kit::device(model).is_some() => {
+            if let Some((key, value)) = device.params.iter().find(|(_, value)| !number_or_expression(value)) {
+                return Err(format!("{name}: parameter {key}={value} is not a number"));
+            }
+            let size = |(key, _): &&(String, String)| key.eq_ignore_ascii_case("w") || key.eq_ignore_ascii_case("l");
+            match device.params.iter().filter(size).find(|(_, value)| mantissa(value).is_some_and(|number| number <= 0.0)) {
+                Some((key, value)) => Err(format!("{name}: {key}={value} is not above zero, so {model} has no channel to simulate")),
+                None => Ok(()),
+            }
+        }
         Some('x') if !is_name => Err(format!("cannot read the model {model:?} of {name}")),
         Some('x') if model.to_ascii_lowercase().starts_with("sky130_fd_pr__") => Err(format!("{name} instantiates {model}, which is not a device of {}", kit::KIT)),
         _ => Ok(()),
@@ -436,6 +443,15 @@ fn number_or_expression(text: &str) -> bool {
         }
     }
     rest.chars().all(|c| c.is_ascii_alphabetic())
+}
+
+/// Value of a plain SPICE number without its scale, which keeps its sign;
+/// None for an expression.
+fn mantissa(text: &str) -> Option<f64> {
+    if text.starts_with(['{', '\'']) || !number_or_expression(text) {
+        return None;
+    }
+    text.trim_end_matches(|c: char| c.is_ascii_alphabetic()).parse().ok()
 }
 
 fn node_words(items: &[Item], count: usize) -> Option<Vec<String>> {
@@ -560,6 +576,11 @@ mod tests {
             (".subckt c A Y\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=abc l=0.15\n.ends\n", 2, "parameter w=abc is not a number"),
             (".subckt c A Y\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=1,5 l=0.15\n.ends\n", 2, "parameter w=1,5 is not a number"),
             (".subckt c A Y\nM0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n", 2, "M0 is a MOSFET element"),
+            (".subckt c A Y\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0 l=0.15\n.ends\n", 2, "X0: w=0 is not above zero"),
+            (".subckt c A Y\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.0e+00u l=0.15\n.ends\n", 2, "X0: w=0.0e+00u is not above zero"),
+            (".subckt c A Y\n\nX1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=-1e+06u l=150000u\n.ends\n", 3, "X1: W=-1e+06u is not above zero"),
+            (".subckt c A Y\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=-150000u\n.ends\n", 2, "X0: l=-150000u is not above zero"),
+            (".subckt c A Y\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u L=0u\n.ends\n", 2, "X0: L=0u is not above zero"),
         ];
         for (text, line, words) in cases {
             let message = error(text);
@@ -573,6 +594,13 @@ mod tests {
         assert_eq!(parse(good, "case.spice").unwrap()[0].devices[0].params.len(), 4);
         for (value, number) in [("650000u", true), ("-1.5e-3", true), ("0.15", true), (".5", true), ("1.2.3", false), ("u", false), ("", false), ("1e+", false)] {
             assert_eq!(number_or_expression(value), number, "{value:?}");
+        }
+
+        // the least width above zero reads, and an expression is left to ngspice
+        let least = ".subckt c A Y\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=1e-300u l={-1}\n.ends\n";
+        assert_eq!(parse(least, "case.spice").unwrap()[0].devices.len(), 1);
+        for (value, number) in [("650000u", Some(650000.0)), ("1e+06u", Some(1e6)), ("-0.15", Some(-0.15)), ("2meg", Some(2.0)), ("{w}", None), ("'-1'", None), ("wide", None)] {
+            assert_eq!(mantissa(value), number, "{value:?}");
         }
 
         // an instance of another subcircuit reads, but is not flat

@@ -22,7 +22,7 @@ To run every test and the sign-off, as CI does:
 
 | command | result |
 |---|---|
-| `jostle dvth --alpha 0.5 --t 1e8` | threshold shift for a stress probability and a time in seconds (`--years Y` also works) |
+| `jostle dvth --alpha 0.5 --t 1e8` | threshold shift for a stress probability and a time in seconds (`--years Y` also works), refused above 1 V as outside the model |
 | `jostle netlist --corner tt_dv50` | aged netlists in `build/netlists/CORNER/CELL.sp`, with no simulation; cells can be named or given as netlist files |
 | `jostle char sky130_fd_sc_hd__nand3_1 --grid slew,load --dvth 0,0.02,0.05,0.08` | characterisation results in `out/char/CORNER/CELL.json` |
 | `jostle char FILE.spice` | the same for the subcircuit of a netlist file (see Cell netlists) |
@@ -45,7 +45,7 @@ The cells built so far are domino_or8, domino_or4, sky130_fd_sc_hd__nand3_1, __o
 
 ## Cell netlists
 
-When you give `jostle char` a file ending in `.spice` or `.sp`, it characterises the subcircuit in that file. If the file holds several subcircuits, the one named like the file without its extension is taken. The subcircuit must be flat, built from kit transistors only, with at least one pMOS, and the Liberty cell gets its name. The netlist reader refuses a device line that it cannot read, an X line whose model is not a device of the kit (a `sky130_fd_pr__` nfet or pfet of the tt model section, or the resistor and diode of the kit cells), a parameter of a kit device that is not a number, and an M line. The decks hold the netlist text, so an edited netlist is never answered from the run cache.
+When you give `jostle char` a file ending in `.spice` or `.sp`, it characterises the subcircuit in that file. If the file holds several subcircuits, the one named like the file without its extension is taken. The subcircuit must be flat, built from kit transistors only, with at least one pMOS, and the Liberty cell gets its name. The netlist reader refuses a device line that it cannot read, an X line whose model is not a device of the kit (a `sky130_fd_pr__` nfet or pfet of the tt model section, or the resistor and diode of the kit cells), a parameter of a kit device that is not a number, a W or L written as a number that is not above zero, and an M line. The decks hold the netlist text, so an edited netlist is never answered from the run cache.
 
 A subcircuit named like a kit cell takes its pins, functions, pg_pins and area from the kit Liberty and LEF, as a cell given by name does. Any other subcircuit needs fact lines, which are comment lines that begin with `* jostle` and can stand anywhere in the file.
 
@@ -59,7 +59,15 @@ A subcircuit named like a kit cell takes its pins, functions, pg_pins and area f
 
 Every port other than VPWR, VGND, VPB and VNB needs exactly one pin line, and a function can name input pins only. VPWR and VGND must be ports. These four ports become the pg_pins, of type primary_power, primary_ground, nwell and pwell. A fact line that is unknown, garbled or repeated, a missing fact, or a pin that is not a port stops jostle with the file and line. Other comment lines are ignored, and fact lines in a file of a kit cell are refused. `tests/cases/nand3_renamed.spice` is an example.
 
-A cell name that is not a kit cell, given to `char` or to `lib --cells`, is read from `cells/NAME.spice`.
+A comment whose first word is a near miss of `jostle` is refused with its file and line, because a misspelt fact would otherwise be dropped. A near miss is `jostle` in other case (`Jostle`), or with one letter missing (`jostl`), wrong (`jostla`) or added (`josttle`), or two neighbouring letters swapped (`jostel`). A word that goes on past the whole of `jostle`, such as `jostles`, is not a near miss.
+
+Before any simulation the facts are checked against the devices, for a kit cell as for a file:
+
+* Every input must drive the gate of a transistor. An input that no device reaches, or that reaches only a drain or source, is named with its pin line.
+* A three-state output is evaluated at switch level (an nMOS conducts with its gate high, a pMOS with its gate low) in every input state, for a cell of at most 12 inputs. It must be off wherever its condition holds and driven to its function elsewhere. An inverted condition is named as such, and an output whose level the switches cannot settle stops jostle too.
+* A cell with no precharge fact must hold no domino stage. A domino stage is a pMOS from VPWR to an inner node whose gate also gates an nMOS on a path of nMOS from that node to VGND, where another nMOS of that path is gated by a net that drives no pMOS of the node's pull-up. That last condition tells a domino stage from a static inverter such as the one inside buf_1. No subcircuit of the kit has such a stage.
+
+A cell name that is not a kit cell, given to `char` or to `lib --cells`, is read from `cells/NAME.spice`. `lib --cells` also takes netlist files, and looks for the result of a file under `--char` by its subcircuit name, where `char` saves it.
 
 ## Domino cells
 
