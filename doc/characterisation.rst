@@ -144,6 +144,8 @@ The scan of ``jostle char domino_or8 --jobs 6`` at commit f3e20a7 ran all 255 se
 
 With every input high, domino_or8 evaluates in 154.26 ps fresh, 5.96 ps slower than with three inputs high, so its three-high group matters more than domino_or4's. The states named in the table are the first of their class in the scan (IN0 alone, IN0 to IN2, and so on).
 
+The scan picks the extremes at one point only, and at other points they differ. ``cargo run --release --example domino_states domino_or8 6`` runs one state for each number of high inputs at every point of the kit's 7 x 7 grid and at 0.42 ns and 30 fF, fresh and at 80 mV, with each state's own drive. In its run on the domino_or8 netlist that the libraries of commit 9c2db48 were characterised from, the slowest evaluation was one input high at 62 of the 100 points and every input high at the other 38 (at 0.42 ns and 30 fF, for example), and the slowest precharge was every input high at all of them. Both states are characterised, so the default group, which holds the largest delay of the characterised states at each point, is the slowest state at every point of that run. The unseen check compares the default group with every number of high inputs at its own points as well. The fastest precharge was one input high at every point. The fastest evaluation was two, three, four or five inputs high, and the three-high group kept as the fastest was slower than the fastest state by up to 3.70 ps (at 1.5 ns and 38.4 fF, 80 mV), or 0.19 of the bound of 5% or 2 ps. At 0.42 ns and 30 fF two inputs high was the fastest, 0.64 ps fresh and 0.88 ps at 80 mV ahead of three. The fastest groups are therefore within the bound of the fastest state, not equal to it.
+
 Three-state cells
 -----------------
 

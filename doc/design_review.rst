@@ -462,3 +462,31 @@ The review of the library also fed the commands bad netlists, facts and numbers.
      - low
      - A shift above 1 V is refused as outside the model, and a lifetime whose time in seconds overflows is named as infinite.
      - ``a_shift_above_one_volt_is_outside_the_model`` and ``an_infinite_time_is_named`` in ``src/nbti.rs``, and the ``dvth_`` cases of ``tests/cases/bad/cases.tsv``.
+
+First command and documents of the library review
+--------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q10
+     - The README's first command characterised all eleven cells from nothing, about 10 hours on one core and 1.8 hours on six, with one line of output in the first 100 s.
+     - medium
+     - The README says that ``lib/`` holds the released libraries, gives a first command of one cell (``--cells sky130_fd_sc_hd__inv_1``), which took 73 s on six cores, and states that all eleven cells took about 60 minutes on 8 cores. The progress line counts cells and decks and estimates the time left (row Q5).
+     - The measured run of the first command from an empty ``out/``, and the benchmark in ``doc/characterisation.rst``.
+   * - Q11
+     - The domino netlists' header called the inv_16 input capacitance the load of the benches, but char sweeps its own load index, and only the sizing rules and audit use that figure.
+     - low
+     - ``jostle size`` writes the line as the load that the sizing rules and audit use, and both netlists were written again (their subcircuits, and so their results, are unchanged).
+     - The committed ``cells/domino_or4.spice`` and ``cells/domino_or8.spice``, and ``tests/domino.rs``.
+   * - Q12
+     - The characterisation guide named the slowest and fastest domino states from a scan at one point. At other points they differ: domino_or8 evaluation is slowest with every input high at 0.42 ns and 30 fF, and two inputs high is faster there than the three-high group kept as the fastest.
+     - low
+     - The guide gives, from a run over the kit grid fresh and at 80 mV, which states are slowest and fastest, that the default group holds the slowest at every point of that run, and that the kept fastest group is within 3.70 ps or 0.19 of the bound of the fastest state.
+     - ``cargo run --release --example domino_states domino_or8 6``, and the unseen stage, which compares the default clock group with every number of high inputs.

@@ -60,7 +60,7 @@ pub const EDGE_STEP: f64 = 2e-12;
 pub const WINDOW_FIXED: f64 = 1e-9;
 pub const WINDOW_PER_FARAD: f64 = 40e3;
 
-/// The cell whose pin A capacitance is the load of the benches.
+/// The cell whose pin A capacitance is the load of the sizing rules and of audit.
 pub const INVERTER: &str = "sky130_fd_sc_hd__inv_16";
 
 pub const CURRENTS_TEMPLATE: &str = include_str!("../templates/domino_currents.sp");
@@ -687,7 +687,7 @@ pub fn netlist_file(sizing: &Sizing, command: &str) -> String {
             percent(TOLERANCE)
         ),
         format!("*     (L is the grid value nearest the {:.6} um that bisection found in {} runs, and {width})", keeper.bisected, keeper.length_runs),
-        format!("*   input capacitance of {INVERTER} pin A, the load of the benches: rise {:.4} fF, fall {:.4} fF", sizing.inverter.0 * 1e15, sizing.inverter.1 * 1e15),
+        format!("*   input capacitance of {INVERTER} pin A, the load that the sizing rules and audit use (char sweeps its own load index): rise {:.4} fF, fall {:.4} fF", sizing.inverter.0 * 1e15, sizing.inverter.1 * 1e15),
         format!("*     (charge over each swing at {:.2} ns slew and 0.5 fF load)", char::PINCAP_SLEW * 1e9),
         format!(
             "*   max_capacitance {:.6} pF, set by the {}, whose slew reaches default_max_transition {:.4} ns",

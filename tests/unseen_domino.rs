@@ -55,7 +55,10 @@ fn unseen(root: &Path, libs: &Path) -> (Option<i32>, String) {
     let report = root.join("unseen/report.md");
     let run = root.join("unseen/run");
     let arguments = ["unseen", "--corner", "tt", "--libs", &libs.display().to_string(), "-o", &report.display().to_string(), "--run", &run.display().to_string()];
-    let output: Output = Command::new(env!("CARGO_BIN_EXE_jostle")).args(arguments).env("PATH", "").output().unwrap();
+    // a stand-in ngspice that fails its first deck, so that the deck is kept
+    let stand_in = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/fake_ngspice");
+    let path = format!("{}:/usr/bin:/bin", stand_in.display());
+    let output: Output = Command::new(env!("CARGO_BIN_EXE_jostle")).args(arguments).env("PATH", path).env("FAKE_NGSPICE", "exit1").output().unwrap();
     let stderr = String::from_utf8_lossy(&output.stderr).into_owned();
     println!("jostle {}: exit {:?}\n  stderr: {}", arguments.join(" "), output.status.code(), stderr.trim_end());
     (output.status.code(), stderr)
@@ -89,7 +92,7 @@ fn a_rise_only_domino_input_group_runs_on_the_precharged_bench() {
     let libs = libraries(&root, &["cell_rise", "rise_transition"]);
     let (code, stderr) = unseen(&root, &libs);
     assert_eq!(code, Some(1));
-    assert!(stderr.contains(&format!("{INPUT_GROUP} CLK&!IN1&!IN2&!IN3 at")) && stderr.contains("cannot start ngspice"), "{stderr}");
+    assert!(stderr.contains(&format!("{INPUT_GROUP} CLK&!IN1&!IN2&!IN3 at")) && stderr.contains("ngspice failed (exit status: 1)"), "{stderr}");
 
     // the kept deck is the domino input bench, with its clock and precharged node
     let failures = root.join("unseen/run/failures");

@@ -129,6 +129,6 @@ fn unedited_copies_pass_the_entry_check_and_reach_the_first_run() {
     let (code, stdout, stderr) = unseen(&root, &libs);
     assert!(stdout.contains("table entries lie within the bound of the quadratic through the other three shifts, the worst at 0."), "{stdout}");
     assert_eq!(code, Some(1));
-    assert!(stderr.contains("cannot start ngspice"), "{stderr}");
+    assert!(stderr.contains("ngspice is not on PATH"), "{stderr}");
     std::fs::remove_dir_all(&root).unwrap();
 }

@@ -6,13 +6,17 @@ A library is named after its corner and shift, so `jostle_tt_dv50mV` holds the t
 
 ## Quick start
 
-On a fresh machine with the tools below, set `PDK_ROOT` to the folder that holds sky130A, then build jostle and write an aged library:
+The released libraries are already in `lib/`: `jostle_tt_dv0mV.lib`, `jostle_tt_dv20mV.lib`, `jostle_tt_dv50mV.lib` and `jostle_tt_dv80mV.lib`, with the Verilog models of their cells in `lib/verilog/`. You can read them into OpenSTA or Yosys without running jostle.
+
+To characterise a cell yourself, set `PDK_ROOT` to the folder that holds sky130A, build jostle and write an aged library of one cell:
 
     export PDK_ROOT=/path/to/pdks
     cargo build --release --locked
-    target/release/jostle lib --corner tt --dvth 0.05 -o out/aged_tt_50mV.lib
+    target/release/jostle lib --corner tt --dvth 0.05 -o out/aged_tt_50mV.lib --cells sky130_fd_sc_hd__inv_1
 
-jostle stops when `PDK_ROOT` is not set, and it has no default. The first `lib` command characterises the cells into `out/char`, always at the shifts 0, 20, 50 and 80 mV so that the libraries share one table index, and later commands reuse those results. Verilog models of the cells are written to `out/verilog/`.
+This command characterised inv_1 from an empty `out/` in 73 s with six workers on six cores (5.3 minutes of one core). jostle stops when `PDK_ROOT` is not set, and it has no default. A `lib` command characterises the cells it needs into `out/char`, always at the shifts 0, 20, 50 and 80 mV so that the libraries share one table index, and later commands reuse those results. Verilog models of the cells are written to `out/verilog/`. While it runs, the progress line on standard error counts the cells done, the decks and points of the present round and the time left in that round.
+
+Without `--cells`, `lib` characterises all eleven cells. When the libraries of `lib/` were made, that took about 60 minutes on 8 cores: six cells took 3608 s on six cores, while the other five took 2236 s on the remaining two, about 7.3 hours of one core in all (see Benchmark in `doc/characterisation.rst`).
 
 To run every test and the sign-off, as CI does:
 
@@ -89,7 +93,7 @@ The fan-in can be 1 to 16. The subcircuit `domino_orN` has the ports CLK, IN0 to
 `jostle size` measures three things in ngspice at tt, 25 C and 1.8 V:
 
 * The keeper length is bisected at W = 0.42 um between 0.15 um and 1 um until the keeper's saturation current (|Vgs| = |Vds| = VDD) is 15% of the current of one input path, within 0.5%. The input path is one pull-down nMOS over the foot, with both gates and the dynamic node at VDD. The length is then moved to the nearest point of the kit's 5 nm manufacturing grid and the ratio is measured again. If it is no longer within 0.5% of 15%, the keeper width is searched on the same grid at that length, from 0.42 um (the narrowest bin of the hvt pMOS models) to 1 um, and the grid width nearest the target is taken. If no grid width comes within 0.5%, the command stops and names the nearest ratio it found.
-* The input capacitance of sky130_fd_sc_hd__inv_16 pin A, which is the load of the cell's own benches, is measured rise and fall by charge over the swing, as `jostle char` measures pin capacitance.
+* The input capacitance of sky130_fd_sc_hd__inv_16 pin A, which is the load of the sizing rules and of audit, is measured rise and fall by charge over the swing, as `jostle char` measures pin capacitance.
 * max_capacitance is the load at which the slower OUT edge reaches the header's default_max_transition (1.5 ns at tt) within 0.5%, with every pMOS shifted by 80 mV, the largest library shift. The load is bisected between 1 fF and 2 pF. The testbench (`templates/domino_edges.sp`) starts precharged with CLK low, raises CLK and then IN0 with the other inputs low, which gives the OUT rise of evaluation, and lowers CLK again, which gives the OUT fall of precharge. CLK and IN0 switch with a slew of 0.05 ns. OUT must stay low until IN0 rises and come within 1% of VDD of each rail before the next edge, or the command stops.
 
 A bisection whose target lies outside its bracket, or that is not within 0.5% after 40 halvings, stops the command. Every width and length of the cell must be on the 5 nm grid as written, and max_capacitance is bisected with the devices as written and measured again at the load as written.
