@@ -471,6 +471,6 @@ Benchmark
      - 2
      - 18556
 
-The sample stage (nand3_1 characterised afresh and written at 0 and 50 mV) took 789 s held to two cores while the other six characterised xnor2_1 and mux2i_1, or 0.085 s of one core a transient. In the clean-clone CI run at commit c64bb81, held to two cores, the stage took 1249 s for 25176 transients. In the clean-clone CI run of commit 6e6db48, held to two cores with nothing else running, the stage took 757 s, and in that of commit cdf45b3 761 s. Both are over the 12 minutes that the stage aims at. The stage is about 1430 s of work for one core (the user time of two runs of the same command), so two fully used cores need about 715 s, and the stage will fall clearly below 12 minutes only with fewer transients, not with a better spread of the decks: dealing the points over decks of 96 and starting the longest decks first gave the same tables and no shorter stage.
+The sample stage (nand3_1 characterised afresh and written at 0 and 50 mV) took 789 s held to two cores while the other six characterised xnor2_1 and mux2i_1, or 0.085 s of one core a transient. In the clean-clone CI run at commit c64bb81, held to two cores, the stage took 1249 s for 25176 transients. In the clean-clone CI run of commit 6e6db48, held to two cores with nothing else running, the stage took 757 s, and in that of commit cdf45b3 761 s. Both are over the 12 minutes that the stage aims at. The stage is about 1430 s of work for one core (the user time of two runs of the same command), so two fully used cores need about 715 s, and the stage will fall clearly below 12 minutes only with fewer transients, not with a better spread of the decks. Dealing the points over decks of up to 96, held to two cores, gave the same two libraries line for line and took 789 s, and starting the longest decks first was still in its last round after 740 s when it was stopped.
 
 Before this method, every edge ran for 0.3 ns + 1.5 ramps + 80 kohm times the load with the largest step at 10 ps, and the review's run of the README's quick start at commit a247367 spent 2097 s of its 3056 s on clkinv_8 at 0.57 s a transient. The step that follows the output edge brought clkinv_8 to 0.30 s a transient, and the alter decks and the new insertion to 6916 transients in 328 s with 6 workers.
