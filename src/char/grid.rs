@@ -30,14 +30,9 @@ pub fn load_index(largest: f64) -> Result<Vec<f64>> {
 
 /// Interval of `index` used for `x`; the first or last interval outside the range,
 /// which gives linear extrapolation as OpenSTA does.
-fn interval(index: &[f64], x: f64) -> usize {
+pub fn interval(index: &[f64], x: f64) -> usize {
     let last = index.len() - 2;
     (0..=last).find(|&k| x <= index[k + 1]).unwrap_or(last)
-}
-
-/// Interval of `index` that holds `x`, for a point inside the index.
-pub fn cell(index: &[f64], x: f64) -> usize {
-    interval(index, x)
 }
 
 /// Which axes to split for a miss of `ratio` times its limit, given the

@@ -434,8 +434,8 @@ impl ArcWork {
                         continue;
                     }
                     let (slew, load) = (sample.slew, sample.load);
-                    let i = grid::cell(&self.slews, slew);
-                    let j = grid::cell(&self.loads, load);
+                    let i = grid::interval(&self.slews, slew);
+                    let j = grid::interval(&self.loads, load);
                     let u = (slew - self.slews[i]) / (self.slews[i + 1] - self.slews[i]);
                     let v = (load - self.loads[j]) / (self.loads[j + 1] - self.loads[j]);
                     let fresh_run = pick(&sample.edges[0]);
