@@ -31,16 +31,19 @@ test:
 netlists:
 	@$(STAGE) netlist bash -ec 'for corner in $(CORNERS); do $(JOSTLE) netlist --corner $$corner; done'
 
-# Compare the committed libraries at unseen points with direct aged runs
+# Compare the committed libraries and their fits at unseen points with direct
+# aged runs, then fit the slides' single set over their own range
 unseen:
-	@$(STAGE) unseen $(JOSTLE) unseen --corner tt --libs lib -o build/unseen/report.md
+	@$(STAGE) unseen bash -ec '$(JOSTLE) unseen --corner tt --libs lib -o build/unseen/report.md; \
+		$(JOSTLE) single-fit --corner tt --libs lib -o build/single/report.md'
 
-# Rebuild the committed sample from fresh runs
+# Rebuild the committed sample from fresh runs; its fits must equal the committed ones
 sample:
 	@rm -rf build/sample
 	@$(STAGE) sample bash -ec 'for pair in 0:0 0.05:50; do \
 		$(JOSTLE) lib --corner tt --dvth $${pair%:*} -o build/sample/jostle_tt_dv$${pair#*:}mV.lib --cells $(SAMPLE_CELLS) --char build/char; \
-	done'
+	done; \
+	$(JOSTLE) same-fit build/sample/jostle_tt_fit.json lib/jostle_tt_fit.json'
 
 selftest:
 	@$(STAGE) selftest scripts/test_checks.sh

@@ -197,6 +197,34 @@ Before the grid was filled, one point of each table was compared with signoff's 
 
 signoff's own load differs from the load the tables are indexed by, so its arcs check finds the tables of Z faster than its runs at light loads by the delay that Z's own 3 fF adds. At 3.254 fF, A to Z fall takes 82.5 ps with 0.5 fF on Z and 97.4 ps with 3.254 fF. OpenSTA with the kit's library looks up 3.25 fF for a 0.5 fF port load on Z (``report_dcalc``), so a table indexed by the external load alone would time that net 15 ps slow. The project keeps the tables as OpenSTA reads them. The items of signoff that fail only for this reason stand on ``signoff/pending`` with a reason that begins with ``tool:``, and the unseen check, which runs the project's own benches at 24 points per arc and edge, stands in for them.
 
+Fitted polynomial
+-----------------
+
+The aging gate delay slides model the aged propagation delay by their Eq. 3 and the output slew by their Eq. 4, polynomials in the load C, the input slew t and the shift dV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Equation
+     - Tables
+     - Terms
+   * - Eq. 3
+     - cell_rise, cell_fall
+     - 1, C, C², C³, t, t², dV, C·t, dV·C, dV·t
+   * - Eq. 4
+     - rise_transition, fall_transition
+     - 1, C, t, dV, dV·t, C·dV
+
+At the end of ``jostle char`` every table of every group that the libraries write is fitted from the same runs that made the tables: the grid points, the centre runs and the values on pruned lines, at all four shifts. A group without ``when`` takes the slowest of its states at each point, as its table does. Over the kit's range one set of coefficients cannot hold the bound (row 1 of the design review), so the fit is piecewise. A piece is a rectangle of the table's own index lines, at least two intervals wide on each axis, because a piece of one interval has only three load values and cannot tell C³ from C. Within a piece each variable is scaled to [-1, 1] over the piece's range (the shift over 0 to 80 mV), each row is weighted by 1/max(\|value\|, 40 ps), and the weighted matrix is solved by nalgebra's SVD. A rank below the number of terms is an error for the table. The coefficients are rounded to six significant digits before the piece is checked, so the checks see the written file.
+
+A piece holds when it is within 5% or 2 ps of every simulated point inside it and, against the tables' bilinear value, of the points at 0, 1/4, 1/2, 3/4 and 1 of both interval axes of every cell inside it, at every shift. The quarter points cost no run and cover the pieces that no unseen point reaches. Fitting starts from one piece over the whole index. A piece that misses is cut on the index line that leaves the most intervals in parts that hold, or else the smallest worst part, and each part is fitted again. A piece too narrow to cut that still misses leaves the table out of the fit, with the miss as its reason. The fit is linear in dV, so it does not hold aged minus fresh delay within 1 ps (row 26). The tables hold that bound, and calc uses them, and the report gives the fit's aged minus fresh error beside that of a study refit with dV², dV²·C and dV²·t added. The study's coefficients are not written.
+
+``jostle lib`` writes the fits of the cells in the library to ``jostle_CORNER_fit.json`` beside it. The file is JSON, one line per piece, and names the command that wrote it. ``units`` and ``scaling`` say how to evaluate a piece, ``terms`` lists the terms of each table in order, and each entry of ``fits`` gives the group (named as in the unseen report), the table, the worst figures at the simulated and quarter points, and the pieces, each with its slew and load range and coefficients. A point outside every piece, or a shift outside 0 to 80 mV, is an error. ``left_out`` lists each table that has no fit with its reason, and ``signoff/pending`` lists each as ``fit:CORNER:GROUP/TABLE``.
+
+``jostle unseen`` reads the fit file with the libraries and checks, before any run, that it fits or leaves out every table of the libraries and nothing else and that the pending list names exactly the tables it leaves out. At every unseen point it evaluates the fit beside the tables, and a fit miss of 5% or 2 ps fails the check as a table miss does. ``--fit-report`` writes the fit report. The sample stage fits nand3_1 again from its fresh runs, and ``jostle same-fit`` requires every piece and coefficient to equal the committed file's.
+
+``jostle single-fit`` reproduces the slides' own single fit: nand2_1 A to Y runs on a grid of 0, 0.5, 1, 1.5 and 2 fF by 10, 35, 60, 85 and 110 ps at the four shifts, one set of Eq. 3 and 4 is fitted to each table over that range, and both it and the piecewise fit are compared with direct runs at 24 unseen points inside the range.
+
 Results at tt
 -------------
 

@@ -15,8 +15,8 @@ Before any design work the plan went through a design review that worked concret
    * - 1
      - A single Eq. 3 and 4 fit over the kit grid misses 5% or 2 ps. The nand3_1 A to Y fall delay at 0.5 fF rises from 31.9 ps to 89.7 ps at 651 ps input slew and falls again to 80.5 ps at 1.5 ns. The best quadratic in slew misses one point by 2.3 times the bound, and Eq. 4 is linear in slew where the output slew is not.
      - high
-     - The fit is split along grid lines until every piece holds the bound at its midpoint runs. Variables are scaled to [-1, 1], the weighted matrix is solved by SVD with weights 1/max(\|value\|, 40 ps), and a polynomial miss is gated on its own without removing tables that passed.
-     - Not built yet: the fitted polynomial.
+     - The fit is split along the table's own index lines until every piece holds the bound at every simulated point inside it and at the quarter points of every interval against the tables' interpolation. Variables are scaled to [-1, 1], the weighted matrix is solved by SVD with weights 1/max(\|value\|, 40 ps), and a table that no pieces fit is left out of the fit file and listed, while its Liberty table stays.
+     - ``a_piece_just_over_the_bound_at_a_quarter_point_is_cut_and_one_just_under_is_kept`` and ``pieces_cover_the_index_where_one_polynomial_cannot`` in ``src/char/fit.rs``, the fit gate of the unseen stage, and the fit report ``doc/results/fit_tt.md``.
    * - 2
      - signoff simulates ``build/netlists/CORNER/CELL.sp`` at every corner, but CI characterises only the sample, so most cell and corner pairs have no netlist and every landing fails.
      - high
@@ -490,3 +490,43 @@ First command and documents of the library review
      - low
      - The guide gives, from a run over the kit grid fresh and at 80 mV, which states are slowest and fastest, that the default group holds the slowest at every point of that run, and that the kept fastest group is within 3.70 ps or 0.19 of the bound of the fastest state.
      - ``cargo run --release --example domino_states domino_or8 6``, and the unseen stage, which compares the default clock group with every number of high inputs.
+
+Fitted polynomial
+-----------------
+
+Findings 26 to 30 were raised against the plan's polynomial section before the fit was built, the first by measuring the committed tables and the others by one reviewer who read the changed section against them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - Eq. 3 and 4 are linear in dVth. A line through the four shifts of each table entry missed aged minus fresh delay by more than 1 ps at 5,507 of 22,926 delay entries (5.9 ps at worst, on rises of mux2i_1, ebufn_2 and buf_1 at large loads), while it held every entry within 0.31 of the 5% or 2 ps bound.
+     - high
+     - The slides' form is gated at 5% or 2 ps at the unseen points, and its aged minus fresh error is reported per table. The aged-minus-fresh bound stays with the tables, which calc uses.
+     - ``a_fit_that_misses_its_bound_fails_the_point_and_its_aged_minus_fresh_does_not`` and ``the_fit_is_evaluated_at_each_point_of_its_own_group_and_edge`` in ``src/char/unseen.rs``, and the aged minus fresh columns of ``doc/results/fit_tt.md``.
+   * - 27
+     - One dVth squared term per piece cannot follow curvature that changes with load. nand2_1 A to Y rise at 10 to 23 ps and 69.7 to 166.6 fF needs 0.00123 ps/mV² at one load and 0.00292 at the other, so the best single coefficient misses aged minus fresh by 0.86 ps.
+     - high
+     - No extended form is written or used. As a study, each delay table's pieces are refitted with dVth², dVth²·C and dVth²·t added, and the report gives that refit's worst aged minus fresh error beside the slides' form's.
+     - ``fit_table`` in ``src/char/fit.rs`` and the study column of ``doc/results/fit_tt.md``.
+   * - 28
+     - One-interval pieces leave terms undetermined. Loads scale to {-1, 0, 1}, where C³ equals C, so the SVD splits the slope between them, and a piece that matched its points within 1.2 ps read 71 ps off at 94 fF.
+     - high
+     - A piece spans at least two intervals on each axis, a rank below the number of terms is an error for the table, and each piece is checked at the quarter points of its intervals against the tables' own interpolation.
+     - ``loads_of_three_values_are_refused_as_rank_deficient``, ``an_index_of_two_intervals_determines_every_term_and_one_of_one_interval_is_refused`` and ``the_solve_recovers_a_polynomial_of_known_coefficients`` in ``src/char/fit.rs``.
+   * - 29
+     - The unseen points cannot reach most pieces (24 points an arc against 239 pieces of inv_1 A to Y rise in the plan's first form), and the fit file outgrows the libraries (61,424 coefficients of the extended form, 4.5 MB against 3.0 MB for all four libraries).
+     - medium
+     - The quarter-point check covers every piece without a run, the report counts the pieces that hold no unseen point, the slides' form alone is written, and the file must be no larger than one library.
+     - The pieces-without-an-unseen-point column of ``doc/results/fit_tt.md``, and ``the_fit_file_is_no_larger_than_one_library`` in ``tests/fit_file.rs``.
+   * - 30
+     - The slides' range lies outside the grid. nand2_1 A to Y had no runs at 0 to 0.5 fF, 1.85 to 2 fF or 88 to 110 ps, so 47% of the points drawn in the slides' range fell outside the fit's domain.
+     - medium
+     - ``jostle single-fit`` runs this one arc on its own grid of 0 to 2 fF by 10 to 110 ps at the four shifts, fits one set of Eq. 3 and 4, and checks it at 24 unseen points inside the range, beside the piecewise fit where the two ranges meet.
+     - ``doc/results/single_fit_tt.md``, the single-fit command of the unseen stage, and ``points_lie_inside_the_range_and_clear_of_the_grid`` in ``src/char/single.rs``.

@@ -21,6 +21,9 @@ echo "---"
 # and the unseen check, which compares every arc of the libraries with direct
 # runs, stands in for it. The kit reference and the project's own accuracy
 # checks are never excused, by a tool row or any other.
+# A fit row, fit:CORNER:GROUP/TABLE, leaves one table out of the fit file, as
+# a cell row leaves a cell out of the libraries. It must name one group and a
+# delay or slew table, because the fit's unseen gate covers every written piece.
 awk '
     /^[ \t]*$/ || /^[ \t]*#/ { next }
     {
@@ -43,6 +46,13 @@ awk '
         accuracy = 0
         if (field[1] == "accuracy" || field[2] == "reference") {
             accuracy = 1
+        } else if (field[1] == "fit") {
+            if (item == "" || item ~ /[*?]/ || item !~ /\/(cell_rise|cell_fall|rise_transition|fall_transition)$/) {
+                printf "pending FAIL: line %d is a fit row that does not name one group and one table: %s\n", NR, key
+                bad++
+                next
+            }
+            models++
         } else if (field[2] == "arcs") {
             split(item, part, "/")
             accuracy = part[3] !~ /^(capacitance|energy|leakage|setup|hold|recovery|removal|pulse)$/
@@ -64,6 +74,6 @@ awk '
     }
     END {
         if (bad) exit 1
-        printf "pending: %d rows, %d of them tool rows, no accuracy check among them\n", rows, tools
+        printf "pending: %d rows, %d of them tool rows and %d fitted tables left out, no accuracy check among them\n", rows, tools, models
     }
 ' "$pending"

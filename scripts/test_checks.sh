@@ -285,6 +285,14 @@ expect fail "a tool row on the kit reference" \
     gate 'jostle:reference:tt  tool: the kit tables count the pin twice'
 expect fail "a tool row without its mark" \
     gate 'jostle:arcs:sky130_fd_sc_hd__ebufn_2/*/delay/A-Z/*  signoff loads the output with the index value'
+expect pass "a fitted table left out" \
+    gate 'fit:tt:sky130_fd_sc_hd__buf_1/A-X/rise_transition  no set of pieces that hold was found'
+expect fail "a fit row over every group" \
+    gate 'fit:tt:*/rise_transition  the slews miss by 6 percent'
+expect fail "a fit row without a table" \
+    gate 'fit:tt:sky130_fd_sc_hd__buf_1/A-X  the slews miss by 6 percent'
+expect fail "a bare fit row" \
+    gate 'fit:tt  the fit misses by 6 percent'
 expect pass "a reason of three words" \
     gate 'plan:polynomial  not written yet'
 expect fail "a reason of two words" \

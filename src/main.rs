@@ -92,6 +92,34 @@ enum Command {
         /// pending list, whose present rows excuse a cell
         #[arg(long, default_value = PENDING_LIST)]
         pending: PathBuf,
+        /// report of the fitted polynomials at the same points (default: beside the report, as NAME_fit.md)
+        #[arg(long)]
+        fit_report: Option<PathBuf>,
+    },
+    /// Check that the fits of a rebuilt sample equal the committed ones, table by table
+    SameFit {
+        /// fit file written from the fresh runs
+        built: PathBuf,
+        /// committed fit file
+        committed: PathBuf,
+    },
+    /// Fit one set of Eq. 3 and 4 to nand2_1 A to Y over the slides' range, and compare it with the piecewise fit
+    SingleFit {
+        #[arg(long, default_value = "tt")]
+        corner: String,
+        /// folder of the libraries, whose fit file gives the piecewise fit
+        #[arg(long, default_value = "lib")]
+        libs: PathBuf,
+        #[arg(long, default_value_t = 24)]
+        count: usize,
+        #[arg(long, default_value_t = 1)]
+        seed: u64,
+        #[arg(short, long, default_value = "build/single/report.md")]
+        output: PathBuf,
+        #[arg(long, default_value = "build/single/run")]
+        run: PathBuf,
+        #[arg(long)]
+        jobs: Option<usize>,
     },
     /// Size a footed domino OR by the typical rules and write its netlist, with no characterisation
     Size {
@@ -239,7 +267,7 @@ fn run(cli: Cli) -> Result<()> {
             println!("{}", char::result_path(&char_dir, &result.corner, &result.cell).display());
             Ok(())
         }
-        Command::Unseen { corner, libs, count, seed, output, run: run_root, jobs, signoff, pending } => {
+        Command::Unseen { corner, libs, count, seed, output, run: run_root, jobs, signoff, pending, fit_report } => {
             let fresh = fresh_corner(&corner)?;
             if count < 2 {
                 bail!("the check needs at least two points per arc and edge");
@@ -278,8 +306,19 @@ fn run(cli: Cli) -> Result<()> {
                 entries.worst.place()
             );
 
+            // the fits must cover the libraries' tables, and the pending list what they leave out
+            let fit_path = char::fit::file_path(&libs, &fresh.name);
+            let fits = char::fit::FitFile::read(&fit_path)?;
+            if fits.shifts != library_shifts {
+                bail!("{} was fitted at the shifts {:?} V, not at those of the libraries {LIBRARY_SHIFTS} V", fit_path.display(), fits.shifts);
+            }
+            let listed = char::fit::pending_rows(&pending, &fresh.name)?;
+            char::fit::coverage(&fits, &char::unseen::held_tables(&libraries[0].1), &listed, &fit_path, &pending)?;
+
             // check every output before the first run
             let stem = output.file_stem().unwrap_or_default().to_string_lossy().into_owned();
+            let fit_report = fit_report.unwrap_or_else(|| output.with_file_name(format!("{stem}_fit.md")));
+            output::check_file(&fit_report)?;
             let charts: Vec<(&str, PathBuf)> = ["delay", "slew"].into_iter().map(|figure| (figure, output.with_file_name(format!("{stem}_{figure}.svg")))).collect();
             output::check_file(&output)?;
             for (_, path) in &charts {
@@ -287,7 +326,8 @@ fn run(cli: Cli) -> Result<()> {
             }
             output::check_folder(&run_root)?;
 
-            let compared = pool.install(|| char::unseen::check(&libraries, &fresh, count, seed, &run_root))?;
+            let mut compared = pool.install(|| char::unseen::check(&libraries, &fresh, count, seed, &run_root))?;
+            char::unseen::apply_fit(&mut compared, &fits)?;
             let mut command = format!("jostle unseen --corner {} --libs {} --count {count} --seed {seed}", fresh.name, libs.display());
             if signoff != Path::new(SIGNOFF_CONFIG) {
                 command += &format!(" --signoff {}", signoff.display());
@@ -297,6 +337,7 @@ fn run(cli: Cli) -> Result<()> {
             }
             let text = char::unseen::report(&compared, &command);
             output::write(&output, &text)?;
+            output::write(&fit_report, &char::unseen::fit_report(&fits, &fit_path, &compared, &command))?;
             for (figure, path) in &charts {
                 let pick: fn(&char::unseen::Compared) -> f64 = if *figure == "delay" { |c| c.delay_error() / c.run_delay } else { |c| c.slew_error() / c.run_slew };
                 // leave out the zero slews of disable groups, which have no share
@@ -309,6 +350,35 @@ fn run(cli: Cli) -> Result<()> {
             if missed > 0 {
                 bail!("{missed} of {} unseen points miss their bound", compared.len());
             }
+            Ok(())
+        }
+        Command::SameFit { built, committed } => {
+            let count = char::fit::same_as(&char::fit::FitFile::read(&built)?, &char::fit::FitFile::read(&committed)?, &built, &committed)?;
+            println!("{count} tables of {} are fitted or left out exactly as in {}", built.display(), committed.display());
+            Ok(())
+        }
+        Command::SingleFit { corner, libs, count, seed, output, run: run_root, jobs } => {
+            let fresh = fresh_corner(&corner)?;
+            let pool = pool(jobs)?;
+            let library_shifts = shifts(LIBRARY_SHIFTS)?;
+            let pieces = char::fit::FitFile::read(&char::fit::file_path(&libs, &fresh.name))?;
+            let stem = output.file_stem().unwrap_or_default().to_string_lossy().into_owned();
+            let charts = [output.with_file_name(format!("{stem}_single.svg")), output.with_file_name(format!("{stem}_piecewise.svg"))];
+            output::check_file(&output)?;
+            for chart in &charts {
+                output::check_file(chart)?;
+            }
+            output::check_folder(&run_root)?;
+            let study = pool.install(|| char::single::study(&fresh, &library_shifts, &pieces, count, seed, &run_root))?;
+            let command = format!("jostle single-fit --corner {} --libs {} --count {count} --seed {seed} -o {}", fresh.name, libs.display(), output.display());
+            let names: Vec<String> = charts.iter().map(|chart| chart.file_name().unwrap_or_default().to_string_lossy().into_owned()).collect();
+            let text = char::single::report(&study, &command, (&names[0], &names[1]));
+            let (single, piecewise) = char::single::shared_errors(&study);
+            let note = format!("Generated by {command}");
+            output::write(&charts[0], &jostle::histogram::svg("Single fit of nand2_1 A to Y at unseen points inside the piecewise domain, error (%)", &note, &single, 1.0)?)?;
+            output::write(&charts[1], &jostle::histogram::svg("Piecewise fit of nand2_1 A to Y at the same points, error (%)", &note, &piecewise, 1.0)?)?;
+            output::write(&output, &text)?;
+            print!("{text}");
             Ok(())
         }
         Command::Size { typical, fanin, output } => {
@@ -410,6 +480,7 @@ fn run(cli: Cli) -> Result<()> {
             // check every output before any run
             let sources: Vec<char::cell::Cell> = read.into_iter().zip(&saved).filter(|(_, result)| result.is_none()).map(|((_, source), _)| source).collect();
             output::check_file(&output)?;
+            output::check_file(&char::fit::file_path(output.parent().unwrap_or(Path::new(".")), &fresh.name))?;
             let verilog = output.parent().unwrap_or(Path::new(".")).join("verilog");
             output::check_folder(&verilog)?;
             if !sources.is_empty() {
@@ -435,6 +506,11 @@ fn run(cli: Cli) -> Result<()> {
             }
             let mut views = Vec::new();
             let mut models = Vec::new();
+            let mut fitted = Vec::new();
+            for result in &fit {
+                let cell_fit = result.fit.clone().with_context(|| format!("the result of {} holds no fitted polynomial; run `jostle char {}` again", result.cell, result.cell))?;
+                fitted.push(cell_fit);
+            }
             for result in fit {
                 views.push(result.view(dvth)?);
                 models.push((result.cell.clone(), result.verilog_model()?));
@@ -460,6 +536,19 @@ fn run(cli: Cli) -> Result<()> {
             for (cell, model) in &models {
                 output::write(&verilog.join(format!("{cell}.v")), model)?;
             }
+
+            // the fits are the same at every shift of the corner
+            let mut again = format!("jostle lib --corner {}", fresh.name);
+            if cell_argument.is_some() {
+                again += &format!(" --cells {}", cells.join(","));
+            }
+            if char_dir != Path::new(CHAR_FOLDER) {
+                again += &format!(" --char {}", char_dir.display());
+            }
+            let generated = format!("Written by `{again}` at any --dvth, from the fits that `jostle char` stores in each cell's result. Do not edit.");
+            let fit_file = char::fit::FitFile::new(&generated, &fresh.name, &library_shifts, &fitted);
+            let fit_path = char::fit::file_path(output.parent().unwrap_or(Path::new(".")), &fresh.name);
+            output::write(&fit_path, &fit_file.text()?)?;
             println!("{}", output.display());
             Ok(())
         }

@@ -41,6 +41,7 @@ fn nand2() -> CellResult {
         transients: 0,
         kind: ArcKind::Combinational,
         scan: None,
+        checks: Vec::new(),
     };
     CellResult {
         cell: "sky130_fd_sc_hd__nand2_1".into(),
@@ -55,6 +56,7 @@ fn nand2() -> CellResult {
         netlist: String::new(),
         precharge: None,
         three_state: Vec::new(),
+        fit: None,
     }
 }
 
@@ -130,6 +132,7 @@ fn domino_or2() -> CellResult {
         transients: 0,
         kind: ArcKind::DominoInput,
         scan: None,
+        checks: Vec::new(),
     };
 
     // IN1 alone evaluates slower than IN0 alone off the first row
@@ -162,6 +165,7 @@ fn domino_or2() -> CellResult {
         transients: 0,
         kind: ArcKind::DominoClock,
         scan: None,
+        checks: Vec::new(),
     };
     CellResult {
         cell: "domino_or2".into(),
@@ -176,6 +180,7 @@ fn domino_or2() -> CellResult {
         netlist: String::new(),
         precharge: Some("CLK".into()),
         three_state: Vec::new(),
+        fit: None,
     }
 }
 
@@ -253,6 +258,7 @@ fn arc_of(function: &str, inputs: &[&str], related: &str, pin: &str, offsets: [&
         transients: 0,
         kind: ArcKind::Combinational,
         scan: None,
+        checks: Vec::new(),
     }
 }
 

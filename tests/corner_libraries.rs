@@ -52,6 +52,7 @@ fn arc(related: &str, shifts: &[f64], misses: Vec<Miss>) -> ArcResult {
         transients: 0,
         kind: ArcKind::Combinational,
         scan: None,
+        checks: Vec::new(),
     }
 }
 
@@ -69,6 +70,7 @@ fn result(cell: &str, inputs: &[&str], function: &str, shifts: &[f64], misses: V
         netlist: jostle::char::netlist_key(&jostle::char::cell::named(cell, &jostle::kit::corner("tt").unwrap()).unwrap().subckt),
         precharge: None,
         three_state: Vec::new(),
+        fit: Some(Default::default()),
     }
 }
 
@@ -292,5 +294,22 @@ fn the_result_of_a_netlist_file_is_found_under_char() {
     assert!(!output.status.success());
     assert!(stderr.contains(&format!("run `jostle char {edited_text} --dvth 0,0.02,0.05,0.08 --char {char_text}`")), "{stderr}");
     assert!(!root.join("other").exists(), "nothing may be written");
+    std::fs::remove_dir_all(&root).unwrap();
+}
+
+#[test]
+fn a_result_without_a_fit_stops_lib_with_the_command_that_fits_it() {
+    let root = folder("nofit");
+    let char_dir = root.join("char");
+    std::fs::create_dir_all(char_dir.join("tt")).unwrap();
+    let mut saved = result(INV, &["A"], "(!A)", &[0.0, 0.02, 0.05, 0.08], Vec::new());
+    saved.fit = None;
+    std::fs::write(char_dir.join(format!("tt/{INV}.json")), serde_json::to_string_pretty(&saved).unwrap()).unwrap();
+    let path = root.join("lib/jostle_tt_dv0mV.lib");
+    let output = jostle(&["lib", "--corner", "tt", "--dvth", "0", "-o", &path.display().to_string(), "--cells", INV, "--char", &char_dir.display().to_string()]);
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert!(!output.status.success());
+    assert!(stderr.contains(&format!("the result of {INV} holds no fitted polynomial; run `jostle char {INV}` again")), "{stderr}");
+    assert!(!path.exists());
     std::fs::remove_dir_all(&root).unwrap();
 }

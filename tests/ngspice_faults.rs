@@ -1,5 +1,6 @@
 // Runs of jostle with a stand-in ngspice
 
+use jostle::char::fit::FitFile;
 use std::path::{Path, PathBuf};
 use std::process::{Child, Command, Stdio};
 use std::time::{Duration, Instant};
@@ -45,8 +46,16 @@ fn small_libraries(folder: &Path) -> PathBuf {
         std::fs::write(libs.join(name), format!("{}{}\n}}\n", &text[..cells], &text[start..end])).unwrap();
     }
 
-    // excuse the judged cells that the small libraries leave out
-    let mut pending = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff/pending")).unwrap();
+    // the fits of inv_1 alone
+    let mut fits = FitFile::read(&Path::new(env!("CARGO_MANIFEST_DIR")).join("lib/jostle_tt_fit.json")).unwrap();
+    let own = format!("{CELL}/");
+    fits.fits.retain(|fit| fit.group.starts_with(&own));
+    fits.left_out.retain(|left| left.group.starts_with(&own));
+    std::fs::write(libs.join("jostle_tt_fit.json"), fits.text().unwrap()).unwrap();
+
+    // excuse the judged cells that the small libraries leave out, and keep the fit rows of inv_1
+    let pending = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff/pending")).unwrap();
+    let mut pending: String = pending.lines().filter(|line| !line.starts_with("fit:tt:") || line.starts_with(&format!("fit:tt:{own}"))).map(|line| format!("{line}\n")).collect();
     for cell in ["sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__nand3_1", "sky130_fd_sc_hd__o21ai_2", "sky130_fd_sc_hd__mux2i_1", "sky130_fd_sc_hd__xnor2_1", "sky130_fd_sc_hd__clkinv_8", "sky130_fd_sc_hd__ebufn_2", "domino_or4", "domino_or8"] {
         pending += &format!("jostle:liberty:{cell}/*/present  left out of the small libraries of this test\n");
     }

@@ -2,9 +2,11 @@
 
 pub mod cell;
 pub mod entries;
+pub mod fit;
 pub mod function;
 pub mod grid;
 pub mod measure;
+pub mod single;
 pub mod topology;
 pub mod unseen;
 
@@ -148,12 +150,68 @@ pub struct ArcResult {
     /// the state scan of a domino clock arc
     #[serde(default, skip_serializing_if = "Option::is_none")]
     pub scan: Option<Scan>,
+    /// every run off the written index (centre runs and dropped lines)
+    #[serde(default)]
+    pub checks: Vec<Checked>,
+}
+
+/// One run of a side state off the written index, at every shift in order.
+#[derive(Clone, Debug, Serialize, Deserialize, PartialEq)]
+pub struct Checked {
+    pub state: usize,
+    pub slew: f64,
+    pub load: f64,
+    pub edges: Vec<Edges>,
+}
+
+/// A timing group that the libraries write for an arc: its `when`, sense and
+/// timing type, and the side states whose slowest it holds.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Group {
+    pub when: Option<String>,
+    pub sense: Sense,
+    pub timing_type: TimingType,
+    pub members: Vec<usize>,
 }
 
 impl ArcResult {
     /// A domino input arc holds the output rise alone.
     pub fn rise_only(&self) -> bool {
         self.kind == ArcKind::DominoInput
+    }
+
+    /// Every group written for the arc, in the libraries' order.
+    pub fn groups(&self) -> Vec<Group> {
+        let own = |k: usize, sense: Sense| Group { when: Some(self.states[k].when.clone()), sense, timing_type: TimingType::Combinational, members: vec![k] };
+        let mut out = Vec::new();
+        match self.kind {
+            ArcKind::ThreeStateEnable | ArcKind::ThreeStateDisable => {
+                return vec![Group { when: None, sense: self.sense, timing_type: self.kind.timing_type(), members: vec![0] }];
+            }
+            ArcKind::DominoInput => return if self.states.is_empty() { Vec::new() } else { vec![own(0, Sense::PositiveUnate)] },
+            ArcKind::DominoClock => {
+                for (k, state) in self.states.iter().enumerate() {
+                    if own_group(state, self.scan.as_ref()) {
+                        out.push(own(k, Sense::PositiveUnate));
+                    }
+                }
+            }
+            ArcKind::Combinational if self.sense == Sense::NonUnate => {
+                for (k, state) in self.states.iter().enumerate() {
+                    out.push(own(k, if state.positive { Sense::PositiveUnate } else { Sense::NegativeUnate }));
+                }
+            }
+            ArcKind::Combinational => {}
+        }
+
+        // each sense's group without when holds the slowest of its states
+        for positive in [true, false] {
+            let members: Vec<usize> = (0..self.states.len()).filter(|&k| self.states[k].positive == positive).collect();
+            if !members.is_empty() {
+                out.push(Group { when: None, sense: if positive { Sense::PositiveUnate } else { Sense::NegativeUnate }, timing_type: TimingType::Combinational, members });
+            }
+        }
+        out
     }
 }
 
@@ -179,6 +237,9 @@ pub struct CellResult {
     /// capacitance, with the driver off, stands beside the inputs'
     #[serde(default, skip_serializing_if = "Vec::is_empty")]
     pub three_state: Vec<(String, String)>,
+    /// Eq. 3 and 4 fitted to every table of every group
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub fit: Option<fit::CellFit>,
 }
 
 /// Hash of a subcircuit's text, which ties a result to the netlist it came from.
@@ -936,10 +997,16 @@ pub fn characterise(source: &cell::Cell, corner: &Corner, options: &Options) -> 
             transients: arc.transients,
             kind: arc.kind,
             scan: (arc.kind == ArcKind::DominoClock).then(|| scans.iter().find(|(pin, _)| *pin == arc.pin).map(|(_, scan)| scan.clone())).flatten(),
+            checks: arc
+                .samples(&shifts)
+                .into_iter()
+                .filter(|sample| !(arc.slews.contains(&sample.slew) && arc.loads.contains(&sample.load)))
+                .map(|sample| Checked { state: sample.state, slew: sample.slew, load: sample.load, edges: sample.edges })
+                .collect(),
         });
     }
 
-    let result = CellResult {
+    let mut result = CellResult {
         cell: cell.to_string(),
         corner: corner.name.clone(),
         shifts,
@@ -952,7 +1019,14 @@ pub fn characterise(source: &cell::Cell, corner: &Corner, options: &Options) -> 
         netlist: netlist_key(&source.subckt),
         precharge: source.precharge.as_ref().map(|precharge| precharge.clock.clone()),
         three_state: facts.three_state.clone(),
+        fit: None,
     };
+
+    // fit the polynomials to the same runs
+    let started = std::time::Instant::now();
+    let fitted = fit::fit_cell(&result)?;
+    eprintln!("{cell}: {} tables fitted in {} pieces, {} left out, in {:.1} s", fitted.fits.len(), fitted.fits.iter().map(|f| f.pieces.len()).sum::<usize>(), fitted.left_out.len(), started.elapsed().as_secs_f64());
+    result.fit = Some(fitted);
     let path = result_path(&options.char_dir, &corner.name, cell);
     crate::output::write(&path, &serde_json::to_string_pretty(&result)?)?;
     Ok(result)
@@ -1353,71 +1427,35 @@ impl CellResult {
         for arc in &self.arcs {
             let table = |values: Vec<Vec<f64>>| Table { slew: arc.slews.clone(), load: arc.loads.clone(), values };
             let at: Vec<&Tables> = arc.tables.iter().map(|per_shift| &per_shift[k]).collect();
-            let group = |state: &StateResult, t: &Tables, sense: Sense| ArcView {
-                related_pin: arc.related.clone(),
-                pin: arc.pin.clone(),
-                sense,
-                timing_type: TimingType::Combinational,
-                when: Some(state.when.clone()),
-                cell_rise: table(t.cell_rise.clone()),
-                cell_fall: if arc.rise_only() { Table::default() } else { table(t.cell_fall.clone()) },
-                rise_transition: table(t.rise_transition.clone()),
-                fall_transition: if arc.rise_only() { Table::default() } else { table(t.fall_transition.clone()) },
-            };
-            match arc.kind {
-                ArcKind::ThreeStateEnable | ArcKind::ThreeStateDisable => {
-                    let t = at.first().copied().context("a three-state arc has no table")?;
-                    arcs.push(ArcView {
-                        related_pin: arc.related.clone(),
-                        pin: arc.pin.clone(),
-                        sense: arc.sense,
-                        timing_type: arc.kind.timing_type(),
-                        when: None,
-                        cell_rise: table(t.cell_rise.clone()),
-                        cell_fall: table(t.cell_fall.clone()),
-                        rise_transition: table(t.rise_transition.clone()),
-                        fall_transition: table(t.fall_transition.clone()),
-                    });
-                    continue;
-                }
-                ArcKind::DominoInput => {
-                    let (state, t) = arc.states.iter().zip(&at).next().context("a domino input arc has no state")?;
-                    arcs.push(group(state, t, Sense::PositiveUnate));
-                    continue;
-                }
-                ArcKind::DominoClock => {
-                    for (state, t) in arc.states.iter().zip(&at) {
-                        if own_group(state, arc.scan.as_ref()) {
-                            arcs.push(group(state, t, Sense::PositiveUnate));
-                        }
-                    }
-                }
-                ArcKind::Combinational if arc.sense == Sense::NonUnate => {
-                    for (state, t) in arc.states.iter().zip(&at) {
-                        arcs.push(group(state, t, if state.positive { Sense::PositiveUnate } else { Sense::NegativeUnate }));
-                    }
-                }
-                ArcKind::Combinational => {}
+            fn edge(t: &Tables, rise: bool) -> (&Vec<Vec<f64>>, &Vec<Vec<f64>>) {
+                if rise { (&t.cell_rise, &t.rise_transition) } else { (&t.cell_fall, &t.fall_transition) }
             }
-
-            // each sense's group without when holds the slowest of its states, edge by edge
-            for positive in [true, false] {
-                let members: Vec<&Tables> = arc.states.iter().zip(&at).filter(|(state, _)| state.positive == positive).map(|(_, t)| *t).collect();
-                if members.is_empty() {
-                    continue;
-                }
-                let (rise, rise_slew) = slowest(&members.iter().map(|t| t.cell_rise.clone()).collect::<Vec<_>>(), &members.iter().map(|t| t.rise_transition.clone()).collect::<Vec<_>>())?;
-                let (fall, fall_slew) = slowest(&members.iter().map(|t| t.cell_fall.clone()).collect::<Vec<_>>(), &members.iter().map(|t| t.fall_transition.clone()).collect::<Vec<_>>())?;
+            for group in arc.groups() {
+                let held = |rise: bool| -> Result<(Table, Table)> {
+                    if !rise && arc.rise_only() {
+                        return Ok((Table::default(), Table::default()));
+                    }
+                    let members: Vec<&Tables> = group.members.iter().map(|&m| at[m]).collect();
+                    if group.when.is_some() || group.timing_type != TimingType::Combinational {
+                        let (delay, slew) = edge(members[0], rise);
+                        return Ok((table(delay.clone()), table(slew.clone())));
+                    }
+                    let (delays, slews): (Vec<Vec<Vec<f64>>>, Vec<Vec<Vec<f64>>>) = members.iter().map(|t| { let (d, s) = edge(t, rise); (d.clone(), s.clone()) }).unzip();
+                    let (delay, slew) = slowest(&delays, &slews)?;
+                    Ok((table(delay), table(slew)))
+                };
+                let (cell_rise, rise_transition) = held(true)?;
+                let (cell_fall, fall_transition) = held(false)?;
                 arcs.push(ArcView {
                     related_pin: arc.related.clone(),
                     pin: arc.pin.clone(),
-                    sense: if positive { Sense::PositiveUnate } else { Sense::NegativeUnate },
-                    timing_type: TimingType::Combinational,
-                    when: None,
-                    cell_rise: table(rise),
-                    cell_fall: table(fall),
-                    rise_transition: table(rise_slew),
-                    fall_transition: table(fall_slew),
+                    sense: group.sense,
+                    timing_type: group.timing_type,
+                    when: group.when.clone(),
+                    cell_rise,
+                    cell_fall,
+                    rise_transition,
+                    fall_transition,
                 });
             }
         }
@@ -1803,10 +1841,12 @@ mod tests {
                 transients: 0,
                 kind: ArcKind::Combinational,
                 scan: None,
+                checks: Vec::new(),
             }],
             netlist: String::new(),
             precharge: None,
             three_state: Vec::new(),
+            fit: None,
         }
     }
 

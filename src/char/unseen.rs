@@ -1,5 +1,6 @@
 // Unseen-point check of written libraries
 
+use crate::char::fit::{self, FitFile};
 use crate::char::{bench, cell, function, grid, measure, ArcKind};
 use crate::kit::Corner;
 use crate::liberty::tables::{ArcTables, Library};
@@ -143,6 +144,12 @@ pub struct Compared {
     pub run_slew: f64,
     /// aged minus fresh delay, table less run
     pub difference: f64,
+    pub run_fresh_delay: f64,
+    /// the fitted polynomial's delay and slew, where the fit file holds them
+    pub fit_delay: Option<f64>,
+    pub fit_slew: Option<f64>,
+    /// aged minus fresh delay, fit less run
+    pub fit_difference: Option<f64>,
 }
 
 impl Compared {
@@ -169,6 +176,14 @@ impl Compared {
         if self.difference.abs() > DIFFERENCE_GATE_S {
             out.push(format!("aged minus fresh delay {:+.2} ps", self.difference * 1e12));
         }
+        for (what, fitted, run) in [("fit delay", self.fit_delay, self.run_delay), ("fit slew", self.fit_slew, self.run_slew)] {
+            if let Some(fitted) = fitted {
+                let error = fitted - run;
+                if error.abs() > grid::bound(run) {
+                    out.push(format!("{what} {:+.2} ps ({:+.1}%)", error * 1e12, 100.0 * error / run));
+                }
+            }
+        }
         out
     }
 }
@@ -181,23 +196,28 @@ pub fn worst(compared: &[Compared], figure: fn(&Compared) -> f64) -> Option<(usi
     })
 }
 
-fn arc_name(arc: &ArcTables) -> String {
-    let kind = match arc.timing_type {
+/// A group's name in reports and in the fit file. `sense` is given for a
+/// group without `when` whose pins also hold groups of another sense, because
+/// a non-unate arc has one such group per sense.
+pub fn group_name(cell: &str, related: &str, pin: &str, when: Option<&str>, timing_type: TimingType, sense: Option<Sense>) -> String {
+    let kind = match timing_type {
         TimingType::Combinational => "",
         TimingType::ThreeStateEnable => "/enable",
         TimingType::ThreeStateDisable => "/disable",
     };
-    format!("{}/{}-{}{}{kind}", arc.cell, arc.related, arc.pin, arc.when.as_ref().map(|w| format!("/{w}")).unwrap_or_default())
+    let mut name = format!("{cell}/{related}-{pin}{}{kind}", when.map(|w| format!("/{w}")).unwrap_or_default());
+    if let (None, Some(sense)) = (when, sense) {
+        name += &format!("/{}", sense.liberty());
+    }
+    name
 }
 
-/// The name of every group of a library. A group without `when` also carries
-/// its sense where its pins hold groups of another sense, because a non-unate
-/// arc has one such group per sense.
-fn group_names(arcs: &[ArcTables]) -> Vec<String> {
+/// The name of every group of a library.
+pub fn group_names(arcs: &[ArcTables]) -> Vec<String> {
     arcs.iter()
         .map(|arc| {
             let mixed = arcs.iter().any(|other| other.cell == arc.cell && other.related == arc.related && other.pin == arc.pin && other.timing_type == arc.timing_type && other.sense != arc.sense);
-            if arc.when.is_none() && mixed { format!("{}/{}", arc_name(arc), arc.sense.liberty()) } else { arc_name(arc) }
+            group_name(&arc.cell, &arc.related, &arc.pin, arc.when.as_deref(), arc.timing_type, mixed.then_some(arc.sense))
         })
         .collect()
 }
@@ -451,6 +471,10 @@ pub fn compare(same: &[&ArcTables], edges: &[bool], shifts: &[f64], drawn: &[Poi
                 table_slew,
                 run_slew,
                 difference: (table_delay - table_fresh) - (run_delay - run_fresh),
+                run_fresh_delay: run_fresh,
+                fit_delay: None,
+                fit_slew: None,
+                fit_difference: None,
             });
         }
     }
@@ -703,6 +727,91 @@ pub fn report(compared: &[Compared], command: &str) -> String {
     text
 }
 
+/// Every group of a library with the tables it holds.
+pub fn held_tables(library: &Library) -> Vec<(String, Vec<&'static str>)> {
+    library
+        .arcs
+        .iter()
+        .zip(group_names(&library.arcs))
+        .map(|(arc, name)| {
+            let tables = [("cell_rise", arc.cell_rise.is_some()), ("cell_fall", arc.cell_fall.is_some()), ("rise_transition", arc.rise_transition.is_some()), ("fall_transition", arc.fall_transition.is_some())];
+            (name, tables.into_iter().filter(|(_, held)| *held).map(|(table, _)| table).collect())
+        })
+        .collect()
+}
+
+/// Evaluate the fit file at every compared point whose table it fits.
+pub fn apply_fit(compared: &mut [Compared], file: &FitFile) -> Result<()> {
+    let range = file.shift_range();
+    for c in compared.iter_mut() {
+        let rise = c.edge == "rise";
+        if let Some(fit) = file.fit(&c.group, fit::table_of(rise, true)) {
+            let point = c.point;
+            let aged = fit.value(range, point.slew, point.load, point.shift)?;
+            let fresh = fit.value(range, point.slew, point.load, range[0])?;
+            c.fit_delay = Some(aged);
+            c.fit_difference = Some((aged - fresh) - (c.run_delay - c.run_fresh_delay));
+        }
+        if let Some(fit) = file.fit(&c.group, fit::table_of(rise, false)) {
+            c.fit_slew = Some(fit.value(range, c.point.slew, c.point.load, c.point.shift)?);
+        }
+    }
+    Ok(())
+}
+
+/// The fit report: per group and table, its pieces, the pieces that hold no
+/// unseen point, and its worst errors, then the tables left out.
+pub fn fit_report(file: &FitFile, path: &Path, compared: &[Compared], command: &str) -> String {
+    let mut text = format!(
+        "# Fitted polynomials\n\nGenerated by `{command}`. The figures at the simulated and quarter points are those stored in `{}`, which `jostle char` worked out from the runs that made the tables, and those at the unseen points come from the direct runs of this command. Each error is the fit less the reference, the worst against the bound of 5% or 2 ps, with its share of the reference value. Aged minus fresh delay is the fit's less the runs', and it is reported, not gated.\n\n",
+        path.display()
+    );
+    text += "| group | table | pieces | pieces without an unseen point | simulated points | quarter points | unseen points | aged minus fresh, Eq. 3 | aged minus fresh, with dV² terms | aged minus fresh at unseen points |\n|---|---|---|---|---|---|---|---|---|---|\n";
+    let ps = |value: Option<f64>| value.map(|v| format!("{:.2} ps", v * 1e12)).unwrap_or_else(|| "none".into());
+    let share = |worst: &fit::Worst| {
+        if worst.value != 0.0 { format!("{:.2} ps ({:.2}%)", worst.error.abs() * 1e12, 100.0 * worst.error.abs() / worst.value.abs()) } else { format!("{:.2} ps", worst.error.abs() * 1e12) }
+    };
+    for table_fit in &file.fits {
+        let delay = table_fit.table.starts_with("cell_");
+        let rise = table_fit.table.contains("rise");
+        let rows: Vec<&Compared> = compared.iter().filter(|c| c.group == table_fit.group && (c.edge == "rise") == rise).collect();
+        let empty = table_fit.pieces.iter().filter(|piece| !rows.iter().any(|c| piece.holds(c.point.slew, c.point.load))).count();
+        let mut unseen: Option<fit::Worst> = None;
+        let mut difference: Option<f64> = None;
+        for c in &rows {
+            let (fitted, run) = if delay { (c.fit_delay, c.run_delay) } else { (c.fit_slew, c.run_slew) };
+            if let Some(fitted) = fitted {
+                unseen = Some(fit::worse(unseen, fit::Worst { error: fitted - run, value: run, slew: c.point.slew, load: c.point.load, shift: c.point.shift }));
+            }
+            if let (true, Some(off)) = (delay, c.fit_difference) {
+                difference = Some(difference.unwrap_or(0.0).max(off.abs()));
+            }
+        }
+        let figures = &table_fit.figures;
+        text += &format!(
+            "| {} | {} | {} | {empty} | {} | {} | {} | {} | {} | {} |\n",
+            table_fit.group,
+            table_fit.table,
+            table_fit.pieces.len(),
+            share(&figures.simulated),
+            share(&figures.quarter),
+            unseen.map(|worst| share(&worst)).unwrap_or_else(|| "no point".into()),
+            if delay { ps(figures.difference) } else { "".into() },
+            if delay { ps(figures.study_difference) } else { "".into() },
+            if delay { ps(difference) } else { "".into() },
+        );
+    }
+    let pieces: usize = file.fits.iter().map(|fit| fit.pieces.len()).sum();
+    text += &format!("\n{} tables are fitted in {pieces} pieces, and {} are left out.\n", file.fits.len(), file.left_out.len());
+    if !file.left_out.is_empty() {
+        text += "\n## Left out\n\nThese tables have no fit, and each stands on the pending list. Their Liberty tables stay in the libraries.\n\n| group | table | reason |\n|---|---|---|\n";
+        for left in &file.left_out {
+            text += &format!("| {} | {} | {} |\n", left.group, left.table, left.reason);
+        }
+    }
+    text
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -718,6 +827,10 @@ mod tests {
             table_slew: 20e-12 + slew_error,
             run_slew: 20e-12,
             difference,
+            run_fresh_delay: 0.0,
+            fit_delay: None,
+            fit_slew: None,
+            fit_difference: None,
         }
     }
 
@@ -728,6 +841,37 @@ mod tests {
         assert_eq!(compared(-5.01e-12, 0.0, 0.0).misses().len(), 1);
         assert_eq!(compared(0.0, 2.01e-12, 0.0).misses().len(), 1);
         assert_eq!(compared(0.0, 0.0, -1.01e-12).misses().len(), 1);
+    }
+
+    #[test]
+    fn a_fit_that_misses_its_bound_fails_the_point_and_its_aged_minus_fresh_does_not() {
+        let with_fit = |delay: f64, slew: f64, difference: f64| Compared { fit_delay: Some(100e-12 + delay), fit_slew: Some(20e-12 + slew), fit_difference: Some(difference), ..compared(0.0, 0.0, 0.0) };
+        assert!(with_fit(4.99e-12, -1.99e-12, 3e-12).misses().is_empty());
+        for (delay, slew) in [(5.01e-12, 0.0), (-5.01e-12, 0.0), (0.0, 2.01e-12), (0.0, -2.01e-12)] {
+            let misses = with_fit(delay, slew, 0.0).misses();
+            assert_eq!(misses.len(), 1, "{misses:?}");
+            assert!(misses[0].starts_with(if delay != 0.0 { "fit delay" } else { "fit slew" }), "{misses:?}");
+        }
+    }
+
+    #[test]
+    fn the_fit_is_evaluated_at_each_point_of_its_own_group_and_edge() {
+        let piece = |base: f64| fit::Piece { slew: [0.5e-10, 2e-10], load: [0.5e-14, 2e-14], coefficients: vec![base, 0.0, 0.0, 0.0, 0.0, 0.0, 10e-12, 0.0, 0.0, 0.0] };
+        let none = fit::Worst { error: 0.0, value: 0.0, slew: 0.0, load: 0.0, shift: 0.0 };
+        let table = |name: &str, base: f64| fit::TableFit { group: "cell/A-Y".into(), table: name.into(), figures: fit::Figures { simulated: none, quarter: none, difference: None, study_difference: None }, pieces: vec![piece(base)] };
+        let file = FitFile::new("written by a test", "tt", &[0.0, 0.02, 0.05, 0.08], &[fit::CellFit { fits: vec![table("cell_rise", 101e-12), table("cell_fall", 90e-12)], left_out: Vec::new() }]);
+        let mut points = vec![compared(0.0, 0.0, 0.0), Compared { edge: "fall", ..compared(0.0, 0.0, 0.0) }];
+        apply_fit(&mut points, &file).unwrap();
+
+        // 30 mV scales to -0.25, so the dV term gives -2.5 ps and the fresh fit -10 ps
+        assert!((points[0].fit_delay.unwrap() - 98.5e-12).abs() < 1e-18, "{:?}", points[0].fit_delay);
+        assert!((points[1].fit_delay.unwrap() - 87.5e-12).abs() < 1e-18, "{:?}", points[1].fit_delay);
+        assert!((points[0].fit_difference.unwrap() - (7.5e-12 - 100e-12)).abs() < 1e-18, "{:?}", points[0].fit_difference);
+        assert_eq!(points[0].fit_slew, None);
+
+        // a point outside the fit's domain is an error
+        let mut outside = vec![Compared { point: Point { slew: 3e-10, load: 1e-14, shift: 0.03 }, ..compared(0.0, 0.0, 0.0) }];
+        assert!(format!("{:#}", apply_fit(&mut outside, &file).unwrap_err()).contains("outside every piece"));
     }
 
     #[test]

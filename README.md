@@ -30,8 +30,10 @@ To run every test and the sign-off, as CI does:
 | `jostle netlist --corner tt_dv50` | aged netlists in `build/netlists/CORNER/CELL.sp`, with no simulation; cells can be named or given as netlist files |
 | `jostle char sky130_fd_sc_hd__nand3_1 --grid slew,load --dvth 0,0.02,0.05,0.08` | characterisation results in `out/char/CORNER/CELL.json` |
 | `jostle char FILE.spice` | the same for the subcircuit of a netlist file (see Cell netlists) |
-| `jostle lib --corner tt --dvth 0.05 -o FILE` | Liberty library at one shift, plus `verilog/CELL.v` beside it |
-| `jostle unseen --corner tt --libs lib` | the libraries of every shift compared with direct aged runs at unseen points, report and error histograms in `build/unseen/`; exits 1 on a miss, and before any run on a library that does not cover the corner or on a table entry that strays from the other shifts |
+| `jostle lib --corner tt --dvth 0.05 -o FILE` | Liberty library at one shift, plus `verilog/CELL.v` and the corner's fit file `jostle_CORNER_fit.json` beside it |
+| `jostle unseen --corner tt --libs lib` | the libraries of every shift and their fit file compared with direct aged runs at unseen points, reports and error histograms in `build/unseen/`; exits 1 on a miss of a table or a fit, and before any run on a library that does not cover the corner, on a table entry that strays from the other shifts, or on a fit file that does not cover the libraries |
+| `jostle single-fit --corner tt --libs lib` | one set of Eq. 3 and 4 fitted to nand2_1 A to Y over the slides' own range and compared, with the piecewise fit, at unseen points (report and histograms in `build/single/`) |
+| `jostle same-fit BUILT COMMITTED` | checks that every table of a rebuilt fit file is fitted or left out exactly as in the committed one |
 | `jostle histogram --reference CSV -o FILE.svg` | error histogram of the fresh tables against the kit's, from a signoff run |
 | `jostle size --typical --fanin N -o FILE.spice` | netlist of a footed domino OR of N inputs, sized by the typical rules (see Domino cells) |
 
@@ -45,7 +47,11 @@ Every command checks its inputs and its output paths before the first simulation
 
 `unseen` first reads the four libraries of the corner and fails, naming what is missing, unless each holds every cell and arc of the others. Each must also hold every cell that signoff judges, from `[library] cells` and `[[cell]] name` in `signoff/jostle.toml` and the files it includes, unless `signoff/pending` lists the cell as `jostle:liberty:CELL/CORNER/present` (CORNER may be `*`). `--signoff` and `--pending` name other files. These files are read strictly, and a line that cannot be read is an error.
 
-The cells built so far are domino_or8, domino_or4, sky130_fd_sc_hd__nand3_1, __o21ai_2, __mux2i_1, __xnor2_1, __clkinv_8 and __ebufn_2 of the specification, with __inv_1, __nand2_1 and __buf_1 added so that ABC can map a design onto a library. calc, audit and the fitted polynomial are not built yet. Each stands in `signoff/pending` with the reason.
+The cells built so far are domino_or8, domino_or4, sky130_fd_sc_hd__nand3_1, __o21ai_2, __mux2i_1, __xnor2_1, __clkinv_8 and __ebufn_2 of the specification, with __inv_1, __nand2_1 and __buf_1 added so that ABC can map a design onto a library. calc and audit are not built yet. Each stands in `signoff/pending` with the reason.
+
+### Fitted polynomial
+
+Beside the tables, `jostle char` fits the aged delay polynomial (Eq. 3 of the aging gate delay slides) to every cell_rise and cell_fall table, and the output slew polynomial (Eq. 4) to every rise_transition and fall_transition table, in load, input slew and shift. The fit is piecewise over the table's own index, and `lib` writes the fits of a corner to `jostle_CORNER_fit.json`. Each piece gives its slew and load range and the coefficients of the slides' terms, in seconds, for the variables scaled to [-1, 1] over its range and over the corner's shifts (0 to 80 mV). A table that no set of pieces fits within 5% or 2 ps is listed in the file's `left_out` with its reason, and in `signoff/pending` as `fit:CORNER:GROUP/TABLE`, and its Liberty table stays in the libraries. The method and the figures are in `doc/characterisation.rst` (Fitted polynomial).
 
 ## Cell netlists
 
