@@ -225,6 +225,38 @@ A piece holds when it is within 5% or 2 ps of every simulated point inside it an
 
 ``jostle single-fit`` reproduces the slides' own single fit: nand2_1 A to Y runs on a grid of 0, 0.5, 1, 1.5 and 2 fF by 10, 35, 60, 85 and 110 ps at the four shifts, one set of Eq. 3 and 4 is fitted to each table over that range, and both it and the piecewise fit are compared with direct runs at 24 unseen points inside the range.
 
+The fit file in ``lib/`` was written by ``make libs`` from results that ``jostle char`` made again for all eleven cells with the code of this change. Their tables are those of the committed libraries, which ``make libs`` wrote again byte for byte. ``doc/results/fit_tt.md`` gives every table, written by ``jostle unseen --corner tt --libs lib -o doc/results/unseen_tt.md --fit-report doc/results/fit_tt.md``, and the figures below come from it and from the file.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Tables fitted
+     - 196 in 1173 pieces (1 to 39 per table, median 3)
+   * - Tables left out
+     - 12: the four tables of the ebufn_2 disable group, whose index has two load lines, and eight slew tables (rise_transition of nand2_1 B to Y, nand3_1 A and B to Y, clkinv_8, buf_1 and ebufn_2 A to Z, fall_transition of buf_1 and ebufn_2 A to Z)
+   * - Worst at the simulated points
+     - 0.998 of the bound on delay (mux2i_1 A1 to Y cell_fall, -19.63 ps at 393.45 ps), 1.000 on slew (mux2i_1 A0 to Y fall_transition, -7.12 ps at 142.47 ps)
+   * - Worst at the quarter points
+     - 0.998 of the bound (nand3_1 A to Y cell_fall, +2.00 ps where the table gives -4.19 ps)
+   * - Worst at the unseen points
+     - 0.932 of the bound (nand3_1 A to Y cell_fall, 7.59 ps or 4.66%), and no miss
+   * - Pieces without an unseen point
+     - 370 of 1173
+   * - Aged minus fresh delay, Eq. 3, at the simulated points
+     - 21.71 ps at worst (mux2i_1 A1 to Y cell_rise), median 4.21 ps over 102 delay tables, none within 1 ps
+   * - The same with dV², dV²·C and dV²·t added
+     - 21.71 ps at worst, median 3.70 ps, 2 tables within 1 ps, 35 tables better by more than 0.1 ps
+   * - Aged minus fresh delay, Eq. 3, at the unseen points
+     - 8.64 ps at worst (domino_or8 CLK to OUT cell_fall, every input high)
+   * - File size
+     - 305,256 bytes, against 874,732 to 875,629 bytes for one library
+
+Each slew table left out misses by 1.001 to 1.097 times the bound in every piece of two or three intervals around one cell, except buf_1 A to X rise, where every cell lies in a small piece that holds but no set of them covers its 8 x 6 index. Eq. 4 has no C·t term and is linear in both C and t, while the output slew bends at light loads and fast inputs. The aged minus fresh error of the fit is not a curvature in dV that the study's terms could follow, but the dV slope varying across a piece more than the slides' linear dV·C and dV·t terms allow, which is why the study gains little.
+
+The slides' single fit, written by ``jostle single-fit --corner tt --libs lib --count 24 --seed 1 -o doc/results/single_fit_tt.md``, holds both delays at its 100 grid points and 24 unseen points within 1.71 ps (4.75%). Its slews miss at 12 of its grid points: rise_transition at 10 ps and 1.5 to 2 fF (up to 3.59 ps, 1.79 times the bound at 80 mV) and fall_transition at 35 ps and 2 fF (2.13 ps, 1.06 times). At the unseen points it holds, because none fell in those corners. Where the two ranges meet (17 points at 0.5 fF and up) both fits hold every figure, the single fit within 1.88 ps and the piecewise fit within 1.32 ps. Note that the 2 ps floor is 5 to 10% of every figure in this range, so one set holds here where it could not over the kit's range.
+
 Results at tt
 -------------
 

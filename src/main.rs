@@ -318,9 +318,9 @@ fn run(cli: Cli) -> Result<()> {
             // check every output before the first run
             let stem = output.file_stem().unwrap_or_default().to_string_lossy().into_owned();
             let fit_report = fit_report.unwrap_or_else(|| output.with_file_name(format!("{stem}_fit.md")));
-            output::check_file(&fit_report)?;
             let charts: Vec<(&str, PathBuf)> = ["delay", "slew"].into_iter().map(|figure| (figure, output.with_file_name(format!("{stem}_{figure}.svg")))).collect();
             output::check_file(&output)?;
+            output::check_file(&fit_report)?;
             for (_, path) in &charts {
                 output::check_file(path)?;
             }

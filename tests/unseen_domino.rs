@@ -1,5 +1,6 @@
 // Domino groups at unseen points
 
+use jostle::char::fit::{self, FitFile};
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
@@ -47,6 +48,23 @@ fn libraries(root: &Path, tables: &[&str]) -> PathBuf {
         std::fs::write(libs.join(&name), format!("{end}{}}}\n", domino(tables))).unwrap();
         println!("wrote {} with the test's domino_or4", libs.join(&name).display());
     }
+
+    // the committed fits, with one flat piece for each table of the test's group
+    let mut fits = FitFile::read(Path::new("lib/jostle_tt_fit.json")).unwrap();
+    fits.fits.retain(|fit| !fit.group.starts_with("domino_or4/"));
+    fits.left_out.retain(|left| !left.group.starts_with("domino_or4/"));
+    let none = fit::Worst { error: 0.0, value: 0.0, slew: 0.0, load: 0.0, shift: 0.0 };
+    for table in tables {
+        let count = fit::Form::of_table(table).unwrap().terms().len();
+        let coefficients = std::iter::once(0.1e-9).chain(std::iter::repeat_n(0.0, count - 1)).collect();
+        fits.fits.push(fit::TableFit {
+            group: INPUT_GROUP.into(),
+            table: table.to_string(),
+            figures: fit::Figures { simulated: none, quarter: none, difference: None, study_difference: None },
+            pieces: vec![fit::Piece { slew: [0.01e-9, 1.5e-9], load: [0.0005e-12, 0.1e-12], coefficients }],
+        });
+    }
+    std::fs::write(libs.join("jostle_tt_fit.json"), fits.text().unwrap()).unwrap();
     libs
 }
 

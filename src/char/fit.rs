@@ -371,7 +371,7 @@ impl<'a> Search<'a> {
             return Ok(found.clone());
         }
         if self.fits == MAX_FITS {
-            return Err(Refusal::Search(MAX_FITS));
+            return Err(Refusal::Search { fits: MAX_FITS, exhausted: false });
         }
         self.fits += 1;
         let found = fit_span(self.data, self.form, span).ok().map(|piece| {
@@ -440,8 +440,8 @@ pub enum Refusal {
     /// every piece that cannot be cut and that holds this cell misses, the
     /// best as given, or none determines its terms
     Uncovered { slew: [f64; 2], load: [f64; 2], best: Option<Held> },
-    /// no cover was found within this many fits
-    Search(usize),
+    /// no cover was found: in this many fits, or within the limit
+    Search { fits: usize, exhausted: bool },
 }
 
 impl Refusal {
@@ -458,7 +458,8 @@ impl Refusal {
                     None => format!("no piece of two or three intervals on each axis that holds the cell {place} determines every term"),
                 }
             }
-            Refusal::Search(fits) => format!("no set of pieces that hold was found in {fits} fits"),
+            Refusal::Search { fits, exhausted: true } => format!("every cell lies in a piece of two or three intervals on each axis that holds, but no set of pieces that hold covers the index ({fits} fits tried)"),
+            Refusal::Search { fits, exhausted: false } => format!("no set of pieces that hold was found within the limit of {fits} fits"),
         }
     }
 }
@@ -508,7 +509,7 @@ pub fn pieces(data: &TableData, form: Form) -> std::result::Result<Vec<(Piece, H
         }
     }
 
-    search.solve(Span { slew: [0, slews - 1], load: [0, loads - 1] })?.ok_or(Refusal::Search(search.fits))
+    search.solve(Span { slew: [0, slews - 1], load: [0, loads - 1] })?.ok_or(Refusal::Search { fits: search.fits, exhausted: true })
 }
 
 /// Worst aged minus fresh of each piece less that of the simulated points,

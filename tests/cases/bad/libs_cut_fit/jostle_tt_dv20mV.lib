@@ -1,0 +1,1 @@
+../libs_full/jostle_tt_dv20mV.lib

@@ -6,7 +6,7 @@ A library is named after its corner and shift, so `jostle_tt_dv50mV` holds the t
 
 ## Quick start
 
-The released libraries are already in `lib/`: `jostle_tt_dv0mV.lib`, `jostle_tt_dv20mV.lib`, `jostle_tt_dv50mV.lib` and `jostle_tt_dv80mV.lib`, with the Verilog models of their cells in `lib/verilog/`. You can read them into OpenSTA or Yosys without running jostle.
+The released libraries are already in `lib/`: `jostle_tt_dv0mV.lib`, `jostle_tt_dv20mV.lib`, `jostle_tt_dv50mV.lib` and `jostle_tt_dv80mV.lib`, with the Verilog models of their cells in `lib/verilog/` and the fitted delay and slew polynomials of every table in `lib/jostle_tt_fit.json`. You can read them into OpenSTA or Yosys without running jostle.
 
 To characterise a cell yourself, set `PDK_ROOT` to the folder that holds sky130A, build jostle and write an aged library of one cell:
 
