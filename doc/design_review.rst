@@ -509,12 +509,12 @@ Findings 26 to 30 were raised against the plan's polynomial section before the f
      - Eq. 3 and 4 are linear in dVth. A line through the four shifts of each table entry missed aged minus fresh delay by more than 1 ps at 5,507 of 22,926 delay entries (5.9 ps at worst, on rises of mux2i_1, ebufn_2 and buf_1 at large loads), while it held every entry within 0.31 of the 5% or 2 ps bound.
      - high
      - The slides' form is gated at 5% or 2 ps at the unseen points, and its aged minus fresh error is reported per table. The aged-minus-fresh bound stays with the tables, which calc uses.
-     - ``a_fit_that_misses_its_bound_fails_the_point_and_its_aged_minus_fresh_does_not`` and ``the_fit_is_evaluated_at_each_point_of_its_own_group_and_edge`` in ``src/char/unseen.rs``, and the aged minus fresh columns of ``doc/results/fit_tt.md``.
+     - ``a_fit_that_misses_its_bound_fails_the_point_and_its_aged_minus_fresh_does_not`` and ``the_fit_is_evaluated_at_each_point_of_its_own_group_and_edge`` in ``src/char/unseen.rs``, and the aged minus fresh columns of ``doc/results/fit_tt.md``, where no delay table of the fit holds aged minus fresh within 1 ps (21.71 ps at worst at the simulated points and 8.64 ps at the unseen points).
    * - 27
      - One dVth squared term per piece cannot follow curvature that changes with load. nand2_1 A to Y rise at 10 to 23 ps and 69.7 to 166.6 fF needs 0.00123 ps/mV² at one load and 0.00292 at the other, so the best single coefficient misses aged minus fresh by 0.86 ps.
      - high
      - No extended form is written or used. As a study, each delay table's pieces are refitted with dVth², dVth²·C and dVth²·t added, and the report gives that refit's worst aged minus fresh error beside the slides' form's.
-     - ``fit_table`` in ``src/char/fit.rs`` and the study column of ``doc/results/fit_tt.md``.
+     - ``aged_minus_fresh_of_the_fit_and_of_the_study_match_a_hand_least_squares_line`` in ``src/char/fit.rs``, and the study column of ``doc/results/fit_tt.md``, where the study's worst is 21.71 ps against 21.71 ps for the slides' form and its median 3.70 ps against 4.21 ps.
    * - 28
      - One-interval pieces leave terms undetermined. Loads scale to {-1, 0, 1}, where C³ equals C, so the SVD splits the slope between them, and a piece that matched its points within 1.2 ps read 71 ps off at 94 fF.
      - high

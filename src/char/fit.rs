@@ -999,6 +999,24 @@ mod tests {
     }
 
     #[test]
+    fn aged_minus_fresh_of_the_fit_and_of_the_study_match_a_hand_least_squares_line() {
+        // 3 ps times dV², whose best line over dV = -1, -0.5, 0.25 and 1 has
+        // the slope 0.035156 / 2.296875, so that its aged minus fresh at 50 mV
+        // is off by (1.25 * 0.015306 + 0.9375) * 3 ps
+        let table = data(&SLEWS, &LOADS, |_, _, d| 10e-12 + 3e-12 * d * d);
+        let fit = fit_table(&table, "cell/A-Y", "cell_rise").unwrap();
+        assert_eq!(fit.pieces.len(), 1);
+        let hand = (1.25 * (0.035156 / 2.296875) + 0.9375) * 3e-12;
+        let difference = fit.figures.difference.unwrap();
+        assert!((difference - hand).abs() < 0.01e-12, "{:.4} ps against {:.4} ps", difference * 1e12, hand * 1e12);
+        assert!(fit.figures.study_difference.unwrap() < 0.01e-12, "{:?}", fit.figures.study_difference);
+
+        // a slew table gets neither figure
+        let slew = fit_table(&table, "cell/A-Y", "rise_transition").unwrap();
+        assert_eq!((slew.figures.difference, slew.figures.study_difference), (None, None));
+    }
+
+    #[test]
     fn pieces_end_on_the_line_of_a_kink() {
         // a kink on slew line 2 of 6, which no piece across it follows
         let slews: Vec<f64> = (0..7).map(|k| 10e-12 + 10e-12 * k as f64).collect();
