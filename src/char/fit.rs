@@ -353,6 +353,7 @@ pub struct Search<'a> {
     fitted: std::collections::HashMap<(usize, usize, usize, usize), Option<(Piece, Held)>>,
     solved: std::collections::HashMap<(usize, usize, usize, usize), Option<Vec<(Piece, Held)>>>,
     pub fits: usize,
+    limit: usize,
 }
 
 fn key(span: Span) -> (usize, usize, usize, usize) {
@@ -360,8 +361,8 @@ fn key(span: Span) -> (usize, usize, usize, usize) {
 }
 
 impl<'a> Search<'a> {
-    pub fn new(data: &'a TableData, form: Form) -> Search<'a> {
-        Search { data, form, fitted: Default::default(), solved: Default::default(), fits: 0 }
+    pub fn new(data: &'a TableData, form: Form, limit: usize) -> Search<'a> {
+        Search { data, form, fitted: Default::default(), solved: Default::default(), fits: 0, limit }
     }
 
     /// The span's piece and how it holds, or None where its points cannot
@@ -370,8 +371,8 @@ impl<'a> Search<'a> {
         if let Some(found) = self.fitted.get(&key(span)) {
             return Ok(found.clone());
         }
-        if self.fits == MAX_FITS {
-            return Err(Refusal::Search { fits: MAX_FITS, exhausted: false });
+        if self.fits == self.limit {
+            return Err(Refusal::Search { fits: self.limit, exhausted: false });
         }
         self.fits += 1;
         let found = fit_span(self.data, self.form, span).ok().map(|piece| {
@@ -468,13 +469,18 @@ impl Refusal {
 /// figures. Every cell must first lie in some piece of two or three
 /// intervals on each axis that holds, as a piece that cannot be cut.
 pub fn pieces(data: &TableData, form: Form) -> std::result::Result<Vec<(Piece, Held)>, Refusal> {
+    pieces_within(data, form, MAX_FITS)
+}
+
+/// The same, giving up after `limit` fits.
+pub fn pieces_within(data: &TableData, form: Form, limit: usize) -> std::result::Result<Vec<(Piece, Held)>, Refusal> {
     let (slews, loads) = (data.slews.len(), data.loads.len());
     if slews < 3 || loads < 3 {
         return Err(Refusal::Terms(format!(
             "the index has {slews} slew and {loads} load lines, and a piece needs two intervals of each so that every term is determined"
         )));
     }
-    let mut search = Search::new(data, form);
+    let mut search = Search::new(data, form, limit);
 
     // every cell in a small piece that holds
     let mut best: Vec<Vec<Option<Held>>> = vec![vec![None; loads - 1]; slews - 1];
@@ -974,7 +980,7 @@ mod tests {
     fn a_piece_just_over_the_bound_at_a_quarter_point_is_cut_and_one_just_under_is_kept() {
         let whole = Span { slew: [0, 4], load: [0, 4] };
         let over = bowed(1.01);
-        match Search::new(&over, Form::Delay).step(whole).unwrap() {
+        match Search::new(&over, Form::Delay, MAX_FITS).step(whole).unwrap() {
             Step::Cut(cuts) => {
                 assert_eq!(cuts.len(), 2, "{cuts:?}");
                 assert!(cuts.iter().all(|(first, second)| first.intervals() + second.intervals() == whole.intervals()));
@@ -982,7 +988,7 @@ mod tests {
             other => panic!("expected a cut, got {other:?}"),
         }
         let under = bowed(0.99);
-        match Search::new(&under, Form::Delay).step(whole).unwrap() {
+        match Search::new(&under, Form::Delay, MAX_FITS).step(whole).unwrap() {
             Step::Holds(_, held) => {
                 assert!((held.quarter.ratio() - 0.99).abs() < 1e-3, "{held:?}");
                 assert!(held.simulated.ratio() < 1e-3, "{held:?}");
@@ -1014,6 +1020,20 @@ mod tests {
         // a slew table gets neither figure
         let slew = fit_table(&table, "cell/A-Y", "rise_transition").unwrap();
         assert_eq!((slew.figures.difference, slew.figures.study_difference), (None, None));
+    }
+
+    #[test]
+    fn a_search_past_its_limit_of_fits_gives_up_and_says_so() {
+        let slews: Vec<f64> = (0..9).map(|k| 10e-12 + 10e-12 * k as f64).collect();
+        let table = data(&slews, &LOADS, |c, t, _| 30e-12 + 4e-12 * c + if t > 0.0 { 60e-12 * t } else { 0.0 });
+
+        // the small pieces of 8 x 4 intervals alone take 7 x 3 + 7 x 2 + 6 x 3 + 6 x 2 fits
+        let needed = 21 + 14 + 18 + 12;
+        match pieces_within(&table, Form::Delay, needed) {
+            Err(refusal @ Refusal::Search { exhausted: false, .. }) => assert!(refusal.reason().contains(&format!("within the limit of {needed} fits")), "{}", refusal.reason()),
+            other => panic!("expected the search to give up, got {other:?}"),
+        }
+        assert!(pieces_within(&table, Form::Delay, MAX_FITS).is_ok());
     }
 
     #[test]
