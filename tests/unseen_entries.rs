@@ -14,7 +14,7 @@ fn folder(name: &str) -> PathBuf {
     folder
 }
 
-/// Copies of the committed libraries in `root/libs`.
+/// Copies of the committed libraries and their fit file in `root/libs`.
 fn libraries(root: &Path) -> PathBuf {
     let libs = root.join("libs");
     std::fs::create_dir_all(&libs).unwrap();
@@ -22,6 +22,7 @@ fn libraries(root: &Path) -> PathBuf {
         let name = format!("jostle_tt_dv{millivolts}mV.lib");
         std::fs::copy(Path::new("lib").join(&name), libs.join(&name)).unwrap();
     }
+    std::fs::copy("lib/jostle_tt_fit.json", libs.join("jostle_tt_fit.json")).unwrap();
     libs
 }
 
