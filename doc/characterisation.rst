@@ -252,6 +252,8 @@ The fit file in ``lib/`` was written by ``make libs`` from results that ``jostle
      - 8.64 ps at worst (domino_or8 CLK to OUT cell_fall, every input high)
    * - File size
      - 305,256 bytes, against 874,732 to 875,629 bytes for one library
+   * - Time to fit
+     - 0.3 to 2.9 s per cell on 8 cores, and 12.3 s for clkinv_8, whose slew tables need the longest search
 
 Each slew table left out misses by 1.001 to 1.097 times the bound in every piece of two or three intervals around one cell, except buf_1 A to X rise, where every cell lies in a small piece that holds but no set of them covers its 8 x 6 index. Eq. 4 has no C·t term and is linear in both C and t, while the output slew bends at light loads and fast inputs. The aged minus fresh error of the fit is not a curvature in dV that the study's terms could follow, but the dV slope varying across a piece more than the slides' linear dV·C and dV·t terms allow, which is why the study gains little.
 
