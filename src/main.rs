@@ -511,6 +511,18 @@ fn run(cli: Cli) -> Result<()> {
                 let cell_fit = result.fit.clone().with_context(|| format!("the result of {} holds no fitted polynomial; run `jostle char {}` again", result.cell, result.cell))?;
                 fitted.push(cell_fit);
             }
+
+            // the fits are the same at every shift of the corner, and are checked before anything is written
+            let mut again = format!("jostle lib --corner {}", fresh.name);
+            if cell_argument.is_some() {
+                again += &format!(" --cells {}", cells.join(","));
+            }
+            if char_dir != Path::new(CHAR_FOLDER) {
+                again += &format!(" --char {}", char_dir.display());
+            }
+            let generated = format!("Written by `{again}` at any --dvth, from the fits that `jostle char` stores in each cell's result. Do not edit.");
+            let fit_file = char::fit::FitFile::new(&generated, &fresh.name, &library_shifts, &fitted);
+            fit_file.check().context("the fits of the results are not whole")?;
             for result in fit {
                 views.push(result.view(dvth)?);
                 models.push((result.cell.clone(), result.verilog_model()?));
@@ -537,16 +549,6 @@ fn run(cli: Cli) -> Result<()> {
                 output::write(&verilog.join(format!("{cell}.v")), model)?;
             }
 
-            // the fits are the same at every shift of the corner
-            let mut again = format!("jostle lib --corner {}", fresh.name);
-            if cell_argument.is_some() {
-                again += &format!(" --cells {}", cells.join(","));
-            }
-            if char_dir != Path::new(CHAR_FOLDER) {
-                again += &format!(" --char {}", char_dir.display());
-            }
-            let generated = format!("Written by `{again}` at any --dvth, from the fits that `jostle char` stores in each cell's result. Do not edit.");
-            let fit_file = char::fit::FitFile::new(&generated, &fresh.name, &library_shifts, &fitted);
             let fit_path = char::fit::file_path(output.parent().unwrap_or(Path::new(".")), &fresh.name);
             output::write(&fit_path, &fit_file.text()?)?;
             println!("{}", output.display());

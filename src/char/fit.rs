@@ -749,7 +749,8 @@ impl FitFile {
         Ok(file)
     }
 
-    fn check(&self) -> Result<()> {
+    /// Check that every piece is whole and every table named once.
+    pub fn check(&self) -> Result<()> {
         if self.shifts.len() < 2 || self.shifts[0] != 0.0 || self.shifts.windows(2).any(|pair| !(pair[0] < pair[1])) {
             bail!("the shifts {:?} do not ascend from 0", self.shifts);
         }
