@@ -360,7 +360,7 @@ A review of the libraries found the cases E1, K1 and M1. One reviewer then read 
    * - M2
      - The budget of the new method was estimated, not measured.
      - high
-     - Measured, and the aim is not met. The sample stage took 789 s held to 2 cores while six other cores characterised the libraries, 761 s in the clean-clone CI run of commit cdf45b3 757 s in that of commit 6e6db48 and 753 s in that of commit 24f766f, which also fits nand3_1, against 1249 to 1577 s before and an aim of 12 minutes (720 s). The stage is about 1430 s of work for one core, so only fewer transients will bring it clearly below the aim. It is held by the elapsed time that CI prints, and by no gate.
+     - Measured, and the aim is not met. The sample stage took 789 s held to 2 cores while six other cores characterised the libraries, 761 s in the clean-clone CI run of commit cdf45b3, 757 s in that of commit 6e6db48 and 753 s in that of commit 24f766f, which also fits nand3_1, against 1249 to 1577 s before and an aim of 12 minutes (720 s). The stage is about 1430 s of work for one core, so only fewer transients will bring it clearly below the aim. It is held by the elapsed time that CI prints, and by no gate.
      - The elapsed time that the sample stage prints.
    * - M3
      - Setting points by ``alter`` on the input, the load and the gate sources would break the domino and three-state benches, whose clock, hold and data sources also change from point to point.
