@@ -225,7 +225,7 @@ A piece holds when it is within 5% or 2 ps of every simulated point inside it an
 
 ``jostle single-fit`` reproduces the slides' own single fit: nand2_1 A to Y runs on a grid of 0, 0.5, 1, 1.5 and 2 fF by 10, 35, 60, 85 and 110 ps at the four shifts, one set of Eq. 3 and 4 is fitted to each table over that range, and both it and the piecewise fit are compared with direct runs at 24 unseen points inside the range.
 
-The fit file in ``lib/`` was written by ``make libs`` from results that ``jostle char`` made again for all eleven cells with the code of this change. Their tables are those of the committed libraries, which ``make libs`` wrote again byte for byte. ``doc/results/fit_tt.md`` gives every table, written by ``jostle unseen --corner tt --libs lib -o doc/results/unseen_tt.md --fit-report doc/results/fit_tt.md``, and the figures below come from it and from the file.
+The fit file in ``lib/`` was written by ``make libs`` at commit b3e1b70, from results that ``jostle char`` made again for all eleven cells with that code. Their tables are those of the committed libraries, which ``make libs`` wrote again byte for byte, and the code of later commits writes the same fit file. ``doc/results/fit_tt.md`` gives every table, written by ``jostle unseen --corner tt --libs lib -o doc/results/unseen_tt.md --fit-report doc/results/fit_tt.md``, and the figures below come from it and from the file.
 
 .. list-table::
    :header-rows: 1
