@@ -372,12 +372,10 @@ pub struct Excused {
     pub corner: String,
 }
 
-/// Rows `NAME:liberty:CELL/CORNER/present` of a pending list, for the
-/// configuration `name`. Every row needs a key and a reason, and a present
-/// row names one cell.
-pub fn read_pending(path: &Path, name: &str) -> Result<Vec<Excused>> {
+/// The key of every row of a pending list, with its file and line. Every
+/// row needs a key and a reason.
+fn pending_keys(path: &Path) -> Result<Vec<(String, String)>> {
     let text = std::fs::read_to_string(path).with_context(|| format!("cannot read pending list {}", path.display()))?;
-    let prefix = format!("{name}:liberty:");
     let mut out = Vec::new();
     for (index, row) in text.lines().enumerate() {
         let at = format!("{}:{}", path.display(), index + 1);
@@ -386,10 +384,21 @@ pub fn read_pending(path: &Path, name: &str) -> Result<Vec<Excused>> {
             continue;
         }
         let mut words = row.split_whitespace();
-        let key = words.next().unwrap_or_default();
+        let key = words.next().unwrap_or_default().to_string();
         if words.next().is_none() {
             bail!("{at}: the row {key:?} has no reason");
         }
+        out.push((at, key));
+    }
+    Ok(out)
+}
+
+/// Rows `NAME:liberty:CELL/CORNER/present` of a pending list, for the
+/// configuration `name`. A present row names one cell.
+pub fn read_pending(path: &Path, name: &str) -> Result<Vec<Excused>> {
+    let prefix = format!("{name}:liberty:");
+    let mut out = Vec::new();
+    for (at, key) in pending_keys(path)? {
         let Some(item) = key.strip_prefix(&prefix) else { continue };
         let parts: Vec<&str> = item.split('/').collect();
         if parts.last() != Some(&"present") {
@@ -400,6 +409,21 @@ pub fn read_pending(path: &Path, name: &str) -> Result<Vec<Excused>> {
             [_corner, _] => {}
             _ => bail!("{at}: {key} must name one cell and a corner or *, as {prefix}CELL/CORNER/present"),
         }
+    }
+    Ok(out)
+}
+
+/// Items `GROUP/TABLE` of the rows `fit:CORNER:GROUP/TABLE`, each a table that
+/// the fit file of the corner leaves out.
+pub fn read_fit_rows(path: &Path, corner: &str) -> Result<Vec<String>> {
+    let prefix = format!("fit:{corner}:");
+    let mut out = Vec::new();
+    for (at, key) in pending_keys(path)? {
+        let Some(item) = key.strip_prefix(&prefix) else { continue };
+        if item.rsplit_once('/').is_none_or(|(group, table)| group.is_empty() || crate::char::fit::Form::of_table(table).is_err()) {
+            bail!("{at}: {key} does not name a group and a delay or slew table, as {prefix}GROUP/TABLE");
+        }
+        out.push(item.to_string());
     }
     Ok(out)
 }
@@ -513,6 +537,20 @@ mod tests {
             assert!(message.contains(words), "{text:?} gave {message:?}");
         }
         std::fs::remove_dir_all(folder).unwrap();
+    }
+
+    #[test]
+    fn fit_rows_name_a_table_and_a_garbled_or_reasonless_one_fails() {
+        let folder = scratch("fitrows", &[
+            ("good", "# rows\nfit:tt:cell/B-Y/rise_transition  misses by 2.6 ps\nfit:ss:cell/B-Y/cell_rise  another corner\nplan:x  not built yet\n"),
+            ("garbled", "fit:tt:cell/B-Y/rise_slew  misses by 2.6 ps\n"),
+            ("bare", "fit:tt:cell/B-Y/rise_transition\n"),
+        ]);
+        assert_eq!(read_fit_rows(&folder.join("good"), "tt").unwrap(), vec!["cell/B-Y/rise_transition".to_string()]);
+        let message = format!("{:#}", read_fit_rows(&folder.join("garbled"), "tt").unwrap_err());
+        assert!(message.contains("garbled:1") && message.contains("a delay or slew table"), "{message}");
+        assert!(format!("{:#}", read_fit_rows(&folder.join("bare"), "tt").unwrap_err()).contains("has no reason"));
+        assert!(format!("{:#}", read_fit_rows(&folder.join("absent"), "tt").unwrap_err()).contains("absent"));
     }
 
     #[test]

@@ -312,7 +312,7 @@ fn run(cli: Cli) -> Result<()> {
             if fits.shifts != library_shifts {
                 bail!("{} was fitted at the shifts {:?} V, not at those of the libraries {LIBRARY_SHIFTS} V", fit_path.display(), fits.shifts);
             }
-            let listed = char::fit::pending_rows(&pending, &fresh.name)?;
+            let listed = judged::read_fit_rows(&pending, &fresh.name)?;
             char::fit::coverage(&fits, &char::unseen::held_tables(&libraries[0].1), &listed, &fit_path, &pending)?;
 
             // check every output before the first run

@@ -62,7 +62,7 @@ fn the_fit_file_covers_the_libraries_and_the_pending_list_names_what_it_leaves_o
     let file = FitFile::read(path).unwrap();
     let library = jostle::liberty::tables::read_library(Path::new("lib/jostle_tt_dv0mV.lib")).unwrap();
     let pending = Path::new("signoff/pending");
-    let listed = jostle::char::fit::pending_rows(pending, "tt").unwrap();
+    let listed = jostle::judged::read_fit_rows(pending, "tt").unwrap();
     jostle::char::fit::coverage(&file, &jostle::char::unseen::held_tables(&library), &listed, path, pending).unwrap();
     println!("{} tables fitted, {} left out and listed", file.fits.len(), file.left_out.len());
 }

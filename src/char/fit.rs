@@ -351,7 +351,7 @@ pub struct Search<'a> {
     data: &'a TableData,
     form: Form,
     fitted: std::collections::HashMap<(usize, usize, usize, usize), Option<(Piece, Held)>>,
-    solved: std::collections::HashMap<(usize, usize, usize, usize), Option<Vec<(Piece, Held)>>>,
+    solved: std::collections::HashMap<(usize, usize, usize, usize), Option<Vec<(Span, Piece, Held)>>>,
     pub fits: usize,
     limit: usize,
 }
@@ -409,12 +409,12 @@ impl<'a> Search<'a> {
 
     /// Pieces that cover a span and each hold, trying the next cut where the
     /// parts of one cannot be covered.
-    pub fn solve(&mut self, span: Span) -> std::result::Result<Option<Vec<(Piece, Held)>>, Refusal> {
+    pub fn solve(&mut self, span: Span) -> std::result::Result<Option<Vec<(Span, Piece, Held)>>, Refusal> {
         if let Some(found) = self.solved.get(&key(span)) {
             return Ok(found.clone());
         }
         let found = match self.step(span)? {
-            Step::Holds(piece, held) => Some(vec![(piece, held)]),
+            Step::Holds(piece, held) => Some(vec![(span, piece, held)]),
             Step::Misses(_) => None,
             Step::Cut(cuts) => {
                 let mut found = None;
@@ -468,12 +468,12 @@ impl Refusal {
 /// Pieces that cover the whole index and each hold the bound, with their
 /// figures. Every cell must first lie in some piece of two or three
 /// intervals on each axis that holds, as a piece that cannot be cut.
-pub fn pieces(data: &TableData, form: Form) -> std::result::Result<Vec<(Piece, Held)>, Refusal> {
+pub fn pieces(data: &TableData, form: Form) -> std::result::Result<Vec<(Span, Piece, Held)>, Refusal> {
     pieces_within(data, form, MAX_FITS)
 }
 
 /// The same, giving up after `limit` fits.
-pub fn pieces_within(data: &TableData, form: Form, limit: usize) -> std::result::Result<Vec<(Piece, Held)>, Refusal> {
+pub fn pieces_within(data: &TableData, form: Form, limit: usize) -> std::result::Result<Vec<(Span, Piece, Held)>, Refusal> {
     let (slews, loads) = (data.slews.len(), data.loads.len());
     if slews < 3 || loads < 3 {
         return Err(Refusal::Terms(format!(
@@ -540,28 +540,18 @@ pub fn fit_table(data: &TableData, group: &str, table: &str) -> std::result::Res
     let found = pieces(data, form)?;
     let mut simulated = None;
     let mut quarter = None;
-    for (_, held) in &found {
+    for (_, _, held) in &found {
         simulated = Some(worse(simulated, held.simulated));
         quarter = Some(worse(quarter, held.quarter));
     }
-    let pieces: Vec<Piece> = found.into_iter().map(|(piece, _)| piece).collect();
+    let spans: Vec<Span> = found.iter().map(|(span, ..)| *span).collect();
+    let pieces: Vec<Piece> = found.into_iter().map(|(_, piece, _)| piece).collect();
     let range = data.shift_range();
     let (difference_of_fit, study) = if form == Form::Delay {
         let own = difference(data, &pieces, |p, slew, load, shift| pieces[p].value(form, range, slew, load, shift));
-        let refits: Vec<Option<Piece>> = pieces
-            .iter()
-            .map(|piece| {
-                let span = Span {
-                    slew: [data.slews.iter().position(|&s| s == piece.slew[0])?, data.slews.iter().position(|&s| s == piece.slew[1])?],
-                    load: [data.loads.iter().position(|&l| l == piece.load[0])?, data.loads.iter().position(|&l| l == piece.load[1])?],
-                };
-                fit_span(data, Form::Study, span).ok()
-            })
-            .collect();
-        let study = refits.iter().all(Option::is_some).then(|| {
-            let refits: Vec<Piece> = refits.into_iter().flatten().collect();
-            difference(data, &refits, |p, slew, load, shift| refits[p].value(Form::Study, range, slew, load, shift))
-        });
+        // the study's refit of the same spans, where its terms are determined
+        let refits: Option<Vec<Piece>> = spans.iter().map(|&span| fit_span(data, Form::Study, span).ok()).collect();
+        let study = refits.map(|refits| difference(data, &refits, |p, slew, load, shift| refits[p].value(Form::Study, range, slew, load, shift)));
         (Some(own), study)
     } else {
         (None, None)
@@ -615,31 +605,22 @@ pub fn table_data(arc: &ArcResult, shifts: &[f64], members: &[usize], table: &st
         }
     }
 
-    // runs off the index, the slowest of the members at each place
-    let mut places: Vec<(f64, f64)> = Vec::new();
-    for check in arc.checks.iter().filter(|check| check.state == members[0]) {
-        places.push((check.slew, check.load));
-    }
-    for (slew, load) in places {
-        let mut values: Option<Vec<f64>> = None;
+    // runs off the index, the slowest of the members at each place, as the group's table holds them
+    for place in arc.checks.iter().filter(|check| check.state == members[0]) {
+        let mut runs: Vec<&Vec<Edges>> = Vec::new();
         for &member in members {
             let check = arc
                 .checks
                 .iter()
-                .find(|check| check.state == member && check.slew == slew && check.load == load)
-                .with_context(|| format!("side state {member} has no run at {slew:e} s, {load:e} F"))?;
+                .find(|check| check.state == member && check.slew == place.slew && check.load == place.load)
+                .with_context(|| format!("side state {member} has no run at {:e} s, {:e} F", place.slew, place.load))?;
             if check.edges.len() != shifts.len() {
                 bail!("a run off the index has {} shifts, not {}", check.edges.len(), shifts.len());
             }
-            let own: Vec<f64> = check.edges.iter().map(figure).collect();
-            values = Some(match values {
-                None => own,
-                Some(held) => held.iter().zip(&own).map(|(a, b)| a.max(*b)).collect(),
-            });
+            runs.push(&check.edges);
         }
-        if let Some(values) = values {
-            points.push((slew, load, values));
-        }
+        let values = (0..shifts.len()).map(|k| figure(&crate::char::slowest_edges(&runs.iter().map(|edges| edges[k]).collect::<Vec<Edges>>()))).collect();
+        points.push((place.slew, place.load, values));
     }
     Ok(TableData { slews: arc.slews.clone(), loads: arc.loads.clone(), shifts: shifts.to_vec(), grid, points })
 }
@@ -816,23 +797,6 @@ pub fn table_of(rise: bool, delay: bool) -> &'static str {
         (true, false) => "rise_transition",
         (false, false) => "fall_transition",
     }
-}
-
-/// Items of the pending list's `fit:CORNER:GROUP/TABLE` rows.
-pub fn pending_rows(path: &Path, corner: &str) -> Result<Vec<String>> {
-    let text = std::fs::read_to_string(path).with_context(|| format!("cannot read pending list {}", path.display()))?;
-    let prefix = format!("fit:{corner}:");
-    let mut items = Vec::new();
-    for (number, line) in text.lines().enumerate() {
-        let Some(key) = line.split_whitespace().next() else { continue };
-        if let Some(item) = key.strip_prefix(&prefix) {
-            if item.rsplit_once('/').is_none_or(|(group, table)| group.is_empty() || Form::of_table(table).is_err()) {
-                bail!("{} line {}: {key} does not name a group and a delay or slew table", path.display(), number + 1);
-            }
-            items.push(item.to_string());
-        }
-    }
-    Ok(items)
 }
 
 /// Check that the fit file holds or leaves out every table of the libraries'
@@ -1043,8 +1007,8 @@ mod tests {
         let slews: Vec<f64> = (0..7).map(|k| 10e-12 + 10e-12 * k as f64).collect();
         let table = data(&slews, &LOADS, |c, t, _| 30e-12 + 4e-12 * c + if t > -1.0 / 3.0 { 90e-12 * (t + 1.0 / 3.0) } else { 0.0 });
         let found = pieces(&table, Form::Delay).unwrap();
-        assert!(found.iter().all(|(piece, held)| held.ratio() <= 1.0 && (piece.slew[1] <= 30e-12 || piece.slew[0] >= 30e-12)), "{found:?}");
-        let area: f64 = found.iter().map(|(piece, _)| (piece.slew[1] - piece.slew[0]) * (piece.load[1] - piece.load[0])).sum();
+        assert!(found.iter().all(|(_, piece, held)| held.ratio() <= 1.0 && (piece.slew[1] <= 30e-12 || piece.slew[0] >= 30e-12)), "{found:?}");
+        let area: f64 = found.iter().map(|(_, piece, _)| (piece.slew[1] - piece.slew[0]) * (piece.load[1] - piece.load[0])).sum();
         assert!((area - 60e-12 * 10e-15).abs() < 1e-30, "pieces cover {area:e}");
     }
 
@@ -1110,9 +1074,9 @@ mod tests {
         let table = data(&slews, &LOADS, |c, t, _| 30e-12 + 4e-12 * c + if t > 0.0 { 60e-12 * t } else { 0.0 });
         let found = pieces(&table, Form::Delay).unwrap();
         assert!(found.len() >= 2, "{} pieces", found.len());
-        let area: f64 = found.iter().map(|(piece, _)| (piece.slew[1] - piece.slew[0]) * (piece.load[1] - piece.load[0])).sum();
+        let area: f64 = found.iter().map(|(_, piece, _)| (piece.slew[1] - piece.slew[0]) * (piece.load[1] - piece.load[0])).sum();
         assert!((area - 80e-12 * 10e-15).abs() < 1e-30, "pieces cover {area:e}");
-        assert!(found.iter().all(|(_, held)| held.ratio() <= 1.0));
+        assert!(found.iter().all(|(_, _, held)| held.ratio() <= 1.0));
     }
 
     #[test]
@@ -1184,20 +1148,6 @@ mod tests {
             let message = format!("{:#}", coverage(&file, &tables, &listed, path, pending).unwrap_err());
             assert!(message.contains(expected), "{message}");
         }
-    }
-
-    #[test]
-    fn pending_rows_of_the_fit_are_read_and_a_garbled_one_fails() {
-        let folder = scratch("pending");
-        let good = folder.join("good");
-        std::fs::write(&good, "# rows\nfit:tt:cell/B-Y/rise_transition  misses by 2.6 ps\nfit:ss:cell/B-Y/cell_rise  another corner\nplan:x  not built yet\n").unwrap();
-        assert_eq!(pending_rows(&good, "tt").unwrap(), vec!["cell/B-Y/rise_transition".to_string()]);
-        let bad = folder.join("bad");
-        std::fs::write(&bad, "fit:tt:cell/B-Y/rise_slew  misses\n").unwrap();
-        let message = format!("{:#}", pending_rows(&bad, "tt").unwrap_err());
-        assert!(message.contains("line 1") && message.contains("bad"), "{message}");
-        assert!(pending_rows(&folder.join("absent"), "tt").is_err());
-        std::fs::remove_dir_all(&folder).unwrap();
     }
 
     #[test]

@@ -797,7 +797,7 @@ pub fn fit_report(file: &FitFile, path: &Path, compared: &[Compared], command: &
             share(&figures.quarter),
             unseen.map(|worst| share(&worst)).unwrap_or_else(|| "no point".into()),
             if delay { ps(figures.difference) } else { "".into() },
-            if delay { ps(figures.study_difference) } else { "".into() },
+            if delay { figures.study_difference.map(|v| format!("{:.2} ps", v * 1e12)).unwrap_or_else(|| "not determined".into()) } else { "".into() },
             if delay { ps(difference) } else { "".into() },
         );
     }
