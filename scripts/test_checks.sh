@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Tests of the mapping, simulation, three-state net and pending checks
+# Tests of the mapping, simulation, three-state net, activity dump, benchmark and pending checks
 set -uo pipefail
 
 work=$(mktemp -d)
@@ -249,6 +249,61 @@ expect_text "is not found" "a missing OpenSTA fails" \
     env STA="$work/absent/sta" $check $library "$netlist"
 expect_text "unbalanced braces" "a truncated library fails" \
     $check "$work/cut.lib" "$netlist"
+
+echo "activity dump"
+dump=scripts/calc_vcd.sh
+bench=$cases/calc_c17_tb.v
+mkdir -p "$work/dump"
+expect pass "mapped c17 and its testbench write a VCD" \
+    $dump "$work/sim/c17.v" $bench $models "$work/dump/c17.vcd"
+$map lib/jostle_tt_dv0mV.lib $cases/calc_own.v calc_own "$work/dump/calc_own.v" >/dev/null
+expect pass "mapped calc_own with its enable buffers and domino OR4 writes a VCD" \
+    $dump "$work/dump/calc_own.v" $cases/calc_own_tb.v lib/verilog "$work/dump/calc_own.vcd"
+expect_text "is missing" "a missing mapped netlist fails" \
+    $dump "$work/dump/absent.v" $bench $models "$work/dump/c17.vcd"
+expect_text "is missing" "a missing testbench fails" \
+    $dump "$work/sim/c17.v" $cases/absent_tb.v $models "$work/dump/c17.vcd"
+expect_text "is missing" "a missing model folder fails" \
+    $dump "$work/sim/c17.v" $bench "$work/nowhere" "$work/dump/c17.vcd"
+expect_text "no Verilog model" "a missing model fails" \
+    $dump "$work/sim/c17.v" $bench "$work/absent" "$work/dump/c17.vcd"
+expect_text "cannot compile" "a model that does not compile fails" \
+    $dump "$work/sim/c17.v" $bench "$work/garbled" "$work/dump/c17.vcd"
+{ cat $bench; echo 'module spare; endmodule'; } >"$work/dump/two_tb.v"
+expect_text "exactly one module" "a testbench of two modules fails" \
+    $dump "$work/sim/c17.v" "$work/dump/two_tb.v" $models "$work/dump/c17.vcd"
+sed 's/#240;/$fatal(1, "stopped");/' $bench >"$work/dump/fatal_tb.v"
+expect_text "vvp exited with 1" "a testbench that stops on \$fatal fails" \
+    $dump "$work/sim/c17.v" "$work/dump/fatal_tb.v" $models "$work/dump/c17.vcd"
+sed 's/\$finish;//' $bench >"$work/dump/endless_tb.v"
+expect_text "timed out" "a testbench that never finishes fails" \
+    env VVP_TIMEOUT=1 $dump "$work/sim/c17.v" "$work/dump/endless_tb.v" $models "$work/dump/c17.vcd"
+expect_text "whole number" "a garbled time limit fails" \
+    env VVP_TIMEOUT=1s $dump "$work/sim/c17.v" $bench $models "$work/dump/c17.vcd"
+sed 's|\$dumpfile(file);|$dumpfile("'"$work"'/dump/elsewhere.vcd");|' $bench >"$work/dump/elsewhere_tb.v"
+expect_text "no VCD was written" "a testbench that dumps to another file fails" \
+    $dump "$work/sim/c17.v" "$work/dump/elsewhere_tb.v" $models "$work/dump/c17.vcd"
+sed 's/\$dumpvars(0, calc_c17_tb);/$fclose($fopen(file, "w"));/; /\$dumpfile(file);/d' $bench >"$work/dump/empty_tb.v"
+expect_text "is empty" "an empty VCD fails" \
+    $dump "$work/sim/c17.v" "$work/dump/empty_tb.v" $models "$work/dump/c17.vcd"
+mkdir -p "$work/bash_only"
+ln -s "$(command -v bash)" "$work/bash_only/bash"
+expect_text "iverilog is not found" "a missing iverilog fails" \
+    env PATH="$work/bash_only" $dump "$work/sim/c17.v" $bench $models "$work/dump/c17.vcd"
+
+echo "benchmark design"
+expect pass "c17 with just its six instances required passes" \
+    env BENCH_DESIGN=tests/fixtures/c17.v BENCH_TOP=c17 BENCH_MINIMUM=6 scripts/bench_design.sh "$work/bench"
+expect_text "fewer than 7" "c17 with seven instances required fails" \
+    env BENCH_DESIGN=tests/fixtures/c17.v BENCH_TOP=c17 BENCH_MINIMUM=7 scripts/bench_design.sh "$work/bench"
+expect_text "is missing" "a missing design fails" \
+    env BENCH_DESIGN=$cases/absent.v BENCH_TOP=c17 scripts/bench_design.sh "$work/bench"
+expect_text "mapping failed" "a wrong top module fails" \
+    env BENCH_DESIGN=tests/fixtures/c17.v BENCH_TOP=c18 scripts/bench_design.sh "$work/bench"
+expect_text "whole number" "a garbled least count fails" \
+    env BENCH_DESIGN=tests/fixtures/c17.v BENCH_TOP=c17 BENCH_MINIMUM=6k scripts/bench_design.sh "$work/bench"
+expect_text "yosys is not found" "a missing yosys fails" \
+    env PATH="$work/bash_only" scripts/bench_design.sh "$work/bench"
 
 echo "pending gate"
 gate() {
