@@ -1,5 +1,6 @@
 // jostle: NBTI-aware characterisation of sky130 cells
 
+pub mod calc;
 pub mod char;
 pub mod domino;
 pub mod histogram;

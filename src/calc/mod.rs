@@ -1,0 +1,4 @@
+// Readers for delay calculation
+
+pub mod vcd;
+pub mod verilog;
