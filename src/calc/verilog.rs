@@ -581,7 +581,7 @@ impl<'a> Parser<'a, '_> {
         match token.kind {
             Kind::Symbol if token.text == "{" => {
                 self.next();
-                let after = self.tokens[self.at + 1];
+                let after = self.tokens.get(self.at + 1).copied().unwrap_or(token);
                 if matches!(self.peek().kind, Kind::Number | Kind::Constant) && after.kind == Kind::Symbol && after.text == "{" {
                     return Err(self.error(token.line, "replication is not allowed in a mapped netlist"));
                 }
@@ -1049,6 +1049,7 @@ endmodule
         fails("// nothing\n", 1, "the file ends where 'module' is expected");
         fails("module m(a);\n  input a;\n  sky130_fd_sc_hd__buf_1 #(1) u1 (.A(a));\nendmodule\n", 3, "parameters");
         fails("module m(a);\n  input a;\n  wire [1:0] n;\n  assign n = {2{a}};\nendmodule\n", 4, "replication");
+        fails("module m(a);\n  input a;\n  assign a = {", 3, "the file ends inside module m");
     }
 
     #[test]
