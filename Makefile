@@ -17,9 +17,9 @@ LIBRARIES := $(foreach pair,$(SHIFTS),lib/jostle_tt_dv$(lastword $(subst :, ,$(p
 SAMPLES := build/sample/jostle_tt_dv0mV.lib build/sample/jostle_tt_dv50mV.lib
 MAPPED := $(sort $(LIBRARIES) $(wildcard lib/*.lib)) $(SAMPLES)
 
-.PHONY: check build test netlists unseen sample selftest map signoff histogram libs
+.PHONY: check build test netlists unseen sample selftest map calc signoff histogram libs
 
-check: build test netlists unseen sample selftest map signoff histogram
+check: build test netlists unseen sample selftest map calc signoff histogram
 
 build:
 	@$(STAGE) build cargo build --release --locked
@@ -63,6 +63,12 @@ map:
 			scripts/three_state_check.sh $$liberty build/map/$${place#/}/map_three_state.v || status=1; \
 		done; \
 		exit $$status'
+
+# calc against OpenSTA's own delay calculation on c17 and the own design at
+# every shift, then each design aged by its testbench
+calc:
+	@rm -rf build/calc
+	@$(STAGE) calc scripts/calc_check.sh build/calc
 
 # Run signoff whole, print the pending list, then fail on either
 signoff:

@@ -2,7 +2,7 @@
 
 use anyhow::{bail, Context, Result};
 use clap::{Parser, Subcommand};
-use jostle::{char, domino, judged, kit, liberty, output, spice};
+use jostle::{char, domino, judged, kit, liberty, nbti, output, spice};
 use std::path::{Path, PathBuf};
 
 #[derive(Parser)]
@@ -95,6 +95,59 @@ enum Command {
         /// report of the fitted polynomials at the same points (default: beside the report, as NAME_fit.md)
         #[arg(long)]
         fit_report: Option<PathBuf>,
+    },
+    /// Time a mapped design with the aged libraries, each instance at the shift its activity gives
+    Calc {
+        /// Yosys-mapped structural Verilog netlist
+        netlist: PathBuf,
+        /// Icarus VCD of the same netlist
+        #[arg(long, conflicts_with = "shift")]
+        activity: Option<PathBuf>,
+        /// lifetime in years
+        #[arg(long, conflicts_with_all = ["t", "shift"])]
+        years: Option<String>,
+        /// lifetime in seconds
+        #[arg(long, conflicts_with = "shift")]
+        t: Option<String>,
+        /// every instance at this shift in volts, with no activity
+        #[arg(long)]
+        shift: Option<String>,
+        /// VCD scope of the design (default: the one scope whose nets match the netlist's ports)
+        #[arg(long)]
+        scope: Option<String>,
+        /// longest x on a net that keeps its value from before (s, suffix f p n u m allowed)
+        #[arg(long, default_value = "1n")]
+        x_limit: String,
+        /// start of the activity window (default: when every relevant net is first 0 or 1)
+        #[arg(long)]
+        from: Option<String>,
+        /// folder of the libraries jostle_CORNER_dvNmV.lib and the stress file
+        #[arg(long, default_value = "lib")]
+        libs: PathBuf,
+        #[arg(long, default_value = "tt")]
+        corner: String,
+        /// capacitance of every output port (F, suffix allowed)
+        #[arg(long, default_value = "5f")]
+        port_load: String,
+        /// slew of every input port (s, suffix allowed)
+        #[arg(long, default_value = "20p")]
+        input_slew: String,
+        /// SDF to write
+        #[arg(long)]
+        sdf: Option<PathBuf>,
+        /// folder of the instance and path reports
+        #[arg(long, default_value = "out/calc")]
+        reports: PathBuf,
+        /// file of every arc delay, pin arrival and output arrival, for sta-check
+        #[arg(long)]
+        arcs: Option<PathBuf>,
+    },
+    /// Check that calc agrees with OpenSTA's delay calculation within 0.5 ps or 0.1%
+    StaCheck {
+        /// figures written by `jostle calc --arcs`
+        calc: PathBuf,
+        /// output of sta/calc_paths.tcl on the same netlist and library
+        sta: PathBuf,
     },
     /// Check that the fits of a rebuilt sample equal the committed ones, table by table
     SameFit {
@@ -350,6 +403,48 @@ fn run(cli: Cli) -> Result<()> {
             if missed > 0 {
                 bail!("{missed} of {} unseen points miss their bound", compared.len());
             }
+            Ok(())
+        }
+        Command::Calc { netlist, activity, years, t, shift, scope, x_limit, from, libs, corner, port_load, input_slew, sdf, reports, arcs } => {
+            if sdf.is_some() {
+                bail!("SDF writing is not built yet, so --sdf cannot be given");
+            }
+            let settings = jostle::calc::delay::Settings { port_load: jostle::calc::scaled("--port-load", &port_load)?, input_slew: jostle::calc::scaled("--input-slew", &input_slew)? };
+            let ageing = match (shift, activity) {
+                (Some(shift), _) => jostle::calc::Ageing::Fixed(nbti::number("--shift", &shift)?),
+                (None, Some(vcd)) => {
+                    let seconds = match (years, t) {
+                        (Some(years), None) => nbti::years_to_seconds(nbti::number("--years", &years)?)?,
+                        (None, Some(t)) => nbti::number("--t", &t)?,
+                        _ => bail!("give the lifetime with --years or --t"),
+                    };
+                    if seconds < 0.0 {
+                        bail!("the lifetime must not be negative");
+                    }
+                    let window = jostle::calc::activity::Window { x_limit: jostle::calc::scaled("--x-limit", &x_limit)?, from: from.map(|text| jostle::calc::scaled("--from", &text)).transpose()? };
+                    jostle::calc::Ageing::Activity { vcd, seconds, scope, window }
+                }
+                (None, None) => bail!("give --activity with --years or --t, or every instance one --shift"),
+            };
+            let options = jostle::calc::Options { netlist, libs, corner, ageing, settings, reports, arcs };
+            let outcome = jostle::calc::run(&options)?;
+            print!("{}", outcome.path_report);
+            let (instances, paths) = jostle::calc::report_paths(&options.reports, &outcome.design.module);
+            println!("\nwrote {} and {}", instances.display(), paths.display());
+            Ok(())
+        }
+        Command::StaCheck { calc, sta } => {
+            let agreement = jostle::calc::compare::check_files(&calc, &sta)?;
+            if let Some((key, difference, theirs)) = &agreement.worst {
+                println!("sta-check: {} figures compared, worst {:+.4} ps at {key} (OpenSTA {:.4} ps)", agreement.compared, difference * 1e12, theirs * 1e12);
+            }
+            if !agreement.misses.is_empty() {
+                for miss in agreement.misses.iter().take(20) {
+                    println!("  {miss}");
+                }
+                bail!("{} of the figures of {} and {} differ by more than 0.5 ps or 0.1%, or stand on one side only", agreement.misses.len(), calc.display(), sta.display());
+            }
+            println!("sta-check PASS: {} agrees with {} within 0.5 ps or 0.1% on every figure", calc.display(), sta.display());
             Ok(())
         }
         Command::SameFit { built, committed } => {

@@ -503,13 +503,14 @@ fn listed(names: &[&str], limit: usize) -> String {
 }
 
 /// The design's scope: the one named `wanted` when given, else the one scope whose
-/// variable names contain every name in `ports` (the netlist's port bits).
-pub fn design_scope(vcd: &Vcd, ports: &[String], wanted: Option<&str>) -> Result<String> {
-    let ports: Vec<&str> = {
+/// variable names contain every name in `nets` (every bit net of the netlist,
+/// so that a testbench scope that repeats the port names does not match).
+pub fn design_scope(vcd: &Vcd, nets: &[String], wanted: Option<&str>) -> Result<String> {
+    let names: Vec<&str> = {
         let mut seen = HashSet::new();
-        ports.iter().map(String::as_str).filter(|port| seen.insert(*port)).collect()
+        nets.iter().map(String::as_str).filter(|net| seen.insert(*net)).collect()
     };
-    let lacking = |scope: &Scope| -> Vec<&str> { ports.iter().copied().filter(|port| !scope.names.contains_key(*port)).collect() };
+    let lacking = |scope: &Scope| -> Vec<&str> { names.iter().copied().filter(|net| !scope.names.contains_key(*net)).collect() };
 
     // Named scope
     if let Some(wanted) = wanted {
@@ -519,18 +520,18 @@ pub fn design_scope(vcd: &Vcd, ports: &[String], wanted: Option<&str>) -> Result
         };
         let missing = lacking(&vcd.scopes[index]);
         if !missing.is_empty() {
-            return Err(vcd.problem(format!("scope {wanted} lacks {} of the {} ports: {}", missing.len(), ports.len(), listed(&missing, 10))));
+            return Err(vcd.problem(format!("scope {wanted} lacks {} of the {} nets of the netlist: {}", missing.len(), names.len(), listed(&missing, 10))));
         }
         return Ok(wanted.to_string());
     }
 
-    // Count the ports each scope lacks
-    let wanted_names: HashSet<&str> = ports.iter().copied().collect();
+    // Count the nets each scope lacks
+    let wanted_names: HashSet<&str> = names.iter().copied().collect();
     let mut counts: Vec<(usize, usize)> = vcd
         .scopes
         .iter()
         .enumerate()
-        .map(|(index, scope)| (ports.len() - scope.names.keys().filter(|name| wanted_names.contains(name.as_str())).count(), index))
+        .map(|(index, scope)| (names.len() - scope.names.keys().filter(|name| wanted_names.contains(name.as_str())).count(), index))
         .collect();
     let complete: Vec<&str> = counts.iter().filter(|(missing, _)| *missing == 0).map(|&(_, index)| vcd.scopes[index].path.as_str()).collect();
     match complete[..] {
@@ -545,9 +546,9 @@ pub fn design_scope(vcd: &Vcd, ports: &[String], wanted: Option<&str>) -> Result
                     format!("{} lacks {missing} ({})", scope.path, listed(&lacking(scope), 4))
                 })
                 .collect();
-            Err(vcd.problem(format!("no scope holds all {} ports of the netlist; the closest: {}", ports.len(), closest.join("; "))))
+            Err(vcd.problem(format!("no scope holds all {} nets of the netlist; the closest: {}", names.len(), closest.join("; "))))
         }
-        _ => Err(vcd.problem(format!("several scopes hold all {} ports of the netlist, so one must be named: {}", ports.len(), complete.join(", ")))),
+        _ => Err(vcd.problem(format!("several scopes hold all {} nets of the netlist, so one must be named: {}", names.len(), complete.join(", ")))),
     }
 }
 
@@ -806,7 +807,7 @@ b101010 !
         // No scope holds all, and the closest comes first
         let none = format!("{:#}", design_scope(&vcd, &ports(&["a", "y", "bus[3]", "up[1]", "word[0]"]), None).unwrap_err());
         eprintln!("{none}");
-        assert!(none.contains("no scope holds all 5 ports"), "{none}");
+        assert!(none.contains("no scope holds all 5 nets"), "{none}");
         assert!(none.contains("tb lacks 1 (word[0]); tb.dut lacks 2 (bus[3], up[1])"), "{none}");
         let reversed = format!("{:#}", design_scope(&vcd, &ports(&["a", "y", "bus[3]", "word[0]", "word[1]"]), None).unwrap_err());
         assert!(reversed.contains("tb.dut lacks 1 (bus[3]); tb lacks 2 (word[0], word[1])"), "{reversed}");
@@ -814,7 +815,7 @@ b101010 !
         // A named scope must hold every port
         let lacking = format!("{:#}", design_scope(&vcd, &ports(&["a", "y", "bus[3]"]), Some("tb.dut")).unwrap_err());
         eprintln!("{lacking}");
-        assert!(lacking.contains("scope tb.dut lacks 1 of the 3 ports: bus[3]"), "{lacking}");
+        assert!(lacking.contains("scope tb.dut lacks 1 of the 3 nets of the netlist: bus[3]"), "{lacking}");
         let unknown = format!("{:#}", design_scope(&vcd, &ports(&["a"]), Some("top")).unwrap_err());
         assert!(unknown.contains("no scope top") && unknown.contains("tb, tb.dut"), "{unknown}");
     }

@@ -77,10 +77,7 @@ pub fn quadratic(shifts: &[f64], values: &[f64], shift: f64) -> Result<f64> {
     if shift < lowest - 1e-12 || shift > highest + 1e-12 {
         bail!("shift {:.1} mV lies outside the characterised {:.1} to {:.1} mV", shift * 1e3, lowest * 1e3, highest * 1e3);
     }
-    let mut order: Vec<usize> = (0..shifts.len()).collect();
-    order.sort_by(|&a, &b| (shifts[a] - shift).abs().total_cmp(&(shifts[b] - shift).abs()).then(a.cmp(&b)));
-    let mut three = order[..3].to_vec();
-    three.sort();
+    let three = nearest_three(shifts, shift)?;
     let mut sum = 0.0;
     for &k in &three {
         let mut weight = 1.0;
@@ -92,6 +89,18 @@ pub fn quadratic(shifts: &[f64], values: &[f64], shift: f64) -> Result<f64> {
         sum += weight * values[k];
     }
     Ok(sum)
+}
+
+/// Indices of the three shifts nearest `shift`, ascending; a tie goes to the lower shift.
+pub fn nearest_three(shifts: &[f64], shift: f64) -> Result<[usize; 3]> {
+    if shifts.len() < 3 {
+        bail!("quadratic interpolation needs three shifts, got {}", shifts.len());
+    }
+    let mut order: Vec<usize> = (0..shifts.len()).collect();
+    order.sort_by(|&a, &b| (shifts[a] - shift).abs().total_cmp(&(shifts[b] - shift).abs()).then(a.cmp(&b)));
+    let mut three = [order[0], order[1], order[2]];
+    three.sort();
+    Ok(three)
 }
 
 /// Estimated midpoint error of linear interpolation in cell (i, j) along each

@@ -43,7 +43,7 @@ pub struct Library {
     pub output_capacitance: BTreeMap<(String, String), f64>,
 }
 
-fn table(group: &Group, kind: &str, time: f64, capacitance: f64, place: &str) -> Result<Option<Table>> {
+pub fn table(group: &Group, kind: &str, time: f64, capacitance: f64, place: &str) -> Result<Option<Table>> {
     let Some((_, found)) = group.groups(kind).next() else {
         return Ok(None);
     };
