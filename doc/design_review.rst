@@ -36,7 +36,7 @@ Before any design work the plan went through a design review that worked concret
      - ebufn_2 driving one nand3_1 pin. OpenSTA looks up 7.86 fF including Z's own 2.75 fF and reports about 131 ps, where the circuit gives 106 ps. Comparing report_checks on calc's SDF with calc only repeats calc's own values.
      - high
      - Z tables are indexed by the external capacitance plus Z's own, as the kit's are. calc adds the driver pin capacitance, and calc is compared with OpenSTA's own delay calculation without SDF on a design with a net driven by ebufn_2.
-     - Built for the tables: ``a_three_state_output_counts_its_own_capacitance_in_the_load`` in ``src/char/measure.rs``, ``off_state_capacitance_agrees_with_small_signal_average`` in ``tests/three_state.rs``, and the map stage of ``make check``, where ``scripts/three_state_check.sh`` requires OpenSTA's ``report_net`` of a net driven by two ebufn_2 to hold both Z pins' capacitance with every library. Not built yet: calc.
+     - Built for the tables: ``a_three_state_output_counts_its_own_capacitance_in_the_load`` in ``src/char/measure.rs``, ``off_state_capacitance_agrees_with_small_signal_average`` in ``tests/three_state.rs``, and the map stage of ``make check``, where ``scripts/three_state_check.sh`` requires OpenSTA's ``report_net`` of a net driven by two ebufn_2 to hold both Z pins' capacitance with every library. calc sums every pin on a net, a three-state driver's own Z pin included, and ``two_enable_buffers_share_a_net_with_both_z_pins_in_its_load`` in ``src/calc/delay.rs`` checks that load. The calc stage of ``make check`` compares calc with OpenSTA's own delay calculation, with no SDF, on the own design (``tests/cases/calc_own.v``), whose net is driven by two ebufn_2, at every shift.
    * - 6
      - Every sensitising side state of the domino CLK arcs. domino_or8 CLK rise and fall have 255 states each, which gives 518 tables and 356 core-minutes at one corner.
      - high
@@ -61,7 +61,7 @@ Before any design work the plan went through a design review that worked concret
      - With CLK high and every input low the domino is bistable, ``.op`` can land in the discharged state, and keeper alpha comes out 0.5 instead of 1.0.
      - medium
      - Domino node states follow the clock phase and history. An input that falls during evaluation is an error in calc. Domino operating points start precharged by ``.nodeset`` and reject a dynamic node between 10% and 90% of VDD.
-     - Built in the char testbenches: every point starts with CLK low and ``.nodeset`` on the dynamic node, and a node between 10% and 90% of VDD at the end of a phase is an error. Tests ``a_dynamic_node_between_ten_and_ninety_percent_is_an_error`` in ``src/char/measure.rs`` and ``a_dynamic_node_left_mid_rail_stops_the_cell`` in ``tests/domino.rs``. Not built yet: calc and audit.
+     - Built in the char testbenches: every point starts with CLK low and ``.nodeset`` on the dynamic node, and a node between 10% and 90% of VDD at the end of a phase is an error. Tests ``a_dynamic_node_between_ten_and_ninety_percent_is_an_error`` in ``src/char/measure.rs`` and ``a_dynamic_node_left_mid_rail_stops_the_cell`` in ``tests/domino.rs``. calc derives the domino node from the clock phase and the input history, never from an operating point, and stops on an input that falls while the clock is high (``domino_node_follows_phase_and_history`` in ``src/calc/activity.rs``, and the keeper row of the own design's instance report from the calc stage). Not built yet: audit.
    * - 11
      - ABC maps y = en & (a | b | c | d) onto domino_or4 with en on CLK. When a rises and falls again, OUT stays high while the Verilog model gives 0.
      - medium
@@ -530,3 +530,43 @@ Findings 26 to 30 were raised against the plan's polynomial section before the f
      - medium
      - ``jostle single-fit`` runs this one arc on its own grid of 0 to 2 fF by 10 to 110 ps at the four shifts, fits one set of Eq. 3 and 4, and checks it at 24 unseen points inside the range, beside the piecewise fit where the two ranges meet.
      - ``doc/results/single_fit_tt.md``, the single-fit command of the unseen stage, and ``points_lie_inside_the_range_and_clear_of_the_grid`` in ``src/char/single.rs``.
+
+calc
+----
+
+Findings 21 to 25 were raised by one reviewer against the plan's calc section before calc was built. Finding 24 belongs to the SDF writer, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - Two ebufn_2 on one net with the enable toggled every 2 ns. The shared net is z from 2037 to 2091 ps and the NAND2 it drives is x from 2082 to 2151 ps, and any x or z on a relevant net was an error, so calc stopped on every three-state bus in use.
+     - high
+     - z keeps the last driven value, x no longer than ``--x-limit`` (1 ns) keeps the value from before, and both are listed in the instance report. A longer x stays an error.
+     - ``z_keeps_the_last_driven_value_and_is_counted`` and ``x_up_to_the_limit_keeps_the_value_from_before`` in ``src/calc/activity.rs``, and ``an_x_just_past_the_limit_fails`` in ``tests/calc_cli.rs``, where the own design's shared net is x for 25 ps at each enable change and calc passes with ``--x-limit 25p`` and stops with ``24p``.
+   * - 22
+     - No check fails when calc applies no ageing. c17 aged at 59 to 69 mV is 4 to 6% slower than fresh, so halving every shift (-3.1%) or taking gate-high time as stress (+0.3%) still passes a 10% path check, and the OpenSTA comparison uses ``--shift``.
+     - high
+     - alpha and dVth of named pMOS are compared with hand values worked out from the testbench patterns. The path's aged minus fresh is compared arc by arc with the transistor-level aged and fresh runs within 1 ps.
+     - ``tests/calc_hand.rs``: the pMOS on c17's N7 (alpha 2/3), a pMOS on the NAND of N3 and N6 (alpha 1/4, where gate-high time would give 3/4) and the pMOS of mux2i_1 on its inverted select (alpha 1/4), each within 0.005 in alpha and 0.15 mV in dVth. Not built yet: the transistor-level path.
+   * - 23
+     - Ordinary nets fall below the index. inv_1 into one ebufn_2 A pin gives a fall slew of 8.66 ps under the 10 ps first index, and c17 outputs with no port load fall under 0.5 fF.
+     - medium
+     - calc extends the first interval below the index as OpenSTA does and counts each such lookup in the instance report. A lookup above the last index value is an error that names the instance. The port load defaults to 5 fF.
+     - ``lookup_below_the_index_extends_the_first_interval_and_is_counted`` and ``lookup_just_past_the_last_index_value_fails`` in ``src/calc/library.rs``, ``a_slew_above_the_index_names_the_instance`` in ``src/calc/delay.rs``, and the own design in the calc stage, where the inv_1 into u_second's A pin falls in 8.67 ps at 0 mV, under the 10 ps first index, and calc agrees with OpenSTA there.
+   * - 24
+     - One IOPATH per sense swaps non-unate fall delays. OpenSTA applies ``(IOPATH (posedge S) Y ...)`` to every group and takes the value by output edge, so mux2i_1 S rise to Y fall would get 94.5 ps instead of 55.5 ps.
+     - medium
+     - One IOPATH per input edge, with the rise value from the arc that ends in a rise and the fall value from the arc that ends in a fall, all four read back with ``report_dcalc``.
+     - Not built yet: the SDF writer.
+   * - 25
+     - Icarus VCDs start at x, and one timestamp is unordered. With ``-gspecify`` every cell output is x until its first delay, so calc would stop at time 0, and a domino input lowered at the instant CLK falls may be listed before CLK.
+     - medium
+     - The window starts when every relevant net is first 0 or 1, and calc prints that time. The changes of one timestamp are applied together.
+     - ``a_window_before_every_net_settles_fails`` in ``tests/calc_cli.rs``, ``domino_node_follows_phase_and_history`` in ``src/calc/activity.rs`` (an input that falls with the clock is legal, one that falls while it is high stops calc), and the calc stage, where c17's window starts at 0.117 ns.

@@ -111,7 +111,7 @@ pub fn run(options: &Options) -> Result<Outcome> {
         (_, Ageing::Fixed(shift)) => report::Source::Fixed(*shift),
         _ => bail!("an activity was read without a stress time"),
     };
-    let instance_report = report::instances(&design, &timing, &shifts, &source);
+    let instance_report = report::instances(&design, &timing, &shifts, &source, largest);
     let path_report = report::paths(&design, &corner, &timing, &summary);
 
     // write once everything is known

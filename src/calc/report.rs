@@ -42,21 +42,32 @@ pub enum Source<'a> {
 }
 
 /// Every instance with its shift, each pMOS with alpha and dVth, lookups below the index, and x and z stretches.
-pub fn instances(design: &Design, timing: &Timing, shifts: &[f64], source: &Source) -> String {
+pub fn instances(design: &Design, timing: &Timing, shifts: &[f64], source: &Source, largest: f64) -> String {
     let mut out = format!("Instance report of {} ({})\n", design.module, design.file);
     match source {
         Source::Fixed(shift) => writeln!(out, "Every instance at a shift of {:.2} mV (--shift); no activity was read.\n", shift * 1e3).unwrap(),
-        Source::Activity { activity, seconds, .. } => writeln!(
-            out,
-            "Activity from scope {} over {:.3} to {:.3} ns; every relevant net is 0 or 1 from {:.3} ns. Stress time {:.4e} s ({:.3} years).\n",
-            activity.scope,
-            activity.start * 1e9,
-            activity.end * 1e9,
-            activity.settled * 1e9,
-            seconds,
-            seconds / crate::nbti::SECONDS_PER_YEAR
-        )
-        .unwrap(),
+        Source::Activity { activity, seconds, .. } => {
+            writeln!(
+                out,
+                "Activity from scope {} over {:.3} to {:.3} ns; every relevant net is 0 or 1 from {:.3} ns. Stress time {:.4e} s ({:.3} years).",
+                activity.scope,
+                activity.start * 1e9,
+                activity.end * 1e9,
+                activity.settled * 1e9,
+                seconds,
+                seconds / crate::nbti::SECONDS_PER_YEAR
+            )
+            .unwrap();
+
+            // state how long the libraries last at the design's largest alpha
+            let alpha = activity.devices.iter().flatten().map(|device| device.alpha).fold(0.0, f64::max);
+            if alpha > 0.0 {
+                let limit = (largest / crate::nbti::B).powf(1.0 / crate::nbti::N) / alpha;
+                writeln!(out, "At the largest alpha of the design, {alpha:.4}, the libraries up to {:.0} mV cover {:.3e} s ({:.2} years).\n", largest * 1e3, limit, limit / crate::nbti::SECONDS_PER_YEAR).unwrap();
+            } else {
+                out.push('\n');
+            }
+        }
     }
     let mut rows = vec![vec!["instance".to_string(), "cell".into(), "shift mV".into(), "pMOS".into(), "gate".into(), "alpha".into(), "dVth mV".into()]];
     for (k, instance) in design.instances.iter().enumerate() {
