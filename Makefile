@@ -37,13 +37,15 @@ unseen:
 	@$(STAGE) unseen bash -ec '$(JOSTLE) unseen --corner tt --libs lib -o build/unseen/report.md; \
 		$(JOSTLE) single-fit --corner tt --libs lib -o build/single/report.md'
 
-# Rebuild the committed sample from fresh runs; its fits must equal the committed ones
+# Rebuild the committed sample from fresh runs; its fits and stress table must
+# equal the committed ones
 sample:
 	@rm -rf build/sample
 	@$(STAGE) sample bash -ec 'for pair in 0:0 0.05:50; do \
 		$(JOSTLE) lib --corner tt --dvth $${pair%:*} -o build/sample/jostle_tt_dv$${pair#*:}mV.lib --cells $(SAMPLE_CELLS) --char build/char; \
 	done; \
-	$(JOSTLE) same-fit build/sample/jostle_tt_fit.json lib/jostle_tt_fit.json'
+	$(JOSTLE) same-fit build/sample/jostle_tt_fit.json lib/jostle_tt_fit.json; \
+	$(JOSTLE) same-stress build/sample/jostle_tt_stress.json lib/jostle_tt_stress.json'
 
 selftest:
 	@$(STAGE) selftest scripts/test_checks.sh

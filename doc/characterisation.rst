@@ -259,6 +259,35 @@ Each slew table left out misses by 1.001 to 1.097 times the bound in every piece
 
 The slides' single fit, written by ``jostle single-fit --corner tt --libs lib --count 24 --seed 1 -o doc/results/single_fit_tt.md``, holds both delays at its 100 grid points and 24 unseen points within 1.71 ps (4.75%). Its slews miss at 12 of its grid points: rise_transition at 10 ps and 1.5 to 2 fF (up to 3.59 ps, 1.79 times the bound at 80 mV) and fall_transition at 35 ps and 2 fF (2.13 ps, 1.06 times). At the unseen points it holds, because none fell in those corners. Where the two ranges meet (17 points at 0.5 fF and up) both fits hold every figure, the single fit within 1.88 ps and the piecewise fit within 1.32 ps. Note that the 2 ps floor is 5 to 10% of every figure in this range, so one set holds here where it could not over the kit's range.
 
+Stress tables
+-------------
+
+calc gives each pMOS of an instance its stress probability, the share of time that its gate is low. For a static cell that follows from the level of every pMOS gate in every input vector, so ``jostle char`` stores those levels with the result as the cell's stress table, fresh. ``templates/stress.sp`` places the cell with every input on a DC source whose level is a parameter, and one ``.control`` block sets each vector with ``alterparam`` and ``reset``, runs ``op`` and prints the voltage of every pMOS gate net, ports and internal nodes alike. The deck goes through the run cache as the other decks do, so a second ``char`` of the cell reads it back. The output of ebufn_2 floats while it is off, and ``op`` converges there without a path to ground.
+
+Vector k sets input i, in the cell's input order, to bit n-1-i of k, so the first input is the most significant bit and vector 0 holds every input low. A gate at or below 10% of VDD is low and one at or above 90% is high. A gate between the two is an error for the cell, and the message names the gate net, the vector and the voltage.
+
+A domino cell runs no operating point. Instead its table gives each pMOS a role, found from its connections and never from its name: precharge where the gate is on the clock, keeper where it is on the output, and inverter where it is on the dynamic node. Any other pMOS in a domino cell is an error.
+
+``jostle lib`` writes the stress tables of the cells in the library to ``jostle_CORNER_stress.json`` beside it, and ``generated`` names the command. The file is the same at every ``--dvth``. A saved result without a stress table, written before the tables existed, stops ``lib`` with the command that characterises the cell again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Field
+     - Contents
+   * - ``corner``, ``vdd``
+     - corner of the tables and its supply (V)
+   * - ``cells[].inputs``
+     - the inputs of the cell in vector order
+   * - ``cells[].pmos``
+     - every pMOS in netlist order, as ``device`` (its instance name in the cell subcircuit) and ``gate`` (its gate net, a port or an internal node)
+   * - ``cells[].stress.static.low``
+     - one row per vector and one entry per pMOS, true where that gate is low
+   * - ``cells[].stress.domino``
+     - ``clock``, ``output``, ``node`` (the dynamic node) and ``roles``, one of ``precharge``, ``keeper`` and ``inverter`` per pMOS
+
+``tests/stress_tables.rs`` compares every entry of the committed file with the switch-level logic of the cell's netlist in every vector, checks the domino roles against the connections, and runs ebufn_2 again without the cache. The sample stage makes the table of nand3_1 again from a fresh characterisation, and ``jostle same-stress`` requires it to equal the committed one exactly.
+
 Results at tt
 -------------
 

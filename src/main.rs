@@ -103,6 +103,13 @@ enum Command {
         /// committed fit file
         committed: PathBuf,
     },
+    /// Check that the stress tables of a rebuilt sample equal the committed ones, cell by cell
+    SameStress {
+        /// stress file written from the fresh runs
+        built: PathBuf,
+        /// committed stress file
+        committed: PathBuf,
+    },
     /// Fit one set of Eq. 3 and 4 to nand2_1 A to Y over the slides' range, and compare it with the piecewise fit
     SingleFit {
         #[arg(long, default_value = "tt")]
@@ -357,6 +364,11 @@ fn run(cli: Cli) -> Result<()> {
             println!("{count} tables of {} are fitted or left out exactly as in {}", built.display(), committed.display());
             Ok(())
         }
+        Command::SameStress { built, committed } => {
+            let count = char::stress::same_as(&char::stress::StressFile::read(&built)?, &char::stress::StressFile::read(&committed)?, &built, &committed)?;
+            println!("{count} stress tables of {} equal those of {}", built.display(), committed.display());
+            Ok(())
+        }
         Command::SingleFit { corner, libs, count, seed, output, run: run_root, jobs } => {
             let fresh = fresh_corner(&corner)?;
             let pool = pool(jobs)?;
@@ -474,14 +486,19 @@ fn run(cli: Cli) -> Result<()> {
                 if result.netlist != char::netlist_key(&source.subckt) {
                     bail!("{} was not characterised from the netlist of {cell} as it is now; run `{again}` to characterise it again", path.display());
                 }
+                if result.stress.is_none() {
+                    bail!("{} holds no stress table of {cell}; run `{again}` to characterise it again", path.display());
+                }
                 saved.push(Some(result));
             }
 
             // check every output before any run
             let sources: Vec<char::cell::Cell> = read.into_iter().zip(&saved).filter(|(_, result)| result.is_none()).map(|((_, source), _)| source).collect();
             output::check_file(&output)?;
-            output::check_file(&char::fit::file_path(output.parent().unwrap_or(Path::new(".")), &fresh.name))?;
-            let verilog = output.parent().unwrap_or(Path::new(".")).join("verilog");
+            let folder = output.parent().unwrap_or(Path::new("."));
+            output::check_file(&char::fit::file_path(folder, &fresh.name))?;
+            output::check_file(&char::stress::file_path(folder, &fresh.name))?;
+            let verilog = folder.join("verilog");
             output::check_folder(&verilog)?;
             if !sources.is_empty() {
                 check_char_folders(&char_dir, &fresh.name)?;
@@ -507,12 +524,14 @@ fn run(cli: Cli) -> Result<()> {
             let mut views = Vec::new();
             let mut models = Vec::new();
             let mut fitted = Vec::new();
+            let mut tables = Vec::new();
             for result in &fit {
                 let cell_fit = result.fit.clone().with_context(|| format!("the result of {} holds no fitted polynomial; run `jostle char {}` again", result.cell, result.cell))?;
                 fitted.push(cell_fit);
+                tables.push(result.stress.clone().with_context(|| format!("the result of {} holds no stress table; run `jostle char {}` again", result.cell, result.cell))?);
             }
 
-            // the fits are the same at every shift of the corner, and are checked before anything is written
+            // the fits and stress tables are the same at every shift of the corner, and are checked before anything is written
             let mut again = format!("jostle lib --corner {}", fresh.name);
             if cell_argument.is_some() {
                 again += &format!(" --cells {}", cells.join(","));
@@ -523,6 +542,9 @@ fn run(cli: Cli) -> Result<()> {
             let generated = format!("Written by `{again}` at any --dvth, from the fits that `jostle char` stores in each cell's result. Do not edit.");
             let fit_file = char::fit::FitFile::new(&generated, &fresh.name, &library_shifts, &fitted);
             fit_file.check().context("the fits of the results are not whole")?;
+            let generated = format!("Written by `{again}` at any --dvth, from the stress tables that `jostle char` stores in each cell's result. Do not edit.");
+            let stress_file = char::stress::StressFile { generated, corner: fresh.name.clone(), vdd: fresh.vdd, cells: tables };
+            stress_file.check().context("the stress tables of the results are not whole")?;
             for result in fit {
                 views.push(result.view(dvth)?);
                 models.push((result.cell.clone(), result.verilog_model()?));
@@ -549,8 +571,8 @@ fn run(cli: Cli) -> Result<()> {
                 output::write(&verilog.join(format!("{cell}.v")), model)?;
             }
 
-            let fit_path = char::fit::file_path(output.parent().unwrap_or(Path::new(".")), &fresh.name);
-            output::write(&fit_path, &fit_file.text()?)?;
+            output::write(&char::fit::file_path(folder, &fresh.name), &fit_file.text()?)?;
+            output::write(&char::stress::file_path(folder, &fresh.name), &stress_file.text()?)?;
             println!("{}", output.display());
             Ok(())
         }

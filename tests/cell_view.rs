@@ -57,6 +57,7 @@ fn nand2() -> CellResult {
         precharge: None,
         three_state: Vec::new(),
         fit: None,
+        stress: None,
     }
 }
 
@@ -181,6 +182,7 @@ fn domino_or2() -> CellResult {
         precharge: Some("CLK".into()),
         three_state: Vec::new(),
         fit: None,
+        stress: None,
     }
 }
 

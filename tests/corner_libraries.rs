@@ -1,5 +1,6 @@
 // Libraries of one corner as one model
 
+use jostle::char::stress::{self, CellStress, Stress};
 use jostle::char::{ArcKind, ArcResult, CellResult, Miss, StateResult, Tables};
 use jostle::liberty::tables::read_library;
 use jostle::model::{PgPin, Sense};
@@ -56,6 +57,17 @@ fn arc(related: &str, shifts: &[f64], misses: Vec<Miss>) -> ArcResult {
     }
 }
 
+/// A stress table of the cell's own pMOS, every gate high, or the roles of a domino cell.
+fn stress_table(cell: &str, inputs: &[&str]) -> CellStress {
+    let source = jostle::char::cell::named(cell, &jostle::kit::corner("tt").unwrap()).unwrap();
+    let inputs: Vec<String> = inputs.iter().map(|pin| pin.to_string()).collect();
+    let pmos = stress::pmos_of(&source.subckt);
+    match &source.precharge {
+        Some(precharge) => stress::domino(cell, &inputs, pmos, precharge, "OUT").unwrap(),
+        None => CellStress { cell: cell.into(), stress: Stress::Static { low: vec![vec![false; pmos.len()]; 1 << inputs.len()] }, inputs, pmos },
+    }
+}
+
 fn result(cell: &str, inputs: &[&str], function: &str, shifts: &[f64], misses: Vec<Miss>) -> CellResult {
     CellResult {
         cell: cell.into(),
@@ -71,6 +83,7 @@ fn result(cell: &str, inputs: &[&str], function: &str, shifts: &[f64], misses: V
         precharge: None,
         three_state: Vec::new(),
         fit: Some(Default::default()),
+        stress: Some(stress_table(cell, inputs)),
     }
 }
 
@@ -270,6 +283,7 @@ fn the_result_of_a_netlist_file_is_found_under_char() {
     let copy = jostle::char::cell::from_file(Path::new(renamed), &corner).unwrap();
     let mut saved = result("sky130_fd_sc_hd__nand3_1", &["A", "B", "C"], "(!A) | (!B) | (!C)", &[0.0, 0.02, 0.05, 0.08], Vec::new());
     saved.cell = copy.name().to_string();
+    saved.stress.as_mut().unwrap().cell = saved.cell.clone();
     saved.netlist = jostle::char::netlist_key(&copy.subckt);
     std::fs::write(char_dir.join("tt/jostle_nand3_copy.json"), serde_json::to_string_pretty(&saved).unwrap()).unwrap();
 
@@ -311,5 +325,48 @@ fn a_result_without_a_fit_stops_lib_with_the_command_that_fits_it() {
     assert!(!output.status.success());
     assert!(stderr.contains(&format!("the result of {INV} holds no fitted polynomial; run `jostle char {INV}` again")), "{stderr}");
     assert!(!path.exists());
+    std::fs::remove_dir_all(&root).unwrap();
+}
+
+#[test]
+fn a_result_without_a_stress_table_stops_lib_with_the_command_that_makes_it() {
+    let root = folder("nostress");
+    let char_dir = root.join("char");
+    std::fs::create_dir_all(char_dir.join("tt")).unwrap();
+
+    // save inv_1 as a result written before the stress tables, with no such field
+    let saved = result(INV, &["A"], "(!A)", &[0.0, 0.02, 0.05, 0.08], Vec::new());
+    let mut fields = serde_json::to_value(&saved).unwrap();
+    fields.as_object_mut().unwrap().remove("stress");
+    let path = char_dir.join(format!("tt/{INV}.json"));
+    std::fs::write(&path, serde_json::to_string_pretty(&fields).unwrap()).unwrap();
+    assert!(jostle::char::load_result(&path).unwrap().stress.is_none());
+
+    let library = root.join("lib/jostle_tt_dv0mV.lib");
+    let char_text = char_dir.display().to_string();
+    let output = jostle(&["lib", "--corner", "tt", "--dvth", "0", "-o", &library.display().to_string(), "--cells", INV, "--char", &char_text]);
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert!(!output.status.success());
+    assert!(stderr.contains(&format!("holds no stress table of {INV}; run `jostle char {INV} --dvth 0,0.02,0.05,0.08 --char {char_text}` to characterise it again")), "{stderr}");
+    assert!(!root.join("lib").exists(), "nothing may be written");
+    std::fs::remove_dir_all(&root).unwrap();
+}
+
+#[test]
+fn lib_writes_the_stress_tables_of_the_cells_it_writes() {
+    let root = folder("stress");
+    let char_dir = root.join("char");
+    std::fs::create_dir_all(char_dir.join("tt")).unwrap();
+    let nand2 = result(NAND2, &["A", "B"], "(!A) | (!B)", &[0.0, 0.02, 0.05, 0.08], Vec::new());
+    std::fs::write(char_dir.join(format!("tt/{NAND2}.json")), serde_json::to_string_pretty(&nand2).unwrap()).unwrap();
+
+    let library = root.join("lib/jostle_tt_dv50mV.lib");
+    let output = jostle(&["lib", "--corner", "tt", "--dvth", "0.05", "-o", &library.display().to_string(), "--cells", NAND2, "--char", &char_dir.display().to_string()]);
+    assert!(output.status.success());
+    let written = stress::StressFile::read(&root.join("lib/jostle_tt_stress.json")).unwrap();
+    println!("{}", written.generated);
+    assert!(written.generated.starts_with(&format!("Written by `jostle lib --corner tt --cells {NAND2} --char {}`", char_dir.display())));
+    assert_eq!((written.corner.as_str(), written.vdd), ("tt", 1.8));
+    assert_eq!(written.cells, [nand2.stress.unwrap()]);
     std::fs::remove_dir_all(&root).unwrap();
 }

@@ -277,7 +277,7 @@ pub struct Job {
 }
 
 impl Bench {
-    fn node(&self, port: &str) -> String {
+    pub fn node(&self, port: &str) -> String {
         match port.to_ascii_uppercase().as_str() {
             "VPWR" | "VPB" => "vpwr".into(),
             "VGND" | "VNB" => "vgnd".into(),

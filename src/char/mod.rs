@@ -7,6 +7,7 @@ pub mod function;
 pub mod grid;
 pub mod measure;
 pub mod single;
+pub mod stress;
 pub mod topology;
 pub mod unseen;
 
@@ -240,6 +241,10 @@ pub struct CellResult {
     /// Eq. 3 and 4 fitted to every table of every group
     #[serde(default, skip_serializing_if = "Option::is_none")]
     pub fit: Option<fit::CellFit>,
+    /// the fresh level of every pMOS gate in every input vector, or the
+    /// role of each pMOS of a domino cell
+    #[serde(default)]
+    pub stress: Option<stress::CellStress>,
 }
 
 /// Hash of a subcircuit's text, which ties a result to the netlist it came from.
@@ -1006,6 +1011,10 @@ pub fn characterise(source: &cell::Cell, corner: &Corner, options: &Options) -> 
         });
     }
 
+    // Take the stress table after the benches, so that a domino stage they
+    // refuse (a keeper that never turns off) is reported by its dynamic node.
+    let stress = stress::of_cell(source, &bench)?;
+
     let mut result = CellResult {
         cell: cell.to_string(),
         corner: corner.name.clone(),
@@ -1020,6 +1029,7 @@ pub fn characterise(source: &cell::Cell, corner: &Corner, options: &Options) -> 
         precharge: source.precharge.as_ref().map(|precharge| precharge.clock.clone()),
         three_state: facts.three_state.clone(),
         fit: None,
+        stress: Some(stress),
     };
 
     // fit the polynomials to the same runs
@@ -1304,6 +1314,15 @@ impl CellResult {
                 Some(values) if values.len() == count && values.iter().all(|(rise, fall)| rise.is_finite() && fall.is_finite()) => {}
                 Some(values) => bail!("{cell}: pin {input} has {} capacitances for {count} shifts", values.len()),
                 None => bail!("{cell}: pin {input} has no capacitance"),
+            }
+        }
+        if let Some(table) = &self.stress {
+            table.check()?;
+            if table.cell != *cell || table.inputs != self.inputs {
+                bail!("{cell}: the stress table is of {} with inputs {}", table.cell, table.inputs.join(", "));
+            }
+            if self.precharge.is_some() != matches!(table.stress, stress::Stress::Domino { .. }) {
+                bail!("{cell}: the stress table is not of the cell's kind, domino or static");
             }
         }
         if self.arcs.is_empty() {
@@ -1847,6 +1866,7 @@ mod tests {
             precharge: None,
             three_state: Vec::new(),
             fit: None,
+            stress: None,
         }
     }
 

@@ -6,7 +6,7 @@ A library is named after its corner and shift, so `jostle_tt_dv50mV` holds the t
 
 ## Quick start
 
-The released libraries are already in `lib/`: `jostle_tt_dv0mV.lib`, `jostle_tt_dv20mV.lib`, `jostle_tt_dv50mV.lib` and `jostle_tt_dv80mV.lib`, with the Verilog models of their cells in `lib/verilog/` and the fitted delay and slew polynomials of every table in `lib/jostle_tt_fit.json`. You can read them into OpenSTA or Yosys without running jostle.
+The released libraries are already in `lib/`: `jostle_tt_dv0mV.lib`, `jostle_tt_dv20mV.lib`, `jostle_tt_dv50mV.lib` and `jostle_tt_dv80mV.lib`, with the Verilog models of their cells in `lib/verilog/`, the fitted delay and slew polynomials of every table in `lib/jostle_tt_fit.json`, and the pMOS gate levels of every cell in `lib/jostle_tt_stress.json`. You can read them into OpenSTA or Yosys without running jostle.
 
 To characterise a cell yourself, set `PDK_ROOT` to the folder that holds sky130A, build jostle and write an aged library of one cell:
 
@@ -30,10 +30,11 @@ To run every test and the sign-off, as CI does:
 | `jostle netlist --corner tt_dv50` | aged netlists in `build/netlists/CORNER/CELL.sp`, with no simulation; cells can be named or given as netlist files |
 | `jostle char sky130_fd_sc_hd__nand3_1 --grid slew,load --dvth 0,0.02,0.05,0.08` | characterisation results in `out/char/CORNER/CELL.json` |
 | `jostle char FILE.spice` | the same for the subcircuit of a netlist file (see Cell netlists) |
-| `jostle lib --corner tt --dvth 0.05 -o FILE` | Liberty library at one shift, plus `verilog/CELL.v` and the corner's fit file `jostle_CORNER_fit.json` beside it |
+| `jostle lib --corner tt --dvth 0.05 -o FILE` | Liberty library at one shift, plus `verilog/CELL.v`, the corner's fit file `jostle_CORNER_fit.json` and its stress file `jostle_CORNER_stress.json` beside it |
 | `jostle unseen --corner tt --libs lib` | the libraries of every shift and their fit file compared with direct aged runs at unseen points, reports and error histograms in `build/unseen/`; exits 1 on a miss of a table or a fit, and before any run on a library that does not cover the corner, on a table entry that strays from the other shifts, or on a fit file that does not cover the libraries |
 | `jostle single-fit --corner tt --libs lib` | one set of Eq. 3 and 4 fitted to nand2_1 A to Y over the slides' own range and compared, with the piecewise fit, at unseen points (report and histograms in `build/single/`) |
 | `jostle same-fit BUILT COMMITTED` | checks that every table of a rebuilt fit file is fitted or left out exactly as in the committed one |
+| `jostle same-stress BUILT COMMITTED` | checks that every stress table of a rebuilt stress file equals the committed one |
 | `jostle histogram --reference CSV -o FILE.svg` | error histogram of the fresh tables against the kit's, from a signoff run |
 | `jostle size --typical --fanin N -o FILE.spice` | netlist of a footed domino OR of N inputs, sized by the typical rules (see Domino cells) |
 
@@ -52,6 +53,10 @@ The cells built so far are domino_or8, domino_or4, sky130_fd_sc_hd__nand3_1, __o
 ### Fitted polynomial
 
 Beside the tables, `jostle char` fits the aged delay polynomial (Eq. 3 of the aging gate delay slides) to every cell_rise and cell_fall table, and the output slew polynomial (Eq. 4) to every rise_transition and fall_transition table, in load, input slew and shift. The fit is piecewise over the table's own index, and `lib` writes the fits of a corner to `jostle_CORNER_fit.json`. Each piece gives its slew and load range and the coefficients of the slides' terms, in seconds, for the variables scaled to [-1, 1] over its range and over the corner's shifts (0 to 80 mV). A table that no set of pieces fits within 5% or 2 ps is listed in the file's `left_out` with its reason, and in `signoff/pending` as `fit:CORNER:GROUP/TABLE`, and its Liberty table stays in the libraries. The method and the figures are in `doc/characterisation.rst` (Fitted polynomial).
+
+### Stress tables
+
+`jostle char` also stores the cell's stress table, from which calc takes the stress probability of each pMOS. For a static cell it holds the level of every pMOS gate in every input vector, found by one operating point per vector, fresh. For a domino cell it gives each pMOS its role (precharge, keeper or inverter) from its connections. `lib` writes the tables of its cells to `jostle_CORNER_stress.json`. The deck, the rules and the file are described in `doc/characterisation.rst` (Stress tables).
 
 ## Cell netlists
 
