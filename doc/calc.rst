@@ -1,0 +1,161 @@
+Aged timing with calc
+=====================
+
+``jostle calc`` tells you how much slower a design is after a stated lifetime of a stated workload. It reads a Yosys-mapped netlist of library cells, an Icarus VCD of that netlist, and the libraries of one corner at every characterised shift. From the VCD it finds the stress probability alpha of every pMOS of every instance, turns it into a threshold shift with dVth = b (alpha t)^n, and times the design with each instance's tables interpolated to its own shift. The result is an instance report and a path report.
+
+Worked example: c17
+-------------------
+
+The ISCAS-85 c17 benchmark (``tests/fixtures/c17.v``) with the input patterns of the aging gate delay slides (section Validation and Discussion) is the worked example. Map it onto the fresh library, simulate the testbench, and run calc for three years:
+
+.. code-block:: sh
+
+   scripts/map_check.sh lib/jostle_tt_dv0mV.lib tests/fixtures/c17.v c17 build/calc/c17.v
+   scripts/calc_vcd.sh build/calc/c17.v tests/cases/calc_c17_tb.v lib/verilog build/calc/c17.vcd
+   target/release/jostle calc build/calc/c17.v --activity build/calc/c17.vcd --years 3 --reports build/calc/aged
+
+The testbench ``tests/cases/calc_c17_tb.v`` drives N1, N2, N3 and N6 with a duty of 0.5 and periods of 8, 4, 4 and 8 ns, and N7 high for 1 ns of every 3 ns (the slides' duty of 0.33), for 240 ns. The slides' 20 ps input slew is calc's default ``--input-slew``. calc prints that the window starts at 0.117 ns, where the last cell output leaves x, and writes ``build/calc/aged/c17_instances.txt`` and ``build/calc/aged/c17_paths.txt``. The figures below are from that run at commit 6e9a31d.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output
+     - Fresh (``--shift 0``)
+     - After 3 years
+     - Change
+   * - N22, N23 rise
+     - 180.97 ps
+     - 191.99 ps
+     - +11.02 ps (+6.1%)
+   * - N22, N23 fall
+     - 166.88 ps
+     - 173.25 ps
+     - +6.37 ps (+3.8%)
+
+The worst path runs from N6 falling through ``_4_`` (N3 NAND N6), ``_5_`` and ``_9_`` to N22 rising. Its instances age by 65.9, 65.9 and 59.4 mV. Across the design the shifts lie between 59.4 and 69.0 mV. The pMOS on N7, low two thirds of the time, shifts the most, and at that alpha the libraries up to 80 mV cover 7.53 years of this workload.
+
+Stress probability
+------------------
+
+alpha of a pMOS is the share of the window in which its gate is low. For a static cell the stress table in ``lib/jostle_CORNER_stress.json`` gives the level of every pMOS gate in every input vector (see Stress tables in ``doc/characterisation.rst``), so calc only needs the time that each instance spends in each vector of its inputs. No independence between inputs is assumed, and an internal node such as the inverted select of mux2i_1 is taken from the table, not from the VCD.
+
+A domino cell has no such table, because with the clock high and every input low it holds either state. calc follows its dynamic node from the clock and the input history instead:
+
+.. list-table::
+   :header-rows: 1
+
+   * - pMOS
+     - Gate
+     - Under stress while
+   * - precharge
+     - CLK
+     - the clock is low
+   * - keeper
+     - OUT
+     - the dynamic node is high (OUT low)
+   * - output inverter
+     - dynamic node
+     - the dynamic node is low (OUT high)
+
+With the clock low the node is high. With the clock high it stays high until an input is high and then stays low until the clock falls. The changes of one VCD timestamp are applied together, so an input may fall at the instant the clock falls, but an input that falls while the clock is high stops calc with the net and the time. At the start of the window a high clock with an input high counts as evaluated.
+
+The instance's shift is the largest dVth among its pMOS, which errs on the slow side. A shift above the largest characterised shift (80 mV) stops calc with the instance and the lifetime the libraries cover at its largest alpha. ``--years Y`` or ``--t SECONDS`` gives the lifetime. ``--shift V`` instead puts every instance at one shift and reads no VCD.
+
+Reading the VCD
+---------------
+
+calc reads Icarus's four-state VCD. The design's scope is the one scope that holds every net of the netlist (``calc_c17_tb.dut`` above), because a testbench's own scope often repeats the port names. ``--scope`` names it instead. No such scope, or several, is an error that lists the candidates.
+
+The window runs from the first time that every relevant net (every input of every instance) is 0 or 1 to the last timestamp of the file. Icarus with ``-gspecify`` holds each cell output at x until its first delay, which is why the window does not start at 0. ``--from T`` starts it later, and a time before every net is settled is an error. A net at z keeps its last driven value, as a floating node keeps its charge. A net at x for no longer than ``--x-limit`` (1 ns) keeps its value from before, as on a three-state bus while its enables cross. The instance report lists every such stretch with its net, count and total time. A longer x, or a net that is never 0 or 1, is an error that names the net and the time. Note that a VCD cut short between two timestamps reads as a shorter simulation, because the format has no end marker, so check the window that calc prints.
+
+Delay calculation
+-----------------
+
+calc follows OpenSTA's own delay calculation on the same library with no parasitics, so that both give the same arrival at every pin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Rule
+   * - load of a net
+     - rise or fall capacitance of every pin on the net at its own instance's shift, a three-state driver's own Z pin included, plus ``--port-load`` (5 fF) for each output port
+   * - input ports
+     - arrival 0 and slew ``--input-slew`` (20 ps) on both edges
+   * - slew of a net
+     - the largest over every arc that drives it, edge by edge and apart from the arrival
+   * - arcs of a group
+     - as OpenSTA builds them: a unate group inverts or keeps the edge, a non-unate group has all four, an enable group starts both output edges from the enabling edge and a disable group from the disabling edge (0 to Z counts as a rise)
+   * - table lookup
+     - bilinear in slew and load, with the first interval extended linearly below the first index value, as OpenSTA does, and a negative slew clipped to zero
+   * - shift
+     - quadratic in dVth through the three characterised shifts nearest the instance's shift, which reproduces every characterised shift exactly
+   * - order
+     - topological; a combinational loop is an error that names its nets
+
+Every lookup below the first index value is counted in the instance report with the farthest distance, per instance and axis. A lookup above the last index value is an error that names the instance, because the library's ``max_transition`` or ``max_capacitance`` is broken there. A pin tied to a constant starts no arc.
+
+Reports
+-------
+
+The instance report lists every instance with its shift and, for each pMOS, its gate net, alpha and dVth, then the lookups below the index and the x and z stretches. The path report gives the worst arrival at every output for each edge with its slew and load, then the path to each, with every arc's delay, slew and the arrival. ``--reports DIR`` sets the folder (default ``out/calc``), and the files are named after the module. ``--arcs FILE`` writes every arc delay, every input pin's arrival and slew and every output's arrival, for ``jostle sta-check``. calc reads and checks every input before it writes anything, so a command that stops leaves no report behind. ``--sdf`` stops calc before any work, because the SDF writer is not built yet.
+
+Agreement with OpenSTA
+----------------------
+
+``sta/calc_paths.tcl`` times a netlist in OpenSTA from one library alone, with a virtual clock, 20 ps input slews and 5 fF on every output, and prints every timing edge of every instance (``report_edges``), the arrival and slew at every instance input, and the worst arrival at every output. ``jostle sta-check`` then requires calc, run with ``--shift`` at the library's shift, to agree on every figure within 0.5 ps or 0.1%, whichever is larger, and to give no figure that OpenSTA lacks or the reverse. Groups are matched by pins, timing type, ``when`` condition and edges. The calc stage of ``make check`` (``scripts/calc_check.sh``) runs this on c17 and on the project's own design ``tests/cases/calc_own.v`` at each of the four shifts. The own design holds every cell that ABC picks from the libraries (inv_1, nand2_1, nand3_1, o21ai_2, mux2i_1 and xnor2_1), a net driven by two ebufn_2 with opposite enables, and a domino_or4 placed by name and clocked by a port. In the run at commit 6e9a31d:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - Figures at each shift
+     - Worst difference at 0, 20, 50 and 80 mV
+   * - c17
+     - 76
+     - 0.0005 ps at every shift
+   * - calc_own
+     - 200
+     - 0.0005 ps at every shift
+
+0.0005 ps is half the last digit that OpenSTA prints, so the two agree to OpenSTA's printed precision. The stage then ages both designs by their testbenches for three years.
+
+Hand values
+-----------
+
+``tests/calc_hand.rs`` runs both testbenches and compares alpha and dVth of three pMOS with values worked out from the patterns, over a window that starts at a whole period of every pattern (24 ns for c17, 48 ns for the own design). The tolerance is 0.005 in alpha and 0.15 mV in dVth, so that taking gate-high time as stress, or alpha without its exponent, fails. At commit 6e9a31d:
+
+.. list-table::
+   :header-rows: 1
+
+   * - pMOS
+     - Pattern
+     - Hand alpha
+     - calc alpha
+     - Hand dVth
+     - calc dVth
+   * - c17 ``_6_``, gate on N7
+     - N7 high 1 ns of 3
+     - 0.66667
+     - 0.66667
+     - 69.038 mV
+     - 69.038 mV
+   * - c17 ``_5_``, gate on N3 NAND N6
+     - both high 2 ns of 8
+     - 0.25000
+     - 0.25188
+     - 59.011 mV
+     - 59.081 mV
+   * - own design, mux2i_1 pMOS on its inverted select
+     - s high 2 ns of 8
+     - 0.25000
+     - 0.25000
+     - 59.011 mV
+     - 59.011 mV
+
+The internal net of c17 stays low 2 ns plus the difference of the NAND's rise and fall delays in each 8 ns, which is the 0.00188 by which calc differs.
+
+Speed
+-----
+
+On a 64 by 32 multiplier of 13,592 instances (``tests/cases/bench_multiplier.v``), ``scripts/bench_calc.sh`` times calc with ``--shift 0`` against OpenSTA's read and ``report_checks``, each on one core. calc took 0.57 times OpenSTA's wall time and 0.72 times its peak memory (``doc/results/calc_benchmark.md``).

@@ -35,6 +35,9 @@ To run every test and the sign-off, as CI does:
 | `jostle single-fit --corner tt --libs lib` | one set of Eq. 3 and 4 fitted to nand2_1 A to Y over the slides' own range and compared, with the piecewise fit, at unseen points (report and histograms in `build/single/`) |
 | `jostle same-fit BUILT COMMITTED` | checks that every table of a rebuilt fit file is fitted or left out exactly as in the committed one |
 | `jostle same-stress BUILT COMMITTED` | checks that every stress table of a rebuilt stress file equals the committed one |
+| `jostle calc top.v --activity run.vcd --years 3` | each instance's shift from the activity of an Icarus VCD, and the design timed with the libraries of every shift; instance and path reports in `out/calc/` (see calc below) |
+| `jostle calc top.v --shift 0.05` | the same with every instance at one shift and no VCD |
+| `jostle sta-check CALC STA` | checks that the figures of `calc --arcs` agree with what `sta/calc_paths.tcl` prints from OpenSTA, within 0.5 ps or 0.1% |
 | `jostle histogram --reference CSV -o FILE.svg` | error histogram of the fresh tables against the kit's, from a signoff run |
 | `jostle size --typical --fanin N -o FILE.spice` | netlist of a footed domino OR of N inputs, sized by the typical rules (see Domino cells) |
 
@@ -48,7 +51,7 @@ Every command checks its inputs and its output paths before the first simulation
 
 `unseen` first reads the four libraries of the corner and fails, naming what is missing, unless each holds every cell and arc of the others. Each must also hold every cell that signoff judges, from `[library] cells` and `[[cell]] name` in `signoff/jostle.toml` and the files it includes, unless `signoff/pending` lists the cell as `jostle:liberty:CELL/CORNER/present` (CORNER may be `*`). `--signoff` and `--pending` name other files. These files are read strictly, and a line that cannot be read is an error.
 
-The cells built so far are domino_or8, domino_or4, sky130_fd_sc_hd__nand3_1, __o21ai_2, __mux2i_1, __xnor2_1, __clkinv_8 and __ebufn_2 of the specification, with __inv_1, __nand2_1 and __buf_1 added so that ABC can map a design onto a library. calc and audit are not built yet. Each stands in `signoff/pending` with the reason.
+The cells built so far are domino_or8, domino_or4, sky130_fd_sc_hd__nand3_1, __o21ai_2, __mux2i_1, __xnor2_1, __clkinv_8 and __ebufn_2 of the specification, with __inv_1, __nand2_1 and __buf_1 added so that ABC can map a design onto a library. audit, calc's SDF writer and the transistor-level path check are not built yet. Each stands in `signoff/pending` with the reason.
 
 ### Fitted polynomial
 
@@ -57,6 +60,27 @@ Beside the tables, `jostle char` fits the aged delay polynomial (Eq. 3 of the ag
 ### Stress tables
 
 `jostle char` also stores the cell's stress table, from which calc takes the stress probability of each pMOS. For a static cell it holds the level of every pMOS gate in every input vector, found by one operating point per vector, fresh. For a domino cell it gives each pMOS its role (precharge, keeper or inverter) from its connections. `lib` writes the tables of its cells to `jostle_CORNER_stress.json`. The deck, the rules and the file are described in `doc/characterisation.rst` (Stress tables).
+
+### calc
+
+`jostle calc` times a Yosys-mapped netlist with the libraries of a corner at every shift, each instance at the shift that its own workload gives after the lifetime you state. It takes alpha of every pMOS from an Icarus VCD of the netlist and the stress tables, and follows OpenSTA's own delay calculation, with which it agrees within 0.5 ps or 0.1% on c17 and on the project's own design at every shift. With the slides' input patterns, c17's worst arrival goes from 180.97 ps fresh to 191.99 ps after three years (the calc stage at commit 6e9a31d). The options are below, and the method, the c17 example and the checks are in `doc/calc.rst`.
+
+| option | default | meaning |
+|---|---|---|
+| `--activity VCD` | | Icarus VCD of the netlist |
+| `--years Y`, `--t SECONDS` | | lifetime |
+| `--shift V` | | every instance at one shift, with no VCD |
+| `--scope S` | the one scope that holds every net of the netlist | VCD scope of the design |
+| `--x-limit T` | `1n` | longest x that keeps a net's value from before |
+| `--from T` | when every relevant net is first 0 or 1 | start of the window |
+| `--input-slew T` | `20p` | slew of every input port |
+| `--port-load C` | `5f` | load on every output port |
+| `--libs DIR`, `--corner C` | `lib`, `tt` | libraries `jostle_C_dvNmV.lib` and the stress file |
+| `--reports DIR` | `out/calc` | folder of `TOP_instances.txt` and `TOP_paths.txt` |
+| `--arcs FILE` | | every arc delay and arrival, for `sta-check` |
+| `--sdf FILE` | | refused, because the SDF writer is not built yet |
+
+Times and capacitances take a SPICE scale suffix (f, p, n, u, m) or a plain value in seconds or farads.
 
 ## Cell netlists
 
@@ -125,8 +149,8 @@ The header comment of the file names the command, every measured figure and the 
 | ngspice 45 | every simulation |
 | sky130A PDK in `$PDK_ROOT` (required) | device models (`libs.tech/combined`), cell netlists and Liberty headers |
 | Yosys with ABC | mapping check of every written library |
-| OpenSTA (`sta`) | reading the libraries, run by signoff and by the map stage |
-| Icarus Verilog (`iverilog`, `vvp`) | simulation of the Verilog models, run by signoff and by the map stage |
+| OpenSTA (`sta`) | reading the libraries, run by signoff and by the map stage, and the delay calculation that calc must agree with |
+| Icarus Verilog (`iverilog`, `vvp`) | simulation of the Verilog models, run by signoff and by the map stage, and the testbenches whose VCDs calc reads |
 | `signoff` | sign-off of the libraries, the rebuilt sample and the planted faults |
 | GNU make, patch, gawk, git | `make check`, and signoff for the planted faults and the list of tracked files |
 | `kill` (procps) | the signal test of `jostle` with a stand-in ngspice |
@@ -148,6 +172,7 @@ The crates are those that the specification names (clap, nom, nalgebra, rayon) p
 | sample | characterises nand3_1 afresh into `build/char` and writes `build/sample/jostle_tt_dv0mV.lib` and `jostle_tt_dv50mV.lib` |
 | selftest | tests of the mapping check, the simulation check, the three-state net check and the pending gate |
 | map | maps ISCAS-85 c17 (`tests/fixtures/c17.v`) with Yosys onto every library in `lib/` and `build/sample/`, and onto the libraries in `lib/` a design that places domino_or4 by name beside static logic (`tests/cases/map_placed_or4.v`), an enabled OR4 that ABC must build from static cells (`tests/cases/map_enable_or4.v`), logic that fits o21ai_2, mux2i_1 and xnor2_1 (`tests/cases/map_complex.v`) and a net driven by two ebufn_2 placed by name (`tests/cases/map_three_state.v`), then simulates each mapped netlist against the RTL, prints the cells that each mapping used and times the three-state net in OpenSTA |
+| calc | maps c17 and the own design `tests/cases/calc_own.v` onto the fresh library, times each in OpenSTA with `sta/calc_paths.tcl` and in calc with `--shift` at each of the four shifts and requires `jostle sta-check` to pass, then simulates each design's testbench (`tests/cases/calc_c17_tb.v`, `tests/cases/calc_own_tb.v`) and ages it by three years of that activity (`scripts/calc_check.sh`) |
 | signoff | `signoff run signoff/jostle.toml`, whole |
 | pending | prints `signoff/pending` and refuses any accuracy check on it |
 | histogram | draws the error histogram of the fresh tables against the kit's, from signoff's `models/reference.tt.csv`, into `build/histograms/` |
@@ -157,8 +182,6 @@ The mapping check fails when a mapped netlist holds a cell that is not in the li
 Each mapped netlist is then simulated in Icarus Verilog with `-gspecify`, using the Verilog models in the `verilog/` folder beside the library, against the RTL (`scripts/sim_check.sh`). The testbench applies every ordered pair of input vectors, holds each vector for 1 ns and compares every output at the end of the step, about five times the 0.18 ns in which mapped c17 settles with fresh delays. `SIM_STEP` sets another step in ns. A mismatch fails the stage and prints the vectors, and so do a missing model, a compile error and a testbench that prints no verdict. An output left at x or z also fails, even where the RTL agrees, because no design of the stage may leave a net undriven.
 
 The three-state design drives one net from two ebufn_2 whose enables are opposite, so that exactly one of them drives it at a time. The net goes to output `y` and to a NAND2 input. `scripts/three_state_check.sh` reads each library and its mapped netlist into OpenSTA with `sta/three_state_net.tcl`, which sets a 20 ps input slew and a 0.5 fF load on every output, reports the shared net with `report_net` and times a path from an input through each ebufn_2 to `y`. The pin capacitance that `report_net` prints must equal the sum over every pin of the net, taken from the same Liberty file for rise and fall, plus the port load, within half a unit of the last printed digit. That sum includes the `capacitance` of both Z pins, because OpenSTA adds the driver's own pin capacitance to the net and the ebufn_2 tables are indexed by that total. The check fails on any OpenSTA warning or error, a missing tool or file, a missing report section, a line it cannot parse, a Z pin without `capacitance` and a run longer than 120 s. `STA` names another OpenSTA program and `STA_TIMEOUT` another limit in seconds.
-
-The libraries in `lib/` do not hold ebufn_2 yet, so the map stage fails on the three-state design until they do.
 
 Only a last line of `SIGNOFF PASS` means the libraries are signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, and CI accepts it. CI fails when signoff fails, when an unseen point misses, or when an accuracy check stands on the pending list: a delay or slew item of the signoff arcs check (unless its reason begins with `tool:`, as below), a reference item, or a project row whose key starts with `accuracy:`.
 
