@@ -2,7 +2,7 @@
 
 use crate::char::grid;
 use crate::liberty::header;
-use crate::liberty::tables::table;
+use crate::liberty::tables::{table, timing_kind};
 use crate::model::{Sense, Table, TimingType};
 use anyhow::{anyhow, bail, Context, Result};
 use std::collections::BTreeMap;
@@ -241,20 +241,7 @@ fn read_one(path: &Path) -> Result<BTreeMap<String, Read>> {
 
             for (timing_statement, timing) in pin.groups("timing") {
                 let place = document.place(timing_statement);
-                let related = timing.simple("related_pin").ok_or_else(|| anyhow!("{place}: timing without related_pin"))?.text.to_string();
-                let timing_type = match timing.simple("timing_type").map(|kind| kind.text) {
-                    None | Some("combinational") => TimingType::Combinational,
-                    Some("three_state_enable") => TimingType::ThreeStateEnable,
-                    Some("three_state_disable") => TimingType::ThreeStateDisable,
-                    Some(other) => bail!("{place}: timing_type {other} is not timed by calc"),
-                };
-                let sense = match timing.simple("timing_sense").map(|sense| sense.text) {
-                    Some("positive_unate") => Sense::PositiveUnate,
-                    Some("negative_unate") => Sense::NegativeUnate,
-                    Some("non_unate") => Sense::NonUnate,
-                    Some(other) => bail!("{place}: timing_sense {other} is not known"),
-                    None => bail!("{place}: timing without timing_sense"),
-                };
+                let (related, timing_type, sense) = timing_kind(timing, &place)?;
                 let tables = [
                     table(timing, "cell_rise", time, farad, &place)?,
                     table(timing, "cell_fall", time, farad, &place)?,

@@ -335,23 +335,14 @@ fn stamp(stamps: &mut Vec<u64>) -> u32 {
 
 fn parse_timescale(text: &str) -> std::result::Result<f64, String> {
     let split = text.find(|c: char| !c.is_ascii_digit()).unwrap_or(text.len());
-    let (number, unit) = text.split_at(split);
-    let number = match number {
-        "1" => 1.0,
-        "10" => 10.0,
-        "100" => 100.0,
-        _ => return Err(format!("timescale {text:?} does not start with 1, 10 or 100")),
-    };
-    let unit = match unit {
-        "s" => 1.0,
-        "ms" => 1e-3,
-        "us" => 1e-6,
-        "ns" => 1e-9,
-        "ps" => 1e-12,
-        "fs" => 1e-15,
-        _ => return Err(format!("timescale {text:?} has no unit s, ms, us, ns, ps or fs")),
-    };
-    Ok(number * unit)
+    if !["1", "10", "100"].contains(&&text[..split]) {
+        return Err(format!("timescale {text:?} does not start with 1, 10 or 100"));
+    }
+    let unit = &text[split..];
+    if !["s", "ms", "us", "ns", "ps", "fs"].contains(&unit) {
+        return Err(format!("timescale {text:?} has no unit s, ms, us, ns, ps or fs"));
+    }
+    crate::liberty::header::time_scale(text).ok_or_else(|| format!("timescale {text:?} cannot be read"))
 }
 
 /// Bounds of `[msb:lsb]` or `[bit]`.

@@ -67,6 +67,25 @@ pub fn table(group: &Group, kind: &str, time: f64, capacitance: f64, place: &str
     Ok(Some(Table { slew, load, values }))
 }
 
+/// Related pin, timing type and sense of a timing group, each one that jostle writes.
+pub fn timing_kind(timing: &Group, place: &str) -> Result<(String, TimingType, Sense)> {
+    let related = timing.simple("related_pin").ok_or_else(|| anyhow!("{place}: timing without related_pin"))?.text.to_string();
+    let timing_type = match timing.simple("timing_type").map(|kind| kind.text) {
+        None | Some("combinational") => TimingType::Combinational,
+        Some("three_state_enable") => TimingType::ThreeStateEnable,
+        Some("three_state_disable") => TimingType::ThreeStateDisable,
+        Some(other) => bail!("{place}: timing_type {other} is not one jostle writes"),
+    };
+    let sense = match timing.simple("timing_sense").map(|sense| sense.text) {
+        Some("positive_unate") => Sense::PositiveUnate,
+        Some("negative_unate") => Sense::NegativeUnate,
+        Some("non_unate") => Sense::NonUnate,
+        Some(other) => bail!("{place}: timing_sense {other} is not one jostle writes"),
+        None => bail!("{place}: timing without timing_sense"),
+    };
+    Ok((related, timing_type, sense))
+}
+
 /// Read the timing tables of a library written by `jostle lib`.
 pub fn read_library(path: &Path) -> Result<Library> {
     let text = std::fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))?;
@@ -95,20 +114,7 @@ pub fn read_library(path: &Path) -> Result<Library> {
             }
             for (timing_statement, timing) in pin.groups("timing") {
                 let place = document.place(timing_statement);
-                let related = timing.simple("related_pin").ok_or_else(|| anyhow!("{place}: timing without related_pin"))?.text.to_string();
-                let timing_type = match timing.simple("timing_type").map(|kind| kind.text) {
-                    None | Some("combinational") => TimingType::Combinational,
-                    Some("three_state_enable") => TimingType::ThreeStateEnable,
-                    Some("three_state_disable") => TimingType::ThreeStateDisable,
-                    Some(other) => bail!("{place}: timing_type {other} is not one jostle writes"),
-                };
-                let sense = match timing.simple("timing_sense").map(|sense| sense.text) {
-                    Some("positive_unate") => Sense::PositiveUnate,
-                    Some("negative_unate") => Sense::NegativeUnate,
-                    Some("non_unate") => Sense::NonUnate,
-                    Some(other) => bail!("{place}: timing_sense {other} is not one jostle writes"),
-                    None => bail!("{place}: timing without timing_sense"),
-                };
+                let (related, timing_type, sense) = timing_kind(timing, &place)?;
                 let arc = ArcTables {
                     cell: name.clone(),
                     related,
