@@ -158,4 +158,4 @@ The internal net of c17 stays low 2 ns plus the difference of the NAND's rise an
 Speed
 -----
 
-On a 64 by 32 multiplier of 13,592 instances (``tests/cases/bench_multiplier.v``), ``scripts/bench_calc.sh`` times calc with ``--shift 0`` against OpenSTA's read and ``report_checks``, each on one core. calc took 0.57 times OpenSTA's wall time and 0.72 times its peak memory (``doc/results/calc_benchmark.md``).
+On a 64 by 32 multiplier of 13,592 instances (``tests/cases/bench_multiplier.v``), ``scripts/bench_calc.sh`` times calc with ``--shift 0`` against OpenSTA's read and ``report_checks``, each on one core. calc took 0.58 times OpenSTA's wall time and 0.72 times its peak memory (``doc/results/calc_benchmark.md``).
