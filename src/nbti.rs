@@ -30,6 +30,11 @@ pub fn dvth(alpha: f64, seconds: f64) -> Result<f64> {
     Ok(shift)
 }
 
+/// Stress time in seconds after which a pMOS at stress probability `alpha` reaches `shift` (V).
+pub fn time_to_shift(shift: f64, alpha: f64) -> f64 {
+    (shift / B).powf(1.0 / N) / alpha
+}
+
 pub fn years_to_seconds(years: f64) -> Result<f64> {
     if !years.is_finite() || years < 0.0 {
         bail!("lifetime must be at least 0 years, got {years}");
@@ -87,6 +92,14 @@ mod tests {
         assert!(message.contains("is above 1 V, outside the model"), "{message}");
         assert!(dvth(0.5, 1e300).unwrap_err().to_string().contains("outside the model"));
         assert_eq!(dvth(0.0, 1e300).unwrap(), 0.0);
+    }
+
+    #[test]
+    fn the_time_to_a_shift_gives_that_shift_back() {
+        // 66.5 mV at alpha 0.5 is reached near 1e8 s
+        let seconds = time_to_shift(dvth(0.5, 1e8).unwrap(), 0.5);
+        assert!((seconds / 1e8 - 1.0).abs() < 1e-9, "{seconds}");
+        assert!((time_to_shift(0.08, 1.0) * 0.5 - time_to_shift(0.08, 2.0)).abs() < 1e-3);
     }
 
     #[test]

@@ -303,7 +303,7 @@ pub fn shifts(design: &Design, activity: &Activity, seconds: f64, largest: f64) 
         let worst = values.iter().copied().fold(0.0, f64::max);
         if worst > largest {
             let alpha = devices.iter().map(|device| device.alpha).fold(0.0, f64::max);
-            let limit = (largest / nbti::B).powf(1.0 / nbti::N) / alpha;
+            let limit = nbti::time_to_shift(largest, alpha);
             bail!(
                 "instance {} ({}) shifts by {:.2} mV, above the {:.0} mV of the libraries; at its largest alpha of {:.4} the libraries cover {:.3e} s ({:.2} years)",
                 instance.name,

@@ -252,7 +252,6 @@ fn topological(nets: &[Net], instances: &[Instance], corner: &Corner, file: &str
     loop {
         if let Some(start) = seen[at] {
             let names: Vec<&str> = path[start..].iter().map(|&(_, net)| nets[net].name()).collect();
-            let _ = corner;
             bail!("{file}: combinational loop through nets {}", names.join(", "));
         }
         seen[at] = Some(path.len());

@@ -41,15 +41,9 @@ impl Tables {
                 outside.push(Outside { slew: is_slew, distance: index[0] - value });
             }
         }
-        let i = grid::interval(&self.slew, slew);
-        let j = grid::interval(&self.load, load);
-        let u = (slew - self.slew[i]) / (self.slew[i + 1] - self.slew[i]);
-        let v = (load - self.load[j]) / (self.load[j + 1] - self.load[j]);
         let mut sum = 0.0;
         for &(shift, weight) in weights {
-            let at = &self.values[shift];
-            let value = (1.0 - u) * (1.0 - v) * at[i][j] + u * (1.0 - v) * at[i + 1][j] + (1.0 - u) * v * at[i][j + 1] + u * v * at[i + 1][j + 1];
-            sum += weight * value;
+            sum += weight * grid::bilinear(&self.slew, &self.load, &self.values[shift], slew, load)?;
         }
         Ok(sum)
     }

@@ -90,7 +90,6 @@ pub fn run(options: &Options) -> Result<Outcome> {
         Ageing::Activity { vcd, seconds, scope, window } => {
             let stress_path = stress::file_path(&options.libs, &options.corner);
             let table = StressFile::read(&stress_path)?;
-            table.check().with_context(|| format!("{} is not a whole stress file", stress_path.display()))?;
             let dump = vcd::read(vcd)?;
             // a testbench's own scope often repeats the port names, so every net of the netlist must match
             let scope = vcd::design_scope(&dump, &netlist.nets, scope.as_deref())?;

@@ -62,7 +62,7 @@ pub fn instances(design: &Design, timing: &Timing, shifts: &[f64], source: &Sour
             // state how long the libraries last at the design's largest alpha
             let alpha = activity.devices.iter().flatten().map(|device| device.alpha).fold(0.0, f64::max);
             if alpha > 0.0 {
-                let limit = (largest / crate::nbti::B).powf(1.0 / crate::nbti::N) / alpha;
+                let limit = crate::nbti::time_to_shift(largest, alpha);
                 writeln!(out, "At the largest alpha of the design, {alpha:.4}, the libraries up to {:.0} mV cover {:.3e} s ({:.2} years).\n", largest * 1e3, limit, limit / crate::nbti::SECONDS_PER_YEAR).unwrap();
             } else {
                 out.push('\n');
