@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Tests of the mapping, simulation, three-state net, activity dump, benchmark and pending checks
+# Tests of the mapping, simulation, three-state net, activity dump, benchmark, calc and pending checks
 set -uo pipefail
 
 work=$(mktemp -d)
@@ -304,6 +304,29 @@ expect_text "whole number" "a garbled least count fails" \
     env BENCH_DESIGN=tests/fixtures/c17.v BENCH_TOP=c17 BENCH_MINIMUM=6k scripts/bench_design.sh "$work/bench"
 expect_text "yosys is not found" "a missing yosys fails" \
     env PATH="$work/bash_only" scripts/bench_design.sh "$work/bench"
+
+echo "calc against OpenSTA"
+calc=scripts/calc_check.sh
+mkdir -p "$work/sta"
+
+# Stand-ins for OpenSTA: one that moves the first arc delay of every run by
+# a given amount (ns), and one that prints nothing
+cat >"$work/sta/shifted" <<'EOF_STA'
+#!/usr/bin/env bash
+sta "$@" | awk -v by="$STA_SHIFT" '!done && /^  [^ ]+ -> [^ ]+ [0-9.]+:[0-9.]+$/ {
+    split($4, value, ":"); $4 = value[1] ":" sprintf("%.6f", value[2] + by); $0 = "  " $0; done = 1 } { print }'
+EOF_STA
+chmod +x "$work/sta/shifted"
+expect pass "an arc delay 0.4 ps off stays within 0.5 ps" \
+    env STA="$work/sta/shifted" STA_SHIFT=0.0004 $calc "$work/calc_near"
+expect_text "differ by more than 0.5 ps" "an arc delay 0.6 ps off fails" \
+    env STA="$work/sta/shifted" STA_SHIFT=0.0006 $calc "$work/calc_far"
+expect_text "did not reach the script" "an OpenSTA that prints nothing fails" \
+    env STA=true $calc "$work/calc_silent"
+expect_text "is not found" "a missing OpenSTA fails" \
+    env STA=nosuch_sta $calc "$work/calc_none"
+expect_text "is not built" "a missing jostle fails" \
+    env JOSTLE="$work/nowhere/jostle" $calc "$work/calc_none"
 
 echo "pending gate"
 gate() {

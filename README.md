@@ -170,7 +170,7 @@ The crates are those that the specification names (clap, nom, nalgebra, rayon) p
 | netlist | `jostle netlist` at every corner, which writes the netlists that signoff simulates |
 | unseen | `jostle unseen`: the four libraries must hold the same cells and arcs and every cell that signoff judges, and every table entry is first checked against the quadratic through the same entry at the other three shifts, within 5% or 2 ps, then 24 fixed-seed points per arc and edge, half of them where aged minus fresh delay bends most, clear of every grid line and shift, against direct aged runs; 5% or 2 ps on delay and slew, 1 ps on aged minus fresh delay |
 | sample | characterises nand3_1 afresh into `build/char` and writes `build/sample/jostle_tt_dv0mV.lib` and `jostle_tt_dv50mV.lib` |
-| selftest | tests of the mapping check, the simulation check, the three-state net check and the pending gate |
+| selftest | tests of the mapping check, the simulation check, the three-state net check, the activity dump, the benchmark design, the calc check (a stand-in OpenSTA whose first arc delay is 0.4 ps off must pass and 0.6 ps off must fail) and the pending gate |
 | map | maps ISCAS-85 c17 (`tests/fixtures/c17.v`) with Yosys onto every library in `lib/` and `build/sample/`, and onto the libraries in `lib/` a design that places domino_or4 by name beside static logic (`tests/cases/map_placed_or4.v`), an enabled OR4 that ABC must build from static cells (`tests/cases/map_enable_or4.v`), logic that fits o21ai_2, mux2i_1 and xnor2_1 (`tests/cases/map_complex.v`) and a net driven by two ebufn_2 placed by name (`tests/cases/map_three_state.v`), then simulates each mapped netlist against the RTL, prints the cells that each mapping used and times the three-state net in OpenSTA |
 | calc | maps c17 and the own design `tests/cases/calc_own.v` onto the fresh library, times each in OpenSTA with `sta/calc_paths.tcl` and in calc with `--shift` at each of the four shifts and requires `jostle sta-check` to pass, then simulates each design's testbench (`tests/cases/calc_c17_tb.v`, `tests/cases/calc_own_tb.v`) and ages it by three years of that activity (`scripts/calc_check.sh`) |
 | signoff | `signoff run signoff/jostle.toml`, whole |
