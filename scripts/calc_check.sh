@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# calc against OpenSTA at every shift, then aged by each design's testbench
+# calc against OpenSTA at every shift, then aged by each design's testbench and read back from its SDF
 set -uo pipefail
 
 if [ $# -ne 1 ]; then
@@ -7,7 +7,7 @@ if [ $# -ne 1 ]; then
     exit 2
 fi
 outdir=$1
-jostle=${JOSTLE:-target/release/jostle}
+jostle=${JOSTLE:-${CARGO_TARGET_DIR:-target}/release/jostle}
 sta=${STA:-sta}
 limit=${STA_TIMEOUT:-120}
 shifts="0 20 50 80"
@@ -59,16 +59,33 @@ while read -r source top testbench; do
         fi
     done
 
-    # Age the design by its testbench's activity
+    # Age the design by its testbench's activity, and write its SDF
     vcd=$outdir/$top.vcd
     if ! scripts/calc_vcd.sh "$mapped" "$testbench" lib/verilog "$vcd"; then
         fail "$top: the testbench did not write a VCD"
         continue
     fi
-    if "$jostle" calc "$mapped" --activity "$vcd" --years "$years" --reports "$outdir/aged"; then
+    aged=$outdir/aged
+    figures=$aged/$top.arcs
+    sdf=$aged/$top.sdf
+    if "$jostle" calc "$mapped" --activity "$vcd" --years "$years" --reports "$aged" --arcs "$figures" --sdf "$sdf"; then
         echo "calc PASS $top aged by $testbench over $years years"
     else
         fail "$top: calc stopped on the activity of $testbench"
+        continue
+    fi
+
+    # Read the SDF back into OpenSTA over the fresh library
+    report=$aged/${top}_sdf.sta
+    if ! JOSTLE_LIBERTY=lib/jostle_tt_dv0mV.lib JOSTLE_NETLIST=$mapped JOSTLE_TOP=$top JOSTLE_SDF=$sdf JOSTLE_PORT_LOAD=0.005 JOSTLE_INPUT_SLEW=0.02 \
+        timeout "$limit" "$sta" -no_init -no_splash -exit sta/calc_sdf.tcl >"$report" 2>&1; then
+        fail "$top: OpenSTA stopped or timed out on the SDF (log $report)"
+        continue
+    fi
+    if "$jostle" sta-check --sdf "$figures" "$report"; then
+        echo "calc PASS $top aged reads back from its SDF"
+    else
+        fail "$top: OpenSTA's timing with the SDF differs from calc or is incomplete"
     fi
 done <<EOF_DESIGNS
 tests/fixtures/c17.v c17 tests/cases/calc_c17_tb.v
@@ -79,4 +96,4 @@ if [ $failed -ne 0 ]; then
     echo "calc: $failed failures"
     exit 1
 fi
-echo "calc: every design agrees with OpenSTA at $(echo $shifts | wc -w) shifts and ages by its testbench"
+echo "calc: every design agrees with OpenSTA at $(echo $shifts | wc -w) shifts, ages by its testbench and reads back from its SDF"

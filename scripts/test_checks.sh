@@ -305,7 +305,7 @@ expect_text "whole number" "a garbled least count fails" \
 expect_text "yosys is not found" "a missing yosys fails" \
     env PATH="$work/bash_only" scripts/bench_design.sh "$work/bench"
 
-echo "calc against OpenSTA"
+echo "calc against OpenSTA, and its SDF read back"
 calc=scripts/calc_check.sh
 mkdir -p "$work/sta"
 
@@ -327,6 +327,48 @@ expect_text "is not found" "a missing OpenSTA fails" \
     env STA=nosuch_sta $calc "$work/calc_none"
 expect_text "is not built" "a missing jostle fails" \
     env JOSTLE="$work/nowhere/jostle" $calc "$work/calc_none"
+
+# Stand-ins for OpenSTA on the SDF only: one that moves the first arc delay
+# or the first output arrival by a given amount (ns), and one that edits the
+# SDF with a sed script before OpenSTA reads it
+cat >"$work/sta/sdf_shifted" <<'EOF_STA'
+#!/usr/bin/env bash
+if [ -z "${JOSTLE_SDF:-}" ]; then
+    exec sta "$@"
+fi
+sta "$@" | awk -v by="$STA_SHIFT" -v what="$STA_WHAT" '
+    what == "arc" && !done && /^  [^ ]+ -> [^ ]+ [0-9.]+:[0-9.]+$/ {
+        split($4, value, ":"); $4 = value[1] ":" sprintf("%.6f", value[2] + by); $0 = "  " $0; done = 1 }
+    what == "output" && !done && / \(output\) / { $4 = sprintf("%.6f", $4 + by); done = 1 }
+    { print }'
+EOF_STA
+cat >"$work/sta/sdf_edited" <<'EOF_STA'
+#!/usr/bin/env bash
+if [ -z "${JOSTLE_SDF:-}" ]; then
+    exec sta "$@"
+fi
+edited=$(mktemp "${TMPDIR:-/tmp}/edited.XXXXXX.sdf")
+sed "$SDF_EDIT" "$JOSTLE_SDF" >"$edited"
+JOSTLE_SDF=$edited sta "$@"
+status=$?
+rm -f "$edited"
+exit $status
+EOF_STA
+chmod +x "$work/sta/sdf_shifted" "$work/sta/sdf_edited"
+expect pass "an arc delay through the SDF 0.4 ps off stays within 0.5 ps" \
+    env STA="$work/sta/sdf_shifted" STA_WHAT=arc STA_SHIFT=0.0004 $calc "$work/sdf_near"
+expect_text "timing with the SDF differs" "an arc delay through the SDF 0.6 ps off fails" \
+    env STA="$work/sta/sdf_shifted" STA_WHAT=arc STA_SHIFT=0.0006 $calc "$work/sdf_far"
+expect pass "an output arrival through the SDF 0.4 ps early stays within 0.5 ps" \
+    env STA="$work/sta/sdf_shifted" STA_WHAT=output STA_SHIFT=-0.0004 $calc "$work/sdf_output_near"
+expect_text "timing with the SDF differs" "an output arrival through the SDF 0.6 ps early fails" \
+    env STA="$work/sta/sdf_shifted" STA_WHAT=output STA_SHIFT=-0.0006 $calc "$work/sdf_output_far"
+expect_text "left unannotated" "an SDF without its first IOPATH fails" \
+    env STA="$work/sta/sdf_edited" SDF_EDIT='0,/(IOPATH/{/(IOPATH/d}' $calc "$work/sdf_cut"
+expect_text "OpenSTA printed" "an SDF instance that OpenSTA cannot find fails" \
+    env STA="$work/sta/sdf_edited" SDF_EDIT='0,/(INSTANCE /s/(INSTANCE [^)]*)/(INSTANCE nosuch)/' $calc "$work/sdf_renamed"
+expect_text "OpenSTA stopped or timed out on the SDF" "an empty SDF fails" \
+    env STA="$work/sta/sdf_edited" SDF_EDIT='d' $calc "$work/sdf_empty"
 
 echo "pending gate"
 gate() {

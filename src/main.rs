@@ -132,7 +132,7 @@ enum Command {
         /// slew of every input port (s, suffix allowed)
         #[arg(long, default_value = "20p")]
         input_slew: String,
-        /// SDF to write
+        /// SDF 3.0 to write, with every arc's delay at the instance shifts
         #[arg(long)]
         sdf: Option<PathBuf>,
         /// folder of the instance and path reports
@@ -142,12 +142,15 @@ enum Command {
         #[arg(long)]
         arcs: Option<PathBuf>,
     },
-    /// Check that calc agrees with OpenSTA's delay calculation within 0.5 ps or 0.1%
+    /// Check that calc agrees with OpenSTA's delay calculation within 0.5 ps or 0.1%, or with OpenSTA's reading of calc's SDF within 0.5 ps
     StaCheck {
         /// figures written by `jostle calc --arcs`
         calc: PathBuf,
-        /// output of sta/calc_paths.tcl on the same netlist and library
+        /// output of sta/calc_paths.tcl on the same netlist and library, or of sta/calc_sdf.tcl with --sdf
         sta: PathBuf,
+        /// the OpenSTA output is of sta/calc_sdf.tcl, timed with the SDF of the same calc run; slews are not compared
+        #[arg(long)]
+        sdf: bool,
     },
     /// Check that the fits of a rebuilt sample equal the committed ones, table by table
     SameFit {
@@ -413,9 +416,6 @@ fn run(cli: Cli) -> Result<()> {
             Ok(())
         }
         Command::Calc { netlist, activity, years, t, shift, scope, x_limit, from, libs, corner, port_load, input_slew, sdf, reports, arcs } => {
-            if sdf.is_some() {
-                bail!("SDF writing is not built yet, so --sdf cannot be given");
-            }
             let settings = jostle::calc::delay::Settings { port_load: jostle::calc::scaled("--port-load", &port_load)?, input_slew: jostle::calc::scaled("--input-slew", &input_slew)? };
             let ageing = match (shift, activity) {
                 (Some(shift), _) => jostle::calc::Ageing::Fixed(nbti::number("--shift", &shift)?),
@@ -433,15 +433,27 @@ fn run(cli: Cli) -> Result<()> {
                 }
                 (None, None) => bail!("give --activity with --years or --t, or every instance one --shift"),
             };
-            let options = jostle::calc::Options { netlist, libs, corner, ageing, settings, reports, arcs };
+            let options = jostle::calc::Options { netlist, libs, corner, ageing, settings, reports, arcs, sdf };
             let outcome = jostle::calc::run(&options)?;
             print!("{}", outcome.path_report);
             let (instances, paths) = jostle::calc::report_paths(&options.reports, &outcome.design.module);
             println!("\nwrote {} and {}", instances.display(), paths.display());
+            if let Some(path) = &options.sdf {
+                println!("wrote {}", path.display());
+            }
             Ok(())
         }
-        Command::StaCheck { calc, sta } => {
-            let agreement = jostle::calc::compare::check_files(&calc, &sta)?;
+        Command::StaCheck { calc, sta, sdf } => {
+            let (agreement, bound) = if sdf {
+                (jostle::calc::compare::check_sdf_files(&calc, &sta)?, "0.5 ps")
+            } else {
+                (jostle::calc::compare::check_files(&calc, &sta)?, "0.5 ps or 0.1%")
+            };
+            if sdf {
+                for (key, ours, theirs) in agreement.pairs.iter().filter(|(key, _, _)| key.starts_with("output ")) {
+                    println!("  {key}: calc {:.4} ps, OpenSTA {:.4} ps, {:+.4} ps", ours * 1e12, theirs * 1e12, (ours - theirs) * 1e12);
+                }
+            }
             if let Some((key, difference, theirs)) = &agreement.worst {
                 println!("sta-check: {} figures compared, worst {:+.4} ps at {key} (OpenSTA {:.4} ps)", agreement.compared, difference * 1e12, theirs * 1e12);
             }
@@ -449,9 +461,10 @@ fn run(cli: Cli) -> Result<()> {
                 for miss in agreement.misses.iter().take(20) {
                     println!("  {miss}");
                 }
-                bail!("{} of the figures of {} and {} differ by more than 0.5 ps or 0.1%, or stand on one side only", agreement.misses.len(), calc.display(), sta.display());
+                bail!("{} of the figures of {} and {} differ by more than {bound}, or stand on one side only", agreement.misses.len(), calc.display(), sta.display());
             }
-            println!("sta-check PASS: {} agrees with {} within 0.5 ps or 0.1% on every figure", calc.display(), sta.display());
+            let through = if sdf { " through the SDF" } else { "" };
+            println!("sta-check PASS: {} agrees with {}{through} within {bound} on every figure", calc.display(), sta.display());
             Ok(())
         }
         Command::SameFit { built, committed } => {

@@ -63,9 +63,9 @@ fn aged<'a>(vcd: &'a str) -> Vec<&'a str> {
 }
 
 #[test]
-fn sdf_is_refused_before_any_work() {
-    let sdf = made().folder.join("refused.sdf");
-    fails_saying("sdf", Path::new("tests/cases/nowhere.v"), &["--shift", "0", "--sdf", &text(&sdf)], "SDF writing is not built yet");
+fn no_sdf_is_written_when_calc_stops() {
+    let sdf = made().folder.join("stopped.sdf");
+    fails_saying("sdf", Path::new("tests/cases/nowhere.v"), &["--shift", "0", "--sdf", &text(&sdf)], "nowhere.v");
     assert!(!sdf.exists());
 }
 

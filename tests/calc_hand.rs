@@ -34,6 +34,7 @@ fn age(mapped: &Path, vcd: &Path, from: f64, folder: &Path) -> Outcome {
         settings: Settings { port_load: 5e-15, input_slew: 20e-12 },
         reports: folder.join("reports"),
         arcs: None,
+        sdf: None,
     };
     calc::run(&options).unwrap()
 }

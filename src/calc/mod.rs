@@ -5,6 +5,7 @@ pub mod compare;
 pub mod delay;
 pub mod library;
 pub mod report;
+pub mod sdf;
 pub mod vcd;
 pub mod verilog;
 
@@ -29,6 +30,7 @@ pub struct Options {
     pub settings: delay::Settings,
     pub reports: PathBuf,
     pub arcs: Option<PathBuf>,
+    pub sdf: Option<PathBuf>,
 }
 
 /// What calc found, with the reports as written.
@@ -67,14 +69,14 @@ pub fn report_paths(folder: &Path, module: &str) -> (PathBuf, PathBuf) {
     (folder.join(format!("{module}_instances.txt")), folder.join(format!("{module}_paths.txt")))
 }
 
-/// Read, derive the shifts, time, and write the reports. Nothing is written
-/// unless every step succeeds.
+/// Read, derive the shifts, time, and write the reports and the SDF. Nothing
+/// is written unless every step succeeds.
 pub fn run(options: &Options) -> Result<Outcome> {
     let netlist = verilog::read(&options.netlist)?;
     let corner = library::read_corner(&options.libs, &options.corner)?;
     let design = delay::build(&netlist, &corner)?;
     let (instance_path, path_path) = report_paths(&options.reports, &design.module);
-    for path in [&instance_path, &path_path].into_iter().chain(options.arcs.as_ref()) {
+    for path in [&instance_path, &path_path].into_iter().chain(options.arcs.as_ref()).chain(options.sdf.as_ref()) {
         output::check_file(path)?;
     }
     let largest = corner.shifts[corner.shifts.len() - 1];
@@ -112,12 +114,16 @@ pub fn run(options: &Options) -> Result<Outcome> {
     };
     let instance_report = report::instances(&design, &timing, &shifts, &source, largest);
     let path_report = report::paths(&design, &corner, &timing, &summary);
+    let sdf = options.sdf.as_ref().map(|_| sdf::text(&design, &corner, &timing)).transpose()?;
 
     // write once everything is known
     output::write(&instance_path, &instance_report)?;
     output::write(&path_path, &path_report)?;
     if let Some(path) = &options.arcs {
         output::write(path, &report::arcs(&design, &corner, &timing))?;
+    }
+    if let (Some(path), Some(text)) = (&options.sdf, &sdf) {
+        output::write(path, text)?;
     }
     Ok(Outcome { design, corner, shifts, timing, activity: found, dvth, instance_report, path_report, summary })
 }
