@@ -98,7 +98,38 @@ Every lookup below the first index value is counted in the instance report with 
 Reports
 -------
 
-The instance report lists every instance with its shift and, for each pMOS, its gate net, alpha and dVth, then the lookups below the index and the x and z stretches. The path report gives the worst arrival at every output for each edge with its slew and load, then the path to each, with every arc's delay, slew and the arrival. ``--reports DIR`` sets the folder (default ``out/calc``), and the files are named after the module. ``--arcs FILE`` writes every arc delay, every input pin's arrival and slew and every output's arrival, for ``jostle sta-check``. calc reads and checks every input before it writes anything, so a command that stops leaves no report behind. ``--sdf`` stops calc before any work, because the SDF writer is not built yet.
+The instance report lists every instance with its shift and, for each pMOS, its gate net, alpha and dVth, then the lookups below the index and the x and z stretches. The path report gives the worst arrival at every output for each edge with its slew and load, then the path to each, with every arc's delay, slew and the arrival. ``--reports DIR`` sets the folder (default ``out/calc``), and the files are named after the module. ``--arcs FILE`` writes every arc delay, every input pin's arrival and slew and every output's arrival, for ``jostle sta-check``. calc reads and checks every input before it writes anything, so a command that stops leaves no report and no SDF behind.
+
+SDF
+---
+
+``--sdf FILE`` writes the delays of every timed arc as SDF 3.0, at the instance shifts that calc found from the activity or at the one ``--shift`` that you gave. OpenSTA or a simulator can then time the aged design from the fresh library and the SDF:
+
+.. code-block:: sh
+
+   target/release/jostle calc build/calc/c17.v --activity build/calc/c17.vcd --years 3 --reports build/calc/aged --sdf build/calc/aged/c17.sdf
+
+The file has ``TIMESCALE 1ps`` and one ``CELL`` per instance, with the cell in ``CELLTYPE`` and the instance in ``INSTANCE``. Each timed pair of pins has one ``IOPATH`` in ``DELAY ABSOLUTE``, with the rise and the fall delay. No ``INTERCONNECT`` is written, because calc has no wire delay. The groups of the library are written as follows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Groups on one pair of pins
+     - Written as
+   * - one group without ``when``
+     - ``(IOPATH A Y (rise) (fall))``
+   * - a group with ``when``
+     - ``COND`` with the group's ``sdf_cond``, as ``(COND A0&!A1 (IOPATH S Y ...))``
+   * - a group without ``when`` beside conditional ones
+     - ``CONDELSE``, which OpenSTA applies only to the groups without a condition
+   * - groups of one condition that reach an output edge from both input edges (both senses, or a ``non_unate`` group)
+     - one ``IOPATH`` for ``(posedge S)`` and one for ``(negedge S)``, whose rise value is the delay of the arc from that input edge that ends in a rise and whose fall value that of the arc that ends in a fall
+   * - ``three_state_enable`` and ``three_state_disable`` of ebufn_2 TE_B to Z
+     - six values ``01 10 0Z Z1 1Z Z0``: Z1 and Z0 from the enable group (TE_B falling), 0Z and 1Z from the disable group (TE_B rising), with 01 and 10 repeating Z1 and Z0
+
+OpenSTA applies an ``IOPATH`` to every group between the two pins that its condition selects, and takes each value by the output edge of each arc. One ``IOPATH`` per sense would therefore give the arc from the other input edge the wrong value, which is why mux2i_1 S to Y and xnor2_1 A or B to Y get one ``IOPATH`` per input edge beside their ``COND`` lines. The ``sdf_cond`` of every conditional group equals its ``when``, so that the seven CLK groups of domino_or4 each read back with their own values, the group with every input high included.
+
+Instance names are escaped. Every character other than a letter, a digit or an underscore gets a backslash (``u_a\[3\]``, ``u0\.drive``), which is how OpenSTA's SDF reader finds the instance that its Verilog reader made from the escaped identifier ``\u_a[3]``. An arc that calc does not time, such as one from an input tied to a constant, gets the empty value ``()``, and OpenSTA then lists it as unannotated. A delay that is not finite, a group with ``when`` but no ``sdf_cond``, and two groups that one ``IOPATH`` cannot tell apart each stop calc, and no file is written.
 
 Agreement with OpenSTA
 ----------------------
@@ -119,6 +150,81 @@ Agreement with OpenSTA
      - 0.0005 ps at every shift
 
 0.0005 ps is half the last digit that OpenSTA prints, so the two agree to OpenSTA's printed precision. The stage then ages both designs by their testbenches for three years.
+
+The calc stage also reads the SDF of each aged design back. ``sta/calc_sdf.tcl`` reads the fresh library, the mapped netlist and the SDF (``read_sdf``) with the same constraints, and prints ``report_annotated_delay -cell -report_unannotated``, every timing edge with the number of its arcs that the SDF annotated, the arrival at every instance input and the worst arrival at every output. ``jostle sta-check --sdf`` then requires the following, and fails on any line that it does not understand:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Requirement
+   * - OpenSTA's messages
+     - no warning and no error
+   * - cell edges in ``report_annotated_delay``
+     - every edge annotated, none listed as unannotated, and as many edges as ``report_edges`` printed
+   * - arcs of each edge
+     - every arc annotated
+   * - arc delays (``report_edges``), input pin arrivals and output arrivals (``report_checks``)
+     - equal to calc's within 0.5 ps, with no figure on one side only
+
+Slews are not compared, because OpenSTA still takes them from the one library that it read. In the run at commit 907d347 every arc delay and arrival agreed within 0.0005 ps (52 figures of c17, 148 of the own design). The worst arrivals were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - Output and edge
+     - calc
+     - OpenSTA with the SDF
+   * - c17
+     - N22 and N23 rise
+     - 191.9922 ps
+     - 191.9920 ps
+   * - c17
+     - N22 and N23 fall
+     - 173.2546 ps
+     - 173.2550 ps
+   * - calc_own
+     - y_domino rise, fall
+     - 144.6748 ps, 146.0836 ps
+     - 144.6750 ps, 146.0840 ps
+   * - calc_own
+     - y_mux rise, fall
+     - 300.7976 ps, 135.6538 ps
+     - 300.7980 ps, 135.6540 ps
+   * - calc_own
+     - y_shared rise, fall
+     - 214.6489 ps, 163.0721 ps
+     - 214.6490 ps, 163.0720 ps
+   * - calc_own
+     - y_sum rise, fall
+     - 446.5128 ps, 412.6362 ps
+     - 446.5130 ps, 412.6360 ps
+
+The remaining outputs of the own design (y_all, y_carry and y_load) agree as closely, and ``sta-check --sdf`` prints every output in the stage's log.
+
+``tests/calc_sdf.rs`` reads the four arcs of mux2i_1 S to Y back with ``report_dcalc`` on ``tests/cases/calc_sdf_mux.v``, a hand-made netlist in which an inverter that also drives an output port gives S a slew of 103.07 ps rising and 39.62 ps falling, and whose instance names are escaped. Every instance is at 35 mV, between two characterised shifts. The groups without ``when`` gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - S to Y
+     - calc
+     - ``report_dcalc`` annotated value
+   * - rise to rise
+     - 185.3215 ps
+     - 185.3220 ps
+   * - rise to fall
+     - 79.8318 ps
+     - 79.8320 ps
+   * - fall to rise
+     - 157.6064 ps
+     - 157.6060 ps
+   * - fall to fall
+     - 102.7675 ps
+     - 102.7680 ps
+
+The same test writes the two ``CONDELSE`` lines of S as one ``IOPATH`` without an edge and checks that ``sta-check --sdf`` then fails, because OpenSTA reads S falling to Y falling as 79.83 ps and S falling to Y rising as 185.32 ps.
 
 Hand values
 -----------
