@@ -96,7 +96,7 @@ Before any design work the plan went through a design review that worked concret
      - OpenSTA applies an IOPATH without COND to every group of the arc, so the CLK groups of a domino cell all take the last-written values, and hold analysis loses the every-input-high group.
      - high
      - ``sdf_cond`` equal to ``when`` on every conditional group. calc writes COND for them and CONDELSE for the default group, and the SDF design gains a domino cell and min paths.
-     - The Liberty writer writes ``sdf_cond`` beside every ``when`` (``written_library_reads_back_in_header_units`` in ``src/liberty/writer.rs``), and every domino_or4 group with ``when`` carries it. Not built yet: calc and the SDF writer.
+     - The Liberty writer writes ``sdf_cond`` beside every ``when`` (``written_library_reads_back_in_header_units`` in ``src/liberty/writer.rs``), and every domino_or4 group with ``when`` carries it. calc writes ``COND`` and ``CONDELSE`` (``conditional_groups_get_cond_and_the_default_condelse`` in ``src/calc/sdf.rs``). In the calc stage OpenSTA reads the own design's SDF back, and every arc of every group, the seven CLK groups of domino_or4 included, must equal calc's within 0.5 ps (``jostle sta-check --sdf``). In the calc stage at commit 1f6143d the every-input-high CLK group read back with its own rise of 78.514 ps against the default group's 92.204 ps. Min paths are covered by that arc-by-arc read-back, not by a min-delay report, because calc keeps only the latest arrival.
    * - 18
      - Pruning spends every transient before it drops a line, and a slope break at three quarters of a merged interval shows 1.5 times the error seen at the dropped line.
      - high
@@ -534,7 +534,7 @@ Findings 26 to 30 were raised against the plan's polynomial section before the f
 calc
 ----
 
-Findings 21 to 25 were raised by one reviewer against the plan's calc section before calc was built. Finding 24 belongs to the SDF writer, which is not built yet.
+Findings 21 to 25 were raised by one reviewer against the plan's calc section before calc was built.
 
 .. list-table::
    :header-rows: 1
@@ -564,7 +564,7 @@ Findings 21 to 25 were raised by one reviewer against the plan's calc section be
      - One IOPATH per sense swaps non-unate fall delays. OpenSTA applies ``(IOPATH (posedge S) Y ...)`` to every group and takes the value by output edge, so mux2i_1 S rise to Y fall would get 94.5 ps instead of 55.5 ps.
      - medium
      - One IOPATH per input edge, with the rise value from the arc that ends in a rise and the fall value from the arc that ends in a fall, all four read back with ``report_dcalc``.
-     - Not built yet: the SDF writer.
+     - ``tests/calc_sdf.rs``, which reads the four S to Y arcs of mux2i_1 back with ``report_dcalc`` on ``tests/cases/calc_sdf_mux.v`` (each within 0.0005 ps of calc's) and shows that one ``IOPATH`` without an edge fails the check, and ``a_non_unate_arc_gets_one_iopath_per_input_edge`` in ``src/calc/sdf.rs``.
    * - 25
      - Icarus VCDs start at x, and one timestamp is unordered. With ``-gspecify`` every cell output is x until its first delay, so calc would stop at time 0, and a domino input lowered at the instant CLK falls may be listed before CLK.
      - medium

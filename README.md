@@ -37,7 +37,7 @@ To run every test and the sign-off, as CI does:
 | `jostle same-stress BUILT COMMITTED` | checks that every stress table of a rebuilt stress file equals the committed one |
 | `jostle calc top.v --activity run.vcd --years 3` | each instance's shift from the activity of an Icarus VCD, and the design timed with the libraries of every shift; instance and path reports in `out/calc/` (see calc below) |
 | `jostle calc top.v --shift 0.05` | the same with every instance at one shift and no VCD |
-| `jostle sta-check CALC STA` | checks that the figures of `calc --arcs` agree with what `sta/calc_paths.tcl` prints from OpenSTA, within 0.5 ps or 0.1% |
+| `jostle sta-check CALC STA` | checks that the figures of `calc --arcs` agree with what `sta/calc_paths.tcl` prints from OpenSTA, within 0.5 ps or 0.1%; with `--sdf`, that what `sta/calc_sdf.tcl` prints with calc's SDF agrees within 0.5 ps |
 | `jostle histogram --reference CSV -o FILE.svg` | error histogram of the fresh tables against the kit's, from a signoff run |
 | `jostle size --typical --fanin N -o FILE.spice` | netlist of a footed domino OR of N inputs, sized by the typical rules (see Domino cells) |
 
@@ -51,7 +51,7 @@ Every command checks its inputs and its output paths before the first simulation
 
 `unseen` first reads the four libraries of the corner and fails, naming what is missing, unless each holds every cell and arc of the others. Each must also hold every cell that signoff judges, from `[library] cells` and `[[cell]] name` in `signoff/jostle.toml` and the files it includes, unless `signoff/pending` lists the cell as `jostle:liberty:CELL/CORNER/present` (CORNER may be `*`). `--signoff` and `--pending` name other files. These files are read strictly, and a line that cannot be read is an error.
 
-The cells built so far are domino_or8, domino_or4, sky130_fd_sc_hd__nand3_1, __o21ai_2, __mux2i_1, __xnor2_1, __clkinv_8 and __ebufn_2 of the specification, with __inv_1, __nand2_1 and __buf_1 added so that ABC can map a design onto a library. audit, calc's SDF writer and the transistor-level path check are not built yet. Each stands in `signoff/pending` with the reason.
+The cells built so far are domino_or8, domino_or4, sky130_fd_sc_hd__nand3_1, __o21ai_2, __mux2i_1, __xnor2_1, __clkinv_8 and __ebufn_2 of the specification, with __inv_1, __nand2_1 and __buf_1 added so that ABC can map a design onto a library. audit and the transistor-level path check are not built yet. Each stands in `signoff/pending` with the reason.
 
 ### Fitted polynomial
 
@@ -78,7 +78,7 @@ Beside the tables, `jostle char` fits the aged delay polynomial (Eq. 3 of the ag
 | `--libs DIR`, `--corner C` | `lib`, `tt` | libraries `jostle_C_dvNmV.lib` and the stress file |
 | `--reports DIR` | `out/calc` | folder of `TOP_instances.txt` and `TOP_paths.txt` |
 | `--arcs FILE` | | every arc delay and arrival, for `sta-check` |
-| `--sdf FILE` | | refused, because the SDF writer is not built yet |
+| `--sdf FILE` | | SDF 3.0 of every timed arc at the instance shifts, which OpenSTA reads back in the calc stage (see SDF in `doc/calc.rst`) |
 
 Times and capacitances take a SPICE scale suffix (f, p, n, u, m) or a plain value in seconds or farads.
 
@@ -170,9 +170,9 @@ The crates are those that the specification names (clap, nom, nalgebra, rayon) p
 | netlist | `jostle netlist` at every corner, which writes the netlists that signoff simulates |
 | unseen | `jostle unseen`: the four libraries must hold the same cells and arcs and every cell that signoff judges, and every table entry is first checked against the quadratic through the same entry at the other three shifts, within 5% or 2 ps, then 24 fixed-seed points per arc and edge, half of them where aged minus fresh delay bends most, clear of every grid line and shift, against direct aged runs; 5% or 2 ps on delay and slew, 1 ps on aged minus fresh delay |
 | sample | characterises nand3_1 afresh into `build/char` and writes `build/sample/jostle_tt_dv0mV.lib` and `jostle_tt_dv50mV.lib` |
-| selftest | tests of the mapping check, the simulation check, the three-state net check, the activity dump, the benchmark design, the calc check (a stand-in OpenSTA whose first arc delay is 0.4 ps off must pass and 0.6 ps off must fail) and the pending gate |
+| selftest | tests of the mapping check, the simulation check, the three-state net check, the activity dump, the benchmark design, the calc check (a stand-in OpenSTA whose first arc delay is 0.4 ps off must pass and 0.6 ps off must fail), its SDF read-back (an arc or output 0.4 ps off passes and 0.6 ps off fails, and a missing IOPATH, a misnamed instance or an empty SDF fails) and the pending gate |
 | map | maps ISCAS-85 c17 (`tests/fixtures/c17.v`) with Yosys onto every library in `lib/` and `build/sample/`, and onto the libraries in `lib/` a design that places domino_or4 by name beside static logic (`tests/cases/map_placed_or4.v`), an enabled OR4 that ABC must build from static cells (`tests/cases/map_enable_or4.v`), logic that fits o21ai_2, mux2i_1 and xnor2_1 (`tests/cases/map_complex.v`) and a net driven by two ebufn_2 placed by name (`tests/cases/map_three_state.v`), then simulates each mapped netlist against the RTL, prints the cells that each mapping used and times the three-state net in OpenSTA |
-| calc | maps c17 and the own design `tests/cases/calc_own.v` onto the fresh library, times each in OpenSTA with `sta/calc_paths.tcl` and in calc with `--shift` at each of the four shifts and requires `jostle sta-check` to pass, then simulates each design's testbench (`tests/cases/calc_c17_tb.v`, `tests/cases/calc_own_tb.v`) and ages it by three years of that activity (`scripts/calc_check.sh`) |
+| calc | maps c17 and the own design `tests/cases/calc_own.v` onto the fresh library, times each in OpenSTA with `sta/calc_paths.tcl` and in calc with `--shift` at each of the four shifts and requires `jostle sta-check` to pass, then simulates each design's testbench (`tests/cases/calc_c17_tb.v`, `tests/cases/calc_own_tb.v`) and ages it by three years of that activity with `--sdf`, then reads each SDF back into OpenSTA (`sta/calc_sdf.tcl`), which must annotate every arc with no warning and give calc's arc delays and output arrivals within 0.5 ps (`jostle sta-check --sdf`, `scripts/calc_check.sh`) |
 | signoff | `signoff run signoff/jostle.toml`, whole |
 | pending | prints `signoff/pending` and refuses any accuracy check on it |
 | histogram | draws the error histogram of the fresh tables against the kit's, from signoff's `models/reference.tt.csv`, into `build/histograms/` |
