@@ -17,9 +17,9 @@ LIBRARIES := $(foreach pair,$(SHIFTS),lib/jostle_tt_dv$(lastword $(subst :, ,$(p
 SAMPLES := build/sample/jostle_tt_dv0mV.lib build/sample/jostle_tt_dv50mV.lib
 MAPPED := $(sort $(LIBRARIES) $(wildcard lib/*.lib)) $(SAMPLES)
 
-.PHONY: check build test netlists unseen sample selftest map calc signoff histogram libs
+.PHONY: check build test netlists unseen sample selftest map calc path signoff histogram libs
 
-check: build test netlists unseen sample selftest map calc signoff histogram
+check: build test netlists unseen sample selftest map calc path signoff histogram
 
 build:
 	@$(STAGE) build cargo build --release --locked
@@ -71,6 +71,12 @@ map:
 calc:
 	@rm -rf build/calc
 	@$(STAGE) calc scripts/calc_check.sh build/calc
+
+# calc's worst path to every output of c17 and the own design, and the paths
+# through the shared three-state net, in whole-design ngspice runs
+path:
+	@rm -rf build/path
+	@$(STAGE) path env JOSTLE=$(JOSTLE) scripts/path_check.sh build/path build/calc
 
 # Run signoff whole, print the pending list, then fail on either
 signoff:

@@ -142,6 +142,58 @@ enum Command {
         #[arg(long)]
         arcs: Option<PathBuf>,
     },
+    /// Simulate calc's worst path to an output in ngspice, fresh and aged, and compare it with calc
+    Path {
+        /// Yosys-mapped structural Verilog netlist
+        netlist: PathBuf,
+        /// output port at the end of the path
+        #[arg(long)]
+        to: String,
+        /// edge of the output, rise or fall
+        #[arg(long, value_parser = ["rise", "fall"])]
+        edge: String,
+        /// take the worst path that passes through this net
+        #[arg(long)]
+        through: Option<String>,
+        /// hold an input port at a level, as INPUT=0 or INPUT=1; may be repeated
+        #[arg(long)]
+        set: Vec<String>,
+        /// report to write
+        #[arg(short, long)]
+        output: PathBuf,
+        /// Icarus VCD of the same netlist
+        #[arg(long, conflicts_with = "shift")]
+        activity: Option<PathBuf>,
+        /// lifetime in years
+        #[arg(long, conflicts_with_all = ["t", "shift"])]
+        years: Option<String>,
+        /// lifetime in seconds
+        #[arg(long, conflicts_with = "shift")]
+        t: Option<String>,
+        /// every instance at this shift in volts, with no activity
+        #[arg(long)]
+        shift: Option<String>,
+        /// VCD scope of the design (default: the one scope whose nets match the netlist's ports)
+        #[arg(long)]
+        scope: Option<String>,
+        /// longest x on a net that keeps its value from before (s, suffix f p n u m allowed)
+        #[arg(long, default_value = "1n")]
+        x_limit: String,
+        /// start of the activity window (default: when every relevant net is first 0 or 1)
+        #[arg(long)]
+        from: Option<String>,
+        /// folder of the libraries jostle_CORNER_dvNmV.lib and the stress file
+        #[arg(long, default_value = "lib")]
+        libs: PathBuf,
+        #[arg(long, default_value = "tt")]
+        corner: String,
+        /// capacitance of every output port (F, suffix allowed)
+        #[arg(long, default_value = "5f")]
+        port_load: String,
+        /// slew of every input port (s, suffix allowed)
+        #[arg(long, default_value = "20p")]
+        input_slew: String,
+    },
     /// Check that calc agrees with OpenSTA's delay calculation within 0.5 ps or 0.1%, or with OpenSTA's reading of calc's SDF within 0.5 ps
     StaCheck {
         /// figures written by `jostle calc --arcs`
@@ -440,6 +492,19 @@ fn run(cli: Cli) -> Result<()> {
             println!("\nwrote {} and {}", instances.display(), paths.display());
             if let Some(path) = &options.sdf {
                 println!("wrote {}", path.display());
+            }
+            Ok(())
+        }
+        Command::Path { netlist, to, edge, through, set, output, activity, years, t, shift, scope, x_limit, from, libs, corner, port_load, input_slew } => {
+            let settings = jostle::calc::delay::Settings { port_load: jostle::calc::scaled("--port-load", &port_load)?, input_slew: jostle::calc::scaled("--input-slew", &input_slew)? };
+            let ageing = jostle::calc::path::ageing(shift, activity, years, t, scope, &x_limit, from)?;
+            let command = std::iter::once("jostle".to_string()).chain(std::env::args().skip(1)).collect::<Vec<_>>().join(" ");
+            let options = jostle::calc::path::Options { netlist, libs, corner, ageing, settings, to, rise: edge == "rise", through, set: jostle::calc::path::parse_set(&set)?, report: output.clone(), command };
+            let outcome = jostle::calc::path::run(options)?;
+            print!("{}", outcome.text);
+            println!("\nwrote {}", output.display());
+            if !outcome.verdict.passed() {
+                bail!("calc misses the transistor-level path; the figures are in {}", output.display());
             }
             Ok(())
         }

@@ -118,6 +118,8 @@ pub struct Cell {
     pub outputs: Vec<String>,
     /// Liberty `three_state` of each three-state output
     pub three_state: BTreeMap<String, String>,
+    /// Liberty `function` of each output that has one
+    pub functions: BTreeMap<String, String>,
     /// rise and fall capacitance of every pin that has one, at every shift (F)
     pub capacitance: BTreeMap<String, Vec<(f64, f64)>>,
     pub groups: Vec<Group>,
@@ -188,6 +190,7 @@ struct Read {
     inputs: Vec<String>,
     outputs: Vec<String>,
     three_state: BTreeMap<String, String>,
+    functions: BTreeMap<String, String>,
     capacitance: BTreeMap<String, (f64, f64)>,
     groups: Vec<(Group, [Option<Table>; 4])>,
 }
@@ -202,7 +205,7 @@ fn read_one(path: &Path) -> Result<BTreeMap<String, Read>> {
     let mut cells = BTreeMap::new();
     for (statement, cell) in library.groups("cell") {
         let name = statement.title().ok_or_else(|| anyhow!("{}: cell without a name", document.place(statement)))?.to_string();
-        let mut read = Read { inputs: Vec::new(), outputs: Vec::new(), three_state: BTreeMap::new(), capacitance: BTreeMap::new(), groups: Vec::new() };
+        let mut read = Read { inputs: Vec::new(), outputs: Vec::new(), three_state: BTreeMap::new(), functions: BTreeMap::new(), capacitance: BTreeMap::new(), groups: Vec::new() };
         for (pin_statement, pin) in cell.groups("pin") {
             let place = document.place(pin_statement);
             let pin_name = pin_statement.title().ok_or_else(|| anyhow!("{place}: pin without a name"))?.to_string();
@@ -213,6 +216,9 @@ fn read_one(path: &Path) -> Result<BTreeMap<String, Read>> {
             }
             if let Some(condition) = pin.simple("three_state") {
                 read.three_state.insert(pin_name.clone(), condition.text.to_string());
+            }
+            if let Some(function) = pin.simple("function") {
+                read.functions.insert(pin_name.clone(), function.text.to_string());
             }
 
             // take rise and fall capacitance, or the plain one for both
@@ -297,7 +303,7 @@ pub fn read_corner(folder: &Path, corner: &str) -> Result<Corner> {
         for ((_, path), library) in files.iter().zip(&read) {
             let other = library.get(name).ok_or_else(|| anyhow!("{} has cell {name} but {} does not", first.display(), path.display()))?;
             let differ = |what: &str| anyhow!("cell {name} differs in its {what} between {} and {}", first.display(), path.display());
-            if other.inputs != fresh.inputs || other.outputs != fresh.outputs || other.three_state != fresh.three_state {
+            if other.inputs != fresh.inputs || other.outputs != fresh.outputs || other.three_state != fresh.three_state || other.functions != fresh.functions {
                 return Err(differ("pins"));
             }
             if other.capacitance.keys().ne(fresh.capacitance.keys()) || other.groups.len() != fresh.groups.len() {
@@ -328,7 +334,7 @@ pub fn read_corner(folder: &Path, corner: &str) -> Result<Corner> {
             group.rise_transition = rise_slew;
             group.fall_transition = fall_slew;
         }
-        cells.insert(name.clone(), Cell { name: name.clone(), inputs: fresh.inputs.clone(), outputs: fresh.outputs.clone(), three_state: fresh.three_state.clone(), capacitance, groups });
+        cells.insert(name.clone(), Cell { name: name.clone(), inputs: fresh.inputs.clone(), outputs: fresh.outputs.clone(), three_state: fresh.three_state.clone(), functions: fresh.functions.clone(), capacitance, groups });
     }
     for ((_, path), library) in files.iter().zip(&read) {
         if let Some(extra) = library.keys().find(|name| !read[0].contains_key(*name)) {
@@ -467,6 +473,8 @@ mod tests {
         assert_eq!(corner.shifts, vec![0.0, 0.02, 0.05, 0.08]);
         let ebufn = &corner.cells["sky130_fd_sc_hd__ebufn_2"];
         assert_eq!(ebufn.three_state["Z"], "TE_B");
+        assert_eq!(ebufn.functions["Z"], "(A)");
+        assert_eq!(corner.cells["domino_or4"].functions["OUT"], "CLK&(IN0|IN1|IN2|IN3)");
         assert!((ebufn.capacitance["Z"][0].0 - 3.034811111e-15).abs() < 1e-21);
         let nand = &corner.cells["sky130_fd_sc_hd__nand2_1"];
         assert_eq!(nand.groups.len(), 2);

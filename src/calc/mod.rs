@@ -4,6 +4,7 @@ pub mod activity;
 pub mod compare;
 pub mod delay;
 pub mod library;
+pub mod path;
 pub mod report;
 pub mod sdf;
 pub mod vcd;

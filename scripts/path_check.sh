@@ -1,0 +1,96 @@
+#!/usr/bin/env bash
+# calc's worst paths against whole-design ngspice runs, fresh and aged
+set -uo pipefail
+
+if [ $# -ne 2 ]; then
+    echo "usage: scripts/path_check.sh OUTDIR CALCDIR" >&2
+    exit 2
+fi
+outdir=$1
+calcdir=$2
+jostle=${JOSTLE:-target/release/jostle}
+years=3
+failed=0
+checked=0
+summary=()
+
+fail() {
+    echo "path FAIL $*"
+    failed=$((failed + 1))
+}
+
+# Check the tools and calc's designs first
+command -v ngspice >/dev/null || { echo "path FAIL: ngspice is not found"; exit 1; }
+[ -x "$jostle" ] || { echo "path FAIL: $jostle is not built"; exit 1; }
+for file in c17.v c17.vcd calc_own.v calc_own.vcd; do
+    [ -f "$calcdir/$file" ] || { echo "path FAIL: $calcdir/$file is missing; run scripts/calc_check.sh $calcdir first"; exit 1; }
+done
+mkdir -p "$outdir"
+
+# Pull one figure out of a report line
+figure() {
+    sed -n "s/^[A-Z]* $1.*$2 \([-+0-9.]*\).*/\1/p" "$3" | head -n 1
+}
+
+# Check one path: a name for its report, then the arguments of jostle path
+check() {
+    local name=$1
+    shift
+    local report=$outdir/$name.txt
+    local log=$outdir/$name.log
+    rm -f "$report"
+    checked=$((checked + 1))
+    echo
+    echo "path: $name: jostle path $*"
+    "$jostle" path "$@" -o "$report" >"$log" 2>&1
+    local status=$?
+    if [ ! -s "$report" ]; then
+        fail "$name: no figures ($(grep '^jostle:' "$log" | tail -n 1))"
+        summary+=("$name  no figures")
+        return
+    fi
+    sed -n '/^Path:/,$p' "$report"
+    local line
+    line="$name  fresh $(figure 'path delay fresh' error "$report")%  aged $(figure 'path delay aged' error "$report")%  ageing $(figure 'ageing per arc' difference "$report") ps"
+    summary+=("$line")
+    if [ $status -eq 0 ] && grep -q '^Result: PASS' "$report"; then
+        echo "path PASS $name"
+    elif [ $status -ne 0 ] && grep -q '^Result: FAIL' "$report"; then
+        fail "$name: $(grep '^FAIL' "$report" | sed 's/ (bound.*//' | paste -sd ';' -)"
+    else
+        fail "$name: jostle exited $status with a report that does not say so (log $log)"
+        return
+    fi
+    rm -f "$log"
+}
+
+# Every output and edge of each design, aged by its testbench
+for top in c17 calc_own; do
+    netlist=$calcdir/$top.v
+    outputs=$(awk '$1 == "output" { sub(";", "", $2); print $2 }' "$netlist")
+    [ -n "$outputs" ] || fail "$top: $netlist declares no output"
+    for output in $outputs; do
+        for edge in rise fall; do
+            check "${top}_${output}_${edge}" "$netlist" --to "$output" --edge "$edge" --activity "$calcdir/$top.vcd" --years "$years"
+        done
+    done
+done
+
+# The net of two ebufn_2, with the idle driver's A (the inverse of a) at each level
+for output in y_shared y_load; do
+    for edge in rise fall; do
+        for level in 0 1; do
+            check "calc_own_${output}_${edge}_through_shared_a${level}" "$calcdir/calc_own.v" --to "$output" --edge "$edge" --through shared --set "a=$level" \
+                --activity "$calcdir/calc_own.vcd" --years "$years"
+        done
+    done
+done
+
+echo
+echo "path: calc against ngspice (path delay error fresh and aged, largest per-arc ageing difference)"
+printf '  %s\n' "${summary[@]}"
+if [ $failed -ne 0 ]; then
+    echo "path: $failed of $checked paths failed"
+    exit 1
+fi
+echo "path: all $checked paths agree with ngspice within 10% and every arc's ageing within 1 ps"

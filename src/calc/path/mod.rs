@@ -1,0 +1,325 @@
+// Transistor-level check of one path
+
+pub mod deck;
+pub mod figures;
+pub mod sense;
+
+use super::delay::{self, Design, Step, Timing};
+use super::{Ageing, Outcome as Calc};
+use crate::spice::{age, run};
+use crate::{char, kit, nbti, output};
+use anyhow::{anyhow, bail, Context, Result};
+use rayon::prelude::*;
+use std::collections::BTreeMap;
+use std::path::PathBuf;
+use std::sync::atomic::{AtomicUsize, Ordering};
+
+/// ngspice runs of one command at once, each on one thread.
+pub const RUNS_AT_ONCE: usize = 3;
+
+/// Largest transient step, and the share of the fastest path edge below it.
+const MAX_STEP: f64 = 2e-12;
+const MIN_STEP: f64 = 0.05e-12;
+const STEP_DIVISOR: f64 = 10.0;
+
+/// Time after the slowest expected edge for the path to settle (s).
+const TAIL: f64 = 0.2e-9;
+
+/// Numbers the run folders of this process.
+static FOLDERS: AtomicUsize = AtomicUsize::new(0);
+
+pub struct Options {
+    pub netlist: PathBuf,
+    pub libs: PathBuf,
+    pub corner: String,
+    pub ageing: Ageing,
+    pub settings: delay::Settings,
+    /// output port at the end of the path, and its edge
+    pub to: String,
+    pub rise: bool,
+    pub through: Option<String>,
+    /// input ports held at a level
+    pub set: BTreeMap<String, bool>,
+    pub report: PathBuf,
+    /// command line, for the head of the report
+    pub command: String,
+}
+
+/// What the check found, with its report as written.
+pub struct Outcome {
+    pub text: String,
+    pub arcs: Vec<figures::Arc>,
+    pub runs: Vec<figures::Run>,
+    pub chosen: usize,
+    pub verdict: figures::Verdict,
+}
+
+/// Parse `INPUT=0` or `INPUT=1` of `--set`.
+pub fn parse_set(words: &[String]) -> Result<BTreeMap<String, bool>> {
+    let mut set = BTreeMap::new();
+    for word in words {
+        let (name, level) = word.split_once('=').ok_or_else(|| anyhow!("--set {word:?} is not INPUT=0 or INPUT=1"))?;
+        let level = match level.trim() {
+            "0" => false,
+            "1" => true,
+            _ => bail!("--set {word:?} is not INPUT=0 or INPUT=1"),
+        };
+        if set.insert(name.trim().to_string(), level).is_some() {
+            bail!("--set gives input {} twice", name.trim());
+        }
+    }
+    Ok(set)
+}
+
+/// How the instances age: one shift for all, or the activity of a VCD over a lifetime.
+#[allow(clippy::too_many_arguments)]
+pub fn ageing(shift: Option<String>, activity: Option<PathBuf>, years: Option<String>, t: Option<String>, scope: Option<String>, x_limit: &str, from: Option<String>) -> Result<Ageing> {
+    match (shift, activity) {
+        (Some(shift), _) => Ok(Ageing::Fixed(nbti::number("--shift", &shift)?)),
+        (None, Some(vcd)) => {
+            let seconds = match (years, t) {
+                (Some(years), None) => nbti::years_to_seconds(nbti::number("--years", &years)?)?,
+                (None, Some(t)) => nbti::number("--t", &t)?,
+                _ => bail!("give the lifetime with --years or --t"),
+            };
+            if seconds < 0.0 {
+                bail!("the lifetime must not be negative");
+            }
+            let window = super::activity::Window { x_limit: super::scaled("--x-limit", x_limit)?, from: from.map(|text| super::scaled("--from", &text)).transpose()? };
+            Ok(Ageing::Activity { vcd, seconds, scope, window })
+        }
+        (None, None) => bail!("give --activity with --years or --t, or every instance one --shift"),
+    }
+}
+
+fn edge(rise: bool) -> &'static str {
+    if rise { "rise" } else { "fall" }
+}
+
+fn slot(rise: bool) -> usize {
+    if rise { 0 } else { 1 }
+}
+
+fn net_named(design: &Design, name: &str) -> Option<usize> {
+    design.nets.iter().position(|net| net.names.iter().any(|other| other == name))
+}
+
+/// The worst path to a net and edge that passes through `through`: the
+/// worst arrival at one of its edges, then the longest way on from there.
+pub fn worst_through(design: &Design, timing: &Timing, net: usize, rise: bool, through: usize) -> Result<Vec<Step>> {
+    // longest way from each net and edge to the end, with its first arc, latest arcs first
+    type Way = Option<(f64, Option<usize>)>;
+    let mut rest: Vec<[Way; 2]> = vec![[None; 2]; design.nets.len()];
+    rest[net][slot(rise)] = Some((0.0, None));
+    for (index, arc) in timing.arcs.iter().enumerate().rev() {
+        let Some((after, _)) = rest[arc.to_net][slot(arc.arc.to_rise)] else { continue };
+        let here = &mut rest[arc.from_net][slot(arc.arc.from_rise)];
+        let length = arc.delay + after;
+        if here.is_none_or(|(best, _)| length > best) {
+            *here = Some((length, Some(index)));
+        }
+    }
+
+    // the edge of the named net that gives the latest arrival
+    let mut best: Option<(f64, bool)> = None;
+    for through_rise in [true, false] {
+        let (Some(arrival), Some((length, _))) = (timing.nets[through][slot(through_rise)].arrival, rest[through][slot(through_rise)]) else { continue };
+        if best.is_none_or(|(total, _)| arrival + length > total) {
+            best = Some((arrival + length, through_rise));
+        }
+    }
+    let (_, through_rise) = best.ok_or_else(|| anyhow!("net {} is on no timed path to {} {}", design.nets[through].name(), design.nets[net].name(), edge(rise)))?;
+
+    let mut steps = delay::path(timing, through, through_rise);
+    let (mut at, mut at_rise) = (through, through_rise);
+    while let Some((_, Some(index))) = rest[at][slot(at_rise)] {
+        let arc = &timing.arcs[index];
+        steps.push(Step { net: arc.to_net, rise: arc.arc.to_rise, arc: Some(index) });
+        (at, at_rise) = (arc.to_net, arc.arc.to_rise);
+    }
+    Ok(steps)
+}
+
+/// calc's arcs of a path and their hops for the side-level search.
+fn hops(design: &Design, corner: &super::library::Corner, timing: &Timing, steps: &[Step]) -> Result<Vec<(usize, sense::Hop)>> {
+    let mut found = Vec::new();
+    for step in steps.iter().skip(1) {
+        let index = step.arc.context("a path step after the start has no arc")?;
+        let arc = &timing.arcs[index];
+        let instance = &design.instances[arc.instance];
+        let group = &corner.cells[&instance.cell].groups[arc.group];
+        found.push((index, sense::Hop { instance: arc.instance, related: group.related.clone(), pin: group.pin.clone(), when: group.when.clone(), from_net: arc.from_net, to_net: arc.to_net, from_rise: arc.arc.from_rise, to_rise: arc.arc.to_rise }));
+    }
+    Ok(found)
+}
+
+/// Shift of every pMOS of every instance, in the order of its cell's shift parameters.
+fn device_shifts(calc: &Calc, netlists: &BTreeMap<String, deck::Netlist>) -> Result<Vec<Vec<f64>>> {
+    let design = &calc.design;
+    let mut out = Vec::new();
+    for (k, instance) in design.instances.iter().enumerate() {
+        let netlist = &netlists[&instance.cell];
+        match &calc.activity {
+            None => out.push(vec![calc.shifts[k]; netlist.parameters.len()]),
+            Some(activity) => {
+                let devices: Vec<&str> = activity.devices[k].iter().map(|device| device.device.as_str()).collect();
+                if devices.len() != netlist.devices.len() || devices.iter().zip(&netlist.devices).any(|(stress, own)| !stress.eq_ignore_ascii_case(own)) {
+                    bail!("the stress table of {} names the pMOS [{}], and its netlist [{}]", instance.cell, devices.join(", "), netlist.devices.join(", "));
+                }
+                out.push(calc.dvth[k].clone());
+            }
+        }
+    }
+    Ok(out)
+}
+
+/// Run calc with the instances' own shifts and at no shift, find the path,
+/// simulate it in ngspice for every side state, and write the report.
+pub fn run(options: Options) -> Result<Outcome> {
+    output::check_file(&options.report)?;
+    let scratch = output::Scratch::new(std::env::temp_dir().join(format!("jostle-path-{}-{}", std::process::id(), FOLDERS.fetch_add(1, Ordering::Relaxed))));
+    let fresh_corner = kit::corner(&options.corner)?;
+    if fresh_corner.dvth != 0.0 {
+        bail!("give the fresh corner with --corner, not {}", options.corner);
+    }
+
+    // calc twice, its reports left in the run folder
+    let calc_options = |ageing: Ageing, folder: &str| super::Options { netlist: options.netlist.clone(), libs: options.libs.clone(), corner: options.corner.clone(), ageing, settings: options.settings, reports: scratch.path().join(folder), arcs: None, sdf: None };
+    let aged = super::run(&calc_options(options.ageing, "aged"))?;
+    let fresh = super::run(&calc_options(Ageing::Fixed(0.0), "fresh"))?;
+    let design = &aged.design;
+    let corner = &aged.corner;
+
+    // calc's worst path to the output
+    let (_, out_net) = design.outputs.iter().find(|(name, _)| *name == options.to).ok_or_else(|| anyhow!("{} has no output port {}", design.module, options.to))?;
+    if aged.timing.nets[*out_net][slot(options.rise)].arrival.is_none() {
+        bail!("output {} has no timed {} edge", options.to, edge(options.rise));
+    }
+    let steps = match &options.through {
+        None => delay::path(&aged.timing, *out_net, options.rise),
+        Some(name) => {
+            let net = net_named(design, name).ok_or_else(|| anyhow!("{} has no net {name}", design.module))?;
+            worst_through(design, &aged.timing, *out_net, options.rise, net)?
+        }
+    };
+    let start = design.inputs.iter().position(|(_, net)| *net == steps[0].net).ok_or_else(|| anyhow!("the path to {} starts at net {}, which is no input port", options.to, design.nets[steps[0].net].name()))?;
+    let path_name: String = {
+        let mut names = vec![format!("{} {}", design.inputs[start].0, edge(steps[0].rise))];
+        names.extend(steps.iter().skip(1).map(|step| format!("{} {}", design.nets[step.net].name(), edge(step.rise))));
+        names.join(", ")
+    };
+    let hops = hops(design, corner, &aged.timing, &steps)?;
+    if hops.is_empty() {
+        bail!("the path {path_name} holds no arc");
+    }
+
+    // calc's arcs in both runs
+    let mut arcs = Vec::new();
+    for (index, hop) in &hops {
+        let (mine, other) = (&aged.timing.arcs[*index], fresh.timing.arcs.get(*index));
+        let other = other.filter(|other| (other.instance, other.group, other.arc, other.from_net, other.to_net) == (mine.instance, mine.group, mine.arc, mine.from_net, mine.to_net)).ok_or_else(|| anyhow!("the fresh run of calc has no arc {index} as the aged run has"))?;
+        let instance = &design.instances[hop.instance];
+        arcs.push(figures::Arc {
+            name: format!("{} {} {} to {} {}", instance.name, hop.related, edge(hop.from_rise), hop.pin, edge(hop.to_rise)),
+            cell: instance.cell.trim_start_matches(&format!("{}__", kit::LIBRARY)).to_string(),
+            calc_fresh: other.delay,
+            calc_aged: mine.delay,
+        });
+    }
+
+    // the aged subcircuit of every cell
+    let mut netlists: BTreeMap<String, deck::Netlist> = BTreeMap::new();
+    let mut clocks = BTreeMap::new();
+    let mut first = None;
+    for instance in &design.instances {
+        if netlists.contains_key(&instance.cell) {
+            continue;
+        }
+        let cell = char::cell::named(&instance.cell, &fresh_corner)?;
+        let devices = char::stress::pmos_of(&cell.subckt).into_iter().map(|pmos| pmos.device).collect();
+        if let Some(precharge) = &cell.precharge {
+            clocks.insert(instance.cell.clone(), precharge.clock.clone());
+        }
+        netlists.insert(
+            instance.cell.clone(),
+            deck::Netlist { ports: cell.subckt.ports.clone(), text: age::aged_cell_text(&cell.subckt, 0.0)?, parameters: age::shift_parameters(&cell.subckt), devices, precharge: cell.precharge.clone() },
+        );
+        first.get_or_insert(cell.subckt);
+    }
+    let aged_shifts = device_shifts(&aged, &netlists)?;
+    let fresh_shifts: Vec<Vec<f64>> = aged_shifts.iter().map(|values| vec![0.0; values.len()]).collect();
+
+    // side levels
+    let logic = sense::Logic::new(design, corner, &clocks)?;
+    let only: Vec<sense::Hop> = hops.iter().map(|(_, hop)| hop.clone()).collect();
+    let states = sense::states(design, &logic, &only, start, &options.set, &path_name)?;
+
+    // one deck per state and age
+    let bench_of = char::bench(first.as_ref().context("the design has no instance")?, &fresh_corner, &scratch.path().join("cache"))?;
+    let ramp = options.settings.input_slew * char::measure::ramp_per_slew(&bench_of.header)?;
+    let nets: Vec<(usize, bool)> = steps.iter().map(|step| (step.net, step.rise)).collect();
+    let slews: Vec<f64> = hops.iter().flat_map(|(index, _)| [aged.timing.arcs[*index].slew, fresh.timing.arcs[*index].slew]).chain([options.settings.input_slew]).collect();
+    let fastest = slews.iter().copied().filter(|slew| *slew > 0.0).fold(f64::INFINITY, f64::min);
+    let slowest = slews.iter().copied().fold(0.0, f64::max);
+    let arrival: f64 = arcs.iter().map(|arc| arc.calc_aged.max(arc.calc_fresh)).sum();
+    let bench = deck::Bench {
+        design,
+        netlists: &netlists,
+        models: bench_of.models.clone(),
+        header: bench_of.header.clone(),
+        vdd: fresh_corner.vdd,
+        temp: fresh_corner.temp,
+        port_load: options.settings.port_load,
+        ramp,
+        nets,
+        step: (fastest / STEP_DIVISOR).clamp(MIN_STEP, MAX_STEP),
+        stop: deck::LEAD + ramp + 2.0 * arrival + 4.0 * slowest + TAIL,
+    };
+    let mut jobs = Vec::new();
+    for (k, state) in states.iter().enumerate() {
+        for (aged_run, shifts) in [(false, &fresh_shifts), (true, &aged_shifts)] {
+            let label = format!("{} {} to {} {}, side levels {}, {}", design.module, path_name.split(',').next().unwrap_or(""), options.to, edge(options.rise), state.describe(), if aged_run { "aged" } else { "fresh" });
+            jobs.push((k, aged_run, label.clone(), bench.deck(state, shifts, &label)?));
+        }
+    }
+
+    // run at most three at once
+    eprintln!("path: {} side states of {path_name}, {} ngspice runs", states.len(), jobs.len());
+    let pool = rayon::ThreadPoolBuilder::new().num_threads(RUNS_AT_ONCE.min(jobs.len())).build()?;
+    let folder = scratch.path().join("run");
+    let results: Vec<Result<deck::Measured>> = pool.install(|| {
+        jobs.par_iter()
+            .enumerate()
+            .map(|(j, (_, _, label, text))| {
+                let stdout = run::ngspice(text, &folder.join(format!("{j}"))).with_context(|| label.clone())?;
+                bench.read(&stdout).with_context(|| label.clone())
+            })
+            .collect()
+    });
+    let mut measured: Vec<[Option<deck::Measured>; 2]> = vec![[None, None]; states.len()];
+    for ((k, aged_run, _, _), result) in jobs.iter().zip(results) {
+        measured[*k][*aged_run as usize] = Some(result?);
+    }
+    let runs: Vec<figures::Run> = states
+        .iter()
+        .zip(measured)
+        .map(|(state, [fresh_run, aged_run])| Ok(figures::Run { state: state.describe(), fresh: fresh_run.context("a fresh run is missing")?, aged: aged_run.context("an aged run is missing")? }))
+        .collect::<Result<_>>()?;
+    let chosen = figures::slowest(&runs).context("no run")?;
+
+    // report
+    let through = options.through.as_ref().map(|name| format!(" through {name}")).unwrap_or_default();
+    let head = format!(
+        "Transistor-level path check of {} ({}), {} {}{through}\nCommand: {}\n{}\nPath: {path_name}",
+        design.module,
+        design.file,
+        options.to,
+        edge(options.rise),
+        options.command,
+        aged.summary
+    );
+    let (text, verdict) = figures::report(&head, &arcs, &runs, chosen);
+    output::write(&options.report, &text)?;
+    drop(scratch);
+    Ok(Outcome { text, arcs, runs, chosen, verdict })
+}

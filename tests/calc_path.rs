@@ -1,0 +1,138 @@
+// Transistor-level path check on small designs
+
+use jostle::calc::delay::Settings;
+use jostle::calc::path::{self, Options};
+use jostle::calc::Ageing;
+use std::path::{Path, PathBuf};
+use std::process::{Command, Output};
+
+fn folder(name: &str) -> PathBuf {
+    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join(format!("calc-path-{}-{name}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&folder);
+    std::fs::create_dir_all(&folder).unwrap();
+    folder
+}
+
+fn jostle(arguments: &[&str], environment: &[(&str, String)]) -> Output {
+    let mut command = Command::new(env!("CARGO_BIN_EXE_jostle"));
+    command.args(arguments);
+    for (name, value) in environment {
+        command.env(name, value);
+    }
+    let output = command.output().unwrap();
+    println!("jostle {}: exit {:?}", arguments.join(" "), output.status.code());
+    println!("  stdout: {}", String::from_utf8_lossy(&output.stdout).trim_end());
+    println!("  stderr: {}", String::from_utf8_lossy(&output.stderr).trim_end());
+    output
+}
+
+fn fails_saying(output: &Output, words: &str) {
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert_eq!(output.status.code(), Some(1));
+    assert!(stderr.contains(words), "{stderr}");
+}
+
+#[test]
+fn a_side_pin_that_is_the_inverse_of_the_start_names_the_path() {
+    let report = folder("blocked").join("report.txt");
+    // the fall takes the shorter way in through u3 B, whose side pin is then the buffered start
+    for (edge, path, pin) in [("rise", "path a fall, na rise, nb fall, y rise", "side pin B of u3 (net na)"), ("fall", "path a fall, na rise, y fall", "side pin A of u3 (net nb)")] {
+        println!("blocked path to y {edge}");
+        let output = jostle(&["path", "tests/cases/path_blocked.v", "--to", "y", "--edge", edge, "--shift", "0.05", "-o", report.to_str().unwrap()], &[]);
+        fails_saying(&output, &format!("{path} cannot be sensitised"));
+        fails_saying(&output, pin);
+        assert!(!report.exists(), "a path that cannot be sensitised wrote {}", report.display());
+    }
+}
+
+#[test]
+fn a_net_on_no_path_to_the_output_fails() {
+    let report = folder("through").join("report.txt");
+    let text = report.to_str().unwrap();
+    println!("z is driven from b, and y from a");
+    let output = jostle(&["path", "tests/cases/path_inv.v", "--to", "y", "--edge", "rise", "--through", "z", "--shift", "0", "-o", text], &[]);
+    fails_saying(&output, "net z is on no timed path to y rise");
+    let output = jostle(&["path", "tests/cases/path_inv.v", "--to", "y", "--edge", "rise", "--through", "nosuch", "--shift", "0", "-o", text], &[]);
+    fails_saying(&output, "path_inv has no net nosuch");
+    let output = jostle(&["path", "tests/cases/path_inv.v", "--to", "q", "--edge", "rise", "--shift", "0", "-o", text], &[]);
+    fails_saying(&output, "path_inv has no output port q");
+    let output = jostle(&["path", "tests/cases/path_inv.v", "--to", "y", "--edge", "rise", "--set", "a=1", "--shift", "0", "-o", text], &[]);
+    fails_saying(&output, "--set a fixes the start");
+    let output = jostle(&["path", "tests/cases/path_inv.v", "--to", "y", "--edge", "rise", "--set", "b=2", "--shift", "0", "-o", text], &[]);
+    fails_saying(&output, "--set \"b=2\" is not INPUT=0 or INPUT=1");
+    assert!(!report.exists());
+}
+
+/// The 5% or 2 ps bound of the unseen points, whichever is larger.
+fn within_unseen_bound(simulated: f64, table: f64) -> bool {
+    (simulated - table).abs() <= (0.05 * simulated.abs()).max(2e-12)
+}
+
+#[test]
+fn the_unseen_bound_holds_just_inside_and_not_past_it() {
+    assert!(within_unseen_bound(100e-12, 104.9e-12) && !within_unseen_bound(100e-12, 105.1e-12));
+    assert!(within_unseen_bound(20e-12, 21.9e-12) && !within_unseen_bound(20e-12, 22.1e-12));
+}
+
+#[test]
+fn inv_1_at_a_characterised_shift_agrees_with_the_library() {
+    let folder = folder("inv");
+    for rise in [true, false] {
+        let report = folder.join(format!("y_{rise}.txt"));
+        let options = Options {
+            netlist: "tests/cases/path_inv.v".into(),
+            libs: "lib".into(),
+            corner: "tt".into(),
+            ageing: Ageing::Fixed(0.05),
+            settings: Settings { port_load: 5e-15, input_slew: 20e-12 },
+            to: "y".into(),
+            rise,
+            through: None,
+            set: Default::default(),
+            report: report.clone(),
+            command: "calc_path test".into(),
+        };
+        let outcome = path::run(options).unwrap();
+        let run = &outcome.runs[outcome.chosen];
+        let arc = &outcome.arcs[0];
+        println!("y {}: library {:.3} ps at 0 mV and {:.3} ps at 50 mV, ngspice {:.3} ps and {:.3} ps", if rise { "rise" } else { "fall" }, arc.calc_fresh * 1e12, arc.calc_aged * 1e12, run.fresh.path * 1e12, run.aged.path * 1e12);
+        assert_eq!(outcome.arcs.len(), 1);
+        assert!(within_unseen_bound(run.aged.path, arc.calc_aged), "aged: ngspice {:e} s, library {:e} s", run.aged.path, arc.calc_aged);
+        assert!(within_unseen_bound(run.fresh.path, arc.calc_fresh), "fresh: ngspice {:e} s, library {:e} s", run.fresh.path, arc.calc_fresh);
+        assert!(outcome.verdict.passed());
+        assert_eq!(std::fs::read_to_string(&report).unwrap(), outcome.text);
+    }
+}
+
+fn real_ngspice() -> String {
+    jostle::spice::run::locate("ngspice", &std::env::var_os("PATH").unwrap()).unwrap().to_str().unwrap().to_string()
+}
+
+/// Run the inv_1 path with a stand-in ngspice that spoils its output.
+fn spoiled(behaviour: &str, report: &Path) -> Output {
+    let stand_in = std::fs::canonicalize("tests/cases/path_ngspice").unwrap();
+    let search = format!("{}:{}", stand_in.display(), std::env::var("PATH").unwrap());
+    let environment = [("PATH", search), ("REAL_NGSPICE", real_ngspice()), ("PATH_NGSPICE", behaviour.to_string())];
+    jostle(&["path", "tests/cases/path_inv.v", "--to", "y", "--edge", "rise", "--shift", "0.05", "-o", report.to_str().unwrap()], &environment)
+}
+
+#[test]
+fn a_missing_measure_or_a_garbled_output_fails_with_no_report() {
+    let report = folder("spoiled").join("report.txt");
+    println!("the first output crossing left out");
+    fails_saying(&spoiled("drop", &report), "measure jp_out1 is missing: net y never crosses 0.900 V (rise)");
+    assert!(!report.exists());
+    println!("the start's crossing garbled");
+    fails_saying(&spoiled("garble", &report), "measurement \"jp_in0\" has no number");
+    assert!(!report.exists());
+}
+
+#[test]
+fn a_missed_gate_exits_1_with_the_figures_written() {
+    let report = folder("late").join("report.txt");
+    let output = spoiled("late", &report);
+    fails_saying(&output, "calc misses the transistor-level path");
+    let text = std::fs::read_to_string(&report).unwrap();
+    assert!(text.contains("FAIL path delay fresh") && text.contains("FAIL path delay aged") && text.contains("PASS ageing per arc") && text.contains("Result: FAIL"), "{text}");
+    assert!(String::from_utf8_lossy(&output.stdout).contains("Result: FAIL"));
+}
