@@ -136,3 +136,74 @@ fn a_missed_gate_exits_1_with_the_figures_written() {
     assert!(text.contains("FAIL path delay fresh") && text.contains("FAIL path delay aged") && text.contains("PASS ageing per arc") && text.contains("Result: FAIL"), "{text}");
     assert!(String::from_utf8_lossy(&output.stdout).contains("Result: FAIL"));
 }
+
+/// Run scripts/path_check.sh on designs that only declare their outputs,
+/// with a stand-in jostle that answers every path as `behaviour` says.
+fn check_script(name: &str, behaviour: &str, jostle: Option<&Path>) -> Output {
+    let folder = folder(&format!("script-{name}"));
+    let calc = folder.join("calc");
+    std::fs::create_dir_all(&calc).unwrap();
+    for (top, outputs) in [("c17", "N22"), ("calc_own", "y_shared")] {
+        std::fs::write(calc.join(format!("{top}.v")), format!("module {top}(a, {outputs});\n  input a;\n  output {outputs};\nendmodule\n")).unwrap();
+        std::fs::write(calc.join(format!("{top}.vcd")), "").unwrap();
+    }
+    let stand_in = folder.join("jostle");
+    std::fs::write(
+        &stand_in,
+        "#!/usr/bin/env bash\n\
+         report=${@: -1}\n\
+         gates() { printf 'Path: a rise, y fall\\n%s path delay fresh: calc 100.00 ps against ngspice 99.00 ps, error +1.01%% (bound 10%%)\\n%s path delay aged: calc 110.00 ps against ngspice 109.00 ps, error +0.92%% (bound 10%%)\\n%s ageing per arc: largest difference %s ps at u1 A rise to Y fall (bound 1 ps)\\nResult: %s\\n' \"$@\" >\"$report\"; }\n\
+         case $STAND_IN in\n\
+         pass) gates PASS PASS PASS +0.400 PASS ;;\n\
+         miss) gates PASS PASS FAIL +1.100 FAIL; exit 1 ;;\n\
+         broken) echo 'jostle: path cannot be sensitised' >&2; exit 1 ;;\n\
+         false) gates PASS PASS PASS +0.400 PASS; exit 1 ;;\n\
+         esac\n",
+    )
+    .unwrap();
+    std::process::Command::new("chmod").arg("+x").arg(&stand_in).status().unwrap();
+    let output = Command::new("scripts/path_check.sh")
+        .arg(folder.join("out"))
+        .arg(&calc)
+        .env("JOSTLE", jostle.unwrap_or(&stand_in))
+        .env("STAND_IN", behaviour)
+        .output()
+        .unwrap();
+    println!("path_check.sh with {behaviour}: exit {:?}", output.status.code());
+    println!("{}", String::from_utf8_lossy(&output.stdout));
+    output
+}
+
+fn script_says(output: &Output, status: i32, words: &str) {
+    let stdout = String::from_utf8_lossy(&output.stdout);
+    assert_eq!(output.status.code(), Some(status), "{stdout}");
+    assert!(stdout.contains(words), "{stdout}");
+}
+
+#[test]
+fn the_path_stage_passes_only_when_every_path_passes() {
+    script_says(&check_script("pass", "pass", None), 0, "path: all 12 paths agree with ngspice");
+    let output = check_script("miss", "miss", None);
+    script_says(&output, 1, "path FAIL c17_N22_rise: FAIL ageing per arc: largest difference +1.100 ps");
+    script_says(&output, 1, "c17_N22_rise  fresh +1.01%  aged +0.92%  ageing +1.100 ps");
+    script_says(&check_script("broken", "broken", None), 1, "path FAIL c17_N22_rise: no figures (jostle: path cannot be sensitised)");
+    script_says(&check_script("false", "false", None), 1, "with a report that does not say so");
+    script_says(&check_script("nowhere", "pass", Some(Path::new("/nonexistent/jostle"))), 1, "is not built");
+}
+
+#[test]
+fn the_path_stage_fails_without_calc_designs_or_ngspice() {
+    let folder = folder("script-empty");
+    let output = Command::new("scripts/path_check.sh").arg(folder.join("out")).arg(folder.join("calc")).env("JOSTLE", env!("CARGO_BIN_EXE_jostle")).output().unwrap();
+    println!("{}", String::from_utf8_lossy(&output.stdout));
+    script_says(&output, 1, "c17.v is missing; run scripts/calc_check.sh");
+
+    // a search path that holds bash alone
+    let bash_only = folder.join("bash_only");
+    std::fs::create_dir_all(&bash_only).unwrap();
+    let bash = jostle::spice::run::locate("bash", &std::env::var_os("PATH").unwrap()).unwrap();
+    std::os::unix::fs::symlink(bash, bash_only.join("bash")).unwrap();
+    let output = Command::new("scripts/path_check.sh").arg(folder.join("out")).arg(folder.join("calc")).env("PATH", &bash_only).env("JOSTLE", env!("CARGO_BIN_EXE_jostle")).output().unwrap();
+    println!("{}", String::from_utf8_lossy(&output.stdout));
+    script_says(&output, 1, "path FAIL: ngspice is not found");
+}
