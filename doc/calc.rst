@@ -261,6 +261,210 @@ Hand values
 
 The internal net of c17 stays low 2 ns plus the difference of the NAND's rise and fall delays in each 8 ns, which is the 0.00188 by which calc differs.
 
+Transistor-level path check
+---------------------------
+
+``jostle path`` checks calc against the circuit itself. It runs calc twice in one process, once with the instances' own shifts and once with ``--shift 0``, takes calc's worst path to one edge of one output, and simulates the whole mapped design along that path in ngspice, fresh and aged. Every instance is built from its cell's aged subcircuit, and each pMOS gets its own dVth from calc, not the instance's largest. In the fresh run every dVth is 0. For c17 at three years:
+
+.. code-block:: sh
+
+   target/release/jostle path build/calc/c17.v --to N22 --edge rise --activity build/calc/c17.vcd --years 3 -o build/path/c17_N22_rise.txt
+
+The command takes calc's ageing and timing options (``--activity``, ``--years`` or ``--t``, ``--scope``, ``--x-limit``, ``--from``, ``--shift``, ``--libs``, ``--corner``, ``--input-slew`` and ``--port-load``) and these:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Option
+     - Meaning
+   * - ``--to OUTPUT``
+     - output port at the end of the path
+   * - ``--edge rise|fall``
+     - edge of that output
+   * - ``--through NET``
+     - take the worst path to the output that passes through NET; a net on no timed path to it is an error
+   * - ``--set INPUT=0|1``
+     - hold an input port at a level; may be repeated
+   * - ``-o REPORT``
+     - report to write
+
+Side levels
+~~~~~~~~~~~
+
+The start of the path is driven by a ramp whose time between the library's slew thresholds is ``--input-slew``, and every other input port is held at a constant level. jostle evaluates the cells' Liberty functions with the start before and after its edge, for every level of the inputs that ``--set`` leaves free, and keeps a set of levels when all of these hold:
+
+- every net of the path takes the edge that the path gives it,
+- every side pin of every instance on the path is stable, and meets the ``when`` of the timing group that calc took where the group has one,
+- a three-state net on the path has exactly one enabled driver, the path's own, before and after the edge,
+- no domino input falls while its clock is high.
+
+Sets that put the same levels on the side pins of the path's instances are one side state, and the first set found stands for it. Every side state is simulated fresh and aged, and the slowest aged path gives the figures, because each Liberty table holds the slowest state that its ``when`` allows. The report lists the levels and path delays of every state. A path that no set sensitises is an error that names the path and gives the reason of the set that got furthest along it. More than 16 free inputs, or more than 16 side states, is an error, and you can then fix some inputs with ``--set``.
+
+Note that a level that only changes the load, such as the A input of the idle driver on a three-state net, is not part of the side state, so that run takes the first level found. Use ``--set`` to time each level.
+
+Deck
+~~~~
+
+The deck (``templates/path.sp``) holds every instance of the design with its own shifts, a DC source on every side input, ``--port-load`` on every output port, and a ``.nodeset`` on the dynamic node of every domino cell at the level that its output gives before the edge. Every net of the path is measured at the library's thresholds, and an arc's delay runs from the input threshold on its input net to the output threshold on its output net. The step is a tenth of the fastest edge on the path, kept between 0.05 and 2 ps, and the run lasts twice calc's path delay plus four slews and 0.2 ns. Any of these is an error:
+
+- a path net more than 10% of VDD away from its rail before the edge or at the end of the run,
+- a net that crosses its output threshold a second time,
+- a missing or garbled measure, or a failed ngspice run.
+
+At most three runs go at once, each on one ngspice thread, in a temporary folder that is removed afterwards, so only the report is kept.
+
+Gates
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gate
+     - Bound
+   * - calc's path delay against ngspice's, fresh and aged
+     - 10%
+   * - each arc's ageing (aged less fresh) in calc against its ageing in ngspice
+     - 1 ps
+
+The second gate is the one that fails when calc applies no ageing, or the wrong ageing, because a path within 10% cannot tell an aged calc from a fresh one. The report gives, arc by arc, calc fresh and aged, ngspice fresh and aged, the ageing of each and their difference, then the path totals and each gate with PASS or FAIL. A missed gate makes the command exit with status 1 after the report is written.
+
+Results
+~~~~~~~
+
+The path stage of ``make check`` runs ``scripts/path_check.sh build/path build/calc`` on the designs that the calc stage mapped and simulated. It times every output and edge of c17 and of the own design, aged three years by their testbenches, and the paths through the net ``shared`` with the idle driver's A at each level (``--set a=0`` puts it high, ``--set a=1`` low). The stage prints every report and fails when any path misses a gate or any run fails. In the run at commit 6012d88 it took 43 s:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design and output
+     - calc fresh and aged
+     - ngspice fresh and aged
+     - Path error fresh and aged
+     - Largest ageing difference
+   * - c17 N22 rise
+     - 180.97, 191.99 ps
+     - 180.62, 192.01 ps
+     - +0.19%, -0.01%
+     - -0.670 ps
+   * - c17 N22 fall
+     - 166.88, 173.25 ps
+     - 166.86, 172.40 ps
+     - +0.01%, +0.50%
+     - +0.826 ps
+   * - c17 N23 rise
+     - 180.97, 191.99 ps
+     - 180.64, 192.03 ps
+     - +0.18%, -0.02%
+     - -0.670 ps
+   * - c17 N23 fall
+     - 166.88, 173.25 ps
+     - 166.90, 172.43 ps
+     - -0.01%, +0.48%
+     - +0.828 ps
+   * - calc_own y_mux rise
+     - 271.65, 300.80 ps
+     - 275.02, 303.18 ps
+     - -1.22%, -0.79%
+     - +0.986 ps
+   * - calc_own y_mux fall
+     - 133.63, 135.65 ps
+     - 126.18, 128.36 ps
+     - +5.90%, +5.68%
+     - -0.154 ps
+   * - calc_own y_sum rise
+     - 410.01, 446.51 ps
+     - 401.56, 435.86 ps
+     - +2.10%, +2.45%
+     - +2.016 ps (miss)
+   * - calc_own y_sum fall
+     - 380.29, 412.64 ps
+     - 381.71, 412.29 ps
+     - -0.37%, +0.08%
+     - +0.986 ps
+   * - calc_own y_carry rise
+     - 258.23, 272.60 ps
+     - 257.53, 272.59 ps
+     - +0.27%, +0.00%
+     - -0.442 ps
+   * - calc_own y_carry fall
+     - 352.02, 382.84 ps
+     - 357.39, 387.08 ps
+     - -1.50%, -1.10%
+     - +0.588 ps
+   * - calc_own y_all rise
+     - 76.16, 83.63 ps
+     - 76.12, 83.22 ps
+     - +0.05%, +0.50%
+     - +0.378 ps
+   * - calc_own y_all fall
+     - 69.78, 69.55 ps
+     - 70.21, 70.00 ps
+     - -0.61%, -0.64%
+     - -0.020 ps
+   * - calc_own y_shared rise
+     - 197.90, 214.65 ps
+     - 178.12, 193.04 ps
+     - +11.10%, +11.19% (miss)
+     - +1.495 ps (miss)
+   * - calc_own y_shared fall
+     - 157.43, 163.07 ps
+     - 160.12, 165.52 ps
+     - -1.68%, -1.48%
+     - +0.312 ps
+   * - calc_own y_load rise
+     - 237.73, 250.84 ps
+     - 243.38, 255.85 ps
+     - -2.32%, -1.96%
+     - +0.419 ps
+   * - calc_own y_load fall
+     - 273.99, 292.98 ps
+     - 257.60, 273.27 ps
+     - +6.37%, +7.21%
+     - +1.515 ps (miss)
+   * - calc_own y_domino rise
+     - 136.21, 144.67 ps
+     - 135.82, 143.70 ps
+     - +0.29%, +0.68%
+     - +0.301 ps
+   * - calc_own y_domino fall
+     - 137.51, 146.08 ps
+     - 138.21, 146.73 ps
+     - -0.51%, -0.44%
+     - +0.054 ps
+
+The paths of the own design above take ``a`` low wherever it is free, which puts the idle driver's A high. The ebufn_2 arc on the paths through ``shared``, with the idle driver's A at each level:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc and idle A
+     - calc fresh and aged
+     - ngspice fresh and aged
+     - Arc error fresh and aged
+     - Ageing difference
+   * - u_first A to Z rise, idle A high
+     - 151.15, 163.93 ps
+     - 135.74, 147.03 ps
+     - +11.4%, +11.5%
+     - +1.495 ps (miss)
+   * - u_first A to Z rise, idle A low
+     - 151.15, 163.93 ps
+     - 153.86, 167.73 ps
+     - -1.8%, -2.3%
+     - -1.086 ps (miss)
+   * - u_first A to Z fall, idle A high
+     - 126.51, 132.36 ps
+     - 131.74, 137.28 ps
+     - -4.0%, -3.6%
+     - +0.312 ps
+   * - u_first A to Z fall, idle A low
+     - 126.51, 132.36 ps
+     - 122.78, 128.68 ps
+     - +3.0%, +2.9%
+     - -0.05 ps
+
+The rise to y_shared with the idle A high misses the 10% gate, as review row T3 predicted from Z's one capacitance. The path on to y_load then ages 1.515 ps more in calc than in ngspice at ``_7_``, whose input is that slow rise. With the idle A low the path holds 10%, and the ebufn_2 arc ages 1.09 ps (to y_shared) and 1.18 ps (to y_load) less in calc than in ngspice. The miss on y_sum rise is at mux2i_1 ``_4_``, whose S to Y rise ages 29.14 ps in calc and 27.13 ps in ngspice. calc times the instance at its largest dVth (70.3 mV), while the circuit shifts its pMOS by 59.0 to 70.3 mV each.
+
 Speed
 -----
 

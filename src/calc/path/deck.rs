@@ -91,8 +91,11 @@ impl Bench<'_> {
         let design = self.design;
         let vdd = self.vdd;
         let (start_net, start_rise) = self.nets[0];
+        if dvth.len() != design.instances.len() {
+            bail!("{} lists of shifts for {} instances", dvth.len(), design.instances.len());
+        }
 
-        // subcircuits of the cells in use
+        // collect the subcircuits of the cells in use
         let mut subcircuits = String::new();
         let used: std::collections::BTreeSet<&str> = design.instances.iter().map(|instance| instance.cell.as_str()).collect();
         for cell in &used {
@@ -100,7 +103,7 @@ impl Bench<'_> {
             subcircuits += &netlist.text;
         }
 
-        // start ramp and side inputs
+        // drive the start with a ramp and hold the side inputs
         let (low, high) = if start_rise { (0.0, vdd) } else { (vdd, 0.0) };
         let mut corners = vec![(0.0, low), (LEAD, low)];
         corners.extend((1..=4).map(|q| (LEAD + 0.25 * q as f64 * self.ramp, low + 0.25 * q as f64 * (high - low))));
@@ -111,7 +114,7 @@ impl Bench<'_> {
             inputs.push(format!("vside{net} {} 0 {}", node(design, net), if *level { vdd } else { 0.0 }));
         }
 
-        // every instance with its own shifts
+        // place every instance with its own shifts
         let mut instances = Vec::new();
         let mut nodesets = Vec::new();
         for (k, instance) in design.instances.iter().enumerate() {
@@ -141,10 +144,10 @@ impl Bench<'_> {
             }
         }
 
-        // port loads
+        // load every output port
         let loads: Vec<String> = design.outputs.iter().enumerate().map(|(j, (name, net))| format!("cport{j} {} 0 {:e} $ {name}", node(design, *net), self.port_load)).collect();
 
-        // crossings and levels of every path net
+        // measure the crossings and levels of every path net
         let mut measures = Vec::new();
         let last = self.nets.len() - 1;
         for (k, &(net, rise)) in self.nets.iter().enumerate() {
@@ -257,6 +260,48 @@ mod tests {
     }
 
     #[test]
+    fn the_deck_holds_every_pmos_shift_and_starts_the_domino_as_its_output_says() {
+        use crate::calc::path::sense::{states, Hop, Logic};
+        let corner = crate::calc::library::read_corner(std::path::Path::new("lib"), "tt").unwrap();
+        let text = "module t(a, clk, b, y, z);\n  input a;\n  input clk;\n  input b;\n  output y;\n  output z;\n  wire n;\n\
+                    sky130_fd_sc_hd__inv_1 u1 (.A(a), .Y(n));\n  domino_or4 u2 (.CLK(clk), .IN0(n), .IN1(b), .IN2(b), .IN3(b), .OUT(y));\n  sky130_fd_sc_hd__inv_1 u3 (.A(b), .Y(z));\nendmodule\n";
+        let design = crate::calc::delay::build(&crate::calc::verilog::parse(text, "t.v").unwrap(), &corner).unwrap();
+        let kit = crate::kit::corner("tt").unwrap();
+        let mut netlists = BTreeMap::new();
+        for name in ["sky130_fd_sc_hd__inv_1", "domino_or4"] {
+            let cell = crate::char::cell::named(name, &kit).unwrap();
+            let devices = crate::char::stress::pmos_of(&cell.subckt).into_iter().map(|pmos| pmos.device).collect();
+            let netlist = Netlist { ports: cell.subckt.ports.clone(), text: crate::spice::age::aged_cell_text(&cell.subckt, 0.0).unwrap(), parameters: crate::spice::age::shift_parameters(&cell.subckt), devices, precharge: cell.precharge.clone() };
+            netlists.insert(name.to_string(), netlist);
+        }
+        let clocks = BTreeMap::from([("domino_or4".to_string(), "CLK".to_string())]);
+        let logic = Logic::new(&design, &corner, &clocks).unwrap();
+        let net = |name: &str| design.nets.iter().position(|net| net.name() == name).unwrap();
+
+        // a falls, so IN0 rises in evaluation with every other input low
+        let hops = [
+            Hop { instance: 0, related: "A".into(), pin: "Y".into(), when: None, from_net: net("a"), to_net: net("n"), from_rise: false, to_rise: true },
+            Hop { instance: 1, related: "IN0".into(), pin: "OUT".into(), when: Some("CLK&!IN1&!IN2&!IN3".into()), from_net: net("n"), to_net: net("y"), from_rise: true, to_rise: true },
+        ];
+        let found = states(&design, &logic, &hops, 0, &BTreeMap::new(), "a").unwrap();
+        assert_eq!(found.len(), 1);
+        assert_eq!(found[0].describe(), "clk=1 b=0");
+        let header = crate::liberty::header::read_header(&crate::kit::liberty(&kit.header).unwrap()).unwrap();
+        let bench = Bench { design: &design, netlists: &netlists, models: String::new(), header, vdd: 1.8, temp: 25.0, port_load: 5e-15, ramp: 33e-12, nets: vec![(net("a"), false), (net("n"), true), (net("y"), true)], step: 1e-12, stop: 1e-9 };
+        let shifts = vec![vec![0.061], vec![0.062, 0.063, 0.064], vec![0.065]];
+        let deck = bench.deck(&found[0], &shifts, "test").unwrap();
+        println!("{}", deck.lines().filter(|line| line.starts_with("xi") || line.starts_with(".nodeset") || line.starts_with('v')).collect::<Vec<_>>().join("\n"));
+        assert!(deck.contains(".nodeset v(xi1.dynamic)=1.8\n"), "the domino must start precharged");
+        assert!(deck.contains("sky130_fd_sc_hd__inv_1 dvth_x1=6.1e-2\n"));
+        assert!(deck.contains("domino_or4 dvth_xprecharge=6.2e-2 dvth_xkeeper=6.3e-2 dvth_xout_p=6.4e-2\n"));
+        assert!(deck.contains(&format!("vside{} n{} 0 1.8\n", net("clk"), net("clk"))));
+        assert_eq!(deck.matches("cport").count(), 2);
+        assert!(bench.deck(&found[0], &shifts[..2], "test").unwrap_err().to_string().contains("2 lists of shifts for 3 instances"));
+        let short = vec![vec![0.061], vec![0.062, 0.063], vec![0.065]];
+        assert!(bench.deck(&found[0], &short, "test").unwrap_err().to_string().contains("instance u2 has 2 shifts for 3 pMOS"));
+    }
+
+    #[test]
     fn arcs_run_from_each_input_crossing_to_the_next_output_crossing() {
         let measured = check(&stdout()).unwrap();
         assert_eq!(measured.arcs.len(), 2);
@@ -281,7 +326,7 @@ mod tests {
 
     #[test]
     fn a_net_off_its_rail_or_crossing_twice_fails() {
-        // 10% of 1.8 V is 0.18 V: 1.62 V holds and 1.61 V does not
+        // 10% of 1.8 V is 0.18 V: 1.621 V holds and 1.619 V does not
         let text = stdout().replace("jp_end2             =  1.799000e+00", "jp_end2 = 1.621");
         assert!(check(&text).is_ok());
         let text = stdout().replace("jp_end2             =  1.799000e+00", "jp_end2 = 1.619");

@@ -108,7 +108,7 @@ pub fn report(head: &str, arcs: &[Arc], runs: &[Run], chosen: usize) -> (String,
     let verdict = judge(arcs, run);
     let mut out = format!("{head}\n\nSide levels of the figures below: {} (the slowest aged path of {} side states)\n\n", run.state, runs.len());
 
-    // arc table
+    // tabulate the arcs
     let mut rows = vec![["arc", "cell", "calc fresh", "calc aged", "calc ageing", "ngspice fresh", "ngspice aged", "ngspice ageing", "difference"].map(str::to_string).to_vec()];
     for (k, arc) in arcs.iter().enumerate() {
         rows.push(vec![
@@ -138,7 +138,7 @@ pub fn report(head: &str, arcs: &[Arc], runs: &[Run], chosen: usize) -> (String,
     writeln!(out, "Delays in ps, from the input threshold of each arc's input net to the output threshold of its output net:\n").unwrap();
     out.push_str(&columns(&rows));
 
-    // every run
+    // list every run
     writeln!(out, "\nngspice path delay of every side state, in ps:\n").unwrap();
     let mut rows = vec![vec!["side levels".to_string(), "fresh".into(), "aged".into()]];
     for other in runs {
@@ -146,7 +146,7 @@ pub fn report(head: &str, arcs: &[Arc], runs: &[Run], chosen: usize) -> (String,
     }
     out.push_str(&columns(&rows));
 
-    // gates
+    // judge the gates
     writeln!(out).unwrap();
     for (name, holds, (mine, theirs)) in [("fresh", verdict.path_fresh, (calc.0, ngspice.0)), ("aged", verdict.path_aged, (calc.1, ngspice.1))] {
         writeln!(out, "{} path delay {name}: calc {} ps against ngspice {} ps, error {:+.2}% (bound {:.0}%)", mark(holds), ps(mine), ps(theirs), 100.0 * error(mine, theirs), PATH_BOUND * 100.0).unwrap();

@@ -107,7 +107,7 @@ fn net_named(design: &Design, name: &str) -> Option<usize> {
 /// The worst path to a net and edge that passes through `through`: the
 /// worst arrival at one of its edges, then the longest way on from there.
 pub fn worst_through(design: &Design, timing: &Timing, net: usize, rise: bool, through: usize) -> Result<Vec<Step>> {
-    // longest way from each net and edge to the end, with its first arc, latest arcs first
+    // find the longest way from each net and edge to the end, with its first arc, latest arcs first
     type Way = Option<(f64, Option<usize>)>;
     let mut rest: Vec<[Way; 2]> = vec![[None; 2]; design.nets.len()];
     rest[net][slot(rise)] = Some((0.0, None));
@@ -120,7 +120,7 @@ pub fn worst_through(design: &Design, timing: &Timing, net: usize, rise: bool, t
         }
     }
 
-    // the edge of the named net that gives the latest arrival
+    // pick the edge of the named net that gives the latest arrival
     let mut best: Option<(f64, bool)> = None;
     for through_rise in [true, false] {
         let (Some(arrival), Some((length, _))) = (timing.nets[through][slot(through_rise)].arrival, rest[through][slot(through_rise)]) else { continue };
@@ -183,14 +183,14 @@ pub fn run(options: Options) -> Result<Outcome> {
         bail!("give the fresh corner with --corner, not {}", options.corner);
     }
 
-    // calc twice, its reports left in the run folder
+    // run calc twice, with its reports in the run folder
     let calc_options = |ageing: Ageing, folder: &str| super::Options { netlist: options.netlist.clone(), libs: options.libs.clone(), corner: options.corner.clone(), ageing, settings: options.settings, reports: scratch.path().join(folder), arcs: None, sdf: None };
     let aged = super::run(&calc_options(options.ageing, "aged"))?;
     let fresh = super::run(&calc_options(Ageing::Fixed(0.0), "fresh"))?;
     let design = &aged.design;
     let corner = &aged.corner;
 
-    // calc's worst path to the output
+    // find calc's worst path to the output
     let (_, out_net) = design.outputs.iter().find(|(name, _)| *name == options.to).ok_or_else(|| anyhow!("{} has no output port {}", design.module, options.to))?;
     if aged.timing.nets[*out_net][slot(options.rise)].arrival.is_none() {
         bail!("output {} has no timed {} edge", options.to, edge(options.rise));
@@ -213,7 +213,7 @@ pub fn run(options: Options) -> Result<Outcome> {
         bail!("the path {path_name} holds no arc");
     }
 
-    // calc's arcs in both runs
+    // take calc's arcs from both runs
     let mut arcs = Vec::new();
     for (index, hop) in &hops {
         let (mine, other) = (&aged.timing.arcs[*index], fresh.timing.arcs.get(*index));
@@ -227,7 +227,7 @@ pub fn run(options: Options) -> Result<Outcome> {
         });
     }
 
-    // the aged subcircuit of every cell
+    // read the aged subcircuit of every cell
     let mut netlists: BTreeMap<String, deck::Netlist> = BTreeMap::new();
     let mut clocks = BTreeMap::new();
     let mut first = None;
@@ -249,12 +249,12 @@ pub fn run(options: Options) -> Result<Outcome> {
     let aged_shifts = device_shifts(&aged, &netlists)?;
     let fresh_shifts: Vec<Vec<f64>> = aged_shifts.iter().map(|values| vec![0.0; values.len()]).collect();
 
-    // side levels
+    // find the side levels
     let logic = sense::Logic::new(design, corner, &clocks)?;
     let only: Vec<sense::Hop> = hops.iter().map(|(_, hop)| hop.clone()).collect();
     let states = sense::states(design, &logic, &only, start, &options.set, &path_name)?;
 
-    // one deck per state and age
+    // write one deck per state and age
     let bench_of = char::bench(first.as_ref().context("the design has no instance")?, &fresh_corner, &scratch.path().join("cache"))?;
     let ramp = options.settings.input_slew * char::measure::ramp_per_slew(&bench_of.header)?;
     let nets: Vec<(usize, bool)> = steps.iter().map(|step| (step.net, step.rise)).collect();
@@ -307,7 +307,7 @@ pub fn run(options: Options) -> Result<Outcome> {
         .collect::<Result<_>>()?;
     let chosen = figures::slowest(&runs).context("no run")?;
 
-    // report
+    // write the report
     let through = options.through.as_ref().map(|name| format!(" through {name}")).unwrap_or_default();
     let head = format!(
         "Transistor-level path check of {} ({}), {} {}{through}\nCommand: {}\n{}\nPath: {path_name}",
@@ -322,4 +322,70 @@ pub fn run(options: Options) -> Result<Outcome> {
     output::write(&options.report, &text)?;
     drop(scratch);
     Ok(Outcome { text, arcs, runs, chosen, verdict })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::calc::library::read_corner;
+
+    /// Every path's arcs from an input to a net and edge, by brute force.
+    fn every_path(timing: &Timing, inputs: &[usize], net: usize, rise: bool) -> Vec<Vec<usize>> {
+        if inputs.contains(&net) {
+            return vec![Vec::new()];
+        }
+        let mut found = Vec::new();
+        for (index, arc) in timing.arcs.iter().enumerate().filter(|(_, arc)| arc.to_net == net && arc.arc.to_rise == rise) {
+            for mut before in every_path(timing, inputs, arc.from_net, arc.arc.from_rise) {
+                before.push(index);
+                found.push(before);
+            }
+        }
+        found
+    }
+
+    #[test]
+    fn the_worst_path_through_a_net_is_the_longest_of_every_path_in_either_pin_order() {
+        let corner = read_corner(std::path::Path::new("lib"), "tt").unwrap();
+        let settings = delay::Settings { port_load: 5e-15, input_slew: 20e-12 };
+        for (first, second) in [("p", "q"), ("q", "p")] {
+            // two ways from t to y, one of them an inverter longer
+            let text = format!(
+                "module t(a, b, y);\n  input a;\n  input b;\n  output y;\n  wire t;\n  wire p;\n  wire q;\n  wire r;\n\
+                 sky130_fd_sc_hd__nand2_1 u1 (.A(a), .B(b), .Y(t));\n  sky130_fd_sc_hd__inv_1 u2 (.A(t), .Y(p));\n\
+                 sky130_fd_sc_hd__inv_1 u3 (.A(t), .Y(r));\n  sky130_fd_sc_hd__inv_1 u4 (.A(r), .Y(q));\n\
+                 sky130_fd_sc_hd__nand2_1 u5 (.A({first}), .B({second}), .Y(y));\nendmodule\n"
+            );
+            let design = delay::build(&crate::calc::verilog::parse(&text, "t.v").unwrap(), &corner).unwrap();
+            let timing = delay::time(&design, &corner, &vec![0.0; design.instances.len()], &settings).unwrap();
+            let net = |name: &str| net_named(&design, name).unwrap();
+            let inputs: Vec<usize> = design.inputs.iter().map(|(_, net)| *net).collect();
+            for rise in [true, false] {
+                for through in ["t", "p", "q"] {
+                    let steps = worst_through(&design, &timing, net("y"), rise, net(through)).unwrap();
+                    let total: f64 = steps.iter().filter_map(|step| step.arc).map(|index| timing.arcs[index].delay).sum();
+                    let longest = every_path(&timing, &inputs, net("y"), rise)
+                        .into_iter()
+                        .filter(|arcs| arcs.iter().any(|&index| timing.arcs[index].from_net == net(through) || timing.arcs[index].to_net == net(through)))
+                        .map(|arcs| arcs.iter().map(|&index| timing.arcs[index].delay).sum::<f64>())
+                        .fold(f64::NEG_INFINITY, f64::max);
+                    println!("{first} on A, y {}, through {through}: {:.3} ps, longest {:.3} ps", if rise { "rise" } else { "fall" }, total * 1e12, longest * 1e12);
+                    assert!((total - longest).abs() < 1e-18);
+                    assert!(steps.iter().any(|step| step.net == net(through)));
+                    assert_eq!(steps.last().map(|step| (step.net, step.rise)), Some((net("y"), rise)));
+                }
+            }
+            let message = worst_through(&design, &timing, net("p"), true, net("q")).unwrap_err().to_string();
+            assert!(message.contains("net q is on no timed path to p rise"), "{message}");
+        }
+    }
+
+    #[test]
+    fn set_takes_zero_or_one_once_per_input() {
+        let words = |list: &[&str]| list.iter().map(|word| word.to_string()).collect::<Vec<_>>();
+        assert_eq!(parse_set(&words(&["a=1", "b=0"])).unwrap(), BTreeMap::from([("a".to_string(), true), ("b".to_string(), false)]));
+        assert!(parse_set(&words(&["a=2"])).is_err());
+        assert!(parse_set(&words(&["a"])).is_err());
+        assert!(parse_set(&words(&["a=1", "a=0"])).unwrap_err().to_string().contains("twice"));
+    }
 }

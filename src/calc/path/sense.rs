@@ -204,7 +204,7 @@ pub fn check(design: &Design, logic: &Logic, hops: &[Hop], before: &[Option<bool
             }
         }
 
-        // one enabled driver on a three-state net
+        // require one enabled driver on a three-state net
         if design.nets[hop.to_net].drivers.len() > 1 {
             for (moment, levels) in [("before", before), ("after", after)] {
                 match logic.enabled(design, hop.to_net, levels) {
