@@ -118,8 +118,6 @@ pub struct Cell {
     pub outputs: Vec<String>,
     /// Liberty `three_state` of each three-state output
     pub three_state: BTreeMap<String, String>,
-    /// Liberty `function` of each output that has one
-    pub functions: BTreeMap<String, String>,
     /// rise and fall capacitance of every pin that has one, at every shift (F)
     pub capacitance: BTreeMap<String, Vec<(f64, f64)>>,
     pub groups: Vec<Group>,
@@ -133,6 +131,8 @@ pub struct Corner {
     pub shifts: Vec<f64>,
     pub files: Vec<PathBuf>,
     pub cells: BTreeMap<String, Cell>,
+    /// Liberty `function` of every output that has one, by cell and pin
+    pub functions: BTreeMap<String, BTreeMap<String, String>>,
 }
 
 impl Corner {
@@ -296,6 +296,7 @@ pub fn read_corner(folder: &Path, corner: &str) -> Result<Corner> {
     }
     let first = &files[0].1;
     let mut cells = BTreeMap::new();
+    let mut functions = BTreeMap::new();
     for (name, fresh) in &read[0] {
         let mut capacitance: BTreeMap<String, Vec<(f64, f64)>> = BTreeMap::new();
         let mut groups: Vec<Group> = fresh.groups.iter().map(|(group, _)| group.clone()).collect();
@@ -334,14 +335,15 @@ pub fn read_corner(folder: &Path, corner: &str) -> Result<Corner> {
             group.rise_transition = rise_slew;
             group.fall_transition = fall_slew;
         }
-        cells.insert(name.clone(), Cell { name: name.clone(), inputs: fresh.inputs.clone(), outputs: fresh.outputs.clone(), three_state: fresh.three_state.clone(), functions: fresh.functions.clone(), capacitance, groups });
+        cells.insert(name.clone(), Cell { name: name.clone(), inputs: fresh.inputs.clone(), outputs: fresh.outputs.clone(), three_state: fresh.three_state.clone(), capacitance, groups });
+        functions.insert(name.clone(), fresh.functions.clone());
     }
     for ((_, path), library) in files.iter().zip(&read) {
         if let Some(extra) = library.keys().find(|name| !read[0].contains_key(*name)) {
             bail!("{} has cell {extra} but {} does not", path.display(), first.display());
         }
     }
-    Ok(Corner { corner: corner.to_string(), shifts: files.iter().map(|(shift, _)| *shift).collect(), files: files.into_iter().map(|(_, path)| path).collect(), cells })
+    Ok(Corner { corner: corner.to_string(), shifts: files.iter().map(|(shift, _)| *shift).collect(), files: files.into_iter().map(|(_, path)| path).collect(), cells, functions })
 }
 
 #[cfg(test)]
@@ -407,7 +409,7 @@ mod tests {
     }
 
     fn corner(shifts: &[f64]) -> Corner {
-        Corner { corner: "tt".into(), shifts: shifts.to_vec(), files: Vec::new(), cells: BTreeMap::new() }
+        Corner { corner: "tt".into(), shifts: shifts.to_vec(), files: Vec::new(), cells: BTreeMap::new(), functions: BTreeMap::new() }
     }
 
     #[test]
@@ -473,8 +475,8 @@ mod tests {
         assert_eq!(corner.shifts, vec![0.0, 0.02, 0.05, 0.08]);
         let ebufn = &corner.cells["sky130_fd_sc_hd__ebufn_2"];
         assert_eq!(ebufn.three_state["Z"], "TE_B");
-        assert_eq!(ebufn.functions["Z"], "(A)");
-        assert_eq!(corner.cells["domino_or4"].functions["OUT"], "CLK&(IN0|IN1|IN2|IN3)");
+        assert_eq!(corner.functions["sky130_fd_sc_hd__ebufn_2"]["Z"], "(A)");
+        assert_eq!(corner.functions["domino_or4"]["OUT"], "CLK&(IN0|IN1|IN2|IN3)");
         assert!((ebufn.capacitance["Z"][0].0 - 3.034811111e-15).abs() < 1e-21);
         let nand = &corner.cells["sky130_fd_sc_hd__nand2_1"];
         assert_eq!(nand.groups.len(), 2);
@@ -497,6 +499,12 @@ mod tests {
         let message = format!("{:#}", read_corner(&folder, "tt").unwrap_err());
         println!("cut: {message}");
         assert!(message.contains("jostle_tt_dv50mV.lib"), "{message}");
+
+        // a function that differs at one shift
+        std::fs::write(folder.join("jostle_tt_dv50mV.lib"), text.replacen("function : \"(!A) | (!B)\"", "function : \"(!A) & (!B)\"", 1)).unwrap();
+        let message = format!("{:#}", read_corner(&folder, "tt").unwrap_err());
+        println!("function: {message}");
+        assert!(message.contains("cell sky130_fd_sc_hd__nand2_1 differs in its pins"), "{message}");
 
         // one cell left out at one shift
         let start = text.find("cell (\"sky130_fd_sc_hd__buf_1\")").unwrap();

@@ -59,7 +59,7 @@ impl Logic {
             let mut found = Vec::new();
             for pin in &cell.outputs {
                 let Some(&net) = instance.pins.get(pin) else { continue };
-                let text = cell.functions.get(pin).ok_or_else(|| anyhow!("cell {} has no function on output {pin}", cell.name))?;
+                let text = corner.functions.get(&cell.name).and_then(|pins| pins.get(pin)).ok_or_else(|| anyhow!("cell {} has no function on output {pin}", cell.name))?;
                 let function = parse(text, &format!("function of {} {pin}", cell.name))?;
                 let off = cell.three_state.get(pin).map(|text| parse(text, &format!("three_state of {} {pin}", cell.name))).transpose()?;
                 found.push(Output { net, function, off });
