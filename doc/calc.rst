@@ -331,7 +331,7 @@ The second gate is the one that fails when calc applies no ageing, or the wrong 
 Results
 ~~~~~~~
 
-The path stage of ``make check`` runs ``scripts/path_check.sh build/path build/calc`` on the designs that the calc stage mapped and simulated. It times every output and edge of c17 and of the own design, aged three years by their testbenches, and the paths through the net ``shared`` with the idle driver's A at each level (``--set a=0`` puts it high, ``--set a=1`` low). The stage prints every report and fails when any path misses a gate or any run fails. In the run at commit 5cbac36 it took 34 s:
+The path stage of ``make check`` runs ``scripts/path_check.sh build/path build/calc`` on the designs that the calc stage mapped and simulated. It times every output and edge of c17 and of the own design, aged three years by their testbenches, and the paths through the net ``shared`` with the idle driver's A at each level (``--set a=0`` puts it high, ``--set a=1`` low). The stage prints every report and fails when any path misses a gate or any run fails. In the run at commit 6885395 it took 34 s:
 
 .. list-table::
    :header-rows: 1
