@@ -131,6 +131,8 @@ pub struct Corner {
     pub shifts: Vec<f64>,
     pub files: Vec<PathBuf>,
     pub cells: BTreeMap<String, Cell>,
+    /// Liberty `function` of every output that has one, by cell and pin
+    pub functions: BTreeMap<String, BTreeMap<String, String>>,
 }
 
 impl Corner {
@@ -188,6 +190,7 @@ struct Read {
     inputs: Vec<String>,
     outputs: Vec<String>,
     three_state: BTreeMap<String, String>,
+    functions: BTreeMap<String, String>,
     capacitance: BTreeMap<String, (f64, f64)>,
     groups: Vec<(Group, [Option<Table>; 4])>,
 }
@@ -202,7 +205,7 @@ fn read_one(path: &Path) -> Result<BTreeMap<String, Read>> {
     let mut cells = BTreeMap::new();
     for (statement, cell) in library.groups("cell") {
         let name = statement.title().ok_or_else(|| anyhow!("{}: cell without a name", document.place(statement)))?.to_string();
-        let mut read = Read { inputs: Vec::new(), outputs: Vec::new(), three_state: BTreeMap::new(), capacitance: BTreeMap::new(), groups: Vec::new() };
+        let mut read = Read { inputs: Vec::new(), outputs: Vec::new(), three_state: BTreeMap::new(), functions: BTreeMap::new(), capacitance: BTreeMap::new(), groups: Vec::new() };
         for (pin_statement, pin) in cell.groups("pin") {
             let place = document.place(pin_statement);
             let pin_name = pin_statement.title().ok_or_else(|| anyhow!("{place}: pin without a name"))?.to_string();
@@ -213,6 +216,9 @@ fn read_one(path: &Path) -> Result<BTreeMap<String, Read>> {
             }
             if let Some(condition) = pin.simple("three_state") {
                 read.three_state.insert(pin_name.clone(), condition.text.to_string());
+            }
+            if let Some(function) = pin.simple("function") {
+                read.functions.insert(pin_name.clone(), function.text.to_string());
             }
 
             // take rise and fall capacitance, or the plain one for both
@@ -290,6 +296,7 @@ pub fn read_corner(folder: &Path, corner: &str) -> Result<Corner> {
     }
     let first = &files[0].1;
     let mut cells = BTreeMap::new();
+    let mut functions = BTreeMap::new();
     for (name, fresh) in &read[0] {
         let mut capacitance: BTreeMap<String, Vec<(f64, f64)>> = BTreeMap::new();
         let mut groups: Vec<Group> = fresh.groups.iter().map(|(group, _)| group.clone()).collect();
@@ -297,7 +304,7 @@ pub fn read_corner(folder: &Path, corner: &str) -> Result<Corner> {
         for ((_, path), library) in files.iter().zip(&read) {
             let other = library.get(name).ok_or_else(|| anyhow!("{} has cell {name} but {} does not", first.display(), path.display()))?;
             let differ = |what: &str| anyhow!("cell {name} differs in its {what} between {} and {}", first.display(), path.display());
-            if other.inputs != fresh.inputs || other.outputs != fresh.outputs || other.three_state != fresh.three_state {
+            if other.inputs != fresh.inputs || other.outputs != fresh.outputs || other.three_state != fresh.three_state || other.functions != fresh.functions {
                 return Err(differ("pins"));
             }
             if other.capacitance.keys().ne(fresh.capacitance.keys()) || other.groups.len() != fresh.groups.len() {
@@ -329,13 +336,14 @@ pub fn read_corner(folder: &Path, corner: &str) -> Result<Corner> {
             group.fall_transition = fall_slew;
         }
         cells.insert(name.clone(), Cell { name: name.clone(), inputs: fresh.inputs.clone(), outputs: fresh.outputs.clone(), three_state: fresh.three_state.clone(), capacitance, groups });
+        functions.insert(name.clone(), fresh.functions.clone());
     }
     for ((_, path), library) in files.iter().zip(&read) {
         if let Some(extra) = library.keys().find(|name| !read[0].contains_key(*name)) {
             bail!("{} has cell {extra} but {} does not", path.display(), first.display());
         }
     }
-    Ok(Corner { corner: corner.to_string(), shifts: files.iter().map(|(shift, _)| *shift).collect(), files: files.into_iter().map(|(_, path)| path).collect(), cells })
+    Ok(Corner { corner: corner.to_string(), shifts: files.iter().map(|(shift, _)| *shift).collect(), files: files.into_iter().map(|(_, path)| path).collect(), cells, functions })
 }
 
 #[cfg(test)]
@@ -401,7 +409,7 @@ mod tests {
     }
 
     fn corner(shifts: &[f64]) -> Corner {
-        Corner { corner: "tt".into(), shifts: shifts.to_vec(), files: Vec::new(), cells: BTreeMap::new() }
+        Corner { corner: "tt".into(), shifts: shifts.to_vec(), files: Vec::new(), cells: BTreeMap::new(), functions: BTreeMap::new() }
     }
 
     #[test]
@@ -467,6 +475,8 @@ mod tests {
         assert_eq!(corner.shifts, vec![0.0, 0.02, 0.05, 0.08]);
         let ebufn = &corner.cells["sky130_fd_sc_hd__ebufn_2"];
         assert_eq!(ebufn.three_state["Z"], "TE_B");
+        assert_eq!(corner.functions["sky130_fd_sc_hd__ebufn_2"]["Z"], "(A)");
+        assert_eq!(corner.functions["domino_or4"]["OUT"], "CLK&(IN0|IN1|IN2|IN3)");
         assert!((ebufn.capacitance["Z"][0].0 - 3.034811111e-15).abs() < 1e-21);
         let nand = &corner.cells["sky130_fd_sc_hd__nand2_1"];
         assert_eq!(nand.groups.len(), 2);
@@ -489,6 +499,12 @@ mod tests {
         let message = format!("{:#}", read_corner(&folder, "tt").unwrap_err());
         println!("cut: {message}");
         assert!(message.contains("jostle_tt_dv50mV.lib"), "{message}");
+
+        // a function that differs at one shift
+        std::fs::write(folder.join("jostle_tt_dv50mV.lib"), text.replacen("function : \"(!A) | (!B)\"", "function : \"(!A) & (!B)\"", 1)).unwrap();
+        let message = format!("{:#}", read_corner(&folder, "tt").unwrap_err());
+        println!("function: {message}");
+        assert!(message.contains("cell sky130_fd_sc_hd__nand2_1 differs in its pins"), "{message}");
 
         // one cell left out at one shift
         let start = text.find("cell (\"sky130_fd_sc_hd__buf_1\")").unwrap();
