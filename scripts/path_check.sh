@@ -70,19 +70,24 @@ for top in c17 calc_own; do
     outputs=$(awk '$1 == "output" { sub(";", "", $2); print $2 }' "$netlist")
     [ -n "$outputs" ] || fail "$top: $netlist declares no output"
     for output in $outputs; do
+        # Run the outputs behind the net of two ebufn_2 with the idle
+        # driver's A (the inverse of a) at each level, because that level
+        # moves the net's load and no static figure can follow it
+        vary=()
+        if [ "$top" = calc_own ] && { [ "$output" = y_shared ] || [ "$output" = y_load ]; }; then
+            vary=(--vary a)
+        fi
         for edge in rise fall; do
-            check "${top}_${output}_${edge}" "$netlist" --to "$output" --edge "$edge" --activity "$calcdir/$top.vcd" --years "$years"
+            check "${top}_${output}_${edge}" "$netlist" --to "$output" --edge "$edge" "${vary[@]}" --activity "$calcdir/$top.vcd" --years "$years"
         done
     done
 done
 
-# The net of two ebufn_2, with the idle driver's A (the inverse of a) at each level
+# The worst paths through the net of two ebufn_2, at each level of the idle driver's A
 for output in y_shared y_load; do
     for edge in rise fall; do
-        for level in 0 1; do
-            check "calc_own_${output}_${edge}_through_shared_a${level}" "$calcdir/calc_own.v" --to "$output" --edge "$edge" --through shared --set "a=$level" \
-                --activity "$calcdir/calc_own.vcd" --years "$years"
-        done
+        check "calc_own_${output}_${edge}_through_shared" "$calcdir/calc_own.v" --to "$output" --edge "$edge" --through shared --vary a \
+            --activity "$calcdir/calc_own.vcd" --years "$years"
     done
 done
 
@@ -93,4 +98,4 @@ if [ $failed -ne 0 ]; then
     echo "path: $failed of $checked paths failed"
     exit 1
 fi
-echo "path: all $checked paths agree with ngspice within 10% and every arc's ageing within 1 ps"
+echo "path: all $checked paths agree with ngspice within 10% and every arc's ageing within 1 ps (of the band over the idle driver's A where it is varied)"

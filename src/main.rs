@@ -158,6 +158,9 @@ enum Command {
         /// hold an input port at a level, as INPUT=0 or INPUT=1; may be repeated
         #[arg(long)]
         set: Vec<String>,
+        /// run the path with this input port at each level, for an input that only moves a load; may be repeated
+        #[arg(long)]
+        vary: Vec<String>,
         /// report to write
         #[arg(short, long)]
         output: PathBuf,
@@ -495,11 +498,11 @@ fn run(cli: Cli) -> Result<()> {
             }
             Ok(())
         }
-        Command::Path { netlist, to, edge, through, set, output, activity, years, t, shift, scope, x_limit, from, libs, corner, port_load, input_slew } => {
+        Command::Path { netlist, to, edge, through, set, vary, output, activity, years, t, shift, scope, x_limit, from, libs, corner, port_load, input_slew } => {
             let settings = jostle::calc::delay::Settings { port_load: jostle::calc::scaled("--port-load", &port_load)?, input_slew: jostle::calc::scaled("--input-slew", &input_slew)? };
             let ageing = jostle::calc::path::ageing(shift, activity, years, t, scope, &x_limit, from)?;
             let command = std::iter::once("jostle".to_string()).chain(std::env::args().skip(1)).collect::<Vec<_>>().join(" ");
-            let options = jostle::calc::path::Options { netlist, libs, corner, ageing, settings, to, rise: edge == "rise", through, set: jostle::calc::path::parse_set(&set)?, report: output.clone(), command };
+            let options = jostle::calc::path::Options { netlist, libs, corner, ageing, settings, to, rise: edge == "rise", through, set: jostle::calc::path::parse_set(&set)?, vary, report: output.clone(), command };
             let outcome = jostle::calc::path::run(options)?;
             print!("{}", outcome.text);
             println!("\nwrote {}", output.display());

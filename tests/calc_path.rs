@@ -89,11 +89,13 @@ fn inv_1_at_a_characterised_shift_agrees_with_the_library() {
             rise,
             through: None,
             set: Default::default(),
+            vary: Vec::new(),
             report: report.clone(),
             command: "calc_path test".into(),
         };
         let outcome = path::run(options).unwrap();
-        let run = &outcome.runs[outcome.chosen];
+        let level = &outcome.levels[0];
+        let run = &level.runs[level.chosen];
         let arc = &outcome.arcs[0];
         println!("y {}: library {:.3} ps at 0 mV and {:.3} ps at 50 mV, ngspice {:.3} ps and {:.3} ps", if rise { "rise" } else { "fall" }, arc.calc_fresh * 1e12, arc.calc_aged * 1e12, run.fresh.path * 1e12, run.aged.path * 1e12);
         assert_eq!(outcome.arcs.len(), 1);

@@ -22,6 +22,9 @@ const MAX_STEP: f64 = 2e-12;
 const MIN_STEP: f64 = 0.05e-12;
 const STEP_DIVISOR: f64 = 10.0;
 
+/// Inputs that `--vary` runs at each level, at most.
+pub const MAX_VARIED: usize = 3;
+
 /// Time after the slowest expected edge for the path to settle (s).
 const TAIL: f64 = 0.2e-9;
 
@@ -40,6 +43,9 @@ pub struct Options {
     pub through: Option<String>,
     /// input ports held at a level
     pub set: BTreeMap<String, bool>,
+    /// input ports run at each level, such as the data input of an idle
+    /// three-state driver, which moves only a load
+    pub vary: Vec<String>,
     pub report: PathBuf,
     /// command line, for the head of the report
     pub command: String,
@@ -49,8 +55,7 @@ pub struct Options {
 pub struct Outcome {
     pub text: String,
     pub arcs: Vec<figures::Arc>,
-    pub runs: Vec<figures::Run>,
-    pub chosen: usize,
+    pub levels: Vec<figures::Level>,
     pub verdict: figures::Verdict,
 }
 
@@ -252,7 +257,23 @@ pub fn run(options: Options) -> Result<Outcome> {
     // find the side levels
     let logic = sense::Logic::new(design, corner, &clocks)?;
     let only: Vec<sense::Hop> = hops.iter().map(|(_, hop)| hop.clone()).collect();
-    let states = sense::states(design, &logic, &only, start, &options.set, &path_name)?;
+    if options.vary.len() > MAX_VARIED {
+        bail!("--vary names {} inputs, more than the {MAX_VARIED} that are run", options.vary.len());
+    }
+    let mut variants = Vec::new();
+    for code in 0..1usize << options.vary.len() {
+        let mut set = options.set.clone();
+        let mut label = Vec::new();
+        for (bit, name) in options.vary.iter().enumerate() {
+            let level = code >> (options.vary.len() - 1 - bit) & 1 == 1;
+            if set.insert(name.clone(), level).is_some() {
+                bail!("input {name} is both set and varied, or varied twice");
+            }
+            label.push(format!("{name}={}", level as u8));
+        }
+        let states = sense::states(design, &logic, &only, start, &set, &path_name).with_context(|| if label.is_empty() { String::new() } else { format!("with {}", label.join(" ")) })?;
+        variants.push((label.join(" "), states));
+    }
 
     // write one deck per state and age
     let bench_of = char::bench(first.as_ref().context("the design has no instance")?, &fresh_corner, &scratch.path().join("cache"))?;
@@ -276,15 +297,18 @@ pub fn run(options: Options) -> Result<Outcome> {
         stop: deck::LEAD + ramp + 2.0 * arrival + 4.0 * slowest + TAIL,
     };
     let mut jobs = Vec::new();
-    for (k, state) in states.iter().enumerate() {
-        for (aged_run, shifts) in [(false, &fresh_shifts), (true, &aged_shifts)] {
-            let label = format!("{} {} to {} {}, side levels {}, {}", design.module, path_name.split(',').next().unwrap_or(""), options.to, edge(options.rise), state.describe(), if aged_run { "aged" } else { "fresh" });
-            jobs.push((k, aged_run, label.clone(), bench.deck(state, shifts, &label)?));
+    for (v, (_, states)) in variants.iter().enumerate() {
+        for (k, state) in states.iter().enumerate() {
+            for (aged_run, shifts) in [(false, &fresh_shifts), (true, &aged_shifts)] {
+                let label = format!("{} {} to {} {}, side levels {}, {}", design.module, path_name.split(',').next().unwrap_or(""), options.to, edge(options.rise), state.describe(), if aged_run { "aged" } else { "fresh" });
+                jobs.push(((v, k), aged_run, label.clone(), bench.deck(state, shifts, &label)?));
+            }
         }
     }
 
     // run at most three at once
-    eprintln!("path: {} side states of {path_name}, {} ngspice runs", states.len(), jobs.len());
+    let count: usize = variants.iter().map(|(_, states)| states.len()).sum();
+    eprintln!("path: {count} side states of {path_name}, {} ngspice runs", jobs.len());
     let pool = rayon::ThreadPoolBuilder::new().num_threads(RUNS_AT_ONCE.min(jobs.len())).build()?;
     let folder = scratch.path().join("run");
     let results: Vec<Result<deck::Measured>> = pool.install(|| {
@@ -296,16 +320,20 @@ pub fn run(options: Options) -> Result<Outcome> {
             })
             .collect()
     });
-    let mut measured: Vec<[Option<deck::Measured>; 2]> = vec![[None, None]; states.len()];
-    for ((k, aged_run, _, _), result) in jobs.iter().zip(results) {
-        measured[*k][*aged_run as usize] = Some(result?);
+    let mut measured: Vec<Vec<[Option<deck::Measured>; 2]>> = variants.iter().map(|(_, states)| vec![[None, None]; states.len()]).collect();
+    for (((v, k), aged_run, _, _), result) in jobs.iter().zip(results) {
+        measured[*v][*k][*aged_run as usize] = Some(result?);
     }
-    let runs: Vec<figures::Run> = states
-        .iter()
-        .zip(measured)
-        .map(|(state, [fresh_run, aged_run])| Ok(figures::Run { state: state.describe(), fresh: fresh_run.context("a fresh run is missing")?, aged: aged_run.context("an aged run is missing")? }))
-        .collect::<Result<_>>()?;
-    let chosen = figures::slowest(&runs).context("no run")?;
+    let mut levels = Vec::new();
+    for ((label, states), measured) in variants.iter().zip(measured) {
+        let runs: Vec<figures::Run> = states
+            .iter()
+            .zip(measured)
+            .map(|(state, [fresh_run, aged_run])| Ok(figures::Run { state: state.describe(), fresh: fresh_run.context("a fresh run is missing")?, aged: aged_run.context("an aged run is missing")? }))
+            .collect::<Result<_>>()?;
+        let chosen = figures::slowest(&runs).context("no run")?;
+        levels.push(figures::Level { label: label.clone(), runs, chosen });
+    }
 
     // write the report
     let through = options.through.as_ref().map(|name| format!(" through {name}")).unwrap_or_default();
@@ -318,10 +346,10 @@ pub fn run(options: Options) -> Result<Outcome> {
         options.command,
         aged.summary
     );
-    let (text, verdict) = figures::report(&head, &arcs, &runs, chosen);
+    let (text, verdict) = figures::report(&head, &arcs, &levels);
     output::write(&options.report, &text)?;
     drop(scratch);
-    Ok(Outcome { text, arcs, runs, chosen, verdict })
+    Ok(Outcome { text, arcs, levels, verdict })
 }
 
 #[cfg(test)]
