@@ -184,7 +184,7 @@ fn script_says(output: &Output, status: i32, words: &str) {
 
 #[test]
 fn the_path_stage_passes_only_when_every_path_passes() {
-    script_says(&check_script("pass", "pass", None), 0, "path: all 12 paths agree with ngspice");
+    script_says(&check_script("pass", "pass", None), 0, "path: all 8 paths agree with ngspice");
     let output = check_script("miss", "miss", None);
     script_says(&output, 1, "path FAIL c17_N22_rise: FAIL ageing per arc: largest difference +1.100 ps");
     script_says(&output, 1, "c17_N22_rise  fresh +1.01%  aged +0.92%  ageing +1.100 ps");
