@@ -285,6 +285,8 @@ The command takes calc's ageing and timing options (``--activity``, ``--years`` 
      - take the worst path to the output that passes through NET; a net on no timed path to it is an error
    * - ``--set INPUT=0|1``
      - hold an input port at a level; may be repeated
+   * - ``--vary INPUT``
+     - run the path with an input port at each level, for an input that only changes a load; may be repeated, up to three
    * - ``-o REPORT``
      - report to write
 
@@ -300,7 +302,7 @@ The start of the path is driven by a ramp whose time between the library's slew 
 
 Sets that put the same levels on the side pins of the path's instances are one side state, and the first set found stands for it. Every side state is simulated fresh and aged, and the slowest aged path gives the figures, because each Liberty table holds the slowest state that its ``when`` allows. The report lists the levels and path delays of every state. A path that no set sensitises is an error that names the path and gives the reason of the set that got furthest along it. More than 16 free inputs, or more than 16 side states, is an error, and you can then fix some inputs with ``--set``.
 
-Note that a level that only changes the load, such as the A input of the idle driver on a three-state net, is not part of the side state, so that run takes the first level found. Use ``--set`` to time each level.
+Note that a level that only changes the load, such as the A input of the idle driver on a three-state net, is not part of the side state, so a plain run takes the first level found. ``--vary`` runs every level of such an input, each with its own side states and its own slowest run.
 
 Deck
 ~~~~
@@ -326,7 +328,9 @@ Gates
    * - each arc's ageing (aged less fresh) in calc against its ageing in ngspice
      - 1 ps
 
-The second gate is the one that fails when calc applies no ageing, or the wrong ageing, because a path within 10% cannot tell an aged calc from a fresh one. The report gives, arc by arc, calc fresh and aged, ngspice fresh and aged, the ageing of each and their difference, then the path totals and each gate with PASS or FAIL. A missed gate makes the command exit with status 1 after the report is written.
+The second gate is the one that fails when calc applies no ageing, or the wrong ageing, because a path within 10% cannot tell an aged calc from a fresh one.
+
+With ``--vary`` the path delay must hold 10% at every level. calc's figures cannot depend on a level that only changes a load, while ngspice's do, so each arc's ageing must then lie within 1 ps of the band that ngspice's ageing spans over the levels. Where nothing is varied the band is ngspice's one value, and the gate is the plain 1 ps. On the own design's shared net the idle driver's A moves the ageing of u_first's A rise to Z rise from 11.29 ps (A high) to 13.87 ps (A low) in the run at commit 1c3a800, 2.58 ps apart, so no static figure could hold 1 ps of both. The report gives, arc by arc, calc fresh and aged, ngspice fresh and aged, the ageing of each and their difference, then the path totals and each gate with PASS or FAIL. A missed gate makes the command exit with status 1 after the report is written.
 
 Results
 ~~~~~~~
