@@ -38,6 +38,7 @@ To run every test and the sign-off, as CI does:
 | `jostle calc top.v --activity run.vcd --years 3` | each instance's shift from the activity of an Icarus VCD, and the design timed with the libraries of every shift; instance and path reports in `out/calc/` (see calc below) |
 | `jostle calc top.v --shift 0.05` | the same with every instance at one shift and no VCD |
 | `jostle sta-check CALC STA` | checks that the figures of `calc --arcs` agree with what `sta/calc_paths.tcl` prints from OpenSTA, within 0.5 ps or 0.1%; with `--sdf`, that what `sta/calc_sdf.tcl` prints with calc's SDF agrees within 0.5 ps |
+| `jostle path top.v --to OUT --edge rise --activity run.vcd --years 3 -o FILE` | calc's worst path to an output simulated in ngspice over the whole mapped design, fresh and aged with each pMOS at its own dVth, against calc's path delay (10%) and each arc's ageing (1 ps); see the transistor-level path check in `doc/calc.rst` |
 | `jostle histogram --reference CSV -o FILE.svg` | error histogram of the fresh tables against the kit's, from a signoff run |
 | `jostle size --typical --fanin N -o FILE.spice` | netlist of a footed domino OR of N inputs, sized by the typical rules (see Domino cells) |
 
@@ -51,7 +52,7 @@ Every command checks its inputs and its output paths before the first simulation
 
 `unseen` first reads the four libraries of the corner and fails, naming what is missing, unless each holds every cell and arc of the others. Each must also hold every cell that signoff judges, from `[library] cells` and `[[cell]] name` in `signoff/jostle.toml` and the files it includes, unless `signoff/pending` lists the cell as `jostle:liberty:CELL/CORNER/present` (CORNER may be `*`). `--signoff` and `--pending` name other files. These files are read strictly, and a line that cannot be read is an error.
 
-The cells built so far are domino_or8, domino_or4, sky130_fd_sc_hd__nand3_1, __o21ai_2, __mux2i_1, __xnor2_1, __clkinv_8 and __ebufn_2 of the specification, with __inv_1, __nand2_1 and __buf_1 added so that ABC can map a design onto a library. audit and the transistor-level path check are not built yet. Each stands in `signoff/pending` with the reason.
+The cells built so far are domino_or8, domino_or4, sky130_fd_sc_hd__nand3_1, __o21ai_2, __mux2i_1, __xnor2_1, __clkinv_8 and __ebufn_2 of the specification, with __inv_1, __nand2_1 and __buf_1 added so that ABC can map a design onto a library. audit is not built yet, and it stands in `signoff/pending` with the reason.
 
 ### Fitted polynomial
 
@@ -173,6 +174,7 @@ The crates are those that the specification names (clap, nom, nalgebra, rayon) p
 | selftest | tests of the mapping check, the simulation check, the three-state net check, the activity dump, the benchmark design, the calc check (a stand-in OpenSTA whose first arc delay is 0.4 ps off must pass and 0.6 ps off must fail), its SDF read-back (an arc or output 0.4 ps off passes and 0.6 ps off fails, and a missing IOPATH, a misnamed instance or an empty SDF fails) and the pending gate |
 | map | maps ISCAS-85 c17 (`tests/fixtures/c17.v`) with Yosys onto every library in `lib/` and `build/sample/`, and onto the libraries in `lib/` a design that places domino_or4 by name beside static logic (`tests/cases/map_placed_or4.v`), an enabled OR4 that ABC must build from static cells (`tests/cases/map_enable_or4.v`), logic that fits o21ai_2, mux2i_1 and xnor2_1 (`tests/cases/map_complex.v`) and a net driven by two ebufn_2 placed by name (`tests/cases/map_three_state.v`), then simulates each mapped netlist against the RTL, prints the cells that each mapping used and times the three-state net in OpenSTA |
 | calc | maps c17 and the own design `tests/cases/calc_own.v` onto the fresh library, times each in OpenSTA with `sta/calc_paths.tcl` and in calc with `--shift` at each of the four shifts and requires `jostle sta-check` to pass, then simulates each design's testbench (`tests/cases/calc_c17_tb.v`, `tests/cases/calc_own_tb.v`) and ages it by three years of that activity with `--sdf`, then reads each SDF back into OpenSTA (`sta/calc_sdf.tcl`), which must annotate every arc with no warning and give calc's arc delays and output arrivals within 0.5 ps (`jostle sta-check --sdf`, `scripts/calc_check.sh`) |
+| path | `scripts/path_check.sh build/path build/calc`: `jostle path` on every output and edge of c17 and of the own design, aged three years by their testbenches, the outputs behind the net of two ebufn_2 with the idle driver's A at each level (`--vary`), and the worst paths through that net; fails when any path misses 10% or an arc's ageing misses 1 ps |
 | signoff | `signoff run signoff/jostle.toml`, whole |
 | pending | prints `signoff/pending` and refuses any accuracy check on it |
 | histogram | draws the error histogram of the fresh tables against the kit's, from signoff's `models/reference.tt.csv`, into `build/histograms/` |
