@@ -56,6 +56,7 @@ fn nand2() -> CellResult {
         netlist: String::new(),
         precharge: None,
         three_state: Vec::new(),
+        idle_load: Default::default(),
         fit: None,
         stress: None,
     }
@@ -181,6 +182,7 @@ fn domino_or2() -> CellResult {
         netlist: String::new(),
         precharge: Some("CLK".into()),
         three_state: Vec::new(),
+        idle_load: Default::default(),
         fit: None,
         stress: None,
     }

@@ -2,6 +2,7 @@
 
 use jostle::char::stress::{self, CellStress, Stress};
 use jostle::char::{ArcKind, ArcResult, CellResult, Miss, StateResult, Tables};
+use jostle::char::measure::{IdleCase, IDLE_EXTERNALS};
 use jostle::liberty::tables::read_library;
 use jostle::model::{PgPin, Sense};
 use std::collections::BTreeMap;
@@ -82,6 +83,7 @@ fn result(cell: &str, inputs: &[&str], function: &str, shifts: &[f64], misses: V
         netlist: jostle::char::netlist_key(&jostle::char::cell::named(cell, &jostle::kit::corner("tt").unwrap()).unwrap().subckt),
         precharge: None,
         three_state: Vec::new(),
+        idle_load: Default::default(),
         fit: Some(Default::default()),
         stress: Some(stress_table(cell, inputs)),
     }
@@ -174,6 +176,11 @@ fn a_library_of_the_default_cells_and_folder_has_a_short_command() {
         if output == "Z" {
             made.three_state = vec![("Z".into(), "(TE_B)".into())];
             made.capacitance.insert("Z".into(), vec![(3.0e-15, 2.9e-15); 4]);
+            let cases: Vec<IdleCase> = [(true, true), (true, false), (false, true), (false, false)]
+                .iter()
+                .flat_map(|&(rise, high)| IDLE_EXTERNALS.map(|external| IdleCase { rise, high, external, capacitance: 2.2e-15 }))
+                .collect();
+            made.idle_load.insert("Z".into(), vec![cases; 4]);
             let mut enable = made.arcs.pop().unwrap();
             enable.sense = Sense::NegativeUnate;
             enable.states[0].positive = false;

@@ -140,6 +140,72 @@ fn off_state_capacitance_agrees_with_small_signal_average() {
     }
 }
 
+/// A plain deck of the kit's ebufn_2: one driver on `external` and an idle
+/// ebufn_2 with A at `idle_a`, one on `external` plus `extra`. Returns the
+/// 50% delay from A of each net (s), first the idle net's.
+fn plain_delays(rise: bool, idle_a: bool, external: f64, extra: f64, folder: &std::path::Path) -> (f64, f64) {
+    let corner = kit::corner("tt").unwrap();
+    let header = jostle::liberty::header::read_header(&kit::liberty(&corner.header).unwrap()).unwrap();
+    let ramp = 0.05e-9 * header.slew_derate / (header.slew_upper_rise - header.slew_lower_rise);
+    let netlist = std::fs::read_to_string(kit::cell_netlists().unwrap()).unwrap();
+    let start = netlist.find(&format!(".subckt {EBUFN} ")).unwrap();
+    let end = start + netlist[start..].find(".ends").unwrap() + 5;
+    let models = jostle::spice::deck::model_section(&kit::combined_models().unwrap(), "tt").unwrap();
+    let (from, to, edge) = if rise { (0.0, 1.8, "rise") } else { (1.8, 0.0, "fall") };
+    let deck = format!(
+        "idle ebufn_2 against a plain capacitor\n{models}\n{}\n.temp 25\nvpower vpwr 0 1.8\n\
+         vin a 0 pwl(0 {from} 100p {from} {:e} {to})\nvidle idle 0 {}\n\
+         x1 a 0 0 0 vpwr vpwr net {EBUFN}\nx2 idle vpwr 0 0 vpwr vpwr net {EBUFN}\ncnet net 0 {external:e}\n\
+         x3 a 0 0 0 vpwr vpwr plain {EBUFN}\ncplain plain 0 {:e}\n\
+         .control\ntran 0.2p 2.5n\n\
+         meas tran dnet trig v(a) val=0.9 {edge}=1 targ v(net) val=0.9 {edge}=1\n\
+         meas tran dplain trig v(a) val=0.9 {edge}=1 targ v(plain) val=0.9 {edge}=1\n.endc\n.end\n",
+        &netlist[start..end],
+        100e-12 + ramp,
+        if idle_a { 1.8 } else { 0.0 },
+        external + extra
+    );
+    let stdout = jostle::spice::run::ngspice(&deck, folder).unwrap();
+    let found = jostle::spice::run::measures(&stdout, "d").unwrap();
+    (found["dnet"], found["dplain"])
+}
+
+#[test]
+fn idle_pin_figure_gives_the_idle_delay_on_a_plain_deck() {
+    let bench = ebufn_bench("idle-load", 0.0);
+    let root = run_root("idle-load-plain");
+    let cases = char::idle_load(&bench, &[0.0], &bench.run_root).unwrap().remove(0);
+    let figure = char::measure::idle_figure(&cases).unwrap();
+    println!("{}", char::idle_report(EBUFN, "Z", 0.0, figure, (f64::NAN, f64::NAN), &cases));
+    assert_eq!(cases.len(), 8);
+
+    // the mean delay error of the one figure over the four cases, at each external capacitor
+    for external in char::measure::IDLE_EXTERNALS {
+        let mut errors = Vec::new();
+        for rise in [true, false] {
+            for idle_a in [true, false] {
+                let folder = root.join(format!("{}-{rise}-{idle_a}", external * 1e15));
+                let (idle, plain) = plain_delays(rise, idle_a, external, figure, &folder);
+                let equivalent = cases.iter().find(|case| case.rise == rise && case.high == idle_a && case.external == external).unwrap().capacitance;
+                println!(
+                    "{:.0} fF, {} with idle A={}: idle pin {:.3} ps, plain {:.3} fF {:.3} ps, equivalent {:.3} fF",
+                    external * 1e15,
+                    if rise { "rise" } else { "fall" },
+                    u8::from(idle_a),
+                    idle * 1e12,
+                    (external + figure) * 1e15,
+                    plain * 1e12,
+                    equivalent * 1e15
+                );
+                errors.push(plain - idle);
+            }
+        }
+        let mean = errors.iter().sum::<f64>() / errors.len() as f64;
+        println!("{:.0} fF: mean delay of the figure less that of the idle pin {:.3} ps", external * 1e15, mean * 1e12);
+        assert!(mean.abs() < 1e-12, "{:.3} ps at {:.0} fF", mean * 1e12, external * 1e15);
+    }
+}
+
 /// The committed tables of Z at one point, bilinear in slew and load.
 fn table_at(millivolts: u32, kind: TimingType, related: &str, point: &Point) -> Edges {
     let library = tables::read_library(std::path::Path::new(&format!("lib/jostle_tt_dv{millivolts}mV.lib"))).unwrap();

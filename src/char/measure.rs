@@ -18,6 +18,7 @@ pub const DOMINO_CLOCK_TEMPLATE: &str = include_str!("../../templates/domino_clo
 pub const DOMINO_INPUT_TEMPLATE: &str = include_str!("../../templates/domino_input.sp");
 pub const ENABLE_TEMPLATE: &str = include_str!("../../templates/three_state_enable.sp");
 pub const DISABLE_TEMPLATE: &str = include_str!("../../templates/three_state_disable.sp");
+pub const IDLE_TEMPLATE: &str = include_str!("../../templates/idle_load.sp");
 
 /// Points of one deck; small enough to spread a cell over the workers.
 pub const CHUNK: usize = 48;
@@ -63,6 +64,68 @@ pub const DISABLE_SETTLED: f64 = 0.02;
 
 /// Largest step of a disable bench, which has no load to set it (s).
 pub const DISABLE_STEP: f64 = 0.5e-12;
+
+/// External capacitors of the idle-load decks (F). They lie near either end
+/// of the load index, where the idle pin's share of the delay differs most.
+pub const IDLE_EXTERNALS: [f64; 2] = [7e-15, 50e-15];
+
+/// Capacitors added to the external one on the reference drivers of an
+/// idle-load deck: this many, this far apart from 0 (F).
+pub const IDLE_SWEEP: usize = 17;
+pub const IDLE_SWEEP_STEP: f64 = 0.5e-15;
+
+/// Input slew of the idle-load decks, the time each edge is given after its
+/// ramp, and the largest step (s).
+pub const IDLE_SLEW: f64 = 0.05e-9;
+pub const IDLE_WINDOW: f64 = 2e-9;
+pub const IDLE_STEP: f64 = 0.5e-12;
+
+/// One delay-equivalent capacitance of an idle three-state pin.
+#[derive(Clone, Copy, Debug, PartialEq, serde::Serialize, serde::Deserialize)]
+pub struct IdleCase {
+    /// the driven net rises
+    pub rise: bool,
+    /// the idle cell's data inputs sit at the levels of a high output
+    pub high: bool,
+    /// capacitor beside the idle pin (F)
+    pub external: f64,
+    /// plain capacitor that gives the same delay (F)
+    pub capacitance: f64,
+}
+
+/// The one figure of an idle pin: the mean of its cases.
+pub fn idle_figure(cases: &[IdleCase]) -> Result<f64> {
+    if cases.is_empty() || cases.iter().any(|case| !case.capacitance.is_finite()) {
+        bail!("the idle pin has no whole set of delay-equivalent capacitances");
+    }
+    Ok(cases.iter().map(|case| case.capacitance).sum::<f64>() / cases.len() as f64)
+}
+
+/// The capacitance at which the delay reaches `target`, linear between the
+/// swept capacitors. A target outside the sweep, or delays that do not rise
+/// with the capacitance, are an error.
+pub fn equal_delay(capacitors: &[f64], delays: &[f64], target: f64) -> Result<f64> {
+    if capacitors.len() != delays.len() || capacitors.len() < 2 {
+        bail!("{} capacitors against {} delays", capacitors.len(), delays.len());
+    }
+    if delays.windows(2).any(|pair| pair[1] <= pair[0]) || capacitors.windows(2).any(|pair| pair[1] <= pair[0]) {
+        bail!("the swept delays do not rise with the capacitance");
+    }
+    let last = delays.len() - 1;
+    if !(delays[0]..=delays[last]).contains(&target) {
+        bail!(
+            "the delay {:.3} ps lies outside the swept {:.3} to {:.3} ps ({:.2} to {:.2} fF)",
+            target * 1e12,
+            delays[0] * 1e12,
+            delays[last] * 1e12,
+            capacitors[0] * 1e15,
+            capacitors[last] * 1e15
+        );
+    }
+    let j = delays.windows(2).position(|pair| target <= pair[1]).unwrap_or(last - 1);
+    let share = (target - delays[j]) / (delays[j + 1] - delays[j]);
+    Ok(capacitors[j] + share * (capacitors[j + 1] - capacitors[j]))
+}
 
 /// A three-state output as its benches see it.
 #[derive(Clone, Debug, PartialEq)]
@@ -722,6 +785,132 @@ impl Bench {
         self.charge_deck(pin, None, sides, &Drive::PROBE, slew, shifts, label)
     }
 
+    /// An idle-load deck at one shift: an enabled copy of the cell drives a
+    /// net that holds `external` and the output of a disabled copy, whose data
+    /// inputs sit at the levels of a high output when `high`. Enabled copies
+    /// beside it drive `external` plus each swept capacitor, from the same
+    /// inputs. The output rises, then falls, each from the operating point.
+    pub fn idle_load_deck(&self, high: bool, external: f64, shift: f64) -> Result<Job> {
+        let three = self.three_state.as_ref().with_context(|| format!("{} has no three-state output", self.cell))?;
+        let h = &self.header;
+        let vdd = self.corner.vdd;
+        let ramp = IDLE_SLEW * ramp_per_slew(h)?;
+        let level = |high: bool| if high { vdd } else { 0.0 };
+
+        // ramp the data inputs that differ between the output levels
+        let mut drive = Vec::new();
+        let mut moving = Vec::new();
+        for (name, &up) in &three.high {
+            let down = *three.low.get(name).with_context(|| format!("{}: {name} has no level for the low output", self.cell))?;
+            if up == down {
+                drive.push(format!("vdata_{name} jd_{name} 0 {}", level(up)));
+                continue;
+            }
+            let (low, span) = (level(down), level(up) - level(down));
+            let at = |share: f64| format!("{{{low}+(1-jup)*{span}+{share}*(2*jup-1)*{span}}}");
+            let corners: Vec<String> = [0.0, 0.25, 0.5, 0.75, 1.0].iter().map(|&share| format!("{{tfirst+{share}*ramp}} {}", at(share))).collect();
+            drive.push(format!("vdata_{name} jd_{name} 0 pwl(0 {} {})", at(0.0), corners.join(" ")));
+            moving.push((name.clone(), up));
+        }
+        let Some((trigger, trigger_up)) = moving.first().cloned() else {
+            bail!("{}: no data input differs between the output levels", self.cell);
+        };
+        let idle_levels = if high { &three.high } else { &three.low };
+        let idle: Vec<String> = idle_levels.iter().map(|(name, &up)| format!("vidle_{name} ji_{name} 0 {}", level(up))).collect();
+
+        // wire the enabled copies and the idle one
+        let ports = |net: &str, enabled: bool| -> Result<String> {
+            let nodes: Result<Vec<String>> = self
+                .ports
+                .iter()
+                .map(|port| {
+                    let node = self.node(port);
+                    if node == "vpwr" || node == "vgnd" {
+                        Ok(node)
+                    } else if *port == three.pin {
+                        Ok(net.to_string())
+                    } else if *port == three.enable {
+                        Ok(if enabled { "jon" } else { "joff" }.to_string())
+                    } else if three.high.contains_key(port) {
+                        Ok(format!("{}_{port}", if enabled { "jd" } else { "ji" }))
+                    } else {
+                        bail!("{}: port {port} is neither a supply, the output, the enable nor a data input", self.cell)
+                    }
+                })
+                .collect();
+            Ok(nodes?.join(" "))
+        };
+        let mut values = self.common(&three.enable, &three.pin, &BTreeMap::new());
+        let mut references = Vec::new();
+        for j in 0..IDLE_SWEEP {
+            references.push(format!("xref{j} {} {} {}", ports(&format!("jref{j}"), true)?, self.cell, values["shifts"]));
+            references.push(format!("cref{j} jref{j} 0 {:e}", external + j as f64 * IDLE_SWEEP_STEP));
+        }
+
+        // measure every net's delay and end level, rise then fall
+        let first = 0.1e-9;
+        let stop = first + ramp + IDLE_WINDOW;
+        let mut lines = Vec::new();
+        for (up, number) in [(true, 1), (false, 2)] {
+            let input_rises = up == trigger_up;
+            let input = if input_rises { h.input_threshold_rise } else { h.input_threshold_fall } * vdd;
+            let output = if up { h.output_threshold_rise } else { h.output_threshold_fall } * vdd;
+            let (edge, out) = (if input_rises { "rise" } else { "fall" }, if up { "rise" } else { "fall" });
+            lines.push(format!("alterparam jup={}
+reset
+tran {:e} {stop:e}", u8::from(up), IDLE_STEP * self.step_scale));
+            let nets = std::iter::once(("idle".to_string(), "jnet".to_string())).chain((0..IDLE_SWEEP).map(|j| (format!("r{j}"), format!("jref{j}"))));
+            for (name, net) in nets {
+                lines.push(format!(
+                    "meas tran jq_d{number}_{name} trig v(jd_{trigger}) val={input:.4} {edge}=1 targ v({net}) val={output:.4} {out}=1\n\
+                     meas tran jq_e{number}_{name} find v({net}) at={:e}",
+                    stop - 1e-12
+                ));
+            }
+        }
+
+        values.remove("sides");
+        values.remove("ports");
+        values.insert("ramp", format!("{ramp:e}"));
+        values.insert("shift", format!("{shift}"));
+        values.insert("drive", drive.join("\n"));
+        values.insert("on", format!("{}", level(!three.off_high)));
+        values.insert("off", format!("{}", level(three.off_high)));
+        values.insert("idle", idle.join("\n"));
+        values.insert("driver_ports", ports("jnet", true)?);
+        values.insert("idle_ports", ports("jnet", false)?);
+        values.insert("external", format!("{external:e}"));
+        values.insert("references", references.join("\n"));
+        values.insert("points", lines.join("\n"));
+        let label = format!("{} {} idle load, data for a {} output, {:.1} fF beside it, {:.1} mV", self.cell, three.pin, if high { "high" } else { "low" }, external * 1e15, shift * 1e3);
+        Ok(Job { text: deck::fill(IDLE_TEMPLATE, &values)?, points: 2, label })
+    }
+
+    /// Read an idle-load deck: the rise case, then the fall case. Every net
+    /// must end within SETTLED of its rail, and the idle net's delay must
+    /// fall inside the delays of the sweep.
+    pub fn idle_load_results(&self, stdout: &str, high: bool, external: f64) -> Result<Vec<IdleCase>> {
+        let found = run::measures(stdout, "jq")?;
+        let vdd = self.corner.vdd;
+        let get = |name: &str| found.get(&format!("jq_{name}")).copied().with_context(|| format!("measurement jq_{name} missing from the ngspice output"));
+        let capacitors: Vec<f64> = (0..IDLE_SWEEP).map(|j| j as f64 * IDLE_SWEEP_STEP).collect();
+        let mut cases = Vec::new();
+        for (rise, number) in [(true, 1), (false, 2)] {
+            let rail = if rise { vdd } else { 0.0 };
+            let mut delays = Vec::new();
+            for name in std::iter::once("idle".to_string()).chain((0..IDLE_SWEEP).map(|j| format!("r{j}"))) {
+                let end = get(&format!("e{number}_{name}"))?;
+                if (end - rail).abs() > SETTLED * vdd {
+                    bail!("net {name} ends at {end:.4} V on the {} edge, short of its rail", if rise { "rising" } else { "falling" });
+                }
+                delays.push(get(&format!("d{number}_{name}"))?);
+            }
+            let capacitance = equal_delay(&capacitors, &delays[1..], delays[0]).with_context(|| format!("no plain capacitor matches the idle pin on the {} edge", if rise { "rising" } else { "falling" }))?;
+            cases.push(IdleCase { rise, high, external, capacitance });
+        }
+        Ok(cases)
+    }
+
     #[allow(clippy::too_many_arguments)]
     fn charge_deck(&self, related: &str, load: Option<(&str, f64)>, sides: &BTreeMap<String, bool>, drive: &Drive, slew: f64, shifts: &[f64], label: String) -> Result<Job> {
         let h = &self.header;
@@ -1137,6 +1326,74 @@ mod tests {
         assert!(bench().pincap_results("jc0_qr = -3.6e-15\n", 1).is_err());
         let caps = bench().pincap_results("jc0_qr = -3.6e-15\njc0_qf = 3.2e-15\n", 1).unwrap();
         assert!((caps[0].0 - 2.0e-15).abs() < 1e-20 && (caps[0].1 - 3.2e-15 / 1.8).abs() < 1e-20);
+    }
+
+    #[test]
+    fn the_idle_match_holds_just_inside_the_sweep_and_fails_just_past_it() {
+        let capacitors = [0.0, 1e-15, 2e-15];
+        let delays = [50e-12, 53e-12, 56e-12];
+        let at = |target: f64| equal_delay(&capacitors, &delays, target);
+        assert!((at(54.5e-12).unwrap() - 1.5e-15).abs() < 1e-24);
+        assert!((at(55.999e-12).unwrap() - 1.999667e-15).abs() < 1e-20);
+        assert!((at(50.001e-12).unwrap() - 0.000333e-15).abs() < 1e-20);
+        assert_eq!(at(56e-12).unwrap(), 2e-15);
+        assert_eq!(at(50e-12).unwrap(), 0.0);
+        for past in [56.001e-12, 49.999e-12] {
+            let error = format!("{:#}", at(past).unwrap_err());
+            println!("{error}");
+            assert!(error.contains("outside the swept"), "{error}");
+        }
+        assert!(equal_delay(&capacitors, &[50e-12, 56e-12, 53e-12], 51e-12).is_err());
+        assert!(equal_delay(&capacitors, &[50e-12, 53e-12], 51e-12).is_err());
+        assert!(equal_delay(&capacitors, &[f64::NAN, 53e-12, 56e-12], 54e-12).is_err());
+    }
+
+    #[test]
+    fn the_idle_figure_is_the_mean_of_its_cases_in_either_order() {
+        let case = |capacitance: f64| IdleCase { rise: true, high: true, external: 7e-15, capacitance };
+        let forward = idle_figure(&[case(1e-15), case(4e-15)]).unwrap();
+        let backward = idle_figure(&[case(4e-15), case(1e-15)]).unwrap();
+        println!("mean of 1 and 4 fF: {forward:e} F, the other way round {backward:e} F");
+        assert!((forward - 2.5e-15).abs() < 1e-27 && (backward - 2.5e-15).abs() < 1e-27);
+        assert!(idle_figure(&[]).is_err());
+        assert!(idle_figure(&[case(1e-15), case(f64::NAN)]).is_err());
+    }
+
+    /// An idle-load deck's output: idle net delays for rise and fall, each
+    /// swept net 3 ps per step slower than the one before from `first`.
+    fn idle_output(idle: (f64, f64), first: f64) -> String {
+        let mut text = String::from("Circuit: idle\n");
+        for (number, rail, delay) in [(1, 1.8, idle.0), (2, 0.0, idle.1)] {
+            text += &format!("jq_d{number}_idle = {delay:e} targ= 1e-10 trig= 8e-11\njq_e{number}_idle = {rail}\n");
+            for j in 0..IDLE_SWEEP {
+                text += &format!("jq_d{number}_r{j} = {:e}\njq_e{number}_r{j} = {rail}\n", first + j as f64 * 3e-12);
+            }
+        }
+        text
+    }
+
+    #[test]
+    fn idle_results_read_rise_then_fall_and_fail_on_a_missing_or_garbled_measure() {
+        let mut bench = bench();
+        bench.corner.vdd = 1.8;
+        let cases = bench.idle_load_results(&idle_output((56e-12, 51.5e-12), 50e-12), true, 7e-15).unwrap();
+        println!("{cases:?}");
+        assert!(cases[0].rise && !cases[1].rise && cases.iter().all(|case| case.high && case.external == 7e-15));
+        assert!((cases[0].capacitance - 1e-15).abs() < 1e-24 && (cases[1].capacitance - 0.25e-15).abs() < 1e-24);
+
+        let text = idle_output((56e-12, 51.5e-12), 50e-12);
+        for broken in [
+            text.replace("jq_d2_r3 = ", "jq_d2_r3x = "),
+            text.replace("jq_e1_idle = 1.8", ""),
+            text.replace("jq_d1_idle = 5.6e-11", "jq_d1_idle = failed"),
+            text.replace("jq_e2_r16 = 0", "jq_e2_r16 = 0.0181"),
+            idle_output((49e-12, 51.5e-12), 50e-12),
+            idle_output((56e-12, 99e-12), 50e-12),
+        ] {
+            let error = format!("{:#}", bench.idle_load_results(&broken, true, 7e-15).unwrap_err());
+            println!("{error}");
+        }
+        assert!(bench.idle_load_results(&text.replace("jq_e2_r16 = 0", "jq_e2_r16 = 0.0179"), true, 7e-15).is_ok());
     }
 
     /// A domino deck's output: the output before, after evaluation and after

@@ -238,6 +238,10 @@ pub struct CellResult {
     /// capacitance, with the driver off, stands beside the inputs'
     #[serde(default, skip_serializing_if = "Vec::is_empty")]
     pub three_state: Vec<(String, String)>,
+    /// delay-equivalent capacitance of each three-state output with its
+    /// driver off, every case at each shift; their mean is the written one
+    #[serde(default, skip_serializing_if = "BTreeMap::is_empty")]
+    pub idle_load: BTreeMap<String, Vec<Vec<measure::IdleCase>>>,
     /// Eq. 3 and 4 fitted to every table of every group
     #[serde(default, skip_serializing_if = "Option::is_none")]
     pub fit: Option<fit::CellFit>,
@@ -790,15 +794,23 @@ pub fn characterise(source: &cell::Cell, corner: &Corner, options: &Options) -> 
             }
             let found = measure::run_all(&jobs, &bench.model_key, &run_root, &format!("{cell} {pin} capacitance"), |_, stdout| bench.pincap_results(stdout, shifts.len()))?;
             let larger: Vec<(f64, f64)> = found[0].iter().zip(&found[1]).map(|(a, b)| (a.0.max(b.0), a.1.max(b.1))).collect();
-            three.own = shifts.iter().zip(&larger).map(|(&shift, &pair)| (shift, measure::ThreeState::one_figure(pair))).collect();
-            eprintln!("{cell} {pin}: {:.4} fF with the driver off, fresh", three.own[0].1 * 1e15);
+
+            // weigh Z by delay, with the charge figures beside it
             bench.three_state = Some(three.clone());
-            Some((three, larger))
+            let cases = idle_load(&bench, &shifts, &run_root)?;
+            three.own = Vec::new();
+            for ((&shift, charge), cases) in shifts.iter().zip(&larger).zip(&cases) {
+                let figure = measure::idle_figure(cases)?;
+                eprintln!("{}", idle_report(cell, pin, shift, figure, *charge, cases));
+                three.own.push((shift, figure));
+            }
+            bench.three_state = Some(three.clone());
+            Some((three, larger, cases))
         }
         more => bail!("{cell} has {} three-state outputs, and char benches one", more.len()),
     };
     let own_loads: Vec<f64> = match &three_state {
-        Some((three, _)) => loads.iter().map(|load| load + three.own[0].1).collect(),
+        Some((three, ..)) => loads.iter().map(|load| load + three.own[0].1).collect(),
         None => loads.clone(),
     };
 
@@ -813,7 +825,7 @@ pub fn characterise(source: &cell::Cell, corner: &Corner, options: &Options) -> 
             scans.push((pin.clone(), scan));
             continue;
         }
-        let three = three_state.as_ref().map(|(three, _)| three).filter(|three| &three.pin == pin);
+        let three = three_state.as_ref().map(|(three, ..)| three).filter(|three| &three.pin == pin);
         for input in &inputs {
             if let Some(three) = three.filter(|three| &three.enable == input) {
                 for kind in [ArcKind::ThreeStateEnable, ArcKind::ThreeStateDisable] {
@@ -947,7 +959,7 @@ pub fn characterise(source: &cell::Cell, corner: &Corner, options: &Options) -> 
         let arc = work.iter().find(|arc| &arc.related == input && !arc.kind.held_by_source()).with_context(|| format!("{cell} input {input} has no arc"))?;
         // an enable pin switches the output it drives high
         let sides = match (&three_state, arc.kind) {
-            (Some((three, _)), ArcKind::ThreeStateEnable) => three.high.clone(),
+            (Some((three, ..)), ArcKind::ThreeStateEnable) => three.high.clone(),
             _ => arc.states[0].levels.clone(),
         };
         cap_jobs.push(bench.pincap_deck(input, &arc.pin, &sides, &arc.drives[0], PINCAP_SLEW, loads[0], &shifts)?);
@@ -955,8 +967,10 @@ pub fn characterise(source: &cell::Cell, corner: &Corner, options: &Options) -> 
     }
     let outputs = measure::run_all(&cap_jobs, &bench.model_key, &run_root, &format!("{cell} capacitance"), |_, stdout| bench.pincap_results(stdout, shifts.len()))?;
     let mut capacitance: BTreeMap<String, Vec<(f64, f64)>> = cap_pins.into_iter().zip(outputs).collect();
-    if let Some((three, larger)) = &three_state {
+    let mut idle = BTreeMap::new();
+    if let Some((three, larger, cases)) = &three_state {
         capacitance.insert(three.pin.clone(), larger.clone());
+        idle.insert(three.pin.clone(), cases.clone());
     }
 
     let mut arcs = Vec::new();
@@ -1025,6 +1039,7 @@ pub fn characterise(source: &cell::Cell, corner: &Corner, options: &Options) -> 
         outputs: facts.outputs.clone(),
         capacitance,
         arcs,
+        idle_load: idle,
         netlist: netlist_key(&source.subckt),
         precharge: source.precharge.as_ref().map(|precharge| precharge.clock.clone()),
         three_state: facts.three_state.clone(),
@@ -1040,6 +1055,46 @@ pub fn characterise(source: &cell::Cell, corner: &Corner, options: &Options) -> 
     let path = result_path(&options.char_dir, &corner.name, cell);
     crate::output::write(&path, &serde_json::to_string_pretty(&result)?)?;
     Ok(result)
+}
+
+/// Delay-equivalent cases of the bench's three-state output with its driver
+/// off, at each shift: both edges, both data levels of the idle cell and
+/// every external capacitor of IDLE_EXTERNALS.
+pub fn idle_load(bench: &Bench, shifts: &[f64], run_root: &Path) -> Result<Vec<Vec<measure::IdleCase>>> {
+    let three = bench.three_state.as_ref().with_context(|| format!("{} has no three-state output", bench.cell))?;
+    let mut jobs = Vec::new();
+    let mut owners = Vec::new();
+    for (k, &shift) in shifts.iter().enumerate() {
+        for high in [true, false] {
+            for external in measure::IDLE_EXTERNALS {
+                jobs.push(bench.idle_load_deck(high, external, shift)?);
+                owners.push((k, high, external));
+            }
+        }
+    }
+    let found = measure::run_all(&jobs, &bench.model_key, run_root, &format!("{} {} idle load", bench.cell, three.pin), |index, stdout| {
+        let (_, high, external) = owners[index];
+        bench.idle_load_results(stdout, high, external).with_context(|| jobs[index].label.clone())
+    })?;
+    let mut cases = vec![Vec::new(); shifts.len()];
+    for ((k, ..), pair) in owners.into_iter().zip(found) {
+        cases[k].extend(pair);
+    }
+    Ok(cases)
+}
+
+/// One line of an idle pin's figure at a shift, with its cases and the
+/// charge figures beside it.
+pub fn idle_report(cell: &str, pin: &str, shift: f64, figure: f64, charge: (f64, f64), cases: &[measure::IdleCase]) -> String {
+    let mut text = format!("{cell} {pin} at {:.0} mV: {:.4} fF delay-equivalent with the driver off (charge {:.4} fF rise, {:.4} fF fall);", shift * 1e3, figure * 1e15, charge.0 * 1e15, charge.1 * 1e15);
+    for rise in [true, false] {
+        for high in [true, false] {
+            let values: Vec<String> = cases.iter().filter(|case| case.rise == rise && case.high == high).map(|case| format!("{:.3}", case.capacitance * 1e15)).collect();
+            text += &format!(" {} with the data of a {} output {} fF,", if rise { "rise" } else { "fall" }, if high { "high" } else { "low" }, values.join(" / "));
+        }
+    }
+    text.pop();
+    text
 }
 
 /// The benches of a three-state output: its one enable pin, the level of
@@ -1309,6 +1364,18 @@ impl CellResult {
                 bail!("{cell}: three-state pin {pin} is not an output");
             }
         }
+        for pin in &three_state {
+            let cases = self.idle_load.get(*pin).with_context(|| format!("{cell}: three-state pin {pin} has no delay-equivalent capacitance; characterise the cell again"))?;
+            if cases.len() != count {
+                bail!("{cell}: pin {pin} has delay-equivalent capacitances at {} shifts, not {count}", cases.len());
+            }
+            for at in cases {
+                let whole = at.len() == 4 * measure::IDLE_EXTERNALS.len() && at.iter().all(|case| case.capacitance.is_finite() && case.capacitance >= 0.0);
+                if !whole {
+                    bail!("{cell}: pin {pin} does not have every delay-equivalent case at every shift");
+                }
+            }
+        }
         for input in self.inputs.iter().chain(three_state.iter().copied()) {
             match self.capacitance.get(input) {
                 Some(values) if values.len() == count && values.iter().all(|(rise, fall)| rise.is_finite() && fall.is_finite()) => {}
@@ -1426,8 +1493,8 @@ impl CellResult {
             let condition = self.three_state.iter().find(|(name, _)| name == pin).map(|(_, condition)| condition.clone());
             let own = match &condition {
                 Some(_) => {
-                    let pair = self.capacitance.get(pin).and_then(|c| c.get(k)).copied().with_context(|| format!("{} pin {pin} has no capacitance", self.cell))?;
-                    Some(measure::ThreeState::one_figure(pair))
+                    let cases = self.idle_load.get(pin).and_then(|c| c.get(k)).with_context(|| format!("{} pin {pin} has no delay-equivalent capacitance", self.cell))?;
+                    Some(measure::idle_figure(cases)?)
                 }
                 None => None,
             };
@@ -1865,6 +1932,7 @@ mod tests {
             netlist: String::new(),
             precharge: None,
             three_state: Vec::new(),
+            idle_load: BTreeMap::new(),
             fit: None,
             stress: None,
         }
@@ -2001,6 +2069,11 @@ mod tests {
         result.three_state = vec![("Z".into(), "(TE_B)".into())];
         result.capacitance.insert("TE_B".into(), vec![(2e-15, 2e-15); 4]);
         result.capacitance.insert("Z".into(), vec![(3e-15, 2e-15); 4]);
+        let cases: Vec<measure::IdleCase> = [(true, true, 1.0e-15), (true, false, 3.0e-15), (false, true, 4.0e-15), (false, false, 1.2e-15)]
+            .iter()
+            .flat_map(|&(rise, high, capacitance)| measure::IDLE_EXTERNALS.map(|external| measure::IdleCase { rise, high, external, capacitance }))
+            .collect();
+        result.idle_load.insert("Z".into(), vec![cases; 4]);
         let mut plain = result.arcs.remove(0);
         plain.pin = "Z".into();
         plain.sense = Sense::PositiveUnate;
@@ -2023,7 +2096,9 @@ mod tests {
         let view = result.view(0.05).unwrap();
         let z = view.pins.iter().find(|pin| pin.name == "Z").unwrap();
         assert_eq!(z.three_state.as_deref(), Some("(TE_B)"));
-        assert_eq!((z.rise_capacitance, z.fall_capacitance), (Some(2.5e-15), Some(2.5e-15)));
+        println!("Z written as {:?} F, the charge figure being 2.5 fF", z.rise_capacitance);
+        assert_eq!(z.rise_capacitance, z.fall_capacitance);
+        assert!((z.rise_capacitance.unwrap() - 2.3e-15).abs() < 1e-21);
         let types: Vec<(String, TimingType, Sense)> = view.arcs.iter().map(|arc| (arc.related_pin.clone(), arc.timing_type, arc.sense)).collect();
         assert_eq!(
             types,
@@ -2045,7 +2120,25 @@ mod tests {
         plain.three_state.clear();
         let mut stranger = three_state_result();
         stranger.three_state = vec![("TE_B".into(), "(TE_B)".into())];
-        for (result, words) in [(no_capacitance, "pin Z has no capacitance"), (short, "does not match"), (plain, "not three-state"), (stranger, "is not an output")] {
+        let mut no_idle = three_state_result();
+        no_idle.idle_load.clear();
+        let mut short_idle = three_state_result();
+        short_idle.idle_load.get_mut("Z").unwrap()[2].pop();
+        let mut garbled_idle = three_state_result();
+        garbled_idle.idle_load.get_mut("Z").unwrap()[1][0].capacitance = f64::NAN;
+        let mut few_shifts = three_state_result();
+        few_shifts.idle_load.get_mut("Z").unwrap().pop();
+        let cases = [
+            (no_capacitance, "pin Z has no capacitance"),
+            (short, "does not match"),
+            (plain, "not three-state"),
+            (stranger, "is not an output"),
+            (no_idle, "no delay-equivalent capacitance"),
+            (short_idle, "every delay-equivalent case"),
+            (garbled_idle, "every delay-equivalent case"),
+            (few_shifts, "at 3 shifts, not 4"),
+        ];
+        for (result, words) in cases {
             let error = format!("{:#}", result.check().unwrap_err());
             println!("{error}");
             assert!(error.contains(words), "{error}");
