@@ -157,9 +157,12 @@ sky130_fd_sc_hd__ebufn_2 drives Z from A while TE_B is low, and Z is off while T
    * - Figure
      - Testbench
      - Tables
-   * - Z capacitance with the driver off
-     - ``templates/pincap.sp`` drives Z itself with TE_B high, once with A low and once with A high. Rise and fall each take the larger of the two states, and the pin gets one ``capacitance``, their mean
+   * - Z capacitance with the driver off, by delay (``templates/idle_load.sp``)
+     - An enabled copy of the cell drives a net that holds an idle copy's Z and an external capacitor, beside enabled copies on plain capacitors (see below)
      - ``capacitance`` of Z
+   * - Z capacitance with the driver off, by charge (``templates/pincap.sp``)
+     - Z is driven itself with TE_B high, once with A low and once with A high. Rise and fall each take the larger of the two states
+     - none, printed beside the written figure and kept in the result
    * - enable (``templates/three_state_enable.sp``)
      - Z is held at the rail it leaves through a switch of 1 ohm, which opens 20 ps before TE_B starts to fall. Each point runs twice, A high (Z rises from ground) and A low (Z falls from VDD). Delay and slew are measured as for any arc
      - cell_rise (Z to 1) and cell_fall (Z to 0), with their slews
@@ -167,11 +170,54 @@ sky130_fd_sc_hd__ebufn_2 drives Z from A while TE_B is low, and Z is off while T
      - Z is held by a source at 90% of VDD with A high, and at 10% with A low. The current into that source is read as TE_B starts to rise. The disable time runs from TE_B at 50% until that current has fallen to 10% of its enabled value
      - cell_rise (0 to Z, A low) and cell_fall (1 to Z, A high), with slews of zero
 
-OpenSTA adds the capacitance of every pin on a net to the load, the driving Z pin's own included, and looks that sum up in the table. The tables of Z are therefore indexed by the whole net: a table load L is simulated with L less Z's capacitance at that shift on the output. The index starts from the kit's loads plus Z's fresh capacitance, 3.535 fF to 128.472 fF. The disable bench holds Z by a source, so its tables do not depend on load, and pruning leaves them two load lines.
+The written capacitance of Z is the plain capacitor that slows an enabled ebufn_2 as much as an idle one does. In ``templates/idle_load.sp`` an enabled copy (A ramped with a 50 ps slew, TE_B low) drives a net that holds the Z of an idle copy (TE_B high, A held low or high) and an external capacitor of 7 fF or 50 fF, near either end of the load index. Seventeen enabled copies beside it, driven by the same A, carry the same external capacitor plus 0 to 8 fF in steps of 0.5 fF. Every copy runs at the same shift, and each edge starts from the operating point. The capacitance where the swept 50% delays reach the idle net's delay is interpolated linearly, and that is one case. The figure is the mean of the eight cases, over both edges, both levels of A and both external capacitors. A delay outside the sweep, a missing or unreadable measure, or a net that is not within 1% of VDD of its rail 2 ns after the ramp is an error for the cell.
+
+An idle Z with A high holds an inner node that charges late, so it loads a rising net by about 1.1 fF. With A low the same holds for a falling net. The charge figure counts that node at every edge and comes out near 3 fF, which made the tables of Z and the delays of a net with an idle ebufn_2 too slow by up to 11%. The slew sees other figures again, so the delay sets the one figure. The charge figures are still measured, printed beside it and checked against the small-signal average below. The run ``jostle lib --corner tt --dvth 0 --cells sky130_fd_sc_hd__ebufn_2 --jobs 3`` at commit 62f1392 printed these figures (fF), each case at 7 fF and 50 fF. It took 287 s on three workers:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Shift
+     - Written capacitance
+     - Rise, A high
+     - Rise, A low
+     - Fall, A high
+     - Fall, A low
+     - Charge, rise and fall
+   * - 0 mV
+     - 2.4086
+     - 1.092, 1.127
+     - 3.264, 3.490
+     - 3.818, 4.264
+     - 1.057, 1.158
+     - 3.1751, 2.8945
+   * - 20 mV
+     - 2.3954
+     - 1.084, 1.113
+     - 3.270, 3.491
+     - 3.777, 4.214
+     - 1.057, 1.158
+     - 3.1402, 2.8591
+   * - 50 mV
+     - 2.3750
+     - 1.072, 1.096
+     - 3.278, 3.494
+     - 3.714, 4.134
+     - 1.056, 1.157
+     - 3.0879, 2.8059
+   * - 80 mV
+     - 2.3541
+     - 1.062, 1.081
+     - 3.286, 3.496
+     - 3.646, 4.050
+     - 1.056, 1.155
+     - 3.0355, 2.7527
+
+OpenSTA adds the capacitance of every pin on a net to the load, the driving Z pin's own included, and looks that sum up in the table. The tables of Z are therefore indexed by the whole net: a table load L is simulated with L less Z's capacitance at that shift on the output. The index starts from the kit's loads plus Z's fresh capacitance, 2.909 fF to 127.846 fF. The disable bench holds Z by a source, so its tables do not depend on load, and pruning leaves them two load lines.
 
 The driver makes no edge when it turns off, so the disable group's slew tables hold zero, as the kit's do. OpenSTA warns on a disable group without slew tables, and it takes the 1 to Z slew as a fall at Z when it keeps the worst slew of a net. Any figure above zero there would slow every path that leaves the net (row T2 of the design review). The enable and disable benches each check their own start. An enable output that does not sit within 1% of VDD of the rail it leaves when TE_B moves is an error, and so is a disable current of the wrong sign, which would mean a swapped bench. A current still above 2% of its enabled value at the end of the window runs again with the window doubled. The disable window is the ramp plus 0.4 ns and its largest step 0.5 ps, since no load sets it.
 
-``tests/three_state.rs`` checks each figure once against a second source, in the run of ``cargo test --release --test three_state`` at commit cef81c7:
+``tests/three_state.rs`` checks each figure once against a second source, in the run of ``cargo test --release --test three_state`` at commit cef81c7 (the last two rows at commit 62f1392):
 
 .. list-table::
    :header-rows: 1
@@ -188,6 +234,12 @@ The driver makes no edge when it turns off, so the disable group's slew tables h
    * - Z capacitance with TE_B high and A high
      - rise 3.1751 fF, fall 2.8945 fF
      - small-signal average, 3.0984 fF
+   * - delay of an enabled ebufn_2 on 7 fF plus the written 2.4086 fF, less its delay with an idle ebufn_2 on 7 fF, mean of the four cases of edge and A
+     - 0.957 ps
+     - plain deck of the kit netlist, which must agree within 1 ps
+   * - the same on 50 fF
+     - -0.012 ps
+     - plain deck of the kit netlist, which must agree within 1 ps
 
 The same file halves the step of both benches at 0.01 ns and 3.535 fF with 80 mV, and at 1.5 ns and 128.47 fF fresh. No delay or slew moves by 0.1 ps, and the largest move was 0.045 ps, an enable fall at 1.5 ns.
 
