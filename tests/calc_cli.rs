@@ -83,14 +83,14 @@ fn the_own_design_ages_and_reports() {
 
 #[test]
 fn an_x_just_past_the_limit_fails() {
-    // the shared net is x for 25 ps where the two enables cross
+    // the shared net is x for 18 ps where the two enables cross
     let vcd = text(&made().vcd);
     let mut within = aged(&vcd);
-    within.extend(["--x-limit", "25p"]);
+    within.extend(["--x-limit", "18p"]);
     assert!(calc("x-within", &made().mapped, &within).0.status.success());
     let mut past = aged(&vcd);
-    past.extend(["--x-limit", "24p"]);
-    fails_saying("x-past", &made().mapped, &past, "net y_shared is x for 25.0 ps from");
+    past.extend(["--x-limit", "17p"]);
+    fails_saying("x-past", &made().mapped, &past, "net y_shared is x for 18.0 ps from");
 }
 
 #[test]

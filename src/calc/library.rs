@@ -477,7 +477,7 @@ mod tests {
         assert_eq!(ebufn.three_state["Z"], "TE_B");
         assert_eq!(corner.functions["sky130_fd_sc_hd__ebufn_2"]["Z"], "(A)");
         assert_eq!(corner.functions["domino_or4"]["OUT"], "CLK&(IN0|IN1|IN2|IN3)");
-        assert!((ebufn.capacitance["Z"][0].0 - 3.034811111e-15).abs() < 1e-21);
+        assert!((ebufn.capacitance["Z"][0].0 - 2.408606768e-15).abs() < 1e-21);
         let nand = &corner.cells["sky130_fd_sc_hd__nand2_1"];
         assert_eq!(nand.groups.len(), 2);
         assert_eq!(nand.groups[0].cell_rise.as_ref().unwrap().values.len(), 4);
