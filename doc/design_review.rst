@@ -549,7 +549,7 @@ Findings 21 to 25 were raised by one reviewer against the plan's calc section be
      - Two ebufn_2 on one net with the enable toggled every 2 ns. The shared net is z from 2037 to 2091 ps and the NAND2 it drives is x from 2082 to 2151 ps, and any x or z on a relevant net was an error, so calc stopped on every three-state bus in use.
      - high
      - z keeps the last driven value, x no longer than ``--x-limit`` (1 ns) keeps the value from before, and both are listed in the instance report. A longer x stays an error.
-     - ``z_keeps_the_last_driven_value_and_is_counted`` and ``x_up_to_the_limit_keeps_the_value_from_before`` in ``src/calc/activity.rs``, and ``an_x_just_past_the_limit_fails`` in ``tests/calc_cli.rs``, where the own design's shared net is x for 25 ps at each enable change and calc passes with ``--x-limit 25p`` and stops with ``24p``.
+     - ``z_keeps_the_last_driven_value_and_is_counted`` and ``x_up_to_the_limit_keeps_the_value_from_before`` in ``src/calc/activity.rs``, and ``an_x_just_past_the_limit_fails`` in ``tests/calc_cli.rs``, where the own design's shared net is x for 18 ps at each enable change and calc passes with ``--x-limit 18p`` and stops with ``17p``.
    * - 22
      - No check fails when calc applies no ageing. c17 aged at 59 to 69 mV is 4 to 6% slower than fresh, so halving every shift (-3.1%) or taking gate-high time as stress (+0.3%) still passes a 10% path check, and the OpenSTA comparison uses ``--shift``.
      - high

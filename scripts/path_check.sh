@@ -9,10 +9,13 @@ fi
 outdir=$1
 calcdir=$2
 jostle=${JOSTLE:-target/release/jostle}
+pending=${PENDING:-signoff/pending}
 years=3
 failed=0
 checked=0
+listed=0
 summary=()
+ran=()
 
 fail() {
     echo "path FAIL $*"
@@ -21,6 +24,7 @@ fail() {
 
 # Check the tools and calc's designs first
 command -v ngspice >/dev/null || { echo "path FAIL: ngspice is not found"; exit 1; }
+[ -f "$pending" ] || { echo "path FAIL: $pending is missing"; exit 1; }
 [ -x "$jostle" ] || { echo "path FAIL: $jostle is not built"; exit 1; }
 for file in c17.v c17.vcd calc_own.v calc_own.vcd; do
     [ -f "$calcdir/$file" ] || { echo "path FAIL: $calcdir/$file is missing; run scripts/calc_check.sh $calcdir first"; exit 1; }
@@ -53,10 +57,24 @@ check() {
     local line
     line="$name  fresh $(figure 'path delay fresh' error "$report")%  aged $(figure 'path delay aged' error "$report")%  ageing $(figure 'ageing per arc' difference "$report") ps"
     summary+=("$line")
+    ran+=("$name")
+    local row
+    row=$(awk -v key="path:ageing:$name" '$1 == key' "$pending")
     if [ $status -eq 0 ] && grep -q '^Result: PASS' "$report"; then
-        echo "path PASS $name"
+        if [ -n "$row" ]; then
+            fail "$name passes, so its row in $pending must go: $row"
+        else
+            echo "path PASS $name"
+        fi
     elif [ $status -ne 0 ] && grep -q '^Result: FAIL' "$report"; then
-        fail "$name: $(grep '^FAIL' "$report" | sed 's/ (bound.*//' | paste -sd ';' -)"
+        # A listed ageing miss is a known case and is kept in; a path delay
+        # outside 10% is an accuracy miss and is never excused
+        if [ -n "$row" ] && ! grep -q '^FAIL path delay' "$report"; then
+            echo "path MISS $name, listed in $pending: $(grep '^FAIL' "$report" | sed 's/ (bound.*//' | paste -sd ';' -)"
+            listed=$((listed + 1))
+        else
+            fail "$name: $(grep '^FAIL' "$report" | sed 's/ (bound.*//' | paste -sd ';' -)"
+        fi
     else
         fail "$name: jostle exited $status with a report that does not say so (log $log)"
         return
@@ -91,6 +109,12 @@ for output in y_shared y_load; do
     done
 done
 
+# Every listed path must be one that ran
+while read -r key _; do
+    name=${key#path:ageing:}
+    printf '%s\n' "${ran[@]}" | grep -qxF "$name" || fail "$pending lists $key, which is no path of this stage"
+done < <(awk '$1 ~ /^path:/ { print $1 }' "$pending")
+
 echo
 echo "path: calc against ngspice (path delay error fresh and aged, largest per-arc ageing difference)"
 printf '  %s\n' "${summary[@]}"
@@ -98,4 +122,4 @@ if [ $failed -ne 0 ]; then
     echo "path: $failed of $checked paths failed"
     exit 1
 fi
-echo "path: all $checked paths agree with ngspice within 10% and every arc's ageing within 1 ps (of the band over the idle driver's A where it is varied)"
+echo "path: all $checked paths agree with ngspice within 10%, and every arc's ageing within 1 ps (of the band over the idle driver's A where it is varied) except on the $listed listed in $pending"

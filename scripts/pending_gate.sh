@@ -46,6 +46,14 @@ awk '
         accuracy = 0
         if (field[1] == "accuracy" || field[2] == "reference") {
             accuracy = 1
+        } else if (field[1] == "path") {
+            # Only the per-arc ageing of a timed path may be a listed case; its delay is an accuracy gate
+            if (field[2] != "ageing" || item == "" || item ~ /[*?]/) {
+                printf "pending FAIL: line %d is a path row that does not name the ageing of one path: %s\n", NR, key
+                bad++
+                next
+            }
+            paths++
         } else if (field[1] == "fit") {
             if (item == "" || item ~ /[*?]/ || item !~ /\/(cell_rise|cell_fall|rise_transition|fall_transition)$/) {
                 printf "pending FAIL: line %d is a fit row that does not name one group and one table: %s\n", NR, key
@@ -74,6 +82,6 @@ awk '
     }
     END {
         if (bad) exit 1
-        printf "pending: %d rows, %d of them tool rows and %d fitted tables left out, no accuracy check among them\n", rows, tools, models
+        printf "pending: %d rows, %d of them tool rows, %d fitted tables left out and %d path ageing cases, no accuracy check among them\n", rows, tools, models, paths
     }
 ' "$pending"

@@ -413,6 +413,14 @@ expect fail "a fit row without a table" \
     gate 'fit:tt:sky130_fd_sc_hd__buf_1/A-X  the slews miss by 6 percent'
 expect fail "a bare fit row" \
     gate 'fit:tt  the fit misses by 6 percent'
+expect pass "the ageing of one timed path" \
+    gate 'path:ageing:calc_own_y_sum_rise  calc ages one arc 2.02 ps more than ngspice'
+expect fail "the delay of a timed path" \
+    gate 'path:delay:calc_own_y_sum_rise  calc is 11 percent slow'
+expect fail "the ageing of every path" \
+    gate 'path:ageing:*  calc ages arcs more than ngspice'
+expect fail "a bare path row" \
+    gate 'path:ageing  calc ages arcs more than ngspice'
 expect pass "a reason of three words" \
     gate 'plan:polynomial  not written yet'
 expect fail "a reason of two words" \

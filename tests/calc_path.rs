@@ -142,7 +142,14 @@ fn a_missed_gate_exits_1_with_the_figures_written() {
 /// Run scripts/path_check.sh on designs that only declare their outputs,
 /// with a stand-in jostle that answers every path as `behaviour` says.
 fn check_script(name: &str, behaviour: &str, jostle: Option<&Path>) -> Output {
+    check_script_listing(name, behaviour, jostle, "# no rows\n")
+}
+
+/// As `check_script`, with a pending list that holds `rows`.
+fn check_script_listing(name: &str, behaviour: &str, jostle: Option<&Path>, rows: &str) -> Output {
     let folder = folder(&format!("script-{name}"));
+    let pending = folder.join("pending");
+    std::fs::write(&pending, rows).unwrap();
     let calc = folder.join("calc");
     std::fs::create_dir_all(&calc).unwrap();
     for (top, outputs) in [("c17", "N22"), ("calc_own", "y_shared")] {
@@ -158,6 +165,7 @@ fn check_script(name: &str, behaviour: &str, jostle: Option<&Path>) -> Output {
          case $STAND_IN in\n\
          pass) gates PASS PASS PASS +0.400 PASS ;;\n\
          miss) gates PASS PASS FAIL +1.100 FAIL; exit 1 ;;\n\
+         slow) gates FAIL PASS PASS +0.400 FAIL; exit 1 ;;\n\
          broken) echo 'jostle: path cannot be sensitised' >&2; exit 1 ;;\n\
          false) gates PASS PASS PASS +0.400 PASS; exit 1 ;;\n\
          esac\n",
@@ -169,6 +177,7 @@ fn check_script(name: &str, behaviour: &str, jostle: Option<&Path>) -> Output {
         .arg(&calc)
         .env("JOSTLE", jostle.unwrap_or(&stand_in))
         .env("STAND_IN", behaviour)
+        .env("PENDING", &pending)
         .output()
         .unwrap();
     println!("path_check.sh with {behaviour}: exit {:?}", output.status.code());
@@ -191,6 +200,33 @@ fn the_path_stage_passes_only_when_every_path_passes() {
     script_says(&check_script("broken", "broken", None), 1, "path FAIL c17_N22_rise: no figures (jostle: path cannot be sensitised)");
     script_says(&check_script("false", "false", None), 1, "with a report that does not say so");
     script_says(&check_script("nowhere", "pass", Some(Path::new("/nonexistent/jostle"))), 1, "is not built");
+}
+
+#[test]
+fn a_listed_ageing_miss_is_kept_and_a_listed_delay_miss_is_not() {
+    let every: String = ["c17_N22_rise", "c17_N22_fall", "calc_own_y_shared_rise", "calc_own_y_shared_fall", "calc_own_y_shared_rise_through_shared", "calc_own_y_shared_fall_through_shared", "calc_own_y_load_rise_through_shared", "calc_own_y_load_fall_through_shared"]
+        .iter()
+        .map(|name| format!("path:ageing:{name}  calc ages one arc 1.1 ps more than ngspice\n"))
+        .collect();
+    let output = check_script_listing("listed", "miss", None, &every);
+    script_says(&output, 0, "path MISS c17_N22_rise, listed in");
+    script_says(&output, 0, "except on the 8 listed in");
+
+    // one path not listed still fails
+    let output = check_script_listing("one-unlisted", "miss", None, &every.replacen("path:ageing:c17_N22_rise ", "# c17_N22_rise ", 1));
+    script_says(&output, 1, "path FAIL c17_N22_rise: FAIL ageing per arc");
+
+    // a path delay miss is never excused
+    script_says(&check_script_listing("slow", "slow", None, &every), 1, "path FAIL c17_N22_rise: FAIL path delay fresh");
+
+    // a listed path that passes, or a row naming no path, fails
+    script_says(&check_script_listing("stale", "pass", None, "path:ageing:c17_N22_rise  calc ages one arc 1.1 ps more\n"), 1, "c17_N22_rise passes, so its row in");
+    script_says(&check_script_listing("unknown", "pass", None, "path:ageing:c17_N99_rise  calc ages one arc 1.1 ps more\n"), 1, "which is no path of this stage");
+
+    // a missing pending list fails
+    let folder = folder("script-no-pending");
+    let output = Command::new("scripts/path_check.sh").arg(folder.join("out")).arg(folder.join("calc")).env("PENDING", folder.join("absent")).output().unwrap();
+    script_says(&output, 1, "absent is missing");
 }
 
 #[test]
