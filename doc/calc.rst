@@ -167,7 +167,7 @@ The calc stage also reads the SDF of each aged design back. ``sta/calc_sdf.tcl``
    * - arc delays (``report_edges``), input pin arrivals and output arrivals (``report_checks``)
      - equal to calc's within 0.5 ps, with no figure on one side only
 
-Slews are not compared, because OpenSTA still takes them from the one library that it read. In the run at commit 907d347 every arc delay and arrival agreed within 0.0005 ps (52 figures of c17, 148 of the own design). The worst arrivals were:
+Slews are not compared, because OpenSTA still takes them from the one library that it read. In the run at commit 9c03254 every arc delay and arrival agreed within 0.0006 ps (52 figures of c17, 148 of the own design). The worst arrivals were:
 
 .. list-table::
    :header-rows: 1
@@ -186,16 +186,16 @@ Slews are not compared, because OpenSTA still takes them from the one library th
      - 173.2550 ps
    * - calc_own
      - y_domino rise, fall
-     - 144.6748 ps, 146.0836 ps
-     - 144.6750 ps, 146.0840 ps
+     - 144.7083 ps, 146.0836 ps
+     - 144.7080 ps, 146.0840 ps
    * - calc_own
      - y_mux rise, fall
      - 300.7976 ps, 135.6538 ps
      - 300.7980 ps, 135.6540 ps
    * - calc_own
      - y_shared rise, fall
-     - 214.6489 ps, 163.0721 ps
-     - 214.6490 ps, 163.0720 ps
+     - 209.6312 ps, 161.4694 ps
+     - 209.6310 ps, 161.4690 ps
    * - calc_own
      - y_sum rise, fall
      - 446.5128 ps, 412.6362 ps
@@ -330,144 +330,115 @@ Gates
 
 The second gate is the one that fails when calc applies no ageing, or the wrong ageing, because a path within 10% cannot tell an aged calc from a fresh one.
 
-With ``--vary`` the path delay must hold 10% at every level. calc's figures cannot depend on a level that only changes a load, while ngspice's do, so each arc's ageing must then lie within 1 ps of the band that ngspice's ageing spans over the levels. Where nothing is varied the band is ngspice's one value, and the gate is the plain 1 ps. On the own design's shared net the idle driver's A moves the ageing of u_first's A rise to Z rise from 11.29 ps (A high) to 13.87 ps (A low) in the run at commit 1c3a800, 2.58 ps apart, so no static figure could hold 1 ps of both. The report gives, arc by arc, calc fresh and aged, ngspice fresh and aged, the ageing of each and their difference, then the path totals and each gate with PASS or FAIL. A missed gate makes the command exit with status 1 after the report is written.
+With ``--vary`` the path delay must hold 10% at every level. calc's figures cannot depend on a level that only changes a load, while ngspice's do, so each arc's ageing must then lie within 1 ps of the band that ngspice's ageing spans over the levels. Where nothing is varied the band is ngspice's one value, and the gate is the plain 1 ps. On the own design's shared net the idle driver's A moves the ageing of u_first's A rise to Z rise from 11.29 ps (A high) to 13.87 ps (A low) in the run at commit 9c03254, 2.58 ps apart, so no static figure could hold 1 ps of both. The report gives, arc by arc, calc fresh and aged, ngspice fresh and aged, the ageing of each and their difference, then the path totals and each gate with PASS or FAIL. A missed gate makes the command exit with status 1 after the report is written.
 
 Results
 ~~~~~~~
 
-The path stage of ``make check`` runs ``scripts/path_check.sh build/path build/calc`` on the designs that the calc stage mapped and simulated. It times every output and edge of c17 and of the own design, aged three years by their testbenches, and the paths through the net ``shared`` with the idle driver's A at each level (``--set a=0`` puts it high, ``--set a=1`` low). The stage prints every report and fails when any path misses a gate or any run fails. In the run at commit 6885395 it took 34 s:
+The path stage of ``make check`` runs ``scripts/path_check.sh build/path build/calc`` on the designs that the calc stage mapped and simulated. It times every output and edge of c17 and of the own design, aged three years by their testbenches. The outputs behind the net ``shared`` (y_shared and y_load) run with ``--vary a``, because ``a`` drives the idle driver's A through an inverter and moves only the net's load, and the worst paths through ``shared`` to those outputs run once more with ``--through shared``. The stage prints every report and fails when a path misses 10% or an arc misses its ageing bound, unless that path's ageing is listed in ``signoff/pending`` as ``path:ageing:NAME``. A listed path is still run and printed, a listed path that passes fails the stage so that the list cannot go stale, and a path delay outside 10% is never excused. In the run at commit 9c03254 the stage took 42 s on two cores, and the checked paths gave the figures below (in ps and %; the ageing column is calc's ageing less ngspice's at the arc where it differs most, or less the nearest end of ngspice's band where A is varied):
 
 .. list-table::
    :header-rows: 1
 
-   * - Design and output
-     - calc fresh and aged
-     - ngspice fresh and aged
-     - Path error fresh and aged
+   * - Path
+     - calc fresh, aged
+     - ngspice fresh, aged
+     - Path error fresh, aged
      - Largest ageing difference
    * - c17 N22 rise
-     - 180.97, 191.99 ps
-     - 180.62, 192.01 ps
-     - +0.19%, -0.01%
-     - -0.670 ps
+     - 180.97, 191.99
+     - 180.62, 192.01
+     - +0.19, -0.01
+     - -0.67 (``_9_`` A fall to Y rise)
    * - c17 N22 fall
-     - 166.88, 173.25 ps
-     - 166.86, 172.40 ps
-     - +0.01%, +0.50%
-     - +0.826 ps
+     - 166.88, 173.25
+     - 166.86, 172.40
+     - +0.01, +0.50
+     - +0.83 (``_9_`` A rise to Y fall)
    * - c17 N23 rise
-     - 180.97, 191.99 ps
-     - 180.64, 192.03 ps
-     - +0.18%, -0.02%
-     - -0.670 ps
+     - 180.97, 191.99
+     - 180.64, 192.03
+     - +0.18, -0.02
+     - -0.67 (``_7_`` A fall to Y rise)
    * - c17 N23 fall
-     - 166.88, 173.25 ps
-     - 166.90, 172.43 ps
-     - -0.01%, +0.48%
-     - +0.828 ps
-   * - calc_own y_mux rise
-     - 271.65, 300.80 ps
-     - 275.02, 303.18 ps
-     - -1.22%, -0.79%
-     - +0.986 ps
-   * - calc_own y_mux fall
-     - 133.63, 135.65 ps
-     - 126.18, 128.36 ps
-     - +5.90%, +5.68%
-     - -0.154 ps
-   * - calc_own y_sum rise
-     - 410.01, 446.51 ps
-     - 401.56, 435.86 ps
-     - +2.10%, +2.45%
-     - +2.016 ps (miss)
-   * - calc_own y_sum fall
-     - 380.29, 412.64 ps
-     - 381.71, 412.29 ps
-     - -0.37%, +0.08%
-     - +0.986 ps
-   * - calc_own y_carry rise
-     - 258.23, 272.60 ps
-     - 257.53, 272.59 ps
-     - +0.27%, +0.00%
-     - -0.442 ps
-   * - calc_own y_carry fall
-     - 352.02, 382.84 ps
-     - 357.39, 387.08 ps
-     - -1.50%, -1.10%
-     - +0.588 ps
-   * - calc_own y_all rise
-     - 76.16, 83.63 ps
-     - 76.12, 83.22 ps
-     - +0.05%, +0.50%
-     - +0.378 ps
-   * - calc_own y_all fall
-     - 69.78, 69.55 ps
-     - 70.21, 70.00 ps
-     - -0.61%, -0.64%
-     - -0.020 ps
-   * - calc_own y_shared rise
-     - 197.90, 214.65 ps
-     - 178.12, 193.04 ps
-     - +11.10%, +11.19% (miss)
-     - +1.495 ps (miss)
-   * - calc_own y_shared fall
-     - 157.43, 163.07 ps
-     - 160.12, 165.52 ps
-     - -1.68%, -1.48%
-     - +0.312 ps
-   * - calc_own y_load rise
-     - 237.73, 250.84 ps
-     - 243.38, 255.85 ps
-     - -2.32%, -1.96%
-     - +0.419 ps
-   * - calc_own y_load fall
-     - 273.99, 292.98 ps
-     - 257.60, 273.27 ps
-     - +6.37%, +7.21%
-     - +1.515 ps (miss)
-   * - calc_own y_domino rise
-     - 136.21, 144.67 ps
-     - 135.82, 143.70 ps
-     - +0.29%, +0.68%
-     - +0.301 ps
-   * - calc_own y_domino fall
-     - 137.51, 146.08 ps
-     - 138.21, 146.73 ps
-     - -0.51%, -0.44%
-     - +0.054 ps
+     - 166.88, 173.25
+     - 166.90, 172.43
+     - -0.01, +0.48
+     - +0.83 (``_7_`` A rise to Y fall)
+   * - own y_mux rise
+     - 271.65, 300.80
+     - 275.02, 303.18
+     - -1.22, -0.79
+     - +0.99 (``_4_`` S rise to Y rise)
+   * - own y_mux fall
+     - 133.63, 135.65
+     - 126.18, 128.36
+     - +5.90, +5.68
+     - -0.15 (``_4_`` S fall to Y fall)
+   * - own y_sum rise
+     - 410.01, 446.51
+     - 401.56, 435.86
+     - +2.10, +2.45
+     - +2.02 (``_4_`` S rise to Y rise), listed
+   * - own y_sum fall
+     - 380.29, 412.64
+     - 381.71, 412.29
+     - -0.37, +0.08
+     - +0.99 (``_4_`` S rise to Y rise)
+   * - own y_carry rise
+     - 258.23, 272.60
+     - 257.53, 272.59
+     - +0.27, +0.00
+     - -0.44 (``_5_`` A2 fall to Y rise)
+   * - own y_carry fall
+     - 352.02, 382.84
+     - 357.39, 387.08
+     - -1.50, -1.10
+     - +0.59 (``_5_`` A2 rise to Y fall)
+   * - own y_all rise
+     - 76.16, 83.63
+     - 76.12, 83.22
+     - +0.05, +0.50
+     - +0.38 (``_3_`` C fall to Y rise)
+   * - own y_all fall
+     - 69.78, 69.55
+     - 70.21, 70.00
+     - -0.61, -0.64
+     - -0.02 (``_3_`` C rise to Y fall)
+   * - own y_shared rise, idle A high / low
+     - 192.87, 209.63
+     - 178.12 / 195.80, 193.04 / 213.26
+     - +8.28 / -1.50, +8.59 / -1.70
+     - +0.33 (``_2_`` B fall to Y rise)
+   * - own y_shared fall, idle A high / low
+     - 155.65, 161.47
+     - 160.12 / 151.16, 165.52 / 156.92
+     - -2.79 / +2.97, -2.44 / +2.90
+     - +0.13 (u_first A fall to Z fall)
+   * - own y_load rise, idle A high / low
+     - 235.01, 248.36
+     - 243.38 / 239.93, 255.84 / 253.61
+     - -3.44 / -2.05, -2.93 / -2.07
+     - +0.11 (u_first A fall to Z fall)
+   * - own y_load fall, idle A high / low
+     - 267.52, 286.62
+     - 257.60 / 271.98, 273.27 / 291.56
+     - +3.85 / -1.64, +4.88 / -1.69
+     - +0.36 (``_2_`` B fall to Y rise)
+   * - own y_domino rise
+     - 136.25, 144.71
+     - 135.82, 143.70
+     - +0.32, +0.70
+     - +0.30 (u_domino IN2 rise to OUT rise)
+   * - own y_domino fall
+     - 137.51, 146.08
+     - 138.21, 146.73
+     - -0.51, -0.44
+     - +0.05 (u_domino CLK fall to OUT fall)
 
-The paths of the own design above take ``a`` low wherever it is free, which puts the idle driver's A high. The ebufn_2 arc on the paths through ``shared``, with the idle driver's A at each level:
+Every path holds 10%, fresh and aged, at both levels of the idle driver's A. The ebufn_2 stage alone (u_first A to Z) is +7.6% on the rise with the idle A high and -5.0% with it low, and -5.4% and +1.5% on the fall, now that Z's capacitance is taken by delay equivalence (see Three-state cells in the characterisation guide). With the charge figure of 3.035 fF before it, the rise with the idle A high was +11.4% and the path to y_shared +11.1%. ngspice ages that rise 11.29 ps with the idle A high and 13.87 ps with it low, and calc's 12.80 ps lies inside that band.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Arc and idle A
-     - calc fresh and aged
-     - ngspice fresh and aged
-     - Arc error fresh and aged
-     - Ageing difference
-   * - u_first A to Z rise, idle A high
-     - 151.15, 163.93 ps
-     - 135.74, 147.03 ps
-     - +11.4%, +11.5%
-     - +1.495 ps (miss)
-   * - u_first A to Z rise, idle A low
-     - 151.15, 163.93 ps
-     - 153.86, 167.73 ps
-     - -1.8%, -2.3%
-     - -1.086 ps (miss)
-   * - u_first A to Z fall, idle A high
-     - 126.51, 132.36 ps
-     - 131.74, 137.28 ps
-     - -4.0%, -3.6%
-     - +0.312 ps
-   * - u_first A to Z fall, idle A low
-     - 126.51, 132.36 ps
-     - 122.78, 128.68 ps
-     - +3.0%, +2.9%
-     - -0.05 ps
-
-The rise to y_shared with the idle A high misses the 10% gate, as review row T3 predicted from Z's one capacitance. The path on to y_load then ages 1.515 ps more in calc than in ngspice at ``_7_``, whose input is that slow rise. With the idle A low the path holds 10%, and the ebufn_2 arc ages 1.09 ps (to y_shared) and 1.18 ps (to y_load) less in calc than in ngspice. The miss on y_sum rise is at mux2i_1 ``_4_``, whose S to Y rise ages 29.14 ps in calc and 27.13 ps in ngspice. calc times the instance at its largest dVth (70.3 mV), while the circuit shifts its pMOS by 59.0 to 70.3 mV each.
+One path misses its ageing bound and is listed. On y_sum rise calc ages mux2i_1 ``_4_`` S rise to Y rise 29.14 ps against ngspice's 27.13 ps. calc looks every arc of an instance up at its largest dVth, here 70.35 mV on the pMOS gated by S, while the two pMOS that charge Y shift by 59.0 and 69.0 mV. The same arc on y_mux rise, y_sum fall and y_carry fall holds (+0.99, +0.99 and +0.53 ps), because ngspice ages it 28.16 to 28.61 ps there, where the gates it drives sit at other levels and the arc is 11 to 13 ps slower fresh. Design review row W1 gives the two per-pMOS rules that were measured against this case.
 
 Speed
 -----

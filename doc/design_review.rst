@@ -36,7 +36,7 @@ Before any design work the plan went through a design review that worked concret
      - ebufn_2 driving one nand3_1 pin. OpenSTA looks up 7.86 fF including Z's own 2.75 fF and reports about 131 ps, where the circuit gives 106 ps. Comparing report_checks on calc's SDF with calc only repeats calc's own values.
      - high
      - Z tables are indexed by the external capacitance plus Z's own, as the kit's are. calc adds the driver pin capacitance, and calc is compared with OpenSTA's own delay calculation without SDF on a design with a net driven by ebufn_2.
-     - Built for the tables: ``a_three_state_output_counts_its_own_capacitance_in_the_load`` in ``src/char/measure.rs``, ``off_state_capacitance_agrees_with_small_signal_average`` in ``tests/three_state.rs``, and the map stage of ``make check``, where ``scripts/three_state_check.sh`` requires OpenSTA's ``report_net`` of a net driven by two ebufn_2 to hold both Z pins' capacitance with every library. calc sums every pin on a net, a three-state driver's own Z pin included, and ``two_enable_buffers_share_a_net_with_both_z_pins_in_its_load`` in ``src/calc/delay.rs`` checks that load. The calc stage of ``make check`` compares calc with OpenSTA's own delay calculation, with no SDF, on the own design (``tests/cases/calc_own.v``), whose net is driven by two ebufn_2, at every shift.
+     - Built for the tables: ``a_three_state_output_counts_its_own_capacitance_in_the_load`` in ``src/char/measure.rs``, ``off_state_capacitance_agrees_with_small_signal_average`` in ``tests/three_state.rs``, and the map stage of ``make check``, where ``scripts/three_state_check.sh`` requires OpenSTA's ``report_net`` of a net driven by two ebufn_2 to hold both Z pins' capacitance with every library. calc sums every pin on a net, a three-state driver's own Z pin included, and ``two_enable_buffers_share_a_net_with_both_z_pins_in_its_load`` in ``src/calc/delay.rs`` checks that load. The calc stage of ``make check`` compares calc with OpenSTA's own delay calculation, with no SDF, on the own design (``tests/cases/calc_own.v``), whose net is driven by two ebufn_2, at every shift. The path stage times that net at transistor level with the idle driver's A at each level, and every path through it holds 10% fresh and aged (row T3).
    * - 6
      - Every sensitising side state of the domino CLK arcs. domino_or8 CLK rise and fall have 255 states each, which gives 518 tables and 356 core-minutes at one corner.
      - high
@@ -298,10 +298,10 @@ The cases below were found while ebufn_2 was characterised, T2 and T3 in part by
      - The disable group's slew tables hold zero, as the kit's do, because the driver makes no edge when it turns off. A zero never wins the worst-slew merge, and OpenSTA reads the tables without a warning.
      - ``opensta_and_yosys_read_it_at_every_kit_header`` in ``src/liberty/writer.rs`` (zero disable slews, no warning), ``disable_points_take_one_to_z_from_the_output_high`` in ``src/char/measure.rs``, and the liberty check of signoff at the four corners.
    * - T3
-     - Z's charge with the driver off depends on A, because one transistor of the output stack stays on and adds its inner node: 2.51 fF with A low, 3.18 fF rise and 2.89 fF fall with A high. A reviewer then timed one ebufn_2 driving a net that holds an idle ebufn_2 and an inv_1 (A at 10 ps slew). The idle pin slows the rise like 1.07 fF with its A high and 3.09 fF with its A low, and the fall like about 3.6 fF and 1.05 fF, because its inner node charges late and barely moves the 50% point. With the one figure of 3.035 fF that OpenSTA adds, the rise is 17.6 ps (21.6%) slow against the circuit with the idle A high, and the fall 2.2 ps fast.
+     - Z's charge with the driver off depends on A, because one transistor of the output stack stays on and adds its inner node: 2.51 fF with A low, 3.18 fF rise and 2.89 fF fall with A high. A reviewer then timed one ebufn_2 driving a net that holds an idle ebufn_2 and an inv_1 (A at 10 ps slew). The idle pin slows the rise like 1.07 fF with its A high and 3.09 fF with its A low, and the fall like about 3.6 fF and 1.05 fF, because its inner node charges late and barely moves the 50% point. With the one figure of 3.035 fF that OpenSTA adds, the rise is 17.6 ps (21.6%) slow against the circuit with the idle A high, and the fall 2.2 ps fast. The path stage then found the own design's path to y_shared 11.1% slow with the idle A high (the ebufn_2 stage +11.4%).
      - medium
-     - Partly. Rise and fall each take the larger of the two states, and the pin's ``capacitance`` is their mean, which is also the figure the tables subtract. No single figure per edge covers both states of the idle driver, and a load by delay equivalence would change the definition of pin capacitance in the plan, so it was not tried in this work. The miss stays on the timed path through such a net, which the transistor-level path check of calc (not built yet) will measure.
-     - ``off_state_capacitance_agrees_with_small_signal_average`` in ``tests/three_state.rs``, which compares both states with a small-signal average. The bus figures come from the reviewer's ngspice decks and are not part of ``make check``.
+     - Z's one capacitance is now the capacitor that gives an idle ebufn_2's 50% delay, as the mean over both edges, both levels of its A and external loads of 7 fF and 50 fF, at each shift (2.409 fF fresh, 2.354 fF at 80 mV), and the Z tables are indexed by the external load plus that figure. The ebufn_2 rise is now +7.6% with the idle A high and -5.0% with it low, the fall -5.4% and +1.5%, and the path to y_shared +8.3% and -1.5% (path stage at commit 9c03254). A reviewer measured that the slew sees the idle pin otherwise (3.40 fF with A high and 2.55 fF with A low on the rise), so no one figure serves delay and slew. Calc's ageing of the rise (12.80 ps) lies between ngspice's with the idle A high and low (11.29 and 13.87 ps), and the path stage holds such arcs to that band (row W2).
+     - ``idle_pin_figure_gives_the_idle_delay_on_a_plain_deck`` and ``off_state_capacitance_agrees_with_small_signal_average`` in ``tests/three_state.rs``, and the path stage, whose runs through ``shared`` vary the idle driver's A.
 
 Complex kit cells
 -----------------
@@ -554,7 +554,7 @@ Findings 21 to 25 were raised by one reviewer against the plan's calc section be
      - No check fails when calc applies no ageing. c17 aged at 59 to 69 mV is 4 to 6% slower than fresh, so halving every shift (-3.1%) or taking gate-high time as stress (+0.3%) still passes a 10% path check, and the OpenSTA comparison uses ``--shift``.
      - high
      - alpha and dVth of named pMOS are compared with hand values worked out from the testbench patterns. The path's aged minus fresh is compared arc by arc with the transistor-level aged and fresh runs within 1 ps.
-     - ``tests/calc_hand.rs``: the pMOS on c17's N7 (alpha 2/3), a pMOS on the NAND of N3 and N6 (alpha 1/4, where gate-high time would give 3/4) and the pMOS of mux2i_1 on its inverted select (alpha 1/4), each within 0.005 in alpha and 0.15 mV in dVth. Not built yet: the transistor-level path.
+     - ``tests/calc_hand.rs``: the pMOS on c17's N7 (alpha 2/3), a pMOS on the NAND of N3 and N6 (alpha 1/4, where gate-high time would give 3/4) and the pMOS of mux2i_1 on its inverted select (alpha 1/4), each within 0.005 in alpha and 0.15 mV in dVth. The path stage compares each arc's ageing on every timed path of c17 and the own design with aged and fresh ngspice runs of the whole design within 1 ps (``judge_fails_each_gate_on_its_own`` and ``the_ageing_bound_holds_just_inside_a_picosecond_and_not_past_it`` in ``src/calc/path/figures.rs``). c17 holds within 0.83 ps, and one path of the own design misses and is listed (row W1).
    * - 23
      - Ordinary nets fall below the index. inv_1 into one ebufn_2 A pin gives a fall slew of 8.66 ps under the 10 ps first index, and c17 outputs with no port load fall under 0.5 fF.
      - medium
@@ -570,3 +570,28 @@ Findings 21 to 25 were raised by one reviewer against the plan's calc section be
      - medium
      - The window starts when every relevant net is first 0 or 1, and calc prints that time. The changes of one timestamp are applied together.
      - ``a_window_before_every_net_settles_fails`` in ``tests/calc_cli.rs``, ``domino_node_follows_phase_and_history`` in ``src/calc/activity.rs`` (an input that falls with the clock is legal, one that falls while it is high stops calc), and the calc stage, where c17's window starts at 0.117 ns.
+
+Transistor-level path
+---------------------
+
+Rows W1 and W2 were found by the path stage. One reviewer read the rules tried for W1 and the band of W2 before they were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - calc looks every arc of an instance up at its largest dVth. On the own design's y_sum rise, mux2i_1 ``_4_`` S rise to Y rise ages 29.14 ps in calc and 27.13 ps in ngspice (+2.02 ps against the 1 ps bound), because the pMOS on S shift 70.35 mV while the two pMOS that charge Y shift 59.0 and 69.0 mV. With every pMOS of ``_4_`` at 70.35 mV ngspice ages the arc 29.34 ps, so the tables are right.
+     - medium
+     - None that holds. The mean dVth of the pMOS that conduct from VPWR to the rising node (64.0 mV) gave -1.05 ps, and a reviewer found that every pMOS on at the end would also count cut-off devices (o21ai_2 B1 fall, +1.81 ps at 20 fF). Sensitivities of each arc's delay to each pMOS, measured in ngspice at four index points, brought y_sum rise to -0.22 ps but left y_mux rise and y_sum fall at -1.25 ps and two o21ai_2 and mux2i_1 arcs on y_carry at -1.66 and -1.70 ps. ngspice ages the same mux2i_1 arc 27.13 to 28.61 ps on different paths, because the gates it drives sit at other levels (the arc is 264 to 277 ps fresh), and one pin capacitance cannot follow that. The largest dVth, which errs slow, is kept, and both rules stay on the branches ``arcshift`` and ``weights``.
+     - The path stage, where ``path:ageing:calc_own_y_sum_rise`` stands in ``signoff/pending`` with its figures. The same arc holds on y_mux rise, y_sum fall and y_carry fall (+0.99, +0.99 and +0.53 ps).
+   * - W2
+     - ngspice ages u_first A rise to Z rise 11.29 ps with the idle ebufn_2's A high and 13.87 ps with it low, 2.58 ps apart, while calc's figures cannot depend on that level. No static figure can hold 1 ps of both.
+     - medium
+     - ``jostle path --vary INPUT`` runs the path at each level of an input that only moves a load. The path delay must hold 10% at every level, and each arc's ageing must lie within 1 ps of the band of ngspice's over the levels, which is ngspice's one value where nothing is varied.
+     - ``ageing_is_held_to_the_band_of_the_levels_just_inside_and_just_past_it`` and ``the_path_must_hold_at_every_level`` in ``src/calc/path/figures.rs``, and the path stage's runs of y_shared and y_load with ``--vary a``.
