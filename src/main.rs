@@ -1,8 +1,8 @@
 // jostle command line
 
 use anyhow::{bail, Context, Result};
-use clap::{Parser, Subcommand};
-use jostle::{char, domino, judged, kit, liberty, nbti, output, spice};
+use clap::{Args, Parser, Subcommand};
+use jostle::{char, domino, judged, kit, liberty, output, spice};
 use std::path::{Path, PathBuf};
 
 #[derive(Parser)]
@@ -10,6 +10,52 @@ use std::path::{Path, PathBuf};
 struct Cli {
     #[command(subcommand)]
     command: Command,
+}
+
+/// How calc ages and loads a design, for calc and path alike
+#[derive(Args)]
+struct Timing {
+    /// Icarus VCD of the same netlist
+    #[arg(long, conflicts_with = "shift")]
+    activity: Option<PathBuf>,
+    /// lifetime in years
+    #[arg(long, conflicts_with_all = ["t", "shift"])]
+    years: Option<String>,
+    /// lifetime in seconds
+    #[arg(long, conflicts_with = "shift")]
+    t: Option<String>,
+    /// every instance at this shift in volts, with no activity
+    #[arg(long)]
+    shift: Option<String>,
+    /// VCD scope of the design (default: the one scope whose nets match the netlist's ports)
+    #[arg(long)]
+    scope: Option<String>,
+    /// longest x on a net that keeps its value from before (s, suffix f p n u m allowed)
+    #[arg(long, default_value = "1n")]
+    x_limit: String,
+    /// start of the activity window (default: when every relevant net is first 0 or 1)
+    #[arg(long)]
+    from: Option<String>,
+    /// folder of the libraries jostle_CORNER_dvNmV.lib and the stress file
+    #[arg(long, default_value = "lib")]
+    libs: PathBuf,
+    #[arg(long, default_value = "tt")]
+    corner: String,
+    /// capacitance of every output port (F, suffix allowed)
+    #[arg(long, default_value = "5f")]
+    port_load: String,
+    /// slew of every input port (s, suffix allowed)
+    #[arg(long, default_value = "20p")]
+    input_slew: String,
+}
+
+impl Timing {
+    /// The library folder, the corner, how the instances age and the port settings.
+    fn read(self) -> Result<(PathBuf, String, jostle::calc::Ageing, jostle::calc::delay::Settings)> {
+        let settings = jostle::calc::delay::Settings { port_load: jostle::calc::scaled("--port-load", &self.port_load)?, input_slew: jostle::calc::scaled("--input-slew", &self.input_slew)? };
+        let ageing = jostle::calc::ageing(self.shift, self.activity, self.years, self.t, self.scope, &self.x_limit, self.from)?;
+        Ok((self.libs, self.corner, ageing, settings))
+    }
 }
 
 #[derive(Subcommand)]
@@ -100,38 +146,8 @@ enum Command {
     Calc {
         /// Yosys-mapped structural Verilog netlist
         netlist: PathBuf,
-        /// Icarus VCD of the same netlist
-        #[arg(long, conflicts_with = "shift")]
-        activity: Option<PathBuf>,
-        /// lifetime in years
-        #[arg(long, conflicts_with_all = ["t", "shift"])]
-        years: Option<String>,
-        /// lifetime in seconds
-        #[arg(long, conflicts_with = "shift")]
-        t: Option<String>,
-        /// every instance at this shift in volts, with no activity
-        #[arg(long)]
-        shift: Option<String>,
-        /// VCD scope of the design (default: the one scope whose nets match the netlist's ports)
-        #[arg(long)]
-        scope: Option<String>,
-        /// longest x on a net that keeps its value from before (s, suffix f p n u m allowed)
-        #[arg(long, default_value = "1n")]
-        x_limit: String,
-        /// start of the activity window (default: when every relevant net is first 0 or 1)
-        #[arg(long)]
-        from: Option<String>,
-        /// folder of the libraries jostle_CORNER_dvNmV.lib and the stress file
-        #[arg(long, default_value = "lib")]
-        libs: PathBuf,
-        #[arg(long, default_value = "tt")]
-        corner: String,
-        /// capacitance of every output port (F, suffix allowed)
-        #[arg(long, default_value = "5f")]
-        port_load: String,
-        /// slew of every input port (s, suffix allowed)
-        #[arg(long, default_value = "20p")]
-        input_slew: String,
+        #[command(flatten)]
+        timing: Timing,
         /// SDF 3.0 to write, with every arc's delay at the instance shifts
         #[arg(long)]
         sdf: Option<PathBuf>,
@@ -164,38 +180,8 @@ enum Command {
         /// report to write
         #[arg(short, long)]
         output: PathBuf,
-        /// Icarus VCD of the same netlist
-        #[arg(long, conflicts_with = "shift")]
-        activity: Option<PathBuf>,
-        /// lifetime in years
-        #[arg(long, conflicts_with_all = ["t", "shift"])]
-        years: Option<String>,
-        /// lifetime in seconds
-        #[arg(long, conflicts_with = "shift")]
-        t: Option<String>,
-        /// every instance at this shift in volts, with no activity
-        #[arg(long)]
-        shift: Option<String>,
-        /// VCD scope of the design (default: the one scope whose nets match the netlist's ports)
-        #[arg(long)]
-        scope: Option<String>,
-        /// longest x on a net that keeps its value from before (s, suffix f p n u m allowed)
-        #[arg(long, default_value = "1n")]
-        x_limit: String,
-        /// start of the activity window (default: when every relevant net is first 0 or 1)
-        #[arg(long)]
-        from: Option<String>,
-        /// folder of the libraries jostle_CORNER_dvNmV.lib and the stress file
-        #[arg(long, default_value = "lib")]
-        libs: PathBuf,
-        #[arg(long, default_value = "tt")]
-        corner: String,
-        /// capacitance of every output port (F, suffix allowed)
-        #[arg(long, default_value = "5f")]
-        port_load: String,
-        /// slew of every input port (s, suffix allowed)
-        #[arg(long, default_value = "20p")]
-        input_slew: String,
+        #[command(flatten)]
+        timing: Timing,
     },
     /// Check that calc agrees with OpenSTA's delay calculation within 0.5 ps or 0.1%, or with OpenSTA's reading of calc's SDF within 0.5 ps
     StaCheck {
@@ -470,24 +456,8 @@ fn run(cli: Cli) -> Result<()> {
             }
             Ok(())
         }
-        Command::Calc { netlist, activity, years, t, shift, scope, x_limit, from, libs, corner, port_load, input_slew, sdf, reports, arcs } => {
-            let settings = jostle::calc::delay::Settings { port_load: jostle::calc::scaled("--port-load", &port_load)?, input_slew: jostle::calc::scaled("--input-slew", &input_slew)? };
-            let ageing = match (shift, activity) {
-                (Some(shift), _) => jostle::calc::Ageing::Fixed(nbti::number("--shift", &shift)?),
-                (None, Some(vcd)) => {
-                    let seconds = match (years, t) {
-                        (Some(years), None) => nbti::years_to_seconds(nbti::number("--years", &years)?)?,
-                        (None, Some(t)) => nbti::number("--t", &t)?,
-                        _ => bail!("give the lifetime with --years or --t"),
-                    };
-                    if seconds < 0.0 {
-                        bail!("the lifetime must not be negative");
-                    }
-                    let window = jostle::calc::activity::Window { x_limit: jostle::calc::scaled("--x-limit", &x_limit)?, from: from.map(|text| jostle::calc::scaled("--from", &text)).transpose()? };
-                    jostle::calc::Ageing::Activity { vcd, seconds, scope, window }
-                }
-                (None, None) => bail!("give --activity with --years or --t, or every instance one --shift"),
-            };
+        Command::Calc { netlist, timing, sdf, reports, arcs } => {
+            let (libs, corner, ageing, settings) = timing.read()?;
             let options = jostle::calc::Options { netlist, libs, corner, ageing, settings, reports, arcs, sdf };
             let outcome = jostle::calc::run(&options)?;
             print!("{}", outcome.path_report);
@@ -498,9 +468,8 @@ fn run(cli: Cli) -> Result<()> {
             }
             Ok(())
         }
-        Command::Path { netlist, to, edge, through, set, vary, output, activity, years, t, shift, scope, x_limit, from, libs, corner, port_load, input_slew } => {
-            let settings = jostle::calc::delay::Settings { port_load: jostle::calc::scaled("--port-load", &port_load)?, input_slew: jostle::calc::scaled("--input-slew", &input_slew)? };
-            let ageing = jostle::calc::path::ageing(shift, activity, years, t, scope, &x_limit, from)?;
+        Command::Path { netlist, to, edge, through, set, vary, output, timing } => {
+            let (libs, corner, ageing, settings) = timing.read()?;
             let command = std::iter::once("jostle".to_string()).chain(std::env::args().skip(1)).collect::<Vec<_>>().join(" ");
             let options = jostle::calc::path::Options { netlist, libs, corner, ageing, settings, to, rise: edge == "rise", through, set: jostle::calc::path::parse_set(&set)?, vary, report: output.clone(), command };
             let outcome = jostle::calc::path::run(options)?;

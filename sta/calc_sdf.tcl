@@ -1,25 +1,9 @@
 # Timing of a mapped design with calc's SDF, for calc to agree with
 
-# Take the inputs from the environment, as sta passes no script arguments
-foreach name {JOSTLE_LIBERTY JOSTLE_NETLIST JOSTLE_TOP JOSTLE_SDF JOSTLE_PORT_LOAD JOSTLE_INPUT_SLEW} {
-    if {![info exists ::env($name)]} {
-        error "$name is not set"
-    }
-}
-
-# Read, link and annotate
-read_liberty $::env(JOSTLE_LIBERTY)
-read_verilog $::env(JOSTLE_NETLIST)
-link_design $::env(JOSTLE_TOP)
-read_sdf $::env(JOSTLE_SDF)
-
-# Constrain the ports against a virtual clock, with no wire load
-create_clock -name virtual -period 100
-set_input_delay 0 -clock virtual [all_inputs]
-set_output_delay 0 -clock virtual [all_outputs]
-set_input_transition $::env(JOSTLE_INPUT_SLEW) [all_inputs]
-set_load $::env(JOSTLE_PORT_LOAD) [all_outputs]
-report_checks -digits 6 > /dev/null
+# Read, link, annotate and constrain
+set jostle_read_sdf 1
+set jostle_more {}
+source [file join [file dirname [info script]] calc_design.tcl]
 
 # Count the cell arcs that the SDF reached
 puts "jostle calc_sdf $::env(JOSTLE_SDF)"

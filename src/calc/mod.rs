@@ -65,6 +65,27 @@ pub fn scaled(option: &str, text: &str) -> Result<f64> {
     Ok(value * scale)
 }
 
+/// How the instances age: one shift for all, or the activity of a VCD over a lifetime.
+#[allow(clippy::too_many_arguments)]
+pub fn ageing(shift: Option<String>, activity: Option<PathBuf>, years: Option<String>, t: Option<String>, scope: Option<String>, x_limit: &str, from: Option<String>) -> Result<Ageing> {
+    match (shift, activity) {
+        (Some(shift), _) => Ok(Ageing::Fixed(nbti::number("--shift", &shift)?)),
+        (None, Some(vcd)) => {
+            let seconds = match (years, t) {
+                (Some(years), None) => nbti::years_to_seconds(nbti::number("--years", &years)?)?,
+                (None, Some(t)) => nbti::number("--t", &t)?,
+                _ => bail!("give the lifetime with --years or --t"),
+            };
+            if seconds < 0.0 {
+                bail!("the lifetime must not be negative");
+            }
+            let window = activity::Window { x_limit: scaled("--x-limit", x_limit)?, from: from.map(|text| scaled("--from", &text)).transpose()? };
+            Ok(Ageing::Activity { vcd, seconds, scope, window })
+        }
+        (None, None) => bail!("give --activity with --years or --t, or every instance one --shift"),
+    }
+}
+
 /// Paths of the instance and path reports of a design.
 pub fn report_paths(folder: &Path, module: &str) -> (PathBuf, PathBuf) {
     (folder.join(format!("{module}_instances.txt")), folder.join(format!("{module}_paths.txt")))

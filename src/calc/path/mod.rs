@@ -7,7 +7,7 @@ pub mod sense;
 use super::delay::{self, Design, Step, Timing};
 use super::{Ageing, Outcome as Calc};
 use crate::spice::{age, run};
-use crate::{char, kit, nbti, output};
+use crate::{char, kit, output};
 use anyhow::{anyhow, bail, Context, Result};
 use rayon::prelude::*;
 use std::collections::BTreeMap;
@@ -74,27 +74,6 @@ pub fn parse_set(words: &[String]) -> Result<BTreeMap<String, bool>> {
         }
     }
     Ok(set)
-}
-
-/// How the instances age: one shift for all, or the activity of a VCD over a lifetime.
-#[allow(clippy::too_many_arguments)]
-pub fn ageing(shift: Option<String>, activity: Option<PathBuf>, years: Option<String>, t: Option<String>, scope: Option<String>, x_limit: &str, from: Option<String>) -> Result<Ageing> {
-    match (shift, activity) {
-        (Some(shift), _) => Ok(Ageing::Fixed(nbti::number("--shift", &shift)?)),
-        (None, Some(vcd)) => {
-            let seconds = match (years, t) {
-                (Some(years), None) => nbti::years_to_seconds(nbti::number("--years", &years)?)?,
-                (None, Some(t)) => nbti::number("--t", &t)?,
-                _ => bail!("give the lifetime with --years or --t"),
-            };
-            if seconds < 0.0 {
-                bail!("the lifetime must not be negative");
-            }
-            let window = super::activity::Window { x_limit: super::scaled("--x-limit", x_limit)?, from: from.map(|text| super::scaled("--from", &text)).transpose()? };
-            Ok(Ageing::Activity { vcd, seconds, scope, window })
-        }
-        (None, None) => bail!("give --activity with --years or --t, or every instance one --shift"),
-    }
 }
 
 fn edge(rise: bool) -> &'static str {
