@@ -26,3 +26,17 @@ set_output_delay 0 -clock virtual [all_outputs]
 set_input_transition $::env(JOSTLE_INPUT_SLEW) [all_inputs]
 set_load $::env(JOSTLE_PORT_LOAD) [all_outputs]
 report_checks -digits 6 > /dev/null
+
+# Print the worst arrival at every output and edge, in name order
+proc jostle_outputs {} {
+    set names {}
+    foreach port [all_outputs] {
+        lappend names [get_full_name $port]
+    }
+    foreach port [lsort $names] {
+        foreach edge {rise fall} {
+            puts "output $port $edge"
+            report_checks -${edge}_to [get_ports $port] -format end -digits 6
+        }
+    }
+}

@@ -31,14 +31,5 @@ foreach instance [lsort $names] {
 }
 
 # Print the worst arrival at every output
-set names {}
-foreach port [all_outputs] {
-    lappend names [get_full_name $port]
-}
-foreach port [lsort $names] {
-    foreach edge {rise fall} {
-        puts "output $port $edge"
-        report_checks -${edge}_to [get_ports $port] -format end -digits 6
-    }
-}
+jostle_outputs
 puts "jostle calc_paths end"
