@@ -33,13 +33,8 @@ top=$(sed -nE 's/^[[:space:]]*module[[:space:]]+([A-Za-z_][A-Za-z0-9_$]*).*/\1/p
 [ -n "$top" ] || fail "the module name of $bench cannot be read"
 
 # Find a model for every cell type of the mapped netlist, as Yosys writes instances
-cells=$(awk '/^  [A-Za-z_][A-Za-z0-9_$]* [^;]* \($/ {print $1}' "$mapped" | sort -u)
-[ -n "$cells" ] || fail "the mapped netlist holds no cell instance"
-files=()
-for cell in $cells; do
-    [ -f "$models/$cell.v" ] || fail "no Verilog model $models/$cell.v for cell $cell"
-    files+=("$models/$cell.v")
-done
+source "$(dirname "${BASH_SOURCE[0]}")/cell_models.sh"
+cell_models "$mapped" "$models"
 echo "vcd: $top on $mapped with ${#files[@]} cell models from $models"
 
 # Compile with the specify delays

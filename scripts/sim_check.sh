@@ -25,13 +25,8 @@ rm -rf "$work"
 mkdir -p "$work"
 
 # Find a model for every cell type of the mapped netlist, as Yosys writes instances
-cells=$(awk '/^  [A-Za-z_][A-Za-z0-9_$]* [^;]* \($/ {print $1}' "$mapped" | sort -u)
-[ -n "$cells" ] || fail "the mapped netlist holds no cell instance"
-files=()
-for cell in $cells; do
-    [ -f "$models/$cell.v" ] || fail "no Verilog model $models/$cell.v for cell $cell"
-    files+=("$models/$cell.v")
-done
+source "$(dirname "${BASH_SOURCE[0]}")/cell_models.sh"
+cell_models "$mapped" "$models"
 
 # Rename the RTL module, so that it sits beside the mapped one
 renamed=$(grep -cE "^[[:space:]]*module[[:space:]]+$top([[:space:](;]|$)" "$rtl")
