@@ -59,7 +59,7 @@ A domino cell has no such table, because with the clock high and every input low
 
 With the clock low the node is high. With the clock high it stays high until an input is high and then stays low until the clock falls. The changes of one VCD timestamp are applied together, so an input may fall at the instant the clock falls, but an input that falls while the clock is high stops calc with the net and the time. At the start of the window a high clock with an input high counts as evaluated.
 
-The instance's shift is the largest dVth among its pMOS, which errs on the slow side. A shift above the largest characterised shift (80 mV) stops calc with the instance and the lifetime the libraries cover at its largest alpha. ``--years Y`` or ``--t SECONDS`` gives the lifetime. ``--shift V`` instead puts every instance at one shift and reads no VCD.
+The instance's shift is the largest dVth among its pMOS. That overstates the ageing of an arc whose own pMOS shift less, most in a domino cell that rarely discharges, where the keeper then shifts far more than the output inverter. Where the output inverter shifts more than the keeper, as with a clock that is high most of the time, the evaluation comes out slightly fast, because the table ages the keeper too and a weaker keeper speeds evaluation. A shift above the largest characterised shift (80 mV) stops calc with the instance and the lifetime the libraries cover at its largest alpha. ``--years Y`` or ``--t SECONDS`` gives the lifetime. ``--shift V`` instead puts every instance at one shift and reads no VCD.
 
 Reading the VCD
 ---------------

@@ -241,7 +241,7 @@ Probes of commit 61f3444 fed the commands bad inputs of every kind (command line
 Domino cells
 ------------
 
-S1 was found while ``jostle size`` was written, and D1 and D2 while domino_or4 was characterised.
+S1 was found while ``jostle size`` was written, D1 and D2 while domino_or4 was characterised, and D3 in a transient of both cells.
 
 .. list-table::
    :header-rows: 1
@@ -267,6 +267,11 @@ S1 was found while ``jostle size`` was written, and D1 and D2 while domino_or4 w
      - medium
      - The default group holds the largest delay and the largest slew of its states, each taken on its own, and insertion and pruning hold it to the same limits as every state.
      - ``the_slowest_state_is_held_where_the_states_cross`` and ``largest_delay_and_slew_are_kept_in_either_order`` in ``src/char/mod.rs``, ``largest_delay_and_slew_are_taken_edge_by_edge_in_either_order`` in ``src/char/unseen.rs``, and the unseen stage of ``make check``.
+   * - D3
+     - An input that falls while CLK is high leaves OUT at 1, where the Liberty function and the Verilog model give 0.
+     - medium
+     - None in the models. The README gives the input rule.
+     - calc stops on such a VCD (``domino_node_follows_phase_and_history``).
    * - P11
      - Two runs that share a missing run folder both make it in their write check, and the first to clean up removes it between the other's mkdir and its test file, so the other stops with "cannot write in .../run: No such file or directory". A clean-clone CI run at 34ba1c6 failed this way in ``two_runs_sharing_a_run_root_give_their_own_results``.
      - medium
@@ -588,7 +593,7 @@ Rows W1 and W2 were found by the path stage. One reviewer read the rules tried f
    * - W1
      - calc looks every arc of an instance up at its largest dVth. On the own design's y_sum rise, mux2i_1 ``_4_`` S rise to Y rise ages 29.14 ps in calc and 27.13 ps in ngspice (+2.02 ps against the 1 ps bound), because the pMOS on S shift 70.35 mV while the two pMOS that charge Y shift 59.0 and 69.0 mV. With every pMOS of ``_4_`` at 70.35 mV ngspice ages the arc 29.34 ps, so the tables are right.
      - medium
-     - None that holds. The mean dVth of the pMOS that conduct from VPWR to the rising node (64.0 mV) gave -1.05 ps, and a reviewer found that every pMOS on at the end would also count cut-off devices (o21ai_2 B1 fall, +1.81 ps at 20 fF). Sensitivities of each arc's delay to each pMOS, measured in ngspice at four index points, brought y_sum rise to -0.22 ps but left y_mux rise and y_sum fall at -1.25 ps and two o21ai_2 and mux2i_1 arcs on y_carry at -1.66 and -1.70 ps. ngspice ages the same mux2i_1 arc 27.13 to 28.61 ps on different paths, because the gates it drives sit at other levels (the arc is 264 to 277 ps fresh), and one pin capacitance cannot follow that. The largest dVth, which errs slow, is kept, and neither rule was merged.
+     - None that holds. The mean dVth of the pMOS that conduct from VPWR to the rising node (64.0 mV) gave -1.05 ps, and a reviewer found that every pMOS on at the end would also count cut-off devices (o21ai_2 B1 fall, +1.81 ps at 20 fF). Sensitivities of each arc's delay to each pMOS, measured in ngspice at four index points, brought y_sum rise to -0.22 ps but left y_mux rise and y_sum fall at -1.25 ps and two o21ai_2 and mux2i_1 arcs on y_carry at -1.66 and -1.70 ps. ngspice ages the same mux2i_1 arc 27.13 to 28.61 ps on different paths, because the gates it drives sit at other levels (the arc is 264 to 277 ps fresh), and one pin capacitance cannot follow that. The largest dVth is kept, and neither rule was merged.
      - The path stage, where ``path:ageing:calc_own_y_sum_rise`` stands in ``signoff/pending`` with its figures. The same arc holds on y_mux rise, y_sum fall and y_carry fall (+0.99, +0.99 and +0.53 ps).
    * - W2
      - ngspice ages u_first A rise to Z rise 11.29 ps with the idle ebufn_2's A high and 13.87 ps with it low, 2.58 ps apart, while calc's figures cannot depend on that level. No static figure can hold 1 ps of both.

@@ -115,7 +115,7 @@ A cell name that is not a kit cell, given to `char` or to `lib --cells`, is read
 
     target/release/jostle size --typical --fanin 8 -o cells/domino_or8.spice
 
-The fan-in can be 1 to 16. The subcircuit `domino_orN` has the ports CLK, IN0 to IN(N-1), OUT, VPWR, VGND, VPB and VNB, and OUT is `CLK&(IN0|IN1|...)`. The devices are those of the hd cells, sky130_fd_pr__nfet_01v8 with its bulk on VNB and sky130_fd_pr__pfet_01v8_hvt with its bulk on VPB, sized by the typical rules of the domino paper (section 2):
+The fan-in can be 1 to 16. The subcircuit `domino_orN` has the ports CLK, IN0 to IN(N-1), OUT, VPWR, VGND, VPB and VNB, and OUT is `CLK&(IN0|IN1|...)`. An input may rise while CLK is high, but it must fall only while CLK is low, because a discharged dynamic node stays low until the next precharge. The Liberty function and the Verilog model assume this rule, so a simulation with them does not show the false evaluation that follows when the rule is broken. The devices are those of the hd cells, sky130_fd_pr__nfet_01v8 with its bulk on VNB and sky130_fd_pr__pfet_01v8_hvt with its bulk on VPB, sized by the typical rules of the domino paper (section 2):
 
 | device | gate | drain and source | W (um) | L (um) |
 |---|---|---|---|---|
